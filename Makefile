@@ -1,0 +1,39 @@
+# Rowvane
+CONFIG := signoff/rowvane.toml
+VENV := build/venv
+CORNER ?= tt
+LOCK_RUN := build/signoff/rowvane.sim.lock/spec/lock/tt
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+.PHONY: all lock test pytest signoff slice ring strike clean
+
+all: lock
+
+# Install the Python packages
+$(VENV)/ready: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+# Lock on transistors at tt and plot it
+lock: $(VENV)/ready
+	signoff sim $(CONFIG) lock --corner tt
+	python3 benches/plot_lock.py $(LOCK_RUN) doc/lock_transient.png
+
+test: pytest signoff
+
+pytest: $(VENV)/ready
+	python3 -m pytest -q tests
+
+signoff: $(VENV)/ready
+	signoff run $(CONFIG)
+
+# Time a 40 ns slice of the whole transistor deck
+slice: $(VENV)/ready
+	python3 benches/loop.py slice --corner $(CORNER) --folder build/slice/$(CORNER)
+
+ring strike: $(VENV)/ready
+	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+clean:
+	rm -rf build

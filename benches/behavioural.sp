@@ -1,0 +1,32 @@
+* Behavioural loop parts
+
+* Oscillate and divide
+* The divided phase, in cycles, integrates f(vctrl)/n on a linear node, so trap integrates it without the
+* frequency warp of an oscillator model and long steps between edges stay accurate. f is a cubic in GHz about v0,
+* fitted to the ring at the corner.
+.subckt vco_model vctrl fb vdd vss n=18 v0=0.35 c0=4.5 c1=3.4 c2=0 c3=0 width=0.02
+Bphase vss phase I = 1m*({c0} + {c1}*(v(vctrl)-{v0}) + {c2}*(v(vctrl)-{v0})^2 + {c3}*(v(vctrl)-{v0})^3)/{n}
+Cphase phase vss 1p
+Bedge drive vss V = 0.5*v(vdd)*(1 + tanh(sin(2*pi*v(phase))/{width}))
+Rout drive fb 200
+.ends vco_model
+
+* Compare phases
+.model model_adc adc_bridge(in_low={0.45*vdd} in_high={0.55*vdd} rise_delay=1p fall_delay=1p)
+.model model_dac dac_bridge(out_low=0 out_high={vdd} t_rise=10p t_fall=10p)
+.model model_dff d_dff(clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p)
+.model model_and d_and(rise_delay=50p fall_delay=1p)
+.model model_high d_pullup(load=1p)
+.subckt pfd_model ref fb up dn vdd vss
+Ahigh one model_high
+Aref [ref fb] [ref_digital fb_digital] model_adc
+Aup one ref_digital null reset up_digital null model_dff
+Adn one fb_digital null reset dn_digital null model_dff
+Areset [up_digital dn_digital] reset model_and
+Aout [up_digital dn_digital] [up dn] model_dac
+.ends pfd_model
+
+* Pump an ideal current
+.subckt pump_model up dn pump_out vdd vss ip=10u
+Bpump vss pump_out I = {ip}*(v(up) - v(dn))/v(vdd)
+.ends pump_model

@@ -1,0 +1,488 @@
+"""Closed-loop benches of Rowvane"""
+
+import argparse
+import os
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+import numpy as np
+
+import spice
+import wave
+
+ROOT = Path(__file__).resolve().parent.parent
+TOP = ROOT / "cells" / "rowvane.sp"
+BEHAVIOURAL = ROOT / "benches" / "behavioural.sp"
+LIMITS = ROOT / "signoff" / "rowvane.limits.toml"
+BLOCKS = ("refbuf", "pfd", "chargepump", "limiter", "filter", "ring", "ringbuf", "divider", "bias", "dcc")
+FRONT_END = ("refbuf", "pfd", "chargepump", "limiter", "filter", "bias")
+RING_PATH = ("ring", "ringbuf", "divider", "dcc", "bias")
+
+REFERENCE_HZ = 250e6
+RATIO = 18
+DIVIDER_SELECT = {12: (0, 0), 14: (1, 0), 16: (0, 1), 18: (1, 1)}
+JUDGED_CYCLES = 20
+TRANSISTOR_CYCLES = 36
+INITIAL_ERROR_S = 600e-12
+SETTLE_S = 1.5e-6
+SOURCE_OHMS = 1000
+SIGN_THRESHOLD_S = 1e-12
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# Edge arithmetic
+
+def pair_edges(reference, feedback, period=1 / REFERENCE_HZ):
+    """Feedback minus reference time for each reference edge that has a feedback edge within half a period."""
+    reference = np.asarray(reference, dtype=float)
+    feedback = np.asarray(feedback, dtype=float)
+    if reference.size == 0 or feedback.size == 0:
+        raise BenchError("no edges to pair")
+    errors = []
+    for edge in reference:
+        nearest = feedback[np.argmin(np.abs(feedback - edge))]
+        if abs(nearest - edge) < period / 2:
+            errors.append(nearest - edge)
+        elif errors:
+            raise BenchError(f"reference edge at {edge * 1e9:.3f} ns has no feedback edge within half a period")
+    return np.array(errors)
+
+
+def residual(errors, judged=JUDGED_CYCLES):
+    """Greatest phase error magnitude over the last `judged` cycles."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.size < judged:
+        raise BenchError(f"{errors.size} cycles paired, {judged} needed")
+    return float(np.max(np.abs(errors[-judged:])))
+
+
+def counts_between(feedback, ring):
+    """Ring rising edges in each interval between consecutive feedback edges."""
+    feedback = np.asarray(feedback, dtype=float)
+    ring = np.asarray(ring, dtype=float)
+    return np.array([np.count_nonzero((ring >= start) & (ring < end))
+                     for start, end in zip(feedback[:-1], feedback[1:])])
+
+
+def pulse_widths(t, v, level, rising_edges, window):
+    """Width of the high pulse that starts within `window` after each given time (0 if none)."""
+    rises = wave.crossings(t, v, level, rising=True)
+    falls = wave.crossings(t, v, level, rising=False)
+    widths = []
+    for start in rising_edges:
+        inside = rises[(rises >= start - window) & (rises <= start + window)]
+        if inside.size == 0:
+            widths.append(0.0)
+            continue
+        after = falls[falls > inside[0]]
+        if after.size == 0:
+            raise BenchError(f"pulse from {inside[0] * 1e9:.3f} ns never falls")
+        widths.append(after[0] - inside[0])
+    return np.array(widths)
+
+
+def wrong_signs(errors, up_widths, down_widths, threshold=SIGN_THRESHOLD_S):
+    """Cycles whose UP-DN width difference opposes the phase error, and cycles checked.
+
+    A positive error (feedback late) must give a longer UP pulse.
+    """
+    errors = np.asarray(errors, dtype=float)
+    command = np.asarray(up_widths, dtype=float) - np.asarray(down_widths, dtype=float)
+    if errors.shape != command.shape:
+        raise BenchError("phase errors and pulse widths differ in length")
+    checked = np.abs(errors) > threshold
+    wrong = checked & (np.sign(command) != np.sign(errors))
+    return int(np.count_nonzero(wrong)), int(np.count_nonzero(checked))
+
+
+def mean_power(t, current, vdd, start, end):
+    """Mean power drawn from a supply source between two times (ngspice current is negative when sourcing)."""
+    t = np.asarray(t, dtype=float)
+    current = np.asarray(current, dtype=float)
+    inside = (t >= start) & (t <= end)
+    if np.count_nonzero(inside) < 2 or end <= start:
+        raise BenchError("power window holds no samples")
+    energy = np.trapezoid(-current[inside] * vdd, t[inside])
+    return float(energy / (t[inside][-1] - t[inside][0]))
+
+
+def fit_tuning(voltages, frequencies, centre):
+    """Cubic in GHz about `centre`, as (c0, c1, c2, c3)."""
+    voltages = np.asarray(voltages, dtype=float)
+    frequencies = np.asarray(frequencies, dtype=float)
+    if voltages.size < 4 or voltages.size != frequencies.size:
+        raise BenchError("tuning curve needs four or more pairs of points")
+    coefficients = np.polyfit(voltages - centre, frequencies / 1e9, 3)
+    slope = np.polyval(np.polyder(coefficients), voltages - centre)
+    if np.any(slope <= 0):
+        raise BenchError("tuning curve does not rise with vctrl across the window")
+    return tuple(float(value) for value in coefficients[::-1])
+
+
+def tuning_frequency(coefficients, voltage, centre):
+    offset = voltage - centre
+    return 1e9 * sum(value * offset ** power for power, value in enumerate(coefficients))
+
+
+def solve_tuning(coefficients, target, centre, low, high):
+    """Control voltage at which the fitted curve gives `target`, by bisection inside [low, high]."""
+    if not tuning_frequency(coefficients, low, centre) <= target <= tuning_frequency(coefficients, high, centre):
+        raise BenchError(f"{target / 1e9:.3f} GHz lies outside the band across the window")
+    for _ in range(60):
+        middle = 0.5 * (low + high)
+        if tuning_frequency(coefficients, middle, centre) < target:
+            low = middle
+        else:
+            high = middle
+    return 0.5 * (low + high)
+
+
+# Decks
+
+def top_body(keep):
+    """Lines of the rowvane subcircuit, flattened to top level, with only the instances of `keep`."""
+    lines = TOP.read_text().splitlines()
+    try:
+        start = next(i for i, line in enumerate(lines) if line.lower().startswith(".subckt rowvane"))
+        end = next(i for i, line in enumerate(lines) if line.lower().startswith(".ends") and i > start)
+    except StopIteration:
+        raise BenchError(f"{TOP} holds no rowvane subcircuit") from None
+    start += 1
+    while lines[start].startswith("+"):
+        start += 1
+    instances, loads, found = [], [], set()
+    for line in lines[start:end]:
+        words = line.split()
+        if words and words[0][0] in "xX":
+            block = [word for word in words[1:] if "=" not in word][-1]
+            if block in keep:
+                instances.append(line)
+                found.add(block)
+        elif words and words[0][0] in "cC":
+            loads.append(line)
+        elif words and not words[0].startswith("*"):
+            raise BenchError(f"rowvane holds a line the benches do not place: {line}")
+    missing = set(keep) - found
+    if missing:
+        raise BenchError(f"rowvane has no instance of {', '.join(sorted(missing))}")
+
+    # Keep wire loads on nets that a kept block still drives, so no node floats
+    nets = {word for line in instances for word in line.split()[1:] if "=" not in word}
+    return instances + [line for line in loads if line.split()[1] in nets]
+
+
+def place(keep):
+    """The kept blocks of rowvane with their wire loads and the loads of their outputs."""
+    blocks = top_body(keep)
+    return blocks + output_loads(blocks)
+
+
+def output_loads(body):
+    """Loads of the IP's outputs, on those that the kept blocks drive."""
+    nets = {word for line in body for word in line.split()[1:]}
+    loads = {"clk_spine": "50f", "fb_slow": "0.3f", "divert_toggle": "0.3f"}
+    return [f"C{net} {net} vss {value}" for net, value in loads.items() if net in nets]
+
+
+def logic_ties(band, ratio, cp_en=1, dcc_en=1, vc_preset=0, ring_en=1):
+    """Static logic outputs, each through the source impedance of a driver."""
+    select0, select1 = DIVIDER_SELECT[ratio]
+    levels = {f"band{bit}": (band >> bit) & 1 for bit in range(4)}
+    levels.update(div_sel0=select0, div_sel1=select1, cp_en=cp_en, dcc_en=dcc_en, vc_preset=vc_preset,
+                  ring_en=ring_en)
+    return [f"Rtie_{name} {name} {'vdd' if level else 'vss'} {SOURCE_OHMS}" for name, level in levels.items()]
+
+
+def supplies(vdd):
+    return [f"Vdd vdd 0 {vdd}", "Vss vss 0 0"]
+
+
+def reference_clock(first_edge, vdd, held=False):
+    period = 1 / REFERENCE_HZ
+    if held:
+        return ["Vref ref_source 0 0", f"Rref ref_source ref_in {SOURCE_OHMS}"]
+    return [f"Vref ref_source 0 PULSE(0 {vdd} {first_edge - 10e-12:.6e} 20p 20p {period / 2 - 20e-12:.6e} {period:.6e})",
+            f"Rref ref_source ref_in {SOURCE_OHMS}"]
+
+
+def ring_start(vdd):
+    """Phases held apart for the operating point, so the enabled ring starts at once.
+
+    ring_en stays high from the start, because its bias low-pass takes microseconds to charge after an enable.
+    """
+    return [f".ic v(ph1)=0 v(ph2)={vdd} v(ph3)=0"]
+
+
+def assemble(title, body, control, header, netlist, behavioural=False):
+    lines = [f"* {title}", f".include {header}", f".include {netlist}"]
+    if behavioural:
+        lines.append(f".include {BEHAVIOURAL}")
+    return "\n".join(lines + body + [".control"] + control + ["rusage all", ".endc", ".end", ""])
+
+
+# Runs
+
+class Loop:
+    def __init__(self, header, netlist, folder, vdd, tally):
+        self.header, self.netlist, self.folder = header, netlist, Path(folder)
+        self.vdd, self.tally = vdd, tally
+
+    def run(self, name, body, control, behavioural=False):
+        deck = assemble(name, body, control, self.header, self.netlist, behavioural)
+        return self.tally.add(spice.run(deck, self.folder, name))
+
+    def ring_frequency(self, band, vctrl, name, cycles=12):
+        """Ring frequency at a fixed vctrl, loaded as in the loop."""
+        stop = 0.6e-9 + (cycles + 2) / 3.0e9
+        body = (place(RING_PATH) + supplies(self.vdd) + logic_ties(band, RATIO) + ring_start(self.vdd)
+                + [f"Vctrl vctrl 0 {vctrl:.6f}"])
+        control = [f"tran 1p {stop:.4e} 0 2p", f"wrdata {name}.txt v(ph1)"]
+        self.run(name, body, control)
+        table = spice.read_table(self.folder / f"{name}.txt")
+        t, v = table["time"], table["v(ph1)"]
+        edges = wave.crossings(t, v, self.vdd / 2)
+        edges = edges[edges > 0.6e-9]
+        if edges.size < 8:
+            raise BenchError(f"{name}: the ring gave {edges.size} edges")
+        return (edges.size - 1) / (edges[-1] - edges[0])
+
+    def choose_band(self, target):
+        """Binary search at mid-window, then the nearer neighbour, as the band search does."""
+        middle = 0.5 * self.vdd
+        measured = {}
+
+        def at(band):
+            if band not in measured:
+                measured[band] = self.ring_frequency(band, middle, f"band{band:02d}_mid")
+                spice.progress(f"band {band} at mid-window: {measured[band] / 1e9:.4f} GHz")
+            return measured[band]
+
+        low, high = 0, 15
+        while low < high:
+            band = (low + high) // 2
+            if at(band) < target:
+                low = band + 1
+            else:
+                high = band
+        candidates = [band for band in (low - 1, low) if 0 <= band <= 15]
+        return min(candidates, key=lambda band: abs(at(band) - target)), measured
+
+    def sweep(self, band, name="sweep", ramp=20e-9, start=0.5e-9):
+        """Ring frequency against vctrl from one slow ramp across the window."""
+        low, high = 0.3 * self.vdd, 0.7 * self.vdd
+        body = (place(RING_PATH) + supplies(self.vdd) + logic_ties(band, RATIO) + ring_start(self.vdd)
+                + [f"Vctrl vctrl 0 PWL(0 {low:.6f} {start:.4e} {low:.6f} {start + ramp:.4e} {high:.6f})"])
+        control = [f"tran 1p {start + ramp:.4e} 0 2p", f"wrdata {name}.txt v(ph1) v(vctrl)"]
+        self.run(name, body, control)
+        table = spice.read_table(self.folder / f"{name}.txt")
+        t = table["time"]
+        edges = wave.crossings(t, table["v(ph1)"], self.vdd / 2)
+        edges = edges[edges > start]
+        if edges.size < 20:
+            raise BenchError(f"{name}: the ring gave {edges.size} edges on the ramp")
+        middles = 0.5 * (edges[:-1] + edges[1:])
+        return np.interp(middles, t, table["v(vctrl)"]), 1 / np.diff(edges)
+
+    def fit(self, band, target):
+        """Tuning curve of the band, its control voltage for the target, and Kvco there."""
+        centre = 0.5 * self.vdd
+        voltages, frequencies = self.sweep(band)
+        coefficients = fit_tuning(voltages, frequencies, centre)
+        guess = solve_tuning(coefficients, target, centre, voltages[0], voltages[-1])
+        measured = self.ring_frequency(band, guess, "fit_check")
+        slope = (tuning_frequency(coefficients, guess + 1e-3, centre)
+                 - tuning_frequency(coefficients, guess - 1e-3, centre)) / 2e-3
+        preset = guess - (measured - target) / slope
+        offset = (measured - tuning_frequency(coefficients, guess, centre)) / 1e9
+        spice.progress(f"band {band}: Kvco {slope / 1e9:.3f} GHz/V, preset vctrl {preset:.5f} V, "
+                       f"fit off by {offset * 1e3:.2f} MHz at the check")
+        return (coefficients[0] + offset,) + coefficients[1:], preset, slope
+
+    def settle(self, coefficients, preset, filter_node, hold_node):
+        """Transistor front end with the behavioural oscillator and divider, from a phase step."""
+        first_feedback = 1.0e-9
+        centre = 0.5 * self.vdd
+        c0, c1, c2, c3 = coefficients
+        body = (place(FRONT_END) + supplies(self.vdd) + logic_ties(0, RATIO)
+                + reference_clock(first_feedback + INITIAL_ERROR_S, self.vdd)
+                + [f"Xvco vctrl fb vdd vss vco_model n={RATIO} v0={centre} c0={c0:.9g} c1={c1:.9g} "
+                   f"c2={c2:.9g} c3={c3:.9g}"]
+                + [f".ic v(vctrl)={preset:.6f} v({filter_node})={preset:.6f} v({hold_node})={preset:.6f} "
+                   f"v(xvco.phase)={-first_feedback * REFERENCE_HZ:.9f}"])
+        control = [f"tran 20p {SETTLE_S:.4e}",
+                   f"wrdata settle.txt v(ref_in) v(ref) v(fb) v(vctrl) v({filter_node}) v({hold_node})"]
+        self.run("settle", body, control, behavioural=True)
+        return spice.read_table(self.folder / "settle.txt")
+
+    def first_feedback(self, band, state):
+        """Time of the first feedback edge of the transistor ring and divider from the preset state."""
+        body = (place(RING_PATH + ("refbuf", "pfd")) + supplies(self.vdd) + logic_ties(band, RATIO)
+                + ring_start(self.vdd) + reference_clock(0, self.vdd, held=True)
+                + [f"Vctrl vctrl 0 {state['vctrl']:.6f}"])
+        control = ["tran 1p 8n 0 2p", "wrdata prerun.txt v(fb)"]
+        self.run("prerun", body, control)
+        table = spice.read_table(self.folder / "prerun.txt")
+        edges = wave.crossings(table["time"], table["v(fb)"], self.vdd / 2)
+        if edges.size == 0:
+            raise BenchError("the divider gave no feedback edge within 8 ns")
+        return float(edges[0])
+
+    def transistors(self, band, state, first_reference, filter_node, hold_node, cycles=TRANSISTOR_CYCLES,
+                    name="transistors"):
+        stop = first_reference + (cycles + 0.5) / REFERENCE_HZ
+        body = (place(BLOCKS) + supplies(self.vdd) + logic_ties(band, RATIO) + ring_start(self.vdd)
+                + reference_clock(first_reference, self.vdd)
+                + [f".ic v(vctrl)={state['vctrl']:.6f} v({filter_node})={state['filter']:.6f} "
+                   f"v({hold_node})={state['hold']:.6f}"])
+        control = [f"tran 2p {stop:.4e}",
+                   f"wrdata {name}.txt v(ref_in) v(ref) v(fb) v(ph1) v(vctrl) v(up) v(dn) i(Vdd)"]
+        self.run(name, body, control)
+        return spice.read_table(self.folder / f"{name}.txt")
+
+
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6}
+
+
+def capacitor_value(text):
+    """Leading value of a capacitor's expression, e.g. {50p*cap_scale} gives 5e-11."""
+    match = re.match(r"\{?\s*([0-9.]+)(?:e([-+]?\d+))?([fpnu]?)", text.lower())
+    if not match:
+        raise BenchError(f"capacitor value '{text}' is not read")
+    mantissa, exponent, unit = match.groups()
+    return float(mantissa) * 10 ** int(exponent or 0) * SCALE.get(unit, 1.0)
+
+
+def internal_nodes():
+    """The node of the filter's largest capacitor (C1) and the held node, as flattened names."""
+    instance = {}
+    for line in top_body(BLOCKS):
+        words = line.split()
+        if words and words[0][0] in "xX":
+            instance[[word for word in words[1:] if "=" not in word][-1]] = words[0].lower()
+    capacitors = []
+    for line in (ROOT / "cells" / "filter.sp").read_text().splitlines():
+        words = line.split()
+        if len(words) >= 4 and words[0][0] in "cC":
+            node = words[2] if words[1] == "vss" else words[1]
+            capacitors.append((capacitor_value(words[3]), node))
+    if not capacitors:
+        raise BenchError("the filter holds no capacitor")
+    node = max(capacitors)[1]
+    if node == "vctrl":
+        raise BenchError("the filter's largest capacitor sits on vctrl, not behind R")
+    return f"{instance['filter']}.{node}", "vhold"
+
+
+def lock_bench():
+    tally = spice.Tally()
+    vdd = spice.environment_float("SIGNOFF_VDD")
+    loop = Loop(spice.header(), spice.netlist(), spice.workdir(), vdd, tally)
+    target = RATIO * REFERENCE_HZ
+    filter_node, hold_node = internal_nodes()
+
+    # Preset band and vctrl as band search would leave them
+    band, _ = loop.choose_band(target)
+    coefficients, preset, slope = loop.fit(band, target)
+    print(f"band = {band}")
+    print(f"kvco_ghz_per_v = {slope / 1e9:.4f}")
+
+    # Settle from a phase step on the behavioural oscillator
+    table = loop.settle(coefficients, preset, filter_node, hold_node)
+    t = table["time"]
+    reference = wave.crossings(t, table["v(ref)"], vdd / 2)
+    feedback = wave.crossings(t, table["v(fb)"], vdd / 2)
+    errors = pair_edges(reference, feedback)
+    buffer_delay = float(np.median(reference - wave.crossings(t, table["v(ref_in)"], vdd / 2)[:reference.size]))
+    end_error = float(np.mean(errors[-5:]))
+    state = {key: float(table[vector][-1]) for key, vector in
+             (("vctrl", "v(vctrl)"), ("filter", f"v({filter_node})"), ("hold", f"v({hold_node})"))}
+    print(f"step_ps = {abs(errors[0]) * 1e12:.1f}")
+    print(f"settle_residual_ps = {residual(errors) * 1e12:.2f}")
+    spice.progress(f"settled: vctrl {state['vctrl']:.5f} V, end error {end_error * 1e12:.2f} ps")
+
+    # Continue on transistors alone from the settled state
+    first_feedback = loop.first_feedback(band, state)
+    first_reference = first_feedback - end_error - buffer_delay
+    table = loop.transistors(band, state, first_reference, filter_node, hold_node)
+    t = table["time"]
+    reference = wave.crossings(t, table["v(ref)"], vdd / 2)
+    feedback = wave.crossings(t, table["v(fb)"], vdd / 2)
+    errors = pair_edges(reference, feedback)
+    ring = wave.crossings(t, table["v(ph1)"], vdd / 2)
+    counts = counts_between(feedback[:11], ring)
+    up = pulse_widths(t, table["v(up)"], vdd / 2, reference[:10], 0.5 / REFERENCE_HZ)
+    down = pulse_widths(t, table["v(dn)"], vdd / 2, reference[:10], 0.5 / REFERENCE_HZ)
+    wrong, checked = wrong_signs(errors[:10], up, down)
+    window = (reference[-JUDGED_CYCLES - 1], reference[-1])
+
+    print(f"residual_ps = {residual(errors) * 1e12:.2f}")
+    print(f"transistor_cycles = {errors.size}")
+    print(f"count_errors = {int(np.count_nonzero(counts != RATIO))}")
+    print(f"wrong_sign_cycles = {wrong}")
+    print(f"sign_checked_cycles = {checked}")
+    print(f"power_mw = {mean_power(t, table['i(Vdd)'], vdd, *window) * 1e3:.3f}")
+    tally.print_totals()
+
+
+# Runs outside sign-off
+
+def corner_files(corner_name, folder):
+    """Header and netlist for one locked corner, written as sign-off would, for make targets."""
+    corners = tomllib.loads(LIMITS.read_text())["corner"]
+    matches = [corner for corner in corners if corner["name"] == corner_name]
+    if not matches:
+        raise BenchError(f"no corner named {corner_name}")
+    corner = matches[0]
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    model = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / f"asap7/models/ngspice/7nm_{corner['process'].upper()}.pm"
+    lines = [f"* {corner_name}", f".include {model}", f".temp {corner['temp']}", f".param vdd={corner['vdd']}"]
+    lines += [f".param {key}={value}" for key, value in corner.get("params", {}).items()]
+    header = folder / "header.spice"
+    header.write_text("\n".join(lines) + "\n")
+    netlist = folder / "cells.spice"
+    netlist.write_text("\n".join((ROOT / "cells" / f"{block}.sp").read_text() for block in BLOCKS))
+    return header, netlist, float(corner["vdd"])
+
+
+def slice_bench(corner_name, folder, band, length):
+    """Time a slice of the whole transistor deck."""
+    header, netlist, vdd = corner_files(corner_name, folder)
+    tally = spice.Tally()
+    loop = Loop(header, netlist, folder, vdd, tally)
+    filter_node, hold_node = internal_nodes()
+    middle = 0.5 * vdd
+    state = {"vctrl": middle, "filter": middle, "hold": middle}
+    result = loop.transistors(band, state, 1.0e-9, filter_node, hold_node,
+                              cycles=int(round(length * REFERENCE_HZ)) - 1, name="slice")
+    print(f"slice_ns = {result['time'][-1] * 1e9:.1f}")
+    print(f"iterations = {tally.iterations}")
+    tally.print_totals()
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("mode", choices=["lock", "slice"])
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--folder", default="build/slice")
+    parser.add_argument("--band", type=int, default=15)
+    parser.add_argument("--length-ns", type=float, default=40.0)
+    arguments = parser.parse_args()
+    try:
+        if arguments.mode == "lock":
+            lock_bench()
+        else:
+            slice_bench(arguments.corner, arguments.folder, arguments.band, arguments.length_ns * 1e-9)
+    except (BenchError, spice.SimulationError, wave.WaveformError) as error:
+        print(f"loop {arguments.mode}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,509 @@
+"""Strike bench for the charge pump, limiter and filter"""
+
+import math
+import re
+import sys
+
+import numpy as np
+
+import mismatch
+import spice
+import wave
+
+PERIOD = 4e-9
+RISE = 5e-12
+FALL = 200e-12
+EDGE = 20e-12
+RESET_WIDTH = 60e-12
+PHASES = 8
+SEEDS = range(1, 11)
+PHASE_ERROR = 1e-9
+THRESHOLD = 0.1
+FIRST_EDGE = 0.2e-9
+SETTLE = 5e-9
+MAX_STEP = 20e-12
+SETTLE_REMOVED = 2e-9
+PRESET_END = 0.5e-9
+PUMP_ON = 0.6e-9
+SWEEP_STEP = 1e-3
+SWEEP_SHUNTS = (1e8, 1e7, 1e9)
+REQUIRED_CELLS = ("chargepump", "limiter", "bias", "filter")
+MISMATCH_CELLS = ("chargepump", "limiter", "pfd", "bias")
+
+SAVED = "v(vctrl) v(xlim.lim) v(vhold) v(xlim.divert) v(divert_toggle) i(vfilter) i(vibcp)"
+
+# Stand-ins used until the real cells are in the netlist
+STAND_IN_CELLS = ("refbuf", "pfd")
+REFBUF_STAND_IN = """.subckt refbuf ref_in ref vdd vss
+Nr1 mid ref_in vdd vdd pmos_lvt l=20n nfin=2 asej=2.4e-15 adej=2.4e-15 psej=1.76e-7 pdej=1.76e-7
+Nr2 mid ref_in vss vss nmos_lvt l=20n nfin=2 asej=2.4e-15 adej=2.4e-15 psej=1.76e-7 pdej=1.76e-7
+Nr3 ref mid vdd vdd pmos_lvt l=20n nfin=4 asej=4.8e-15 adej=4.8e-15 psej=3.52e-7 pdej=3.52e-7
+Nr4 ref mid vss vss nmos_lvt l=20n nfin=4 asej=4.8e-15 adej=4.8e-15 psej=3.52e-7 pdej=3.52e-7
+Cmid mid vss {0.15f*wire_scale}
+.ends refbuf
+"""
+
+# Inverter pair that gives a pulse source real edges and drive
+DRIVER = """V{name} {name}_src 0 PWL({points})
+R{name} {name}_src {name}_in 1k
+N{name}1 {name}_mid {name}_in vdd vdd pmos_lvt l=20n nfin=2 asej=2.4e-15 adej=2.4e-15 psej=1.76e-7 pdej=1.76e-7
+N{name}2 {name}_mid {name}_in 0 0 nmos_lvt l=20n nfin=2 asej=2.4e-15 adej=2.4e-15 psej=1.76e-7 pdej=1.76e-7
+N{name}3 {name} {name}_mid vdd vdd pmos_lvt l=20n nfin=4 asej=4.8e-15 adej=4.8e-15 psej=3.52e-7 pdej=3.52e-7
+N{name}4 {name} {name}_mid 0 0 nmos_lvt l=20n nfin=4 asej=4.8e-15 adej=4.8e-15 psej=3.52e-7 pdej=3.52e-7
+"""
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def strike_peak(ip):
+    return max(20 * ip, 1e-3)
+
+
+def strike_amplitude(peak, rise=RISE, fall=FALL):
+    """I0 of I0*(exp(-t/fall) - exp(-t/rise)) whose maximum is peak."""
+    if not 0 < rise < fall:
+        raise ValueError("rise must be positive and shorter than fall")
+    t_peak = rise * fall / (fall - rise) * math.log(fall / rise)
+    return peak / (math.exp(-t_peak / fall) - math.exp(-t_peak / rise))
+
+
+def strike_points(time, peak, rise=RISE, fall=FALL):
+    """Double exponential of the given signed peak as PWL points from time on.
+
+    The samples are 1 ps apart through the rise, so that the time step stays short there. With the EXP
+    source the kit's BSIM-CMG devices, which have no Newton limiting, can be thrown to a NaN at the strike.
+    """
+    amplitude = math.copysign(strike_amplitude(abs(peak), rise, fall), peak)
+    steps_ps = [(0, 40, 1), (40, 200, 4), (200, 1200, 20), (1200, int(13 * fall * 1e12), 100)]
+    offsets = np.array([k * 1e-12 for start, stop, step in steps_ps for k in range(start, stop, step)])
+    values = amplitude * (np.exp(-offsets / fall) - np.exp(-offsets / rise))
+    points = [(0.0, 0.0)] if time > 0 else []
+    points += [(time + dt, float(i)) for dt, i in zip(offsets, values)]
+    points.append((time + 13 * fall + 100e-12, 0.0))
+    return points
+
+
+def pwl(edges, vdd, edge=EDGE):
+    """PWL points of a clock from (rise, fall) times; the first rise must be after one edge time."""
+    points = [(0.0, 0.0)]
+    for rise, fall in edges:
+        if rise <= points[-1][0] + edge or fall <= rise + edge:
+            raise BenchError(f"clock edges out of order near {rise:.4g} s")
+        points += [(rise - edge / 2, 0.0), (rise + edge / 2, vdd), (fall - edge / 2, vdd), (fall + edge / 2, 0.0)]
+    return " ".join(f"{t:.6e} {v:.6g}" for t, v in points)
+
+
+def pulses(starts, width):
+    return [(start, start + width) for start in starts]
+
+
+def disturbance(t, v, t_ref, v_ref, start):
+    """Peak |v - v_ref| from start on; the reference run is interpolated onto t."""
+    t, v = np.asarray(t, float), np.asarray(v, float)
+    if t.size < 2 or np.asarray(t_ref).size < 2:
+        raise BenchError("waveform too short")
+    if t[-1] <= start or np.asarray(t_ref)[-1] < t[-1]:
+        raise BenchError("reference run does not cover the strike run")
+    keep = t >= start
+    return float(np.max(np.abs(v[keep] - np.interp(t[keep], t_ref, v_ref))))
+
+
+def integral(t, i, start, stop):
+    """Charge of current i between start and stop, trapezoidal on the run's own points."""
+    t, i = np.asarray(t, float), np.asarray(i, float)
+    slack = 1e-6 * (t[-1] - t[0])
+    if start < t[0] - slack or stop > t[-1] + slack or stop <= start:
+        raise BenchError(f"window {start:.4g} to {stop:.4g} s is outside the run")
+    start, stop = max(start, t[0]), min(stop, t[-1])
+    inside = (t > start) & (t < stop)
+    ts = np.concatenate(([start], t[inside], [stop]))
+    values = np.interp(ts, t, i)
+    return float(np.sum((values[1:] + values[:-1]) * np.diff(ts)) / 2)
+
+
+def count_pulses(t, v, level, start, stop=None):
+    """Pulses of v above level that begin between start and stop; v must be low at start."""
+    t, v = np.asarray(t, float), np.asarray(v, float)
+    stop = t[-1] if stop is None else stop
+    if np.interp(start, t, v) > level:
+        raise BenchError(f"signal is already high at {start:.4g} s")
+    rises = wave.crossings(t, v, level, rising=True)
+    return int(np.sum((rises > start) & (rises <= stop)))
+
+
+def count_changes(t, v, level, start):
+    """Crossings of level in either direction after start."""
+    rises = wave.crossings(t, v, level, rising=True)
+    falls = wave.crossings(t, v, level, rising=False)
+    return int(np.sum(rises > start) + np.sum(falls > start))
+
+
+def ratio_pct(with_limiter, without_limiter):
+    """Worst ratio of disturbances, in %, over matching keys of two dicts."""
+    if not with_limiter or set(with_limiter) != set(without_limiter):
+        raise BenchError("strike cases with and without the limiter do not match")
+    worst = 0.0
+    for key, peak in with_limiter.items():
+        removed = without_limiter[key]
+        if removed <= 0:
+            raise BenchError(f"no disturbance without the limiter for {key}")
+        worst = max(worst, 100 * peak / removed)
+    return worst
+
+
+def trip_delay(t, sense, divert, level, threshold=THRESHOLD):
+    """Time from |sense| first passing threshold to divert first rising through level."""
+    over = wave.crossings(t, np.abs(sense), threshold, rising=True)
+    if over.size == 0:
+        raise BenchError("sense voltage never passes the threshold")
+    rises = wave.crossings(t, divert, level, rising=True)
+    rises = rises[rises >= over[0]]
+    if rises.size == 0:
+        raise BenchError("no divert after the threshold was passed")
+    return float(rises[0] - over[0])
+
+
+def hold_time(t, sense, divert, level, threshold=THRESHOLD):
+    """Time from |sense| last falling below threshold to divert falling through level."""
+    falls = wave.crossings(t, divert, level, rising=False)
+    if falls.size == 0:
+        raise BenchError("divert never ends")
+    below = wave.crossings(t, np.abs(sense), threshold, rising=False)
+    below = below[below <= falls[-1]]
+    if below.size == 0:
+        raise BenchError("sense voltage never falls below the threshold before the release")
+    return float(falls[-1] - below[-1])
+
+
+def threshold_at_trip(t, sense, divert, level):
+    """Sense voltage when divert first rises through level."""
+    rises = wave.crossings(t, divert, level, rising=True)
+    if rises.size == 0:
+        raise BenchError("the ramp caused no divert")
+    return float(np.interp(rises[0], t, sense))
+
+
+def defined_cells(netlist_text):
+    return {name.lower() for name in re.findall(r"^\s*\.subckt\s+(\S+)", netlist_text, re.I | re.M)}
+
+
+class Deck:
+    def __init__(self, header, netlist, cells, vdd):
+        self.header = header
+        self.netlist = netlist
+        self.cells = cells
+        self.vdd = vdd
+
+    def build(self, stop, limiter=True, strikes=(), fb_delays=(), extra="", nodeset=None, shunt=1e9,
+              max_step=MAX_STEP):
+        """One transient; strikes holds (time, peak, polarity) and fb_delays fb's lag in each reference cycle.
+
+        With stop at zero the deck sweeps vdd up from zero instead, and its last point is the operating point
+        that seeds the transient decks.
+        """
+        vdd = self.vdd
+        cycles = max(int(math.ceil((stop - FIRST_EDGE) / PERIOD)) + 1, 1)
+        ref_rises = [FIRST_EDGE + k * PERIOD for k in range(cycles)]
+        delays = list(fb_delays) + [0.0] * (cycles - len(fb_delays))
+        lines = ["* strike bench deck", f".include {self.header}", f".include {self.netlist}"]
+        if "pfd" in self.cells and "refbuf" not in self.cells:
+            lines.append(REFBUF_STAND_IN)
+
+        # Supplies and bias
+        lines.append(f"Vdd vdd 0 {vdd}")
+        lines.append("Vibcp ib_cp ib_cp_pump 0")
+        lines.append("Xbias ib_cp ib_lim ib_ring ib_dcc vdd 0 bias")
+        for port in ("ib_ring", "ib_dcc"):
+            lines.append(f"N{port} {port} {port} vdd vdd pmos_lvt l=60n nfin=8 "
+                         "asej=9.6e-15 adej=9.6e-15 psej=7.04e-7 pdej=7.04e-7")
+        nets = ["up", "dn", "cp_en", "vc_preset", "ib_cp", "ib_lim", "ib_ring", "ib_dcc", "divert_toggle"]
+
+        # Reference and feedback into the PFD
+        if "pfd" in self.cells:
+            fb_width = PERIOD / 2 - PHASE_ERROR / 2
+            lines.append(f"Vref ref_src 0 PWL({pwl(pulses(ref_rises, PERIOD / 2), vdd)})")
+            fb_rises = [rise + delay for rise, delay in zip(ref_rises, delays)]
+            lines.append(f"Vfb fb_src 0 PWL({pwl(pulses(fb_rises, fb_width), vdd)})")
+            lines.append("Rref ref_src ref_in 1k")
+            lines.append("Rfb fb_src fb_in 1k")
+            lines.append("Xrefbuf ref_in ref vdd 0 refbuf")
+            lines.append("Xfbbuf fb_in fb vdd 0 refbuf")
+            lines.append("Xpfd ref fb up dn vdd 0 pfd")
+            nets += ["ref", "fb"]
+        else:
+            up_edges, dn_edges = [], []
+            for rise, delay in zip(ref_rises, delays):
+                up_edges.append((rise, rise + max(delay, 0) + RESET_WIDTH))
+                dn_edges.append((rise + min(delay, 0), rise + RESET_WIDTH))
+            lines.append(DRIVER.format(name="up", points=pwl(up_edges, vdd)))
+            lines.append(DRIVER.format(name="dn", points=pwl(dn_edges, vdd)))
+
+        # Pump, limiter and filter
+        pump_out = "pump_out" if limiter else "vctrl"
+        lines.append(f"Vcpen cp_en 0 PWL(0 0 {PUMP_ON - EDGE:.3e} 0 {PUMP_ON:.3e} {vdd})")
+        lines.append(f"Xcp up dn cp_en {pump_out} vhold ib_cp_pump vdd 0 chargepump")
+        lines.append(f"Xlim {pump_out} vctrl vhold divert_toggle ib_lim vdd 0 limiter")
+        lines.append("Vfilter vctrl vctrl_filter 0")
+        lines.append("Xfilter vctrl_filter vc_preset vdd 0 filter")
+
+        # Hold vctrl at mid-window by its own preset through the operating point and park the pump until the
+        # first aligned edges have reset the PFD, whose state is not defined at DC. The preset hangs from vdd
+        # so that it follows vdd in the sweep.
+        lines.append(f"Vpreset vdd vc_preset PWL(0 0 {PRESET_END - EDGE:.3e} 0 {PRESET_END:.3e} {vdd})")
+        lines.append("Ntog1 tog_b divert_toggle vdd vdd pmos_lvt l=20n nfin=1 "
+                     "asej=1.2e-15 adej=1.2e-15 psej=8.8e-8 pdej=8.8e-8")
+        lines.append("Ntog2 tog_b divert_toggle 0 0 nmos_lvt l=20n nfin=1 "
+                     "asej=1.2e-15 adej=1.2e-15 psej=8.8e-8 pdej=8.8e-8")
+
+        # Wire loads between blocks
+        for net in nets:
+            lines.append(f"Cw_{net} {net} 0 {{0.5f*wire_scale}}")
+        for net in ("vctrl", "vhold") + (("pump_out",) if limiter else ()):
+            lines.append(f"Cw_{net} {net} 0 {{2f*wire_scale}}")
+
+        for index, (time, peak, polarity) in enumerate(strikes):
+            points = " ".join(f"{t:.6e} {i:.6e}" for t, i in strike_points(time, polarity * peak))
+            lines.append(f"Istrike{index} 0 {pump_out} PWL({points})")
+        lines.append(extra)
+
+        # Pull up and dn low in the sweep alone. With ref and fb low the PFD holds its state only in keepers,
+        # and without the pull the sweep can end on a metastable point that no deck converges from.
+        if stop <= 0:
+            lines += ["Rpark_up up 0 10k", "Rpark_dn dn 0 10k"]
+
+        # Give every node 1 nS, start Newton from the nodeset of a vdd sweep and keep MAX_STEP short of a logic
+        # edge. The BSIM-CMG devices stamp no gmin and have no Newton limiting, and a Newton pass that fails
+        # can leave them at a NaN that no later attempt recovers from. From zero the deck fails at some seeds
+        # in both gmin and source stepping, while a vdd sweep in small steps converges.
+        if nodeset:
+            lines.append(".nodeset " + " ".join(f"v({node})={value:.6g}" for node, value in sorted(nodeset.items())))
+        lines.append(f".options method=trap gminsteps=0 rshunt={shunt:.0e}")
+        lines.append(".control")
+        if stop > 0:
+            lines.append(f"tran 1p {stop:.6e} 0 {max_step:.3e}")
+            lines.append(f"wrdata run.txt {SAVED}" + (" v(pump_out)" if limiter else ""))
+        else:
+            lines.append(f"dc vdd 0 {vdd} {SWEEP_STEP}")
+            lines.append("wrdata run.txt all")
+        lines.append("rusage all")
+        lines.append(".endc")
+        lines.append(".end")
+        return "\n".join(lines) + "\n"
+
+
+class Bench:
+    def __init__(self):
+        self.folder = spice.workdir()
+        self.vdd = spice.environment_float("SIGNOFF_VDD")
+        netlist = spice.netlist()
+        self.netlist_text = netlist.read_text()
+        self.cells = defined_cells(self.netlist_text)
+        for cell in REQUIRED_CELLS:
+            if cell not in self.cells:
+                raise BenchError(f"the netlist has no subckt {cell}")
+        self.deck = Deck(spice.header(), netlist, self.cells, self.vdd)
+        self.tally = spice.Tally()
+        self.level = self.vdd / 2
+        self.retries = 0
+
+    def simulate(self, name, text):
+        run = self.tally.add(spice.run(text, self.folder / name, name))
+        return run, spice.read_table(self.folder / name / "run.txt")
+
+    def transient(self, name, deck, nodeset, **build):
+        """One transient, started again from other nodesets if its operating point fails, or with shorter
+        steps if the run fails after it. The outcome of a failed Newton pass here depends on its path more
+        than on the circuit, so the fixed order of attempts keeps the bench deterministic."""
+        starts = [lambda: nodeset,
+                  lambda: {node: value for node, value in nodeset.items() if "." not in node},
+                  lambda: self.operating_point(f"{name}_op", deck, build.get("limiter", True))]
+        max_step = MAX_STEP
+        while True:
+            try:
+                return self.simulate(name, deck.build(nodeset=starts[0](), max_step=max_step, **build))
+            except spice.SimulationError as failure:
+                log = (self.folder / name / f"{name}.log").read_text(errors="replace")
+                operating_point = "Transient op failed" in log or "initial timepoint" in log
+                if operating_point and len(starts) > 1:
+                    starts.pop(0)
+                elif not operating_point and max_step == MAX_STEP:
+                    max_step = MAX_STEP / 4
+                else:
+                    raise
+                self.retries += 1
+                what = "another nodeset" if operating_point else "shorter steps"
+                spice.progress(f"{name}: failed ({failure}); retrying with {what}")
+
+    def operating_point(self, name, deck, limiter=True):
+        """Node voltages at the top of a vdd sweep, for the nodeset of the transient decks.
+
+        At low vdd some nodes see only the shunt, and Newton can throw them far enough to reach a NaN. The
+        sweep is therefore tried with stiffer shunts in turn; only its nodeset depends on the one that works.
+        """
+        for shunt in SWEEP_SHUNTS:
+            try:
+                _, table = self.simulate(f"{name}_{shunt:.0e}", deck.build(0, limiter, shunt=shunt))
+                break
+            except spice.SimulationError as failure:
+                spice.progress(f"{name}: vdd sweep with {shunt:.0e} Ohm shunts failed ({failure})")
+        else:
+            raise BenchError(f"{name}: no vdd sweep reached the operating point")
+        if abs(table["v-sweep"][-1] - self.vdd) > 1e-6:
+            raise BenchError(f"{name}: the vdd sweep stopped at {table['v-sweep'][-1]:.4g} V")
+        nodes = {re.fullmatch(r"v\((.+)\)", key).group(1) if key.startswith("v(") else key: float(values[-1])
+                 for key, values in table.items()
+                 if key not in ("v-sweep", "vdd") and "#" not in key and not key.startswith("i(")}
+
+        if len(nodes) < 20:
+            raise BenchError(f"{name}: only {len(nodes)} node voltages in the operating point")
+        return nodes
+
+    def nominal(self):
+        stand_ins = sorted(set(STAND_IN_CELLS) - self.cells)
+        for name in stand_ins:
+            spice.progress(f"{name}: stand-in, the netlist has no such cell")
+
+        # Reference runs without a strike
+        self.nodesets = {limiter: self.operating_point(f"op_{'limiter' if limiter else 'removed'}", self.deck, limiter)
+                         for limiter in (True, False)}
+        # Phases from the middle of the period on go into the first cycle, where the PFD has been reset and
+        # the pump enabled, so that no run waits a whole period for its strike
+        times = [FIRST_EDGE + (PERIOD if phase < PHASES // 2 else 0) + phase * PERIOD / PHASES
+                 for phase in range(PHASES)]
+        reference = {}
+        for limiter in (True, False):
+            settle = SETTLE if limiter else SETTLE_REMOVED
+            _, reference[limiter] = self.transient(f"reference_{'limiter' if limiter else 'removed'}", self.deck,
+                                                   self.nodesets[limiter], stop=max(times) + settle, limiter=limiter)
+        ip = abs(float(reference[True]["i(vibcp)"][0]))
+        peak = strike_peak(ip)
+        spice.progress(f"bias into the pump {ip * 1e6:.2f} uA, strike peak {peak * 1e3:.3f} mA")
+
+        # Strikes with the limiter removed
+        removed = {}
+        for polarity in (1, -1):
+            for phase, time in enumerate(times):
+                name = f"removed_{'pos' if polarity > 0 else 'neg'}{phase}"
+                _, table = self.transient(name, self.deck, self.nodesets[False], stop=time + SETTLE_REMOVED,
+                                          limiter=False, strikes=[(time, peak, polarity)])
+                t, base = table["time"], reference[False]
+                if count_pulses(t, table["v(xlim.divert)"], self.level, time - 0.1e-9):
+                    raise BenchError(f"{name}: the removed limiter diverted")
+                removed[(polarity, phase)] = disturbance(t, table["v(vctrl)"], base["time"], base["v(vctrl)"], time)
+                spice.progress(f"{name}: disturbance {removed[(polarity, phase)] * 1e3:.1f} mV")
+
+        # Strikes with the limiter
+        kept, charges, diverts, delays, holds, lifts, residuals = {}, [], [], [], [], [], []
+        missed = toggle_errors = 0
+        base = reference[True]
+        for polarity in (1, -1):
+            for phase, time in enumerate(times):
+                name = f"limiter_{'pos' if polarity > 0 else 'neg'}{phase}"
+                stop = time + SETTLE
+                _, table = self.transient(name, self.deck, self.nodesets[True], stop=stop,
+                                          strikes=[(time, peak, polarity)])
+                t, divert = table["time"], table["v(xlim.divert)"]
+                key = (polarity, phase)
+                kept[key] = disturbance(t, table["v(vctrl)"], base["time"], base["v(vctrl)"], time)
+                charge = integral(t, table["i(vfilter)"], time - 0.1e-9, stop)
+                charge -= integral(base["time"], base["i(vfilter)"], time - 0.1e-9, stop)
+                charges.append(abs(charge))
+                count = count_pulses(t, divert, self.level, time - 0.1e-9)
+                diverts.append(count)
+                if count != count_changes(t, table["v(divert_toggle)"], self.level, time - 0.1e-9):
+                    toggle_errors += 1
+                lift = table["v(vhold)"] - np.interp(t, base["time"], base["v(vhold)"])
+                lifts.append(float(np.max(np.abs(lift[t >= time]))))
+                if count == 0:
+                    missed += 1
+                else:
+                    sense = table["v(pump_out)"] - table["v(xlim.lim)"]
+                    delays.append(trip_delay(t, sense, divert, self.level))
+                    holds.append(hold_time(t, sense, divert, self.level))
+                    release = wave.crossings(t, divert, self.level, rising=False)[-1]
+                    residuals.append(abs(float(np.interp(release, t, table["v(vhold)"] - table["v(vctrl)"]))))
+                spice.progress(f"{name}: disturbance {kept[key] * 1e3:.2f} mV, ratio "
+                               f"{100 * kept[key] / removed[key]:.2f} %, {count} diverts, charge {charge * 1e15:.2f} fC")
+        if not delays:
+            raise BenchError("no strike caused a divert")
+
+        thresholds = self.thresholds(self.nodesets[True])
+        return {
+            "ip_ua": ip * 1e6,
+            "strike_peak_ma": peak * 1e3,
+            "ratio_pct": ratio_pct(kept, removed),
+            "diverts_max": max(diverts),
+            "charge_fc": max(charges) * 1e15,
+            "disturbance_max_mv": max(kept.values()) * 1e3,
+            "removed_min_mv": min(removed.values()) * 1e3,
+            "nominal_missed": missed,
+            "toggle_errors": toggle_errors,
+            "trip_delay_max_ps": max(delays) * 1e12,
+            "hold_min_ns": min(holds) * 1e9,
+            "hold_max_ns": max(holds) * 1e9,
+            "vhold_lift_max_mv": max(lifts) * 1e3,
+            "vhold_residual_max_mv": max(residuals) * 1e3,
+            "threshold_pos_mv": thresholds[1] * 1e3,
+            "threshold_neg_mv": thresholds[-1] * 1e3,
+            "stand_ins": len(stand_ins),
+        }
+
+    def thresholds(self, nodeset):
+        """Trip point of each comparator from a slow current ramp into pump_out."""
+        found = {}
+        start, length, top = 0.7e-9, 3.3e-9, 44e-6
+        for polarity in (1, -1):
+            extra = f"Iramp 0 pump_out PWL(0 0 {start:.3e} 0 {start + length:.3e} {polarity * top:.3e})"
+            _, table = self.transient(f"threshold_{'pos' if polarity > 0 else 'neg'}", self.deck, nodeset,
+                                      stop=start + length, extra=extra)
+            sense = polarity * (table["v(pump_out)"] - table["v(xlim.lim)"])
+            found[polarity] = polarity * threshold_at_trip(table["time"], sense, table["v(xlim.divert)"], self.level)
+        return found
+
+    def seeds(self):
+        cells = [cell for cell in MISMATCH_CELLS if cell in self.cells]
+        delays = [0.0] + [PHASE_ERROR] * 3 + [-PHASE_ERROR] * 3
+        pulse_end = FIRST_EDGE + len(delays) * PERIOD
+        strikes = [(pulse_end + 0.3 * PERIOD, 1e-3, 1), (pulse_end + 2.3 * PERIOD, 1e-3, -1)]
+        stop = strikes[-1][0] + SETTLE
+        false_trips = missed_trips = 0
+        diverts = []
+        for seed in SEEDS:
+            text, offsets = mismatch.rewrite(self.netlist_text, seed, cells)
+            path = self.folder / f"netlist_seed{seed}.sp"
+            path.write_text(text)
+            deck = Deck(self.deck.header, path, self.cells, self.vdd)
+            _, table = self.transient(f"seed{seed}", deck, self.nodesets[True], stop=stop, strikes=strikes,
+                                      fb_delays=delays)
+            t, divert = table["time"], table["v(xlim.divert)"]
+            found = count_pulses(t, divert, self.level, FIRST_EDGE, pulse_end)
+            false_trips += found
+            for time, _, _ in strikes:
+                diverts.append(count_pulses(t, divert, self.level, time - 0.05e-9, time + SETTLE - 0.5e-9))
+                missed_trips += diverts[-1] == 0
+            spice.progress(f"seed {seed}: {len(offsets)} devices offset, {found} false trips; "
+                           f"totals {false_trips} false, {missed_trips} missed")
+        return {"false_trips": false_trips, "missed_trips": missed_trips, "seeds": len(SEEDS),
+                "sigma_one_fin_mv": mismatch.SIGMA_ONE_FIN * 1e3, "seed_diverts_max": max(diverts)}
+
+
+def main():
+    try:
+        bench = Bench()
+        figures = bench.nominal()
+        figures.update(bench.seeds())
+        figures["diverts_max"] = max(figures["diverts_max"], figures.pop("seed_diverts_max"))
+        figures["retries"] = bench.retries
+    except (spice.SimulationError, BenchError, mismatch.MismatchError, wave.WaveformError) as failure:
+        print(f"strike bench failed: {failure}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    bench.tally.print_totals()
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

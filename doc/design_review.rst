@@ -1,0 +1,113 @@
+Design review
+=============
+
+The plan was reviewed before design work by reading and hand calculation, without simulation. Each finding
+below names the case that fails, its severity, the fix taken into the design and the test or run that covers it.
+The last column says whether that test or run has been run on the current design. A second reading of the plan
+added the cases S1 and S2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 6 26 24 10
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Run
+   * - R1
+     - The first loop table left out the third pole. With C2 1.8 pF and C1 27 pF the pole sat 2.6 times above
+       crossover and peaking reached 1.57 dB at ff.
+     - high
+     - R 9.5 kOhm, C1 50 pF, C2 1.2 pF, sized on the third-order loop with a 2 ns sampling delay.
+     - ``tests/test_loopfilter.py`` with the known answers of the first cut (5.30 MHz and 1.18 dB, and 4.24 MHz
+       and 0.81 dB without C2), and the model bench at ff.
+     - RUN_R1
+   * - R2
+     - The lowest band missed 3.0 GHz at ff, because res_scale 0.8 raises the ring's bias current and cap_scale
+       0.8 raises the band frequency, so N = 12 ended in cal_fail.
+     - high
+     - Coverage targets beyond the range at the extreme corners, at both temperature ends, and tuning of at least
+       11 % either side of each band centre.
+     - Ring bench rows range_low, range_high and band_overlap at every corner and temperature. The ramp-bench
+       case at ff with N = 12 comes with the logic.
+     - RUN_R2
+   * - R3
+     - The strike counter had no input. A divert lasts under a nanosecond, so a synchronised level would catch
+       about one strike in five.
+     - medium
+     - The limiter flips divert_toggle on each divert and the logic counts its changes.
+     - The toggle is in the limiter and is probed by the strike bench. The cocotb cases (100 diverts, saturation
+       at 255) come with the logic.
+     - RUN_R3
+   * - R4
+     - A corrector benched at 4.5 GHz alone passes with too little range for 3.0 GHz.
+     - medium
+     - The corrector bench runs 35 % and 65 % input duty at both 3.0 and 4.5 GHz with every seed.
+     - Corrector bench.
+     - not run: the corrector bench is not built yet
+   * - R5
+     - Bias noise reaches the ring through its fixed leg, about 10 ps rms from the reference resistor alone.
+     - medium
+     - An RC low-pass below 100 kHz on the fixed-leg bias, a 16 us wait in the sequencer, a bias line in the
+       jitter budget, and the real bias block in the ring's noise deck.
+     - The low-pass is in the ring cell and in every transistor run. The jitter bench share comes with the model.
+     - RUN_R5
+   * - R6
+     - The limiter could trip again when it released, and the model took only the charge before the divert.
+     - medium
+     - A divert latch holds the divert 2 ns after the last trip, the buffer restores vhold within it, and the
+       model takes the whole charge left on C2.
+     - Strike bench figures diverts_max (row strike_single_divert) and charge_fc.
+     - RUN_R6
+   * - R7
+     - Lock detection could not see cycle slips, because one slip moves a 4096-cycle count by 1/16 of a count.
+     - medium
+     - A phase check of the reference cycle, modulo 16, in which fb_slow rises.
+     - cocotb case with the ring pinned 0.3 % short.
+     - not run: the logic is not written yet
+   * - R8
+     - A change of divide ratio stranded the loop, and with auto_recal set an unreachable target cycled without
+       end.
+     - medium
+     - A write to DIV or enable rising starts a search, cal_fail is sticky, and auto_recal starts no search while
+       it is set.
+     - cocotb cases for the ratio change and the unreachable target.
+     - not run: the logic is not written yet
+   * - R9
+     - The whole transistor loop might not fit 25 minutes a corner.
+     - high
+     - Time a 40 ns slice of the whole deck first and choose the whole run or the two-run form.
+     - ``make slice`` and the lock bench's steps and cpu_s.
+     - RUN_R9
+   * - R10
+     - The first CPU budget could not meet the 30-minute CI aim.
+     - high
+     - Lean benches that measure only what each needs, faults aimed at short benches, a restated budget.
+     - Every bench prints steps and cpu_s, and rows of the project's configuration bound the steps.
+     - RUN_R10
+   * - R11
+     - Ten transistor cycles of the two-run form could not supply a residual over the last 20.
+     - medium
+     - The transistor run lasts at least 30 reference cycles and the last 20 are judged.
+     - Row lock_cycles.
+     - RUN_R11
+   * - S1
+     - Band search measures at mid-window only. A ring that reaches 4.8 GHz at the top of the window at ss
+       centres band 15 near 4.32 GHz, so N = 18 reads 246 counts against 256 and reports cal_fail while the loop
+       could lock, and auto_recal is then blocked. Band 0 at ff fails the same way for N = 12.
+     - medium
+     - Band 0 at mid-window below 3.0 GHz and band 15 at mid-window above 4.5 GHz, at every corner and both
+       temperature ends.
+     - Rows band_search_low and band_search_high of the ring bench.
+     - RUN_S1
+   * - S2
+     - The normal pump current leaves only 50 mV of margin to the 100 mV trip. Comparator pairs, the 2 Ip replica
+       and the pump mirror together can exceed it at 3 sigma, and a false trip throws away a correction. No bench
+       applied mismatch to the limiter.
+     - medium
+     - The whole trip margin is budgeted, including the replica, the pump mirror and every comparator pair.
+     - Strike bench mismatch seeds with a full-length UP and DN pulse that must not trip and strikes that must,
+       rows strike_false_trips, strike_missed_trips and strike_seeds.
+     - RUN_S2

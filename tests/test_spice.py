@@ -1,0 +1,96 @@
+import pytest
+
+import spice
+
+GOOD_LOG = """Circuit: divider check
+x_out               =  3.500000e-01
+f = 9.833752e+09
+Total iterations = 10963
+Accepted timepoints = 4008
+"""
+
+
+def test_parse_log_reads_values_and_counts():
+    run = spice.parse_log("check", GOOD_LOG)
+    assert run.value("x_out") == pytest.approx(0.35)
+    assert run.value("f") == pytest.approx(9.833752e9)
+    assert run.steps == 4008
+    assert run.iterations == 10963
+
+
+@pytest.mark.parametrize("line", [
+    "doAnalyses: TRAN:  Timestep too small; time = 1e-10",
+    "ngspice.c: run simulation(s) aborted",
+    "Error: measure  t1  tran  failed!",
+    "Error on line 12 : unknown subckt",
+    "meas tran t1 when v(a)=0.35 rise=5 failed!",
+    "doAnalyses: iteration limit reached",
+])
+def test_parse_log_refuses_failures(line):
+    with pytest.raises(spice.SimulationError):
+        spice.parse_log("check", GOOD_LOG + line + "\n")
+
+
+def test_parse_log_accepts_recovered_gmin_stepping():
+    recovered = "Warning: singular matrix:  check node xb.n1\nWarning: Dynamic gmin stepping failed\n" \
+                "Note: Starting true gmin stepping\nNote: True gmin stepping completed\n"
+    assert spice.parse_log("check", recovered + GOOD_LOG).steps == 4008
+
+
+def test_parse_log_needs_the_usage_report():
+    with pytest.raises(spice.SimulationError):
+        spice.parse_log("check", "x_out = 0.35\n")
+
+
+def test_missing_value_fails():
+    run = spice.parse_log("check", GOOD_LOG)
+    with pytest.raises(spice.SimulationError):
+        run.value("absent")
+
+
+def test_read_table(tmp_path):
+    path = tmp_path / "out.txt"
+    path.write_text(" time v(a) v(b)\n 0 0.1 0.2\n 1e-9 0.3 0.4\n 2e-9 0.5 0.6\n")
+    table = spice.read_table(path)
+    assert list(table) == ["time", "v(a)", "v(b)"]
+    assert table["v(b)"][2] == pytest.approx(0.6)
+
+
+def test_read_table_refuses_garbled_and_missing(tmp_path):
+    path = tmp_path / "out.txt"
+    path.write_text(" time v(a)\n 0 0.1\n 1e-9 x\n 2e-9 0.5\n")
+    with pytest.raises(spice.SimulationError):
+        spice.read_table(path)
+    path.write_text(" time v(a)\n 0 0.1 0.3\n 1e-9 0.2\n 2e-9 0.5\n")
+    with pytest.raises(spice.SimulationError):
+        spice.read_table(path)
+    path.write_text(" 0 0.1 0 0.3\n 1e-9 0.2 1e-9 0.1\n 2e-9 0.5 2e-9 0.4\n")
+    with pytest.raises(spice.SimulationError):
+        spice.read_table(path)
+    with pytest.raises(spice.SimulationError):
+        spice.read_table(tmp_path / "absent.txt")
+
+
+def test_environment_must_be_set(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    with pytest.raises(spice.SimulationError):
+        spice.header()
+
+
+def test_run_divider_deck(tmp_path):
+    deck = """* divider check
+V1 a 0 0.7
+R1 a b 1k
+R2 b 0 3k
+.control
+op
+let x_out = v(b)
+print x_out
+tran 1p 10p
+rusage all
+.endc
+.end
+"""
+    run = spice.run(deck, tmp_path, "divider")
+    assert run.value("x_out") == pytest.approx(0.525, rel=1e-6)
+    assert run.steps > 0

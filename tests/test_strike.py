@@ -1,0 +1,237 @@
+import math
+import os
+import shutil
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+import spice
+import strike
+
+ROOT = Path(__file__).resolve().parent.parent
+RISE, FALL = 5e-12, 200e-12
+
+
+def points_arrays(points):
+    t, i = zip(*points)
+    return np.array(t), np.array(i)
+
+
+def test_strike_peak_is_one_milliamp_or_twenty_ip():
+    assert strike.strike_peak(10e-6) == pytest.approx(1e-3)
+    assert strike.strike_peak(80e-6) == pytest.approx(1.6e-3)
+
+
+def test_strike_amplitude_gives_the_requested_peak():
+    amplitude = strike.strike_amplitude(1e-3)
+    t = np.linspace(0, 1e-9, 200001)
+    wave = amplitude * (np.exp(-t / FALL) - np.exp(-t / RISE))
+    assert wave.max() == pytest.approx(1e-3, rel=1e-6)
+    assert amplitude * (FALL - RISE) == pytest.approx(219.8e-15, rel=1e-3)
+
+
+def test_strike_amplitude_rejects_swapped_time_constants():
+    with pytest.raises(ValueError):
+        strike.strike_amplitude(1e-3, rise=FALL, fall=RISE)
+
+
+def test_strike_points_carry_peak_charge_and_sign():
+    t, i = points_arrays(strike.strike_points(2e-9, 1e-3))
+    assert np.all(np.diff(t) > 0)
+    assert i.max() == pytest.approx(1e-3, rel=0.005)
+    assert t[np.argmax(i)] - 2e-9 == pytest.approx(19e-12, abs=1.5e-12)
+    assert np.sum((i[1:] + i[:-1]) * np.diff(t)) / 2 == pytest.approx(219.8e-15, rel=0.005)
+    t, i = points_arrays(strike.strike_points(2e-9, -2e-3))
+    assert i.min() == pytest.approx(-2e-3, rel=0.005)
+    assert i.max() == 0
+
+
+def test_pwl_clock_edges():
+    text = strike.pwl([(1e-9, 3e-9)], 0.7, edge=20e-12)
+    values = [float(word) for word in text.split()]
+    assert values[:2] == [0.0, 0.0]
+    assert values[2:4] == [pytest.approx(0.99e-9), 0.0]
+    assert values[4:6] == [pytest.approx(1.01e-9), 0.7]
+    assert values[-2:] == [pytest.approx(3.01e-9), 0.0]
+
+
+def test_pwl_rejects_overlapping_pulses():
+    with pytest.raises(strike.BenchError):
+        strike.pwl([(1e-9, 3e-9), (2.9e-9, 4e-9)], 0.7)
+
+
+def test_disturbance_against_a_run_on_another_grid():
+    t_ref = np.linspace(0, 10e-9, 1001)
+    v_ref = 0.35 + 0.01 * np.sin(t_ref / 1e-9)
+    t = np.linspace(0, 10e-9, 737)
+    bump = 0.02 * np.exp(-((t - 5e-9) / 0.2e-9) ** 2)
+    v = 0.35 + 0.01 * np.sin(t / 1e-9) - bump
+    assert strike.disturbance(t, v, t_ref, v_ref, 4e-9) == pytest.approx(0.02, rel=0.01)
+    assert strike.disturbance(t, v, t_ref, v_ref, 7e-9) < 1e-3
+
+
+def test_disturbance_needs_a_covering_reference():
+    t = np.linspace(0, 10e-9, 11)
+    with pytest.raises(strike.BenchError):
+        strike.disturbance(t, t * 0, t[:6], t[:6] * 0, 1e-9)
+
+
+def test_integral_of_known_currents():
+    t = np.linspace(0, 10e-9, 101)
+    assert strike.integral(t, np.full_like(t, 1e-6), 2e-9, 7e-9) == pytest.approx(5e-15)
+    assert strike.integral(t, np.full_like(t, -2e-6), 2.05e-9, 3.05e-9) == pytest.approx(-2e-15)
+    ramp = 1e-6 * t / 10e-9
+    assert strike.integral(t, ramp, 0, 10e-9) == pytest.approx(5e-15)
+
+
+def test_integral_rejects_a_window_outside_the_run():
+    t = np.linspace(0, 10e-9, 101)
+    with pytest.raises(strike.BenchError):
+        strike.integral(t, t * 0, 2e-9, 11e-9)
+
+
+def pulse_train(starts, width, stop=20e-9, high=0.7):
+    t = np.linspace(0, stop, 20001)
+    v = np.zeros_like(t)
+    for start in starts:
+        v[(t >= start) & (t < start + width)] = high
+    return t, v
+
+
+def test_count_pulses_counts_separate_diverts():
+    t, v = pulse_train([2e-9, 6e-9, 11e-9], 1e-9)
+    assert strike.count_pulses(t, v, 0.35, 1e-9) == 3
+    assert strike.count_pulses(t, v, 0.35, 1e-9, 7e-9) == 2
+    assert strike.count_pulses(t, v, 0.35, 12e-9) == 0
+
+
+def test_count_pulses_rejects_a_high_start():
+    t, v = pulse_train([2e-9], 3e-9)
+    with pytest.raises(strike.BenchError):
+        strike.count_pulses(t, v, 0.35, 3e-9)
+
+
+def test_count_changes_counts_both_edges():
+    t, v = pulse_train([2e-9, 6e-9], 1e-9)
+    assert strike.count_changes(t, v, 0.35, 1e-9) == 4
+    assert strike.count_changes(t, v, 0.35, 4e-9) == 2
+
+
+def test_ratio_takes_the_worst_case_in_either_order():
+    kept = {(1, 0): 5e-3, (-1, 0): 9e-3}
+    removed = {(1, 0): 50e-3, (-1, 0): 180e-3}
+    assert strike.ratio_pct(kept, removed) == pytest.approx(10.0)
+    kept = {(1, 0): 9e-3, (-1, 0): 5e-3}
+    removed = {(1, 0): 180e-3, (-1, 0): 50e-3}
+    assert strike.ratio_pct(kept, removed) == pytest.approx(10.0)
+
+
+def test_ratio_rejects_unmatched_or_empty_cases():
+    with pytest.raises(strike.BenchError):
+        strike.ratio_pct({(1, 0): 1e-3}, {(1, 1): 1e-1})
+    with pytest.raises(strike.BenchError):
+        strike.ratio_pct({(1, 0): 1e-3}, {(1, 0): 0.0})
+    with pytest.raises(strike.BenchError):
+        strike.ratio_pct({}, {})
+
+
+def sense_and_divert(polarity):
+    t = np.linspace(0, 6e-9, 60001)
+    sense = polarity * 0.3 * np.clip((t - 1e-9) / 0.2e-9, 0, 1) * np.exp(-np.clip(t - 1.2e-9, 0, None) / 0.5e-9)
+    divert = np.where((t > 1.1e-9) & (t < 4.2e-9), 0.7, 0.0)
+    return t, sense, divert
+
+
+@pytest.mark.parametrize("polarity", [1, -1])
+def test_trip_delay_and_hold_of_a_known_divert(polarity):
+    t, sense, divert = sense_and_divert(polarity)
+    crossing = 1e-9 + 0.2e-9 / 3
+    release = 1.2e-9 + 0.5e-9 * math.log(3)
+    assert strike.trip_delay(t, sense, divert, 0.35) == pytest.approx(1.1e-9 - crossing, abs=2e-13)
+    assert strike.hold_time(t, sense, divert, 0.35) == pytest.approx(4.2e-9 - release, abs=2e-13)
+
+
+def test_trip_delay_needs_a_divert():
+    t, sense, divert = sense_and_divert(1)
+    with pytest.raises(strike.BenchError):
+        strike.trip_delay(t, sense, divert * 0, 0.35)
+    with pytest.raises(strike.BenchError):
+        strike.trip_delay(t, sense * 0.1, divert, 0.35)
+
+
+def test_threshold_at_trip_reads_the_ramp():
+    t = np.linspace(0, 4e-9, 4001)
+    sense = 0.05e9 * t
+    divert = np.where(t > 2.1e-9, 0.7, 0.0)
+    assert strike.threshold_at_trip(t, sense, divert, 0.35) == pytest.approx(0.105, abs=1e-4)
+    with pytest.raises(strike.BenchError):
+        strike.threshold_at_trip(t, sense, divert * 0, 0.35)
+
+
+def test_defined_cells_reads_subckt_names():
+    text = "* x\n.subckt ChargePump a b\n.ends\n .SUBCKT limiter c\n.ends\n"
+    assert strike.defined_cells(text) == {"chargepump", "limiter"}
+
+
+CELLS = {"chargepump", "limiter", "bias", "filter"}
+
+
+def test_deck_drives_the_pump_directly_without_a_pfd():
+    text = strike.Deck("header.sp", "netlist.sp", CELLS, 0.7).build(10e-9, True, [(5e-9, 1e-3, -1)])
+    assert ".subckt refbuf" not in text
+    assert "Xpfd" not in text
+    assert "Vup up_src 0 PWL(" in text
+    assert "Xbias ib_cp ib_lim ib_ring ib_dcc vdd 0 bias" in text
+    assert "Xcp up dn cp_en pump_out vhold" in text
+    assert "Istrike0 0 pump_out PWL(" in text
+
+
+def test_deck_adds_a_refbuf_stand_in_only_beside_a_real_pfd():
+    text = strike.Deck("header.sp", "netlist.sp", CELLS | {"pfd"}, 0.7).build(10e-9, True)
+    assert ".subckt refbuf" in text
+    assert "Xpfd ref fb up dn vdd 0 pfd" in text
+    text = strike.Deck("header.sp", "netlist.sp", CELLS | {"pfd", "refbuf"}, 0.7).build(10e-9, True)
+    assert ".subckt refbuf" not in text
+
+
+def test_deck_feeds_fb_late_for_a_phase_error():
+    text = strike.Deck("header.sp", "netlist.sp", CELLS | {"pfd", "refbuf"}, 0.7).build(10e-9, True, fb_delays=[1e-9])
+    fb = [float(word) for word in text.split("Vfb fb_src 0 PWL(")[1].split(")")[0].split()]
+    ref = [float(word) for word in text.split("Vref ref_src 0 PWL(")[1].split(")")[0].split()]
+    assert fb[2] - ref[2] == pytest.approx(1e-9)
+
+
+def test_deck_releases_preset_and_pump_after_the_first_edge():
+    text = strike.Deck("header.sp", "netlist.sp", CELLS, 0.7).build(10e-9, True)
+    drop = [float(word) for word in text.split("Vpreset vdd vc_preset PWL(")[1].split(")")[0].split()]
+    enable = [float(word) for word in text.split("Vcpen cp_en 0 PWL(")[1].split(")")[0].split()]
+    assert drop[1] == 0 and enable[1] == 0
+    assert drop[-1] == pytest.approx(0.7) and enable[-1] == pytest.approx(0.7)
+    assert strike.FIRST_EDGE < drop[-2] <= enable[-2] < strike.FIRST_EDGE + strike.PERIOD / 2
+
+
+def test_deck_without_limiter_pumps_into_vctrl():
+    deck = strike.Deck("header.sp", "netlist.sp", CELLS, 0.7)
+    text = deck.build(10e-9, False, [(5e-9, 1e-3, 1)])
+    assert "Xcp up dn cp_en vctrl vhold" in text
+    assert "Xlim vctrl vctrl vhold" in text
+    assert "Istrike0 0 vctrl PWL(" in text
+    assert "Cw_pump_out" not in text
+
+
+def test_short_deck_runs_in_ngspice(tmp_path):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    models = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7/models/ngspice/7nm_TT.pm"
+    header = tmp_path / "header.sp"
+    header.write_text(f".include {models}\n.temp 25\n.param vdd=0.7 res_scale=1 cap_scale=1 wire_scale=1\n")
+    netlist = tmp_path / "netlist.sp"
+    netlist.write_text("".join((ROOT / f"cells/{cell}.sp").read_text() for cell in sorted(CELLS)))
+    deck = strike.Deck(header, netlist, CELLS, 0.7)
+    text = deck.build(1.2e-9, True, [(0.5e-9, 1e-3, 1)])
+    run = spice.run(text, tmp_path / "short", "short")
+    table = spice.read_table(tmp_path / "short" / "run.txt")
+    assert run.steps > 50
+    assert strike.count_pulses(table["time"], table["v(xlim.divert)"], 0.35, 0.4e-9) == 1
+    assert abs(table["i(vibcp)"][0]) == pytest.approx(10e-6, rel=0.1)
