@@ -11,6 +11,7 @@ import numpy as np
 
 import spice
 import wave
+from ring import DIVIDER_INPUT
 
 ROOT = Path(__file__).resolve().parent.parent
 TOP = ROOT / "cells" / "rowvane.sp"
@@ -19,6 +20,8 @@ LIMITS = ROOT / "signoff" / "rowvane.limits.toml"
 BLOCKS = ("refbuf", "pfd", "chargepump", "limiter", "filter", "ring", "ringbuf", "divider", "bias", "dcc")
 FRONT_END = ("refbuf", "pfd", "chargepump", "limiter", "filter", "bias")
 RING_PATH = ("ring", "ringbuf", "divider", "dcc", "bias")
+TUNING_PATH = ("ring", "ringbuf", "dcc", "bias")
+DIGITAL = ("refbuf", "pfd", "divider")
 
 REFERENCE_HZ = 250e6
 RATIO = 18
@@ -26,7 +29,9 @@ DIVIDER_SELECT = {12: (0, 0), 14: (1, 0), 16: (0, 1), 18: (1, 1)}
 JUDGED_CYCLES = 20
 TRANSISTOR_CYCLES = 36
 INITIAL_ERROR_S = 600e-12
-SETTLE_S = 1.5e-6
+SETTLE_S = 1.0e-6
+RING_STEP = "4p"
+SETTLE_STEP = "10p"
 SOURCE_OHMS = 1000
 SIGN_THRESHOLD_S = 1e-12
 
@@ -176,6 +181,17 @@ def top_body(keep):
     return instances + [line for line in loads if line.split()[1] in nets]
 
 
+def held_levels(table, blocks, body, per_line=6):
+    """.ic lines from the last sample of each node inside the named blocks."""
+    prefixes = tuple(f"{line.split()[0].lower()}." for line in body
+                     if line.split() and line.split()[-1] in blocks and line[0] in "xX")
+    values = [f"v({name})={column[-1]:.4f}" for name, column in table.items()
+              if name.lower().startswith(prefixes) and "#" not in name]
+    if not values:
+        raise BenchError("the digital run left no node of the named blocks")
+    return [".ic " + " ".join(values[index:index + per_line]) for index in range(0, len(values), per_line)]
+
+
 def place(keep):
     """The kept blocks of rowvane with their wire loads and the loads of their outputs."""
     blocks = top_body(keep)
@@ -210,16 +226,27 @@ def reference_clock(first_edge, vdd, held=False):
             f"Rref ref_source ref_in {SOURCE_OHMS}"]
 
 
+def tuning_path():
+    """Ring, buffer, corrector and bias, with the divider's clocked input devices in place of the divider.
+
+    The ring's frequency does not depend on what lies past the buffer, and the divider would double the time of
+    every tuning run and make its operating point hard to find.
+    """
+    return place(TUNING_PATH) + [DIVIDER_INPUT, "Xdivider_input ck_div fb vdd vss divider_input"]
+
+
 def ring_start(vdd):
     """Phases held apart for the operating point, so the enabled ring starts at once.
 
     ring_en stays high from the start, because its bias low-pass takes microseconds to charge after an enable.
     """
-    return [f".ic v(ph1)=0 v(ph2)={vdd} v(ph3)=0"]
+    return [f".ic v(ph1)={vdd} v(ph2)=0 v(ph3)={vdd}"]
 
 
 def assemble(title, body, control, header, netlist, behavioural=False):
-    lines = [f"* {title}", f".include {header}", f".include {netlist}"]
+    # Shunt every node with 1 TOhm so that nodes between off devices leave no singular matrix
+    # Skip gmin stepping, which never converges with flip-flops in the deck, and go to source stepping
+    lines = [f"* {title}", f".include {header}", f".include {netlist}", ".options rshunt=1e12 gminsteps=0"]
     if behavioural:
         lines.append(f".include {BEHAVIOURAL}")
     return "\n".join(lines + body + [".control"] + control + ["rusage all", ".endc", ".end", ""])
@@ -231,6 +258,7 @@ class Loop:
     def __init__(self, header, netlist, folder, vdd, tally):
         self.header, self.netlist, self.folder = header, netlist, Path(folder)
         self.vdd, self.tally = vdd, tally
+        self.hints = None
 
     def run(self, name, body, control, behavioural=False):
         deck = assemble(name, body, control, self.header, self.netlist, behavioural)
@@ -239,9 +267,9 @@ class Loop:
     def ring_frequency(self, band, vctrl, name, cycles=12):
         """Ring frequency at a fixed vctrl, loaded as in the loop."""
         stop = 0.6e-9 + (cycles + 2) / 3.0e9
-        body = (place(RING_PATH) + supplies(self.vdd) + logic_ties(band, RATIO) + ring_start(self.vdd)
+        body = (tuning_path() + supplies(self.vdd) + logic_ties(band, RATIO) + ring_start(self.vdd)
                 + [f"Vctrl vctrl 0 {vctrl:.6f}"])
-        control = [f"tran 1p {stop:.4e} 0 2p", f"wrdata {name}.txt v(ph1)"]
+        control = [f"tran {RING_STEP} {stop:.4e}", f"wrdata {name}.txt v(ph1)"]
         self.run(name, body, control)
         table = spice.read_table(self.folder / f"{name}.txt")
         t, v = table["time"], table["v(ph1)"]
@@ -275,9 +303,9 @@ class Loop:
     def sweep(self, band, name="sweep", ramp=20e-9, start=0.5e-9):
         """Ring frequency against vctrl from one slow ramp across the window."""
         low, high = 0.3 * self.vdd, 0.7 * self.vdd
-        body = (place(RING_PATH) + supplies(self.vdd) + logic_ties(band, RATIO) + ring_start(self.vdd)
+        body = (tuning_path() + supplies(self.vdd) + logic_ties(band, RATIO) + ring_start(self.vdd)
                 + [f"Vctrl vctrl 0 PWL(0 {low:.6f} {start:.4e} {low:.6f} {start + ramp:.4e} {high:.6f})"])
-        control = [f"tran 1p {start + ramp:.4e} 0 2p", f"wrdata {name}.txt v(ph1) v(vctrl)"]
+        control = [f"tran {RING_STEP} {start + ramp:.4e}", f"wrdata {name}.txt v(ph1) v(vctrl)"]
         self.run(name, body, control)
         table = spice.read_table(self.folder / f"{name}.txt")
         t = table["time"]
@@ -314,17 +342,40 @@ class Loop:
                    f"c2={c2:.9g} c3={c3:.9g}"]
                 + [f".ic v(vctrl)={preset:.6f} v({filter_node})={preset:.6f} v({hold_node})={preset:.6f} "
                    f"v(xvco.phase)={-first_feedback * REFERENCE_HZ:.9f}"])
-        control = [f"tran 20p {SETTLE_S:.4e}",
+        control = [f"tran {SETTLE_STEP} {SETTLE_S:.4e}",
                    f"wrdata settle.txt v(ref_in) v(ref) v(fb) v(vctrl) v({filter_node}) v({hold_node})"]
         self.run("settle", body, control, behavioural=True)
         return spice.read_table(self.folder / "settle.txt")
+
+    def digital_state(self, band):
+        """Initial levels for the PFD and divider nodes, from a short run of the digital blocks alone.
+
+        The flip-flops hold state, so the whole deck's operating point finds no solution unless their nodes are
+        held. The run clocks nothing: ck_div stays high, as the ring's start clamp leaves it. The PFD gets its
+        own feedback input here, pulsed together with the reference, so that it ends idle.
+        """
+        if self.hints is None:
+            pulse = f"PULSE(0 {self.vdd} 1.5n 20p 20p 0.5n 10n)"
+            blocks = [line.replace(" fb ", " fb_pulse ") if line.startswith("Xpfd ") else line
+                      for line in place(DIGITAL)]
+            body = (blocks + supplies(self.vdd) + logic_ties(band, RATIO)
+                    + [f"Vref ref_source 0 {pulse}", f"Rref ref_source ref_in {SOURCE_OHMS}",
+                       f"Vfb fb_source 0 {pulse}", f"Rfb fb_source fb_pulse {SOURCE_OHMS}",
+                       f"Vck ck_div 0 {self.vdd}"])
+            self.run("digital", body, ["tran 2p 3n uic", "wrdata digital.txt all"])
+            table = spice.read_table(self.folder / "digital.txt")
+            for output in ("up", "dn"):
+                if table[output][-1] > self.vdd / 2:
+                    raise BenchError(f"the PFD's {output} output is still high after its reset pulse")
+            self.hints = held_levels(table, DIGITAL, top_body(DIGITAL))
+        return self.hints
 
     def first_feedback(self, band, state):
         """Time of the first feedback edge of the transistor ring and divider from the preset state."""
         body = (place(RING_PATH + ("refbuf", "pfd")) + supplies(self.vdd) + logic_ties(band, RATIO)
                 + ring_start(self.vdd) + reference_clock(0, self.vdd, held=True)
-                + [f"Vctrl vctrl 0 {state['vctrl']:.6f}"])
-        control = ["tran 1p 8n 0 2p", "wrdata prerun.txt v(fb)"]
+                + [f"Vctrl vctrl 0 {state['vctrl']:.6f}"] + self.digital_state(band))
+        control = [f"tran {RING_STEP} 8n", "wrdata prerun.txt v(fb)"]
         self.run("prerun", body, control)
         table = spice.read_table(self.folder / "prerun.txt")
         edges = wave.crossings(table["time"], table["v(fb)"], self.vdd / 2)
@@ -336,10 +387,10 @@ class Loop:
                     name="transistors"):
         stop = first_reference + (cycles + 0.5) / REFERENCE_HZ
         body = (place(BLOCKS) + supplies(self.vdd) + logic_ties(band, RATIO) + ring_start(self.vdd)
-                + reference_clock(first_reference, self.vdd)
+                + reference_clock(first_reference, self.vdd) + self.digital_state(band)
                 + [f".ic v(vctrl)={state['vctrl']:.6f} v({filter_node})={state['filter']:.6f} "
                    f"v({hold_node})={state['hold']:.6f}"])
-        control = [f"tran 2p {stop:.4e}",
+        control = [f"tran {RING_STEP} {stop:.4e}",
                    f"wrdata {name}.txt v(ref_in) v(ref) v(fb) v(ph1) v(vctrl) v(up) v(dn) i(Vdd)"]
         self.run(name, body, control)
         return spice.read_table(self.folder / f"{name}.txt")

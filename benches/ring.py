@@ -19,7 +19,7 @@ SOURCE_OHMS = 1000
 FIRST_GUESS_HZ = (1.5e9, 3.2e9)
 TOP_OVER_BOTTOM = 1.5
 NEXT_BAND = 1.15
-REQUIRED_CELLS = ("ring", "ringbuf")
+REQUIRED_CELLS = ("ring", "ringbuf", "dcc", "bias")
 
 # Load ck_div with a copy of the divider's clocked input devices (8 fins), not the whole divider. The
 # ring's frequency does not depend on what lies past the buffer, and the divider's 194 devices would
@@ -29,23 +29,6 @@ Ninput_p fb ck vdd vdd pmos_lvt l=20n nfin=4 asej=4.8e-15 adej=4.8e-15 psej=3.52
 Ninput_n fb ck vss vss nmos_lvt l=20n nfin=4 asej=4.8e-15 adej=4.8e-15 psej=3.52e-7 pdej=3.52e-7
 .ends divider_input
 """
-
-# Stand in for cells not yet in the netlist
-STAND_INS = {
-    "dcc": """.subckt dcc ck_in dcc_en ib_dcc clk_spine vdd vss
-Nload_p clk_spine ck_in vdd vdd pmos_lvt l=20n nfin=2 asej=2.4e-15 adej=2.4e-15 psej=1.76e-7 pdej=1.76e-7
-Nload_n clk_spine ck_in vss vss nmos_lvt l=20n nfin=2 asej=2.4e-15 adej=2.4e-15 psej=1.76e-7 pdej=1.76e-7
-Nbias_diode ib_dcc ib_dcc vdd vdd pmos_lvt l=40n nfin=2 asej=2.4e-15 adej=2.4e-15 psej=1.76e-7 pdej=1.76e-7
-.ends dcc
-""",
-    "bias": """.subckt bias ib_cp ib_lim ib_ring ib_dcc vdd vss
-Ibias_cp ib_cp vss {10u/res_scale}
-Ibias_lim ib_lim vss {10u/res_scale}
-Ibias_ring ib_ring vss {10u/res_scale}
-Ibias_dcc ib_dcc vss {10u/res_scale}
-.ends bias
-""",
-}
 
 WIRES = ["ph1", "ph2", "ph3", "ck_div", "ck_dcc", "band0", "band1", "band2", "band3", "ring_en", "ib_ring",
          "ib_dcc", "dcc_en", "fb", "clk_spine"]
@@ -125,12 +108,10 @@ def defined_cells(netlist_text):
     return {name.lower() for name in re.findall(r"^\s*\.subckt\s+(\S+)", netlist_text, re.I | re.M)}
 
 
-def stand_ins(netlist_text):
-    cells = defined_cells(netlist_text)
-    missing = [name for name in REQUIRED_CELLS if name not in cells]
+def check_cells(netlist_text):
+    missing = [name for name in REQUIRED_CELLS if name not in defined_cells(netlist_text)]
     if missing:
         raise BenchError(f"the netlist defines no {', '.join(missing)}")
-    return [name for name in STAND_INS if name not in cells]
 
 
 def ties(band, vdd_node="vdd", vss_node="vss"):
@@ -140,9 +121,9 @@ def ties(band, vdd_node="vdd", vss_node="vss"):
     return [f"Rtie_{name} {name} {vdd_node if level else vss_node} {SOURCE_OHMS}" for name, level in levels.items()]
 
 
-def deck(name, band, fraction, vdd, stop, step, header, netlist, replaced):
+def deck(name, band, fraction, vdd, stop, step, header, netlist):
     lines = [f"* Ring bench, band {band}, vctrl {fraction}*vdd", f".include {header}", f".include {netlist}"]
-    lines += [DIVIDER_INPUT] + [STAND_INS[cell] for cell in replaced]
+    lines += [DIVIDER_INPUT]
     lines += [
         "Xring vctrl band0 band1 band2 band3 ring_en ib_ring ph1 ph2 ph3 vdd vss ring",
         "Xringbuf ph1 ph2 ph3 ck_div ck_dcc vdd vss ringbuf",
@@ -167,14 +148,12 @@ def deck(name, band, fraction, vdd, stop, step, header, netlist, replaced):
 class Bench:
     def __init__(self, header, netlist, folder, vdd, tally):
         self.header, self.netlist, self.folder, self.vdd, self.tally = header, netlist, folder, vdd, tally
-        self.replaced = stand_ins(netlist.read_text())
-        for cell in self.replaced:
-            spice.progress(f"no {cell} cell in the netlist, so a stand-in is used")
+        check_cells(netlist.read_text())
 
     def frequency(self, band, fraction, slowest, fastest):
         name = f"band{band:02d}_{round(fraction * 100):02d}"
         stop, step = run_length(slowest, fastest)
-        text = deck(name, band, fraction, self.vdd, stop, step, self.header, self.netlist, self.replaced)
+        text = deck(name, band, fraction, self.vdd, stop, step, self.header, self.netlist)
         self.tally.add(spice.run(text, self.folder, name))
         table = spice.read_table(self.folder / f"{name}.txt")
         try:

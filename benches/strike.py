@@ -21,12 +21,13 @@ PHASE_ERROR = 1e-9
 THRESHOLD = 0.1
 FIRST_EDGE = 0.2e-9
 SETTLE = 5e-9
-MAX_STEP = 20e-12
+MAX_STEP = 10e-12
 SETTLE_REMOVED = 2e-9
 PRESET_END = 0.5e-9
 PUMP_ON = 0.6e-9
-SWEEP_STEP = 1e-3
-SWEEP_SHUNTS = (1e8, 1e7, 1e9)
+SWEEPS = ((1e-3, 1e8), (0.5e-3, 1e8), (2e-3, 1e8), (1e-3, 1e7), (0.5e-3, 1e9), (1e-3, 1e9))
+EDGE_STEP = 2.5e-12
+EDGE_SETTLE = 100e-12
 REQUIRED_CELLS = ("chargepump", "limiter", "bias", "filter")
 MISMATCH_CELLS = ("chargepump", "limiter", "pfd", "bias")
 
@@ -86,12 +87,21 @@ def strike_points(time, peak, rise=RISE, fall=FALL):
 
 
 def pwl(edges, vdd, edge=EDGE):
-    """PWL points of a clock from (rise, fall) times; the first rise must be after one edge time."""
+    """PWL points of a clock from (rise, fall) times; the first rise must be after one edge time.
+
+    Flat points follow each rising edge EDGE_STEP apart, so that the time step stays short while the PFD
+    and pump switch. Longer steps there reach the NaN of the kit's devices at the cold corner.
+    """
     points = [(0.0, 0.0)]
     for rise, fall in edges:
         if rise <= points[-1][0] + edge or fall <= rise + edge:
             raise BenchError(f"clock edges out of order near {rise:.4g} s")
-        points += [(rise - edge / 2, 0.0), (rise + edge / 2, vdd), (fall - edge / 2, vdd), (fall + edge / 2, 0.0)]
+        points += [(rise - edge / 2, 0.0), (rise + edge / 2, vdd)]
+        flat = rise + edge / 2 + EDGE_STEP
+        while flat < min(rise + edge / 2 + EDGE_SETTLE, fall - edge / 2) - EDGE_STEP / 2:
+            points.append((flat, vdd))
+            flat += EDGE_STEP
+        points += [(fall - edge / 2, vdd), (fall + edge / 2, 0.0)]
     return " ".join(f"{t:.6e} {v:.6g}" for t, v in points)
 
 
@@ -197,7 +207,7 @@ class Deck:
         self.vdd = vdd
 
     def build(self, stop, limiter=True, strikes=(), fb_delays=(), extra="", nodeset=None, shunt=1e9,
-              max_step=MAX_STEP):
+              max_step=MAX_STEP, sweep_step=1e-3):
         """One transient; strikes holds (time, peak, polarity) and fb_delays fb's lag in each reference cycle.
 
         With stop at zero the deck sweeps vdd up from zero instead, and its last point is the operating point
@@ -242,7 +252,6 @@ class Deck:
 
         # Pump, limiter and filter
         pump_out = "pump_out" if limiter else "vctrl"
-        lines.append(f"Vcpen cp_en 0 PWL(0 0 {PUMP_ON - EDGE:.3e} 0 {PUMP_ON:.3e} {vdd})")
         lines.append(f"Xcp up dn cp_en {pump_out} vhold ib_cp_pump vdd 0 chargepump")
         lines.append(f"Xlim {pump_out} vctrl vhold divert_toggle ib_lim vdd 0 limiter")
         lines.append("Vfilter vctrl vctrl_filter 0")
@@ -252,6 +261,9 @@ class Deck:
         # first aligned edges have reset the PFD, whose state is not defined at DC. The preset hangs from vdd
         # so that it follows vdd in the sweep.
         lines.append(f"Vpreset vdd vc_preset PWL(0 0 {PRESET_END - EDGE:.3e} 0 {PRESET_END:.3e} {vdd})")
+        lines.append(f"Vcpen cp_en 0 PWL(0 0 {PUMP_ON - EDGE:.3e} 0 {PUMP_ON:.3e} {vdd})")
+
+        # Load the toggle with the logic's synchroniser input
         lines.append("Ntog1 tog_b divert_toggle vdd vdd pmos_lvt l=20n nfin=1 "
                      "asej=1.2e-15 adej=1.2e-15 psej=8.8e-8 pdej=8.8e-8")
         lines.append("Ntog2 tog_b divert_toggle 0 0 nmos_lvt l=20n nfin=1 "
@@ -285,7 +297,7 @@ class Deck:
             lines.append(f"tran 1p {stop:.6e} 0 {max_step:.3e}")
             lines.append(f"wrdata run.txt {SAVED}" + (" v(pump_out)" if limiter else ""))
         else:
-            lines.append(f"dc vdd 0 {vdd} {SWEEP_STEP}")
+            lines.append(f"dc vdd 0 {vdd} {sweep_step}")
             lines.append("wrdata run.txt all")
         lines.append("rusage all")
         lines.append(".endc")
@@ -340,14 +352,17 @@ class Bench:
         """Node voltages at the top of a vdd sweep, for the nodeset of the transient decks.
 
         At low vdd some nodes see only the shunt, and Newton can throw them far enough to reach a NaN. The
-        sweep is therefore tried with stiffer shunts in turn; only its nodeset depends on the one that works.
+        sweep is therefore tried with other steps and shunts in turn; only its nodeset depends on the one
+        that works.
         """
-        for shunt in SWEEP_SHUNTS:
+        for step, shunt in SWEEPS:
             try:
-                _, table = self.simulate(f"{name}_{shunt:.0e}", deck.build(0, limiter, shunt=shunt))
+                _, table = self.simulate(f"{name}_{step * 1e3:g}mV_{shunt:.0e}",
+                                         deck.build(0, limiter, shunt=shunt, sweep_step=step))
                 break
             except spice.SimulationError as failure:
-                spice.progress(f"{name}: vdd sweep with {shunt:.0e} Ohm shunts failed ({failure})")
+                spice.progress(f"{name}: vdd sweep in {step * 1e3:g} mV steps with {shunt:.0e} Ohm shunts "
+                               f"failed ({failure})")
         else:
             raise BenchError(f"{name}: no vdd sweep reached the operating point")
         if abs(table["v-sweep"][-1] - self.vdd) > 1e-6:

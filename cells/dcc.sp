@@ -31,8 +31,12 @@ Nhold sense dcc_en vc vdd pmos_lvt l=20n nfin=2 asej=2.4e-15 adej=2.4e-15 psej=1
 Npass sense dcc_en average vss nmos_lvt l=20n nfin=2 asej=2.4e-15 adej=2.4e-15 psej=1.76e-07 pdej=1.76e-07 $ passes the average while dcc_en is high
 
 * Average the spine
-Raverage clk_spine average {50k*res_scale} $ about 2 ns with Caverage and the pair gate
-Caverage average vss {20f*cap_scale} $ ripple near 40 mV at 3 GHz
+* Two RC sections are used because one section of the same delay leaves about 75 mV of ripple at ff, which
+* the weak-inversion pair rectifies into a 0.2 % duty error.
+Rfilter clk_spine filter {25k*res_scale} $ 0.5 ns with Cfilter
+Cfilter filter vss {20f*cap_scale} $ 0.5 ns with Rfilter
+Raverage filter average {25k*res_scale} $ about 1 ns with Caverage and the pair gate
+Caverage average vss {20f*cap_scale} $ ripple near 20 mV at 3 GHz
 Rtop vdd vref {200k*res_scale} $ half supply at 1.75 uA
 Rbottom vref vss {200k*res_scale} $ matches Rtop
 Cref vref vss {50f*cap_scale} $ holds vref against kickback from the pair
@@ -81,4 +85,5 @@ Cw15 stage3 vss {0.15f*wire_scale}
 Cw16 starve3 vss {0.15f*wire_scale}
 Cw17 drive1 vss {0.15f*wire_scale}
 Cw18 drive2 vss {0.15f*wire_scale}
+Cw19 filter vss {0.15f*wire_scale}
 .ends

@@ -43,7 +43,7 @@ Npos_pump pos_diode pos_pump pos_tail vss nmos_slvt l=20n nfin=48 asej=5.76e-14 
 Npos_lim pos_out pos_lim pos_tail vss nmos_slvt l=20n nfin=48 asej=5.76e-14 adej=5.76e-14 psej=4.224e-6 pdej=4.224e-6 $ as above
 Npos_diode pos_diode pos_diode vdd vdd pmos_lvt l=20n nfin=16 asej=1.92e-14 adej=1.92e-14 psej=1.408e-6 pdej=1.408e-6 $ short, for a fast mirror
 Npos_load pos_out pos_diode vdd vdd pmos_lvt l=20n nfin=16 asej=1.92e-14 adej=1.92e-14 psej=1.408e-6 pdej=1.408e-6 $ as above
-Npos_tail pos_tail nref vss vss nmos_lvt l=60n nfin=192 asej=2.304e-13 adej=2.304e-13 psej=1.69e-5 pdej=1.69e-5 $ 120 uA, slews pos_out in 10 ps at ss
+Npos_tail pos_tail nref vss vss nmos_lvt l=60n nfin=192 asej=2.304e-13 adej=2.304e-13 psej=1.69e-5 pdej=1.69e-5 $ 120 uA
 Npos_inv_p pos_trip_b pos_out vdd vdd pmos_lvt l=20n nfin=6 asej=7.2e-15 adej=7.2e-15 psej=5.28e-7 pdej=5.28e-7 $ drives the divert gate
 Npos_inv_n pos_trip_b pos_out vss vss nmos_lvt l=20n nfin=6 asej=7.2e-15 adej=7.2e-15 psej=5.28e-7 pdej=5.28e-7 $ as above
 

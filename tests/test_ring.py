@@ -208,16 +208,18 @@ def test_band_code_eight_is_the_top_bit():
 
 def test_netlist_without_ring_raises():
     with pytest.raises(ring.BenchError):
-        ring.stand_ins(".subckt ringbuf ph1 ph2 ph3 ck_div ck_dcc vdd vss\n.ends ringbuf\n")
+        ring.check_cells(".subckt ringbuf ph1 ph2 ph3 ck_div ck_dcc vdd vss\n.ends ringbuf\n")
 
 
-def test_stand_ins_only_for_missing_cells():
+def test_netlist_without_load_or_bias_raises():
     text = ".subckt ring a\n.ends\n.SUBCKT ringbuf b\n.ends\n.subckt bias c\n.ends\n"
-    assert ring.stand_ins(text) == ["dcc"]
+    with pytest.raises(ring.BenchError):
+        ring.check_cells(text)
+    ring.check_cells(text + ".subckt dcc d\n.ends\n")
 
 
 def test_deck_holds_the_window_voltage(tmp_path):
-    text = ring.deck("band03_70", 3, 0.7, 0.665, 2e-9, 4e-12, tmp_path / "h.sp", tmp_path / "n.sp", [])
+    text = ring.deck("band03_70", 3, 0.7, 0.665, 2e-9, 4e-12, tmp_path / "h.sp", tmp_path / "n.sp")
     assert "Vctrl vctrl 0 0.465500" in text
     assert text.rstrip().endswith(".end")
     assert "rusage all" in text

@@ -56,6 +56,17 @@ def test_pwl_clock_edges():
     assert values[-2:] == [pytest.approx(3.01e-9), 0.0]
 
 
+def test_pwl_keeps_steps_short_after_rising_edges():
+    values = [float(word) for word in strike.pwl([(1e-9, 3e-9)], 0.7, edge=20e-12).split()]
+    times = np.array(values[0::2])
+    after = times[(times > 1.01e-9) & (times < 2.99e-9)]
+    assert after.size == 39
+    assert np.allclose(np.diff(after), 2.5e-12)
+    assert after[-1] == pytest.approx(1.01e-9 + 39 * 2.5e-12)
+    short = [float(word) for word in strike.pwl([(1e-9, 1.06e-9)], 0.7, edge=20e-12).split()]
+    assert np.all(np.diff(short[0::2]) > 0)
+
+
 def test_pwl_rejects_overlapping_pulses():
     with pytest.raises(strike.BenchError):
         strike.pwl([(1e-9, 3e-9), (2.9e-9, 4e-9)], 0.7)
@@ -220,7 +231,7 @@ def test_deck_without_limiter_pumps_into_vctrl():
     assert "Cw_pump_out" not in text
 
 
-def test_short_deck_runs_in_ngspice(tmp_path):
+def test_short_strike_runs_in_ngspice(tmp_path, monkeypatch):
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH")
     models = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7/models/ngspice/7nm_TT.pm"
@@ -228,10 +239,13 @@ def test_short_deck_runs_in_ngspice(tmp_path):
     header.write_text(f".include {models}\n.temp 25\n.param vdd=0.7 res_scale=1 cap_scale=1 wire_scale=1\n")
     netlist = tmp_path / "netlist.sp"
     netlist.write_text("".join((ROOT / f"cells/{cell}.sp").read_text() for cell in sorted(CELLS)))
-    deck = strike.Deck(header, netlist, CELLS, 0.7)
-    text = deck.build(1.2e-9, True, [(0.5e-9, 1e-3, 1)])
-    run = spice.run(text, tmp_path / "short", "short")
-    table = spice.read_table(tmp_path / "short" / "run.txt")
-    assert run.steps > 50
-    assert strike.count_pulses(table["time"], table["v(xlim.divert)"], 0.35, 0.4e-9) == 1
+    (tmp_path / "run").mkdir()
+    for variable, value in (("HEADER", header), ("NETLIST", netlist), ("DIR", tmp_path / "run"), ("VDD", 0.7)):
+        monkeypatch.setenv(f"SIGNOFF_{variable}", str(value))
+    bench = strike.Bench()
+    nodeset = bench.operating_point("op", bench.deck)
+    _, table = bench.transient("short", bench.deck, nodeset, stop=1.6e-9, strikes=[(1.0e-9, 1e-3, 1)])
+    assert bench.tally.steps > 50
+    assert strike.count_pulses(table["time"], table["v(xlim.divert)"], 0.35, 0.9e-9) == 1
     assert abs(table["i(vibcp)"][0]) == pytest.approx(10e-6, rel=0.1)
+    assert table["v(vctrl)"][0] == pytest.approx(0.35, abs=0.01)
