@@ -4,11 +4,21 @@
 * The divided phase, in cycles, integrates f(vctrl)/n on a linear node, so trap integrates it without the
 * frequency warp of an oscillator model and long steps between edges stay accurate. f is a cubic in GHz about v0,
 * fitted to the ring at the corner.
-.subckt vco_model vctrl fb vdd vss n=18 v0=0.35 c0=4.5 c1=3.4 c2=0 c3=0 width=0.02
+.subckt vco_model vctrl fb vdd vss n=18 v0=0.35 c0=4.5 c1=3.4 c2=0 c3=0 width=0.1
 Bphase vss phase I = 1m*({c0} + {c1}*(v(vctrl)-{v0}) + {c2}*(v(vctrl)-{v0})^2 + {c3}*(v(vctrl)-{v0})^3)/{n}
 Cphase phase vss 1p
 Bedge drive vss V = 0.5*v(vdd)*(1 + tanh(sin(2*pi*v(phase))/{width}))
-Rout drive fb 200
+Rout drive edge 200
+Cedge edge vss 0.5f
+
+* Buffer the edge as the divider does
+* A transistor stage gives fb a real edge. Straight from the source, the edge stopped the PFD's transient on a
+* time step too small whenever steps were longer than 10 ps.
+Nb1 edge_b edge vss vss nmos_lvt l=20n nfin=2 asej=2.4e-15 adej=2.4e-15 psej=1.76e-7 pdej=1.76e-7
+Nb2 edge_b edge vdd vdd pmos_lvt l=20n nfin=2 asej=2.4e-15 adej=2.4e-15 psej=1.76e-7 pdej=1.76e-7
+Nb3 fb edge_b vss vss nmos_lvt l=20n nfin=4 asej=4.8e-15 adej=4.8e-15 psej=3.52e-7 pdej=3.52e-7
+Nb4 fb edge_b vdd vdd pmos_lvt l=20n nfin=4 asej=4.8e-15 adej=4.8e-15 psej=3.52e-7 pdej=3.52e-7
+Cedge_b edge_b vss 0.15f
 .ends vco_model
 
 * Compare phases

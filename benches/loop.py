@@ -29,7 +29,7 @@ DIVIDER_SELECT = {12: (0, 0), 14: (1, 0), 16: (0, 1), 18: (1, 1)}
 JUDGED_CYCLES = 20
 TRANSISTOR_CYCLES = 36
 INITIAL_ERROR_S = 600e-12
-SETTLE_S = 1.0e-6
+SETTLE_S = 1.5e-6
 RING_STEP = "4p"
 SETTLE_STEP = "10p"
 SOURCE_OHMS = 1000
@@ -181,12 +181,23 @@ def top_body(keep):
     return instances + [line for line in loads if line.split()[1] in nets]
 
 
-def held_levels(table, blocks, body, per_line=6):
-    """.ic lines from the last sample of each node inside the named blocks."""
-    prefixes = tuple(f"{line.split()[0].lower()}." for line in body
-                     if line.split() and line.split()[-1] in blocks and line[0] in "xX")
-    values = [f"v({name})={column[-1]:.4f}" for name, column in table.items()
-              if name.lower().startswith(prefixes) and "#" not in name]
+def held_levels(table, blocks, body, vdd, rails_only=(), per_line=6):
+    """.ic lines from the last sample of each node inside the named blocks.
+
+    Blocks in `rails_only` give only their nodes that sit within 15 % of a rail, which are their latches, so that
+    their analog nodes start from the deck's own operating point.
+    """
+    prefixes = {f"{line.split()[0].lower()}.": line.split()[-1] for line in body
+                if line.split() and line.split()[-1] in blocks and line[0] in "xX"}
+    values = []
+    for name, column in table.items():
+        block = next((prefixes[prefix] for prefix in prefixes if name.lower().startswith(prefix)), None)
+        if block is None or "#" in name:
+            continue
+        level = float(column[-1])
+        if block in rails_only and 0.15 * vdd < level < 0.85 * vdd:
+            continue
+        values.append(f"v({name})={level:.4f}")
     if not values:
         raise BenchError("the digital run left no node of the named blocks")
     return [".ic " + " ".join(values[index:index + per_line]) for index in range(0, len(values), per_line)]
@@ -258,7 +269,7 @@ class Loop:
     def __init__(self, header, netlist, folder, vdd, tally):
         self.header, self.netlist, self.folder = header, netlist, Path(folder)
         self.vdd, self.tally = vdd, tally
-        self.hints = None
+        self.levels = None
 
     def run(self, name, body, control, behavioural=False):
         deck = assemble(name, body, control, self.header, self.netlist, behavioural)
@@ -331,7 +342,7 @@ class Loop:
                        f"fit off by {offset * 1e3:.2f} MHz at the check")
         return (coefficients[0] + offset,) + coefficients[1:], preset, slope
 
-    def settle(self, coefficients, preset, filter_node, hold_node):
+    def settle(self, band, coefficients, preset, filter_node, hold_node):
         """Transistor front end with the behavioural oscillator and divider, from a phase step."""
         first_feedback = 1.0e-9
         centre = 0.5 * self.vdd
@@ -341,40 +352,53 @@ class Loop:
                 + [f"Xvco vctrl fb vdd vss vco_model n={RATIO} v0={centre} c0={c0:.9g} c1={c1:.9g} "
                    f"c2={c2:.9g} c3={c3:.9g}"]
                 + [f".ic v(vctrl)={preset:.6f} v({filter_node})={preset:.6f} v({hold_node})={preset:.6f} "
-                   f"v(xvco.phase)={-first_feedback * REFERENCE_HZ:.9f}"])
+                   f"v(xvco.phase)={-first_feedback * REFERENCE_HZ:.9f}"]
+                + self.digital_state(band, ("refbuf", "pfd", "limiter")))
         control = [f"tran {SETTLE_STEP} {SETTLE_S:.4e}",
                    f"wrdata settle.txt v(ref_in) v(ref) v(fb) v(vctrl) v({filter_node}) v({hold_node})"]
         self.run("settle", body, control, behavioural=True)
         return spice.read_table(self.folder / "settle.txt")
 
-    def digital_state(self, band):
-        """Initial levels for the PFD and divider nodes, from a short run of the digital blocks alone.
+    def digital_state(self, band, blocks):
+        """Initial levels for the latches of the named blocks, from short runs of the latching blocks.
 
-        The flip-flops hold state, so the whole deck's operating point finds no solution unless their nodes are
-        held. The run clocks nothing: ck_div stays high, as the ring's start clamp leaves it. The PFD gets its
-        own feedback input here, pulsed together with the reference, so that it ends idle.
+        The flip-flops hold state, so the whole deck's operating point finds no solution, or a metastable one, unless
+        their nodes are held. The digital run clocks nothing: ck_div stays high, as the ring's start clamp leaves it.
+        The PFD gets its own feedback input there, pulsed together with the reference, so that it ends idle. The
+        limiter runs from its own operating point with pump_out and vctrl at mid-window, so that its latches resolve
+        and the divert latch ends released.
         """
-        if self.hints is None:
+        if self.levels is None:
             pulse = f"PULSE(0 {self.vdd} 1.5n 20p 20p 0.5n 10n)"
-            blocks = [line.replace(" fb ", " fb_pulse ") if line.startswith("Xpfd ") else line
-                      for line in place(DIGITAL)]
-            body = (blocks + supplies(self.vdd) + logic_ties(band, RATIO)
+            lines = [line.replace(" fb ", " fb_pulse ") if line.startswith("Xpfd ") else line
+                     for line in place(DIGITAL)]
+            body = (lines + supplies(self.vdd) + logic_ties(band, RATIO)
                     + [f"Vref ref_source 0 {pulse}", f"Rref ref_source ref_in {SOURCE_OHMS}",
                        f"Vfb fb_source 0 {pulse}", f"Rfb fb_source fb_pulse {SOURCE_OHMS}",
                        f"Vck ck_div 0 {self.vdd}"])
             self.run("digital", body, ["tran 2p 3n uic", "wrdata digital.txt all"])
-            table = spice.read_table(self.folder / "digital.txt")
+            digital = spice.read_table(self.folder / "digital.txt")
             for output in ("up", "dn"):
-                if table[output][-1] > self.vdd / 2:
+                if digital[output][-1] > self.vdd / 2:
                     raise BenchError(f"the PFD's {output} output is still high after its reset pulse")
-            self.hints = held_levels(table, DIGITAL, top_body(DIGITAL))
-        return self.hints
+
+            body = (place(("limiter", "bias")) + supplies(self.vdd)
+                    + [f"Vpump pump_out 0 {0.5 * self.vdd}", f"Vvc vctrl 0 {0.5 * self.vdd}"])
+            self.run("latches", body, ["tran 2p 3n", "wrdata latches.txt all"])
+            limiter = spice.read_table(self.folder / "latches.txt")
+            self.levels = [(digital, top_body(DIGITAL)), (limiter, top_body(("limiter",)))]
+        lines = []
+        for table, body in self.levels:
+            present = [block for block in blocks if any(line.split()[-1] == block for line in body)]
+            if present:
+                lines += held_levels(table, present, body, self.vdd, rails_only=("limiter",))
+        return lines
 
     def first_feedback(self, band, state):
         """Time of the first feedback edge of the transistor ring and divider from the preset state."""
         body = (place(RING_PATH + ("refbuf", "pfd")) + supplies(self.vdd) + logic_ties(band, RATIO)
                 + ring_start(self.vdd) + reference_clock(0, self.vdd, held=True)
-                + [f"Vctrl vctrl 0 {state['vctrl']:.6f}"] + self.digital_state(band))
+                + [f"Vctrl vctrl 0 {state['vctrl']:.6f}"] + self.digital_state(band, DIGITAL))
         control = [f"tran {RING_STEP} 8n", "wrdata prerun.txt v(fb)"]
         self.run("prerun", body, control)
         table = spice.read_table(self.folder / "prerun.txt")
@@ -387,7 +411,7 @@ class Loop:
                     name="transistors"):
         stop = first_reference + (cycles + 0.5) / REFERENCE_HZ
         body = (place(BLOCKS) + supplies(self.vdd) + logic_ties(band, RATIO) + ring_start(self.vdd)
-                + reference_clock(first_reference, self.vdd) + self.digital_state(band)
+                + reference_clock(first_reference, self.vdd) + self.digital_state(band, DIGITAL + ("limiter",))
                 + [f".ic v(vctrl)={state['vctrl']:.6f} v({filter_node})={state['filter']:.6f} "
                    f"v({hold_node})={state['hold']:.6f}"])
         control = [f"tran {RING_STEP} {stop:.4e}",
@@ -443,7 +467,7 @@ def lock_bench():
     print(f"kvco_ghz_per_v = {slope / 1e9:.4f}")
 
     # Settle from a phase step on the behavioural oscillator
-    table = loop.settle(coefficients, preset, filter_node, hold_node)
+    table = loop.settle(band, coefficients, preset, filter_node, hold_node)
     t = table["time"]
     reference = wave.crossings(t, table["v(ref)"], vdd / 2)
     feedback = wave.crossings(t, table["v(fb)"], vdd / 2)

@@ -31,3 +31,83 @@ Filter
 Time step too small at the preset edge
    A transient stopped on a time step too small at the vc_preset edge, because the divider tap between the two
    transmission gates was a bare 0.15 fF node. The tap now carries 0.2 pF.
+
+Ring oscillator
+---------------
+
+Tuning range too narrow
+   The first ring tuned only 2 % to 6 % either side of the band centre, because weak inverters left the current
+   legs with little control of the delay. The inverters are now strong rvt devices with 96 fins, starved by dense
+   40 nm legs, and the band bank uses long-gate MOS capacitors.
+
+Drift with temperature
+   With slvt inverters the frequency fell 10 % to 18 % from cold to hot at a fixed band and vctrl, because the
+   swing depended on how far the thresholds overlapped. The rvt inverters bring the drift below 3 %.
+
+Converter compressed at the window top
+   The vctrl-to-current converter lost gain near 0.7 vdd, because the enable switch in its drain path went into
+   triode. The switch now sits in the common return and the converter diodes are slvt.
+
+Converter temperature term
+   The converter alone added 4 % to 7 % of drift. A copy of the converter biased at the window bottom is now
+   subtracted from it.
+
+Low tuning at ss and 125 C
+   Sparse legs shared their drain charge with the stage and cut the tuning at the slow corner. The legs were
+   made dense.
+
+Bias port too low
+   A 1-fin lvt diode at ib_ring left 0.16 V on the port at ss and cost 4 % of current. The diode is slvt now.
+
+Operating point with clamped phases
+   With one or two phases clamped by ring_en, the operating point failed on the MOS capacitors tied at both
+   ends. ring_en now clamps all three phases.
+
+Time step too small at ring_en
+   A transient with steps of 18 ps or more stopped on ring_en_b. Ring decks take 80 steps a period.
+
+Phase-frequency detector and divider
+------------------------------------
+
+Reset pulse spread
+   A reset delay made of an inverter chain spread 1.8 times over corners (42.9 ps to 78.2 ps). The delay is now a
+   resistor of the filter's kind into the gates of two reset drivers, and the flip-flops are larger. The reset
+   pulse is 47.9 ps at ff, 56.2 ps at tt and 69.5 ps at ss.
+
+Offset from the reset AND
+   Taking the reset from the flip-flops' internal nodes gave a 0.35 ps offset and a slope of 1.02. The reset
+   NAND now reads the up and dn outputs, which gives a slope of 0.994 and 0.005 ps of offset at tt.
+
+Singular matrix on the delay capacitor
+   A MOS capacitor with drain, source and body tied left a singular matrix at the operating point. The delay
+   now loads the gates of the reset drivers instead.
+
+UP ended with the reference
+   A clocked precharge on up_b and dn_b ended UP when the reference fell, so errors over half a period were
+   lost. Weak keepers replace the precharge.
+
+Reference buffer too slow with doubled wires
+   A 3-fin output stage gave 19.4 ps edges at ss with wire loads doubled. The output stage has 4 fins.
+
+Whole loop
+----------
+
+Operating point of the whole deck
+   The operating point of the whole transistor loop found no solution, because the flip-flops of the PFD and
+   the divider hold state. The lock bench first runs the digital blocks alone with the divider clock held and
+   the PFD pulsed into its idle state, and gives their end levels to the whole deck as initial conditions. Every
+   deck skips gmin stepping, which never converged with flip-flops in the deck, and goes to source stepping.
+
+Ring started at rest
+   The ring's fixed-leg bias settles through a low-pass of several microseconds, so a ring enabled in the deck
+   would start late and slowly. The whole deck holds ring_en high from the start and clamps the three phases
+   with initial conditions to start it at once.
+
+Time step too small in the PFD
+   A settling run with steps of 20 ps or more stopped in the PFD's precharge node. The settling run takes steps
+   of 10 ps at most.
+
+Ring frequency shifted with the time step
+   The ring's frequency moved by about 0.1 % between steps of 2 ps and 5 ps, which is as much as the whole
+   phase budget over 30 reference cycles. Every ring deck of the lock bench, the tuning fit among them, runs
+   with the same 4 ps step as the transistor run.

@@ -121,3 +121,27 @@ def test_top_body_keeps_the_named_blocks():
     assert any(line.startswith("Cw_vctrl") for line in body)
     with pytest.raises(loop.BenchError):
         loop.top_body(("ring", "nokit_block"))
+
+
+def test_held_levels_keeps_latches_of_rails_only_blocks():
+    body = ["Xpfd ref fb up dn vdd vss pfd", "Xlimiter pump_out vctrl vhold divert_toggle ib_lim vdd vss limiter"]
+    table = {"time": np.array([0.0, 1.0]),
+             "xpfd.up_b": np.array([0.0, 0.69]),
+             "xpfd.mid": np.array([0.0, 0.35]),
+             "xlimiter.divert": np.array([0.7, 0.01]),
+             "xlimiter.bias": np.array([0.0, 0.35]),
+             "n.xpfd.nd1#t": np.array([0.0, 0.7]),
+             "vctrl": np.array([0.0, 0.35])}
+    lines = loop.held_levels(table, ("pfd", "limiter"), body, 0.7, rails_only=("limiter",))
+    words = " ".join(lines).split()
+    assert "v(xpfd.up_b)=0.6900" in words
+    assert "v(xpfd.mid)=0.3500" in words
+    assert "v(xlimiter.divert)=0.0100" in words
+    assert not any("xlimiter.bias" in word or "#" in word or "vctrl" in word for word in words)
+    assert all(line.startswith(".ic ") for line in lines)
+
+
+def test_held_levels_refuses_a_table_without_the_blocks():
+    body = ["Xpfd ref fb up dn vdd vss pfd"]
+    with pytest.raises(loop.BenchError):
+        loop.held_levels({"time": np.zeros(2), "vctrl": np.zeros(2)}, ("pfd",), body, 0.7)
