@@ -32,6 +32,7 @@ INITIAL_ERROR_S = 600e-12
 SETTLE_S = 1.5e-6
 RING_STEP = "4p"
 SETTLE_STEP = "10p"
+SETTLE_CHARGE_TOLERANCE = "1e-16"
 SOURCE_OHMS = 1000
 SIGN_THRESHOLD_S = 1e-12
 
@@ -254,10 +255,11 @@ def ring_start(vdd):
     return [f".ic v(ph1)={vdd} v(ph2)=0 v(ph3)={vdd}"]
 
 
-def assemble(title, body, control, header, netlist, behavioural=False):
+def assemble(title, body, control, header, netlist, behavioural=False, options=""):
     # Shunt every node with 1 TOhm so that nodes between off devices leave no singular matrix
     # Skip gmin stepping, which never converges with flip-flops in the deck, and go to source stepping
-    lines = [f"* {title}", f".include {header}", f".include {netlist}", ".options rshunt=1e12 gminsteps=0"]
+    lines = [f"* {title}", f".include {header}", f".include {netlist}",
+             f".options rshunt=1e12 gminsteps=0 {options}".rstrip()]
     if behavioural:
         lines.append(f".include {BEHAVIOURAL}")
     return "\n".join(lines + body + [".control"] + control + ["rusage all", ".endc", ".end", ""])
@@ -271,14 +273,15 @@ class Loop:
         self.vdd, self.tally = vdd, tally
         self.levels = None
 
-    def run(self, name, body, control, behavioural=False):
-        deck = assemble(name, body, control, self.header, self.netlist, behavioural)
+    def run(self, name, body, control, behavioural=False, options=""):
+        deck = assemble(name, body, control, self.header, self.netlist, behavioural, options)
         return self.tally.add(spice.run(deck, self.folder, name))
 
-    def ring_frequency(self, band, vctrl, name, cycles=12):
-        """Ring frequency at a fixed vctrl, loaded as in the loop."""
+    def ring_frequency(self, band, vctrl, name, cycles=12, whole=False):
+        """Ring frequency at a fixed vctrl, with the divider's input stage or, if whole, the whole ring path."""
         stop = 0.6e-9 + (cycles + 2) / 3.0e9
-        body = (tuning_path() + supplies(self.vdd) + logic_ties(band, RATIO) + ring_start(self.vdd)
+        path = self.ring_path(band) if whole else tuning_path()
+        body = (path + supplies(self.vdd) + logic_ties(band, RATIO) + ring_start(self.vdd)
                 + [f"Vctrl vctrl 0 {vctrl:.6f}"])
         control = [f"tran {RING_STEP} {stop:.4e}", f"wrdata {name}.txt v(ph1)"]
         self.run(name, body, control)
@@ -333,7 +336,7 @@ class Loop:
         voltages, frequencies = self.sweep(band)
         coefficients = fit_tuning(voltages, frequencies, centre)
         guess = solve_tuning(coefficients, target, centre, voltages[0], voltages[-1])
-        measured = self.ring_frequency(band, guess, "fit_check")
+        measured = self.ring_frequency(band, guess, "fit_check", cycles=24, whole=True)
         slope = (tuning_frequency(coefficients, guess + 1e-3, centre)
                  - tuning_frequency(coefficients, guess - 1e-3, centre)) / 2e-3
         preset = guess - (measured - target) / slope
@@ -356,7 +359,10 @@ class Loop:
                 + self.digital_state(band, ("refbuf", "pfd", "limiter")))
         control = [f"tran {SETTLE_STEP} {SETTLE_S:.4e}",
                    f"wrdata settle.txt v(ref_in) v(ref) v(fb) v(vctrl) v({filter_node}) v({hold_node})"]
-        self.run("settle", body, control, behavioural=True)
+        # Tighten the charge tolerance to a fraction of a femtocoulomb. At the default 10 fC the step control
+        # ignores every node of the front end, and the run stopped on a time step too small after a few hundred
+        # nanoseconds.
+        self.run("settle", body, control, behavioural=True, options=f"chgtol={SETTLE_CHARGE_TOLERANCE}")
         return spice.read_table(self.folder / "settle.txt")
 
     def digital_state(self, band, blocks):
@@ -394,11 +400,15 @@ class Loop:
                 lines += held_levels(table, present, body, self.vdd, rails_only=("limiter",))
         return lines
 
+    def ring_path(self, band):
+        """Ring, buffer, divider, corrector and bias, with the reference buffer and PFD that load fb, held idle."""
+        return (place(RING_PATH + ("refbuf", "pfd")) + reference_clock(0, self.vdd, held=True)
+                + self.digital_state(band, DIGITAL))
+
     def first_feedback(self, band, state):
         """Time of the first feedback edge of the transistor ring and divider from the preset state."""
-        body = (place(RING_PATH + ("refbuf", "pfd")) + supplies(self.vdd) + logic_ties(band, RATIO)
-                + ring_start(self.vdd) + reference_clock(0, self.vdd, held=True)
-                + [f"Vctrl vctrl 0 {state['vctrl']:.6f}"] + self.digital_state(band, DIGITAL))
+        body = (self.ring_path(band) + supplies(self.vdd) + logic_ties(band, RATIO) + ring_start(self.vdd)
+                + [f"Vctrl vctrl 0 {state['vctrl']:.6f}"])
         control = [f"tran {RING_STEP} 8n", "wrdata prerun.txt v(fb)"]
         self.run("prerun", body, control)
         table = spice.read_table(self.folder / "prerun.txt")
@@ -513,7 +523,7 @@ def corner_files(corner_name, folder):
     if not matches:
         raise BenchError(f"no corner named {corner_name}")
     corner = matches[0]
-    folder = Path(folder)
+    folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     model = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / f"asap7/models/ngspice/7nm_{corner['process'].upper()}.pm"
     lines = [f"* {corner_name}", f".include {model}", f".temp {corner['temp']}", f".param vdd={corner['vdd']}"]

@@ -14,7 +14,6 @@ PERIOD = 4e-9
 RISE = 5e-12
 FALL = 200e-12
 EDGE = 20e-12
-RESET_WIDTH = 60e-12
 PHASES = 8
 SEEDS = range(1, 11)
 PHASE_ERROR = 1e-9
@@ -28,30 +27,13 @@ PUMP_ON = 0.6e-9
 SWEEPS = ((1e-3, 1e8), (0.5e-3, 1e8), (2e-3, 1e8), (1e-3, 1e7), (0.5e-3, 1e9), (1e-3, 1e9))
 EDGE_STEP = 2.5e-12
 EDGE_SETTLE = 100e-12
-REQUIRED_CELLS = ("chargepump", "limiter", "bias", "filter")
+REQUIRED_CELLS = ("refbuf", "pfd", "chargepump", "limiter", "bias", "filter")
 MISMATCH_CELLS = ("chargepump", "limiter", "pfd", "bias")
+PRELOAD_NODES = {"pos_pump": 1, "neg_pump": -1}
+PRELOAD_END = 10e-12
+VHOLD_TOLERANCE = 5e-3
 
 SAVED = "v(vctrl) v(xlim.lim) v(vhold) v(xlim.divert) v(divert_toggle) i(vfilter) i(vibcp)"
-
-# Stand-ins used until the real cells are in the netlist
-STAND_IN_CELLS = ("refbuf", "pfd")
-REFBUF_STAND_IN = """.subckt refbuf ref_in ref vdd vss
-Nr1 mid ref_in vdd vdd pmos_lvt l=20n nfin=2 asej=2.4e-15 adej=2.4e-15 psej=1.76e-7 pdej=1.76e-7
-Nr2 mid ref_in vss vss nmos_lvt l=20n nfin=2 asej=2.4e-15 adej=2.4e-15 psej=1.76e-7 pdej=1.76e-7
-Nr3 ref mid vdd vdd pmos_lvt l=20n nfin=4 asej=4.8e-15 adej=4.8e-15 psej=3.52e-7 pdej=3.52e-7
-Nr4 ref mid vss vss nmos_lvt l=20n nfin=4 asej=4.8e-15 adej=4.8e-15 psej=3.52e-7 pdej=3.52e-7
-Cmid mid vss {0.15f*wire_scale}
-.ends refbuf
-"""
-
-# Inverter pair that gives a pulse source real edges and drive
-DRIVER = """V{name} {name}_src 0 PWL({points})
-R{name} {name}_src {name}_in 1k
-N{name}1 {name}_mid {name}_in vdd vdd pmos_lvt l=20n nfin=2 asej=2.4e-15 adej=2.4e-15 psej=1.76e-7 pdej=1.76e-7
-N{name}2 {name}_mid {name}_in 0 0 nmos_lvt l=20n nfin=2 asej=2.4e-15 adej=2.4e-15 psej=1.76e-7 pdej=1.76e-7
-N{name}3 {name} {name}_mid vdd vdd pmos_lvt l=20n nfin=4 asej=4.8e-15 adej=4.8e-15 psej=3.52e-7 pdej=3.52e-7
-N{name}4 {name} {name}_mid 0 0 nmos_lvt l=20n nfin=4 asej=4.8e-15 adej=4.8e-15 psej=3.52e-7 pdej=3.52e-7
-"""
 
 
 class BenchError(RuntimeError):
@@ -150,6 +132,14 @@ def count_changes(t, v, level, start):
     return int(np.sum(rises > start) + np.sum(falls > start))
 
 
+def worst_magnitude(values):
+    """Largest magnitude among values."""
+    values = np.abs(np.asarray(values, float))
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        raise BenchError("no finite values to pick the worst from")
+    return float(values.max())
+
+
 def ratio_pct(with_limiter, without_limiter):
     """Worst ratio of disturbances, in %, over matching keys of two dicts."""
     if not with_limiter or set(with_limiter) != set(without_limiter):
@@ -187,6 +177,21 @@ def hold_time(t, sense, divert, level, threshold=THRESHOLD):
     return float(falls[-1] - below[-1])
 
 
+def settle_time(t, error, start, tolerance):
+    """Time from start until |error| last leaves the tolerance; the error must end inside it."""
+    t, error = np.asarray(t, float), np.abs(np.asarray(error, float))
+    if t.size < 2 or t[-1] <= start:
+        raise BenchError("waveform ends before the start of the settling")
+    if error[-1] > tolerance:
+        raise BenchError(f"error of {error[-1] * 1e3:.3g} mV at the end is outside the tolerance")
+    outside = np.nonzero((error > tolerance) & (t >= start))[0]
+    if outside.size == 0:
+        return 0.0
+    last = outside[-1]
+    crossing = np.interp(tolerance, [error[last + 1], error[last]], [t[last + 1], t[last]])
+    return float(crossing - start)
+
+
 def threshold_at_trip(t, sense, divert, level):
     """Sense voltage when divert first rises through level."""
     rises = wave.crossings(t, divert, level, rising=True)
@@ -195,16 +200,46 @@ def threshold_at_trip(t, sense, divert, level):
     return float(np.interp(rises[0], t, sense))
 
 
+UNITS = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
+
+
+def element(netlist_text, cell, name):
+    """Nodes and unscaled value of a resistor or capacitor written as {VALUE*scale} in a subckt."""
+    body = re.search(rf"^\s*\.subckt\s+{cell}\b.*?^\s*\.ends\b", netlist_text, re.I | re.M | re.S)
+    if not body:
+        raise BenchError(f"the netlist has no subckt {cell}")
+    card = re.search(rf"^\s*{name}\s+(\S+)\s+(\S+)\s+\{{\s*([0-9.]+(?:e[-+]?\d+)?)(meg|[fpnumk]?)\s*\*\s*"
+                     rf"(?:res|cap)_scale\s*\}}", body.group(0), re.I | re.M)
+    if not card:
+        raise BenchError(f"no element {name} of the form {{VALUE*scale}} in subckt {cell}")
+    return card.group(1).lower(), card.group(2).lower(), float(card.group(3)) * UNITS[card.group(4).lower()]
+
+
+def filter_charge(c1, c2, step_c1, step_c2):
+    """Charge added to the filter by voltage steps on C1 and C2."""
+    return c1 * step_c1 + c2 * step_c2
+
+
+def end_step(t, v, t_ref, v_ref):
+    """Difference of v from the reference run at the last point of v."""
+    t, v = np.asarray(t, float), np.asarray(v, float)
+    t_ref = np.asarray(t_ref, float)
+    if t.size < 2 or t_ref.size < 2 or t_ref[-1] < t[-1] or t_ref[0] > t[-1]:
+        raise BenchError("reference run does not cover the end of the strike run")
+    return float(v[-1] - np.interp(t[-1], t_ref, v_ref))
+
+
 def defined_cells(netlist_text):
     return {name.lower() for name in re.findall(r"^\s*\.subckt\s+(\S+)", netlist_text, re.I | re.M)}
 
 
 class Deck:
-    def __init__(self, header, netlist, cells, vdd):
+    def __init__(self, header, netlist, cells, vdd, saved=()):
         self.header = header
         self.netlist = netlist
         self.cells = cells
         self.vdd = vdd
+        self.saved = " ".join(f"v({node})" for node in saved)
 
     def build(self, stop, limiter=True, strikes=(), fb_delays=(), extra="", nodeset=None, shunt=1e9,
               max_step=MAX_STEP, sweep_step=1e-3):
@@ -218,8 +253,6 @@ class Deck:
         ref_rises = [FIRST_EDGE + k * PERIOD for k in range(cycles)]
         delays = list(fb_delays) + [0.0] * (cycles - len(fb_delays))
         lines = ["* strike bench deck", f".include {self.header}", f".include {self.netlist}"]
-        if "pfd" in self.cells and "refbuf" not in self.cells:
-            lines.append(REFBUF_STAND_IN)
 
         # Supplies and bias
         lines.append(f"Vdd vdd 0 {vdd}")
@@ -228,27 +261,19 @@ class Deck:
         for port in ("ib_ring", "ib_dcc"):
             lines.append(f"N{port} {port} {port} vdd vdd pmos_lvt l=60n nfin=8 "
                          "asej=9.6e-15 adej=9.6e-15 psej=7.04e-7 pdej=7.04e-7")
-        nets = ["up", "dn", "cp_en", "vc_preset", "ib_cp", "ib_lim", "ib_ring", "ib_dcc", "divert_toggle"]
 
         # Reference and feedback into the PFD
-        if "pfd" in self.cells:
-            fb_width = PERIOD / 2 - PHASE_ERROR / 2
-            lines.append(f"Vref ref_src 0 PWL({pwl(pulses(ref_rises, PERIOD / 2), vdd)})")
-            fb_rises = [rise + delay for rise, delay in zip(ref_rises, delays)]
-            lines.append(f"Vfb fb_src 0 PWL({pwl(pulses(fb_rises, fb_width), vdd)})")
-            lines.append("Rref ref_src ref_in 1k")
-            lines.append("Rfb fb_src fb_in 1k")
-            lines.append("Xrefbuf ref_in ref vdd 0 refbuf")
-            lines.append("Xfbbuf fb_in fb vdd 0 refbuf")
-            lines.append("Xpfd ref fb up dn vdd 0 pfd")
-            nets += ["ref", "fb"]
-        else:
-            up_edges, dn_edges = [], []
-            for rise, delay in zip(ref_rises, delays):
-                up_edges.append((rise, rise + max(delay, 0) + RESET_WIDTH))
-                dn_edges.append((rise + min(delay, 0), rise + RESET_WIDTH))
-            lines.append(DRIVER.format(name="up", points=pwl(up_edges, vdd)))
-            lines.append(DRIVER.format(name="dn", points=pwl(dn_edges, vdd)))
+        fb_width = PERIOD / 2 - PHASE_ERROR / 2
+        fb_rises = [rise + delay for rise, delay in zip(ref_rises, delays)]
+        lines.append(f"Vref ref_src 0 PWL({pwl(pulses(ref_rises, PERIOD / 2), vdd)})")
+        lines.append(f"Vfb fb_src 0 PWL({pwl(pulses(fb_rises, fb_width), vdd)})")
+        lines.append("Rref ref_src ref_in 1k")
+        lines.append("Rfb fb_src fb_in 1k")
+        lines.append("Xrefbuf ref_in ref vdd 0 refbuf")
+        lines.append("Xfbbuf fb_in fb vdd 0 refbuf")
+        lines.append("Xpfd ref fb up dn vdd 0 pfd")
+        nets = ["ref", "fb", "up", "dn", "cp_en", "vc_preset", "ib_cp", "ib_lim", "ib_ring", "ib_dcc",
+                "divert_toggle"]
 
         # Pump, limiter and filter
         pump_out = "pump_out" if limiter else "vctrl"
@@ -295,7 +320,7 @@ class Deck:
         lines.append(".control")
         if stop > 0:
             lines.append(f"tran 1p {stop:.6e} 0 {max_step:.3e}")
-            lines.append(f"wrdata run.txt {SAVED}" + (" v(pump_out)" if limiter else ""))
+            lines.append(f"wrdata run.txt {SAVED} {self.saved}" + (" v(pump_out)" if limiter else ""))
         else:
             lines.append(f"dc vdd 0 {vdd} {sweep_step}")
             lines.append("wrdata run.txt all")
@@ -309,13 +334,30 @@ class Bench:
     def __init__(self):
         self.folder = spice.workdir()
         self.vdd = spice.environment_float("SIGNOFF_VDD")
+        cap_scale = spice.environment_float("SIGNOFF_CAP_SCALE")
         netlist = spice.netlist()
         self.netlist_text = netlist.read_text()
         self.cells = defined_cells(self.netlist_text)
         for cell in REQUIRED_CELLS:
             if cell not in self.cells:
                 raise BenchError(f"the netlist has no subckt {cell}")
-        self.deck = Deck(spice.header(), netlist, self.cells, self.vdd)
+
+        # Read C1 and C2 for the charge, and Rs against the comparator input resistors for the preload
+        zero, c1_ground, c1 = element(self.netlist_text, "filter", "C1")
+        top, c2_ground, c2 = element(self.netlist_text, "filter", "C2")
+        if (top, c1_ground, c2_ground) != ("vctrl", "vss", "vss") or zero in ("vctrl", "vss"):
+            raise BenchError("filter C1 and C2 are not wired as the bench expects")
+        self.capacitors = (c1 * cap_scale, c2 * cap_scale)
+        self.zero = f"xfilter.{zero}"
+        _, _, rs = element(self.netlist_text, "limiter", "Rs")
+        self.preload_gain = {}
+        for node in PRELOAD_NODES:
+            start, _, resistor = element(self.netlist_text, "limiter", f"R{node}")
+            if start != node:
+                raise BenchError(f"limiter R{node} does not start at {node}")
+            self.preload_gain[node] = rs / resistor
+
+        self.deck = Deck(spice.header(), netlist, self.cells, self.vdd, saved=[self.zero])
         self.tally = spice.Tally()
         self.level = self.vdd / 2
         self.retries = 0
@@ -376,10 +418,6 @@ class Bench:
         return nodes
 
     def nominal(self):
-        stand_ins = sorted(set(STAND_IN_CELLS) - self.cells)
-        for name in stand_ins:
-            spice.progress(f"{name}: stand-in, the netlist has no such cell")
-
         # Reference runs without a strike
         self.nodesets = {limiter: self.operating_point(f"op_{'limiter' if limiter else 'removed'}", self.deck, limiter)
                          for limiter in (True, False)}
@@ -392,12 +430,12 @@ class Bench:
             settle = SETTLE if limiter else SETTLE_REMOVED
             _, reference[limiter] = self.transient(f"reference_{'limiter' if limiter else 'removed'}", self.deck,
                                                    self.nodesets[limiter], stop=max(times) + settle, limiter=limiter)
-        ip = abs(float(reference[True]["i(vibcp)"][0]))
-        peak = strike_peak(ip)
-        spice.progress(f"bias into the pump {ip * 1e6:.2f} uA, strike peak {peak * 1e3:.3f} mA")
+        self.ip = abs(float(reference[True]["i(vibcp)"][0]))
+        peak = strike_peak(self.ip)
+        spice.progress(f"bias into the pump {self.ip * 1e6:.2f} uA, strike peak {peak * 1e3:.3f} mA")
 
         # Strikes with the limiter removed
-        removed = {}
+        removed, removed_charges = {}, []
         for polarity in (1, -1):
             for phase, time in enumerate(times):
                 name = f"removed_{'pos' if polarity > 0 else 'neg'}{phase}"
@@ -407,10 +445,13 @@ class Bench:
                 if count_pulses(t, table["v(xlim.divert)"], self.level, time - 0.1e-9):
                     raise BenchError(f"{name}: the removed limiter diverted")
                 removed[(polarity, phase)] = disturbance(t, table["v(vctrl)"], base["time"], base["v(vctrl)"], time)
-                spice.progress(f"{name}: disturbance {removed[(polarity, phase)] * 1e3:.1f} mV")
+                removed_charges.append(abs(self.charge(table, base)))
+                spice.progress(f"{name}: disturbance {removed[(polarity, phase)] * 1e3:.1f} mV, "
+                               f"charge {removed_charges[-1] * 1e15:.1f} fC")
 
         # Strikes with the limiter
-        kept, charges, diverts, delays, holds, lifts, residuals = {}, [], [], [], [], [], []
+        kept = {}
+        charges, currents, diverts, delays, holds, lifts, residuals, recoveries = [], [], [], [], [], [], [], []
         missed = toggle_errors = 0
         base = reference[True]
         for polarity in (1, -1):
@@ -422,15 +463,18 @@ class Bench:
                 t, divert = table["time"], table["v(xlim.divert)"]
                 key = (polarity, phase)
                 kept[key] = disturbance(t, table["v(vctrl)"], base["time"], base["v(vctrl)"], time)
-                charge = integral(t, table["i(vfilter)"], time - 0.1e-9, stop)
-                charge -= integral(base["time"], base["i(vfilter)"], time - 0.1e-9, stop)
-                charges.append(abs(charge))
+                charges.append(self.charge(table, base))
+                current = integral(t, table["i(vfilter)"], time - 0.1e-9, stop)
+                currents.append(current - integral(base["time"], base["i(vfilter)"], time - 0.1e-9, stop))
                 count = count_pulses(t, divert, self.level, time - 0.1e-9)
                 diverts.append(count)
                 if count != count_changes(t, table["v(divert_toggle)"], self.level, time - 0.1e-9):
                     toggle_errors += 1
                 lift = table["v(vhold)"] - np.interp(t, base["time"], base["v(vhold)"])
                 lifts.append(float(np.max(np.abs(lift[t >= time]))))
+                offset = np.interp(t, base["time"], base["v(vhold)"] - base["v(vctrl)"])
+                recoveries.append(settle_time(t, table["v(vhold)"] - table["v(vctrl)"] - offset, time,
+                                              VHOLD_TOLERANCE))
                 if count == 0:
                     missed += 1
                 else:
@@ -440,17 +484,20 @@ class Bench:
                     release = wave.crossings(t, divert, self.level, rising=False)[-1]
                     residuals.append(abs(float(np.interp(release, t, table["v(vhold)"] - table["v(vctrl)"]))))
                 spice.progress(f"{name}: disturbance {kept[key] * 1e3:.2f} mV, ratio "
-                               f"{100 * kept[key] / removed[key]:.2f} %, {count} diverts, charge {charge * 1e15:.2f} fC")
+                               f"{100 * kept[key] / removed[key]:.2f} %, {count} diverts, "
+                               f"charge {charges[-1] * 1e15:.2f} fC")
         if not delays:
             raise BenchError("no strike caused a divert")
 
         thresholds = self.thresholds(self.nodesets[True])
         return {
-            "ip_ua": ip * 1e6,
+            "ip_ua": self.ip * 1e6,
             "strike_peak_ma": peak * 1e3,
             "ratio_pct": ratio_pct(kept, removed),
             "diverts_max": max(diverts),
-            "charge_fc": max(charges) * 1e15,
+            "charge_fc": worst_magnitude(charges) * 1e15,
+            "charge_current_fc": worst_magnitude(currents) * 1e15,
+            "charge_removed_min_fc": min(removed_charges) * 1e15,
             "disturbance_max_mv": max(kept.values()) * 1e3,
             "removed_min_mv": min(removed.values()) * 1e3,
             "nominal_missed": missed,
@@ -460,10 +507,16 @@ class Bench:
             "hold_max_ns": max(holds) * 1e9,
             "vhold_lift_max_mv": max(lifts) * 1e3,
             "vhold_residual_max_mv": max(residuals) * 1e3,
+            "vhold_recovery_max_ns": max(recoveries) * 1e9,
             "threshold_pos_mv": thresholds[1] * 1e3,
             "threshold_neg_mv": thresholds[-1] * 1e3,
-            "stand_ins": len(stand_ins),
         }
+
+    def charge(self, table, base):
+        """Charge a strike run leaves on C1 and C2 against the reference run, from their end voltages."""
+        steps = [end_step(table["time"], table[f"v({node})"], base["time"], base[f"v({node})"])
+                 for node in (self.zero, "vctrl")]
+        return filter_charge(*self.capacitors, *steps)
 
     def thresholds(self, nodeset):
         """Trip point of each comparator from a slow current ramp into pump_out."""
@@ -477,21 +530,37 @@ class Bench:
             found[polarity] = polarity * threshold_at_trip(table["time"], sense, table["v(xlim.divert)"], self.level)
         return found
 
+    def preload(self):
+        """Current sources that start each pump-side comparator input where a steady phase error of the
+        other sign leaves it.
+
+        The inputs are AC coupled with a 50 ns memory, so a pulse train shifts them by its mean drop across
+        Rs. A run of a few cycles would show a pulse of each sign from a neutral start, while the worst
+        case follows a long train of the other sign. The sources hold that shift through the operating
+        point and fall to zero in PRELOAD_END. The bias current stands in for Ip, which runs about 5 %
+        higher, so the shift is that much short.
+        """
+        mean_current = PHASE_ERROR / PERIOD * self.ip
+        lines = []
+        for node, sign in PRELOAD_NODES.items():
+            current = sign * mean_current * self.preload_gain[node]
+            lines.append(f"Ipreload_{node} 0 xlim.{node} PWL(0 {current:.4e} {PRELOAD_END:.1e} 0)")
+        return "\n".join(lines)
+
     def seeds(self):
-        cells = [cell for cell in MISMATCH_CELLS if cell in self.cells]
-        delays = [0.0] + [PHASE_ERROR] * 3 + [-PHASE_ERROR] * 3
+        delays = [0.0] + [PHASE_ERROR] * 2 + [-PHASE_ERROR] * 2
         pulse_end = FIRST_EDGE + len(delays) * PERIOD
         strikes = [(pulse_end + 0.3 * PERIOD, 1e-3, 1), (pulse_end + 2.3 * PERIOD, 1e-3, -1)]
         stop = strikes[-1][0] + SETTLE
         false_trips = missed_trips = 0
         diverts = []
         for seed in SEEDS:
-            text, offsets = mismatch.rewrite(self.netlist_text, seed, cells)
+            text, offsets = mismatch.rewrite(self.netlist_text, seed, MISMATCH_CELLS)
             path = self.folder / f"netlist_seed{seed}.sp"
             path.write_text(text)
-            deck = Deck(self.deck.header, path, self.cells, self.vdd)
+            deck = Deck(self.deck.header, path, self.cells, self.vdd, saved=[self.zero])
             _, table = self.transient(f"seed{seed}", deck, self.nodesets[True], stop=stop, strikes=strikes,
-                                      fb_delays=delays)
+                                      fb_delays=delays, extra=self.preload())
             t, divert = table["time"], table["v(xlim.divert)"]
             found = count_pulses(t, divert, self.level, FIRST_EDGE, pulse_end)
             false_trips += found

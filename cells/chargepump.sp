@@ -2,8 +2,9 @@
 .subckt chargepump up dn cp_en pump_out vhold ib_cp vdd vss
 
 * Mirror the bias into the UP source
-* The sources run in weak inversion with 256 fins each, for a current mismatch of 6 % sigma (UP) and 8 %
-* (DN, through the servo) at tt. The normal drop across Rs then keeps its distance from the trip point.
+* The sources run in weak inversion with 256 fins each, for a current mismatch of 4.5 % sigma (UP) and 6 %
+* (DN, through the servo) at tt, 7.6 % at most at ff. The normal drop across Rs then keeps its distance
+* from the trip point.
 Nup_diode ib_cp ib_cp vdd vdd pmos_lvt l=60n nfin=256 asej=3.072e-13 adej=3.072e-13 psej=2.253e-5 pdej=2.253e-5 $ 10 uA, sets the UP gate
 Nup_source up_node ib_cp vdd vdd pmos_lvt l=60n nfin=256 asej=3.072e-13 adej=3.072e-13 psej=2.253e-5 pdej=2.253e-5 $ 0.04 uA a fin
 Nup_replica replica_up ib_cp vdd vdd pmos_lvt l=60n nfin=256 asej=3.072e-13 adej=3.072e-13 psej=2.253e-5 pdej=2.253e-5 $ equal to the UP source

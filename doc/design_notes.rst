@@ -103,9 +103,27 @@ Ring started at rest
    would start late and slowly. The whole deck holds ring_en high from the start and clamps the three phases
    with initial conditions to start it at once.
 
-Time step too small in the PFD
-   A settling run with steps of 20 ps or more stopped in the PFD's precharge node. The settling run takes steps
-   of 10 ps at most.
+Time step too small in the settling run
+   The settling run stopped on a time step too small at a few hundred nanoseconds, at steps of 10 ps, and
+   within the first nanosecond at 20 ps or more. ngspice's default charge tolerance of 10 fC is larger than the
+   whole charge of a front-end node, so the step control never looked at those nodes and stepped straight
+   through the PFD's edges. The settling run sets a charge tolerance of 0.1 fC and keeps steps of 10 ps at most.
+
+Limiter latch started half way
+   The operating point left the limiter's toggle flip-flop at its metastable point, about 0.35 V on every
+   node, and the transient then failed as the latch resolved. The lock bench runs the limiter and bias alone
+   for 3 ns with pump_out and vctrl at mid-window and starts every deck from the latch levels of that run.
+
+Behavioural feedback edge
+   The behavioural oscillator's output, a hyperbolic tangent of its phase, switched the PFD within one time
+   step and the run failed there. The oscillator model now ends in a two-inverter buffer of transistors, as
+   the divider does.
+
+Transistor ring faster than its fit
+   The first transistor run drifted by 1.3 ps a reference cycle, because the oscillator of the settling run
+   was fitted with only the divider's input stage on the ring buffer, and the whole divider loads it a little
+   more (about 330 ppm). The check point of the fit now runs the whole ring path with the divider, so the
+   behavioural oscillator matches the transistors at the preset control voltage.
 
 Ring frequency shifted with the time step
    The ring's frequency moved by about 0.1 % between steps of 2 ps and 5 ps, which is as much as the whole

@@ -171,6 +171,22 @@ def test_trip_delay_needs_a_divert():
         strike.trip_delay(t, sense * 0.1, divert, 0.35)
 
 
+def test_settle_time_of_a_known_decay():
+    t = np.linspace(0, 10e-9, 10001)
+    error = np.where(t < 2e-9, 0.0, 0.05 * np.exp(-(t - 2e-9) / 1e-9))
+    assert strike.settle_time(t, error, 2e-9, 5e-3) == pytest.approx(1e-9 * math.log(10), rel=1e-3)
+    assert strike.settle_time(t, -error, 2e-9, 5e-3) == pytest.approx(1e-9 * math.log(10), rel=1e-3)
+    assert strike.settle_time(t, error, 2e-9, 0.1) == 0.0
+
+
+def test_settle_time_needs_an_error_that_ends_inside():
+    t = np.linspace(0, 10e-9, 101)
+    with pytest.raises(strike.BenchError):
+        strike.settle_time(t, np.full_like(t, 0.01), 1e-9, 5e-3)
+    with pytest.raises(strike.BenchError):
+        strike.settle_time(t, t * 0, 11e-9, 5e-3)
+
+
 def test_threshold_at_trip_reads_the_ramp():
     t = np.linspace(0, 4e-9, 4001)
     sense = 0.05e9 * t
@@ -185,29 +201,86 @@ def test_defined_cells_reads_subckt_names():
     assert strike.defined_cells(text) == {"chargepump", "limiter"}
 
 
-CELLS = {"chargepump", "limiter", "bias", "filter"}
+FILTER = """* Loop filter
+.subckt filter vctrl vc_preset vdd vss
+Rzero vctrl zero {9.5k*res_scale}
+C1 zero vss {50p*cap_scale}
+C2 vctrl vss {1.2p*cap_scale}
+.ends filter
+.subckt limiter pump_out vctrl vhold divert_toggle ib_lim vdd vss
+Rs pump_out lim {5k*res_scale}
+Rpos_pump pos_pump level_low {500k*res_scale}
+Rbig a b {1meg*res_scale}
+.ends limiter
+"""
 
 
-def test_deck_drives_the_pump_directly_without_a_pfd():
-    text = strike.Deck("header.sp", "netlist.sp", CELLS, 0.7).build(10e-9, True, [(5e-9, 1e-3, -1)])
-    assert ".subckt refbuf" not in text
-    assert "Xpfd" not in text
-    assert "Vup up_src 0 PWL(" in text
-    assert "Xbias ib_cp ib_lim ib_ring ib_dcc vdd 0 bias" in text
-    assert "Xcp up dn cp_en pump_out vhold" in text
-    assert "Istrike0 0 pump_out PWL(" in text
+def test_element_reads_nodes_and_values():
+    assert strike.element(FILTER, "filter", "C1") == ("zero", "vss", pytest.approx(50e-12))
+    assert strike.element(FILTER, "filter", "C2") == ("vctrl", "vss", pytest.approx(1.2e-12))
+    assert strike.element(FILTER, "limiter", "Rs")[2] == pytest.approx(5e3)
+    assert strike.element(FILTER, "limiter", "Rpos_pump")[:2] == ("pos_pump", "level_low")
+    assert strike.element(FILTER, "limiter", "Rpos_pump")[2] == pytest.approx(500e3)
+    assert strike.element(FILTER, "limiter", "Rbig")[2] == pytest.approx(1e6)
 
 
-def test_deck_adds_a_refbuf_stand_in_only_beside_a_real_pfd():
-    text = strike.Deck("header.sp", "netlist.sp", CELLS | {"pfd"}, 0.7).build(10e-9, True)
-    assert ".subckt refbuf" in text
-    assert "Xpfd ref fb up dn vdd 0 pfd" in text
-    text = strike.Deck("header.sp", "netlist.sp", CELLS | {"pfd", "refbuf"}, 0.7).build(10e-9, True)
-    assert ".subckt refbuf" not in text
+def test_element_keeps_to_its_own_subckt():
+    with pytest.raises(strike.BenchError):
+        strike.element(FILTER, "filter", "Rs")
+    with pytest.raises(strike.BenchError):
+        strike.element(FILTER, "pump", "C1")
+
+
+def test_element_rejects_an_unscaled_value():
+    with pytest.raises(strike.BenchError):
+        strike.element(FILTER.replace("{50p*cap_scale}", "50p"), "filter", "C1")
+
+
+def test_filter_charge_from_known_steps():
+    assert strike.filter_charge(50e-12, 1.2e-12, 1e-3, 10e-3) == pytest.approx(62e-15)
+    assert strike.filter_charge(50e-12, 1.2e-12, -1e-3, 0.0) == pytest.approx(-50e-15)
+    assert strike.filter_charge(60e-12, 1.44e-12, 0.0, 10e-3) == pytest.approx(14.4e-15)
+
+
+def test_end_step_against_a_run_on_another_grid():
+    t_ref = np.linspace(0, 10e-9, 1001)
+    t = np.linspace(0, 8e-9, 357)
+    assert strike.end_step(t, 0.35 + 2e-3 + 0 * t, t_ref, 0.35 + 0 * t_ref) == pytest.approx(2e-3)
+    assert strike.end_step(t, 0.1 * t / 8e-9, t_ref, 0.2 * t_ref / 10e-9) == pytest.approx(0.1 - 0.16)
+
+
+def test_end_step_needs_a_covering_reference():
+    t = np.linspace(0, 10e-9, 11)
+    with pytest.raises(strike.BenchError):
+        strike.end_step(t, t * 0, t[:6], t[:6] * 0)
+
+
+def test_worst_magnitude_in_either_order_and_sign():
+    assert strike.worst_magnitude([3e-15, -5e-15, 4e-15]) == pytest.approx(5e-15)
+    assert strike.worst_magnitude([4e-15, 5e-15, -3e-15]) == pytest.approx(5e-15)
+    with pytest.raises(strike.BenchError):
+        strike.worst_magnitude([])
+    with pytest.raises(strike.BenchError):
+        strike.worst_magnitude([1e-15, float("nan")])
+
+
+def test_preload_shifts_each_comparator_against_its_own_sign():
+    bench = strike.Bench.__new__(strike.Bench)
+    bench.ip = 10e-6
+    bench.preload_gain = {"pos_pump": 0.01, "neg_pump": 0.01}
+    lines = bench.preload().splitlines()
+    assert len(lines) == 2
+    currents = {line.split()[2]: float(line.split("PWL(")[1].split()[1]) for line in lines}
+    assert currents["xlim.pos_pump"] == pytest.approx(25e-9)
+    assert currents["xlim.neg_pump"] == pytest.approx(-25e-9)
+    assert all(line.endswith(f"{strike.PRELOAD_END:.1e} 0)") for line in lines)
+
+
+CELLS = {"refbuf", "pfd", "chargepump", "limiter", "bias", "filter"}
 
 
 def test_deck_feeds_fb_late_for_a_phase_error():
-    text = strike.Deck("header.sp", "netlist.sp", CELLS | {"pfd", "refbuf"}, 0.7).build(10e-9, True, fb_delays=[1e-9])
+    text = strike.Deck("header.sp", "netlist.sp", CELLS, 0.7).build(10e-9, True, fb_delays=[1e-9])
     fb = [float(word) for word in text.split("Vfb fb_src 0 PWL(")[1].split(")")[0].split()]
     ref = [float(word) for word in text.split("Vref ref_src 0 PWL(")[1].split(")")[0].split()]
     assert fb[2] - ref[2] == pytest.approx(1e-9)
@@ -240,7 +313,9 @@ def test_short_strike_runs_in_ngspice(tmp_path, monkeypatch):
     netlist = tmp_path / "netlist.sp"
     netlist.write_text("".join((ROOT / f"cells/{cell}.sp").read_text() for cell in sorted(CELLS)))
     (tmp_path / "run").mkdir()
-    for variable, value in (("HEADER", header), ("NETLIST", netlist), ("DIR", tmp_path / "run"), ("VDD", 0.7)):
+    settings = (("HEADER", header), ("NETLIST", netlist), ("DIR", tmp_path / "run"), ("VDD", 0.7),
+                ("RES_SCALE", 1.0), ("CAP_SCALE", 1.0))
+    for variable, value in settings:
         monkeypatch.setenv(f"SIGNOFF_{variable}", str(value))
     bench = strike.Bench()
     nodeset = bench.operating_point("op", bench.deck)
@@ -249,3 +324,24 @@ def test_short_strike_runs_in_ngspice(tmp_path, monkeypatch):
     assert strike.count_pulses(table["time"], table["v(xlim.divert)"], 0.35, 0.9e-9) == 1
     assert abs(table["i(vibcp)"][0]) == pytest.approx(10e-6, rel=0.1)
     assert table["v(vctrl)"][0] == pytest.approx(0.35, abs=0.01)
+
+
+def test_bench_refuses_a_netlist_without_the_pfd(tmp_path, monkeypatch):
+    netlist = tmp_path / "netlist.sp"
+    netlist.write_text("".join((ROOT / f"cells/{cell}.sp").read_text() for cell in sorted(CELLS - {"pfd"})))
+    settings = (("HEADER", netlist), ("NETLIST", netlist), ("DIR", tmp_path), ("VDD", 0.7), ("RES_SCALE", 1.0),
+                ("CAP_SCALE", 1.0))
+    for variable, value in settings:
+        monkeypatch.setenv(f"SIGNOFF_{variable}", str(value))
+    with pytest.raises(strike.BenchError):
+        strike.Bench()
+
+
+def test_bench_refuses_a_missing_cap_scale(tmp_path, monkeypatch):
+    netlist = tmp_path / "netlist.sp"
+    netlist.write_text("".join((ROOT / f"cells/{cell}.sp").read_text() for cell in sorted(CELLS)))
+    for variable, value in (("HEADER", netlist), ("NETLIST", netlist), ("DIR", tmp_path), ("VDD", 0.7)):
+        monkeypatch.setenv(f"SIGNOFF_{variable}", str(value))
+    monkeypatch.delenv("SIGNOFF_CAP_SCALE", raising=False)
+    with pytest.raises(spice.SimulationError):
+        strike.Bench()
