@@ -35,6 +35,8 @@ SETTLE_STEP = "10p"
 SETTLE_CHARGE_TOLERANCE = "1e-16"
 SOURCE_OHMS = 1000
 SIGN_THRESHOLD_S = 1e-12
+BIAS_FILTERS = ("vbn", "vbp")
+BIAS_RUN_S = 12e-9
 
 
 class BenchError(RuntimeError):
@@ -268,10 +270,12 @@ def assemble(title, body, control, header, netlist, behavioural=False, options="
 # Runs
 
 class Loop:
-    def __init__(self, header, netlist, folder, vdd, tally):
+    def __init__(self, header, netlist, folder, vdd, tally, res_scale=1.0, cap_scale=1.0):
         self.header, self.netlist, self.folder = header, netlist, Path(folder)
         self.vdd, self.tally = vdd, tally
+        self.res_scale, self.cap_scale = res_scale, cap_scale
         self.levels = None
+        self.bias = []
 
     def run(self, name, body, control, behavioural=False, options=""):
         deck = assemble(name, body, control, self.header, self.netlist, behavioural, options)
@@ -281,7 +285,7 @@ class Loop:
         """Ring frequency at a fixed vctrl, with the divider's input stage or, if whole, the whole ring path."""
         stop = 0.6e-9 + (cycles + 2) / 3.0e9
         path = self.ring_path(band) if whole else tuning_path()
-        body = (path + supplies(self.vdd) + logic_ties(band, RATIO) + ring_start(self.vdd)
+        body = (path + supplies(self.vdd) + logic_ties(band, RATIO) + ring_start(self.vdd) + self.bias
                 + [f"Vctrl vctrl 0 {vctrl:.6f}"])
         control = [f"tran {RING_STEP} {stop:.4e}", f"wrdata {name}.txt v(ph1)"]
         self.run(name, body, control)
@@ -317,7 +321,7 @@ class Loop:
     def sweep(self, band, name="sweep", ramp=20e-9, start=0.5e-9):
         """Ring frequency against vctrl from one slow ramp across the window."""
         low, high = 0.3 * self.vdd, 0.7 * self.vdd
-        body = (tuning_path() + supplies(self.vdd) + logic_ties(band, RATIO) + ring_start(self.vdd)
+        body = (tuning_path() + supplies(self.vdd) + logic_ties(band, RATIO) + ring_start(self.vdd) + self.bias
                 + [f"Vctrl vctrl 0 PWL(0 {low:.6f} {start:.4e} {low:.6f} {start + ramp:.4e} {high:.6f})"])
         control = [f"tran {RING_STEP} {start + ramp:.4e}", f"wrdata {name}.txt v(ph1) v(vctrl)"]
         self.run(name, body, control)
@@ -329,6 +333,40 @@ class Loop:
             raise BenchError(f"{name}: the ring gave {edges.size} edges on the ramp")
         middles = 0.5 * (edges[:-1] + edges[1:])
         return np.interp(middles, t, table["v(vctrl)"]), 1 / np.diff(edges)
+
+    def settle_bias(self, band, vctrl, tolerance=20e-6, runs=5):
+        """Start the ring's bias low-passes where the running ring leaves them.
+
+        The operating point is found with the ring held still. Once it runs, the gate current of the fixed legs
+        changes and the low-pass nodes drift with time constants of 0.16 us and 2.6 us, which sped the ring up by
+        about 60 ppm every 10 ns. Each short run moves the start level of every such node by its time constant
+        times its drift, until the predicted move is below the tolerance.
+        """
+        ring = instance_names()["ring"]
+        nodes = [f"{ring}.{node}" for node in BIAS_FILTERS]
+        cell = (ROOT / "cells" / "ring.sp").read_text()
+        taus = [time_constant(cell, node, self.res_scale, self.cap_scale) for node in BIAS_FILTERS]
+        starts = None
+        for run in range(runs):
+            body = (tuning_path() + supplies(self.vdd) + logic_ties(band, RATIO) + ring_start(self.vdd) + self.bias
+                    + [f"Vctrl vctrl 0 {vctrl:.6f}"])
+            control = [f"tran {RING_STEP} {BIAS_RUN_S:.4e}",
+                       "wrdata bias.txt v(ph1) " + " ".join(f"v({node})" for node in nodes)]
+            self.run(f"bias{run}", body, control)
+            table = spice.read_table(self.folder / "bias.txt")
+            t = table["time"]
+            edges = wave.crossings(t, table["v(ph1)"], self.vdd / 2, rising=True)
+            edges = edges[edges > 2e-9]
+            if starts is None:
+                starts = [float(table[f"v({node})"][0]) for node in nodes]
+            moves = [tau * cycle_slope(t, table[f"v({node})"], edges) for node, tau in zip(nodes, taus)]
+            starts = [start + move for start, move in zip(starts, moves)]
+            spice.progress("bias low-passes: " + ", ".join(
+                f"{node} moves {move * 1e3:+.3f} mV to {start:.6f} V" for node, move, start in zip(nodes, moves, starts)))
+            self.bias = [".ic " + " ".join(f"v({node})={start:.6f}" for node, start in zip(nodes, starts))]
+            if max(abs(move) for move in moves) < tolerance:
+                return
+        raise BenchError(f"the ring's bias low-passes still drift after {runs} runs")
 
     def fit(self, band, target):
         """Tuning curve of the band, its control voltage for the target, and Kvco there."""
@@ -408,7 +446,7 @@ class Loop:
     def first_feedback(self, band, state):
         """Time of the first feedback edge of the transistor ring and divider from the preset state."""
         body = (self.ring_path(band) + supplies(self.vdd) + logic_ties(band, RATIO) + ring_start(self.vdd)
-                + [f"Vctrl vctrl 0 {state['vctrl']:.6f}"])
+                + self.bias + [f"Vctrl vctrl 0 {state['vctrl']:.6f}"])
         control = [f"tran {RING_STEP} 8n", "wrdata prerun.txt v(fb)"]
         self.run("prerun", body, control)
         table = spice.read_table(self.folder / "prerun.txt")
@@ -420,7 +458,7 @@ class Loop:
     def transistors(self, band, state, first_reference, filter_node, hold_node, cycles=TRANSISTOR_CYCLES,
                     name="transistors"):
         stop = first_reference + (cycles + 0.5) / REFERENCE_HZ
-        body = (place(BLOCKS) + supplies(self.vdd) + logic_ties(band, RATIO) + ring_start(self.vdd)
+        body = (place(BLOCKS) + supplies(self.vdd) + logic_ties(band, RATIO) + ring_start(self.vdd) + self.bias
                 + reference_clock(first_reference, self.vdd) + self.digital_state(band, DIGITAL + ("limiter",))
                 + [f".ic v(vctrl)={state['vctrl']:.6f} v({filter_node})={state['filter']:.6f} "
                    f"v({hold_node})={state['hold']:.6f}"])
@@ -430,25 +468,70 @@ class Loop:
         return spice.read_table(self.folder / f"{name}.txt")
 
 
-SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6}
+UNITS = (("meg", 1e6), ("f", 1e-15), ("p", 1e-12), ("n", 1e-9), ("u", 1e-6), ("m", 1e-3), ("k", 1e3), ("g", 1e9))
+
+
+def element_value(text):
+    """Leading value of an element's expression, e.g. {1.2meg*res_scale} gives 1.2e6."""
+    match = re.match(r"\{?\s*([0-9.]+)(?:e([-+]?\d+))?([a-z]*)", text.lower())
+    if not match or match.group(1) in ("", "."):
+        raise BenchError(f"element value '{text}' is not read")
+    mantissa, exponent, suffix = match.groups()
+    scale = next((factor for unit, factor in UNITS if suffix.startswith(unit)), 1.0) if suffix else 1.0
+    return float(mantissa) * 10 ** int(exponent or 0) * scale
 
 
 def capacitor_value(text):
     """Leading value of a capacitor's expression, e.g. {50p*cap_scale} gives 5e-11."""
-    match = re.match(r"\{?\s*([0-9.]+)(?:e([-+]?\d+))?([fpnu]?)", text.lower())
-    if not match:
-        raise BenchError(f"capacitor value '{text}' is not read")
-    mantissa, exponent, unit = match.groups()
-    return float(mantissa) * 10 ** int(exponent or 0) * SCALE.get(unit, 1.0)
+    return element_value(text)
 
 
-def internal_nodes():
-    """The node of the filter's largest capacitor (C1) and the held node, as flattened names."""
+def time_constant(cell_text, node, res_scale, cap_scale):
+    """Capacitance on a node over the conductance of the resistors that touch it, with the corner's scales."""
+    conductance = capacitance = 0.0
+    for line in cell_text.splitlines():
+        words = line.split()
+        if len(words) < 4 or node not in words[1:3]:
+            continue
+        if words[0][0] in "rR":
+            conductance += 1 / (element_value(words[3]) * res_scale)
+        elif words[0][0] in "cC":
+            capacitance += element_value(words[3]) * cap_scale
+    if conductance == 0 or capacitance == 0:
+        raise BenchError(f"node {node} has no resistor or no capacitor")
+    return capacitance / conductance
+
+
+def cycle_slope(t, v, edges):
+    """Drift of a node in V/s, fitted to its means over whole ring cycles."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    edges = np.asarray(edges, dtype=float)
+    if edges.size < 6:
+        raise BenchError(f"{edges.size} ring edges, 6 needed to average a bias node")
+    middles, means = [], []
+    for start, end in zip(edges[:-1], edges[1:]):
+        inside = (t >= start) & (t <= end)
+        if np.count_nonzero(inside) < 2:
+            raise BenchError("a ring cycle holds fewer than two samples")
+        middles.append(0.5 * (start + end))
+        means.append(np.trapezoid(v[inside], t[inside]) / (t[inside][-1] - t[inside][0]))
+    return float(np.polyfit(middles, means, 1)[0])
+
+
+def instance_names():
+    """Instance name of each block in rowvane, in lower case."""
     instance = {}
     for line in top_body(BLOCKS):
         words = line.split()
         if words and words[0][0] in "xX":
             instance[[word for word in words[1:] if "=" not in word][-1]] = words[0].lower()
+    return instance
+
+
+def internal_nodes():
+    """The node of the filter's largest capacitor (C1) and the held node, as flattened names."""
+    instance = instance_names()
     capacitors = []
     for line in (ROOT / "cells" / "filter.sp").read_text().splitlines():
         words = line.split()
@@ -466,12 +549,15 @@ def internal_nodes():
 def lock_bench():
     tally = spice.Tally()
     vdd = spice.environment_float("SIGNOFF_VDD")
-    loop = Loop(spice.header(), spice.netlist(), spice.workdir(), vdd, tally)
+    loop = Loop(spice.header(), spice.netlist(), spice.workdir(), vdd, tally,
+                res_scale=spice.environment_float("SIGNOFF_RES_SCALE"),
+                cap_scale=spice.environment_float("SIGNOFF_CAP_SCALE"))
     target = RATIO * REFERENCE_HZ
     filter_node, hold_node = internal_nodes()
 
     # Preset band and vctrl as band search would leave them
     band, _ = loop.choose_band(target)
+    loop.settle_bias(band, 0.5 * vdd)
     coefficients, preset, slope = loop.fit(band, target)
     print(f"band = {band}")
     print(f"kvco_ghz_per_v = {slope / 1e9:.4f}")
@@ -516,13 +602,17 @@ def lock_bench():
 
 # Runs outside sign-off
 
-def corner_files(corner_name, folder):
-    """Header and netlist for one locked corner, written as sign-off would, for make targets."""
+def locked_corner(corner_name):
     corners = tomllib.loads(LIMITS.read_text())["corner"]
     matches = [corner for corner in corners if corner["name"] == corner_name]
     if not matches:
         raise BenchError(f"no corner named {corner_name}")
-    corner = matches[0]
+    return matches[0]
+
+
+def corner_files(corner_name, folder):
+    """Header and netlist for one locked corner, written as sign-off would, for make targets."""
+    corner = locked_corner(corner_name)
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     model = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / f"asap7/models/ngspice/7nm_{corner['process'].upper()}.pm"
@@ -538,8 +628,9 @@ def corner_files(corner_name, folder):
 def slice_bench(corner_name, folder, band, length):
     """Time a slice of the whole transistor deck."""
     header, netlist, vdd = corner_files(corner_name, folder)
+    params = locked_corner(corner_name).get("params", {})
     tally = spice.Tally()
-    loop = Loop(header, netlist, folder, vdd, tally)
+    loop = Loop(header, netlist, folder, vdd, tally, params.get("res_scale", 1.0), params.get("cap_scale", 1.0))
     filter_node, hold_node = internal_nodes()
     middle = 0.5 * vdd
     state = {"vctrl": middle, "filter": middle, "hold": middle}
