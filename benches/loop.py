@@ -37,6 +37,7 @@ SOURCE_OHMS = 1000
 SIGN_THRESHOLD_S = 1e-12
 BIAS_FILTERS = ("vbn", "vbp")
 BIAS_RUN_S = 12e-9
+FRONT_END_SWEEPS = ((5e-3, 1e12), (1e-3, 1e8), (0.5e-3, 1e8), (1e-3, 1e9))
 
 
 class BenchError(RuntimeError):
@@ -257,11 +258,11 @@ def ring_start(vdd):
     return [f".ic v(ph1)={vdd} v(ph2)=0 v(ph3)={vdd}"]
 
 
-def assemble(title, body, control, header, netlist, behavioural=False, options=""):
+def assemble(title, body, control, header, netlist, behavioural=False, options="", shunt=1e12):
     # Shunt every node with 1 TOhm so that nodes between off devices leave no singular matrix
     # Skip gmin stepping, which never converges with flip-flops in the deck, and go to source stepping
     lines = [f"* {title}", f".include {header}", f".include {netlist}",
-             f".options rshunt=1e12 gminsteps=0 {options}".rstrip()]
+             f".options rshunt={shunt:.0e} gminsteps=0 {options}".rstrip()]
     if behavioural:
         lines.append(f".include {BEHAVIOURAL}")
     return "\n".join(lines + body + [".control"] + control + ["rusage all", ".endc", ".end", ""])
@@ -275,10 +276,11 @@ class Loop:
         self.vdd, self.tally = vdd, tally
         self.res_scale, self.cap_scale = res_scale, cap_scale
         self.levels = None
+        self.sweep = None
         self.bias = []
 
-    def run(self, name, body, control, behavioural=False, options=""):
-        deck = assemble(name, body, control, self.header, self.netlist, behavioural, options)
+    def run(self, name, body, control, behavioural=False, options="", shunt=1e12):
+        deck = assemble(name, body, control, self.header, self.netlist, behavioural, options, shunt)
         return self.tally.add(spice.run(deck, self.folder, name))
 
     def ring_frequency(self, band, vctrl, name, cycles=12, whole=False):
@@ -394,13 +396,15 @@ class Loop:
                    f"c2={c2:.9g} c3={c3:.9g}"]
                 + [f".ic v(vctrl)={preset:.6f} v({filter_node})={preset:.6f} v({hold_node})={preset:.6f} "
                    f"v(xvco.phase)={-first_feedback * REFERENCE_HZ:.9f}"]
-                + self.digital_state(band, ("refbuf", "pfd", "limiter")))
+                + self.digital_state(band, ("refbuf", "pfd", "limiter"))
+                + self.front_end_guess(band, ("vctrl", "vhold", filter_node)))
         control = [f"tran {SETTLE_STEP} {SETTLE_S:.4e}",
                    f"wrdata settle.txt v(ref_in) v(ref) v(fb) v(vctrl) v({filter_node}) v({hold_node})"]
-        # Tighten the charge tolerance to a fraction of a femtocoulomb. At the default 10 fC the step control
-        # ignores every node of the front end, and the run stopped on a time step too small after a few hundred
-        # nanoseconds.
-        self.run("settle", body, control, behavioural=True, options=f"chgtol={SETTLE_CHARGE_TOLERANCE}")
+        # Tighten the charge tolerance to a fraction of a femtocoulomb and integrate with gear. At the default
+        # 10 fC the step control ignores every node of the front end, and trapezoidal ringing in the PFD stopped
+        # the run on a time step too small, after a few hundred nanoseconds at tt and at the first edge at ff.
+        self.run("settle", body, control, behavioural=True,
+                 options=f"chgtol={SETTLE_CHARGE_TOLERANCE} method=gear")
         return spice.read_table(self.folder / "settle.txt")
 
     def digital_state(self, band, blocks):
@@ -409,8 +413,8 @@ class Loop:
         The flip-flops hold state, so the whole deck's operating point finds no solution, or a metastable one, unless
         their nodes are held. The digital run clocks nothing: ck_div stays high, as the ring's start clamp leaves it.
         The PFD gets its own feedback input there, pulsed together with the reference, so that it ends idle. The
-        limiter runs from its own operating point with pump_out and vctrl at mid-window, so that its latches resolve
-        and the divert latch ends released.
+        limiter's latches take their levels from the top of the front end's vdd sweep, where the divert latch is
+        released.
         """
         if self.levels is None:
             pulse = f"PULSE(0 {self.vdd} 1.5n 20p 20p 0.5n 10n)"
@@ -426,17 +430,52 @@ class Loop:
                 if digital[output][-1] > self.vdd / 2:
                     raise BenchError(f"the PFD's {output} output is still high after its reset pulse")
 
-            body = (place(("limiter", "bias")) + supplies(self.vdd)
-                    + [f"Vpump pump_out 0 {0.5 * self.vdd}", f"Vvc vctrl 0 {0.5 * self.vdd}"])
-            self.run("latches", body, ["tran 2p 3n", "wrdata latches.txt all"])
-            limiter = spice.read_table(self.folder / "latches.txt")
-            self.levels = [(digital, top_body(DIGITAL)), (limiter, top_body(("limiter",)))]
+            front_end = self.front_end(band)
+            self.levels = [(digital, top_body(DIGITAL)), (front_end, top_body(("limiter",)))]
         lines = []
         for table, body in self.levels:
             present = [block for block in blocks if any(line.split()[-1] == block for line in body)]
             if present:
                 lines += held_levels(table, present, body, self.vdd, rails_only=("limiter",))
         return lines
+
+    def front_end(self, band):
+        """Node voltages of the pump, limiter, filter and bias at the top of a slow vdd sweep.
+
+        The BSIM-CMG devices have no Newton limiting, and at ff the front end's operating point failed in both
+        gmin and source stepping, while a sweep of vdd in small steps follows it up from zero. The PFD outputs
+        are parked low for the sweep, and vctrl is pulled to mid-window through 1 MOhm, because the filter
+        leaves it no DC path of its own.
+        """
+        if self.sweep is None:
+            body = (place(FRONT_END) + supplies(self.vdd) + logic_ties(0, RATIO)
+                    + ["Vref ref_source 0 0", f"Rref ref_source ref_in {SOURCE_OHMS}", "Vfb fb 0 0",
+                       "Rpark_up up vss 10k", "Rpark_dn dn vss 10k", "Emiddle middle 0 vdd 0 0.5",
+                       "Rmiddle middle vctrl 1meg"])
+            for step, shunt in FRONT_END_SWEEPS:
+                name = f"sweep_{step * 1e3:g}mV_{shunt:.0e}"
+                try:
+                    self.run(name, body, [f"dc Vdd 0 {self.vdd} {step}", f"wrdata {name}.txt all"], shunt=shunt)
+                except spice.SimulationError as failure:
+                    spice.progress(f"{name}: {failure}")
+                    continue
+                table = spice.read_table(self.folder / f"{name}.txt")
+                if abs(table["v-sweep"][-1] - self.vdd) < 1e-6:
+                    self.sweep = {key: np.array(values) for key, values in table.items()}
+                    break
+                spice.progress(f"{name}: the sweep stopped at {table['v-sweep'][-1]:.4f} V")
+            else:
+                raise BenchError("no vdd sweep reached the front end's operating point")
+        return self.sweep
+
+    def front_end_guess(self, band, held):
+        """Nodeset of the front end's own nodes from the vdd sweep, leaving out nodes given initial levels."""
+        table = self.front_end(band)
+        prefixes = tuple(f"{instance_names()[block]}." for block in ("chargepump", "limiter", "bias", "filter"))
+        nets = ("pump_out", "ib_cp", "ib_lim", "ib_ring", "ib_dcc")
+        values = [f"v({name})={float(column[-1]):.5f}" for name, column in table.items()
+                  if (name.lower().startswith(prefixes) or name in nets) and "#" not in name and name not in held]
+        return [".nodeset " + " ".join(values[index:index + 6]) for index in range(0, len(values), 6)]
 
     def ring_path(self, band):
         """Ring, buffer, divider, corrector and bias, with the reference buffer and PFD that load fb, held idle."""
@@ -460,6 +499,7 @@ class Loop:
         stop = first_reference + (cycles + 0.5) / REFERENCE_HZ
         body = (place(BLOCKS) + supplies(self.vdd) + logic_ties(band, RATIO) + ring_start(self.vdd) + self.bias
                 + reference_clock(first_reference, self.vdd) + self.digital_state(band, DIGITAL + ("limiter",))
+                + self.front_end_guess(band, ("vctrl", "vhold", filter_node))
                 + [f".ic v(vctrl)={state['vctrl']:.6f} v({filter_node})={state['filter']:.6f} "
                    f"v({hold_node})={state['hold']:.6f}"])
         control = [f"tran {RING_STEP} {stop:.4e}",
@@ -487,16 +527,19 @@ def capacitor_value(text):
 
 
 def time_constant(cell_text, node, res_scale, cap_scale):
-    """Capacitance on a node over the conductance of the resistors that touch it, with the corner's scales."""
+    """Capacitance on a node over the conductance of the resistors that touch it, with the corner's scales.
+
+    Wire loads are taken at their nominal value, which is small beside a filter capacitor.
+    """
     conductance = capacitance = 0.0
     for line in cell_text.splitlines():
         words = line.split()
         if len(words) < 4 or node not in words[1:3]:
             continue
         if words[0][0] in "rR":
-            conductance += 1 / (element_value(words[3]) * res_scale)
+            conductance += 1 / (element_value(words[3]) * (res_scale if "res_scale" in words[3] else 1.0))
         elif words[0][0] in "cC":
-            capacitance += element_value(words[3]) * cap_scale
+            capacitance += element_value(words[3]) * (cap_scale if "cap_scale" in words[3] else 1.0)
     if conductance == 0 or capacitance == 0:
         raise BenchError(f"node {node} has no resistor or no capacitor")
     return capacitance / conductance

@@ -120,10 +120,14 @@ Behavioural feedback edge
    the divider does.
 
 Transistor ring faster than its fit
-   The first transistor run drifted by 1.3 ps a reference cycle, because the oscillator of the settling run
-   was fitted with only the divider's input stage on the ring buffer, and the whole divider loads it a little
-   more (about 330 ppm). The check point of the fit now runs the whole ring path with the divider, so the
-   behavioural oscillator matches the transistors at the preset control voltage.
+   The transistor run drifted by 1 ps to 1.6 ps a reference cycle, because the ring sped up by about 60 ppm
+   every 10 ns. Its operating point is found with the ring held still, and once the ring runs, the gate current
+   of the fixed legs changes and the bias low-passes (0.16 us on the NMOS copy, 2.6 us on the PMOS bias) move by
+   up to 0.7 mV. The lock bench now finds their running level first, with short runs that each move the start
+   level by the time constant times the drift, and starts every ring deck there. The ring then holds its
+   frequency within 10 ppm over 60 ns. Its check point is also taken on the whole ring path with the divider.
+   The ring bench still starts from the held-still operating point, so its band frequencies can read about
+   0.3 % low (11.7 MHz at 4.5 GHz at tt), which is small beside the margins of the range rows.
 
 Ring frequency shifted with the time step
    The ring's frequency moved by about 0.1 % between steps of 2 ps and 5 ps, which is as much as the whole

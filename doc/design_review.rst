@@ -23,7 +23,7 @@ added the cases S1 and S2.
      - R 9.5 kOhm, C1 50 pF, C2 1.2 pF, sized on the third-order loop with a 2 ns sampling delay.
      - ``tests/test_loopfilter.py`` with the known answers of the first cut (5.30 MHz and 1.18 dB, and 4.24 MHz
        and 0.81 dB without C2), and the model bench at ff.
-     - RUN_R1
+     - run: the loop calculation's known answers in pytest; the model bench is not built yet
    * - R2
      - The lowest band missed 3.0 GHz at ff, because res_scale 0.8 raises the ring's bias current and cap_scale
        0.8 raises the band frequency, so N = 12 ended in cal_fail.
@@ -32,7 +32,7 @@ added the cases S1 and S2.
        11 % either side of each band centre.
      - Ring bench rows range_low, range_high and band_overlap at every corner and temperature. The ramp-bench
        case at ff with N = 12 comes with the logic.
-     - RUN_R2
+     - run: ring bench at tt, ss and ff, at -40 and 125 C
    * - R3
      - The strike counter had no input. A divert lasts under a nanosecond, so a synchronised level would catch
        about one strike in five.
@@ -40,7 +40,7 @@ added the cases S1 and S2.
      - The limiter flips divert_toggle on each divert and the logic counts its changes.
      - The toggle is in the limiter and is probed by the strike bench. The cocotb cases (100 diverts, saturation
        at 255) come with the logic.
-     - RUN_R3
+     - run: strike bench at tt, ss and ff (row strike_toggle); the cocotb cases wait for the logic
    * - R4
      - A corrector benched at 4.5 GHz alone passes with too little range for 3.0 GHz.
      - medium
@@ -53,14 +53,14 @@ added the cases S1 and S2.
      - An RC low-pass below 100 kHz on the fixed-leg bias, a 16 us wait in the sequencer, a bias line in the
        jitter budget, and the real bias block in the ring's noise deck.
      - The low-pass is in the ring cell and in every transistor run. The jitter bench share comes with the model.
-     - RUN_R5
+     - run: the low-pass is in every ring and lock run; the jitter share waits for the model
    * - R6
      - The limiter could trip again when it released, and the model took only the charge before the divert.
      - medium
      - A divert latch holds the divert 2 ns after the last trip, the buffer restores vhold within it, and the
        model takes the whole charge left on C2.
      - Strike bench figures diverts_max (row strike_single_divert) and charge_fc.
-     - RUN_R6
+     - run: strike bench at tt, ss and ff, wire loads single and doubled
    * - R7
      - Lock detection could not see cycle slips, because one slip moves a 4096-cycle count by 1/16 of a count.
      - medium
@@ -101,7 +101,7 @@ added the cases S1 and S2.
      - Band 0 at mid-window below 3.0 GHz and band 15 at mid-window above 4.5 GHz, at every corner and both
        temperature ends.
      - Rows band_search_low and band_search_high of the ring bench.
-     - RUN_S1
+     - run: ring bench at tt, ss and ff, at -40 and 125 C
    * - S2
      - The normal pump current leaves only 50 mV of margin to the 100 mV trip. Comparator pairs, the 2 Ip replica
        and the pump mirror together can exceed it at 3 sigma, and a false trip throws away a correction. No bench
@@ -110,4 +110,4 @@ added the cases S1 and S2.
      - The whole trip margin is budgeted, including the replica, the pump mirror and every comparator pair.
      - Strike bench mismatch seeds with a full-length UP and DN pulse that must not trip and strikes that must,
        rows strike_false_trips, strike_missed_trips and strike_seeds.
-     - RUN_S2
+     - run: strike bench at tt, ss and ff, 10 seeds each

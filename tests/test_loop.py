@@ -145,3 +145,38 @@ def test_held_levels_refuses_a_table_without_the_blocks():
     body = ["Xpfd ref fb up dn vdd vss pfd"]
     with pytest.raises(loop.BenchError):
         loop.held_levels({"time": np.zeros(2), "vctrl": np.zeros(2)}, ("pfd",), body, 0.7)
+
+
+@pytest.mark.parametrize("text, value", [("{1.2meg*res_scale}", 1.2e6), ("{200k*res_scale}", 2e5),
+                                         ("9.5k", 9.5e3), ("{2.2p*cap_scale}", 2.2e-12), ("1m", 1e-3)])
+def test_element_value_units(text, value):
+    assert loop.element_value(text) == pytest.approx(value)
+
+
+def test_time_constant_of_a_filter_node():
+    cell = "\n".join(["Rfilter bias_in vbn {200k*res_scale}", "Cfilter vbn vss {0.8p*cap_scale}",
+                      "Cw_vbn vbn vss {0.15f*wire_scale}", "Nleg out vbn vss vss nmos_lvt l=40n nfin=47",
+                      "Rother a b 1meg"])
+    assert loop.time_constant(cell, "vbn", 1.0, 1.0) == pytest.approx(200e3 * 0.80015e-12)
+    assert loop.time_constant(cell, "vbn", 1.2, 0.8) == pytest.approx(1.2 * 200e3 * (0.8 * 0.8e-12 + 0.15e-15))
+
+
+def test_time_constant_needs_both_parts():
+    with pytest.raises(loop.BenchError):
+        loop.time_constant("Cfilter vbn vss 1p", "vbn", 1.0, 1.0)
+
+
+def test_cycle_slope_sign_and_size():
+    t = np.linspace(0, 10e-9, 20001)
+    edges = np.arange(1, 40) * 0.25e-9
+    ripple = 1e-3 * np.sin(2 * np.pi * t / 0.25e-9)
+    rising = 0.4 + 2e3 * t + ripple
+    falling = 0.4 - 2e3 * t + ripple
+    assert loop.cycle_slope(t, rising, edges) == pytest.approx(2e3, rel=1e-3)
+    assert loop.cycle_slope(t, falling, edges) == pytest.approx(-2e3, rel=1e-3)
+
+
+def test_cycle_slope_needs_cycles():
+    t = np.linspace(0, 1e-9, 100)
+    with pytest.raises(loop.BenchError):
+        loop.cycle_slope(t, t, [0.1e-9, 0.3e-9])
