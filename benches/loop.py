@@ -27,9 +27,10 @@ REFERENCE_HZ = 250e6
 RATIO = 18
 DIVIDER_SELECT = {12: (0, 0), 14: (1, 0), 16: (0, 1), 18: (1, 1)}
 JUDGED_CYCLES = 20
-TRANSISTOR_CYCLES = 36
+TRANSISTOR_CYCLES = 32
+TRANSISTOR_KICK_S = 10e-12
 INITIAL_ERROR_S = 600e-12
-SETTLE_S = 1.5e-6
+SETTLE_S = 1.0e-6
 RING_STEP = "4p"
 SETTLE_STEP = "10p"
 SETTLE_CHARGE_TOLERANCE = "1e-16"
@@ -276,7 +277,7 @@ class Loop:
         self.vdd, self.tally = vdd, tally
         self.res_scale, self.cap_scale = res_scale, cap_scale
         self.levels = None
-        self.sweep = None
+        self.front_end_levels = None
         self.bias = []
 
     def run(self, name, body, control, behavioural=False, options="", shunt=1e12):
@@ -447,7 +448,7 @@ class Loop:
         are parked low for the sweep, and vctrl is pulled to mid-window through 1 MOhm, because the filter
         leaves it no DC path of its own.
         """
-        if self.sweep is None:
+        if self.front_end_levels is None:
             body = (place(FRONT_END) + supplies(self.vdd) + logic_ties(0, RATIO)
                     + ["Vref ref_source 0 0", f"Rref ref_source ref_in {SOURCE_OHMS}", "Vfb fb 0 0",
                        "Rpark_up up vss 10k", "Rpark_dn dn vss 10k", "Emiddle middle 0 vdd 0 0.5",
@@ -461,12 +462,12 @@ class Loop:
                     continue
                 table = spice.read_table(self.folder / f"{name}.txt")
                 if abs(table["v-sweep"][-1] - self.vdd) < 1e-6:
-                    self.sweep = {key: np.array(values) for key, values in table.items()}
+                    self.front_end_levels = {key: np.array(values) for key, values in table.items()}
                     break
                 spice.progress(f"{name}: the sweep stopped at {table['v-sweep'][-1]:.4f} V")
             else:
                 raise BenchError("no vdd sweep reached the front end's operating point")
-        return self.sweep
+        return self.front_end_levels
 
     def front_end_guess(self, band, held):
         """Nodeset of the front end's own nodes from the vdd sweep, leaving out nodes given initial levels."""
@@ -621,7 +622,9 @@ def lock_bench():
 
     # Continue on transistors alone from the settled state
     first_feedback = loop.first_feedback(band, state)
-    first_reference = first_feedback - end_error - buffer_delay
+    # Start the transistor run 10 ps beyond the settled error, so that its first ten cycles have a correction
+    # whose sign can be checked
+    first_reference = first_feedback - end_error - TRANSISTOR_KICK_S - buffer_delay
     table = loop.transistors(band, state, first_reference, filter_node, hold_node)
     t = table["time"]
     reference = wave.crossings(t, table["v(ref)"], vdd / 2)

@@ -89,6 +89,42 @@ UP ended with the reference
 Reference buffer too slow with doubled wires
    A 3-fin output stage gave 19.4 ps edges at ss with wire loads doubled. The output stage has 4 fins.
 
+Charge pump and limiter
+-----------------------
+
+Static phase offset and lost charge
+   The first pump gave 20 ps of static phase offset at tt (24 ps at ss) and only 45 % to 70 % of its charge for
+   pulses under 100 ps, so the loop gain near lock was halved. Its steering switches were driven to the rails
+   and sat in triode, so the steering nodes followed pump_out, which swings up to Ip*Rs (50 mV) across the
+   limiter's sense resistor during a pulse. Each steering node carries about 13 fF, mostly the junction of the
+   256-fin source, and that charge went to vhold instead of vctrl. The switch gates now turn on to bias levels
+   one gate-source voltage inside the rails, so the conducting switch is saturated and holds its node still.
+   The out and hold gates are driven from matched phases, and the switches have 64 fins to keep their
+   threshold mismatch from moving the node. The offset is now within 1.1 ps at tt, ss and tt with doubled
+   wires, and the gain is 2.49 nA per ps at tt against 2.5 expected.
+
+Mismatch seeds started from neutral
+   The limiter's comparator inputs are AC coupled with a 50 ns memory, and the mismatch seeds started from a
+   neutral state, which understated a steady phase error's shift of the trip point by about 12.5 mV. The
+   strike bench now preloads the inputs at the steady state of a 1 ns error before each seed.
+
+Strike charge from a current integral
+   The charge a strike leaves on the filter was first taken from a current integral. It is now taken from the
+   voltages on C1 and C2 at the end of the run, and agrees with the integral within 0.004 fC.
+
+Duty-cycle corrector
+--------------------
+
+Windup from a stopped clock
+   With a static clock at the operating point the integrator's amplifier ran to its rail, and the duty was
+   still 32 % 200 ns after the clock started (ss, 3.0 GHz, 65 % input). The amplifier slewed back across a
+   2 pF Miller capacitor on about 10 uA. The capacitor is now 0.7 pF, and recovery takes 90 ns.
+
+Ringing of the duty loop
+   With 0.7 pF and 12 kOhm the duty overshot 33 % of a step at tt and 4.5 GHz, because the Miller resistor sat
+   below 1/gm of the second stage and left a right-half-plane zero near crossover. 14 kOhm brings the
+   overshoot to 13 %.
+
 Whole loop
 ----------
 
@@ -97,6 +133,10 @@ Operating point of the whole deck
    the divider hold state. The lock bench first runs the digital blocks alone with the divider clock held and
    the PFD pulsed into its idle state, and gives their end levels to the whole deck as initial conditions. Every
    deck skips gmin stepping, which never converged with flip-flops in the deck, and goes to source stepping.
+   At ff the front end's operating point still failed in both gmin and source stepping, and the limiter's
+   toggle latch could come out half way. The BSIM-CMG devices have no Newton limiting. The lock bench now sweeps
+   vdd up from zero in 1 mV steps over the front end, uses the top of that sweep as a nodeset, and takes the
+   limiter's latch levels from it.
 
 Ring started at rest
    The ring's fixed-leg bias settles through a low-pass of several microseconds, so a ring enabled in the deck
@@ -104,15 +144,16 @@ Ring started at rest
    with initial conditions to start it at once.
 
 Time step too small in the settling run
-   The settling run stopped on a time step too small at a few hundred nanoseconds, at steps of 10 ps, and
-   within the first nanosecond at 20 ps or more. ngspice's default charge tolerance of 10 fC is larger than the
-   whole charge of a front-end node, so the step control never looked at those nodes and stepped straight
-   through the PFD's edges. The settling run sets a charge tolerance of 0.1 fC and keeps steps of 10 ps at most.
+   The settling run stopped on a time step too small after a few hundred nanoseconds at steps of 10 ps, and
+   within the first nanosecond at 20 ps or more or at ff. ngspice's default charge tolerance of 10 fC is larger
+   than the whole charge of a front-end node, so the step control never looked at those nodes, and the
+   trapezoidal rule rang on the PFD's reset nodes. The settling run sets a charge tolerance of 0.1 fC,
+   integrates with gear and keeps steps of 10 ps at most.
 
 Limiter latch started half way
    The operating point left the limiter's toggle flip-flop at its metastable point, about 0.35 V on every
-   node, and the transient then failed as the latch resolved. The lock bench runs the limiter and bias alone
-   for 3 ns with pump_out and vctrl at mid-window and starts every deck from the latch levels of that run.
+   node, and the transient then failed as the latch resolved. The latch levels now come from the top of the
+   front end's vdd sweep.
 
 Behavioural feedback edge
    The behavioural oscillator's output, a hyperbolic tangent of its phase, switched the PFD within one time

@@ -180,3 +180,9 @@ def test_cycle_slope_needs_cycles():
     t = np.linspace(0, 1e-9, 100)
     with pytest.raises(loop.BenchError):
         loop.cycle_slope(t, t, [0.1e-9, 0.3e-9])
+
+
+def test_loop_state_does_not_hide_its_runs(tmp_path):
+    bench = loop.Loop("header.spice", "cells.spice", tmp_path, 0.7, None)
+    hidden = [name for name in vars(bench) if callable(getattr(loop.Loop, name, None))]
+    assert hidden == []

@@ -21,7 +21,20 @@ Each figure names the run that made it. "Schematic" means ngspice on the hand-wr
 areas and wire loads. The lock figures come from the two-run form of the lock bench described below. Rows that
 are not met yet are listed in `signoff/pending` with their reasons.
 
-RESULTS_TABLE
+| Figure | Limit | Result | Corners | Run | From |
+| --- | --- | --- | --- | --- | --- |
+| Lowest band at the window bottom | at most 3.0 GHz | 1.99 to 2.22 GHz | tt, ss, ff at −40 and 125 °C | ring bench | schematic |
+| Highest band at the window top | at least 4.5 GHz | 5.58 to 8.06 GHz | tt, ss, ff at −40 and 125 °C | ring bench | schematic |
+| Overlap of adjacent bands | at least 20 % of band width | 59.2 % or more | tt, ss, ff at −40 and 125 °C | ring bench | schematic |
+| Band 0 at mid-window (band search) | at most 3.0 GHz | 2.58 GHz or less | tt, ss, ff at −40 and 125 °C | ring bench | schematic |
+| Band 15 at mid-window (band search) | at least 4.5 GHz | 5.03 GHz or more | tt, ss, ff at −40 and 125 °C | ring bench | schematic |
+| Strike disturbance, limiter in against removed | at most 30 % (15 % stretch) | 1.32 to 1.62 % | tt, ss, ff, wire loads single and doubled | strike bench | schematic |
+| Diverts from one strike | at most 1 | 1 | tt, ss, ff, both wire loads | strike bench | schematic |
+| Charge a strike leaves on the filter | none set | 2.8 to 3.5 fC | tt, ss, ff, both wire loads | strike bench | schematic |
+| False and missed trips over 10 mismatch seeds | 0 | 0 and 0 | tt, ss, ff, both wire loads | strike bench | schematic |
+LOCK_ROWS
+| Bandwidth, peaking, jitter, ramp and strike slips | see the specification | not measured yet | | model bench | model |
+| Spine duty under mismatch | 50 ±2 % | not measured yet | | corrector bench | schematic |
 
 ## Getting started
 
@@ -41,9 +54,9 @@ A whole `signoff run` takes about LOCK_MINUTES minutes on 8 cores, most of it th
 
 ## Lock bench
 
-A 40 ns slice of the whole transistor deck at tt took SLICE_STEPS accepted steps, SLICE_ITERATIONS Newton
-iterations and SLICE_CPU CPU seconds, so the roughly 0.7 µs that the loop needs to settle would take about
-SLICE_WHOLE minutes a corner. The lock bench therefore uses two runs. The settling run has the pump, limiter,
+A 40 ns slice of the whole transistor deck at tt took 9,875 accepted steps, 40,373 Newton
+iterations and 224 CPU seconds, so the roughly 0.8 µs that the loop needs to settle and then hold 30 cycles would take about
+79 minutes a corner (`make slice`, 4 ps steps). The lock bench therefore uses two runs. The settling run has the pump, limiter,
 filter, PFD, reference buffer and bias as transistors, with a behavioural oscillator and divider fitted at the
 same corner to the transistor ring, buffer and corrector. It starts with the band and vctrl that band search
 would leave and a phase error of 600 ps, and runs for 1.5 µs. The transistor run then starts every block from the
