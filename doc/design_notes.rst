@@ -174,3 +174,10 @@ Ring frequency shifted with the time step
    The ring's frequency moved by about 0.1 % between steps of 2 ps and 5 ps, which is as much as the whole
    phase budget over 30 reference cycles. Every ring deck of the lock bench, the tuning fit among them, runs
    with the same 4 ps step as the transistor run.
+
+Sign check with nothing to check
+   With the offset-free pump the loop settled to under 1 ps, and the transistor run's first ten cycles carried
+   no phase error above the 1 ps threshold of the sign check, so the check passed without looking at a cycle.
+   The transistor run now starts 10 ps beyond the settled phase, and the row lock_sign_checked requires at
+   least eight checked cycles. The settling run was shortened from 1.5 us to 1 us at the same time, which leaves
+   about 5 ps of its slow tail at tt.

@@ -80,19 +80,20 @@ added the cases S1 and S2.
      - high
      - Time a 40 ns slice of the whole deck first and choose the whole run or the two-run form.
      - ``make slice`` and the lock bench's steps and cpu_s.
-     - RUN_R9
+     - run: ``make slice`` at tt (39 ns: 9,875 steps, 40,373 Newton iterations, 224 CPU s); the two-run form
+       was chosen
    * - R10
      - The first CPU budget could not meet the 30-minute CI aim.
      - high
      - Lean benches that measure only what each needs, faults aimed at short benches, a restated budget.
      - Every bench prints steps and cpu_s, and rows of the project's configuration bound the steps.
-     - RUN_R10
+     - run: rows ring_steps, strike_steps and lock_steps at tt, ss and ff
    * - R11
      - Ten transistor cycles of the two-run form could not supply a residual over the last 20.
      - medium
      - The transistor run lasts at least 30 reference cycles and the last 20 are judged.
      - Row lock_cycles.
-     - RUN_R11
+     - run: rows lock_cycles, lock_count and lock_sign at tt, ss and ff
    * - S1
      - Band search measures at mid-window only. A ring that reaches 4.8 GHz at the top of the window at ss
        centres band 15 near 4.32 GHz, so N = 18 reads 246 counts against 256 and reports cal_fail while the loop
@@ -108,6 +109,8 @@ added the cases S1 and S2.
        applied mismatch to the limiter.
      - medium
      - The whole trip margin is budgeted, including the replica, the pump mirror and every comparator pair.
+       Over 30 seeds the margin at 3 sigma is 15 mV to 26 mV in lock. The bias outputs dominate it and are on
+       the open list.
      - Strike bench mismatch seeds with a full-length UP and DN pulse that must not trip and strikes that must,
        rows strike_false_trips, strike_missed_trips and strike_seeds.
      - run: strike bench at tt, ss and ff, 10 seeds each

@@ -17,9 +17,10 @@ clock spine. Every analog block is hand-written SPICE on the PDK's BSIM-CMG mode
 
 ## Results
 
-Each figure names the run that made it. "Schematic" means ngspice on the hand-written cells with junction
-areas and wire loads. The lock figures come from the two-run form of the lock bench described below. Rows that
-are not met yet are listed in `signoff/pending` with their reasons.
+Each figure names the bench that made it, all of them in one `signoff run` of the whole configuration.
+"Schematic" means ngspice on the hand-written cells with junction areas and wire loads. The lock figures
+come from the two-run form of the lock bench described below. Rows that are not met yet are listed in
+`signoff/pending` with their reasons.
 
 | Figure | Limit | Result | Corners | Run | From |
 | --- | --- | --- | --- | --- | --- |
@@ -32,9 +33,30 @@ are not met yet are listed in `signoff/pending` with their reasons.
 | Diverts from one strike | at most 1 | 1 | tt, ss, ff, both wire loads | strike bench | schematic |
 | Charge a strike leaves on the filter | none set | 2.8 to 3.5 fC | tt, ss, ff, both wire loads | strike bench | schematic |
 | False and missed trips over 10 mismatch seeds | 0 | 0 and 0 | tt, ss, ff, both wire loads | strike bench | schematic |
-LOCK_ROWS
+| Greatest phase error over the last 20 transistor cycles | at most 20 ps | 7.28 ps at tt, 3.84 to 8.81 ps over tt, ss and ff, 7.92 ps at tt with doubled wire loads | tt, ss, ff | lock bench, transistor run | schematic |
+| Phase error at the start of the settling run | at least 500 ps | 590 to 595 ps | tt, ss, ff | lock bench, settling run | schematic front end, behavioural oscillator and divider |
+| Reference cycles on transistors | at least 30 | 33 | tt, ss, ff | lock bench, transistor run | schematic |
+| Wrong ring counts and wrong correction signs in the first ten cycles | 0 | 0 and 0, all ten cycles checked | tt, ss, ff | lock bench, transistor run | schematic |
+| Power in lock, corrector and spine buffer included | at most 12 mW | 0.99 mW | tt | lock bench, transistor run | schematic |
+| Phase-step response, model against transistors | within 20 % | not measured yet | | lock bench | model |
 | Bandwidth, peaking, jitter, ramp and strike slips | see the specification | not measured yet | | model bench | model |
 | Spine duty under mismatch | 50 ±2 % | not measured yet | | corrector bench | schematic |
+
+![Lock transient at tt](doc/lock_transient.png)
+
+The plot shows both runs of the lock bench at tt (schematic), drawn by `benches/plot_lock.py` from the run
+above.
+
+Block figures from the same run (schematic):
+
+| Figure | tt | ss | ff | Bench |
+| --- | --- | --- | --- | --- |
+| Band chosen for 4.5 GHz | 11 | 13 | 10 | lock, band search at mid-window |
+| Kvco of that band at its lock voltage | 4.32 GHz/V | 4.17 GHz/V | 4.40 GHz/V | lock, tuning fit |
+| Ip, bias current into the pump | 10.03 µA | 7.96 µA | 13.16 µA | strike |
+| Comparator trip levels across Rs | +104 / −109 mV | +99 / −106 mV | +111 / −111 mV | strike |
+| PFD reset pulse, shorter of UP and DN in lock | 55.3 ps | 68.2 ps | 48.6 ps | lock, transistor run |
+| Ring range covered at both −40 and 125 °C, band 0 at 0.3 vdd to band 15 at 0.7 vdd | 2.16 to 6.68 GHz | 2.03 to 5.58 GHz | 2.22 to 7.76 GHz | ring |
 
 ## Getting started
 
@@ -50,19 +72,36 @@ failed is on the pending list.
 | `make slice` | times a 40 ns slice of the whole transistor deck (`CORNER=ss` for another corner) |
 | `make ring`, `make strike` | one bench at one corner (`CORNER=tt` by default) |
 
-A whole `signoff run` takes about LOCK_MINUTES minutes on 8 cores, most of it the lock bench.
+A whole `signoff run` took 35 minutes on 8 cores, most of it the lock bench, and ends in `SIGNOFF OPEN`
+while the rows in `signoff/pending` stay open.
 
 ## Lock bench
 
-A 40 ns slice of the whole transistor deck at tt took 9,875 accepted steps, 40,373 Newton
-iterations and 224 CPU seconds, so the roughly 0.8 µs that the loop needs to settle and then hold 30 cycles would take about
-79 minutes a corner (`make slice`, 4 ps steps). The lock bench therefore uses two runs. The settling run has the pump, limiter,
-filter, PFD, reference buffer and bias as transistors, with a behavioural oscillator and divider fitted at the
-same corner to the transistor ring, buffer and corrector. It starts with the band and vctrl that band search
-would leave and a phase error of 600 ps, and runs for 1.5 µs. The transistor run then starts every block from the
-settling run's end state and runs 36 reference cycles. Its first ten cycles are checked for exactly N ring
-cycles between feedback edges and for an UP−DN difference of the right sign, and residual_ps is the greatest
-phase error over its last 20 cycles.
+A 40 ns slice of the whole transistor deck at tt took 9,875 accepted steps, 40,373 Newton iterations and
+224 CPU seconds (`make slice`, 4 ps steps). The 0.8 µs that the loop needs to settle and then hold 30 cycles
+would take about 79 minutes a corner, so the lock bench uses two runs.
+
+1. The band is chosen at mid-window as band search does, and the chosen band's tuning curve is fitted from a
+   slow vctrl ramp on the transistor ring, buffer and corrector. One check point on the whole ring path with
+   the divider anchors the fit, and the control voltage for 4.5 GHz is preset from it. The ring's bias
+   low-passes start at the level the running ring holds them at.
+2. The settling run has the reference buffer, PFD, pump, limiter, filter and bias as transistors, and a
+   behavioural oscillator and divider fitted at the same corner. It starts from the preset band and vctrl with
+   a phase error of 600 ps and runs for 1 µs. Its first phase error is step_ps.
+3. The transistor run starts every block from the settling run's end state, 10 ps beyond its end phase so
+   that there is a correction to check, and runs 32 reference cycles. In its first ten cycles the ring must
+   give exactly N cycles between feedback edges and the UP−DN pulse difference must have the sign of the
+   phase error. residual_ps is the greatest phase error over its last 20 cycles, and power_mw is the mean
+   supply power over them.
+
+Each bench prints its accepted time steps and CPU seconds, and rows of the project's configuration bound the
+steps. The bounds restate the CPU budget of the plan from measured runs.
+
+| Bench | Runs a corner | Steps bound | Steps measured | CPU measured |
+| --- | --- | --- | --- | --- |
+| ring | one at each temperature end | 25,000 | 21,430 to 21,490 | about 90 to 120 s |
+| strike | one for each wire load | 140,000 | 127,098 | 620 to 650 s |
+| lock | one, and a second with doubled wire loads at tt | 230,000 | 174,009 to 184,753 | 1,243 to 1,389 s |
 
 ## Layout
 
