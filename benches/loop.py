@@ -186,7 +186,12 @@ def top_body(keep):
     return instances + [line for line in loads if line.split()[1] in nets]
 
 
-def held_levels(table, blocks, body, vdd, rails_only=(), per_line=6):
+def cards(keyword, values, per_line=6):
+    """Lines of a SPICE card such as .ic, a few values a line."""
+    return [f"{keyword} " + " ".join(values[index:index + per_line]) for index in range(0, len(values), per_line)]
+
+
+def held_levels(table, blocks, body, vdd, rails_only=()):
     """.ic lines from the last sample of each node inside the named blocks.
 
     Blocks in `rails_only` give only their nodes that sit within 15 % of a rail, which are their latches, so that
@@ -205,7 +210,7 @@ def held_levels(table, blocks, body, vdd, rails_only=(), per_line=6):
         values.append(f"v({name})={level:.4f}")
     if not values:
         raise BenchError("the digital run left no node of the named blocks")
-    return [".ic " + " ".join(values[index:index + per_line]) for index in range(0, len(values), per_line)]
+    return cards(".ic", values)
 
 
 def place(keep):
@@ -284,12 +289,15 @@ class Loop:
         deck = assemble(name, body, control, self.header, self.netlist, behavioural, options, shunt)
         return self.tally.add(spice.run(deck, self.folder, name))
 
+    def ring_deck(self, path, band, vctrl_source):
+        """A ring path started at once, with its band, its bias low-passes and a source on vctrl."""
+        return (path + supplies(self.vdd) + logic_ties(band, RATIO) + ring_start(self.vdd) + self.bias
+                + [f"Vctrl vctrl 0 {vctrl_source}"])
+
     def ring_frequency(self, band, vctrl, name, cycles=12, whole=False):
         """Ring frequency at a fixed vctrl, with the divider's input stage or, if whole, the whole ring path."""
         stop = 0.6e-9 + (cycles + 2) / 3.0e9
-        path = self.ring_path(band) if whole else tuning_path()
-        body = (path + supplies(self.vdd) + logic_ties(band, RATIO) + ring_start(self.vdd) + self.bias
-                + [f"Vctrl vctrl 0 {vctrl:.6f}"])
+        body = self.ring_deck(self.ring_path(band) if whole else tuning_path(), band, f"{vctrl:.6f}")
         control = [f"tran {RING_STEP} {stop:.4e}", f"wrdata {name}.txt v(ph1)"]
         self.run(name, body, control)
         table = spice.read_table(self.folder / f"{name}.txt")
@@ -324,8 +332,8 @@ class Loop:
     def sweep(self, band, name="sweep", ramp=20e-9, start=0.5e-9):
         """Ring frequency against vctrl from one slow ramp across the window."""
         low, high = 0.3 * self.vdd, 0.7 * self.vdd
-        body = (tuning_path() + supplies(self.vdd) + logic_ties(band, RATIO) + ring_start(self.vdd) + self.bias
-                + [f"Vctrl vctrl 0 PWL(0 {low:.6f} {start:.4e} {low:.6f} {start + ramp:.4e} {high:.6f})"])
+        body = self.ring_deck(tuning_path(), band,
+                              f"PWL(0 {low:.6f} {start:.4e} {low:.6f} {start + ramp:.4e} {high:.6f})")
         control = [f"tran {RING_STEP} {start + ramp:.4e}", f"wrdata {name}.txt v(ph1) v(vctrl)"]
         self.run(name, body, control)
         table = spice.read_table(self.folder / f"{name}.txt")
@@ -351,8 +359,7 @@ class Loop:
         taus = [time_constant(cell, node, self.res_scale, self.cap_scale) for node in BIAS_FILTERS]
         starts = None
         for run in range(runs):
-            body = (tuning_path() + supplies(self.vdd) + logic_ties(band, RATIO) + ring_start(self.vdd) + self.bias
-                    + [f"Vctrl vctrl 0 {vctrl:.6f}"])
+            body = self.ring_deck(tuning_path(), band, f"{vctrl:.6f}")
             control = [f"tran {RING_STEP} {BIAS_RUN_S:.4e}",
                        "wrdata bias.txt v(ph1) " + " ".join(f"v({node})" for node in nodes)]
             self.run(f"bias{run}", body, control)
@@ -398,7 +405,7 @@ class Loop:
                 + [f".ic v(vctrl)={preset:.6f} v({filter_node})={preset:.6f} v({hold_node})={preset:.6f} "
                    f"v(xvco.phase)={-first_feedback * REFERENCE_HZ:.9f}"]
                 + self.digital_state(band, ("refbuf", "pfd", "limiter"))
-                + self.front_end_guess(band, ("vctrl", "vhold", filter_node)))
+                + self.front_end_guess(("vctrl", "vhold", filter_node)))
         control = [f"tran {SETTLE_STEP} {SETTLE_S:.4e}",
                    f"wrdata settle.txt v(ref_in) v(ref) v(fb) v(vctrl) v({filter_node}) v({hold_node})"]
         # Tighten the charge tolerance to a fraction of a femtocoulomb and integrate with gear. At the default
@@ -431,7 +438,7 @@ class Loop:
                 if digital[output][-1] > self.vdd / 2:
                     raise BenchError(f"the PFD's {output} output is still high after its reset pulse")
 
-            front_end = self.front_end(band)
+            front_end = self.front_end()
             self.levels = [(digital, top_body(DIGITAL)), (front_end, top_body(("limiter",)))]
         lines = []
         for table, body in self.levels:
@@ -440,7 +447,7 @@ class Loop:
                 lines += held_levels(table, present, body, self.vdd, rails_only=("limiter",))
         return lines
 
-    def front_end(self, band):
+    def front_end(self):
         """Node voltages of the pump, limiter, filter and bias at the top of a slow vdd sweep.
 
         The BSIM-CMG devices have no Newton limiting, and at ff the front end's operating point failed in both
@@ -469,14 +476,14 @@ class Loop:
                 raise BenchError("no vdd sweep reached the front end's operating point")
         return self.front_end_levels
 
-    def front_end_guess(self, band, held):
+    def front_end_guess(self, held):
         """Nodeset of the front end's own nodes from the vdd sweep, leaving out nodes given initial levels."""
-        table = self.front_end(band)
+        table = self.front_end()
         prefixes = tuple(f"{instance_names()[block]}." for block in ("chargepump", "limiter", "bias", "filter"))
         nets = ("pump_out", "ib_cp", "ib_lim", "ib_ring", "ib_dcc")
         values = [f"v({name})={float(column[-1]):.5f}" for name, column in table.items()
                   if (name.lower().startswith(prefixes) or name in nets) and "#" not in name and name not in held]
-        return [".nodeset " + " ".join(values[index:index + 6]) for index in range(0, len(values), 6)]
+        return cards(".nodeset", values)
 
     def ring_path(self, band):
         """Ring, buffer, divider, corrector and bias, with the reference buffer and PFD that load fb, held idle."""
@@ -485,8 +492,7 @@ class Loop:
 
     def first_feedback(self, band, state):
         """Time of the first feedback edge of the transistor ring and divider from the preset state."""
-        body = (self.ring_path(band) + supplies(self.vdd) + logic_ties(band, RATIO) + ring_start(self.vdd)
-                + self.bias + [f"Vctrl vctrl 0 {state['vctrl']:.6f}"])
+        body = self.ring_deck(self.ring_path(band), band, f"{state['vctrl']:.6f}")
         control = [f"tran {RING_STEP} 8n", "wrdata prerun.txt v(fb)"]
         self.run("prerun", body, control)
         table = spice.read_table(self.folder / "prerun.txt")
@@ -500,7 +506,7 @@ class Loop:
         stop = first_reference + (cycles + 0.5) / REFERENCE_HZ
         body = (place(BLOCKS) + supplies(self.vdd) + logic_ties(band, RATIO) + ring_start(self.vdd) + self.bias
                 + reference_clock(first_reference, self.vdd) + self.digital_state(band, DIGITAL + ("limiter",))
-                + self.front_end_guess(band, ("vctrl", "vhold", filter_node))
+                + self.front_end_guess(("vctrl", "vhold", filter_node))
                 + [f".ic v(vctrl)={state['vctrl']:.6f} v({filter_node})={state['filter']:.6f} "
                    f"v({hold_node})={state['hold']:.6f}"])
         control = [f"tran {RING_STEP} {stop:.4e}",
@@ -509,22 +515,13 @@ class Loop:
         return spice.read_table(self.folder / f"{name}.txt")
 
 
-UNITS = (("meg", 1e6), ("f", 1e-15), ("p", 1e-12), ("n", 1e-9), ("u", 1e-6), ("m", 1e-3), ("k", 1e3), ("g", 1e9))
-
-
 def element_value(text):
     """Leading value of an element's expression, e.g. {1.2meg*res_scale} gives 1.2e6."""
-    match = re.match(r"\{?\s*([0-9.]+)(?:e([-+]?\d+))?([a-z]*)", text.lower())
-    if not match or match.group(1) in ("", "."):
+    match = re.match(r"\{?\s*([0-9.]+)(?:e([-+]?\d+))?(meg|[fpnumkg]?)", text.lower())
+    if not match or match.group(1) == ".":
         raise BenchError(f"element value '{text}' is not read")
     mantissa, exponent, suffix = match.groups()
-    scale = next((factor for unit, factor in UNITS if suffix.startswith(unit)), 1.0) if suffix else 1.0
-    return float(mantissa) * 10 ** int(exponent or 0) * scale
-
-
-def capacitor_value(text):
-    """Leading value of a capacitor's expression, e.g. {50p*cap_scale} gives 5e-11."""
-    return element_value(text)
+    return float(mantissa) * 10 ** int(exponent or 0) * spice.UNIT_SCALE[suffix]
 
 
 def time_constant(cell_text, node, res_scale, cap_scale):
@@ -581,7 +578,7 @@ def internal_nodes():
         words = line.split()
         if len(words) >= 4 and words[0][0] in "cC":
             node = words[2] if words[1] == "vss" else words[1]
-            capacitors.append((capacitor_value(words[3]), node))
+            capacitors.append((element_value(words[3]), node))
     if not capacitors:
         raise BenchError("the filter holds no capacitor")
     node = max(capacitors)[1]

@@ -31,6 +31,8 @@ FAILURE_MARKS = (
     "unable to find definition",
 )
 MEASURE_FAILURE = re.compile(r"meas.*fail|fail.*meas", re.I)
+# SPICE scale suffixes, as a value such as {1.2meg*res_scale} writes them
+UNIT_SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
 
 class SimulationError(RuntimeError):

@@ -200,9 +200,6 @@ def threshold_at_trip(t, sense, divert, level):
     return float(np.interp(rises[0], t, sense))
 
 
-UNITS = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
-
-
 def element(netlist_text, cell, name):
     """Nodes and unscaled value of a resistor or capacitor written as {VALUE*scale} in a subckt."""
     body = re.search(rf"^\s*\.subckt\s+{cell}\b.*?^\s*\.ends\b", netlist_text, re.I | re.M | re.S)
@@ -212,7 +209,7 @@ def element(netlist_text, cell, name):
                      rf"(?:res|cap)_scale\s*\}}", body.group(0), re.I | re.M)
     if not card:
         raise BenchError(f"no element {name} of the form {{VALUE*scale}} in subckt {cell}")
-    return card.group(1).lower(), card.group(2).lower(), float(card.group(3)) * UNITS[card.group(4).lower()]
+    return card.group(1).lower(), card.group(2).lower(), float(card.group(3)) * spice.UNIT_SCALE[card.group(4).lower()]
 
 
 def filter_charge(c1, c2, step_c1, step_c2):

@@ -105,13 +105,13 @@ def test_tuning_refuses_falling_curve_and_out_of_band():
 
 @pytest.mark.parametrize("text, value", [("{50p*cap_scale}", 50e-12), ("{1.2p*cap_scale}", 1.2e-12),
                                          ("{0.15f*wire_scale}", 0.15e-15), ("2e-12", 2e-12)])
-def test_capacitor_value(text, value):
-    assert loop.capacitor_value(text) == pytest.approx(value)
+def test_element_value(text, value):
+    assert loop.element_value(text) == pytest.approx(value)
 
 
-def test_capacitor_value_refuses_garbage():
+def test_element_value_refuses_garbage():
     with pytest.raises(loop.BenchError):
-        loop.capacitor_value("{cap_scale*50p}")
+        loop.element_value("{cap_scale*50p}")
 
 
 def test_top_body_keeps_the_named_blocks():
