@@ -2,7 +2,7 @@
 CONFIG := signoff/rowvane.toml
 VENV := build/venv
 CORNER ?= tt
-LOCK_RUN := build/signoff/rowvane.sim.lock/spec/lock/tt
+LOCK_RUN := build/lock/tt
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 .PHONY: all lock test pytest signoff slice ring strike clean
@@ -15,9 +15,9 @@ $(VENV)/ready: requirements.txt
 	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
-# Lock on transistors at tt and plot it
+# Lock on transistors at tt once and plot it
 lock: $(VENV)/ready
-	signoff sim $(CONFIG) lock --corner tt
+	python3 benches/loop.py lock --corner tt --folder $(LOCK_RUN)
 	python3 benches/plot_lock.py $(LOCK_RUN) doc/lock_transient.png
 
 test: pytest signoff

@@ -587,12 +587,22 @@ def internal_nodes():
     return f"{instance['filter']}.{node}", "vhold"
 
 
-def lock_bench():
-    tally = spice.Tally()
-    vdd = spice.environment_float("SIGNOFF_VDD")
-    loop = Loop(spice.header(), spice.netlist(), spice.workdir(), vdd, tally,
+def signoff_loop(tally):
+    """A Loop on the header, netlist, folder and corner that signoff hands the bench."""
+    return Loop(spice.header(), spice.netlist(), spice.workdir(), spice.environment_float("SIGNOFF_VDD"), tally,
                 res_scale=spice.environment_float("SIGNOFF_RES_SCALE"),
                 cap_scale=spice.environment_float("SIGNOFF_CAP_SCALE"))
+
+
+def corner_loop(corner_name, folder, tally):
+    """A Loop on one locked corner's files, for runs outside signoff."""
+    header, netlist, vdd = corner_files(corner_name, folder)
+    params = locked_corner(corner_name).get("params", {})
+    return Loop(header, netlist, folder, vdd, tally, params.get("res_scale", 1.0), params.get("cap_scale", 1.0))
+
+
+def lock_bench(loop):
+    tally, vdd = loop.tally, loop.vdd
     target = RATIO * REFERENCE_HZ
     filter_node, hold_node = internal_nodes()
 
@@ -670,10 +680,9 @@ def corner_files(corner_name, folder):
 
 def slice_bench(corner_name, folder, band, length):
     """Time a slice of the whole transistor deck."""
-    header, netlist, vdd = corner_files(corner_name, folder)
-    params = locked_corner(corner_name).get("params", {})
     tally = spice.Tally()
-    loop = Loop(header, netlist, folder, vdd, tally, params.get("res_scale", 1.0), params.get("cap_scale", 1.0))
+    loop = corner_loop(corner_name, folder, tally)
+    vdd = loop.vdd
     filter_node, hold_node = internal_nodes()
     middle = 0.5 * vdd
     state = {"vctrl": middle, "filter": middle, "hold": middle}
@@ -687,16 +696,18 @@ def slice_bench(corner_name, folder, band, length):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("mode", choices=["lock", "slice"])
-    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--corner", help="locked corner to run outside signoff (lock mode runs under signoff without it)")
     parser.add_argument("--folder", default="build/slice")
     parser.add_argument("--band", type=int, default=15)
     parser.add_argument("--length-ns", type=float, default=40.0)
     arguments = parser.parse_args()
     try:
-        if arguments.mode == "lock":
-            lock_bench()
+        if arguments.mode == "lock" and arguments.corner is None:
+            lock_bench(signoff_loop(spice.Tally()))
+        elif arguments.mode == "lock":
+            lock_bench(corner_loop(arguments.corner, Path(arguments.folder).resolve(), spice.Tally()))
         else:
-            slice_bench(arguments.corner, arguments.folder, arguments.band, arguments.length_ns * 1e-9)
+            slice_bench(arguments.corner or "tt", arguments.folder, arguments.band, arguments.length_ns * 1e-9)
     except (BenchError, spice.SimulationError, wave.WaveformError) as error:
         print(f"loop {arguments.mode}: {error}", file=sys.stderr)
         return 1
