@@ -5,7 +5,7 @@ CORNER ?= tt
 LOCK_RUN := build/signoff/rowvane.sim.lock/spec/lock/tt
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all lock test pytest signoff slice ring strike clean
+.PHONY: all lock test pytest signoff slice ring strike logic clean
 
 all: lock
 
@@ -31,6 +31,10 @@ signoff: $(VENV)/ready
 # Time a 40 ns slice of the whole transistor deck
 slice: $(VENV)/ready
 	python3 benches/loop.py slice --corner $(CORNER) --folder build/slice/$(CORNER)
+
+# Reset test and cocotb cases of the control logic
+logic: $(VENV)/ready
+	SIGNOFF_DIR=build/logic python3 benches/logic.py
 
 ring strike: $(VENV)/ready
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
