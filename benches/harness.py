@@ -43,6 +43,8 @@ class Harness:
         self.controls = {}
         self.searches = 0
         self.closings = 0
+        self.closing_times = []
+        self.bands_seen = set()
         self.locked = False
         self.locked_rises = []
         self.locked_falls = []
@@ -100,9 +102,8 @@ class Harness:
             "locked": int(dut.locked.value),
         }
 
-    def _follow(self, controls):
+    def _follow(self, controls, now):
         previous = self.controls
-        now = self.time_s()
 
         # Tally searches, loop closings and lock changes
         started = controls["ring_en"] and controls["vc_preset"]
@@ -110,6 +111,8 @@ class Harness:
             self.searches += 1
         if controls["cp_en"] and not previous.get("cp_en"):
             self.closings += 1
+            self.closing_times.append(now)
+        self.bands_seen.add(controls["band"])
         if controls["locked"] and not previous.get("locked"):
             self.locked_rises.append(now)
         if previous.get("locked") and not controls["locked"]:
@@ -137,9 +140,10 @@ class Harness:
         for time_s, level in loop.toggle_changes[self._toggle_index:]:
             changes.append((time_s, "divert_toggle", level))
         self._toggle_index = len(loop.toggle_changes)
-        if loop.slips != self._slips:
+        # The loop restarts its slip count each time it closes
+        if loop.slips > self._slips:
             self.slip_times.append(loop.time)
-            self._slips = loop.slips
+        self._slips = loop.slips
         self._pending.extend(self._sim_ps(time_s, name, level) for time_s, name, level in changes)
         self._pending.sort()
 
@@ -164,7 +168,7 @@ class Harness:
                 await Timer(wake - now, unit="ps")
             now = get_sim_time("ps")
             self._drive_due(now)
-            self._follow(self._read_controls())
+            self._follow(self._read_controls(), (now - self.origin_ps) * 1e-12)
             self.cycles += 1
             wake += self.period_ps
             if self.loop is None:

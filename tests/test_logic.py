@@ -160,3 +160,98 @@ def test_divide_codes():
     assert [harness.divide_code(ratio) for ratio in (12, 14, 16, 18)] == [0, 1, 2, 3]
     with pytest.raises(harness.HarnessError):
         harness.divide_code(15)
+
+
+# Follow the logic's outputs and the loop's changes
+
+class FakeLoop:
+    def __init__(self):
+        self.fb_slow_changes = []
+        self.toggle_changes = []
+        self.slips = 0
+        self.time = 0.0
+        self.band = self.ratio = self.cp_en = self.vc_preset = self.ring_en = None
+
+
+def coupled():
+    bench = harness.Harness(None)
+    bench.loop = FakeLoop()
+    bench.origin_ps = 1_000_000
+    return bench
+
+
+def controls(band=0, div_sel=0, cp_en=0, vc_preset=1, ring_en=0, locked=0):
+    return {"band": band, "div_sel": div_sel, "cp_en": cp_en, "vc_preset": vc_preset, "ring_en": ring_en,
+            "locked": locked}
+
+
+def test_changes_of_both_signals_are_queued_in_time_order():
+    bench = coupled()
+    bench.loop.fb_slow_changes += [(9e-9, 1), (3e-9, 0)]
+    bench.loop.toggle_changes += [(5e-9, 1)]
+    bench._collect()
+    assert bench._pending == [(1_003_000, "fb_slow", 0), (1_005_000, "divert_toggle", 1), (1_009_000, "fb_slow", 1)]
+
+
+def test_only_new_changes_are_queued():
+    bench = coupled()
+    bench.loop.fb_slow_changes.append((3e-9, 1))
+    bench._collect()
+    bench._pending.clear()
+    bench.loop.fb_slow_changes.append((35e-9, 0))
+    bench._collect()
+    assert bench._pending == [(1_035_000, "fb_slow", 0)]
+
+
+def test_slips_are_timed_when_the_count_rises_and_not_when_it_restarts():
+    bench = coupled()
+    for time_s, slips in ((1e-6, 2), (2e-6, 0), (3e-6, 0), (4e-6, 1)):
+        bench.loop.time, bench.loop.slips = time_s, slips
+        bench._collect()
+    assert bench.slip_times == [1e-6, 4e-6]
+
+
+def test_outputs_set_the_loop_controls():
+    bench = coupled()
+    bench._follow(controls(band=11, div_sel=3, cp_en=1, vc_preset=0, ring_en=1), 1e-6)
+    loop = bench.loop
+    assert (loop.band, loop.ratio, loop.cp_en, loop.vc_preset, loop.ring_en) == (11, 18, True, False, True)
+    bench._follow(controls(div_sel=1), 2e-6)
+    assert (loop.ratio, loop.cp_en, loop.vc_preset, loop.ring_en) == (14, False, True, False)
+
+
+def test_searches_closings_and_lock_are_tallied_with_their_times():
+    bench = coupled()
+    steps = [controls(), controls(ring_en=1), controls(ring_en=1, cp_en=1, vc_preset=0),
+             controls(ring_en=1, cp_en=1, vc_preset=0, locked=1), controls(ring_en=1),
+             controls(ring_en=1, cp_en=1, vc_preset=0), controls()]
+    for index, step in enumerate(steps):
+        bench._follow(step, index * 1e-6)
+    assert bench.searches == 2
+    assert bench.closings == 2
+    assert bench.closing_times == pytest.approx([2e-6, 5e-6])
+    assert bench.locked_rises == pytest.approx([3e-6])
+    assert bench.locked_falls == pytest.approx([4e-6])
+
+
+# Nominal parameters of the bench
+
+def nominal_generator():
+    import importlib.util
+
+    spec = importlib.util.spec_from_file_location("logic_nominal", CASES / "logic_nominal.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_nominal_file_is_what_its_generator_writes():
+    generator = nominal_generator()
+    assert (CASES / "logic_nominal.json").read_text() == generator.text(generator.parameters())
+
+
+def test_nominal_bands_are_the_round_values():
+    values = nominal_generator().parameters()
+    assert values["tuning"]["0"]["frequencies_hz"][0] == [2125e6, 2312e6, 2500e6, 2688e6, 2875e6]
+    assert values["tuning"]["8"]["frequencies_hz"][0][2] == 3895e6
+    assert values["tuning"]["15"]["frequencies_hz"][0][4] == 6603e6
