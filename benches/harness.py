@@ -201,7 +201,7 @@ class Harness:
 
     # APB transfers, driven on falling edges
 
-    async def _transfer(self, address, write, data=0):
+    async def transfer(self, address, write, data=0):
         dut = self.dut
         await FallingEdge(dut.ref_clk)
         dut.psel.value = 1
@@ -221,7 +221,7 @@ class Harness:
         return int(value)
 
     async def write(self, address, data):
-        await self._transfer(address, True, data)
+        await self.transfer(address, True, data)
 
     async def read(self, address):
-        return await self._transfer(address, False)
+        return await self.transfer(address, False)

@@ -122,7 +122,7 @@ async def register_access(dut):
 
         # Drive prdata to zero outside a read
         check(int(dut.prdata.value) == 0, "prdata is not zero with psel low")
-        check(await harness._transfer(DIV, True, 2) == 0, "prdata is not zero during a write")
+        check(await harness.transfer(DIV, True, 2) == 0, "prdata is not zero during a write")
     finally:
         harness.stop()
 
@@ -238,6 +238,7 @@ async def loss_of_lock(dut):
     await harness.start()
     try:
         await acquire(harness, 16)
+        band = await harness.read(BAND)
         await harness.wait(WINDOW_CYCLES)
 
         # Pin the ring short and wait for the slip and the loss of lock
@@ -254,6 +255,11 @@ async def loss_of_lock(dut):
         status = await harness.read(STATUS)
         check(status & (LOCKED | LOST_LOCK) == LOST_LOCK, f"STATUS reads {status:#04x} after the slip")
 
+        # Keep the band frozen with auto_recal clear
+        await harness.wait(WINDOW_CYCLES)
+        check(harness.searches == 1, f"{harness.searches} searches after a loss of lock with auto_recal clear")
+        check(await harness.read(BAND) == band, "the band moved after a loss of lock with auto_recal clear")
+
         # Clear lost_lock by writing one to it
         await harness.write(STATUS, 0xFD)
         check(await harness.read(STATUS) & LOST_LOCK, "a write of zero cleared lost_lock")
@@ -261,6 +267,32 @@ async def loss_of_lock(dut):
         check(not await harness.read(STATUS) & LOST_LOCK, "a write of one did not clear lost_lock")
         report(dut, f"slip {1e9 * (slip_s - pinned_s):.0f} ns after pinning, lock fell "
                     f"{1e9 * (fell_s - slip_s):+.0f} ns from it")
+    finally:
+        harness.stop()
+
+
+@cocotb.test()
+async def recalibration(dut):
+    parameters = nominal_parameters()
+    harness = new_harness(dut, parameters)
+    await harness.start()
+    try:
+        await acquire(harness, 16, ENABLE | AUTO_RECAL)
+        first = await harness.read(BAND)
+
+        # Pin the ring short until lock falls, then free it
+        harness.loop.pinned_hz = (1 - PINNED_SHORT) * 16 * parameters.reference_hz
+        await harness.wait_until(lambda: harness.locked_falls, SLIP_LIMIT_CYCLES, "the loss of lock")
+        harness.loop.pinned_hz = None
+        await harness.wait_until(lambda: harness.searches == 2, 16, "a new search with auto_recal set", 1)
+
+        # Lock again, with lost_lock kept until it is cleared
+        await harness.wait_until(lambda: harness.locked, LOCK_LIMIT_CYCLES, "lock after the new search")
+        second = await harness.read(BAND)
+        status = await harness.read(STATUS)
+        check(second in right_bands(parameters, 16), f"the new search chose band {second}")
+        check(status == LOCKED | LOST_LOCK, f"STATUS reads {status:#04x} after the new lock")
+        report(dut, f"band {first}, lost lock, searched again and locked on band {second}")
     finally:
         harness.stop()
 
@@ -303,7 +335,8 @@ async def cal_fail(dut, ring, ratio, factor, end_band):
 
         # Run long with auto_recal set
         await harness.wait(LONG_WINDOWS * WINDOW_CYCLES)
-        check(harness.searches == 1, f"{harness.searches} searches in {LONG_WINDOWS} windows")
+        long_run = harness.searches
+        check(long_run == 1, f"{long_run} searches in {LONG_WINDOWS} windows")
         check(not harness.locked_rises, "lock was declared on an unreachable target")
         check(await harness.read(STATUS) & CAL_FAIL, "cal_fail cleared by itself")
 
@@ -315,8 +348,8 @@ async def cal_fail(dut, ring, ratio, factor, end_band):
         await harness.wait(4)
         check(await harness.read(STATUS) & CAL_FAIL, "the second search did not set cal_fail")
         check(harness.searches == 2, f"{harness.searches} searches after one DIV write")
-        report(dut, f"{ring} ring at N = {ratio}: cal_fail on band {band}, {harness.searches} searches "
-                    f"over {harness.cycles} cycles")
+        report(dut, f"{ring} ring at N = {ratio}: cal_fail on band {band}, {long_run} search in "
+                    f"{LONG_WINDOWS} windows with auto_recal set, cal_fail again after a DIV write")
     finally:
         harness.stop()
 

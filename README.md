@@ -103,6 +103,146 @@ steps. The bounds restate the CPU budget of the plan from measured runs.
 | strike | one for each wire load | 140,000 | 127,098 | 620 to 650 s |
 | lock | one, and a second with doubled wire loads at tt | 230,000 | 174,009 to 184,753 | 1,243 to 1,389 s |
 
+## Logic
+
+The control logic in `rtl/` is synthesisable SystemVerilog on the reference clock (ref_clk), with an
+asynchronous active-low reset (rst_n). Every flop is reset and every output is driven from a flop, except
+prdata, which is decoded from the registers.
+
+| Module | Contents |
+| --- | --- |
+| `rowvane_logic` | top level |
+| `rowvane_synchroniser` | two-flop synchroniser, whose first flop takes either clock edge |
+| `rowvane_monitor` | count of fb_slow rising edges over each window, and the phase check |
+| `rowvane_sequencer` | start-up sequence, band search, lock watch and the sticky status bits |
+| `rowvane_strikes` | saturating strike counter |
+| `rowvane_registers` | APB register block |
+
+### Operation
+
+When you set enable, the sequencer raises ring_en and dcc_en and waits 4,000 cycles (16 µs) for the bias
+and the ring's bias filter. It then holds vctrl at mid-window for 512 cycles (vc_preset high, cp_en low),
+searches the band with vctrl still held, and closes the loop (vc_preset low, cp_en high). Clearing enable
+returns every output but div_sel and band to its reset level.
+
+Each search step waits 32 cycles after the band changes and then counts fb_slow rising edges over 4,096
+cycles. A count of 256 means that the ring runs at exactly N times the reference, and one count is 0.39 % of
+frequency. Band 0 is the slowest. A binary search from band 8 down to bit 0 keeps each trial band whose count
+is at most 256. By then the last band kept (b) and the band above it have both been counted, and the loop is
+closed on b + 1 when the two counts add up to less than 512, that is, when b + 1 lies nearer the target.
+Where no trial was kept, band 0 is counted in a fifth window. If the band chosen is band 0 or 15 and its count
+misses 256 by more than 16 (6.25 %), cal_fail is set and the loop is closed on that end band all the same.
+
+A write to DIV or a rising enable starts a search, and a write to DIV during a search starts it again from
+the preset. With the loop closed, windows run back to back. locked is set after four windows in a row within
+256 ± 1 in which the phase check stayed steady. The phase check records the reference cycle, modulo 16, in
+which fb_slow rises, and any change of it is a cycle slip. Once locked, a slip or a window outside 256 ± 2
+clears locked and sets lost_lock at once. The lock watch goes on, so locked can return, while lost_lock stays
+set until you clear it. After a loss of lock the sequencer searches again only if auto_recal is set and
+cal_fail is clear, so by default the band stays frozen.
+
+fb_slow is sampled first on the falling edge of ref_clk, because in lock it moves near the rising edge.
+divert_toggle passes two rising-edge flops. While locked, each change of it counts one strike, and a change
+within two cycles after a counted one is taken as the same strike, so strikes closer together than three
+cycles count once. Diverts while the loop is not locked, as in acquisition, are not counted.
+
+| Parameter | Default | Meaning |
+| --- | --- | --- |
+| BIAS_CYCLES | 4000 | bias wait after enable, 16 µs |
+| PRESET_CYCLES | 512 | vctrl preset before a search, 2.05 µs |
+| SETTLE_CYCLES | 32 | wait after each band change before a window |
+| WINDOW_CYCLES | 4096 | window length, with 1/16 of it as the target count |
+| LOCK_WINDOWS | 4 | good windows in a row before lock |
+| REACH | 16 | counts by which an end band may miss the target before cal_fail |
+
+### Registers
+
+The bus is APB without wait states or error response. A write takes effect at the rising edge of its access
+phase, and prdata is zero outside a read transfer.
+
+| Address | Register | Field | Bits | Access | Reset | Meaning |
+| --- | --- | --- | --- | --- | --- | --- |
+| 0x0 | CTRL | enable | 0 | read/write | 0 | runs the ring and the sequence; a rising edge starts a search |
+| 0x0 | CTRL | auto_recal | 1 | read/write | 0 | search again after a loss of lock, unless cal_fail is set |
+| 0x0 | CTRL | band_override | 2 | read/write | 0 | use band_ovr and skip the search |
+| 0x0 | CTRL | reserved | 7:3 | read zero | 0 | writes ignored |
+| 0x1 | DIV | div_sel | 1:0 | read/write | 0 | N = 12, 14, 16, 18 for 0 to 3; a write starts a search while enabled |
+| 0x1 | DIV | reserved | 7:2 | read zero | 0 | writes ignored |
+| 0x2 | BAND | band_ovr | 3:0 | write | 0 | band used while band_override is set |
+| 0x2 | BAND | band | 3:0 | read | 0 | band on the band output, the trial band during a search |
+| 0x3 | STATUS | locked | 0 | read | 0 | lock, as on the locked output |
+| 0x3 | STATUS | lost_lock | 1 | read, write one to clear | 0 | set on a loss of lock |
+| 0x3 | STATUS | cal_fail | 2 | read | 0 | target beyond the end bands; cleared by any write to CTRL or DIV |
+| 0x3 | STATUS | searching | 3 | read | 0 | preset or band search in progress |
+| 0x4 | COUNT | count | 7:0 | read | 0 | last window count divided by 2, at most 255 (128 in lock) |
+| 0x5 | STRIKES | strikes | 7:0 | read, any write clears | 0 | strikes counted in lock, saturating at 255 |
+| 0x6, 0x7 | | | 7:0 | read zero | 0 | unused, writes ignored |
+
+Writes to the read-only bits of STATUS, to COUNT and to the unused addresses are ignored. A strike counted in
+the same cycle as a write to STRIKES leaves it at 1.
+
+### Ports
+
+| Port | Direction | Width | Reset | Use |
+| --- | --- | --- | --- | --- |
+| ref_clk | in | 1 | | 250 MHz reference, clocks every flop |
+| rst_n | in | 1 | | asynchronous reset, active low |
+| psel, penable, pwrite | in | 1 each | | APB control |
+| paddr | in | 3 | | APB address |
+| pwdata | in | 8 | | APB write data |
+| prdata | out | 8 | 0 | APB read data |
+| fb_slow | in | 1 | | divide-by-16 feedback tap, asynchronous |
+| divert_toggle | in | 1 | | limiter output that flips once for each divert, asynchronous |
+| band | out | 4 | 0 | ring band |
+| div_sel | out | 2 | 0 | divide ratio |
+| vc_preset | out | 1 | 1 | holds vctrl at 0.5 vdd |
+| cp_en | out | 1 | 0 | enables the charge pump |
+| ring_en | out | 1 | 0 | runs the ring |
+| dcc_en | out | 1 | 0 | enables the duty-cycle corrector |
+| locked | out | 1 | 0 | lock status |
+
+Icarus (`-g2012`), Verilator's lint and Yosys's `read_slang` all accept the sources, and
+`yosys -p "read_slang rtl/*.sv; synth -top rowvane_logic"` maps them to 149 flops and no latch.
+
+### Logic bench
+
+`make logic` runs the logic bench and prints its progress, and `signoff sim signoff/rowvane.toml logic` runs
+it under signoff. It takes about 3 CPU minutes. The Icarus reset test (`benches/logic_reset.sv`) holds reset
+first with every input defined and then with fb_slow, divert_toggle, pwrite, paddr and pwdata unknown. It
+checks every output and prdata for X or Z during and after reset and in a read of every address, and fails on
+any. The cocotb cases (`benches/logic_cases.py`) close the loop around the edge-by-edge model through
+`benches/harness.py`, which advances the model one reference period at each clock edge and drives fb_slow and
+divert_toggle at the model's times. The model runs on nominal values typed in from the plan (Ip 10 µA, R
+9.5 kΩ, C1 50 pF, C2 1.2 pF, a 55 ps reset pulse, a 30 ps divider delay, band b at 2.5 GHz × 1.057^b at
+mid-window and ±15 % across the window, a ±100 mV limiter with a 50 ns memory and 3 fC left by a strike).
+They are not measurements. `tests/cases/logic_nominal.py` writes them to `tests/cases/logic_nominal.json`.
+
+Every result below comes from one `make logic` run on the model, which passed all 16 cases with no unknown
+output after reset, over 850,328 reference cycles in 166 CPU seconds.
+
+| Case | What it checks | Result |
+| --- | --- | --- |
+| reset_values | outputs and every register after reset and after a second reset | passed |
+| register_access | reserved bits, read-only registers, unused addresses, prdata outside a read | passed |
+| band_search, N = 12, 14, 16, 18 | band nearest the target by count, lock, COUNT 128, vctrl in the window | passed, bands 3, 6, 8 and 11 |
+| lock | lock no sooner than four windows after closing, held for eight more with no slip | passed, locked 65.5 µs after closing |
+| loss_of_lock | ring pinned 0.3 % short: lost_lock within one fb_slow period of the first slip, band frozen, lost_lock cleared by writing one | passed, lock fell 592 ns before the model's first slip |
+| recalibration | with auto_recal set, a loss of lock starts one search and the loop locks again | passed |
+| ratio_change | lock at N = 12, a write of N = 18 with auto_recal clear, a new search and lock | passed, band 3 then 11 |
+| cal_fail, slow ring | ring at 0.6 of nominal, N = 18, auto_recal set: cal_fail on band 15, one search in 24 windows, cleared by a CTRL write, set again by a DIV write | passed |
+| cal_fail, fast ring | ring at 1.7 of nominal, N = 12: as above on band 0 | passed |
+| strikes | 100 strikes of ±1 mA at random phases 3 to 15 cycles apart count 100, 300 count 255, two 1.5 cycles apart count 1 | passed |
+| divert_in_acquisition | a strike between closing and lock is not counted | passed |
+| reset_in_search | reset in the second search step, then a new search and lock | passed |
+| band_override | a forced band is used alone, with no search, and the loop locks on it | passed |
+
+The fault `logic_farther_band` in `signoff/rowvane.toml` plants a band search that keeps the farther of the two
+bands around the target (`tests/faults/logic_farther_band.patch`). In a `signoff run` of the spec and faults
+checks on a configuration that held the logic bench and this fault alone, the fault was caught by
+logic_failures: band_search at N = 12, 14 and 18, ratio_change and reset_in_search failed with it (that run
+had 15 cases, before recalibration was added). N = 16 still passes, because bands 8 and 9 lie within the two
+counts of quantisation of each other there.
+
 ## Layout
 
 | Folder | Contents |
