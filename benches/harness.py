@@ -9,7 +9,6 @@ CTRL, DIV, BAND, STATUS, COUNT, STRIKES = range(6)
 ENABLE, AUTO_RECAL, BAND_OVERRIDE = 1, 2, 4
 LOCKED, LOST_LOCK, CAL_FAIL, SEARCHING = 1, 2, 4, 8
 RATIOS = (12, 14, 16, 18)
-FB_SLOW_DIVIDE = 16
 REFERENCE_HZ = 250e6
 
 
@@ -140,6 +139,7 @@ class Harness:
         for time_s, level in loop.toggle_changes[self._toggle_index:]:
             changes.append((time_s, "divert_toggle", level))
         self._toggle_index = len(loop.toggle_changes)
+
         # The loop restarts its slip count each time it closes
         if loop.slips > self._slips:
             self.slip_times.append(loop.time)

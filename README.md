@@ -207,7 +207,7 @@ Icarus (`-g2012`), Verilator's lint and Yosys's `read_slang` all accept the sour
 ### Logic bench
 
 `make logic` runs the logic bench and prints its progress, and `signoff sim signoff/rowvane.toml logic` runs
-it under signoff. It takes about 3 CPU minutes. The Icarus reset test (`benches/logic_reset.sv`) holds reset
+it under signoff. It takes 2.5 to 3 CPU minutes. The Icarus reset test (`benches/logic_reset.sv`) holds reset
 first with every input defined and then with fb_slow, divert_toggle, pwrite, paddr and pwdata unknown. It
 checks every output and prdata for X or Z during and after reset and in a read of every address, and fails on
 any. The cocotb cases (`benches/logic_cases.py`) close the loop around the edge-by-edge model through
@@ -218,7 +218,7 @@ mid-window and ±15 % across the window, a ±100 mV limiter with a 50 ns memory 
 They are not measurements. `tests/cases/logic_nominal.py` writes them to `tests/cases/logic_nominal.json`.
 
 Every result below comes from one `make logic` run on the model, which passed all 16 cases with no unknown
-output after reset, over 850,328 reference cycles in 166 CPU seconds.
+output after reset, over 850,328 reference cycles in 149 CPU seconds.
 
 | Case | What it checks | Result |
 | --- | --- | --- |
