@@ -77,6 +77,7 @@ class Curve:
     """
 
     def __init__(self, band, starts, origins, per_temperature, temperatures, low, high, temperature):
+        self._table = (band, starts, origins, per_temperature, temperatures, low, high)
         self.band = band
         self.low = low
         self.high = high
@@ -138,6 +139,10 @@ class Curve:
 
     def __call__(self, vctrl):
         return self.evaluate(vctrl)
+
+    def __deepcopy__(self, memo):
+        # A copied loop needs its own closure, because the closure's weights move with the temperature
+        return Curve(*self._table, self.temperature)
 
     def slope(self, vctrl, step=1e-4):
         return (self.evaluate(vctrl + step) - self.evaluate(vctrl - step)) / (2 * step)
@@ -390,9 +395,10 @@ class Parameters:
 def nominal_parameters(vdd=0.7):
     """Parameters from the plan's nominal values, for testbenches that run at no corner.
 
-    These are not measurements. The bands are spaced evenly in log frequency from 2.6 to 5.6 GHz at
+    The tuning is not a measurement. Its bands are spaced evenly in log frequency from 2.6 to 5.6 GHz at
     mid-window, each tuning 0.85 of its frequency per volt across the window, and drifting down 2 % from
-    25 to 125 C.
+    25 to 125 C. The PFD reset and the delay from the ring to fb are those that benches/blocks.py measured
+    once at tt (56.5 ps, and 14 ps in the ring buffer plus 16 ps in the divider).
     """
     voltages = [round(vdd * fraction, 6) for fraction in (0.3, 0.4, 0.5, 0.6, 0.7)]
     temperatures = [-40.0, 25.0, 125.0]
@@ -404,8 +410,8 @@ def nominal_parameters(vdd=0.7):
         bands[str(band)] = {"voltages_v": voltages, "temperatures_c": temperatures, "frequencies_hz": rows}
     limiter = Limiter(rs_ohm=5e3, trip_high_v=0.1, trip_low_v=-0.1, memory_s=50e-9, hold_s=2e-9,
                       strike_peak_a=1e-3, charge_positive_c=3e-15, charge_negative_c=-3e-15)
-    return Parameters(vdd=vdd, reference_hz=250e6, up_a=10e-6, down_a=10e-6, reset_s=55e-12,
-                      divider_delay_s=40e-12, resistance_ohm=9.5e3, c1_f=50e-12, c2_f=1.2e-12,
+    return Parameters(vdd=vdd, reference_hz=250e6, up_a=10e-6, down_a=10e-6, reset_s=56.5e-12,
+                      divider_delay_s=30e-12, resistance_ohm=9.5e3, c1_f=50e-12, c2_f=1.2e-12,
                       preset_v=0.5 * vdd, tuning=Tuning(bands), limiter=limiter)
 
 

@@ -1,3 +1,4 @@
+import copy
 import dataclasses
 import math
 import time
@@ -520,3 +521,18 @@ def test_strike_recovery_with_the_plan_values():
     # 3 fC on C2 moves vctrl by 2.5 mV at most, inside 1 % of about 0.26 V
     assert 1e-3 < figures["peak_v"] < 2.6e-3
     assert figures["settle_s"] == 0.0
+
+
+def test_copied_loop_runs_apart_from_its_original():
+    p = parameters(tuning=linear_tuning(drift_hz_per_c=-0.4e6, temperatures=(25.0, 75.0)))
+    loop = pll.Loop(p, RATIO, BAND, temperature=lambda t: 25.0 + 1e6 * t)
+    loop.advance(1e-6)
+    copied = copy.deepcopy(loop)
+    copied.temperature = 30.0
+    copied.advance(3e-6)
+    loop.advance(3e-6)
+    assert copied._curve(0.35) == pytest.approx(CENTRE_HZ - 0.4e6 * 5, rel=1e-12)
+    assert loop._curve(0.35) == pytest.approx(CENTRE_HZ - 0.4e6 * 3, rel=1e-9)
+    before = [edge for edge in loop.fb_edges if edge <= 1e-6]
+    assert copied.fb_edges[:len(before)] == before
+    assert copied.fb_edges[len(before) + 5] != loop.fb_edges[len(before) + 5]
