@@ -71,25 +71,24 @@ def strike_charge(peak_a, rise_s=STRIKE_RISE_S, fall_s=STRIKE_FALL_S):
 class Curve:
     """Frequency against vctrl for one band, as cubic pieces clamped to the table's reach, at a temperature.
 
-    Each piece's coefficients are the Lagrange weights of the temperature applied to those of the table's
-    temperatures. They are combined only when vctrl first enters the piece, because a temperature ramp moves
-    the curve at every reference edge. `evaluate` is a closure, the quickest call the loop can make.
+    Each coefficient of a piece is a polynomial in temperature, the Lagrange interpolation through the
+    table's temperatures. The coefficients at the present temperature are worked out only when vctrl first
+    enters the piece, because a temperature ramp moves the curve at every reference edge. `evaluate` is a
+    closure, the quickest call the loop can make.
     """
 
-    def __init__(self, band, starts, origins, per_temperature, temperatures, low, high, temperature):
-        self._table = (band, starts, origins, per_temperature, temperatures, low, high)
+    def __init__(self, band, starts, origins, polynomials, temperatures, low, high, temperature):
+        self._table = (band, starts, origins, polynomials, temperatures, low, high)
         self.band = band
         self.low = low
         self.high = high
         self.temperatures = temperatures
         self.temperature = None
-        self._denominators = [math.prod(node - other for other in temperatures if other != node)
-                              for node in temperatures]
         last = len(starts) - 1
         segment = 0
-        weights = [1.0] * len(temperatures)
+        present = [0.0]
         combined = [None] * len(starts)
-        self._weights, self._combined = weights, combined
+        self._present, self._combined, self._empty = present, combined, [None] * len(starts)
 
         def evaluate(vctrl):
             nonlocal segment
@@ -103,16 +102,11 @@ class Curve:
                 segment += 1
             coefficients = combined[segment]
             if coefficients is None:
-                c0 = c1 = c2 = c3 = 0.0
-                for weight, rows in zip(weights, per_temperature):
-                    r0, r1, r2, r3 = rows[segment]
-                    c0 += weight * r0
-                    c1 += weight * r1
-                    c2 += weight * r2
-                    c3 += weight * r3
-                combined[segment] = (c0, c1, c2, c3)
-            else:
-                c0, c1, c2, c3 = coefficients
+                t = present[0]
+                (a0, a1, a2, a3), (b0, b1, b2, b3), (d0, d1, d2, d3) = polynomials[segment]
+                coefficients = combined[segment] = (a0 + t * (b0 + t * d0), a1 + t * (b1 + t * d1),
+                                                    a2 + t * (b2 + t * d2), a3 + t * (b3 + t * d3))
+            c0, c1, c2, c3 = coefficients
             x = vctrl - origins[segment]
             return ((c3 * x + c2) * x + c1) * x + c0
 
@@ -127,21 +121,15 @@ class Curve:
         if not temperatures[0] - TEMPERATURE_MARGIN_C <= temperature <= temperatures[-1] + TEMPERATURE_MARGIN_C:
             raise ModelError(f"{temperature} C lies outside the table of band {self.band} "
                              f"({temperatures[0]} to {temperatures[-1]} C)")
-        for index, node in enumerate(temperatures):
-            product = 1.0
-            for other in temperatures:
-                if other != node:
-                    product *= temperature - other
-            self._weights[index] = product / self._denominators[index]
-        if len(temperatures) > 1 or self.temperature is None:
-            self._combined[:] = [None] * len(self._combined)
+        self._present[0] = temperature
+        self._combined[:] = self._empty
         self.temperature = temperature
 
     def __call__(self, vctrl):
         return self.evaluate(vctrl)
 
     def __deepcopy__(self, memo):
-        # A copied loop needs its own closure, because the closure's weights move with the temperature
+        # A copied loop needs its own closure, whose temperature moves apart from the original's
         return Curve(*self._table, self.temperature)
 
     def slope(self, vctrl, step=1e-4):
@@ -165,7 +153,7 @@ class Tuning:
             band = self._band_number(band)
             voltages, temperatures, frequencies = self._checked_table(band, table)
             self.tables[band] = (voltages, temperatures, frequencies)
-            self.pieces[band] = self._pieces(band, voltages, frequencies)
+            self.pieces[band] = self._pieces(band, voltages, temperatures, frequencies)
 
     @staticmethod
     def _band_number(band):
@@ -199,8 +187,8 @@ class Tuning:
         return voltages, [temperatures[index] for index in order], [rows[index] for index in order]
 
     @staticmethod
-    def _pieces(band, voltages, frequencies):
-        """Cubic coefficients of each temperature's curve on every piece, the two linear ends included."""
+    def _pieces(band, voltages, temperatures, frequencies):
+        """Cubic coefficients of every piece, the two linear ends included, as polynomials in temperature."""
         span = voltages[-1] - voltages[0]
         low, high = voltages[0] - REACH_FRACTION * span, voltages[-1] + REACH_FRACTION * span
         per_temperature = []
@@ -210,12 +198,24 @@ class Tuning:
             if np.any(spline(inside, 1) <= 0):
                 raise ModelError(f"band {band} frequency does not rise with vctrl across the table")
             coefficients = [(row[0], float(spline(voltages[0], 1)), 0.0, 0.0)]
-            coefficients += [tuple(float(value) for value in spline.c[::-1, index]) for index in range(len(row) - 1)]
+            coefficients += [tuple(spline.c[::-1, index]) for index in range(len(row) - 1)]
             coefficients.append((row[-1], float(spline(voltages[-1], 1)), 0.0, 0.0))
             per_temperature.append(coefficients)
+
+        # Lagrange basis of the temperatures, as powers 0 to 2 of temperature
+        basis = []
+        for node in temperatures:
+            others = [other for other in temperatures if other != node]
+            scale = math.prod(node - other for other in others)
+            powers = list(np.poly(others)[::-1] / scale) if others else [1.0]
+            basis.append(powers + [0.0] * (3 - len(powers)))
+        polynomials = [tuple(tuple(float(sum(basis[k][power] * per_temperature[k][segment][order]
+                                             for k in range(len(temperatures))))
+                                   for order in range(4)) for power in range(3))
+                       for segment in range(len(per_temperature[0]))]
         starts = [low] + list(voltages)
         origins = [voltages[0]] + list(voltages)
-        return starts, origins, per_temperature, low, high
+        return starts, origins, polynomials, low, high
 
     def bands(self):
         return sorted(self.tables)
@@ -237,8 +237,8 @@ class Tuning:
 
     def curve(self, band, temperature):
         """The frequency against vctrl of a band at a temperature, for fast repeated evaluation."""
-        starts, origins, per_temperature, low, high = self._pieces_of(band)
-        return Curve(band, starts, origins, per_temperature, self.tables[band][1], low, high,
+        starts, origins, polynomials, low, high = self._pieces_of(band)
+        return Curve(band, starts, origins, polynomials, self.tables[band][1], low, high,
                      number(temperature, "temperature"))
 
     def frequency(self, band, vctrl, temperature):
@@ -465,6 +465,9 @@ class Loop:
         self._total_c = p.c1_f + p.c2_f
         self._tau = p.resistance_ohm * p.c1_f * p.c2_f / self._total_c
         self._share = p.c1_f / self._total_c
+        self._resistance = p.resistance_ohm
+        self._rs = p.limiter.rs_ohm if p.limiter else 0.0
+        self._memory_tau = p.limiter.memory_s if p.limiter else math.inf
         self._checked = None
         self._check_controls()
         temperature_now = self._temperature_at(0.0)
@@ -524,9 +527,10 @@ class Loop:
         self._checked = state
 
     def _temperature_at(self, time):
-        if callable(self.temperature):
-            return number(self.temperature(time), "temperature")
-        return number(self.temperature, "temperature")
+        value = self.temperature(time) if callable(self.temperature) else self.temperature
+        if isinstance(value, float) and math.isfinite(value):
+            return value
+        return number(value, "temperature")
 
     def _update_curve(self, time):
         temperature = self._temperature_at(time)
@@ -540,10 +544,10 @@ class Loop:
         self._check_controls()
         self._update_curve(self.time)
         if self.reference_offset_s != self._applied_offset:
-            self._next_reference = self._reference_base + self.reference_offset_s
-            self._applied_offset = self.reference_offset_s
-            if self._next_reference < self.time:
+            moved = self._reference_base + self.reference_offset_s
+            if moved < self.time:
                 raise ModelError("the reference offset moves the next reference edge into the past")
+            self._next_reference, self._applied_offset = moved, self.reference_offset_s
         closed = bool(self.cp_en and self.ring_en and not self.vc_preset)
         if closed and not self._closed:
             self.slips = 0
@@ -551,6 +555,7 @@ class Loop:
         if self.vc_preset:
             self._mean_v = self.parameters.preset_v
             self._across_r = 0.0
+        self._ring_now = self._ring()
         self._set_pump()
 
     # Filter
@@ -562,22 +567,6 @@ class Loop:
     @property
     def c1_voltage(self):
         return self._mean_v - (1 - self._share) * self._across_r
-
-    def _vctrl_terms(self, current):
-        """(A, B, D) of vctrl(t) = A + B*t + D*exp(-t/tau) under a constant current into the filter."""
-        if self.vc_preset:
-            return self.vctrl, 0.0, 0.0
-        settled = current * self.parameters.resistance_ohm * self._share
-        return (self._mean_v + self._share * settled, current / self._total_c,
-                self._share * (self._across_r - settled))
-
-    def _filter_step(self, current, duration):
-        """Charge the filter with a constant current for a time, exactly."""
-        if self.vc_preset:
-            return
-        settled = current * self.parameters.resistance_ohm * self._share
-        self._mean_v += current * duration / self._total_c
-        self._across_r = settled + (self._across_r - settled) * math.exp(-duration / self._tau)
 
     def _deposit(self, charge):
         """Put a charge on vctrl at once, on C2."""
@@ -647,8 +636,18 @@ class Loop:
         start = self.time
         duration = end - start
         current = self._into_filter
-        evaluate, constant = self._ring()
-        terms = self._vctrl_terms(current)
+        evaluate, constant = self._ring_now
+
+        # Take vctrl(t) = A + B*t + D*exp(-t/tau): the charge on C1 and C2 grows as I*t, and the voltage
+        # across R settles to I*R*C1/(C1+C2)
+        share = self._share
+        if self.vc_preset:
+            settled, terms = 0.0, (self.vctrl, 0.0, 0.0)
+        else:
+            settled = current * self._resistance * share
+            terms = (self._mean_v + share * settled, current / self._total_c, share * (self._across_r - settled))
+
+        # Run the ring along it, and stop at a feedback edge inside the interval
         gained = self._ring_phase(terms, duration, evaluate) if evaluate else constant * duration
         reached = end
         if gained > 0 and gained >= self._ring_left:
@@ -670,8 +669,14 @@ class Loop:
         else:
             self._ring_left -= gained
         self.ring_cycles += gained
-        self._filter_step(current, duration)
-        self._age_memory(duration)
+
+        # Step the filter and the comparators' memory exactly
+        if not self.vc_preset:
+            self._mean_v += current * duration / self._total_c
+            self._across_r = settled + (self._across_r - settled) * math.exp(-duration / self._tau)
+        if self._memory_tau < math.inf:
+            sense = self._rs * self._pump
+            self._memory = sense + (self._memory - sense) * math.exp(-duration / self._memory_tau)
         self.time = reached
 
     # Pump and limiter
@@ -760,13 +765,6 @@ class Loop:
                         if time - start < 60 * STRIKE_FALL_S]
         self._into_filter = 0.0 if self._diverting else self._pump
 
-    def _age_memory(self, duration):
-        limiter = self.parameters.limiter
-        if limiter is None or math.isinf(limiter.memory_s):
-            return
-        sense = limiter.rs_ohm * self._pump
-        self._memory = sense + (self._memory - sense) * math.exp(-duration / limiter.memory_s)
-
     # Events
 
     def strike(self, time_s, peak_a):
@@ -819,18 +817,26 @@ class Loop:
 
     def _events(self, time):
         """Every event due at this time, the ends of reset and divert first."""
+        due = False
         if self._reset_end <= time:
             self._up = self._down = False
             self._reset_end = math.inf
+            due = True
         if self._diverting and self._divert_end <= time:
             self._diverting = False
             self._divert_end = math.inf
+            due = True
         while self._strikes and self._strikes[0][0] <= time:
             self._apply_strike(time, self._strikes.pop(0)[1])
+            due = True
         if self._next_reference <= time:
             self._reference_edge(time)
+            due = True
         while self._pending and self._pending[0] <= time:
             self._feedback_edge(self._pending.pop(0))
+            due = True
+        if not due:
+            return
         self._set_pump()
         if self.parameters.limiter is not None:
             self._limit(time)
@@ -854,10 +860,10 @@ class Loop:
             raise ModelError(f"cannot advance back to {until_s:.6e} s from {self.time:.6e} s")
         self._sync()
         while True:
+            # An interval ends at the next event, or early at a feedback edge, which is an event too
             end = self._next_event(until_s)
             if end > self.time:
                 self._interval(end)
-                continue
             self._events(self.time)
             if self.time >= until_s and self._next_event(math.inf) > until_s:
                 return

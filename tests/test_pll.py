@@ -377,7 +377,7 @@ def test_model_is_fast_enough_in_lock():
 def test_parameters_round_trip_through_a_file(tmp_path):
     p = pll.Parameters.load(CASES / "model_parameters.json")
     assert p.limiter.memory_s == math.inf
-    assert p.tuning.frequency(7, 0.35, 125.0) == 4.0e9
+    assert p.tuning.frequency(7, 0.35, 125.0) == pytest.approx(4.0e9, rel=1e-15)
     assert p.tuning.frequency(7, 0.35, 42.5) == pytest.approx(4.05e9, rel=1e-12)
     path = tmp_path / "corner.json"
     p.save(path)
