@@ -284,6 +284,18 @@ def clock(name, node, edges, vdd):
             f"R{name} {name}_source {node} {SOURCE_OHMS}"]
 
 
+def temperature_header(header, temperature, folder):
+    """A header that includes the corner's and then sets another temperature.
+
+    ngspice takes the last .temp line of a deck, and a .temp line overrides .options temp, so the line
+    after the corner's own decides. The BSIM-CMG devices follow it.
+    """
+    path = Path(folder) / f"header_{temperature:g}C.spice"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(f"* {Path(header).name} at {temperature:g} C\n.include {header}\n.temp {temperature:g}\n")
+    return path
+
+
 @contextmanager
 def environment(values):
     """Set signoff's variables for the length of a block, for benches that read them."""
@@ -440,11 +452,7 @@ class Blocks:
         if temperature is None:
             raise BenchError("the tuning needs a temperature")
 
-        # The last .temp line of a deck is the one ngspice takes, and the BSIM-CMG devices follow it
-        header = self.folder / f"header_{temperature:g}C.spice"
-        self.folder.mkdir(parents=True, exist_ok=True)
-        header.write_text(f"* {self.header.name} at {temperature:g} C\n.include {self.header}\n"
-                          f".temp {temperature:g}\n")
+        header = temperature_header(self.header, temperature, self.folder)
         ring = loop.Loop(header, self.netlist, self.folder, self.vdd, self.tally, self.res_scale, self.cap_scale)
         if settle_bias:
             ring.settle_bias(band, MIDDLE * self.vdd)

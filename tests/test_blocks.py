@@ -237,3 +237,24 @@ def test_pump_measures_the_bias_current_in_ngspice(tmp_path):
     assert figures["down_a"] == pytest.approx(figures["up_a"], rel=0.02)
     assert abs(figures["mismatch_max_pct"]) < 5
     assert tally.runs == 2
+
+
+def nmos_current(header, netlist, folder, name):
+    body = ["Vd d 0 0.7", "Vg g 0 0.35", "Ntest d g 0 0 nmos_lvt l=20n nfin=4"]
+    deck = loop.assemble(name, body, ["op", "print -i(Vd)"], header, netlist)
+    run = spice.run(deck, folder, name)
+    line = next(text for text in run.log.splitlines() if text.strip().lower().startswith("-i(vd)"))
+    return float(line.split("=")[1])
+
+
+def test_temperature_header_moves_the_devices(tmp_path):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    header, netlist, _ = loop.corner_files("tt", tmp_path)
+    at_corner = nmos_current(header, netlist, tmp_path, "corner")
+    hot = nmos_current(blocks.temperature_header(header, 125.0, tmp_path), netlist, tmp_path, "hot")
+    direct = tmp_path / "direct.spice"
+    direct.write_text(header.read_text().replace(".temp 25", ".temp 125"))
+    print(f"nmos_lvt at 25 C {at_corner * 1e6:.3f} uA, through the header at 125 C {hot * 1e6:.3f} uA")
+    assert hot == pytest.approx(nmos_current(direct, netlist, tmp_path, "direct"), rel=1e-9)
+    assert hot / at_corner > 1.1
