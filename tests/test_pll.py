@@ -536,3 +536,38 @@ def test_copied_loop_runs_apart_from_its_original():
     before = [edge for edge in loop.fb_edges if edge <= 1e-6]
     assert copied.fb_edges[:len(before)] == before
     assert copied.fb_edges[len(before) + 5] != loop.fb_edges[len(before) + 5]
+
+
+# Closed forms beside the model
+
+def test_pade_delay_matches_the_exponential():
+    numerator, denominator = loopfilter.pade_delay(2e-9, 6)
+    for frequency in (1e6, 20e6, 60e6):
+        s = 2j * math.pi * frequency
+        assert np.polyval(numerator, s) / np.polyval(denominator, s) == pytest.approx(np.exp(-s * 2e-9), abs=1e-8)
+
+
+def test_closed_form_step_of_the_second_order_loop():
+    # Without C2: H(s) = (2 zeta wn s + wn^2) / (s^2 + 2 zeta wn s + wn^2) with wn^2 = Ip Kvco / (N C1) and
+    # 2 zeta wn = Ip Kvco R / N, whose step response is 1 - exp(-zeta wn t) (cos wd t - zeta wn / wd sin wd t)
+    r, c1, kvco_over_n, current = 3e3, 50e-12, KVCO / RATIO, 10e-6
+    wn = math.sqrt(current * kvco_over_n / c1)
+    zeta = current * kvco_over_n * r / (2 * wn)
+    assert zeta == pytest.approx(0.49, abs=0.01)
+    wd = wn * math.sqrt(1 - zeta ** 2)
+    times = np.linspace(0, 1e-6, 501)
+    expected = 1 - np.exp(-zeta * wn * times) * (np.cos(wd * times) - zeta * wn / wd * np.sin(wd * times))
+    got = loopfilter.step_response(times, r, c1, 0.0, kvco_over_n, current)
+    assert np.max(np.abs(got - expected)) < 1e-3
+
+
+def test_bandwidth_from_magnitude_of_a_first_order_response():
+    frequency = np.logspace(4, 9, 2001)
+    magnitude_db = -10 * np.log10(1 + (frequency / 3e6) ** 2)
+    bandwidth, peaking = loopfilter.bandwidth_from_magnitude(frequency, magnitude_db)
+    assert bandwidth == pytest.approx(3e6 * math.sqrt(10 ** 0.3 - 1), rel=1e-3)
+    assert peaking == 0.0
+    with pytest.raises(ValueError):
+        loopfilter.bandwidth_from_magnitude(frequency[::-1], magnitude_db)
+    with pytest.raises(ValueError):
+        loopfilter.bandwidth_from_magnitude(frequency, np.full(frequency.size, -1.0))
