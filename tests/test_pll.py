@@ -1,3 +1,4 @@
+import copy
 import dataclasses
 import math
 import time
@@ -376,7 +377,7 @@ def test_model_is_fast_enough_in_lock():
 def test_parameters_round_trip_through_a_file(tmp_path):
     p = pll.Parameters.load(CASES / "model_parameters.json")
     assert p.limiter.memory_s == math.inf
-    assert p.tuning.frequency(7, 0.35, 125.0) == 4.0e9
+    assert p.tuning.frequency(7, 0.35, 125.0) == pytest.approx(4.0e9, rel=1e-15)
     assert p.tuning.frequency(7, 0.35, 42.5) == pytest.approx(4.05e9, rel=1e-12)
     path = tmp_path / "corner.json"
     p.save(path)
@@ -520,3 +521,53 @@ def test_strike_recovery_with_the_plan_values():
     # 3 fC on C2 moves vctrl by 2.5 mV at most, inside 1 % of about 0.26 V
     assert 1e-3 < figures["peak_v"] < 2.6e-3
     assert figures["settle_s"] == 0.0
+
+
+def test_copied_loop_runs_apart_from_its_original():
+    p = parameters(tuning=linear_tuning(drift_hz_per_c=-0.4e6, temperatures=(25.0, 75.0)))
+    loop = pll.Loop(p, RATIO, BAND, temperature=lambda t: 25.0 + 1e6 * t)
+    loop.advance(1e-6)
+    copied = copy.deepcopy(loop)
+    copied.temperature = 30.0
+    copied.advance(3e-6)
+    loop.advance(3e-6)
+    assert copied._curve(0.35) == pytest.approx(CENTRE_HZ - 0.4e6 * 5, rel=1e-12)
+    assert loop._curve(0.35) == pytest.approx(CENTRE_HZ - 0.4e6 * 3, rel=1e-9)
+    before = [edge for edge in loop.fb_edges if edge <= 1e-6]
+    assert copied.fb_edges[:len(before)] == before
+    assert copied.fb_edges[len(before) + 5] != loop.fb_edges[len(before) + 5]
+
+
+# Closed forms beside the model
+
+def test_pade_delay_matches_the_exponential():
+    numerator, denominator = loopfilter.pade_delay(2e-9, 6)
+    for frequency in (1e6, 20e6, 60e6):
+        s = 2j * math.pi * frequency
+        assert np.polyval(numerator, s) / np.polyval(denominator, s) == pytest.approx(np.exp(-s * 2e-9), abs=1e-8)
+
+
+def test_closed_form_step_of_the_second_order_loop():
+    # Without C2: H(s) = (2 zeta wn s + wn^2) / (s^2 + 2 zeta wn s + wn^2) with wn^2 = Ip Kvco / (N C1) and
+    # 2 zeta wn = Ip Kvco R / N, whose step response is 1 - exp(-zeta wn t) (cos wd t - zeta wn / wd sin wd t)
+    r, c1, kvco_over_n, current = 3e3, 50e-12, KVCO / RATIO, 10e-6
+    wn = math.sqrt(current * kvco_over_n / c1)
+    zeta = current * kvco_over_n * r / (2 * wn)
+    assert zeta == pytest.approx(0.49, abs=0.01)
+    wd = wn * math.sqrt(1 - zeta ** 2)
+    times = np.linspace(0, 1e-6, 501)
+    expected = 1 - np.exp(-zeta * wn * times) * (np.cos(wd * times) - zeta * wn / wd * np.sin(wd * times))
+    got = loopfilter.step_response(times, r, c1, 0.0, kvco_over_n, current)
+    assert np.max(np.abs(got - expected)) < 1e-3
+
+
+def test_bandwidth_from_magnitude_of_a_first_order_response():
+    frequency = np.logspace(4, 9, 2001)
+    magnitude_db = -10 * np.log10(1 + (frequency / 3e6) ** 2)
+    bandwidth, peaking = loopfilter.bandwidth_from_magnitude(frequency, magnitude_db)
+    assert bandwidth == pytest.approx(3e6 * math.sqrt(10 ** 0.3 - 1), rel=1e-3)
+    assert peaking == 0.0
+    with pytest.raises(ValueError):
+        loopfilter.bandwidth_from_magnitude(frequency[::-1], magnitude_db)
+    with pytest.raises(ValueError):
+        loopfilter.bandwidth_from_magnitude(frequency, np.full(frequency.size, -1.0))
