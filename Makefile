@@ -30,7 +30,7 @@ signoff: $(VENV)/ready
 
 # Time a 40 ns slice of the whole transistor deck
 slice: $(VENV)/ready
-	python3 benches/loop.py slice --corner $(CORNER) --folder build/slice/$(CORNER)
+	python3 benches/loop.py slice --corner $(CORNER)
 
 # Reset test and cocotb cases of the control logic
 logic: $(VENV)/ready

@@ -695,19 +695,28 @@ def slice_bench(corner_name, folder, band, length):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("mode", choices=["lock", "slice"])
-    parser.add_argument("--corner", help="locked corner to run outside signoff (lock mode runs under signoff without it)")
-    parser.add_argument("--folder", default="build/slice")
-    parser.add_argument("--band", type=int, default=15)
-    parser.add_argument("--length-ns", type=float, default=40.0)
+    parser.add_argument("mode", choices=["lock", "model", "ramp", "slice"])
+    parser.add_argument("--corner", help="locked corner to run outside signoff (the benches run under signoff without it)")
+    parser.add_argument("--folder", help="run folder outside signoff (default build/MODE/CORNER)")
+    parser.add_argument("--band", type=int, default=15, help="band of the slice")
+    parser.add_argument("--length-ns", type=float, default=40.0, help="length of the slice")
     arguments = parser.parse_args()
+    corner = arguments.corner or ("tt" if arguments.mode == "slice" else None)
+    folder = Path(arguments.folder or f"build/{arguments.mode}/{corner}").resolve()
     try:
-        if arguments.mode == "lock" and arguments.corner is None:
-            lock_bench(signoff_loop(spice.Tally()))
-        elif arguments.mode == "lock":
-            lock_bench(corner_loop(arguments.corner, Path(arguments.folder).resolve(), spice.Tally()))
+        if arguments.mode == "slice":
+            slice_bench(corner, folder, arguments.band, arguments.length_ns * 1e-9)
+            return 0
+        tally = spice.Tally()
+        loop = signoff_loop(tally) if corner is None else corner_loop(corner, folder, tally)
+        if arguments.mode == "lock":
+            lock_bench(loop)
+        elif arguments.mode == "model":
+            import model_mode
+            model_mode.bench(loop)
         else:
-            slice_bench(arguments.corner or "tt", arguments.folder, arguments.band, arguments.length_ns * 1e-9)
+            import ramp_mode
+            ramp_mode.bench(loop)
     except (BenchError, spice.SimulationError, wave.WaveformError) as error:
         print(f"loop {arguments.mode}: {error}", file=sys.stderr)
         return 1
