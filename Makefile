@@ -5,7 +5,7 @@ CORNER ?= tt
 LOCK_RUN := build/lock/tt
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all lock test pytest signoff slice ring strike logic clean
+.PHONY: all lock test pytest signoff slice ring strike logic ramp clean
 
 all: lock
 
@@ -35,6 +35,10 @@ slice: $(VENV)/ready
 # Reset test and cocotb cases of the control logic
 logic: $(VENV)/ready
 	SIGNOFF_DIR=build/logic python3 benches/logic.py
+
+# Logic around one corner's model, cold starts and both temperature ramps
+ramp: $(VENV)/ready
+	python3 benches/loop.py ramp --corner $(CORNER)
 
 ring strike: $(VENV)/ready
 	signoff sim $(CONFIG) $@ --corner $(CORNER)

@@ -28,11 +28,18 @@ class Harness:
     At 1 ps after each rising edge the logic's registered outputs are copied to the loop's controls, the
     loop is advanced to 1 ps after the next rising edge, and the fb_slow and divert_toggle changes it made
     on the way are driven at their own times.
+
+    With a stride above one, the outputs are copied and the loop advanced every `stride` periods instead. The
+    fb_slow and divert_toggle changes are still driven at their own times, so this only suits stretches in
+    which the logic's outputs to the loop hold still, such as a locked loop with its band frozen.
     """
 
-    def __init__(self, dut, loop=None):
+    def __init__(self, dut, loop=None, stride=1):
         self.dut = dut
         self.loop = loop
+        if isinstance(stride, bool) or not isinstance(stride, int) or stride < 1:
+            raise HarnessError(f"stride {stride!r} is not a whole number of periods")
+        self.stride = stride
         reference_hz = loop.parameters.reference_hz if loop is not None else REFERENCE_HZ
         self.period_ps = round(1e12 / reference_hz)
         if self.period_ps % 2:
@@ -169,12 +176,12 @@ class Harness:
             now = get_sim_time("ps")
             self._drive_due(now)
             self._follow(self._read_controls(), (now - self.origin_ps) * 1e-12)
-            self.cycles += 1
-            wake += self.period_ps
+            self.cycles += self.stride
+            wake += self.period_ps * self.stride
             if self.loop is None:
                 continue
 
-            # Advance the loop one period and drive its edges at their own times
+            # Advance the loop to the next wake and drive its edges at their own times
             self.loop.advance((wake - self.origin_ps) * 1e-12)
             self._collect()
             while self._pending and self._pending[0][0] < wake:

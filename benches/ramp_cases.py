@@ -1,0 +1,162 @@
+"""Cocotb cases of the logic around one corner's model"""
+
+import json
+import os
+from pathlib import Path
+
+import cocotb
+
+import analysis
+import pll
+import ramp_mode
+from harness import BAND, CAL_FAIL, COUNT, CTRL, DIV, ENABLE, LOCKED, STATUS, Harness, HarnessError, divide_code
+
+WINDOW_LOW, WINDOW_HIGH = 0.3, 0.7
+LOCK_LIMIT_CYCLES = 80_000
+RAMP_S = 1e-3
+SAMPLE_CYCLES = 250
+RAMP_STRIDE = 16
+HOLD_WINDOWS = 2
+
+
+def ratios(variable):
+    text = os.environ.get(variable, "")
+    try:
+        return [int(word) for word in text.split(",")]
+    except ValueError:
+        raise RuntimeError(f"${variable} is '{text}', not a list of ratios") from None
+
+
+COLD_START_RATIOS = ratios("ROWVANE_COLD_START_RATIOS")
+RAMPS = [(direction, ratio) for ratio in ratios("ROWVANE_RAMP_RATIOS") for direction in ramp_mode.DIRECTIONS]
+
+
+def check(condition, message):
+    if not condition:
+        raise HarnessError(message)
+
+
+def corner_parameters():
+    return pll.Parameters.load(os.environ["ROWVANE_RAMP_PARAMETERS"])
+
+
+def write_record(name, record):
+    folder = Path(os.environ["ROWVANE_RAMP_RECORDS"])
+    (folder / f"{name}.json").write_text(json.dumps(record, indent=1) + "\n")
+
+
+def window(parameters):
+    return WINDOW_LOW * parameters.vdd, WINDOW_HIGH * parameters.vdd
+
+
+def predicted_bands(parameters, ratio, temperature):
+    """Bands the search can choose, from the model's own tuning at the preset."""
+    outcomes, missing = ramp_mode.predicted_searches(parameters.tuning, [(ratio, temperature)], parameters.preset_v,
+                                                     parameters.reference_hz)
+    check(not missing, f"the tuning lacks bands {sorted(missing)} that the search at N = {ratio} counts")
+    return {outcome.chosen for outcome in outcomes[(ratio, temperature)]}
+
+
+async def acquire(harness, ratio):
+    """Enable with auto_recal clear and wait for lock; report cal_fail if the search ended in it."""
+    await harness.write(DIV, divide_code(ratio))
+    await harness.write(CTRL, ENABLE)
+    try:
+        return await harness.wait_until(lambda: harness.locked, LOCK_LIMIT_CYCLES, f"lock at N = {ratio}")
+    except HarnessError as failure:
+        status = await harness.read(STATUS)
+        band = await harness.read(BAND)
+        raise HarnessError(f"{failure}: STATUS {status:#04x}, cal_fail {bool(status & CAL_FAIL)}, band {band}, "
+                           f"vctrl {harness.loop.vctrl:.4f} V") from None
+
+
+async def check_lock(harness, parameters, ratio, temperature):
+    band = await harness.read(BAND)
+    status = await harness.read(STATUS)
+    count = await harness.read(COUNT)
+    expected = predicted_bands(parameters, ratio, temperature)
+    low, high = window(parameters)
+    vctrl = harness.loop.vctrl
+    check(status == LOCKED, f"STATUS reads {status:#04x} in lock, not {LOCKED:#04x}")
+    check(band in expected, f"N = {ratio} locked on band {band}, not on one of {sorted(expected)}")
+    check(count == ramp_mode.TARGET_COUNT // 2, f"COUNT reads {count} in lock")
+    check(low <= vctrl <= high, f"vctrl {vctrl:.4f} V in lock lies outside {low:.4f} to {high:.4f} V")
+    return band
+
+
+def ramp_temperature(start_s, first_c, last_c, length_s):
+    rate = (last_c - first_c) / length_s
+
+    def temperature(time_s):
+        if time_s <= start_s:
+            return first_c
+        if time_s >= start_s + length_s:
+            return last_c
+        return first_c + rate * (time_s - start_s)
+
+    return temperature
+
+
+@cocotb.test()
+@cocotb.parametrize(ratio=COLD_START_RATIOS)
+async def cold_start(dut, ratio):
+    parameters = corner_parameters()
+    harness = Harness(dut, pll.Loop(parameters, ratio, ramp_mode.IDLE_BAND, temperature=ramp_mode.NOMINAL_C))
+    await harness.start()
+    try:
+        waited = await acquire(harness, ratio)
+        band = await check_lock(harness, parameters, ratio, ramp_mode.NOMINAL_C)
+        check(harness.searches == 1, f"{harness.searches} searches for one enable")
+        dut._log.info(f"N = {ratio} at 25 C: band {band}, locked after {waited} cycles, "
+                      f"vctrl {harness.loop.vctrl:.4f} V, no cal_fail")
+    finally:
+        harness.stop()
+
+
+@cocotb.test()
+@cocotb.parametrize((("direction", "ratio"), RAMPS))
+async def ramp(dut, direction, ratio):
+    first_c, last_c = ramp_mode.DIRECTIONS[direction]
+    parameters = corner_parameters()
+    model = pll.Loop(parameters, ratio, ramp_mode.IDLE_BAND, temperature=first_c)
+    harness = Harness(dut, model)
+    low, high = window(parameters)
+    record = {"case": f"ramp_{direction}_n{ratio}", "direction": direction, "ratio": ratio, "band": -1,
+              "ramp_done": False, "slips": 0, "counted_slips": 0, "vctrl_low_v": None, "vctrl_high_v": None,
+              "vctrl_first_v": None, "vctrl_last_v": None, "window_low_v": low, "window_high_v": high}
+    await harness.start()
+    try:
+        # Search and lock at the first temperature
+        await acquire(harness, ratio)
+        band = record["band"] = await check_lock(harness, parameters, ratio, first_c)
+        falls = len(harness.locked_falls)
+
+        # Ramp with the band frozen, then hold the last temperature. The logic's outputs to the loop hold still
+        # while it stays locked, so the harness may wake once every few periods.
+        harness.stride = RAMP_STRIDE
+        start_s = model.time
+        slips = model.slips
+        references, feedbacks = len(model.reference_edges), len(model.fb_edges)
+        model.temperature = ramp_temperature(start_s, first_c, last_c, RAMP_S)
+        samples = [model.vctrl]
+        for _ in range(round(RAMP_S * parameters.reference_hz) // SAMPLE_CYCLES):
+            await harness.wait(SAMPLE_CYCLES)
+            samples.append(model.vctrl)
+        record.update(ramp_done=True, vctrl_low_v=min(samples), vctrl_high_v=max(samples),
+                      vctrl_first_v=samples[0], vctrl_last_v=samples[-1])
+        await harness.wait(HOLD_WINDOWS * ramp_mode.WINDOW_CYCLES)
+        record["slips"] = model.slips - slips
+        record["counted_slips"] = analysis.count_slips(model.reference_edges[references:], model.fb_edges[feedbacks:])
+
+        # Judge the slips, the lock and the frozen band
+        status = await harness.read(STATUS)
+        check(record["slips"] == 0 and record["counted_slips"] == 0,
+              f"the model slipped {record['slips']} times by the PFD and {record['counted_slips']} by whole cycles")
+        check(len(harness.locked_falls) == falls, f"lock fell at {harness.locked_falls[falls:]} s")
+        check(status == LOCKED, f"STATUS reads {status:#04x} after the ramp, not {LOCKED:#04x}")
+        check(await harness.read(BAND) == band and harness.searches == 1, "the band moved during the ramp")
+        dut._log.info(f"{direction} ramp at N = {ratio}: band {band}, vctrl {samples[0]:.4f} to {samples[-1]:.4f} V, "
+                      f"{min(samples):.4f} to {max(samples):.4f} V over the ramp, no slip, lock held")
+    finally:
+        write_record(record["case"], record)
+        harness.stop()
