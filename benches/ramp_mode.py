@@ -161,8 +161,8 @@ class BandTables:
     """Ring frequency of single bands at fixed vctrl and temperature, on the ring bench's deck.
 
     The operating point is found with the ring stopped, so the bias low-passes start where a stopped ring leaves
-    them and not where the 16 us bias wait leaves a running one. At tt the difference was below 0.3 % of
-    frequency, under one count of a search window.
+    them and not where the 16 us bias wait leaves a running one. At tt, band 8 at mid-window ran 0.09 % (125 C)
+    to 0.25 % (-40 C) faster once they had settled, which is less than one count of a search window.
     """
 
     def __init__(self, header, netlist, folder, vdd, tally):
@@ -184,7 +184,7 @@ class BandTables:
         slowest, fastest = guess_bounds(self.points, band, fraction, temperature)
 
         # Run again with wider bounds where the ring fell outside the first ones
-        for attempt in range(2):
+        for _ in range(2):
             stop, step = ring.run_length(slowest, fastest)
             self.tally.add(spice.run(ring.deck(name, band, fraction, self.vdd, stop, step, header, self.netlist),
                                      folder, name))
@@ -232,8 +232,10 @@ class BandTables:
     def plan(self, searches):
         """Measure the bands every search counts at both temperature ends, and the curves of those they choose.
 
-        Bands counted only at 25 C take that temperature from the two ends, so the prediction is made again
-        each time a table grows, until it asks for nothing new.
+        A search at 25 C counts most bands on the straight line between their two ends, and a chosen band on
+        its own 25 C curve, so the prediction is made again each time a table grows, until it asks for nothing
+        new. Note that the ring is not linear in temperature: at tt the chosen bands ran 0.7 to 1.0 % above that
+        line at 25 C.
         """
         preset = blocks.MIDDLE * self.vdd
         while True:
@@ -372,14 +374,13 @@ def measure_blocks(loop, folder):
         paths = "; ".join(f"bands {', '.join(map(str, outcome.counted))} to {outcome.chosen}"
                           + (" with cal_fail" if outcome.cal_fail else "") for outcome in found)
         spice.progress(f"search at N = {ratio}, {temperature:g} C: {paths}")
-    parameters = blocks.model_parameters(loop.vdd, pump, pfd, divider, filter_, limiter, bands.tables())
-    return parameters, outcomes
+    return blocks.model_parameters(loop.vdd, pump, pfd, divider, filter_, limiter, bands.tables())
 
 
 def run(loop):
     folder = Path(loop.folder)
     folder.mkdir(parents=True, exist_ok=True)
-    parameters, _ = measure_blocks(loop, folder)
+    parameters = measure_blocks(loop, folder)
     parameters_file = folder / PARAMETERS_FILE
     parameters.save(parameters_file)
     spice.progress(f"parameters in {parameters_file}, {loop.tally.runs} ngspice runs, {loop.tally.steps} steps, "
