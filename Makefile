@@ -5,7 +5,7 @@ CORNER ?= tt
 LOCK_RUN := build/lock/tt
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all lock test pytest signoff slice ring strike logic clean
+.PHONY: all lock test pytest signoff slice ring strike logic model clean
 
 all: lock
 
@@ -38,6 +38,10 @@ logic: $(VENV)/ready
 
 ring strike: $(VENV)/ready
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# Block runs and the loop model at one corner outside signoff
+model: $(VENV)/ready
+	python3 benches/loop.py model --corner $(CORNER)
 
 clean:
 	rm -rf build

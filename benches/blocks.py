@@ -463,6 +463,34 @@ class Blocks:
             f"{value / 1e9:.4f}" for value in values) + f" GHz, fit within {100 * residual:.2f} %")
         return points, values, residual
 
+    def ring_point(self, band, vctrl, temperature, lowest_hz, skip=3, periods=3):
+        """Frequency of a band at one fixed vctrl and temperature, from a short run of the tuning path.
+
+        The ring starts at once from its clamped phases and is off by up to 2 % in its first period and 0.2 % in
+        its second, so the first `skip` rising edges are left out and the next `periods` periods are timed. The
+        run is long enough for them at lowest_hz, and a ring slower than that is run once more, for as long as its
+        first edges ask. Three periods agree with twelve within 1e-4 at tt.
+        """
+        before = self.tally.cpu_s
+        header = temperature_header(self.header, temperature, self.folder)
+        ring = loop.Loop(header, self.netlist, self.folder, self.vdd, self.tally, self.res_scale, self.cap_scale)
+        name = f"ring_band{band:02d}_{1e3 * vctrl:.1f}mV_{temperature:g}C"
+        body = ring.ring_deck(loop.tuning_path(), band, f"{vctrl:.6f}")
+        edges_needed = skip + periods + 1
+        stop = (edges_needed + 0.5) / lowest_hz
+        for attempt in range(2):
+            ring.run(name, body, [f"tran {loop.RING_STEP} {stop:.4e}", f"wrdata {name}.txt v(ph1)"])
+            table = spice.read_table(self.folder / f"{name}.txt")
+            edges = wave.crossings(table["time"], table["v(ph1)"], self.vdd / 2, rising=True)
+            if edges.size >= edges_needed:
+                break
+            if attempt or edges.size < 2:
+                raise BenchError(f"{name}: the ring gave {edges.size} rising edges in {stop * 1e9:.2f} ns")
+            stop = edges[0] + 1.2 * (edges_needed + 0.5) * (edges[-1] - edges[0]) / (edges.size - 1)
+            spice.progress(f"{name}: {edges.size} rising edges, running again for {stop * 1e9:.2f} ns")
+        self._timed(f"ring points at {temperature:g} C", before)
+        return periods / (edges[skip + periods] - edges[skip])
+
     # Limiter and strike charge
 
     def limiter(self):
