@@ -16,7 +16,6 @@ import pll  # noqa: E402
 
 RATIOS = (12, 14, 16, 18)
 ENDS_C = (-40.0, 125.0)
-BANDS = 16
 FIRST_TRIAL = 8
 PHASES = 8
 
@@ -322,6 +321,7 @@ def run(corner):
     pulse_errors, _ = worst(recoveries, "pulse_errors")
     settle, settle_at = worst(recoveries, "settle_s")
     diverts, _ = worst(recoveries, "diverts", highest=False)
+    excursion, _ = worst(recoveries, "peak_v")
     spice.progress(f"longest settling: {settle * 1e9:.2f} ns at N = {settle_at[0]}, "
                    f"{'positive' if settle_at[1] > 0 else 'negative'} strike at phase {settle_at[2]}/{PHASES}")
 
@@ -338,6 +338,7 @@ def run(corner):
     print(f"strike_pulse_errors = {pulse_errors:g}")
     print(f"strike_settle_ns = {settle * 1e9:.3f}")
     print(f"strike_diverts_min = {diverts:g}")
+    print(f"strike_vctrl_peak_mv = {excursion * 1e3:.3f}")
     print(f"strike_peak_ma = {peak * 1e3:.4f}")
     for temperature_c in temperatures:
         for ratio in RATIOS:

@@ -335,6 +335,9 @@ def test_bench_figures_against_the_closed_form(tmp_path, monkeypatch, capsys):
     assert printed["strike_slips"] == "0" and printed["strike_pulse_errors"] == "0"
     assert float(printed["strike_settle_ns"]) < 400
     assert printed["strike_diverts_min"] == "1"
+
+    # The limiter leaves 3 fC, which moves vctrl by 3 fC / C2
+    assert float(printed["strike_vctrl_peak_mv"]) == pytest.approx(2.5, rel=0.02)
     assert printed["steps"] == "0"
 
 
