@@ -80,7 +80,7 @@ def choose_band(frequency, target):
 # Worst cases
 
 def worst(results, field, highest=True):
-    """Largest (or least) value of a field over keyed results, and its key; the first key wins a tie."""
+    """Largest (or least) value of a field over keyed results, and its key. The first key wins a tie."""
     if not results:
         raise BenchError(f"no results to take the worst {field} from")
     values = {}
@@ -273,7 +273,7 @@ def run(corner):
     bench, measured = measure(corner, temperature)
     peak = strike_peak(measured["pump"])
     spice.progress(f"filter: R {measured['filter_']['resistance_ohm'] / 1e3:.3f} kOhm, "
-                   f"C1 {measured['filter_']['c1_f'] * 1e12:.2f} pF, C2 {measured['filter_']['c2_f'] * 1e12:.3f} pF; "
+                   f"C1 {measured['filter_']['c1_f'] * 1e12:.2f} pF, C2 {measured['filter_']['c2_f'] * 1e12:.3f} pF, "
                    f"strike peak {peak * 1e3:.3f} mA")
 
     # Search the bands and measure each chosen one across the window

@@ -37,7 +37,7 @@ def test_band_search_on_rising_bands(target, expected, counted):
 @pytest.mark.parametrize("below, above, expected", [(3.95e9, 4.10e9, 9), (3.90e9, 4.05e9, 10),
                                                     (3.92e9, 4.08e9, 9)])
 def test_band_search_takes_the_nearer_of_the_two_bands(below, above, expected):
-    # Band 9 lies below 4 GHz and band 10 above it; the one nearer the target wins, and a tie keeps the lower
+    # Band 9 lies below 4 GHz and band 10 above it. The nearer one wins, and a tie keeps band 9
     frequencies = {8: 3.7e9, 9: below, 10: above, 12: 4.6e9}
     band, trials = model_mode.choose_band(frequencies.__getitem__, 4.0e9)
     assert band == expected
