@@ -6,6 +6,7 @@ import sys
 
 import numpy as np
 
+import mismatch
 import spice
 import wave
 
@@ -13,13 +14,18 @@ BANDS = 16
 WINDOW = (0.3, 0.5, 0.7)
 SKIP_EDGES = 2
 PERIODS = 3
-STEPS_PER_PERIOD = 80
+STEPS_PER_PERIOD = 50
 SETTLED = 1e-3
 SOURCE_OHMS = 1000
 FIRST_GUESS_HZ = (1.5e9, 3.2e9)
 TOP_OVER_BOTTOM = 1.5
 NEXT_BAND = 1.15
 REQUIRED_CELLS = ("ring", "ringbuf", "dcc", "bias")
+END_BANDS = (0, BANDS - 1)
+SEEDS = range(1, 11)
+SEED_CELLS = ("ring", "bias")
+# A seed runs between these fractions of the nominal frequency, about five sigma either side
+SEED_BRACKET = (0.85, 1.05)
 
 # Load ck_div with a copy of the divider's clocked input devices (8 fins), not the whole divider. The
 # ring's frequency does not depend on what lies past the buffer, and the divider's 194 devices would
@@ -68,6 +74,23 @@ def overlap_pct(bottom, top):
     return 100 * (top[:-1] - bottom[1:]) / narrower
 
 
+def worst_band_ends(nominal, seeds):
+    """Highest band 0 and lowest band 15 at mid-window over the nominal run and every seed."""
+    runs = [nominal] + list(seeds)
+    if len(runs) < 2:
+        raise BenchError("no mismatch seed was run")
+    for index, run in enumerate(runs):
+        label = "the nominal run" if index == 0 else f"seed run {index}"
+        for band in END_BANDS:
+            if band not in run:
+                raise BenchError(f"{label} holds no band {band}")
+            value = run[band]
+            if not isinstance(value, (int, float, np.floating)) or not math.isfinite(value) or value <= 0:
+                raise BenchError(f"{label} holds band {band} at {value!r}, not a positive frequency")
+    low, high = END_BANDS
+    return max(float(run[low]) for run in runs), min(float(run[high]) for run in runs)
+
+
 def least(values):
     values = np.asarray(values, dtype=float)
     if values.size == 0 or not np.all(np.isfinite(values)):
@@ -100,6 +123,19 @@ def run_length(slowest, fastest):
     stop = (SKIP_EDGES + PERIODS + 1.5) / slowest
     step = 1 / (fastest * STEPS_PER_PERIOD)
     return stop, step
+
+
+def seed_bracket(nominal):
+    """Slowest and fastest frequency a seed run is sized for."""
+    if not math.isfinite(nominal) or nominal <= 0:
+        raise BenchError(f"nominal frequency {nominal!r} is not a positive number")
+    return SEED_BRACKET[0] * nominal, SEED_BRACKET[1] * nominal
+
+
+def seed_netlist(text, seed):
+    """The netlist with threshold offsets on every device of the ring and the bias."""
+    text, offsets = mismatch.rewrite(text, seed, SEED_CELLS)
+    return text, len(offsets)
 
 
 # Build the decks
@@ -150,10 +186,10 @@ class Bench:
         self.header, self.netlist, self.folder, self.vdd, self.tally = header, netlist, folder, vdd, tally
         check_cells(netlist.read_text())
 
-    def frequency(self, band, fraction, slowest, fastest):
-        name = f"band{band:02d}_{round(fraction * 100):02d}"
+    def frequency(self, band, fraction, slowest, fastest, netlist=None, prefix=""):
+        name = f"{prefix}band{band:02d}_{round(fraction * 100):02d}"
         stop, step = run_length(slowest, fastest)
-        text = deck(name, band, fraction, self.vdd, stop, step, self.header, self.netlist)
+        text = deck(name, band, fraction, self.vdd, stop, step, self.header, netlist or self.netlist)
         self.tally.add(spice.run(text, self.folder, name))
         table = spice.read_table(self.folder / f"{name}.txt")
         try:
@@ -178,8 +214,23 @@ class Bench:
 
         # Read the end bands at mid-window
         middle = WINDOW[1]
-        mid = {band: self.frequency(band, middle, bottom[band], top[band]) for band in (0, BANDS - 1)}
+        mid = {band: self.frequency(band, middle, bottom[band], top[band]) for band in END_BANDS}
         return np.array(bottom), np.array(top), mid
+
+    def seeds(self, mid):
+        """End bands at mid-window with threshold mismatch on the ring and the bias, one run per seed."""
+        text = self.netlist.read_text()
+        ends = []
+        for seed in SEEDS:
+            seeded, devices = seed_netlist(text, seed)
+            path = self.folder / f"netlist_seed{seed:02d}.sp"
+            path.write_text(seeded)
+            prefix = f"seed{seed:02d}_"
+            ends.append({band: self.frequency(band, WINDOW[1], *seed_bracket(mid[band]), netlist=path, prefix=prefix)
+                         for band in END_BANDS})
+            spice.progress(f"seed {seed}: {devices} devices offset, " + ", ".join(
+                f"band {band} {ends[-1][band] / 1e9:.4f} GHz" for band in END_BANDS))
+        return ends
 
 
 def main():
@@ -188,22 +239,28 @@ def main():
         vdd = spice.environment_float("SIGNOFF_VDD")
         bench = Bench(spice.header(), spice.netlist(), spice.workdir(), vdd, tally)
         bottom, top, mid = bench.sweep()
+        seeds = bench.seeds(mid)
+        band0, band15 = worst_band_ends(mid, seeds)
         figures = {
             "f_low_ghz": bottom[0] / 1e9,
             "f_high_ghz": top[-1] / 1e9,
             "overlap_min_pct": least(overlap_pct(bottom, top)),
-            "band0_mid_ghz": mid[0] / 1e9,
-            "band15_mid_ghz": mid[BANDS - 1] / 1e9,
+            "band0_mid_ghz": band0 / 1e9,
+            "band15_mid_ghz": band15 / 1e9,
+            "band0_mid_nominal_ghz": mid[0] / 1e9,
+            "band15_mid_nominal_ghz": mid[BANDS - 1] / 1e9,
+            "band_seeds": len(seeds),
+            "sigma_one_fin_mv": mismatch.SIGMA_ONE_FIN * 1e3,
             "tuning_min_pct": least(tuning_pct(bottom, top)),
         }
-    except (spice.SimulationError, BenchError, wave.WaveformError) as failure:
+    except (spice.SimulationError, BenchError, mismatch.MismatchError, wave.WaveformError) as failure:
         spice.progress(f"ring bench failed: {failure}")
         return 1
     for name, value in figures.items():
         if not math.isfinite(value):
             spice.progress(f"ring bench failed: {name} is not a number")
             return 1
-        print(f"{name} = {value:.4f}")
+        print(f"{name} = {value:.6g}")
     tally.print_totals()
     return 0
 

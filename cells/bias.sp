@@ -14,18 +14,18 @@ Rhalf_bottom half vss {50k*res_scale}
 
 * Hold sense at half the supply
 Ntail tail pbias vdd vdd pmos_lvt l=40n nfin=2 asej=2.4e-15 adej=2.4e-15 psej=1.76e-7 pdej=1.76e-7 $ copies the 4 uA bias
-Ninput_sense load sense tail vdd pmos_slvt l=40n nfin=2 asej=2.4e-15 adej=2.4e-15 psej=1.76e-7 pdej=1.76e-7 $ slvt keeps the tail saturated with inputs at 0.35 V
-Ninput_half gate half tail vdd pmos_slvt l=40n nfin=2 asej=2.4e-15 adej=2.4e-15 psej=1.76e-7 pdej=1.76e-7 $ as above
-Nload_diode load load vss vss nmos_lvt l=40n nfin=4 asej=4.8e-15 adej=4.8e-15 psej=3.52e-07 pdej=3.52e-07 $ sits near the mirror gate voltage, low systematic offset
-Nload gate load vss vss nmos_lvt l=40n nfin=4 asej=4.8e-15 adej=4.8e-15 psej=3.52e-07 pdej=3.52e-07 $ as above
-Ccomp gate vss {1p*cap_scale} $ dominant pole, 90 degrees of phase margin at every corner
+Ninput_sense load sense tail vdd pmos_slvt l=40n nfin=4 nf=16 asej=7.68e-14 adej=7.68e-14 psej=5.632e-06 pdej=5.632e-06 $ slvt keeps the tail saturated with inputs at 0.35 V, 64 fins hold the offset near 1 % of the current
+Ninput_half gate half tail vdd pmos_slvt l=40n nfin=4 nf=16 asej=7.68e-14 adej=7.68e-14 psej=5.632e-06 pdej=5.632e-06 $ as above
+Nload_diode load load vss vss nmos_lvt l=1u nfin=4 nf=6 asej=2.88e-14 adej=2.88e-14 psej=2.112e-06 pdej=2.112e-06 $ sits near the mirror gate voltage for low systematic offset, long and wide for matching
+Nload gate load vss vss nmos_lvt l=1u nfin=4 nf=6 asej=2.88e-14 adej=2.88e-14 psej=2.112e-06 pdej=2.112e-06 $ as above
+Ccomp gate vss {1p*cap_scale} $ dominant pole with the mirror gates, 76 to 85 degrees of phase margin over the corners
 
 * Set the reference current
 * The current is half the supply over Rref, so it follows vdd and 1/res_scale. Process and
 * temperature move it by under 1 %.
 Rref vdd sense {8.75k*res_scale} $ 40 uA across 0.35 V at tt
 Ncascode_ref sense cascode source_ref vss nmos_lvt l=20n nfin=4 nf=8 asej=3.84e-14 adej=3.84e-14 psej=2.816e-6 pdej=2.816e-6 $ same current density as the output cascodes
-Nref source_ref gate vss vss nmos_lvt l=60n nfin=4 nf=32 asej=1.536e-13 adej=1.536e-13 psej=1.126e-05 pdej=1.126e-05 $ 40 uA, four times each output
+Nref source_ref gate vss vss nmos_lvt l=2u nfin=4 nf=256 asej=1.229e-12 adej=1.229e-12 psej=9.011e-05 pdej=9.011e-05 $ 40 uA, four times each output
 
 * Bias the cascodes
 Ncascode_feed cascode pbias vdd vdd pmos_lvt l=40n nfin=2 asej=2.4e-15 adej=2.4e-15 psej=1.76e-7 pdej=1.76e-7 $ about 4 uA
@@ -33,13 +33,13 @@ Ncascode_diode cascode cascode vss vss nmos_lvt l=80n nfin=1 asej=1.2e-15 adej=1
 
 * Mirror to the outputs
 Ncascode_cp ib_cp cascode source_cp vss nmos_lvt l=20n nfin=4 nf=2 asej=9.6e-15 adej=9.6e-15 psej=7.04e-7 pdej=7.04e-7 $ weak inversion for headroom at vdd-0.45
-Nmirror_cp source_cp gate vss vss nmos_lvt l=60n nfin=4 nf=8 asej=3.84e-14 adej=3.84e-14 psej=2.816e-06 pdej=2.816e-06 $ 10 uA at 0.31 uA a fin, saturated from about 0.1 V
+Nmirror_cp source_cp gate vss vss nmos_lvt l=2u nfin=4 nf=64 asej=3.072e-13 adej=3.072e-13 psej=2.253e-05 pdej=2.253e-05 $ 10 uA, the long gate holds gm/I at 17 to 29 per volt, so 256 fins give 2 % to 3 % current sigma
 Ncascode_lim ib_lim cascode source_lim vss nmos_lvt l=20n nfin=4 nf=2 asej=9.6e-15 adej=9.6e-15 psej=7.04e-7 pdej=7.04e-7 $ as ib_cp
-Nmirror_lim source_lim gate vss vss nmos_lvt l=60n nfin=4 nf=8 asej=3.84e-14 adej=3.84e-14 psej=2.816e-06 pdej=2.816e-06 $ as ib_cp
+Nmirror_lim source_lim gate vss vss nmos_lvt l=2u nfin=4 nf=64 asej=3.072e-13 adej=3.072e-13 psej=2.253e-05 pdej=2.253e-05 $ as ib_cp
 Ncascode_ring ib_ring cascode source_ring vss nmos_lvt l=20n nfin=4 nf=2 asej=9.6e-15 adej=9.6e-15 psej=7.04e-7 pdej=7.04e-7 $ as ib_cp
-Nmirror_ring source_ring gate vss vss nmos_lvt l=60n nfin=4 nf=8 asej=3.84e-14 adej=3.84e-14 psej=2.816e-06 pdej=2.816e-06 $ as ib_cp
+Nmirror_ring source_ring gate vss vss nmos_lvt l=2u nfin=4 nf=64 asej=3.072e-13 adej=3.072e-13 psej=2.253e-05 pdej=2.253e-05 $ as ib_cp
 Ncascode_dcc ib_dcc cascode source_dcc vss nmos_lvt l=20n nfin=4 nf=2 asej=9.6e-15 adej=9.6e-15 psej=7.04e-7 pdej=7.04e-7 $ as ib_cp
-Nmirror_dcc source_dcc gate vss vss nmos_lvt l=60n nfin=4 nf=8 asej=3.84e-14 adej=3.84e-14 psej=2.816e-06 pdej=2.816e-06 $ as ib_cp
+Nmirror_dcc source_dcc gate vss vss nmos_lvt l=2u nfin=4 nf=64 asej=3.072e-13 adej=3.072e-13 psej=2.253e-05 pdej=2.253e-05 $ as ib_cp
 
 * Add wire loads
 Cw_pbias pbias vss {0.15f*wire_scale}

@@ -7,25 +7,45 @@ Nenable_n ring_en_b ring_en vss vss nmos_lvt l=20n nfin=1 asej=1.2e-15 adej=1.2e
 Nenable_p ring_en_b ring_en vdd vdd pmos_lvt l=20n nfin=1 asej=1.2e-15 adej=1.2e-15 psej=8.8e-08 pdej=8.8e-08 $ drives four gates
 
 * Take the bias current
+* The copy devices have long gates and tens of fins, at the current density of the 40 nm fixed legs, because
+* their threshold mismatch is multiplied into every leg. Single-fin devices gave 9 % to 15 % current sigma each.
 Nbias_switch bias_in ring_en ib_ring vss nmos_slvt l=20n nfin=8 asej=9.6e-15 adej=9.6e-15 psej=7.04e-07 pdej=7.04e-07 $ about 8 mV at 10 uA
-Nbias_pdiode bias_in bias_in vdd vdd pmos_slvt l=40n nfin=1 asej=1.2e-15 adej=1.2e-15 psej=8.8e-08 pdej=8.8e-08 $ same density as the fixed legs, leaves the bias output 0.21 V at ss
-
-* Filter the PMOS bias
-* The corner is 60 kHz, and 94 kHz with both passives at 0.8, so no corner passes bias noise above 100 kHz.
-* The time constant is 2.6 us (3.8 us at ss). 16 us after enable the fixed legs are within 0.6 % of their
-* current at tt but only within 3 to 5 % at ss.
-Rbias_filter bias_in vbp {1.2meg*res_scale}
-Cbias_filter vbp vdd {2.2p*cap_scale}
-Nbias_pulloff vbp ring_en vdd vdd pmos_lvt l=20n nfin=1 asej=1.2e-15 adej=1.2e-15 psej=8.8e-08 pdej=8.8e-08 $ turns the PMOS legs off when disabled
+Nbias_pdiode bias_in bias_in vdd vdd pmos_slvt l=2u nfin=36 asej=4.32e-14 adej=4.32e-14 psej=3.168e-06 pdej=3.168e-06 $ same density as the fixed legs, 1.0 % to 2.4 % current sigma on them, leaves the bias output 0.21 V at ss
 
 * Copy the bias to the NMOS side
-Nbias_mirror vbn_in vbp vdd vdd pmos_slvt l=40n nfin=1 asej=1.2e-15 adej=1.2e-15 psej=8.8e-08 pdej=8.8e-08 $ 10 uA
-Nbias_ndiode vbn_in vbn_in vss vss nmos_lvt l=40n nfin=1 asej=1.2e-15 adej=1.2e-15 psej=8.8e-08 pdej=8.8e-08 $ same density as the fixed legs
-* Filter the copy at 1 MHz. The noise of this mirror is multiplied 47 times in the legs, and the filter
-* keeps it inside the loop bandwidth.
-Rbias_nfilter vbn_in vbn {200k*res_scale}
-Cbias_nfilter vbn vss {0.8p*cap_scale}
-Nbias_npulloff vbn ring_en_b vss vss nmos_lvt l=20n nfin=1 asej=1.2e-15 adej=1.2e-15 psej=8.8e-08 pdej=8.8e-08 $ turns the NMOS legs off when disabled
+Nbias_mirror vbn_in bias_in vdd vdd pmos_slvt l=2u nfin=72 asej=8.64e-14 adej=8.64e-14 psej=6.336e-06 pdej=6.336e-06 $ 20 uA, twice the diode, so the NMOS diode gets twice the fins
+Nbias_ndiode vbn_in vbn_in vss vss nmos_lvt l=2u nfin=64 asej=7.68e-14 adej=7.68e-14 psej=5.632e-06 pdej=5.632e-06 $ same density as the fixed legs, 1.4 % to 3.3 % current sigma on them with the copy
+
+* Filter both leg biases
+* Each low-pass follows the last device that makes its bias, so the copy devices' noise is filtered with the
+* bias output's. The corner is 60 kHz, and 94 kHz with both passives at 0.8.
+Rbias_filter bias_in vbp {1.2meg*res_scale}
+Cbias_filter vbp vdd {2.2p*cap_scale}
+Rbias_nfilter vbn_in vbn {1.2meg*res_scale}
+Cbias_nfilter vbn vss {2.2p*cap_scale}
+
+* Turn the legs off when disabled
+* The pull-offs act on the diode nodes, and the bypass gates below, closed while ring_en is low, carry them to
+* vbp and vbn. On the filtered nodes their leakage through 1.2 MOhm moved vbp by 8 mV at 125 C.
+Nbias_pulloff bias_in ring_en vdd vdd pmos_lvt l=20n nfin=1 asej=1.2e-15 adej=1.2e-15 psej=8.8e-08 pdej=8.8e-08 $ pulls the PMOS legs' gate to vdd
+Nbias_npulloff vbn_in ring_en_b vss vss nmos_lvt l=20n nfin=1 asej=1.2e-15 adej=1.2e-15 psej=8.8e-08 pdej=8.8e-08 $ pulls the NMOS legs' gate to vss
+
+* Charge the filters at enable
+* The filters start from the rails, and at their 3.8 us time constant at ss the legs would still be 2 % to
+* 5 % short 16 us after enable. Transmission gates across both resistors stay closed while ring_en is low
+* and for a timer of 0.4 us to 1 us after it rises, so the capacitors follow the diodes, and then open at
+* zero voltage. The leg currents are within 0.1 % of their final value 3 us after enable at every corner.
+Rstart ring_en start {1meg*res_scale}
+Cstart start vss {1p*cap_scale}
+Nstart_reset start ring_en_b vss vss nmos_lvt l=20n nfin=1 asej=1.2e-15 adej=1.2e-15 psej=8.8e-08 pdej=8.8e-08 $ empties the timer while disabled
+Nstarting_n starting start vss vss nmos_lvt l=20n nfin=1 asej=1.2e-15 adej=1.2e-15 psej=8.8e-08 pdej=8.8e-08 $ logic level only
+Nstarting_p starting start vdd vdd pmos_lvt l=20n nfin=1 asej=1.2e-15 adej=1.2e-15 psej=8.8e-08 pdej=8.8e-08 $ logic level only
+Nstarting_bn starting_b starting vss vss nmos_lvt l=20n nfin=1 asej=1.2e-15 adej=1.2e-15 psej=8.8e-08 pdej=8.8e-08 $ logic level only
+Nstarting_bp starting_b starting vdd vdd pmos_lvt l=20n nfin=1 asej=1.2e-15 adej=1.2e-15 psej=8.8e-08 pdej=8.8e-08 $ logic level only
+Nbypass_pn bias_in starting vbp vss nmos_slvt l=20n nfin=2 asej=2.4e-15 adej=2.4e-15 psej=1.76e-07 pdej=1.76e-07 $ conducts at the running level of vbp
+Nbypass_pp bias_in starting_b vbp vdd pmos_slvt l=20n nfin=2 asej=2.4e-15 adej=2.4e-15 psej=1.76e-07 pdej=1.76e-07 $ passes vdd while disabled
+Nbypass_nn vbn_in starting vbn vss nmos_slvt l=20n nfin=2 asej=2.4e-15 adej=2.4e-15 psej=1.76e-07 pdej=1.76e-07 $ passes vss while disabled
+Nbypass_np vbn_in starting_b vbn vdd pmos_slvt l=20n nfin=2 asej=2.4e-15 adej=2.4e-15 psej=1.76e-07 pdej=1.76e-07 $ conducts at the running level of vbn
 
 * Convert vctrl to a current
 * A replica biased at the window bottom (0.3*vdd) is subtracted at vcp. The tuning current is then about
@@ -99,6 +119,9 @@ Cw_bias_in bias_in vss {0.15f*wire_scale}
 Cw_vbp vbp vss {0.15f*wire_scale}
 Cw_vbn_in vbn_in vss {0.15f*wire_scale}
 Cw_vbn vbn vss {0.15f*wire_scale}
+Cw_start start vss {0.15f*wire_scale}
+Cw_starting starting vss {0.15f*wire_scale}
+Cw_starting_b starting_b vss {0.15f*wire_scale}
 Cw_tune_source tune_source vss {0.15f*wire_scale}
 Cw_tune_return tune_return vss {0.15f*wire_scale}
 Cw_window_low window_low vss {0.15f*wire_scale}

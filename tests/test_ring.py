@@ -1,9 +1,14 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
+import mismatch
 import ring
 import spice
 import wave
+
+CASES = Path(__file__).resolve().parent / "cases"
 
 
 def geometric_bands(start=2.0e9, step=1.05, span=1.25):
@@ -189,6 +194,149 @@ def test_run_length_covers_the_edges():
     assert 1 / (2.3e9 * step) == pytest.approx(ring.STEPS_PER_PERIOD)
 
 
+def test_run_length_known_answer():
+    # 6.5 periods of 2 GHz, and 50 steps a period of 2.3 GHz
+    stop, step = ring.run_length(2.0e9, 2.3e9)
+    assert stop == pytest.approx(3.25e-9)
+    assert step == pytest.approx(8.6957e-12, rel=1e-4)
+
+
+# Pick the worst band ends over the seeds
+
+def ends(band0, band15):
+    return {0: band0, 15: band15}
+
+
+def test_worst_ends_of_known_seeds():
+    nominal = ends(2.60e9, 5.20e9)
+    seeds = [ends(2.55e9, 5.30e9), ends(2.71e9, 5.25e9), ends(2.58e9, 4.96e9)]
+    assert ring.worst_band_ends(nominal, seeds) == (pytest.approx(2.71e9), pytest.approx(4.96e9))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_ends_in_both_orders(order):
+    nominal = ends(2.60e9, 5.20e9)
+    seeds = [ends(2.50e9, 5.40e9), ends(2.62e9, 5.10e9), ends(2.80e9, 5.35e9), ends(2.55e9, 4.90e9)][::order]
+    high, low = ring.worst_band_ends(nominal, seeds)
+    assert high == pytest.approx(2.80e9)
+    assert low == pytest.approx(4.90e9)
+
+
+def test_worst_ends_take_band0_high_and_band15_low():
+    # Swapping the sense of either pick would return 2.40 GHz or 5.60 GHz
+    nominal = ends(2.60e9, 5.20e9)
+    high, low = ring.worst_band_ends(nominal, [ends(2.40e9, 5.60e9), ends(2.70e9, 5.00e9)])
+    assert (high, low) == (pytest.approx(2.70e9), pytest.approx(5.00e9))
+
+
+def test_worst_ends_keep_a_worse_nominal():
+    nominal = ends(2.90e9, 4.60e9)
+    high, low = ring.worst_band_ends(nominal, [ends(2.70e9, 5.00e9), ends(2.80e9, 4.80e9)])
+    assert (high, low) == (pytest.approx(2.90e9), pytest.approx(4.60e9))
+
+
+def test_worst_ends_without_seeds_raise():
+    with pytest.raises(ring.BenchError):
+        ring.worst_band_ends(ends(2.6e9, 5.2e9), [])
+
+
+@pytest.mark.parametrize("broken", [{0: 2.6e9}, {15: 5.2e9}, {}])
+def test_worst_ends_with_a_missing_band_raise(broken):
+    with pytest.raises(ring.BenchError):
+        ring.worst_band_ends(ends(2.6e9, 5.2e9), [ends(2.5e9, 5.1e9), broken])
+
+
+@pytest.mark.parametrize("bad", [np.nan, np.inf, 0.0, -2.6e9, "2.6e9", None])
+def test_worst_ends_with_a_garbled_frequency_raise(bad):
+    with pytest.raises(ring.BenchError):
+        ring.worst_band_ends(ends(2.6e9, 5.2e9), [ends(2.5e9, 5.1e9), ends(bad, 5.0e9)])
+    with pytest.raises(ring.BenchError):
+        ring.worst_band_ends(ends(2.6e9, bad), [ends(2.5e9, 5.1e9)])
+
+
+# Size the seed runs
+
+def test_seed_bracket_of_known_frequency():
+    slowest, fastest = ring.seed_bracket(4.0e9)
+    assert slowest == pytest.approx(3.4e9)
+    assert fastest == pytest.approx(4.2e9)
+
+
+def test_seed_run_holds_enough_edges_at_the_slow_end():
+    slowest, fastest = ring.seed_bracket(5.0e9)
+    stop, step = ring.run_length(slowest, fastest)
+    t, v = clock(slowest, int(stop * slowest))
+    assert t[-1] <= stop
+    assert ring.settled_frequency(t, v, 0.7) == pytest.approx(slowest, rel=1e-4)
+
+
+@pytest.mark.parametrize("bad", [0.0, -4e9, np.nan, np.inf])
+def test_seed_bracket_of_a_bad_frequency_raises(bad):
+    with pytest.raises(ring.BenchError):
+        ring.seed_bracket(bad)
+
+
+# Offset the ring and the bias
+
+def offsets_by_device(text):
+    found = {}
+    cell = None
+    for line in text.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            cell = words[1]
+        elif words[0].startswith("N"):
+            found[f"{cell}.{words[0].lower()}"] = float(line.split("delvtrand=")[1].split()[0]) if "delvtrand=" in line else None
+    return found
+
+
+def test_seed_netlist_offsets_ring_and_bias_only():
+    text, devices = ring.seed_netlist((CASES / "ring_seed_netlist.sp").read_text(), 3)
+    found = offsets_by_device(text)
+    assert devices == 3
+    assert found["ringbuf.nbuf_n"] is None
+    assert found["dcc.ndrive_n"] is None
+    assert found["ring.nbias_pdiode"] == pytest.approx(mismatch.offset(3, "ring.nbias_pdiode", 36), rel=1e-5)
+    assert found["ring.nfixed_n1"] == pytest.approx(mismatch.offset(3, "ring.nfixed_n1", 47), rel=1e-5)
+    assert found["bias.nmirror_ring"] == pytest.approx(mismatch.offset(3, "bias.nmirror_ring", 256), rel=1e-5)
+
+
+def test_seed_netlist_scales_sigma_with_fins():
+    # 15 mV at one fin: 2.5 mV at 36 fins, 0.9375 mV at 256
+    assert mismatch.sigma(36) == pytest.approx(2.5e-3)
+    assert mismatch.sigma(256) == pytest.approx(0.9375e-3)
+
+
+def test_seed_netlists_repeat_and_differ():
+    source = (CASES / "ring_seed_netlist.sp").read_text()
+    first, _ = ring.seed_netlist(source, 4)
+    again, _ = ring.seed_netlist(source, 4)
+    other, _ = ring.seed_netlist(source, 5)
+    assert first == again
+    assert offsets_by_device(first)["ring.nbias_pdiode"] != offsets_by_device(other)["ring.nbias_pdiode"]
+
+
+def test_seed_netlist_keeps_the_passives_and_comments():
+    text, _ = ring.seed_netlist((CASES / "ring_seed_netlist.sp").read_text(), 3)
+    assert "Rbias_filter bias_in vbp {1.2meg*res_scale}" in text
+    assert "$ long copy device" in text
+
+
+def test_seed_netlist_without_bias_raises():
+    source = (CASES / "ring_seed_netlist.sp").read_text()
+    without_bias = source[:source.index(".subckt bias")]
+    with pytest.raises(mismatch.MismatchError):
+        ring.seed_netlist(without_bias, 1)
+
+
+def test_seed_netlist_with_an_unsized_device_raises():
+    source = (CASES / "ring_seed_netlist.sp").read_text().replace("l=2u nfin=36", "l=2u nfin={fins}")
+    with pytest.raises(mismatch.MismatchError):
+        ring.seed_netlist(source, 1)
+
+
 # Build the deck
 
 def test_band_code_sets_each_bit():
@@ -216,6 +364,12 @@ def test_netlist_without_load_or_bias_raises():
     with pytest.raises(ring.BenchError):
         ring.check_cells(text)
     ring.check_cells(text + ".subckt dcc d\n.ends\n")
+
+
+def test_deck_takes_a_seed_netlist(tmp_path):
+    text = ring.deck("seed03_band15_50", 15, 0.5, 0.7, 2e-9, 4e-12, tmp_path / "h.sp", tmp_path / "netlist_seed03.sp")
+    assert f".include {tmp_path / 'netlist_seed03.sp'}" in text
+    assert "wrdata seed03_band15_50.txt v(ph1)" in text
 
 
 def test_deck_holds_the_window_voltage(tmp_path):
