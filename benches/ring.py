@@ -175,7 +175,9 @@ def deck(name, band, fraction, vdd, stop, step, header, netlist):
     lines += ["Cw_vctrl vctrl vss {2f*wire_scale}", "Cspine clk_spine vss 50f"]
     # Clamp all three phases for the operating point. With one phase left free, the Newton
     # solve falls back on gmin stepping and the tied-terminal band capacitors report a singular matrix.
-    lines += [f".ic v(ph1)=0 v(ph2)={vdd} v(ph3)=0", ".options method=trap"]
+    # Shunt every node with 1 pS as well, because at ss and -40 C the operating point still failed at a
+    # few bands and seeds without it.
+    lines += [f".ic v(ph1)=0 v(ph2)={vdd} v(ph3)=0", ".options method=trap rshunt=1e12"]
     lines += [".control", f"tran {step:.4e} {stop:.4e} 0 {step:.4e}", f"wrdata {name}.txt v(ph1)", "rusage all",
               ".endc", ".end", ""]
     return "\n".join(lines)

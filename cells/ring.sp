@@ -32,20 +32,20 @@ Nbias_npulloff vbn_in ring_en_b vss vss nmos_lvt l=20n nfin=1 asej=1.2e-15 adej=
 
 * Charge the filters at enable
 * The filters start from the rails, and at their 3.8 us time constant at ss the legs would still be 2 % to
-* 5 % short 16 us after enable. Transmission gates across both resistors stay closed while ring_en is low
-* and for a timer of 0.4 us to 1 us after it rises, so the capacitors follow the diodes, and then open at
-* zero voltage. The leg currents are within 0.1 % of their final value 3 us after enable at every corner.
+* 5 % short 16 us after enable. Transmission gates across both resistors are closed while ring_en is low,
+* and after it rises their gates follow two 1 us RC timers, so the capacitors follow the diodes until the
+* gates open, at zero voltage, 0.5 to 1 time constant later. The leg currents are within 0.1 % of their
+* final value 3 us after enable at every corner.
 Rstart ring_en start {1meg*res_scale}
 Cstart start vss {1p*cap_scale}
+Rstart_b ring_en_b start_b {1meg*res_scale}
+Cstart_b start_b vdd {1p*cap_scale}
 Nstart_reset start ring_en_b vss vss nmos_lvt l=20n nfin=1 asej=1.2e-15 adej=1.2e-15 psej=8.8e-08 pdej=8.8e-08 $ empties the timer while disabled
-Nstarting_n starting start vss vss nmos_lvt l=20n nfin=1 asej=1.2e-15 adej=1.2e-15 psej=8.8e-08 pdej=8.8e-08 $ logic level only
-Nstarting_p starting start vdd vdd pmos_lvt l=20n nfin=1 asej=1.2e-15 adej=1.2e-15 psej=8.8e-08 pdej=8.8e-08 $ logic level only
-Nstarting_bn starting_b starting vss vss nmos_lvt l=20n nfin=1 asej=1.2e-15 adej=1.2e-15 psej=8.8e-08 pdej=8.8e-08 $ logic level only
-Nstarting_bp starting_b starting vdd vdd pmos_lvt l=20n nfin=1 asej=1.2e-15 adej=1.2e-15 psej=8.8e-08 pdej=8.8e-08 $ logic level only
-Nbypass_pn bias_in starting vbp vss nmos_slvt l=20n nfin=2 asej=2.4e-15 adej=2.4e-15 psej=1.76e-07 pdej=1.76e-07 $ conducts at the running level of vbp
-Nbypass_pp bias_in starting_b vbp vdd pmos_slvt l=20n nfin=2 asej=2.4e-15 adej=2.4e-15 psej=1.76e-07 pdej=1.76e-07 $ passes vdd while disabled
-Nbypass_nn vbn_in starting vbn vss nmos_slvt l=20n nfin=2 asej=2.4e-15 adej=2.4e-15 psej=1.76e-07 pdej=1.76e-07 $ passes vss while disabled
-Nbypass_np vbn_in starting_b vbn vdd pmos_slvt l=20n nfin=2 asej=2.4e-15 adej=2.4e-15 psej=1.76e-07 pdej=1.76e-07 $ conducts at the running level of vbn
+Nstart_b_reset start_b ring_en vdd vdd pmos_lvt l=20n nfin=1 asej=1.2e-15 adej=1.2e-15 psej=8.8e-08 pdej=8.8e-08 $ as above
+Nbypass_pn bias_in start_b vbp vss nmos_slvt l=20n nfin=2 asej=2.4e-15 adej=2.4e-15 psej=1.76e-07 pdej=1.76e-07 $ conducts at the running level of vbp
+Nbypass_pp bias_in start vbp vdd pmos_slvt l=20n nfin=2 asej=2.4e-15 adej=2.4e-15 psej=1.76e-07 pdej=1.76e-07 $ passes vdd while disabled
+Nbypass_nn vbn_in start_b vbn vss nmos_slvt l=20n nfin=2 asej=2.4e-15 adej=2.4e-15 psej=1.76e-07 pdej=1.76e-07 $ passes vss while disabled
+Nbypass_np vbn_in start vbn vdd pmos_slvt l=20n nfin=2 asej=2.4e-15 adej=2.4e-15 psej=1.76e-07 pdej=1.76e-07 $ conducts at the running level of vbn
 
 * Convert vctrl to a current
 * A replica biased at the window bottom (0.3*vdd) is subtracted at vcp. The tuning current is then about
@@ -120,8 +120,7 @@ Cw_vbp vbp vss {0.15f*wire_scale}
 Cw_vbn_in vbn_in vss {0.15f*wire_scale}
 Cw_vbn vbn vss {0.15f*wire_scale}
 Cw_start start vss {0.15f*wire_scale}
-Cw_starting starting vss {0.15f*wire_scale}
-Cw_starting_b starting_b vss {0.15f*wire_scale}
+Cw_start_b start_b vss {0.15f*wire_scale}
 Cw_tune_source tune_source vss {0.15f*wire_scale}
 Cw_tune_return tune_return vss {0.15f*wire_scale}
 Cw_window_low window_low vss {0.15f*wire_scale}

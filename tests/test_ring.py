@@ -375,5 +375,6 @@ def test_deck_takes_a_seed_netlist(tmp_path):
 def test_deck_holds_the_window_voltage(tmp_path):
     text = ring.deck("band03_70", 3, 0.7, 0.665, 2e-9, 4e-12, tmp_path / "h.sp", tmp_path / "n.sp")
     assert "Vctrl vctrl 0 0.465500" in text
+    assert ".options method=trap rshunt=1e12" in text
     assert text.rstrip().endswith(".end")
     assert "rusage all" in text
