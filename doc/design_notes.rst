@@ -25,6 +25,15 @@ Output mismatch
    Threshold mismatch gave 13.7 % sigma on each output. The outputs now have 32 fins each and the reference side
    128, which gives 11.0 % at the cost of a little more noise (2.06 to 2.20 pA per root hertz at 1 MHz).
 
+Output mismatch in weak inversion
+   At 32 fins in weak inversion each output still varied by 8 % to 10 % (100 seeds of the bias alone at tt),
+   and the amplifier's 2-fin input pair added 6 % that every output shares. The mirrors now have 2 um gates,
+   which hold gm/I at 17 to 29 per volt, with 256 fins on each output and 1024 on the reference, and the
+   amplifier's pair and load have 64 and 24 fins. Over 200 seeds of the bias alone each output varies by
+   1.8 % to 2.9 % at tt, ss and ff at both temperature ends. An output stays within 1 % of its current down to
+   0.165 V to 0.23 V on its port, 10 mV to 25 mV lower than before, and the reference loop keeps 76 to 85
+   degrees of phase margin.
+
 Filter
 ------
 
@@ -64,7 +73,44 @@ Operating point with clamped phases
    ends. ring_en now clamps all three phases.
 
 Time step too small at ring_en
-   A transient with steps of 18 ps or more stopped on ring_en_b. Ring decks take 80 steps a period.
+   A transient with steps of 18 ps or more stopped on ring_en_b. The ring bench takes 50 steps a period of the
+   fastest frequency it expects, so its steps stay at 6.3 ps or less. Against 80 steps a period this moved the
+   band frequencies by 0.04 % to 0.06 % (tt at 25 C and ss at 125 C, both end bands at both window ends).
+
+Bias copy mismatch
+   The single-fin PMOS diode, PMOS mirror and NMOS diode that copy ib_ring into the fixed legs gave the legs
+   4.7 % to 12 % current sigma on the PMOS side and 8.6 % to 21 % on the NMOS side (200 seeds of the copy alone
+   from an ideal 10 uA, tt, ss and ff at both temperature ends), because each leg multiplies their threshold
+   mismatch 47 times. The copy devices now have 2 um gates with 36, 72 and 64 fins at the legs' current
+   density, and the NMOS side runs at 20 uA. The legs then vary by 1.0 % to 2.4 % and 1.4 % to 3.3 %. Over 10
+   seeds on the ring and the bias, band 0 at mid-window reads up to 2.8 % above its nominal value and band 15
+   up to 1.5 % below (ring bench at tt, ss and ff at both temperature ends).
+
+Bias noise bypassed the low-pass
+   The 60 kHz low-pass sat on vbp, ahead of the PMOS mirror and NMOS diode that make vbn, so their noise
+   reached the NMOS legs through a 1 MHz filter only. vbn now has its own 1.2 MOhm and 2.2 pF low-pass after
+   the NMOS diode, and the mirror takes its gate from the PMOS diode ahead of the vbp filter. Both corners are
+   60 kHz, and 94 kHz with both passives at 0.8.
+
+Pull-off leakage at 125 C
+   The pull-off devices sat on the filtered nodes, and at 125 C their leakage through 1.2 MOhm moved vbp by
+   8 mV and vbn by 3 mV (operating point at tt, ss and ff), which took several percent off the legs' current.
+   The pull-offs now act on the diode nodes, and vbp and vbn are within 1 mV of the diodes at every corner.
+
+Slow start of the bias filters
+   Charged from the rails through their 2.6 us time constant (3.8 us at ss), the filters left the legs 2.4 %
+   to 5.2 % short of their current 16 us after enable at ss. Transmission gates across both filter resistors
+   are now closed while ring_en is low and open as two 1 us RC timers run out after it rises. The legs are then
+   within 0.1 % of their current 2.8 us after enable at worst, at tt, ss and ff at both temperature ends. Both
+   figures come from a deck of the bias chain alone, with the stage inverters left out and the leg drains held
+   0.2 V from the rails, which leaves out the ring's coupling into the bias nodes.
+
+Operating point at ss and -40 C
+   The ring bench's operating point failed at ss and -40 C for band 9 at the window bottom and for 2 of 40
+   seed decks at the end bands, with a time step too small on ring_en_b after gmin and source stepping. Every
+   ring bench deck now shunts each node with 1 pS. The operating point then converged for all 48 band and
+   window points at tt, ss and ff at both temperature ends, and for 20 seeds at both end bands at every corner
+   and temperature end but tt at 125 C.
 
 Phase-frequency detector and divider
 ------------------------------------

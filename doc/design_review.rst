@@ -114,3 +114,26 @@ added the cases S1 and S2.
      - Strike bench mismatch seeds with a full-length UP and DN pulse that must not trip and strikes that must,
        rows strike_false_trips, strike_missed_trips and strike_seeds.
      - run: strike bench at tt, ss and ff, 10 seeds each
+   * - L1
+     - Single-fin devices in the ring's bias copy and 32-fin weak-inversion mirrors in the bias gave each leg
+       and each bias output about 10 % current sigma, so band 15 at mid-window at ss fell below 4.5 GHz at about
+       one sigma, and Kvco/f at ff could take the bandwidth past 6 MHz. The ring and lock benches ran nominal
+       devices only.
+     - high
+     - Copy devices with 2 um gates and 36 to 72 fins at the legs' density, bias mirrors with 2 um gates and
+       256 fins an output, a 64-fin amplifier pair. The ring bench runs its end bands at mid-window over 10
+       mismatch seeds on the ring and the bias.
+     - Rows band_search_low and band_search_high at the worst of the nominal run and the seeds, and row
+       band_seeds, at every corner and both temperature ends. The model's bandwidth at the worst seed's gain
+       comes with the model.
+     - run: ring bench at tt, ss and ff, at -40 and 125 C, 10 seeds each; the model bench is not built yet
+   * - L2
+     - The ring's bias low-pass sat on vbp ahead of the PMOS mirror and NMOS diode that make vbn, so their
+       noise reached the NMOS legs through a 1 MHz filter only, about 3.6 ps rms at tt against a 1 ps bias line.
+     - high
+     - A 60 kHz low-pass on vbn after the NMOS diode, as on vbp after the PMOS diode, both below 100 kHz at
+       every passive corner. Transmission gates charge both filters within 3 us of enable, inside the 16 us
+       wait.
+     - The jitter bench's bias share at every corner, with the real bias block in its noise deck.
+     - not run: the jitter bench is not built yet. The new filters are in every ring bench run, and the
+       settling after enable was run on a deck of the bias chain with the stages held
