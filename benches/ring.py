@@ -24,7 +24,7 @@ REQUIRED_CELLS = ("ring", "ringbuf", "dcc", "bias")
 END_BANDS = (0, BANDS - 1)
 SEEDS = range(1, 11)
 SEED_CELLS = ("ring", "bias")
-# A seed runs between these fractions of the nominal frequency, about five sigma either side
+# Size a seed's run for 0.85 of the nominal frequency, about five sigma below, and its step for 1.05
 SEED_BRACKET = (0.85, 1.05)
 
 # Load ck_div with a copy of the divider's clocked input devices (8 fins), not the whole divider. The
