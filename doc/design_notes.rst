@@ -90,7 +90,10 @@ Bias noise bypassed the low-pass
    The 60 kHz low-pass sat on vbp, ahead of the PMOS mirror and NMOS diode that make vbn, so their noise
    reached the NMOS legs through a 1 MHz filter only. vbn now has its own 1.2 MOhm and 2.2 pF low-pass after
    the NMOS diode, and the mirror takes its gate from the PMOS diode ahead of the vbp filter. Both corners are
-   60 kHz, and 94 kHz with both passives at 0.8.
+   60 kHz, and 94 kHz with both passives at 0.8. Once the ring runs, the legs' gate current moves vbn by about
+   1.4 mV through the larger resistor (lock bench at tt, band 11). The ring bench starts from the held
+   operating point, so by the legs' gm/I its band frequencies can read up to about 0.7 % low, an estimate that
+   is small beside the margins of the band rows.
 
 Pull-off leakage at 125 C
    The pull-off devices sat on the filtered nodes, and at 125 C their leakage through 1.2 MOhm moved vbp by
