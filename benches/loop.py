@@ -345,13 +345,14 @@ class Loop:
         middles = 0.5 * (edges[:-1] + edges[1:])
         return np.interp(middles, t, table["v(vctrl)"]), 1 / np.diff(edges)
 
-    def settle_bias(self, band, vctrl, tolerance=20e-6, runs=5):
+    def settle_bias(self, band, vctrl, tolerance=50e-6, runs=5):
         """Start the ring's bias low-passes where the running ring leaves them.
 
         The operating point is found with the ring held still. Once it runs, the gate current of the fixed legs
-        changes and the low-pass nodes drift with time constants of 0.16 us and 2.6 us, which sped the ring up by
+        changes and the low-pass nodes drift with time constants of about 2.6 us each, which sped the ring up by
         about 60 ppm every 10 ns. Each short run moves the start level of every such node by its time constant
-        times its drift, until the predicted move is below the tolerance.
+        times its drift, until the predicted move is below the tolerance. The tolerance sits above the estimate's
+        own scatter, about 30 uV with both nodes on 2.6 us.
         """
         ring = instance_names()["ring"]
         nodes = [f"{ring}.{node}" for node in BIAS_FILTERS]
