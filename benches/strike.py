@@ -32,6 +32,20 @@ MISMATCH_CELLS = ("chargepump", "limiter", "pfd", "bias")
 PRELOAD_NODES = {"pos_pump": 1, "neg_pump": -1}
 PRELOAD_END = 10e-12
 VHOLD_TOLERANCE = 5e-3
+SEED_DELAYS = (0.0, PHASE_ERROR, -PHASE_ERROR)
+RAMP_LENGTH = 3.2e-9
+RAMP_FALL = 50e-12
+RAMP_TOP = 4.0
+RAMP_START = 0.4e-9
+TRIP_LEVEL = 0.1
+TRIP_NODES = {1: "xlim.pos_trip_b", -1: "xlim.neg_trip_b"}
+SIGMAS = 3.0
+HISTORY_WIDTH = 3.0e-9
+ACQUISITION_WIDTHS = (3.0e-9, 3.4e-9)
+ACQUISITION_GROWTH = 5
+ACQUISITION_REVERSED = 3
+ACQUISITION_STEP = 25e-12
+FEEDBACK_HIGH = PERIOD / 2 - PHASE_ERROR / 2
 
 SAVED = "v(vctrl) v(xlim.lim) v(vhold) v(xlim.divert) v(divert_toggle) i(vfilter) i(vibcp)"
 
@@ -200,6 +214,61 @@ def threshold_at_trip(t, sense, divert, level):
     return float(np.interp(rises[0], t, sense))
 
 
+def ramp_points(start, length, top, fall=RAMP_FALL):
+    """PWL points of a current that rises linearly from zero to top over length, then falls in fall."""
+    if start <= 0 or length <= 0 or fall <= 0:
+        raise BenchError("a ramp needs a positive start, length and fall")
+    return [(0.0, 0.0), (start, 0.0), (start + length, top), (start + length + fall, 0.0)]
+
+
+def pulse_peak(t, sense, start, stop, sign):
+    """Greatest sign*sense between start and stop, for the sense voltage of a pump pulse of that sign."""
+    t, sense = np.asarray(t, float), np.asarray(sense, float)
+    if sign not in (1, -1):
+        raise BenchError(f"sign {sign} is neither 1 nor -1")
+    if t.size < 2 or start < t[0] or stop > t[-1] or stop <= start:
+        raise BenchError(f"window {start:.4g} to {stop:.4g} s is outside the run")
+    inside = (t >= start) & (t <= stop)
+    if np.count_nonzero(inside) < 2 or not np.all(np.isfinite(sense[inside])):
+        raise BenchError(f"no finite samples between {start:.4g} and {stop:.4g} s")
+    return float(np.max(sign * sense[inside]))
+
+
+def trip_margin(margins, sigmas=SIGMAS):
+    """Mean less sigmas standard deviations of the seed margins of each comparator, worse comparator taken.
+
+    margins maps each comparator to its margins over the seeds, the distance from the sense voltage of a
+    pump pulse of the comparator's sign to that seed's trip point.
+    """
+    if not margins:
+        raise BenchError("no comparator margins")
+    worst = math.inf
+    for name, values in margins.items():
+        values = np.asarray(values, float)
+        if values.ndim != 1 or values.size < 2 or not np.all(np.isfinite(values)):
+            raise BenchError(f"the {name} comparator needs two or more finite seed margins")
+        worst = min(worst, float(values.mean() - sigmas * values.std(ddof=1)))
+    return worst
+
+
+def acquisition_delays(widths=ACQUISITION_WIDTHS, growth=ACQUISITION_GROWTH, reversed_cycles=ACQUISITION_REVERSED,
+                       high=FEEDBACK_HIGH, period=PERIOD, edge=EDGE):
+    """Feedback lag in each reference cycle of an acquisition train.
+
+    One aligned cycle resets the PFD. UP pulses then grow from the first width to the second over `growth`
+    cycles, and the feedback edge moves back as fast as its own high time allows until the pulses are DN,
+    which grow to the second width over `reversed_cycles` cycles.
+    """
+    first, last = widths
+    if not 0 < first <= last < period - edge or growth < 2 or reversed_cycles < 2:
+        raise BenchError("acquisition widths or cycle counts out of range")
+    delays = [0.0] + [float(width) for width in np.linspace(first, last, growth)]
+    step = period - high - 3 * edge
+    while delays[-1] > 0:
+        delays.append(delays[-1] - step)
+    return delays + [float(width) for width in np.linspace(delays[-1], -last, reversed_cycles + 1)[1:]]
+
+
 def element(netlist_text, cell, name):
     """Nodes and unscaled value of a resistor or capacitor written as {VALUE*scale} in a subckt."""
     body = re.search(rf"^\s*\.subckt\s+{cell}\b.*?^\s*\.ends\b", netlist_text, re.I | re.M | re.S)
@@ -363,14 +432,14 @@ class Bench:
         run = self.tally.add(spice.run(text, self.folder / name, name))
         return run, spice.read_table(self.folder / name / "run.txt")
 
-    def transient(self, name, deck, nodeset, **build):
-        """One transient, started again from other nodesets if its operating point fails, or with shorter
-        steps if the run fails after it. The outcome of a failed Newton pass here depends on its path more
-        than on the circuit, so the fixed order of attempts keeps the bench deterministic."""
+    def transient(self, name, deck, nodeset, longest=MAX_STEP, **build):
+        """One transient, started again from other nodesets if its operating point fails, or with steps of a
+        quarter of MAX_STEP if the run fails after it. The outcome of a failed Newton pass here depends on its
+        path more than on the circuit, so the fixed order of attempts keeps the bench deterministic."""
         starts = [lambda: nodeset,
                   lambda: {node: value for node, value in nodeset.items() if "." not in node},
                   lambda: self.operating_point(f"{name}_op", deck, build.get("limiter", True))]
-        max_step = MAX_STEP
+        max_step = longest
         while True:
             try:
                 return self.simulate(name, deck.build(nodeset=starts[0](), max_step=max_step, **build))
@@ -379,7 +448,7 @@ class Bench:
                 operating_point = "Transient op failed" in log or "initial timepoint" in log
                 if operating_point and len(starts) > 1:
                     starts.pop(0)
-                elif not operating_point and max_step == MAX_STEP:
+                elif not operating_point and max_step > MAX_STEP / 4:
                     max_step = MAX_STEP / 4
                 else:
                     raise
@@ -524,7 +593,8 @@ class Bench:
             _, table = self.transient(f"threshold_{'pos' if polarity > 0 else 'neg'}", self.deck, nodeset,
                                       stop=start + length, extra=extra)
             sense = polarity * (table["v(pump_out)"] - table["v(xlim.lim)"])
-            found[polarity] = polarity * threshold_at_trip(table["time"], sense, table["v(xlim.divert)"], self.level)
+            found[polarity] = polarity * threshold_at_trip(table["time"], sense, table["v(xlim.divert)"],
+                                                           TRIP_LEVEL * self.vdd)
         return found
 
     def preload(self):
@@ -545,38 +615,104 @@ class Bench:
         return "\n".join(lines)
 
     def seeds(self):
-        delays = [0.0] + [PHASE_ERROR] * 2 + [-PHASE_ERROR] * 2
+        """False and missed trips and the trip margin over the mismatch seeds.
+
+        Each seed runs an aligned cycle, a 1 ns UP and a 1 ns DN pulse and a strike of each polarity, then a slow
+        current ramp of each polarity into pump_out. The ramps read the seed's trip points off the comparator
+        outputs, because the hold timer keeps divert high for up to 4 ns at some seeds.
+        """
+        delays = list(SEED_DELAYS)
         pulse_end = FIRST_EDGE + len(delays) * PERIOD
         strikes = [(pulse_end + 0.3 * PERIOD, 1e-3, 1), (pulse_end + 2.3 * PERIOD, 1e-3, -1)]
-        stop = strikes[-1][0] + SETTLE
+        ramps = [(pulse_end + 3 * PERIOD + RAMP_START, 1), (pulse_end + 4 * PERIOD + RAMP_START, -1)]
+        stop = ramps[-1][0] + RAMP_LENGTH
+        ramp_lines = []
+        for time, polarity in ramps:
+            points = " ".join(f"{t:.6e} {polarity * RAMP_TOP * self.ip * i:.6e}"
+                              for t, i in ramp_points(time, RAMP_LENGTH, 1.0))
+            ramp_lines.append(f"Iramp_{'pos' if polarity > 0 else 'neg'} 0 pump_out PWL({points})")
         false_trips = missed_trips = 0
         diverts = []
+        margins = {1: [], -1: []}
         for seed in SEEDS:
             text, offsets = mismatch.rewrite(self.netlist_text, seed, MISMATCH_CELLS)
             path = self.folder / f"netlist_seed{seed}.sp"
             path.write_text(text)
-            deck = Deck(self.deck.header, path, self.cells, self.vdd, saved=[self.zero])
+            deck = Deck(self.deck.header, path, self.cells, self.vdd, saved=[self.zero] + list(TRIP_NODES.values()))
             _, table = self.transient(f"seed{seed}", deck, self.nodesets[True], stop=stop, strikes=strikes,
-                                      fb_delays=delays, extra=self.preload())
+                                      fb_delays=delays, extra="\n".join([self.preload()] + ramp_lines))
             t, divert = table["time"], table["v(xlim.divert)"]
+            sense = table["v(pump_out)"] - table["v(xlim.lim)"]
             found = count_pulses(t, divert, self.level, FIRST_EDGE, pulse_end)
             false_trips += found
             for time, _, _ in strikes:
                 diverts.append(count_pulses(t, divert, self.level, time - 0.05e-9, time + SETTLE - 0.5e-9))
                 missed_trips += diverts[-1] == 0
-            spice.progress(f"seed {seed}: {len(offsets)} devices offset, {found} false trips; "
-                           f"totals {false_trips} false, {missed_trips} missed")
+
+            # Read each trip point off its ramp and the pulse of the same sign
+            for (time, polarity), cycle in zip(ramps, (1, 2)):
+                keep = (t >= time) & (t <= time + RAMP_LENGTH)
+                tripped = self.vdd - table[f"v({TRIP_NODES[polarity]})"][keep]
+                if count_pulses(t[keep], tripped, self.level, time) != 1:
+                    raise BenchError(f"seed {seed}: the {'positive' if polarity > 0 else 'negative'} comparator "
+                                     "did not trip exactly once on its ramp")
+                trip = polarity * threshold_at_trip(t[keep], sense[keep], tripped, self.level)
+                edge = FIRST_EDGE + cycle * PERIOD
+                peak = pulse_peak(t, sense, edge - PERIOD / 2, edge + PERIOD / 2, polarity)
+                margins[polarity].append(trip - peak)
+            spice.progress(f"seed {seed}: {len(offsets)} devices offset, {found} false trips, margins "
+                           f"{margins[1][-1] * 1e3:.1f} mV and {margins[-1][-1] * 1e3:.1f} mV; totals "
+                           f"{false_trips} false, {missed_trips} missed")
         return {"false_trips": false_trips, "missed_trips": missed_trips, "seeds": len(SEEDS),
-                "sigma_one_fin_mv": mismatch.SIGMA_ONE_FIN * 1e3, "seed_diverts_max": max(diverts)}
+                "sigma_one_fin_mv": mismatch.SIGMA_ONE_FIN * 1e3, "seed_diverts_max": max(diverts),
+                "trip_margin_mv": trip_margin({"positive": margins[1], "negative": margins[-1]}) * 1e3,
+                "trip_margin_min_mv": min(margins[1] + margins[-1]) * 1e3}
+
+    def acquisition(self):
+        """Diverts over the mismatch seeds under an acquisition train of UP pulses, then DN pulses.
+
+        The train starts from the steady state of a long run of UP pulses of HISTORY_WIDTH, which a DC current
+        from vctrl into pump_out sets through the operating point and which ends at PRELOAD_END. The current
+        passes Rs alone and leaves the filter's charge alone.
+        """
+        self.nodesets = {True: self.operating_point("op_limiter", self.deck, True)}
+        reference = self.transient("ip", self.deck, self.nodesets[True], stop=PUMP_ON + 0.2e-9)[1]
+        self.ip = abs(float(reference["i(vibcp)"][0]))
+        history = self.ip * HISTORY_WIDTH / PERIOD
+        delays = acquisition_delays()
+        stop = FIRST_EDGE + len(delays) * PERIOD
+        extra = f"Ihistory vctrl pump_out PWL(0 {history:.4e} {PRELOAD_END:.1e} 0)"
+        spice.progress(f"acquisition train of {len(delays)} cycles, history {history * 1e6:.2f} uA through Rs")
+        total = 0
+        for seed in SEEDS:
+            text, offsets = mismatch.rewrite(self.netlist_text, seed, MISMATCH_CELLS)
+            path = self.folder / f"netlist_seed{seed}.sp"
+            path.write_text(text)
+            deck = Deck(self.deck.header, path, self.cells, self.vdd, saved=[self.zero])
+            _, table = self.transient(f"acquisition{seed}", deck, self.nodesets[True], longest=ACQUISITION_STEP,
+                                      stop=stop, fb_delays=delays, extra=extra)
+            found = count_pulses(table["time"], table["v(xlim.divert)"], self.level, FIRST_EDGE)
+            total += found
+            sense = table["v(pump_out)"] - table["v(xlim.lim)"]
+            spice.progress(f"acquisition seed {seed}: {found} diverts, sense {sense.min() * 1e3:.1f} to "
+                           f"{sense.max() * 1e3:.1f} mV")
+        return {"acquisition_diverts": total, "acquisition_seeds": len(SEEDS), "acquisition_cycles": len(delays),
+                "sigma_one_fin_mv": mismatch.SIGMA_ONE_FIN * 1e3, "retries": self.retries}
 
 
-def main():
+def main(argv):
+    if argv not in ([], ["acquisition"]):
+        print("usage: strike.py [acquisition]", file=sys.stderr)
+        return 2
     try:
         bench = Bench()
-        figures = bench.nominal()
-        figures.update(bench.seeds())
-        figures["diverts_max"] = max(figures["diverts_max"], figures.pop("seed_diverts_max"))
-        figures["retries"] = bench.retries
+        if argv:
+            figures = bench.acquisition()
+        else:
+            figures = bench.nominal()
+            figures.update(bench.seeds())
+            figures["diverts_max"] = max(figures["diverts_max"], figures.pop("seed_diverts_max"))
+            figures["retries"] = bench.retries
     except (spice.SimulationError, BenchError, mismatch.MismatchError, wave.WaveformError) as failure:
         print(f"strike bench failed: {failure}", file=sys.stderr)
         return 1
@@ -587,4 +723,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

@@ -345,3 +345,107 @@ def test_bench_refuses_a_missing_cap_scale(tmp_path, monkeypatch):
     monkeypatch.delenv("SIGNOFF_CAP_SCALE", raising=False)
     with pytest.raises(spice.SimulationError):
         strike.Bench()
+
+
+def test_ramp_points_rise_to_the_top_and_fall():
+    points = strike.ramp_points(2e-9, 3.2e-9, 40e-6)
+    t, i = points_arrays(points)
+    assert np.all(np.diff(t) > 0)
+    assert np.interp(2e-9 + 1.6e-9, t, i) == pytest.approx(20e-6)
+    assert i.max() == pytest.approx(40e-6)
+    assert t[np.argmax(i)] == pytest.approx(5.2e-9)
+    assert i[-1] == 0 and t[-1] == pytest.approx(5.2e-9 + strike.RAMP_FALL)
+
+
+def test_ramp_points_reject_a_bad_ramp():
+    for start, length in ((0.0, 1e-9), (1e-9, 0.0), (1e-9, -1e-9)):
+        with pytest.raises(strike.BenchError):
+            strike.ramp_points(start, length, 1e-6)
+
+
+def sense_pulses():
+    """A 50 mV UP pulse in the first cycle and a 60 mV DN pulse in the second, on a 1 ps grid."""
+    t = np.arange(0, 8e-9, 1e-12)
+    sense = np.where((t > 1e-9) & (t < 2e-9), 0.05, 0.0) - np.where((t > 5e-9) & (t < 6e-9), 0.06, 0.0)
+    return t, sense
+
+
+def test_pulse_peak_takes_the_sign_of_the_pulse():
+    t, sense = sense_pulses()
+    assert strike.pulse_peak(t, sense, 0, 4e-9, 1) == pytest.approx(0.05)
+    assert strike.pulse_peak(t, sense, 4e-9, 7.999e-9, -1) == pytest.approx(0.06)
+    assert strike.pulse_peak(t, sense, 0, 4e-9, -1) == pytest.approx(0.0)
+    assert strike.pulse_peak(t, -sense, 4e-9, 7.999e-9, 1) == pytest.approx(0.06)
+
+
+def test_pulse_peak_rejects_a_bad_window_or_sign():
+    t, sense = sense_pulses()
+    with pytest.raises(strike.BenchError):
+        strike.pulse_peak(t, sense, 4e-9, 9e-9, 1)
+    with pytest.raises(strike.BenchError):
+        strike.pulse_peak(t, sense, 3e-9, 2e-9, 1)
+    with pytest.raises(strike.BenchError):
+        strike.pulse_peak(t, sense, 0, 4e-9, 0)
+    garbled = sense.copy()
+    garbled[1500] = np.nan
+    with pytest.raises(strike.BenchError):
+        strike.pulse_peak(t, garbled, 0, 4e-9, 1)
+
+
+def test_trip_margin_is_mean_less_three_sigma_of_the_worse_comparator():
+    wide = [0.040, 0.044, 0.036, 0.040]
+    narrow = [0.050, 0.052, 0.048, 0.050]
+    expected = 0.040 - 3 * np.std(wide, ddof=1)
+    assert expected == pytest.approx(0.0302, abs=1e-4)
+    assert strike.trip_margin({"positive": narrow, "negative": wide}) == pytest.approx(expected)
+    assert strike.trip_margin({"positive": wide, "negative": narrow}) == pytest.approx(expected)
+    assert strike.trip_margin({"positive": [2 * value for value in wide]}) == pytest.approx(2 * expected)
+
+
+def test_trip_margin_picks_the_lower_figure_not_the_lower_mean():
+    steady = [0.030, 0.030, 0.030]
+    spread = [0.060, 0.040, 0.080]
+    assert strike.trip_margin({"positive": steady, "negative": spread}) == pytest.approx(0.0)
+    assert strike.trip_margin({"positive": spread, "negative": steady}) == pytest.approx(0.0)
+    assert strike.trip_margin({"positive": [0.03, 0.031], "negative": [0.03, 0.031]}, sigmas=0) == pytest.approx(0.0305)
+
+
+def test_trip_margin_rejects_missing_or_garbled_seeds():
+    with pytest.raises(strike.BenchError):
+        strike.trip_margin({})
+    with pytest.raises(strike.BenchError):
+        strike.trip_margin({"positive": [0.05], "negative": [0.05, 0.04]})
+    with pytest.raises(strike.BenchError):
+        strike.trip_margin({"positive": [0.05, float("nan")], "negative": [0.05, 0.04]})
+
+
+def test_acquisition_delays_grow_reverse_and_grow_again():
+    delays = strike.acquisition_delays((3.0e-9, 3.4e-9), 9, 4)
+    assert delays[0] == 0
+    assert delays[1:10] == pytest.approx(list(np.linspace(3.0e-9, 3.4e-9, 9)))
+    reversal = delays[10:delays.index(next(d for d in delays if d < 0))]
+    assert all(d > 0 for d in reversal) and len(reversal) == 1
+    assert delays[-1] == pytest.approx(-3.4e-9)
+    negative = [d for d in delays if d < 0]
+    assert len(negative) == 1 + 4 and all(np.diff(negative) < 0)
+    step = strike.PERIOD - strike.FEEDBACK_HIGH - 3 * strike.EDGE
+    assert min(np.diff(delays[9:])) == pytest.approx(-step)
+
+
+def test_acquisition_delays_make_a_valid_feedback_clock():
+    delays = strike.acquisition_delays()
+    rises = [strike.FIRST_EDGE + k * strike.PERIOD + d for k, d in enumerate(delays)]
+    strike.pwl(strike.pulses(rises, strike.FEEDBACK_HIGH), 0.7)
+
+
+def test_acquisition_delays_reject_widths_out_of_range():
+    for widths in ((0.0, 3.4e-9), (3.4e-9, 3.0e-9), (3.0e-9, 4.0e-9)):
+        with pytest.raises(strike.BenchError):
+            strike.acquisition_delays(widths, 9, 4)
+    with pytest.raises(strike.BenchError):
+        strike.acquisition_delays((3.0e-9, 3.4e-9), 1, 4)
+
+
+def test_main_refuses_an_unknown_mode(capsys):
+    assert strike.main(["bogus"]) == 2
+    assert "usage" in capsys.readouterr().err
