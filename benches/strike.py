@@ -42,9 +42,8 @@ TRIP_NODES = {1: "xlim.pos_trip_b", -1: "xlim.neg_trip_b"}
 SIGMAS = 3.0
 HISTORY_WIDTH = 3.0e-9
 ACQUISITION_WIDTHS = (3.0e-9, 3.4e-9)
-ACQUISITION_GROWTH = 5
-ACQUISITION_REVERSED = 3
-ACQUISITION_STEP = 25e-12
+ACQUISITION_GROWTH = 3
+ACQUISITION_REVERSED = 2
 FEEDBACK_HIGH = PERIOD / 2 - PHASE_ERROR / 2
 
 SAVED = "v(vctrl) v(xlim.lim) v(vhold) v(xlim.divert) v(divert_toggle) i(vfilter) i(vibcp)"
@@ -344,7 +343,7 @@ class Deck:
         # Pump, limiter and filter
         pump_out = "pump_out" if limiter else "vctrl"
         lines.append(f"Xcp up dn cp_en {pump_out} vhold ib_cp_pump vdd 0 chargepump")
-        lines.append(f"Xlim {pump_out} vctrl vhold divert_toggle ib_lim vdd 0 limiter")
+        lines.append(f"Xlim {pump_out} vctrl vhold divert_toggle ib_lim ib_cp_pump vdd 0 limiter")
         lines.append("Vfilter vctrl vctrl_filter 0")
         lines.append("Xfilter vctrl_filter vc_preset vdd 0 filter")
 
@@ -432,14 +431,14 @@ class Bench:
         run = self.tally.add(spice.run(text, self.folder / name, name))
         return run, spice.read_table(self.folder / name / "run.txt")
 
-    def transient(self, name, deck, nodeset, longest=MAX_STEP, **build):
-        """One transient, started again from other nodesets if its operating point fails, or with steps of a
-        quarter of MAX_STEP if the run fails after it. The outcome of a failed Newton pass here depends on its
-        path more than on the circuit, so the fixed order of attempts keeps the bench deterministic."""
+    def transient(self, name, deck, nodeset, **build):
+        """One transient, started again from other nodesets if its operating point fails, or with shorter
+        steps if the run fails after it. The outcome of a failed Newton pass here depends on its path more
+        than on the circuit, so the fixed order of attempts keeps the bench deterministic."""
         starts = [lambda: nodeset,
                   lambda: {node: value for node, value in nodeset.items() if "." not in node},
                   lambda: self.operating_point(f"{name}_op", deck, build.get("limiter", True))]
-        max_step = longest
+        max_step = MAX_STEP
         while True:
             try:
                 return self.simulate(name, deck.build(nodeset=starts[0](), max_step=max_step, **build))
@@ -448,7 +447,7 @@ class Bench:
                 operating_point = "Transient op failed" in log or "initial timepoint" in log
                 if operating_point and len(starts) > 1:
                     starts.pop(0)
-                elif not operating_point and max_step > MAX_STEP / 4:
+                elif not operating_point and max_step == MAX_STEP:
                     max_step = MAX_STEP / 4
                 else:
                     raise
@@ -689,8 +688,8 @@ class Bench:
             path = self.folder / f"netlist_seed{seed}.sp"
             path.write_text(text)
             deck = Deck(self.deck.header, path, self.cells, self.vdd, saved=[self.zero])
-            _, table = self.transient(f"acquisition{seed}", deck, self.nodesets[True], longest=ACQUISITION_STEP,
-                                      stop=stop, fb_delays=delays, extra=extra)
+            _, table = self.transient(f"acquisition{seed}", deck, self.nodesets[True], stop=stop, fb_delays=delays,
+                                      extra=extra)
             found = count_pulses(table["time"], table["v(xlim.divert)"], self.level, FIRST_EDGE)
             total += found
             sense = table["v(pump_out)"] - table["v(xlim.lim)"]

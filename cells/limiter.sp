@@ -1,16 +1,14 @@
 * Strike limiter
-.subckt limiter pump_out vctrl vhold divert_toggle ib_lim vdd vss
+.subckt limiter pump_out vctrl vhold divert_toggle ib_lim ib_cp vdd vss
 
 * Sense the pump current
 Rs pump_out lim {5k*res_scale}
 
-* Mirror the bias
-* The PMOS mirrors that set the trip levels carry 80 mV of resistor degeneration, which cuts their current
+* Mirror the bias for the tails and the timer
+* The PMOS mirror that feeds the NMOS reference carries 80 mV of resistor degeneration, which cuts its current
 * mismatch about three times against a bare weak-inversion mirror.
 Rbias_diode vdd bias_diode_source {8k*res_scale}
 Nbias_diode ib_lim ib_lim bias_diode_source vdd pmos_lvt l=60n nfin=32 asej=3.84e-14 adej=3.84e-14 psej=2.816e-6 pdej=2.816e-6 $ 10 uA, degenerated
-Rlevel_source vdd level_source_source {4k*res_scale}
-Nlevel_source level_high ib_lim level_source_source vdd pmos_lvt l=60n nfin=64 asej=7.68e-14 adej=7.68e-14 psej=5.632e-6 pdej=5.632e-6 $ 2Ip, twice the diode
 Rnref_feed vdd nref_feed_source {8k*res_scale}
 Nnref_feed nref ib_lim nref_feed_source vdd pmos_lvt l=60n nfin=32 asej=3.84e-14 adej=3.84e-14 psej=2.816e-6 pdej=2.816e-6 $ 10 uA into the NMOS reference
 Nnref_diode nref nref vss vss nmos_lvt l=60n nfin=16 asej=1.92e-14 adej=1.92e-14 psej=1.408e-6 pdej=1.408e-6 $ gate of every NMOS tail
@@ -18,6 +16,9 @@ Npref_feed pref nref vss vss nmos_lvt l=60n nfin=16 asej=1.92e-14 adej=1.92e-14 
 Npref_diode pref pref vdd vdd pmos_lvt l=60n nfin=32 asej=3.84e-14 adej=3.84e-14 psej=2.816e-6 pdej=2.816e-6 $ undegenerated, for tails near vdd
 
 * Set the trip levels with 2Ip in replica Rs
+* The replica source is a copy of the pump's UP source on the pump's own gate, ib_cp, so that a bias error
+* moves the pump current and both trip levels together.
+Nlevel_source level_high ib_cp vdd vdd pmos_lvt l=60n nfin=512 asej=6.144e-13 adej=6.144e-13 psej=4.506e-5 pdej=4.506e-5 $ 2Ip, twice the UP source, 2 % sigma
 Rreplica_high level_high level_mid {5k*res_scale}
 Rreplica_low level_mid level_low {5k*res_scale}
 Rlevel_base level_low vss {11.5k*res_scale} $ puts level_low at 0.23 V
@@ -132,7 +133,6 @@ Chold vhold vss {2p*cap_scale}
 * Add wire loads
 Cw_lim lim vss {2f*wire_scale}
 Cw_bias_diode_source bias_diode_source vss {0.15f*wire_scale}
-Cw_level_source_source level_source_source vss {0.15f*wire_scale}
 Cw_nref_feed_source nref_feed_source vss {0.15f*wire_scale}
 Cw_nref nref vss {0.15f*wire_scale}
 Cw_pref pref vss {0.15f*wire_scale}

@@ -8,7 +8,7 @@ Xpfd ref fb up dn vdd vss pfd
 
 * Pump through the strike limiter into the filter
 Xpump up dn cp_en pump_out vhold ib_cp vdd vss chargepump
-Xlimiter pump_out vctrl vhold divert_toggle ib_lim vdd vss limiter
+Xlimiter pump_out vctrl vhold divert_toggle ib_lim ib_cp vdd vss limiter
 Xfilter vctrl vc_preset vdd vss filter
 
 * Oscillate and divide
