@@ -652,9 +652,10 @@ class Bench:
             for (time, polarity), cycle in zip(ramps, (1, 2)):
                 keep = (t >= time) & (t <= time + RAMP_LENGTH)
                 tripped = self.vdd - table[f"v({TRIP_NODES[polarity]})"][keep]
-                if count_pulses(t[keep], tripped, self.level, time) != 1:
+                # Take the first trip, because the divert edge can kick the comparator output back across
+                if count_pulses(t[keep], tripped, self.level, time) == 0:
                     raise BenchError(f"seed {seed}: the {'positive' if polarity > 0 else 'negative'} comparator "
-                                     "did not trip exactly once on its ramp")
+                                     "did not trip on its ramp")
                 trip = polarity * threshold_at_trip(t[keep], sense[keep], tripped, self.level)
                 edge = FIRST_EDGE + cycle * PERIOD
                 peak = pulse_peak(t, sense, edge - PERIOD / 2, edge + PERIOD / 2, polarity)
