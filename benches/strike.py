@@ -268,6 +268,16 @@ def acquisition_delays(widths=ACQUISITION_WIDTHS, growth=ACQUISITION_GROWTH, rev
     return delays + [float(width) for width in np.linspace(delays[-1], -last, reversed_cycles + 1)[1:]]
 
 
+def check_train(sense):
+    """Refuse a run whose pulses across Rs do not outgrow the history drop, sense[0], in both directions."""
+    sense = np.asarray(sense, float)
+    if sense.size < 2 or not np.all(np.isfinite(sense)):
+        raise BenchError("the sense voltage of the train is empty or not finite")
+    if not (sense.max() > sense[0] > 0 and -sense.min() > sense[0] / 2):
+        raise BenchError(f"the pulses across Rs ({sense.min() * 1e3:.1f} to {sense.max() * 1e3:.1f} mV) do not "
+                         f"match the history drop of {sense[0] * 1e3:.1f} mV")
+
+
 def element(netlist_text, cell, name):
     """Nodes and unscaled value of a resistor or capacitor written as {VALUE*scale} in a subckt."""
     body = re.search(rf"^\s*\.subckt\s+{cell}\b.*?^\s*\.ends\b", netlist_text, re.I | re.M | re.S)
@@ -694,6 +704,7 @@ class Bench:
             found = count_pulses(table["time"], table["v(xlim.divert)"], self.level, FIRST_EDGE)
             total += found
             sense = table["v(pump_out)"] - table["v(xlim.lim)"]
+            check_train(sense)
             spice.progress(f"acquisition seed {seed}: {found} diverts, sense {sense.min() * 1e3:.1f} to "
                            f"{sense.max() * 1e3:.1f} mV")
         return {"acquisition_diverts": total, "acquisition_seeds": len(SEEDS), "acquisition_cycles": len(delays),

@@ -108,6 +108,46 @@ Mismatch seeds started from neutral
    neutral state, which understated a steady phase error's shift of the trip point by about 12.5 mV. The
    strike bench now preloads the inputs at the steady state of a 1 ns error before each seed.
 
+Trip levels on a separate bias output
+   The 2*Ip replica that sets both trip levels was mirrored from ib_lim, while the pump runs from ib_cp, and
+   each bias output varies by about 11 % sigma. The trip points therefore did not follow the pump current. Over
+   the strike bench's ten mismatch seeds the trip margin was -1.3 mV at tt, although the worst single seed kept
+   20 mV (strike bench, schematic, commit 3c141cb). The replica source is now a copy of the pump's UP source on
+   ib_cp, twice as wide, and the margin is 24.3 mV at tt, 26.6 mV at ss and 21.1 mV at ff, and 27.2 mV,
+   28.8 mV and 24.7 mV with doubled wire loads (strike bench, schematic, commit 40d2005 at tt and ss, 4a5bbb6
+   at ff).
+
+   The trip margin is taken for each seed and comparator as the trip point, read off a slow current ramp into
+   pump_out at the comparator output, less the greatest sense voltage in a 1 ns pump pulse of the same sign.
+   The inputs start each seed at the steady state of a 1 ns error of the other sign. The figure is the mean
+   less three standard deviations over the seeds, for the worse comparator.
+
+Comparator memory under acquisition trains
+   The comparator inputs are AC coupled with a 50 ns time constant, so after a long run of UP pulses the
+   negative trip point sits nearer by the mean drop across Rs, up to Ip*Rs. The acquisition bench starts from
+   the steady state of 3.0 ns UP pulses, grows them to 3.4 ns and reverses to DN pulses as fast as the
+   feedback edges allow. Before the replica change the cells gave no divert over ten seeds at ss and ff
+   (acquisition bench, schematic, commit 3c141cb, five growing UP and three growing DN cycles), nor at tt with
+   nine growing UP and four growing DN cycles. Seed 8 at ff carried DN pulses of up to 85 mV across Rs without
+   a trip. The trip points therefore stay AC coupled. With the replica on ib_cp the case gives no divert at
+   tt, ss and ff, nor at tt with doubled wire loads (acquisition bench, schematic, commit 40d2005, three
+   growing UP and two growing DN cycles). Note that a train of higher mean duty, such as a PFD held
+   in UP for many cycles, moves the trip point further than this case does. A DC-coupled comparator with its
+   levels buffered from lim was simulated as well and lost part of its trip level at the window ends, where
+   the buffer and the replica source run out of headroom at 0.7 V.
+
+Thresholds read after the switches moved
+   The trip thresholds were read where divert crossed half of vdd, by which time the divert switches had begun
+   to move lim and kick the sense voltage. They are now read where divert passes a tenth of vdd, and the
+   seeds read them at the comparator outputs. At tt the thresholds read +106.5 mV and -110.7 mV against
+   +104.3 mV and -109.4 mV before (strike bench, schematic, commits 3c141cb and 48fb045).
+
+Ramps behind a long hold
+   At seed 3 the hold timer, whose small discharge current varies widely with mismatch, kept divert high for
+   more than 3.8 ns after a strike, and a ramp placed after the strike started with divert still high. The seeds' ramps are now read at the comparator outputs, which a held divert does not hide. At
+   ff the divert edge then kicked the positive comparator's output back across half of vdd at two seeds, so
+   the first crossing is taken as the trip.
+
 Strike charge from a current integral
    The charge a strike leaves on the filter was first taken from a current integral. It is now taken from the
    voltages on C1 and C2 at the end of the run, and agrees with the integral within 0.004 fC.

@@ -449,3 +449,25 @@ def test_acquisition_delays_reject_widths_out_of_range():
 def test_main_refuses_an_unknown_mode(capsys):
     assert strike.main(["bogus"]) == 2
     assert "usage" in capsys.readouterr().err
+
+
+def train(history, up, down):
+    t = np.arange(0, 12e-9, 1e-12)
+    return np.where(t < 10e-12, history, 0.0) + np.where((t > 2e-9) & (t < 5e-9), up, 0.0) \
+        - np.where((t > 8e-9) & (t < 10e-9), down, 0.0)
+
+
+def test_check_train_accepts_pulses_beyond_the_history_drop():
+    strike.check_train(train(0.0375, 0.054, 0.054))
+    strike.check_train(train(0.0375, 0.060, 0.020))
+
+
+def test_check_train_refuses_missing_or_inverted_pulses():
+    for sense in (train(0.0375, 0.030, 0.054), train(0.0375, 0.054, 0.010), train(0.0, 0.054, 0.054),
+                  -train(0.0375, 0.054, 0.054), train(0.0375, 0.054, 0.054)[:1]):
+        with pytest.raises(strike.BenchError):
+            strike.check_train(sense)
+    garbled = train(0.0375, 0.054, 0.054)
+    garbled[3000] = np.inf
+    with pytest.raises(strike.BenchError):
+        strike.check_train(garbled)
