@@ -1,9 +1,11 @@
 """Closed-loop benches of Rowvane"""
 
 import argparse
+import math
 import os
 import re
 import sys
+import time
 import tomllib
 from pathlib import Path
 
@@ -14,6 +16,10 @@ import wave
 from ring import DIVIDER_INPUT
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "model"))
+import analysis  # noqa: E402
+import pll  # noqa: E402
+
 TOP = ROOT / "cells" / "rowvane.sp"
 BEHAVIOURAL = ROOT / "benches" / "behavioural.sp"
 LIMITS = ROOT / "signoff" / "rowvane.limits.toml"
@@ -36,6 +42,8 @@ SETTLE_STEP = "10p"
 SETTLE_CHARGE_TOLERANCE = "1e-16"
 SOURCE_OHMS = 1000
 SIGN_THRESHOLD_S = 1e-12
+DELAY_SPREAD_S = 2e-12
+TABLE_FRACTIONS = (0.3, 0.4, 0.5, 0.6, 0.7)
 BIAS_FILTERS = ("vbn", "vbp")
 BIAS_RUN_S = 12e-9
 FRONT_END_SWEEPS = ((5e-3, 1e12), (1e-3, 1e8), (0.5e-3, 1e8), (1e-3, 1e9))
@@ -150,6 +158,98 @@ def solve_tuning(coefficients, target, centre, low, high):
         else:
             high = middle
     return 0.5 * (low + high)
+
+
+# Model against the settling run
+
+def divider_delay(t, phase, feedback, period=1 / REFERENCE_HZ, spread=DELAY_SPREAD_S):
+    """Mean delay from each whole cycle of the behavioural divider's phase to the feedback edge that follows."""
+    t = np.asarray(t, dtype=float)
+    phase = np.asarray(phase, dtype=float)
+    feedback = np.asarray(feedback, dtype=float)
+    if t.ndim != 1 or t.size < 2 or phase.shape != t.shape or not np.all(np.isfinite(phase)):
+        raise BenchError("the divider's phase is not a finite trace of two or more samples")
+    if np.any(np.diff(phase) < 0):
+        raise BenchError("the divider's phase runs backwards")
+    wholes = np.arange(math.ceil(phase[0]), math.floor(phase[-1]) + 1)
+    if wholes.size == 0 or feedback.size == 0:
+        raise BenchError("the divider completed no cycle with a feedback edge")
+
+    # Pair each whole cycle with the next edge, which the last cycle may lack
+    delays = []
+    for crossing in np.interp(wholes, phase, t):
+        after = feedback[feedback >= crossing]
+        if after.size == 0:
+            break
+        delays.append(after[0] - crossing)
+    delays = np.array(delays)
+    if delays.size == 0 or delays.max() > 0.1 * period or delays.max() - delays.min() > spread:
+        raise BenchError("the feedback edges do not follow the divider's cycles by one steady delay")
+    return float(np.mean(delays))
+
+
+def model_error(measured, modelled, step):
+    """Greatest difference of two phase-error tracks, edge by edge, in % of the step."""
+    measured = np.asarray(measured, dtype=float)
+    modelled = np.asarray(modelled, dtype=float)
+    if measured.ndim != 1 or measured.size == 0 or measured.shape != modelled.shape:
+        raise BenchError(f"tracks of {measured.size} and {modelled.size} edges cannot be compared")
+    if not (np.all(np.isfinite(measured)) and np.all(np.isfinite(modelled))):
+        raise BenchError("a phase error is not a number")
+    if not math.isfinite(step) or step == 0:
+        raise BenchError(f"a step of {step} s gives no scale")
+    return float(100 * np.max(np.abs(modelled - measured)) / abs(step))
+
+
+def fitted_tuning(coefficients, centre, vdd, band, temperature):
+    """The behavioural oscillator's cubic as the model's tuning table of one band at one temperature.
+
+    A not-a-knot spline through five points of a cubic is that cubic, so the model runs on the same curve.
+    """
+    voltages = [round(fraction * vdd, 6) for fraction in TABLE_FRACTIONS]
+    frequencies = [tuning_frequency(coefficients, voltage, centre) for voltage in voltages]
+    try:
+        return pll.Tuning({str(band): {"voltages_v": voltages, "temperatures_c": [float(temperature)],
+                                       "frequencies_hz": [frequencies]}})
+    except pll.ModelError as failure:
+        raise BenchError(f"tuning of band {band}: {failure}") from None
+
+
+def model_track(parameters, band, vctrl, step, edges, temperature):
+    """Phase error at each of the model's first reference edges, from a phase step at a preset vctrl."""
+    period = 1 / parameters.reference_hz
+    try:
+        model = pll.Loop(parameters, RATIO, band, vctrl=vctrl, temperature=temperature, phase_error_s=step)
+        model.advance((edges + 1) * period)
+        errors = analysis.phase_errors(model.reference_edges[:edges], model.fb_edges, period)
+    except pll.ModelError as failure:
+        raise BenchError(f"model: {failure}") from None
+    if errors.size != edges:
+        raise BenchError(f"the model gave {errors.size} reference edges, not {edges}")
+    return errors
+
+
+def model_parameters(vdd, measured, preset, delay, tuning):
+    """The model's parameters from the block measurements, with the pump's currents at the preset vctrl."""
+    try:
+        voltages, up, down = (np.asarray(values, dtype=float) for values in measured["pump"]["sweep"])
+        if not voltages[0] <= preset <= voltages[-1]:
+            raise BenchError(f"the pump sweep does not reach the preset vctrl {preset:.4f} V")
+        limiter = pll.Limiter(**{name: measured["limiter"][name] for name in pll.LIMITER_FIELDS})
+        return pll.Parameters(
+            vdd=vdd, reference_hz=REFERENCE_HZ, up_a=float(np.interp(preset, voltages, up)),
+            down_a=float(np.interp(preset, voltages, down)), reset_s=measured["pfd"]["reset_s"],
+            divider_delay_s=delay, resistance_ohm=measured["filter"]["resistance_ohm"],
+            c1_f=measured["filter"]["c1_f"], c2_f=measured["filter"]["c2_f"], preset_v=preset, tuning=tuning,
+            limiter=limiter)
+    except (KeyError, ValueError, pll.ModelError) as failure:
+        raise BenchError(f"model parameters: {failure}") from None
+
+
+def write_track(path, times, errors):
+    """Phase errors at the settling run's reference edges, as a table that spice.read_table reads."""
+    rows = [f"{moment:.9e} {error:.9e}" for moment, error in zip(times, errors)]
+    Path(path).write_text("\n".join(["time model_error"] + rows) + "\n")
 
 
 # Decks
@@ -277,10 +377,11 @@ def assemble(title, body, control, header, netlist, behavioural=False, options="
 # Runs
 
 class Loop:
-    def __init__(self, header, netlist, folder, vdd, tally, res_scale=1.0, cap_scale=1.0):
+    def __init__(self, header, netlist, folder, vdd, tally, res_scale=1.0, cap_scale=1.0, temperature=25.0):
         self.header, self.netlist, self.folder = header, netlist, Path(folder)
         self.vdd, self.tally = vdd, tally
         self.res_scale, self.cap_scale = res_scale, cap_scale
+        self.temperature = temperature
         self.levels = None
         self.front_end_levels = None
         self.bias = []
@@ -407,13 +508,26 @@ class Loop:
                 + self.digital_state(band, ("refbuf", "pfd", "limiter"))
                 + self.front_end_guess(("vctrl", "vhold", filter_node)))
         control = [f"tran {SETTLE_STEP} {SETTLE_S:.4e}",
-                   f"wrdata settle.txt v(ref_in) v(ref) v(fb) v(vctrl) v({filter_node}) v({hold_node})"]
+                   f"wrdata settle.txt v(ref_in) v(ref) v(fb) v(vctrl) v({filter_node}) v({hold_node}) "
+                   "v(xvco.phase)"]
         # Tighten the charge tolerance to a fraction of a femtocoulomb and integrate with gear. At the default
         # 10 fC the step control ignores every node of the front end, and trapezoidal ringing in the PFD stopped
         # the run on a time step too small, after a few hundred nanoseconds at tt and at the first edge at ff.
-        self.run("settle", body, control, behavioural=True,
-                 options=f"chgtol={SETTLE_CHARGE_TOLERANCE} method=gear")
-        return spice.read_table(self.folder / "settle.txt")
+        run = self.run("settle", body, control, behavioural=True,
+                       options=f"chgtol={SETTLE_CHARGE_TOLERANCE} method=gear")
+        return spice.read_table(self.folder / "settle.txt"), run
+
+    def front_end_blocks(self):
+        """Pump, PFD, limiter and filter of this corner, measured by the model's block benches."""
+        import blocks
+        import strike
+
+        bench = blocks.Blocks(self.header, self.netlist, self.folder / "blocks", self.vdd, self.tally,
+                              self.res_scale, self.cap_scale, self.temperature)
+        try:
+            return {"pump": bench.pump(), "pfd": bench.pfd(), "limiter": bench.limiter(), "filter": bench.filter()}
+        except (blocks.BenchError, blocks.loop.BenchError, strike.BenchError) as failure:
+            raise BenchError(f"block benches: {failure}") from None
 
     def digital_state(self, band, blocks):
         """Initial levels for the latches of the named blocks, from short runs of the latching blocks.
@@ -591,14 +705,17 @@ def signoff_loop(tally):
     """A Loop on the header, netlist, folder and corner that signoff hands the bench."""
     return Loop(spice.header(), spice.netlist(), spice.workdir(), spice.environment_float("SIGNOFF_VDD"), tally,
                 res_scale=spice.environment_float("SIGNOFF_RES_SCALE"),
-                cap_scale=spice.environment_float("SIGNOFF_CAP_SCALE"))
+                cap_scale=spice.environment_float("SIGNOFF_CAP_SCALE"),
+                temperature=spice.environment_float("SIGNOFF_TEMP"))
 
 
 def corner_loop(corner_name, folder, tally):
     """A Loop on one locked corner's files, for runs outside signoff."""
     header, netlist, vdd = corner_files(corner_name, folder)
-    params = locked_corner(corner_name).get("params", {})
-    return Loop(header, netlist, folder, vdd, tally, params.get("res_scale", 1.0), params.get("cap_scale", 1.0))
+    corner = locked_corner(corner_name)
+    params = corner.get("params", {})
+    return Loop(header, netlist, folder, vdd, tally, params.get("res_scale", 1.0), params.get("cap_scale", 1.0),
+                float(corner["temp"]))
 
 
 def lock_bench(loop):
@@ -613,8 +730,11 @@ def lock_bench(loop):
     print(f"band = {band}")
     print(f"kvco_ghz_per_v = {slope / 1e9:.4f}")
 
+    # Measure the front end for the model
+    measured = loop.front_end_blocks()
+
     # Settle from a phase step on the behavioural oscillator
-    table = loop.settle(band, coefficients, preset, filter_node, hold_node)
+    table, settle_run = loop.settle(band, coefficients, preset, filter_node, hold_node)
     t = table["time"]
     reference = wave.crossings(t, table["v(ref)"], vdd / 2)
     feedback = wave.crossings(t, table["v(fb)"], vdd / 2)
@@ -625,14 +745,30 @@ def lock_bench(loop):
              (("vctrl", "v(vctrl)"), ("filter", f"v({filter_node})"), ("hold", f"v({hold_node})"))}
     print(f"step_ps = {abs(errors[0]) * 1e12:.1f}")
     print(f"settle_residual_ps = {residual(errors) * 1e12:.2f}")
+    print(f"settle_cpu_s = {settle_run.cpu_s:.1f}")
     spice.progress(f"settled: vctrl {state['vctrl']:.5f} V, end error {end_error * 1e12:.2f} ps")
+
+    # Run the model from the same start and compare it edge by edge
+    delay = divider_delay(t, table["v(xvco.phase)"], feedback)
+    tuning = fitted_tuning(coefficients, 0.5 * vdd, vdd, band, loop.temperature)
+    parameters = model_parameters(vdd, measured, preset, delay, tuning)
+    start = time.process_time()
+    modelled = model_track(parameters, band, preset, float(errors[0]), errors.size, loop.temperature)
+    model_cpu = time.process_time() - start
+    write_track(loop.folder / "model.txt", reference[-errors.size:], modelled)
+    spice.progress(f"model: UP {parameters.up_a * 1e6:.3f} uA, DN {parameters.down_a * 1e6:.3f} uA, reset "
+                   f"{parameters.reset_s * 1e12:.2f} ps, divider delay {delay * 1e12:.2f} ps")
+    print(f"model_error_pct = {model_error(errors, modelled, float(errors[0])):.2f}")
+    print(f"model_cpu_s = {model_cpu:.3f}")
 
     # Continue on transistors alone from the settled state
     first_feedback = loop.first_feedback(band, state)
     # Start the transistor run 10 ps beyond the settled error, so that its first ten cycles have a correction
     # whose sign can be checked
     first_reference = first_feedback - end_error - TRANSISTOR_KICK_S - buffer_delay
+    before = tally.cpu_s
     table = loop.transistors(band, state, first_reference, filter_node, hold_node)
+    transistor_cpu = tally.cpu_s - before
     t = table["time"]
     reference = wave.crossings(t, table["v(ref)"], vdd / 2)
     feedback = wave.crossings(t, table["v(fb)"], vdd / 2)
@@ -650,6 +786,7 @@ def lock_bench(loop):
     print(f"wrong_sign_cycles = {wrong}")
     print(f"sign_checked_cycles = {checked}")
     print(f"power_mw = {mean_power(t, table['i(Vdd)'], vdd, *window) * 1e3:.3f}")
+    print(f"transistor_cpu_s = {transistor_cpu:.1f}")
     tally.print_totals()
 
 

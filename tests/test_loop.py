@@ -186,3 +186,201 @@ def test_loop_state_does_not_hide_its_runs(tmp_path):
     bench = loop.Loop("header.spice", "cells.spice", tmp_path, 0.7, None)
     hidden = [name for name in vars(bench) if callable(getattr(loop.Loop, name, None))]
     assert hidden == []
+
+
+# Model against the settling run
+
+def divided_phase(delay, stop=40e-9, step=10e-12, start=-0.25):
+    """Phase of a divider at the reference rate, and feedback edges `delay` after each whole cycle."""
+    t = np.arange(0, stop, step)
+    phase = start + t / PERIOD
+    wholes = np.arange(np.ceil(phase[0]), np.floor(phase[-1]) + 1)
+    return t, phase, (wholes - start) * PERIOD + delay
+
+
+@pytest.mark.parametrize("delay", [12e-12, 24e-12])
+def test_divider_delay_from_the_phase(delay):
+    t, phase, feedback = divided_phase(delay)
+    assert loop.divider_delay(t, phase, feedback) == pytest.approx(delay, abs=1e-15)
+
+
+def test_divider_delay_lets_the_last_edge_fall_after_the_run():
+    t, phase, feedback = divided_phase(12e-12, stop=37.005e-9)
+    assert loop.divider_delay(t, phase, feedback[feedback < t[-1]]) == pytest.approx(12e-12, abs=1e-15)
+
+
+def test_divider_delay_refuses_a_lost_edge_a_backward_phase_and_no_cycle():
+    t, phase, feedback = divided_phase(12e-12)
+    with pytest.raises(loop.BenchError):
+        loop.divider_delay(t, phase, np.delete(feedback, 4))
+    with pytest.raises(loop.BenchError):
+        loop.divider_delay(t, phase[::-1], feedback)
+    with pytest.raises(loop.BenchError):
+        loop.divider_delay(t[:100], phase[:100] - 0.5, feedback)
+    with pytest.raises(loop.BenchError):
+        loop.divider_delay(t, phase[:-1], feedback)
+
+
+def test_model_error_of_identical_tracks_is_zero():
+    track = -593e-12 * np.exp(-np.arange(250) / 20)
+    assert loop.model_error(track, track.copy(), -593e-12) == 0.0
+
+
+@pytest.mark.parametrize("step", [-593e-12, 593e-12])
+def test_model_error_of_a_track_a_tenth_of_the_step_off(step):
+    track = -593e-12 * np.exp(-np.arange(250) / 20)
+    off = track.copy()
+    off[40] += 0.1 * abs(step)
+    assert loop.model_error(track, off, step) == pytest.approx(10.0)
+    assert loop.model_error(off, track, step) == pytest.approx(10.0)
+
+
+def test_model_error_takes_the_worst_whichever_track_is_ahead():
+    track = np.zeros(100)
+    ahead_then_behind = track.copy()
+    ahead_then_behind[10] = 30e-12
+    ahead_then_behind[60] = -60e-12
+    behind_then_ahead = -ahead_then_behind
+    for other in (ahead_then_behind, behind_then_ahead):
+        assert loop.model_error(track, other, 600e-12) == pytest.approx(10.0)
+        assert loop.model_error(other, track, 600e-12) == pytest.approx(10.0)
+    assert loop.model_error(ahead_then_behind, behind_then_ahead, 600e-12) == pytest.approx(20.0)
+
+
+@pytest.mark.parametrize("measured, modelled, step", [
+    (np.zeros(250), np.zeros(249), 600e-12),
+    (np.zeros(249), np.zeros(250), 600e-12),
+    (np.zeros(250), np.zeros(250), 0.0),
+    (np.zeros(0), np.zeros(0), 600e-12),
+    (np.zeros(250), np.full(250, np.nan), 600e-12),
+    (np.zeros(250), np.zeros(250), np.nan),
+])
+def test_model_error_refuses_unequal_tracks_and_a_zero_step(measured, modelled, step):
+    with pytest.raises(loop.BenchError):
+        loop.model_error(measured, modelled, step)
+
+
+CUBIC = (4.5, 4.2, 1.5, -2.0)
+
+
+def test_fitted_tuning_is_the_behavioural_cubic():
+    tuning = loop.fitted_tuning(CUBIC, 0.35, 0.7, 11, 125.0)
+    for voltage in (0.21, 0.263, 0.35, 0.4117, 0.49):
+        assert tuning.frequency(11, voltage, 125.0) == pytest.approx(loop.tuning_frequency(CUBIC, voltage, 0.35),
+                                                                     rel=1e-12)
+    with pytest.raises(loop.pll.ModelError):
+        tuning.frequency(11, 0.35, 25.0)
+
+
+def test_fitted_tuning_refuses_a_falling_curve():
+    with pytest.raises(loop.BenchError):
+        loop.fitted_tuning((4.5, -4.2, 0.0, 0.0), 0.35, 0.7, 11, 25.0)
+
+
+def measured_front_end(up=10e-6, down=10e-6):
+    voltages = np.linspace(0.21, 0.49, 9)
+    return {"pump": {"sweep": (voltages, up * (1 + 0.1 * (voltages - 0.35)), down * (1 - 0.1 * (voltages - 0.35)))},
+            "pfd": {"reset_s": 55e-12},
+            "filter": {"resistance_ohm": 9.5e3, "c1_f": 50e-12, "c2_f": 1.2e-12},
+            "limiter": {"rs_ohm": 5e3, "trip_high_v": 0.104, "trip_low_v": -0.109, "memory_s": 50e-9,
+                        "hold_s": 2e-9, "strike_peak_a": 1e-3, "charge_positive_c": 3e-15,
+                        "charge_negative_c": -3e-15}}
+
+
+def test_model_parameters_take_the_pump_at_the_preset():
+    tuning = loop.fitted_tuning(CUBIC, 0.35, 0.7, 11, 25.0)
+    parameters = loop.model_parameters(0.7, measured_front_end(), 0.42, 14e-12, tuning)
+    assert parameters.up_a == pytest.approx(10e-6 * 1.007)
+    assert parameters.down_a == pytest.approx(10e-6 * 0.993)
+    assert parameters.divider_delay_s == 14e-12
+    assert parameters.reset_s == 55e-12
+    assert parameters.preset_v == 0.42
+    assert parameters.limiter.trip_low_v == -0.109
+
+
+def test_model_parameters_refuse_a_missing_or_garbled_measurement():
+    tuning = loop.fitted_tuning(CUBIC, 0.35, 0.7, 11, 25.0)
+    missing = measured_front_end()
+    del missing["pfd"]["reset_s"]
+    garbled = measured_front_end()
+    garbled["limiter"]["trip_low_v"] = 0.1
+    for measured in (missing, garbled):
+        with pytest.raises(loop.BenchError):
+            loop.model_parameters(0.7, measured, 0.35, 14e-12, tuning)
+    with pytest.raises(loop.BenchError):
+        loop.model_parameters(0.7, measured_front_end(), 0.6, 14e-12, tuning)
+
+
+def test_model_track_starts_at_the_step_and_settles():
+    tuning = loop.fitted_tuning(CUBIC, 0.35, 0.7, 11, 25.0)
+    preset = loop.solve_tuning(CUBIC, 4.5e9, 0.35, 0.21, 0.49)
+    parameters = loop.model_parameters(0.7, measured_front_end(), preset, 14e-12, tuning)
+    track = loop.model_track(parameters, 11, preset, -593e-12, 250, 25.0)
+    assert track.size == 250
+    assert track[0] == pytest.approx(-593e-12, abs=1e-18)
+    assert np.all(np.diff(track[:5]) > 0)
+    assert abs(track[-1]) < 10e-12
+    quiet = loop.model_track(parameters, 11, preset, 0.0, 50, 25.0)
+    assert np.max(np.abs(quiet)) < 1e-12
+
+
+def test_model_track_refuses_a_band_outside_its_tuning():
+    tuning = loop.fitted_tuning(CUBIC, 0.35, 0.7, 11, 25.0)
+    parameters = loop.model_parameters(0.7, measured_front_end(), 0.35, 14e-12, tuning)
+    with pytest.raises(loop.BenchError):
+        loop.model_track(parameters, 12, 0.35, -593e-12, 250, 25.0)
+
+
+def test_write_track_reads_back(tmp_path):
+    times = np.arange(5) * PERIOD + 1.6e-9
+    errors = np.array([-593e-12, -400e-12, -250e-12, -120e-12, -40e-12])
+    loop.write_track(tmp_path / "model.txt", times, errors)
+    table = loop.spice.read_table(tmp_path / "model.txt")
+    assert np.allclose(table["time"], times, rtol=0, atol=1e-18)
+    assert np.allclose(table["model_error"], errors, rtol=0, atol=1e-20)
+
+
+# Lock plot
+
+def write_columns(path, columns):
+    names = list(columns)
+    rows = [" ".join(f"{value:.9e}" for value in row) for row in zip(*columns.values())]
+    path.write_text("\n".join([" ".join(names)] + rows) + "\n")
+
+
+def lock_run(folder, model_rows=None):
+    import plot_lock
+
+    edges = 1.6e-9 + np.arange(6) * PERIOD
+    errors = [-300e-12, -150e-12, -60e-12, -20e-12, -5e-12, 0.0]
+    t, ref = square([(edge, PERIOD / 2) for edge in edges], stop=26e-9)
+    _, fb = square([(edge + error, PERIOD / 2) for edge, error in zip(edges, errors)], stop=26e-9)
+    for name in ("settle", "transistors"):
+        write_columns(folder / f"{name}.txt", {"time": t, "v(ref)": ref, "v(fb)": fb})
+    times, measured = plot_lock.phase_track({"time": t, "v(ref)": ref, "v(fb)": fb}, 0.7)
+    assert np.allclose(measured, errors, atol=1.5e-12)
+    rows = times.size if model_rows is None else model_rows
+    loop.write_track(folder / "model.txt", times[:rows], measured[:rows] * 0.9)
+
+
+def test_plot_lock_draws_the_model_over_the_settling_run(tmp_path, monkeypatch):
+    import plot_lock
+
+    lock_run(tmp_path)
+    monkeypatch.setattr("sys.argv", ["plot_lock.py", str(tmp_path), str(tmp_path / "lock.png")])
+    assert plot_lock.main() == 0
+    assert (tmp_path / "lock.png").stat().st_size > 0
+
+
+@pytest.mark.parametrize("damage", ["short model", "no model", "no transistors"])
+def test_plot_lock_refuses_a_run_it_cannot_match(tmp_path, monkeypatch, damage):
+    import plot_lock
+
+    lock_run(tmp_path, model_rows=5 if damage == "short model" else None)
+    if damage == "no model":
+        (tmp_path / "model.txt").unlink()
+    if damage == "no transistors":
+        (tmp_path / "transistors.txt").unlink()
+    monkeypatch.setattr("sys.argv", ["plot_lock.py", str(tmp_path), str(tmp_path / "lock.png")])
+    assert plot_lock.main() == 1
+    assert not (tmp_path / "lock.png").exists()
