@@ -33,10 +33,10 @@ REFERENCE_HZ = 250e6
 RATIO = 18
 DIVIDER_SELECT = {12: (0, 0), 14: (1, 0), 16: (0, 1), 18: (1, 1)}
 JUDGED_CYCLES = 20
-TRANSISTOR_CYCLES = 32
-TRANSISTOR_KICK_S = 10e-12
+TRANSISTOR_EDGES = 30
+TRANSISTOR_KICK_S = 5e-12
 INITIAL_ERROR_S = 600e-12
-SETTLE_S = 1.0e-6
+SETTLE_CYCLES = 188
 RING_STEP = "4p"
 SETTLE_STEP = "10p"
 SETTLE_CHARGE_TOLERANCE = "1e-16"
@@ -507,7 +507,8 @@ class Loop:
                    f"v(xvco.phase)={-first_feedback * REFERENCE_HZ:.9f}"]
                 + self.digital_state(band, ("refbuf", "pfd", "limiter"))
                 + self.front_end_guess(("vctrl", "vhold", filter_node)))
-        control = [f"tran {SETTLE_STEP} {SETTLE_S:.4e}",
+        # Stop 2.4 ns after a reference edge, so that its feedback edge falls inside the run
+        control = [f"tran {SETTLE_STEP} {SETTLE_CYCLES / REFERENCE_HZ:.4e}",
                    f"wrdata settle.txt v(ref_in) v(ref) v(fb) v(vctrl) v({filter_node}) v({hold_node}) "
                    "v(xvco.phase)"]
         # Tighten the charge tolerance to a fraction of a femtocoulomb and integrate with gear. At the default
@@ -615,9 +616,9 @@ class Loop:
             raise BenchError("the divider gave no feedback edge within 8 ns")
         return float(edges[0])
 
-    def transistors(self, band, state, first_reference, filter_node, hold_node, cycles=TRANSISTOR_CYCLES,
+    def transistors(self, band, state, first_reference, filter_node, hold_node, edges=TRANSISTOR_EDGES,
                     name="transistors"):
-        stop = first_reference + (cycles + 0.5) / REFERENCE_HZ
+        stop = first_reference + (edges - 0.5) / REFERENCE_HZ
         body = (place(BLOCKS) + supplies(self.vdd) + logic_ties(band, RATIO) + ring_start(self.vdd) + self.bias
                 + reference_clock(first_reference, self.vdd) + self.digital_state(band, DIGITAL + ("limiter",))
                 + self.front_end_guess(("vctrl", "vhold", filter_node))
@@ -763,8 +764,8 @@ def lock_bench(loop):
 
     # Continue on transistors alone from the settled state
     first_feedback = loop.first_feedback(band, state)
-    # Start the transistor run 10 ps beyond the settled error, so that its first ten cycles have a correction
-    # whose sign can be checked
+    # Start the transistor run 5 ps beyond the settled error, so that its first ten cycles have a correction
+    # whose sign can be checked even where the settling run ends near zero
     first_reference = first_feedback - end_error - TRANSISTOR_KICK_S - buffer_delay
     before = tally.cpu_s
     table = loop.transistors(band, state, first_reference, filter_node, hold_node)
@@ -824,7 +825,7 @@ def slice_bench(corner_name, folder, band, length):
     middle = 0.5 * vdd
     state = {"vctrl": middle, "filter": middle, "hold": middle}
     result = loop.transistors(band, state, 1.0e-9, filter_node, hold_node,
-                              cycles=int(round(length * REFERENCE_HZ)) - 1, name="slice")
+                              edges=int(round(length * REFERENCE_HZ)), name="slice")
     print(f"slice_ns = {result['time'][-1] * 1e9:.1f}")
     print(f"iterations = {tally.iterations}")
     tally.print_totals()
