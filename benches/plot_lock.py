@@ -58,8 +58,8 @@ def main():
     transistor_axis.set_xlabel("time from the settled state (ns)")
     transistor_axis.set_ylabel("fb - ref (ps)")
     transistor_axis.set_title("Transistor run: every block as transistors, last 20 cycles judged", fontsize=9)
-    figure.suptitle(f"Rowvane lock at 4.5 GHz, {arguments.corner}, run {arguments.run} (schematic and model), "
-                    "written by benches/plot_lock.py", fontsize=9)
+    figure.suptitle(f"Rowvane lock at 4.5 GHz, {arguments.corner}, run {arguments.run}\n"
+                    "schematic and model, written by benches/plot_lock.py", fontsize=9)
     figure.tight_layout()
     arguments.output.parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(arguments.output, dpi=90)
