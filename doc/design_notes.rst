@@ -178,6 +178,29 @@ Ring frequency shifted with the time step
 Sign check with nothing to check
    With the offset-free pump the loop settled to under 1 ps, and the transistor run's first ten cycles carried
    no phase error above the 1 ps threshold of the sign check, so the check passed without looking at a cycle.
-   The transistor run now starts 10 ps beyond the settled phase, and the row lock_sign_checked requires at
-   least eight checked cycles. The settling run was shortened from 1.5 us to 1 us at the same time, which leaves
-   about 5 ps of its slow tail at tt.
+   The transistor run now starts beyond the settled phase, and the row lock_sign_checked requires at least
+   eight checked cycles. The start was 10 ps beyond it while the settling run lasted 1 us, and is 5 ps beyond
+   it since the settling run was shortened to 752 ns, which leaves about 10 ps of its slow tail.
+
+Lock bench set the length of CI
+   A lock bench at tt took 1,442 CPU seconds: about 150 s of ring, bias and front-end runs, 619 s for the
+   settling run (121,261 steps over 1 us), 32 s for the first-feedback run and 664 s for the transistor run
+   (33,051 steps over 32 reference cycles). The settling run's phase error fell from -593 ps to -47 ps in
+   82 ns and overshot to +51 ps at 160 ns, and then decayed with a time constant near 380 ns at tt and longer
+   at ss (27 ps at 400 ns, 11 ps at 720 ns, 5.4 ps at 960 ns at tt). The tail is the closed-loop pole near
+   the filter zero (R C1 is 475 ns at tt), which returns the charge that the step left on C1, and it, not the
+   fast response, sets how long the run must be. Its length
+   now follows the transistor run's residual, which is about the tail 40 ns after the handover plus what is
+   left of the kick. The settling run lasts 188 reference cycles (752 ns), the transistor run stops at the
+   30 reference edges that the rows need (ten checked, twenty judged), and the kick is 5 ps.
+
+Longer steps in the settling run
+   Four steps in five of the settling run are quiet steps at its 10 ps maximum, so a longer maximum step was
+   tried on a 40 ns piece of the tt deck (5,016 steps at 10 ps). At 20, 25 and 50 ps the run stopped on a
+   time step too small, at the first or the third feedback edge. With reltol 3e-4 it stopped at the first
+   falling feedback edge at 50 ps and within the first 0.3 ns at 25 ps. Each time the step fell to about 1e-22 s, as when Newton fails at every step size after a
+   diverged solve, which the BSIM-CMG devices without Newton limiting allow. Tighter control ran, but spent
+   more steps at the edges than it saved between them: reltol 1e-4 took 4,507 steps at 50 ps and 4,281 at
+   100 ps, and backward Euler (maxord 1) took 6,298 and 6,080. reltol 1e-4 with trtol 70, which restores
+   the step control's tolerance, stopped again. KLU took 3 % less CPU time than the default solver. The
+   settling run keeps its 10 ps maximum step and gear.
