@@ -180,7 +180,7 @@ Sign check with nothing to check
    no phase error above the 1 ps threshold of the sign check, so the check passed without looking at a cycle.
    The transistor run now starts beyond the settled phase, and the row lock_sign_checked requires at least
    eight checked cycles. The start was 10 ps beyond it while the settling run lasted 1 us, and is 5 ps beyond
-   it since the settling run was shortened to 752 ns, which leaves about 10 ps of its slow tail.
+   it since the settling run was shortened to 752 ns, which leaves about 10 ps of its slow tail at tt and ss.
 
 Lock bench set the length of CI
    A lock bench at tt took 1,442 CPU seconds: about 150 s of ring, bias and front-end runs, 619 s for the
@@ -192,7 +192,9 @@ Lock bench set the length of CI
    fast response, sets how long the run must be. Its length
    now follows the transistor run's residual, which is about the tail 40 ns after the handover plus what is
    left of the kick. The settling run lasts 188 reference cycles (752 ns), the transistor run stops at the
-   30 reference edges that the rows need (ten checked, twenty judged), and the kick is 5 ps.
+   30 reference edges that the rows need (ten checked, twenty judged), and the kick is 5 ps. The residual is
+   then 11.1 ps at tt, 11.5 ps at ss and 3.3 ps at ff, and the bench takes 159,585 steps at tt against
+   182,638 before.
 
 Longer steps in the settling run
    Four steps in five of the settling run are quiet steps at its 10 ps maximum, so a longer maximum step was

@@ -85,14 +85,114 @@ would take about 79 minutes a corner, so the lock bench uses two runs.
    slow vctrl ramp on the transistor ring, buffer and corrector. One check point on the whole ring path with
    the divider anchors the fit, and the control voltage for 4.5 GHz is preset from it. The ring's bias
    low-passes start at the level the running ring holds them at.
-2. The settling run has the reference buffer, PFD, pump, limiter, filter and bias as transistors, and a
+2. The model's block benches (`benches/blocks.py`) measure the front end at the same corner: the pump's UP
+   and DN currents across the window, the PFD's reset pulse, and the limiter's trip levels, hold and strike
+   charge. R, C1 and C2 are read from the filter cell with the corner's scales.
+3. The settling run has the reference buffer, PFD, pump, limiter, filter and bias as transistors, and a
    behavioural oscillator and divider fitted at the same corner. It starts from the preset band and vctrl with
-   a phase error of 600 ps and runs for 1 µs. Its first phase error is step_ps.
-3. The transistor run starts every block from the settling run's end state, 10 ps beyond its end phase so
-   that there is a correction to check, and runs 32 reference cycles. In its first ten cycles the ring must
-   give exactly N cycles between feedback edges and the UP−DN pulse difference must have the sign of the
-   phase error. residual_ps is the greatest phase error over its last 20 cycles, and power_mw is the mean
-   supply power over them.
+   a phase error of 600 ps at the reference source and runs for 188 reference cycles (752 ns). Its first phase
+   error at the PFD is step_ps.
+4. The model runs from the settling run's start and is compared with it (below).
+5. The transistor run starts every block from the settling run's end state, 5 ps beyond its end phase so
+   that there is a correction to check, and stops after 30 reference edges, each paired with its feedback
+   edge (transistor_cycles). In its first ten cycles the ring must give exactly N cycles between feedback
+   edges and the UP−DN pulse difference must have the sign of the phase error. residual_ps is the greatest
+   phase error over its last 20 cycles, and power_mw is the mean supply power over them.
+
+`make` runs the lock bench once at tt outside signoff (`python3 benches/loop.py lock --corner tt --folder
+build/lock/tt`), prints its figures and draws `doc/lock_transient.png` from that run. From a fresh clone it
+took 23 minutes (1,366 s, the Python packages' installation included) on a machine shared with other jobs,
+and exited 0. `signoff sim signoff/rowvane.toml lock --corner tt` runs the doubled-wire variant as well, on a
+second core.
+
+### Comparison with the model
+
+The edge-by-edge model starts from the settling run's own start. It has the same band, the preset vctrl on
+vctrl and on C1, and the settling run's first phase error as its phase step. The model's limiter holds vhold
+at vctrl, as the preset leaves it. Its tuning is the cubic that the behavioural oscillator uses, given as a
+table of that band at the corner's temperature. Its front end is what step 2 measured, with UP and DN taken at
+the preset vctrl. Its divider delay is that of the behavioural divider, measured in the settling run from
+each whole cycle of the oscillator's phase to the feedback edge that follows it.
+
+At every reference edge of the settling run, the phase error (feedback minus reference) of the model is
+compared with that of the settling run. model_error_pct is the greatest difference over the whole run, of
+either sign, as a percentage of step_ps. The specification's limit is 20 % at every corner. The bench also
+prints the model's CPU seconds (model_cpu_s) beside the settling run's (settle_cpu_s), and writes the model's
+track to `model.txt` in the run folder, which the plot draws over the settling run.
+
+| Corner | model_error_pct | Greatest difference | model_cpu_s | settle_cpu_s |
+| --- | --- | --- | --- | --- |
+| tt | 2.65 % | +15.7 ps at 46 ns | 0.006 | 432 |
+| ss | 2.45 % | +14.5 ps at 54 ns | 0.010 | 427 |
+| ff | 2.90 % | +17.3 ps at 38 ns | 0.009 | 442 |
+
+The model recovers from the step slightly sooner than the settling run, and its tail after the overshoot
+lies 2 ps to 5 ps above the run's. The figures come from the model and the settling run (schematic front
+end, behavioural oscillator and divider) of `signoff sim signoff/rowvane.toml lock` at each corner. With
+wire loads doubled, model_error_pct was 2.67 % at tt, 1.35 % at ss and 2.88 % at ff.
+
+### Run lengths
+
+The settling run's phase error (schematic front end, behavioural oscillator and divider), from 1 µs runs at tt
+and ss before the bench was shortened and from a 752 ns run at ff:
+
+| Time | tt | ss | ff |
+| --- | --- | --- | --- |
+| start | −593 ps | −590 ps | −595 ps |
+| 82 ns | −47 ps | −60 ps | −28 ps |
+| 162 ns | +51 ps | +46 ps | +64 ps |
+| 402 ns | +27 ps | +20 ps | +28 ps |
+| 562 ns | +17.5 ps | +14.4 ps | +13.8 ps |
+| 722 ns | +11.2 ps | +10.6 ps | +6.1 ps |
+| 962 ns | +5.4 ps | +6.6 ps | |
+
+The error overshoots after about 80 ns and then decays with a time constant near 380 ns at tt and about
+500 ns at ss, as the charge that the step left on C1 is returned. The residual of the transistor run is about
+that tail 40 ns after the handover, where its judged cycles begin, plus what is left of the kick. The bench is
+shortened as follows.
+
+| Choice | Before | After | Reason |
+| --- | --- | --- | --- |
+| Settling run | 1 µs | 188 reference cycles (752 ns) | leaves about 10 ps of tail at tt and ss, so the residual stays near 11 ps to 12 ps against 20 |
+| Transistor run | 32 cycles, 33 paired edges | 30 paired edges | ten checked and twenty judged are all the rows need |
+| Kick of the transistor run | 10 ps | 5 ps | the tail alone now carries 5 ps to 10 ps into the checked cycles |
+| Settling run step | 10 ps, gear, chgtol 0.1 fC | unchanged | 20 ps and more stopped on a time step too small (design notes) |
+| Transistor run step | 4 ps | unchanged | 55 steps a ring cycle, and the tuning fit runs at the same step |
+
+Steps and CPU seconds of each run at tt, before the change and after it in the `make` run above. CPU seconds
+move with the load on the machine.
+
+| Run | Steps before | CPU before | Steps after | CPU after |
+| --- | --- | --- | --- | --- |
+| band search, bias low-passes, tuning fit, digital state, front-end sweep | 26,318 | 150 s | 26,318 | 154 s |
+| block benches for the model (pump, PFD, limiter) | | | 9,601 | 44 s |
+| settling run | 121,261 | 619 s | 91,642 | 468 s |
+| first feedback edge | 2,008 | 32 s | 2,008 | 30 s |
+| transistor run | 33,051 | 664 s | 30,016 | 614 s |
+| whole bench | 182,638 | 1,442 s | 159,585 | 1,310 s |
+
+The same code under `signoff sim` at tt took 1,198 CPU seconds (settling run 432 s, transistor run 586 s). A
+rerun of the bench before the change on the same machine took 1,538 CPU seconds at tt and 1,387 s at ss, with
+174,009 steps at ss against 152,158 after.
+
+The lock rows after the change, from `signoff sim signoff/rowvane.toml lock` at each corner (schematic,
+with the model for model_error_pct). That command also runs the doubled-wire variant at the corner it is
+given.
+
+| Figure | Limit | tt | tt, wires doubled | ss | ss, wires doubled | ff | ff, wires doubled |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| residual_ps | at most 20 ps | 11.08 | 11.53 | 11.49 | 7.38 | 3.34 | 4.65 |
+| step_ps | at least 500 ps | 592.8 | 593.8 | 590.0 | 591.5 | 595.0 | 596.3 |
+| transistor_cycles | at least 30 | 30 | 30 | 30 | 30 | 30 | 30 |
+| count_errors, wrong_sign_cycles | 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
+| sign_checked_cycles | at least 8 | 10 | 10 | 10 | 10 | 10 | 10 |
+| model_error_pct | at most 20 % | 2.65 | 2.67 | 2.45 | 1.35 | 2.90 | 2.88 |
+| power_mw | at most 12 mW at tt | 0.991 | 1.01 | 0.782 | 0.754 | 1.314 | 1.335 |
+| steps | at most 184,000 | 159,585 | 160,140 | 152,158 | 155,698 | 160,770 | 164,306 |
+| cpu_s | none | 1,198 | 1,190 | 1,171 | 1,154 | 1,150 | 1,157 |
+
+With doubled wires at ss the bench chose band 14, and band 13 with single wires. The bound of lock_steps
+lies 14 % above the most steps of a run that it judges (160,770 at ff).
 
 Each bench prints its accepted time steps and CPU seconds, and rows of the project's configuration bound the
 steps. The bounds restate the CPU budget of the plan from measured runs.
@@ -101,7 +201,7 @@ steps. The bounds restate the CPU budget of the plan from measured runs.
 | --- | --- | --- | --- | --- |
 | ring | one at each temperature end | 25,000 | 21,430 to 21,490 | about 90 to 120 s |
 | strike | one for each wire load | 140,000 | 127,098 | 620 to 650 s |
-| lock | one, and a second with doubled wire loads at tt | 230,000 | 174,009 to 184,753 | 1,243 to 1,389 s |
+| lock | one, and a second with doubled wire loads at tt | 184,000 | 152,158 to 160,770 | 1,150 to 1,198 s |
 
 ## Logic
 
