@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design work by reading and hand calculation, without simulation. Each finding
 below names the case that fails, its severity, the fix taken into the design and the test or run that covers it.
 The last column says whether that test or run has been run on the current design. A second reading of the plan
-added the cases S1 and S2.
+added the cases S1 and S2, and a reading of the first closed loop (netlists, waveforms and the pending list)
+added L1 to L6.
 
 .. list-table::
    :header-rows: 1
@@ -22,25 +23,29 @@ added the cases S1 and S2.
      - high
      - R 9.5 kOhm, C1 50 pF, C2 1.2 pF, sized on the third-order loop with a 2 ns sampling delay.
      - ``tests/test_loopfilter.py`` with the known answers of the first cut (5.30 MHz and 1.18 dB, and 4.24 MHz
-       and 0.81 dB without C2), and the model bench at ff.
-     - run: the loop calculation's known answers in pytest; the model bench is not built yet
+       and 0.81 dB without C2), and the model bench at every corner (rows bandwidth_low, bandwidth_high and
+       peaking). The edge-by-edge model matches the closed form without the 2 ns delay (4.31 MHz against 4.29),
+       because C2 settles through R in about 11 ns and spreads each pulse's charge over three reference periods.
+       The plan's delay overstates the bandwidth by about 5 %.
+     - run: pytest; model bench at tt, ss and ff
    * - R2
      - The lowest band missed 3.0 GHz at ff, because res_scale 0.8 raises the ring's bias current and cap_scale
        0.8 raises the band frequency, so N = 12 ended in cal_fail.
      - high
      - Coverage targets beyond the range at the extreme corners, at both temperature ends, and tuning of at least
        11 % either side of each band centre.
-     - Ring bench rows range_low, range_high and band_overlap at every corner and temperature. The ramp-bench
-       case at ff with N = 12 comes with the logic.
-     - run: ring bench at tt, ss and ff, at -40 and 125 C
+     - Ring bench rows range_low, range_high and band_overlap at every corner and temperature, and the ramp
+       bench's cold start at N = 12, which at ff must lock without cal_fail.
+     - run: ring bench at tt, ss and ff, at -40 and 125 C; ramp bench at tt, ss and ff (band 3 at ff, no
+       cal_fail)
    * - R3
      - The strike counter had no input. A divert lasts under a nanosecond, so a synchronised level would catch
        about one strike in five.
      - medium
      - The limiter flips divert_toggle on each divert and the logic counts its changes.
-     - The toggle is in the limiter and is probed by the strike bench. The cocotb cases (100 diverts, saturation
-       at 255) come with the logic.
-     - run: strike bench at tt, ss and ff (row strike_toggle); the cocotb cases wait for the logic
+     - The toggle is in the limiter and is probed by the strike bench. The logic bench's strikes case counts 100
+       strikes at random phases as 100, 300 as 255, and two 1.5 cycles apart as one.
+     - run: strike bench at tt, ss and ff (row strike_toggle); logic bench
    * - R4
      - A corrector benched at 4.5 GHz alone passes with too little range for 3.0 GHz.
      - medium
@@ -52,29 +57,31 @@ added the cases S1 and S2.
      - medium
      - An RC low-pass below 100 kHz on the fixed-leg bias, a 16 us wait in the sequencer, a bias line in the
        jitter budget, and the real bias block in the ring's noise deck.
-     - The low-pass is in the ring cell and in every transistor run. The jitter bench share comes with the model.
-     - run: the low-pass is in every ring and lock run; the jitter share waits for the model
+     - The low-pass is in the ring cell and in every transistor run. The jitter bench reports the bias share.
+     - run: the low-pass is in every ring and lock run; the jitter bench is not built yet
    * - R6
      - The limiter could trip again when it released, and the model took only the charge before the divert.
      - medium
      - A divert latch holds the divert 2 ns after the last trip, the buffer restores vhold within it, and the
        model takes the whole charge left on C2.
-     - Strike bench figures diverts_max (row strike_single_divert) and charge_fc.
-     - run: strike bench at tt, ss and ff, wire loads single and doubled
+     - Strike bench figures diverts_max (row strike_single_divert) and charge_fc. The model bench measures the
+       charge a strike leaves on the filter with a transistor strike run and gives it to the model's limiter.
+     - run: strike bench at tt, ss and ff, wire loads single and doubled; model bench at tt, ss and ff
    * - R7
      - Lock detection could not see cycle slips, because one slip moves a 4096-cycle count by 1/16 of a count.
      - medium
      - A phase check of the reference cycle, modulo 16, in which fb_slow rises.
-     - cocotb case with the ring pinned 0.3 % short.
-     - not run: the logic is not written yet
+     - The logic bench's loss_of_lock case, with the model's ring pinned 0.3 % short.
+     - run: logic bench (lock lost before the model's first counted slip)
    * - R8
      - A change of divide ratio stranded the loop, and with auto_recal set an unreachable target cycled without
        end.
      - medium
      - A write to DIV or enable rising starts a search, cal_fail is sticky, and auto_recal starts no search while
        it is set.
-     - cocotb cases for the ratio change and the unreachable target.
-     - not run: the logic is not written yet
+     - The logic bench's ratio_change case and its two cal_fail cases (a slow and a fast ring with auto_recal
+       set, one search in 24 windows).
+     - run: logic bench
    * - R9
      - The whole transistor loop might not fit 25 minutes a corner.
      - high
@@ -87,7 +94,8 @@ added the cases S1 and S2.
      - high
      - Lean benches that measure only what each needs, faults aimed at short benches, a restated budget.
      - Every bench prints steps and cpu_s, and rows of the project's configuration bound the steps.
-     - run: rows ring_steps, strike_steps and lock_steps at tt, ss and ff
+     - run: rows ring_steps, strike_steps, acquisition_steps, model_steps, ramp_steps and lock_steps at tt, ss
+       and ff
    * - R11
      - Ten transistor cycles of the two-run form could not supply a residual over the last 20.
      - medium
@@ -124,9 +132,9 @@ added the cases S1 and S2.
        256 fins an output, a 64-fin amplifier pair. The ring bench runs its end bands at mid-window over 10
        mismatch seeds on the ring and the bias.
      - Rows band_search_low and band_search_high at the worst of the nominal run and the seeds, and row
-       band_seeds, at every corner and both temperature ends. The model's bandwidth at the worst seed's gain
-       comes with the model.
-     - run: ring bench at tt, ss and ff, at -40 and 125 C, 10 seeds each; the model bench is not built yet
+       band_seeds, at every corner and both temperature ends. The model's bandwidth at the worst seed's gain.
+     - run: ring bench at tt, ss and ff, at -40 and 125 C, 10 seeds each. Not run: the model bench runs
+       nominal devices, so the bandwidth at the worst seed's gain is open on the pending list
    * - L2
      - The ring's bias low-pass sat on vbp ahead of the PMOS mirror and NMOS diode that make vbn, so their
        noise reached the NMOS legs through a 1 MHz filter only, about 3.6 ps rms at tt against a 1 ps bias line.
@@ -137,3 +145,39 @@ added the cases S1 and S2.
      - The jitter bench's bias share at every corner, with the real bias block in its noise deck.
      - not run: the jitter bench is not built yet. The new filters are in every ring bench run, and the
        settling after enable was run on a deck of the bias chain with the stages held
+   * - L3
+     - The limiter's comparator inputs are AC coupled with a 50 ns memory, so after a long train of pulses of one
+       sign, as in acquisition, a pulse of the other sign meets a trip point up to Ip*Rs nearer. No bench
+       covered such a train.
+     - medium
+     - None to the circuit. An acquisition-like train (UP pulses from a steady 3.0 ns growing to 3.4 ns, then DN
+       pulses growing to 3.4 ns) caused no divert over 10 seeds at any corner, so the trip points stay AC coupled.
+       A DC-coupled variant was simulated and lost part of its trip level at the window ends at 0.665 V. A longer
+       train of higher duty, such as a PFD held in UP for many cycles, would move the trip point further and is
+       not covered.
+     - Acquisition bench over 10 mismatch seeds, rows acquisition_diverts and acquisition_seeds.
+     - run: acquisition bench at tt, ss and ff
+   * - L4
+     - The limiter's 2 Ip replica and the pump took their currents from separate bias mirrors of 10.7 % sigma, so
+       the trip margin at 3 sigma was about 1 mV at ff under a steady 1 ns phase error.
+     - medium
+     - The replica is a copy of the pump's UP source on the pump's own bias gate, twice as wide, so bias mismatch
+       moves both together. The bias mirrors are larger as well (L1).
+     - Strike bench figure trip_margin_mv (mean less three sigma over 10 seeds of the distance from a 1 ns pulse's
+       sense voltage to the seed's trip point), row strike_trip_margin at every corner.
+     - run: strike bench at tt, ss and ff, wire loads single and doubled
+   * - L5
+     - The lock bench set CI's wall time, about 20 minutes a run alone and up to 30 under load.
+     - low
+     - The settling run stops after 188 reference cycles, where its slow tail is about 10 ps, and the transistor
+       run judges exactly 30 paired cycles. Larger settling steps, another integration method and KLU were tried
+       and gave nothing (design notes).
+     - Rows lock_steps and the lock rows at every corner, the CI wall time and the sum of cpu_s.
+     - run: lock bench at tt, ss and ff
+   * - L6
+     - ``make`` stopped with an error after 30 minutes in a fresh clone, because ``signoff sim`` exits 1 while a
+       row has no figure, so the lock plot was never drawn.
+     - medium
+     - ``make`` runs the lock bench once at tt outside signoff, prints its figures and draws the plot.
+     - ``make`` in a fresh clone with an empty HOME.
+     - run: about 23 minutes, exit 0

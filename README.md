@@ -67,10 +67,12 @@ failed is on the pending list.
 
 | Command | What it does |
 | --- | --- |
-| `make` | installs the Python packages in `build/venv`, runs the lock bench at tt and writes `doc/lock_transient.png` |
+| `make` | installs the Python packages in `build/venv`, runs the lock bench at tt once and writes `doc/lock_transient.png` |
 | `make test` | runs pytest, then `signoff run signoff/rowvane.toml` on every bench and corner |
+| `make model`, `make ramp` | the model bench or the ramp bench at one corner outside signoff (`CORNER=tt` by default) |
+| `make logic` | the logic's Icarus reset test and its cocotb cases around the model |
+| `make ring`, `make strike` | one bench at one corner under signoff (`CORNER=tt` by default) |
 | `make slice` | times a 40 ns slice of the whole transistor deck (`CORNER=ss` for another corner) |
-| `make ring`, `make strike` | one bench at one corner (`CORNER=tt` by default) |
 
 A whole `signoff run` took 35 minutes on 8 cores, most of it the lock bench, and ends in `SIGNOFF OPEN`
 while the rows in `signoff/pending` stay open.
@@ -348,8 +350,9 @@ counts of quantisation of each other there.
 | Folder | Contents |
 | --- | --- |
 | `cells/` | one block a file, and `rowvane.sp`, which joins them with their wire loads |
-| `benches/` | the ring, strike and loop benches and the behavioural parts of the settling run |
-| `model/` | loop calculation used to size the filter |
+| `rtl/` | the control logic, one SystemVerilog module a file |
+| `benches/` | the ring, strike, acquisition, loop and logic benches, the block benches that feed the model, and the behavioural parts of the settling run |
+| `model/` | the edge-by-edge loop model, its analysis, and the loop calculation used to size the filter |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `tests/` | pytest cases for every measurement script |
+| `tests/` | pytest cases for every measurement script, their written inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `doc/` | design review, design notes and plots |
