@@ -17,46 +17,62 @@ clock spine. Every analog block is hand-written SPICE on the PDK's BSIM-CMG mode
 
 ## Results
 
-Each figure names the bench that made it, all of them in one `signoff run` of the whole configuration.
-"Schematic" means ngspice on the hand-written cells with junction areas and wire loads. The lock figures
-come from the two-run form of the lock bench described below. Rows that are not met yet are listed in
-`signoff/pending` with their reasons.
+Every figure below comes from one `signoff run` of the whole configuration, the CI run on commit bad83bc,
+and names the bench that made it. "Schematic" means ngspice on the hand-written cells with junction areas and
+wire loads. "Model" means the edge-by-edge model with its parameters measured on the schematic at that
+corner by the same bench. The lock figures come from the two-run form of the lock bench described below.
+Rows that are not met yet are listed in `signoff/pending` with their reasons.
 
 | Figure | Limit | Result | Corners | Run | From |
 | --- | --- | --- | --- | --- | --- |
-| Lowest band at the window bottom | at most 3.0 GHz | 1.99 to 2.22 GHz | tt, ss, ff at −40 and 125 °C | ring bench | schematic |
-| Highest band at the window top | at least 4.5 GHz | 5.58 to 8.06 GHz | tt, ss, ff at −40 and 125 °C | ring bench | schematic |
-| Overlap of adjacent bands | at least 20 % of band width | 59.2 % or more | tt, ss, ff at −40 and 125 °C | ring bench | schematic |
-| Band 0 at mid-window (band search) | at most 3.0 GHz | 2.58 GHz or less | tt, ss, ff at −40 and 125 °C | ring bench | schematic |
-| Band 15 at mid-window (band search) | at least 4.5 GHz | 5.03 GHz or more | tt, ss, ff at −40 and 125 °C | ring bench | schematic |
-| Strike disturbance, limiter in against removed | at most 30 % (15 % stretch) | 1.32 to 1.62 % | tt, ss, ff, wire loads single and doubled | strike bench | schematic |
+| Lowest band at the window bottom | at most 3.0 GHz | 2.09 to 2.33 GHz | tt, ss, ff at −40 and 125 °C | ring bench | schematic |
+| Highest band at the window top | at least 4.5 GHz | 5.79 to 8.02 GHz | tt, ss, ff at −40 and 125 °C | ring bench | schematic |
+| Overlap of adjacent bands | at least 20 % of band width | 56.9 % or more | tt, ss, ff at −40 and 125 °C | ring bench | schematic |
+| Band 0 at mid-window, worst of the nominal run and 10 mismatch seeds | at most 3.0 GHz | 2.72 GHz or less | tt, ss, ff at −40 and 125 °C | ring bench | schematic |
+| Band 15 at mid-window, worst of the nominal run and 10 mismatch seeds | at least 4.5 GHz | 5.12 GHz or more | tt, ss, ff at −40 and 125 °C | ring bench | schematic |
+| Closed-loop bandwidth, N = 12 to 18, at the vctrl band search leaves, limiter in place | 3 to 6 MHz | 4.51 to 5.58 MHz | tt, ss, ff at −40 and 125 °C (tt also at 25 °C) | model bench | model |
+| Closed-loop peaking, as above | at most 1.5 dB | 0.92 dB or less | as above | model bench | model |
+| Strike disturbance, limiter in against removed | at most 30 % (15 % stretch) | 1.32 to 1.66 % | tt, ss, ff, wire loads single and doubled | strike bench | schematic |
 | Diverts from one strike | at most 1 | 1 | tt, ss, ff, both wire loads | strike bench | schematic |
-| Charge a strike leaves on the filter | none set | 2.8 to 3.5 fC | tt, ss, ff, both wire loads | strike bench | schematic |
+| Charge a strike leaves on the filter | none set | 2.9 to 3.6 fC | tt, ss, ff | strike bench | schematic |
 | False and missed trips over 10 mismatch seeds | 0 | 0 and 0 | tt, ss, ff, both wire loads | strike bench | schematic |
-| Greatest phase error over the last 20 transistor cycles | at most 20 ps | 7.28 ps at tt, 3.84 to 8.81 ps over tt, ss and ff, 7.92 ps at tt with doubled wire loads | tt, ss, ff | lock bench, transistor run | schematic |
+| Trip margin at 3 sigma over 10 seeds, 1 ns pulse | at least 15 mV | 23.1 to 25.8 mV | tt, ss, ff | strike bench | schematic |
+| Diverts in an acquisition-like pulse train over 10 seeds | 0 | 0 | tt, ss, ff | acquisition bench | schematic |
+| Slips, missing or extra pulses after ±1 mA strikes at 8 phases, N = 12 to 18 | 0 | 0 and 0 | tt, ss, ff | model bench | model |
+| Time for vctrl to return within 1 % after a strike | at most 400 ns | 0 ns (vctrl moves 3.0 mV at most, inside the 1 % band) | tt, ss, ff | model bench | model |
+| Cycle slips through a 1 ms ramp, −40 to 125 °C and back, band frozen, N = 12 and 18 | 0 | 0 and 0 | tt, ss, ff | ramp bench | model and logic |
+| Failed cocotb tests of the logic around the corner's model | 0 of at least 4 | 0 of 6 | tt, ss, ff | ramp bench | model and logic |
+| Greatest phase error over the last 20 transistor cycles | at most 20 ps | 10.14 ps at tt, 6.45 to 10.14 ps over tt, ss and ff, 10.62 ps at tt with doubled wire loads | tt, ss, ff | lock bench, transistor run | schematic |
 | Phase error at the start of the settling run | at least 500 ps | 590 to 595 ps | tt, ss, ff | lock bench, settling run | schematic front end, behavioural oscillator and divider |
-| Reference cycles on transistors | at least 30 | 33 | tt, ss, ff | lock bench, transistor run | schematic |
+| Reference cycles on transistors | at least 30 | 30 | tt, ss, ff | lock bench, transistor run | schematic |
 | Wrong ring counts and wrong correction signs in the first ten cycles | 0 | 0 and 0, all ten cycles checked | tt, ss, ff | lock bench, transistor run | schematic |
-| Power in lock, corrector and spine buffer included | at most 12 mW | 0.99 mW | tt | lock bench, transistor run | schematic |
-| Phase-step response, model against transistors | within 20 % | not measured yet | | lock bench | model |
-| Bandwidth, peaking, jitter, ramp and strike slips | see the specification | not measured yet | | model bench | model |
+| Phase-step response, model against the settling run | within 20 % of the step | 1.55 to 2.82 % | tt, ss, ff | lock bench | model against schematic front end |
+| Power in lock, corrector and spine buffer included | at most 12 mW | 0.98 mW | tt | lock bench, transistor run | schematic |
+| Failed tests of the logic's self-checking bench | 0 of at least 5 | 0 of 16 | one run | logic bench | logic and model |
+| Outputs unknown after reset in Icarus | 0 | 0 | one run | logic bench | logic |
+| Jitter, 100 kHz to 125 MHz | at most 5 ps rms | not measured yet | | jitter bench | model |
 | Spine duty under mismatch | 50 ±2 % | not measured yet | | corrector bench | schematic |
+| Logic layout, routing and slack | see the specification | not run yet | | flow bench | layout |
 
 ![Lock transient at tt](doc/lock_transient.png)
 
-The plot shows both runs of the lock bench at tt (schematic), drawn by `benches/plot_lock.py` from the run
-above.
+The plot shows both runs of the lock bench at tt in the CI run above, with the model's track over the settling
+run, drawn by `benches/plot_lock.py` from that run's folder.
 
-Block figures from the same run (schematic):
+Block figures from the same run:
 
-| Figure | tt | ss | ff | Bench |
-| --- | --- | --- | --- | --- |
-| Band chosen for 4.5 GHz | 11 | 13 | 10 | lock, band search at mid-window |
-| Kvco of that band at its lock voltage | 4.32 GHz/V | 4.17 GHz/V | 4.40 GHz/V | lock, tuning fit |
-| Ip, bias current into the pump | 10.03 µA | 7.96 µA | 13.16 µA | strike |
-| Comparator trip levels across Rs | +104 / −109 mV | +99 / −106 mV | +111 / −111 mV | strike |
-| PFD reset pulse, shorter of UP and DN in lock | 55.3 ps | 68.2 ps | 48.6 ps | lock, transistor run |
-| Ring range covered at both −40 and 125 °C, band 0 at 0.3 vdd to band 15 at 0.7 vdd | 2.16 to 6.68 GHz | 2.03 to 5.58 GHz | 2.22 to 7.76 GHz | ring |
+| Figure | tt | ss | ff | Bench | From |
+| --- | --- | --- | --- | --- | --- |
+| Band chosen for 4.5 GHz | 11 | 13 | 10 | lock, band search at mid-window | schematic |
+| Kvco of that band at its lock voltage | 4.39 GHz/V | 4.30 GHz/V | 4.40 GHz/V | lock, tuning fit | schematic |
+| Bands chosen for N = 12, 14, 16, 18 at −40 °C | 4, 7, 9, 11 | 5, 9, 11, 13 | 3, 6, 8, 10 | model | schematic |
+| Bands chosen for N = 12, 14, 16, 18 at 125 °C | 3, 6, 9, 11 | 5, 8, 11, 13 | 3, 6, 8, 10 | model | schematic |
+| Ip, bias current into the pump | 10.02 µA | 7.97 µA | 13.15 µA | strike | schematic |
+| Comparator trip levels across Rs | +110 / −114 mV | +108 / −114 mV | +116 / −120 mV | strike | schematic |
+| Longest trip delay | 19.1 ps | 27.0 ps | 14.3 ps | strike | schematic |
+| PFD reset pulse | 56.5 ps | 69.8 ps | 48.2 ps | lock, block bench | schematic |
+| Model's CPU seconds against the settling run's, same 188-cycle step | 0.006 s against 479 s | 0.006 s against 448 s | 0.011 s against 501 s | lock | model, schematic |
+| Closest approach of vctrl to a window end in the ramps | 100 mV | 115 mV | 125 mV | ramp | model |
 
 ## Getting started
 
@@ -74,14 +90,17 @@ failed is on the pending list.
 | `make ring`, `make strike` | one bench at one corner under signoff (`CORNER=tt` by default) |
 | `make slice` | times a 40 ns slice of the whole transistor deck (`CORNER=ss` for another corner) |
 
-A whole `signoff run` took 35 minutes on 8 cores, most of it the lock bench, and ends in `SIGNOFF OPEN`
-while the rows in `signoff/pending` stay open.
+`.ci/run` in a fresh clone with an empty HOME took 44 minutes 55 seconds on 8 cores (2,695 s, the Python
+packages' installation and pytest included) and ended in `SIGNOFF OPEN`, because the rows in
+`signoff/pending` stay open. Its benches used 12,403 CPU seconds and its two faults 946 more. The spec check
+took 37 minutes of it, and the lock bench, whose four runs took 20 to 24 minutes each under the full load and
+started after the ring, model and strike runs, sets that time. The faults ran after it, for 6 minutes.
 
 ## Lock bench
 
-A 40 ns slice of the whole transistor deck at tt took 9,875 accepted steps, 40,373 Newton iterations and
-224 CPU seconds (`make slice`, 4 ps steps). The 0.8 µs that the loop needs to settle and then hold 30 cycles
-would take about 79 minutes a corner, so the lock bench uses two runs.
+A 40 ns slice of the whole transistor deck at tt took 11,400 accepted steps and 175 CPU seconds (`make slice`,
+4 ps steps). The 0.8 µs that the loop needs to settle and then hold 30 cycles would take about an hour a
+corner, so the lock bench uses two runs.
 
 1. The band is chosen at mid-window as band search does, and the chosen band's tuning curve is fitted from a
    slow vctrl ramp on the transistor ring, buffer and corrector. One check point on the whole ring path with
@@ -122,16 +141,15 @@ either sign, as a percentage of step_ps. The specification's limit is 20 % at ev
 prints the model's CPU seconds (model_cpu_s) beside the settling run's (settle_cpu_s), and writes the model's
 track to `model.txt` in the run folder, which the plot draws over the settling run.
 
-| Corner | model_error_pct | Greatest difference | model_cpu_s | settle_cpu_s |
-| --- | --- | --- | --- | --- |
-| tt | 2.65 % | +15.7 ps at 46 ns | 0.006 | 432 |
-| ss | 2.45 % | +14.5 ps at 54 ns | 0.010 | 427 |
-| ff | 2.90 % | +17.3 ps at 38 ns | 0.009 | 442 |
+| Corner | model_error_pct | model_cpu_s | settle_cpu_s |
+| --- | --- | --- | --- |
+| tt | 2.51 % | 0.006 | 479 |
+| ss | 1.55 % | 0.006 | 448 |
+| ff | 2.82 % | 0.011 | 501 |
 
-The model recovers from the step slightly sooner than the settling run, and its tail after the overshoot
-lies 2 ps to 5 ps above the run's. The figures come from the model and the settling run (schematic front
-end, behavioural oscillator and divider) of `signoff sim signoff/rowvane.toml lock` at each corner. With
-wire loads doubled, model_error_pct was 2.67 % at tt, 1.35 % at ss and 2.88 % at ff.
+The figures come from the model and the settling run (schematic front end, behavioural oscillator and
+divider) of the CI run named under Results. The model recovers from the step slightly sooner than the settling
+run, and its tail after the overshoot lies a few picoseconds above the run's.
 
 ### Run lengths
 
@@ -161,49 +179,47 @@ shortened as follows.
 | Settling run step | 10 ps, gear, chgtol 0.1 fC | unchanged | 20 ps and more stopped on a time step too small (design notes) |
 | Transistor run step | 4 ps | unchanged | 55 steps a ring cycle, and the tuning fit runs at the same step |
 
-Steps and CPU seconds of each run at tt, before the change and after it in the `make` run above. CPU seconds
-move with the load on the machine.
-
-| Run | Steps before | CPU before | Steps after | CPU after |
-| --- | --- | --- | --- | --- |
-| band search, bias low-passes, tuning fit, digital state, front-end sweep | 26,318 | 150 s | 26,318 | 154 s |
-| block benches for the model (pump, PFD, limiter) | | | 9,601 | 44 s |
-| settling run | 121,261 | 619 s | 91,642 | 468 s |
-| first feedback edge | 2,008 | 32 s | 2,008 | 30 s |
-| transistor run | 33,051 | 664 s | 30,016 | 614 s |
-| whole bench | 182,638 | 1,442 s | 159,585 | 1,310 s |
-
-The same code under `signoff sim` at tt took 1,198 CPU seconds (settling run 432 s, transistor run 586 s). A
-rerun of the bench before the change on the same machine took 1,538 CPU seconds at tt and 1,387 s at ss, with
-174,009 steps at ss against 152,158 after.
-
-The lock rows after the change, from `signoff sim signoff/rowvane.toml lock` at each corner (schematic,
-with the model for model_error_pct). That command also runs the doubled-wire variant at the corner it is
-given.
-
-| Figure | Limit | tt | tt, wires doubled | ss | ss, wires doubled | ff | ff, wires doubled |
-| --- | --- | --- | --- | --- | --- | --- | --- |
-| residual_ps | at most 20 ps | 11.08 | 11.53 | 11.49 | 7.38 | 3.34 | 4.65 |
-| step_ps | at least 500 ps | 592.8 | 593.8 | 590.0 | 591.5 | 595.0 | 596.3 |
-| transistor_cycles | at least 30 | 30 | 30 | 30 | 30 | 30 | 30 |
-| count_errors, wrong_sign_cycles | 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
-| sign_checked_cycles | at least 8 | 10 | 10 | 10 | 10 | 10 | 10 |
-| model_error_pct | at most 20 % | 2.65 | 2.67 | 2.45 | 1.35 | 2.90 | 2.88 |
-| power_mw | at most 12 mW at tt | 0.991 | 1.01 | 0.782 | 0.754 | 1.314 | 1.335 |
-| steps | at most 184,000 | 159,585 | 160,140 | 152,158 | 155,698 | 160,770 | 164,306 |
-| cpu_s | none | 1,198 | 1,190 | 1,171 | 1,154 | 1,150 | 1,157 |
-
-With doubled wires at ss the bench chose band 14, and band 13 with single wires. The bound of lock_steps
-lies 14 % above the most steps of a run that it judges (160,770 at ff).
+Before the change the bench took 182,638 steps and 1,442 CPU seconds at tt (`signoff sim`, 1 µs settling
+run of 121,261 steps and 619 s, transistor run of 33,051 steps and 664 s). In the CI run it took 156,513 steps
+and 1,275 CPU seconds at tt (settling run 479 s, transistor run 610 s), 149,216 steps at ss and 160,798 at
+ff. The bound of lock_steps lies 14 % above the most steps of a run.
 
 Each bench prints its accepted time steps and CPU seconds, and rows of the project's configuration bound the
-steps. The bounds restate the CPU budget of the plan from measured runs.
+steps. The bounds restate the CPU budget of the plan from measured runs. The figures below come from the CI
+run named under Results, with eight runs side by side.
 
 | Bench | Runs a corner | Steps bound | Steps measured | CPU measured |
 | --- | --- | --- | --- | --- |
-| ring | one at each temperature end | 25,000 | 21,430 to 21,490 | about 90 to 120 s |
-| strike | one for each wire load | 140,000 | 127,098 | 620 to 650 s |
-| lock | one, and a second with doubled wire loads at tt | 184,000 | 152,158 to 160,770 | 1,150 to 1,198 s |
+| ring | one at each temperature end | 25,000 | 21,688 to 21,889 | 138 to 179 s |
+| strike | one for each wire load | 140,000 | 119,328 to 119,337 | 559 to 593 s |
+| acquisition | one | 70,000 | 59,236 | 245 to 283 s |
+| model | one | 68,000 | 43,003 to 56,892 | 247 to 315 s |
+| ramp | one | 63,000 | 38,998 to 45,067 | 340 to 385 s |
+| lock | one, and a second with doubled wire loads at tt | 184,000 | 149,216 to 160,798 | 1,169 to 1,419 s |
+| logic | one, at no corner | none | none | 137 s |
+
+## Model and ramp benches
+
+The edge-by-edge model (`model/pll.py`) steps from edge to edge of the reference and feedback clocks. Between
+edges it integrates the filter exactly for the pump's piecewise-constant current and advances the ring's
+phase from its tuning table, f(band, vctrl, temperature). It holds the tri-state PFD with its reset pulse,
+separate UP and DN currents, the divider's delay, and the limiter with its trip levels, the 50 ns memory of its
+coupled comparator inputs, its 2 ns hold and the charge a strike leaves on the filter. A locked reference
+cycle costs about 20 µs of CPU. Each bench measures the parameters it needs with the block benches of
+`benches/blocks.py` at its own corner, and the benches share nothing.
+
+The model bench (`make model CORNER=ss`) measures the pump, PFD, divider, limiter and filter, finds the band
+that band search chooses for each ratio at −40 and 125 °C, measures that band's tuning around its lock
+voltage, and takes the bandwidth and peaking from the model's response to a small phase step. It then strikes
+the locked model with ±1 mA at 8 phases of the reference for every ratio at the corner's temperature. The
+edge-by-edge model matches the closed-form third-order loop without the plan's 2 ns sampling delay (4.31 MHz
+against 4.29 MHz in pytest), because C2 settles through R in about 11 ns.
+
+The ramp bench (`make ramp CORNER=ff`) measures the bands that the logic's search visits at −40 and 125 °C and
+the chosen bands at −40, 25 and 125 °C, and runs the SystemVerilog logic in Icarus under cocotb, closed around
+that corner's model through `benches/harness.py`. Its six cases are cold starts to lock at N = 12 and 18, and
+the −40 to 125 °C ramp in 1 ms each way at both ratios, with the band searched at the starting temperature and
+then frozen. A ramp case fails on any cycle slip of the model or loss of lock in the logic.
 
 ## Logic
 
