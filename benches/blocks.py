@@ -336,6 +336,14 @@ class Blocks:
     def _timed(self, key, before):
         self.cpu[key] = self.cpu.get(key, 0.0) + self.tally.cpu_s - before
 
+    def loop_blocks(self, divider=True):
+        """Pump, PFD, divider, limiter and filter, keyed as model_parameters takes them."""
+        measured = {"pump": self.pump(), "pfd": self.pfd()}
+        if divider:
+            measured["divider"] = self.divider()
+        measured.update(limiter=self.limiter(), filter_=self.filter())
+        return measured
+
     # Passives from the cell text
 
     def filter(self):

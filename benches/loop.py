@@ -239,8 +239,8 @@ def model_parameters(vdd, measured, preset, delay, tuning):
         return pll.Parameters(
             vdd=vdd, reference_hz=REFERENCE_HZ, up_a=float(np.interp(preset, voltages, up)),
             down_a=float(np.interp(preset, voltages, down)), reset_s=measured["pfd"]["reset_s"],
-            divider_delay_s=delay, resistance_ohm=measured["filter"]["resistance_ohm"],
-            c1_f=measured["filter"]["c1_f"], c2_f=measured["filter"]["c2_f"], preset_v=preset, tuning=tuning,
+            divider_delay_s=delay, resistance_ohm=measured["filter_"]["resistance_ohm"],
+            c1_f=measured["filter_"]["c1_f"], c2_f=measured["filter_"]["c2_f"], preset_v=preset, tuning=tuning,
             limiter=limiter)
     except (KeyError, ValueError, pll.ModelError) as failure:
         raise BenchError(f"model parameters: {failure}") from None
@@ -527,8 +527,8 @@ class Loop:
         bench = blocks.Blocks(self.header, self.netlist, self.folder / "blocks", self.vdd, self.tally,
                               self.res_scale, self.cap_scale, self.temperature)
         try:
-            return {"pump": bench.pump(), "pfd": bench.pfd(), "limiter": bench.limiter(), "filter": bench.filter()}
-        except (blocks.BenchError, blocks.loop.BenchError, strike.BenchError) as failure:
+            return bench.loop_blocks(divider=False)
+        except (blocks.BenchError, BenchError, strike.BenchError) as failure:
             raise BenchError(f"block benches: {failure}") from None
 
     def digital_state(self, band, blocks):
@@ -863,4 +863,8 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    # Run main inside the module that the other benches import, so that there is one BenchError class and
+    # one copy of the module's state, not a second under __main__
+    import loop
+
+    sys.exit(loop.main())

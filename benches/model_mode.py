@@ -233,8 +233,7 @@ def measure(corner, temperature):
     """Every block figure the model takes, at the corner's process, supply and passives."""
     bench = blocks.Blocks(corner.header, corner.netlist, corner.folder, corner.vdd, corner.tally,
                           corner.res_scale, corner.cap_scale, temperature)
-    return bench, {"pump": bench.pump(), "pfd": bench.pfd(), "divider": bench.divider(),
-                   "filter_": bench.filter(), "limiter": bench.limiter()}
+    return bench, bench.loop_blocks()
 
 
 def search(rings, vdd, temperature):

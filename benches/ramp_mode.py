@@ -361,8 +361,8 @@ def measure_blocks(loop, folder):
     """Model parameters of the corner: pump, PFD, divider, limiter and filter, then the ring tables."""
     parts = blocks.Blocks(loop.header, loop.netlist, folder / "blocks", loop.vdd, loop.tally, loop.res_scale,
                           loop.cap_scale)
-    pump, pfd, divider, limiter = parts.pump(), parts.pfd(), parts.divider(), parts.limiter()
-    filter_ = parts.filter()
+    measured = parts.loop_blocks()
+    filter_ = measured["filter_"]
     spice.progress(f"filter: R {filter_['resistance_ohm'] / 1e3:.3f} kOhm, C1 {filter_['c1_f'] * 1e12:.2f} pF, "
                    f"C2 {filter_['c2_f'] * 1e12:.3f} pF")
 
@@ -374,7 +374,7 @@ def measure_blocks(loop, folder):
         paths = "; ".join(f"bands {', '.join(map(str, outcome.counted))} to {outcome.chosen}"
                           + (" with cal_fail" if outcome.cal_fail else "") for outcome in found)
         spice.progress(f"search at N = {ratio}, {temperature:g} C: {paths}")
-    return blocks.model_parameters(loop.vdd, pump, pfd, divider, filter_, limiter, bands.tables())
+    return blocks.model_parameters(loop.vdd, tables=bands.tables(), **measured)
 
 
 def run(loop):

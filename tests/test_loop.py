@@ -281,7 +281,7 @@ def measured_front_end(up=10e-6, down=10e-6):
     voltages = np.linspace(0.21, 0.49, 9)
     return {"pump": {"sweep": (voltages, up * (1 + 0.1 * (voltages - 0.35)), down * (1 - 0.1 * (voltages - 0.35)))},
             "pfd": {"reset_s": 55e-12},
-            "filter": {"resistance_ohm": 9.5e3, "c1_f": 50e-12, "c2_f": 1.2e-12},
+            "filter_": {"resistance_ohm": 9.5e3, "c1_f": 50e-12, "c2_f": 1.2e-12},
             "limiter": {"rs_ohm": 5e3, "trip_high_v": 0.104, "trip_low_v": -0.109, "memory_s": 50e-9,
                         "hold_s": 2e-9, "strike_peak_a": 1e-3, "charge_positive_c": 3e-15,
                         "charge_negative_c": -3e-15}}
