@@ -623,6 +623,13 @@ class Bench:
             lines.append(f"Ipreload_{node} 0 xlim.{node} PWL(0 {current:.4e} {PRELOAD_END:.1e} 0)")
         return "\n".join(lines)
 
+    def seed_deck(self, seed, saved):
+        """A deck on a netlist whose pump, limiter, PFD and bias carry one seed's threshold offsets."""
+        text, offsets = mismatch.rewrite(self.netlist_text, seed, MISMATCH_CELLS)
+        path = self.folder / f"netlist_seed{seed}.sp"
+        path.write_text(text)
+        return Deck(self.deck.header, path, self.cells, self.vdd, saved=saved), offsets
+
     def seeds(self):
         """False and missed trips and the trip margin over the mismatch seeds.
 
@@ -644,10 +651,7 @@ class Bench:
         diverts = []
         margins = {1: [], -1: []}
         for seed in SEEDS:
-            text, offsets = mismatch.rewrite(self.netlist_text, seed, MISMATCH_CELLS)
-            path = self.folder / f"netlist_seed{seed}.sp"
-            path.write_text(text)
-            deck = Deck(self.deck.header, path, self.cells, self.vdd, saved=[self.zero] + list(TRIP_NODES.values()))
+            deck, offsets = self.seed_deck(seed, saved=[self.zero] + list(TRIP_NODES.values()))
             _, table = self.transient(f"seed{seed}", deck, self.nodesets[True], stop=stop, strikes=strikes,
                                       fb_delays=delays, extra="\n".join([self.preload()] + ramp_lines))
             t, divert = table["time"], table["v(xlim.divert)"]
@@ -695,10 +699,7 @@ class Bench:
         spice.progress(f"acquisition train of {len(delays)} cycles, history {history * 1e6:.2f} uA through Rs")
         total = 0
         for seed in SEEDS:
-            text, offsets = mismatch.rewrite(self.netlist_text, seed, MISMATCH_CELLS)
-            path = self.folder / f"netlist_seed{seed}.sp"
-            path.write_text(text)
-            deck = Deck(self.deck.header, path, self.cells, self.vdd, saved=[self.zero])
+            deck, offsets = self.seed_deck(seed, saved=[self.zero])
             _, table = self.transient(f"acquisition{seed}", deck, self.nodesets[True], stop=stop, fb_delays=delays,
                                       extra=extra)
             found = count_pulses(table["time"], table["v(xlim.divert)"], self.level, FIRST_EDGE)
