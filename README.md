@@ -221,6 +221,13 @@ that corner's model through `benches/harness.py`. Its six cases are cold starts 
 the −40 to 125 °C ramp in 1 ms each way at both ratios, with the band searched at the starting temperature and
 then frozen. A ramp case fails on any cycle slip of the model or loss of lock in the logic.
 
+Two faults are planted in the circuits. `filter_resistor_doubled` writes the filter's series resistor as 19 kΩ,
+and the model bench's bandwidth_high catches it (9.76 MHz at tt in the CI run on bad83bc).
+`limiter_replica_at_ip` draws the limiter's trip-level replica source with the UP source's 256 fins, so it
+carries Ip instead of 2·Ip and both trip levels fall to about Ip·Rs. The acquisition bench catches it through
+acquisition_diverts: a `signoff sim` of the acquisition bench at tt on a patched copy gave 10 diverts, one for
+each mismatch seed, against none allowed.
+
 ## Logic
 
 The control logic in `rtl/` is synthesisable SystemVerilog on the reference clock (ref_clk), with an
