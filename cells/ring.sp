@@ -53,8 +53,10 @@ Nbypass_np vbn_in start vbn vdd pmos_slvt l=20n nfin=2 asej=2.4e-15 adej=2.4e-15
 * term and follows 1/res_scale like the fixed legs. Below the window bottom it is zero.
 Ntune_input vcp vctrl tune_source vss nmos_slvt l=40n nfin=640 asej=7.68e-13 adej=7.68e-13 psej=5.632e-05 pdej=5.632e-05 $ weak inversion for a large gm*R, 15 fF on vctrl
 Rtune_input tune_source tune_return {2k*res_scale}
-Rwindow_top vdd window_low {700k*res_scale}
-Rwindow_bottom window_low tune_return {300k*res_scale}
+* The window divider's thermal noise reaches the legs unfiltered, as a control voltage would. At 700k and
+* 300k it set most of the ring's phase noise above 1 MHz, so the divider draws 70 uA instead.
+Rwindow_top vdd window_low {7k*res_scale} $ 2.1 kOhm at window_low, 10 dB less phase noise than at 700k
+Rwindow_bottom window_low tune_return {3k*res_scale}
 Ntune_replica replica window_low replica_source vss nmos_slvt l=40n nfin=640 asej=7.68e-13 adej=7.68e-13 psej=5.632e-05 pdej=5.632e-05 $ matches the input device
 Rtune_replica replica_source tune_return {2k*res_scale}
 Ntune_switch tune_return ring_en vss vss nmos_slvt l=20n nfin=128 asej=1.536e-13 adej=1.536e-13 psej=1.126e-05 pdej=1.126e-05 $ common to both sides, a few mV

@@ -95,6 +95,15 @@ Bias noise bypassed the low-pass
    operating point, so by the legs' gm/I its band frequencies can read up to about 0.7 % low, an estimate that
    is small beside the margins of the band rows.
 
+Window divider noise
+   The first jitter estimate at tt gave 7.0 ps to 7.2 ps rms over the four ratios, 6.0 ps to 6.3 ps of it from
+   the tuning converter. The 700 kOhm and 300 kOhm divider that sets the window bottom at the replica's gate has
+   about 59 nV per root hertz of thermal noise, and the legs see it unfiltered, as they would a move of vctrl.
+   The divider is now 7 kOhm and 3 kOhm and draws 70 uA (49 uW). The converter's phase noise at 1 MHz fell
+   from -75.6 dBc/Hz to -85.6 dBc/Hz, level with the stage devices' -85.4 dBc/Hz (ring noise estimate at tt and
+   4.53 GHz, schematic). The band frequencies moved by 0.2 % or less (ring bench at tt at both temperature
+   ends).
+
 Pull-off leakage at 125 C
    The pull-off devices sat on the filtered nodes, and at 125 C their leakage through 1.2 MOhm moved vbp by
    8 mV and vbn by 3 mV (operating point at tt, ss and ff), which took several percent off the legs' current.
