@@ -368,9 +368,10 @@ def ring_phase_noise(blocks, band, vctrl, offsets_hz, name="ring_noise"):
     notes.append(f"The white part of each device is the median of its total less its flicker from "
                  f"{WHITE_BAND_HZ[0] / 1e6:g} MHz to {WHITE_BAND_HZ[1] / 1e9:g} GHz; gate shot noise below that band "
                  "is left out.")
-    leading = sorted(per_device, key=lambda device: -per_device[device][1][0])[:3]
-    notes.append("Leading stage flicker sources at the first offset: " + ", ".join(
-        f"{device} {100 * per_device[device][1][0] / max(upconverted[0], 1e-300):.0f} %" for device in leading))
+    for part, label_text, total in ((0, "thermal", thermal), (1, "flicker", upconverted)):
+        leading = sorted(per_device, key=lambda device: -per_device[device][part][0])[:3]
+        notes.append(f"Leading stage {label_text} sources at {offsets[0]:.3g} Hz: " + ", ".join(
+            f"{device} {100 * per_device[device][part][0] / max(total[0], 1e-300):.0f} %" for device in leading) + ".")
 
     # Measure the shared nets' frequency sensitivities
     gains = net_sensitivities(ring, band, vctrl, running, period, samples[0][1])
@@ -386,6 +387,8 @@ def ring_phase_noise(blocks, band, vctrl, offsets_hz, name="ring_noise"):
                  "of the bench, not part of the ring. Stage devices reach it through the shared nets with "
                  f"{100 * shared['stage_share']:.2f} % of its noise at the first offset, and devices outside the "
                  f"ring, its buffer and the bias block with {100 * shared['other_share']:.2f} %; both are left out.")
+    notes.append(f"Leading sources of the shared nets' frequency noise near {offsets[0]:.3g} Hz: " + ", ".join(
+        f"{device} ({group}) {100 * share:.0f} %" for device, group, share in shared["leading"]) + ".")
     notes.append("The held operating point puts " + ", ".join(
         f"{node} at {shared['held'][node]:.5f} V (running {running[node]:.5f} V)" for node in running) + ".")
     blocks._timed(f"ring noise {name}", before)
@@ -467,11 +470,7 @@ def kicked_run(ring, band, vctrl, period, reference, fall, name):
     advances, phases = edge_shifts(edges, times, period)
     per_coulomb = advances / np.array(charges)
     isf = checked_isf(np.column_stack([phases[2:], per_coulomb[2:]]))
-    singles = [isf_value(isf, phase) for phase in phases[:2]]
-    larger = int(np.argmax(np.abs(singles)))
-    if abs(singles[larger]) < 0.5 * np.max(np.abs(isf[:, 1])):
-        raise BenchError(f"the linearity kicks fell at phases {phases[:2]}, where the ISF is too small to compare")
-    linearity = per_coulomb[larger] / singles[larger]
+    linearity = linearity_ratio(isf, phases[:2], per_coulomb[:2])
     if abs(linearity - 1) > LINEARITY_TOLERANCE:
         raise BenchError(f"a {LINEARITY_SCALE:g} times larger kick gave {linearity:.3f} of the shift per coulomb")
 
@@ -488,6 +487,16 @@ def kicked_run(ring, band, vctrl, period, reference, fall, name):
         moment = start + phase * (end - start)
         samples.append((phase, [float(np.interp(moment, t, table[f"v({node})"])) for node in PHASES]))
     return isf, frequency, samples, linearity
+
+
+def linearity_ratio(isf, phases, per_coulomb):
+    """Shift per coulomb of the larger kicks over the ISF at their phases, taken where the ISF is larger."""
+    singles = [isf_value(isf, phase) for phase in phases]
+    larger = int(np.argmax(np.abs(singles)))
+    if abs(singles[larger]) < 0.5 * np.max(np.abs(isf[:, 1])):
+        raise BenchError(f"the larger kicks fell at phases {np.round(phases, 3)}, where the ISF is too small to "
+                         "compare")
+    return float(per_coulomb[larger] / singles[larger])
 
 
 def isf_value(isf, phase):
@@ -598,6 +607,10 @@ def fm_noise(ring, band, vctrl, voltages, gains, groups, offsets):
     densities["stage_share"] = float(densities["stage"][0] / max(total[0], 1e-300))
     densities["other_share"] = float(1 - grouped[0] / max(total[0], 1e-300))
     densities["held"] = {f"{instance}.{net}": run.value(f"held_{net}") for net in loop.BIAS_FILTERS}
+    shares = {vector: table[vector][np.argmin(np.abs(frequencies - offsets[0]))] ** 2 for vector in vectors}
+    whole = sum(shares.values())
+    densities["leading"] = [(vector.removeprefix("onoise_"), group, shares[vector] / max(whole, 1e-300))
+                            for vector, (_, _, group) in sorted(zip(vectors, groups), key=lambda pair: -shares[pair[0]])[:4]]
     return densities
 
 

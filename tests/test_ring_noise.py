@@ -100,6 +100,27 @@ def test_isf_summary_of_a_known_table():
     assert summary["peak"] == pytest.approx(5.0, rel=1e-2)
 
 
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_linearity_is_read_where_the_isf_is_larger(order):
+    isf = sampled(lambda x: 1e3 * np.cos(2 * np.pi * x), 64)
+    phases = np.array([0.0, 0.2])[list(order)]
+    shifts = np.array([1.1e3, 0.1e3])[list(order)]
+    assert ring_noise.linearity_ratio(isf, phases, shifts) == pytest.approx(1.1, rel=5e-3)
+
+
+def test_linearity_where_the_isf_is_small_fails():
+    isf = sampled(lambda x: 1e3 * np.cos(2 * np.pi * x), 64)
+    with pytest.raises(ring_noise.BenchError):
+        ring_noise.linearity_ratio(isf, np.array([0.25, 0.75]), np.array([1.0, 1.0]))
+
+
+def test_bias_levels_from_the_start_lines():
+    levels = ring_noise.bias_levels([".ic v(xring.vbn)=0.433610 v(xring.vbp)=0.266377"])
+    assert levels == {"xring.vbn": pytest.approx(0.43361), "xring.vbp": pytest.approx(0.266377)}
+    with pytest.raises(ring_noise.BenchError):
+        ring_noise.bias_levels([])
+
+
 @pytest.mark.parametrize("table", [np.zeros((3, 2)), np.array([[0.1, 1], [0.1, 2], [0.3, 1], [0.5, 1]]),
                                    np.array([[0.1, 1], [0.2, np.nan], [0.3, 1], [0.5, 1]]),
                                    np.array([[0.1, 1], [0.2, 1], [0.3, 1], [1.5, 1]])])
