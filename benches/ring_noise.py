@@ -55,6 +55,12 @@ class BenchError(RuntimeError):
 
 @dataclass
 class RingNoise:
+    """Free-running phase noise of the ring by source group.
+
+    sources holds single-sided S_phi in rad^2/Hz at offsets_hz. isf holds rows of (phase in cycles after the
+    rising crossing of ph1, advance of the later edges in s per coulomb into ph1).
+    """
+
     frequency_hz: float
     offsets_hz: np.ndarray
     sources: dict
@@ -511,6 +517,20 @@ def held_body(ring, band, vctrl, voltages):
     return body
 
 
+def held_run(ring, name, body, control):
+    """Run a deck of the held ring on the Sparse solver, with gmin stepping allowed.
+
+    KLU gives wrong noise, so the Sparse solver is named. The decks hold no flip-flop, and at ss and 125 C a
+    held point found no operating point by source stepping alone, so the gmin steps that the loop's decks
+    turn off are turned back on here.
+    """
+    deck = loop.assemble(name, body, control, ring.header, ring.netlist, options="sparse")
+    if " gminsteps=0 " not in deck:
+        raise BenchError("the deck's options no longer turn gmin stepping off as expected")
+    deck = deck.replace(" gminsteps=0 ", " ", 1)
+    return ring.tally.add(spice.run(deck, ring.folder, name))
+
+
 def noise_control(output, name):
     start, stop = NOISE_SWEEP_HZ
     return [f"noise {output} Vctrl dec {NOISE_POINTS_A_DECADE} {start:g} {stop:g} 1", "setplot noise1",
@@ -520,8 +540,7 @@ def noise_control(output, name):
 def held_noise(ring, band, vctrl, voltages, devices, name):
     """Noise of every device in the current of ph1's holding source, read as a voltage across 1 Ohm."""
     body = held_body(ring, band, vctrl, voltages) + ["Hsense sense 0 Vhold1 1"]
-    # Run .noise on the Sparse solver, because KLU gives wrong noise
-    ring.run(name, body, noise_control("v(sense)", name), options="sparse")
+    held_run(ring, name, body, noise_control("v(sense)", name))
     vectors = [noise_vector(instance, device) + suffix for instance, device in devices for suffix in ("", "_1overf")]
     return noise_table(ring.folder / f"{name}.txt", vectors)
 
@@ -544,7 +563,7 @@ def net_sensitivities(ring, band, vctrl, running, period, voltages):
     for label, extra in [("base", [])] + list(injections.items()):
         run_name = f"fm_op_{label}"
         lets = [f"let level_{net} = v({instance}.{net})" for net in SHARED_NETS]
-        run = ring.run(run_name, held_body(ring, band, vctrl, voltages) + extra,
+        run = held_run(ring, run_name, held_body(ring, band, vctrl, voltages) + extra,
                        ["op"] + lets + [f"print level_{net}" for net in SHARED_NETS])
         levels[label] = np.array([run.value(f"level_{net}") for net in SHARED_NETS])
     moves = [FM_STEP_V * np.eye(len(SHARED_NETS))[SHARED_NETS.index(net)] for net in ("vbp", "vbn")]
@@ -593,8 +612,8 @@ def fm_noise(ring, band, vctrl, voltages, gains, groups, offsets):
         body.append(f"Eprobe_{net} {probe[index + 1]} {low} {instance}.{net} 0 {gain:.6e}")
     name = "fm_noise"
     held = [f"let held_{net} = v({instance}.{net})" for net in loop.BIAS_FILTERS]
-    run = ring.run(name, body, ["op"] + held + [f"print held_{net}" for net in loop.BIAS_FILTERS]
-                   + noise_control("v(fm)", name), options="sparse")
+    run = held_run(ring, name, body, ["op"] + held + [f"print held_{net}" for net in loop.BIAS_FILTERS]
+                   + noise_control("v(fm)", name))
     vectors = [noise_vector(device_instance, device) for device_instance, device, _ in groups]
     frequencies, table = noise_table(ring.folder / f"{name}.txt", vectors + ["onoise_spectrum"])
     densities = {"tuning": 0.0, "bias": 0.0, "stage": 0.0}

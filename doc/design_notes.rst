@@ -96,14 +96,14 @@ Bias noise bypassed the low-pass
    is small beside the margins of the band rows.
 
 Tuning converter noise
-   The divider that biases the converter's replica (700 kOhm over 300 kOhm) carries no capacitor, so its
-   thermal noise, about 59 nV per root hertz at window_low, reaches the tuning current as noise on vctrl would,
-   five times that of the filter resistor. It sets the ring's free-running phase noise above the bias
-   low-passes. At tt, band 11 and 4.53 GHz the tuning nets give -75.6 dBc/Hz at 1 MHz and -95.7 dBc/Hz at
-   10 MHz, against -85.4 and -105.4 dBc/Hz from the stages' own thermal noise, and the two divider resistors
-   make 73 % of the shared nets' frequency noise at 1 MHz (ring phase noise estimate, schematic). The loop
-   passes this noise above its bandwidth of about 5 MHz. A capacitor from window_low to vss removes it: 2.2 pF
-   puts the corner at 340 kHz. The cell does not have it yet.
+   The divider that biases the converter's replica (700 kOhm over 300 kOhm) carries no capacitor, so the
+   thermal noise of its 210 kOhm, about 59 nV per root hertz, reaches the tuning current as noise on vctrl
+   would, five times that of the loop filter's resistor. Above the bias low-passes it sets the ring's
+   free-running phase noise. Near 4.5 GHz the tuning nets give -75.6, -73.7 and -77.7 dBc/Hz at 1 MHz at tt,
+   ss and ff, against -85.4, -83.0 and -87.1 dBc/Hz from the stages' own thermal noise, and the two divider
+   resistors make 73 % of the shared nets' frequency noise at 1 MHz at tt (ring phase noise estimate,
+   schematic, bands 11, 13 and 10). The loop passes this noise above its bandwidth of about 5 MHz. A capacitor
+   from window_low to vss removes it, and 2.2 pF puts the corner at 340 kHz. The cell does not have it yet.
 
 Pull-off leakage at 125 C
    The pull-off devices sat on the filtered nodes, and at 125 C their leakage through 1.2 MOhm moved vbp by
