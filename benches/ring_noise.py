@@ -1,6 +1,7 @@
 """Ring phase noise"""
 
 import math
+import resource
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -36,10 +37,15 @@ FM_STEP_V = 2e-3
 # Stop the bias settling once a run moves its low-passes by less than this, about 0.02 % of the frequency
 BIAS_TOLERANCE_V = 0.5e-3
 FM_CURRENT_A = 2e-6
+DC_CURRENT_A = 5e-6
+# Let the steady-current check differ from the ISF's DC value by this share of its rms
+DC_TOLERANCE = 0.1
 FM_SKIP_EDGES = 3
 FM_PERIODS = 4
 FM_STEPS_A_CYCLE = 50
 GRID = 512
+# Newton's method and source stepping, without gmin steps or the transient operating point
+QUICK_OPERATING_POINT = "optran 1 0 1 0 0 0"
 START_S = 0.6e-9
 
 # Nets of the ring that every stage shares, and the diffusion nets that place a device in a group
@@ -351,6 +357,14 @@ def ring_phase_noise(blocks, band, vctrl, offsets_hz, name="ring_noise"):
     notes.append("The three stages are taken as alike: ph2 and ph3 see ph1's ISF a third of a cycle later, and "
                  "each stage's devices add their power to ph1's.")
 
+    # Check the ISF's DC value against a steady current into ph1
+    steady = measured_dc(ring, band, vctrl, period)
+    if abs(steady - summary["dc"]) > DC_TOLERANCE * summary["rms"]:
+        raise BenchError(f"a steady current into ph1 gives a DC value of {steady:+.4g} s/C against "
+                         f"{summary['dc']:+.4g} s/C from the ISF")
+    notes.append(f"A steady current of {DC_CURRENT_A * 1e6:g} uA of either sign into ph1 moved the frequency as a "
+                 f"DC value of {steady:+.4g} s/C would, against {summary['dc']:+.4g} s/C from the ISF.")
+
     # Measure the stages' own noise at the sampled phases
     groups = device_groups(blocks.netlist_text)
     stage = [(instance, device) for instance, device, group in groups if group == "stage"]
@@ -453,12 +467,16 @@ def kicked_run(ring, band, vctrl, period, reference, fall, name):
     the falling and the rising edge of ph1, before the plan has drifted.
     """
     vdd = ring.vdd
+
+    # Plan the larger kicks, then the single kicks across the cycle
     first = WARMUP_CYCLES + 2 * KICK_SPACING_CYCLES + 1
     cycles = [WARMUP_CYCLES + fall - LINEARITY_LEAD, WARMUP_CYCLES + KICK_SPACING_CYCLES + 1 - LINEARITY_LEAD]
     cycles += [first + KICK_SPACING_CYCLES * index + (index + 0.5) / KICKS for index in range(KICKS)]
     charges = [LINEARITY_SCALE * KICK_CHARGE_C, -LINEARITY_SCALE * KICK_CHARGE_C]
     charges += [KICK_CHARGE_C * (-1) ** index for index in range(KICKS)]
     times = reference + np.array(cycles) * period
+
+    # Run the kicked ring
     stop = times[-1] + (KICK_SPACING_CYCLES + 0.5) * period
     step = period / STEPS_A_CYCLE
     body = ring.ring_deck(loop.tuning_path(), band, f"{vctrl:.6f}") + [kick_current(times, charges)]
@@ -466,6 +484,8 @@ def kicked_run(ring, band, vctrl, period, reference, fall, name):
     ring.run(run_name, body, [f"tran {step:.4e} {stop:.4e} 0 {step:.4e}",
                               f"wrdata {run_name}.txt " + " ".join(f"v({phase})" for phase in PHASES)])
     table = spice.read_table(ring.folder / f"{run_name}.txt")
+
+    # Fit the lasting shift of every kick
     t, level = table["time"], vdd / 2
     edges = {}
     for phase in PHASES:
@@ -518,17 +538,28 @@ def held_body(ring, band, vctrl, voltages):
 
 
 def held_run(ring, name, body, control):
-    """Run a deck of the held ring on the Sparse solver, with gmin stepping allowed.
+    """Run a deck of the held ring on the Sparse solver, again with gmin stepping if its operating point fails.
 
-    KLU gives wrong noise, so the Sparse solver is named. The decks hold no flip-flop, and at ss and 125 C a
-    held point found no operating point by source stepping alone, so the gmin steps that the loop's decks
-    turn off are turned back on here.
+    KLU gives wrong noise, so the Sparse solver is named. At ss and 125 C some held points found no operating
+    point by source stepping, and the transient that ngspice then tries for an operating point took 40 s
+    before it failed too. The first attempt therefore leaves that transient out. The decks hold no flip-flop,
+    so the second attempt turns back on the gmin steps that the loop's decks turn off, which cost ten times
+    the iterations where Newton's method converges.
     """
+    deck = loop.assemble(name, body, [QUICK_OPERATING_POINT] + control, ring.header, ring.netlist,
+                         options="sparse")
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    try:
+        return ring.tally.add(spice.run(deck, ring.folder, name))
+    except spice.SimulationError as failure:
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+        ring.tally.add(spice.Run(name, "", cpu_s=cpu))
+        spice.progress(f"{failure}; running again with gmin stepping")
     deck = loop.assemble(name, body, control, ring.header, ring.netlist, options="sparse")
     if " gminsteps=0 " not in deck:
         raise BenchError("the deck's options no longer turn gmin stepping off as expected")
-    deck = deck.replace(" gminsteps=0 ", " ", 1)
-    return ring.tally.add(spice.run(deck, ring.folder, name))
+    return ring.tally.add(spice.run(deck.replace(" gminsteps=0 ", " ", 1), ring.folder, f"{name}_gmin"))
 
 
 def noise_control(output, name):
@@ -555,7 +586,6 @@ def net_sensitivities(ring, band, vctrl, running, period, voltages):
     them. One solve then separates a move that reaches another net.
     """
     instance = loop.instance_names()["ring"]
-    nets = [f"{instance}.{net}" for net in SHARED_NETS]
     injections = {net: [f"Imove_{net} 0 {instance}.{net} DC {FM_CURRENT_A:.4e}"] for net in ("vcp", "vcn")}
 
     # Find the DC moves of the injected currents
@@ -575,27 +605,51 @@ def net_sensitivities(ring, band, vctrl, running, period, voltages):
     for net in ("vbp", "vbn"):
         cases.append((net, {**running, f"{instance}.{net}": running[f"{instance}.{net}"] + FM_STEP_V}, []))
     cases += [(net, running, extra) for net, extra in injections.items()]
-    step = period / FM_STEPS_A_CYCLE
-    stop = (FM_SKIP_EDGES + FM_PERIODS + 1.5) * period * 1.05
     frequencies = []
     try:
         for label, start, extra in cases:
             ring.bias = [".ic " + " ".join(f"v({node})={value:.6f}" for node, value in start.items())]
-            run_name = f"fm_{label}"
-            body = ring.ring_deck(loop.tuning_path(), band, f"{vctrl:.6f}") + extra
-            ring.run(run_name, body, [f"tran {step:.4e} {stop:.4e} 0 {step:.4e}",
-                                      f"wrdata {run_name}.txt v(ph1) " + " ".join(f"v({net})" for net in nets)])
-            table = spice.read_table(ring.folder / f"{run_name}.txt")
-            rises = wave.crossings(table["time"], table["v(ph1)"], ring.vdd / 2, rising=True)[FM_SKIP_EDGES:]
-            if rises.size < FM_PERIODS + 1:
-                raise BenchError(f"{run_name}: {rises.size} rising edges after start-up, {FM_PERIODS + 1} needed")
-            frequencies.append(FM_PERIODS / (rises[FM_PERIODS] - rises[0]))
+            frequencies.append(timed_frequency(ring, band, vctrl, period, extra, f"fm_{label}"))
     finally:
         ring.bias = base
     for label, move in zip(SHARED_NETS, moves):
         if abs(move[SHARED_NETS.index(label)]) < 0.2e-3:
             raise BenchError(f"{label} moved by {move[SHARED_NETS.index(label)] * 1e3:.3f} mV, too little to measure")
     return sensitivities(moves, np.array(frequencies[1:]) - frequencies[0])
+
+
+def timed_frequency(ring, band, vctrl, period, extra, name):
+    """Frequency over FM_PERIODS periods after start-up, from a short run of the ring with extra lines."""
+    step = period / FM_STEPS_A_CYCLE
+    stop = (FM_SKIP_EDGES + FM_PERIODS + 1.5) * period * 1.05
+    body = ring.ring_deck(loop.tuning_path(), band, f"{vctrl:.6f}") + extra
+    ring.run(name, body, [f"tran {step:.4e} {stop:.4e} 0 {step:.4e}", f"wrdata {name}.txt v(ph1)"])
+    table = spice.read_table(ring.folder / f"{name}.txt")
+    rises = wave.crossings(table["time"], table["v(ph1)"], ring.vdd / 2, rising=True)[FM_SKIP_EDGES:]
+    if rises.size < FM_PERIODS + 1:
+        raise BenchError(f"{name}: {rises.size} rising edges after start-up, {FM_PERIODS + 1} needed")
+    return FM_PERIODS / (rises[FM_PERIODS] - rises[0])
+
+
+def measured_dc(ring, band, vctrl, period):
+    """The ISF's DC value from the frequency moves of a steady current into ph1 of either sign.
+
+    A steady current i into ph1 advances the phase by 2 pi f0 h i on average, so the frequency moves by
+    f0 times the DC value of h times i.
+    """
+    moves = {}
+    for sign, label in ((1, "plus"), (-1, "minus")):
+        current = sign * DC_CURRENT_A
+        moves[sign] = timed_frequency(ring, band, vctrl, period, [f"Isteady 0 ph1 DC {current:.4e}"],
+                                      f"dc_{label}")
+    return dc_from_frequencies(moves[1], moves[-1], DC_CURRENT_A)
+
+
+def dc_from_frequencies(plus, minus, current):
+    """DC value of the ISF (s/C) from the frequencies with a current of either sign into the node."""
+    if not (math.isfinite(plus) and math.isfinite(minus)) or min(plus, minus) <= 0 or current <= 0:
+        raise BenchError("the steady-current runs gave no positive frequencies")
+    return (plus - minus) / (2 * current * 0.5 * (plus + minus))
 
 
 def fm_noise(ring, band, vctrl, voltages, gains, groups, offsets):
@@ -605,11 +659,15 @@ def fm_noise(ring, band, vctrl, voltages, gains, groups, offsets):
     so the correlation between the nets is kept.
     """
     instance = loop.instance_names()["ring"]
-    probe = ["fm0"] + [f"fm{index + 1}" for index in range(len(SHARED_NETS) - 1)] + ["fm"]
+
+    # Chain one source a net in series up to the probe node
+    # The probe's ideal sources are measurement devices of the bench, not part of the ring, and load no net.
+    nodes = ["0"] + [f"probe{index}" for index in range(1, len(SHARED_NETS))] + ["fm"]
     body = held_body(ring, band, vctrl, voltages)
     for index, (net, gain) in enumerate(zip(SHARED_NETS, gains)):
-        low = "0" if index == 0 else probe[index]
-        body.append(f"Eprobe_{net} {probe[index + 1]} {low} {instance}.{net} 0 {gain:.6e}")
+        body.append(f"Eprobe_{net} {nodes[index + 1]} {nodes[index]} {instance}.{net} 0 {gain:.6e}")
+
+    # Run .noise on the probe and split its noise by group
     name = "fm_noise"
     held = [f"let held_{net} = v({instance}.{net})" for net in loop.BIAS_FILTERS]
     run = held_run(ring, name, body, ["op"] + held + [f"print held_{net}" for net in loop.BIAS_FILTERS]

@@ -211,6 +211,15 @@ def test_unordered_kicks_fail():
 
 # Frequency modulation by the shared nets
 
+def test_dc_value_from_a_steady_current():
+    # A DC value of -170 s/C and 5 uA move 4.5 GHz by -3.825 MHz
+    shift = 4.5e9 * -170 * 5e-6
+    assert ring_noise.dc_from_frequencies(4.5e9 + shift, 4.5e9 - shift, 5e-6) == pytest.approx(-170, rel=1e-9)
+    assert ring_noise.dc_from_frequencies(4.5e9 - shift, 4.5e9 + shift, 5e-6) == pytest.approx(170, rel=1e-9)
+    with pytest.raises(ring_noise.BenchError):
+        ring_noise.dc_from_frequencies(float("nan"), 4.5e9, 5e-6)
+
+
 def test_fm_of_a_known_voltage_noise():
     # 2 GHz/V on 10 nV/sqrt(Hz) gives S_f = 400 Hz^2/Hz, so S_phi = 400 / f^2
     gain, voltage = 2e9, 10e-9
