@@ -96,13 +96,17 @@ Bias noise bypassed the low-pass
    is small beside the margins of the band rows.
 
 Window divider noise
-   The first jitter estimate at tt gave 7.0 ps to 7.2 ps rms over the four ratios, 6.0 ps to 6.3 ps of it from
-   the tuning converter. The 700 kOhm and 300 kOhm divider that sets the window bottom at the replica's gate has
-   about 59 nV per root hertz of thermal noise, and the legs see it unfiltered, as they would a move of vctrl.
-   The divider is now 7 kOhm and 3 kOhm and draws 70 uA (49 uW). The converter's phase noise at 1 MHz fell
-   from -75.6 dBc/Hz to -85.6 dBc/Hz, level with the stage devices' -85.4 dBc/Hz (ring noise estimate at tt and
-   4.53 GHz, schematic). The band frequencies moved by 0.2 % or less (ring bench at tt at both temperature
-   ends).
+   The divider that biases the converter's replica (700 kOhm over 300 kOhm) carried no capacitor, so the
+   thermal noise of its 210 kOhm, about 59 nV per root hertz, reached the tuning current as noise on vctrl
+   would, five times that of the loop filter's resistor. Near 4.5 GHz the tuning nets gave -75.6, -73.7 and
+   -77.7 dBc/Hz at 1 MHz at tt, ss and ff, against -85.4, -83.0 and -87.1 dBc/Hz from the stages' own thermal
+   noise, and the two divider resistors made 73 % of the shared nets' frequency noise at 1 MHz at tt (ring
+   phase noise estimate, schematic, bands 11, 13 and 10). The loop passes this noise above its bandwidth, and
+   the first jitter estimate at tt gave 7.0 ps to 7.2 ps rms over the four ratios, 6.0 ps to 6.3 ps of it from
+   the converter. The divider is now 7 kOhm and 3 kOhm and draws 70 uA (49 uW), which spends power rather than
+   the 2.2 pF a capacitor on window_low would need for a 340 kHz corner. The converter's phase noise at 1 MHz
+   fell to -85.6 dBc/Hz at tt, level with the stage devices (ring noise estimate at tt and 4.53 GHz,
+   schematic), and the band frequencies moved by 0.2 % or less (ring bench at tt at both temperature ends).
 
 Pull-off leakage at 125 C
    The pull-off devices sat on the filtered nodes, and at 125 C their leakage through 1.2 MOhm moved vbp by
