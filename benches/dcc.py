@@ -1,0 +1,295 @@
+"""Duty-cycle corrector bench"""
+
+import math
+import re
+import sys
+
+import numpy as np
+
+import mismatch
+import spice
+import wave
+
+FREQUENCIES = (3.0e9, 4.5e9)
+DUTIES = (0.35, 0.65)
+SEEDS = range(1, 11)
+SEED_CELLS = ("dcc", "bias")
+REQUIRED_CELLS = ("dcc", "bias", "ringbuf")
+# Against 100 steps a period the spine duty moved by 0.009 % (nominal, 35 % at 4.5 GHz, tt)
+STEPS_PER_PERIOD = 50
+SOURCE_OHMS = 1000
+SPINE_LOAD = "50f"
+# Give the source 10 ps edges, about those of the ring buffer's own output, and let the buffer pair
+# shape them again, so ck_in carries the buffer's edges and its threshold errors.
+EDGE = 10e-12
+TRIAL_PERIODS = 8
+TRIAL_SKIP = 2
+INPUT_TOLERANCE = 0.002
+HOLD = 5e-9
+NOMINAL_SETTLE = 60e-9
+SEED_SETTLE = 20e-9
+WINDOW = 3e-9
+SETTLED = 0.0002
+EVEN = 0.1
+STATE_NODES = ("vc", "miller", "pair_out", "filter", "average", "vref")
+BIAS_LOADS = ("ib_cp", "ib_lim", "ib_ring")
+WIRES = ("ph1", "ph2", "ph3", "ck_div", "ck_dcc", "clk_spine", "ib_cp", "ib_lim", "ib_ring", "ib_dcc", "dcc_en")
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+class NotSettled(BenchError):
+    pass
+
+
+# Measure duty
+
+def window_duty(t, v, level, start, stop):
+    """Share of each whole period above level, over the periods that begin and end between start and stop."""
+    rises = wave.crossings(t, v, level, rising=True)
+    falls = wave.crossings(t, v, level, rising=False)
+    rises = rises[(rises >= start) & (rises <= stop)]
+    if rises.size < 2:
+        raise BenchError(f"only {rises.size} rising edges between {start * 1e9:.3f} and {stop * 1e9:.3f} ns")
+    periods = np.diff(rises)
+    if np.any(np.abs(periods - np.median(periods)) > EVEN * np.median(periods)):
+        raise BenchError(f"periods from {periods.min() * 1e12:.1f} to {periods.max() * 1e12:.1f} ps between "
+                         f"{start * 1e9:.3f} and {stop * 1e9:.3f} ns")
+    high = 0.0
+    for begin, end in zip(rises[:-1], rises[1:]):
+        inside = falls[(falls > begin) & (falls < end)]
+        if inside.size != 1:
+            raise BenchError(f"{inside.size} falling edges in the period from {begin * 1e9:.4f} ns")
+        high += inside[0] - begin
+    return float(high / (rises[-1] - rises[0]))
+
+
+def settled_duty(t, v, level, window, tolerance=SETTLED):
+    """Duty over the last window, after checking it against the window before."""
+    t = np.asarray(t, float)
+    if t.size < 2 or window <= 0 or t[-1] - t[0] < 2 * window:
+        raise BenchError("the run is shorter than two windows")
+    stop = t[-1]
+    early = window_duty(t, v, level, stop - 2 * window, stop - window)
+    late = window_duty(t, v, level, stop - window, stop)
+    if abs(late - early) > tolerance:
+        raise NotSettled(f"duty still moving: {100 * early:.3f} % then {100 * late:.3f} %")
+    return late
+
+
+def worst_cases(duties):
+    """Cases of the least and the greatest duty, from a dict of case to duty."""
+    if not duties:
+        raise BenchError("no case to pick the worst from")
+    for case, value in duties.items():
+        if not isinstance(value, (int, float, np.floating)) or not math.isfinite(value) or not 0 < value < 1:
+            raise BenchError(f"case {case} has duty {value!r}, not a share between 0 and 1")
+    return min(duties, key=duties.get), max(duties, key=duties.get)
+
+
+def source_width(period, duty, measured, wanted, edge=EDGE):
+    """Pulse width at the source that moves the duty at ck_in from measured to wanted."""
+    width = (duty - (measured - wanted)) * period - edge
+    if not 0 < width < period - 2 * edge:
+        raise BenchError(f"no pulse width gives {100 * wanted:.1f} % at ck_in")
+    return width
+
+
+def case_label(case):
+    seed, frequency, duty = case
+    return f"{'nominal' if seed is None else f'seed {seed}'}, {100 * duty:.0f} % at {frequency / 1e9:.1f} GHz"
+
+
+# Build the decks
+
+def defined_cells(netlist_text):
+    return {name.lower() for name in re.findall(r"^\s*\.subckt\s+(\S+)", netlist_text, re.I | re.M)}
+
+
+def check_cells(netlist_text):
+    missing = [name for name in REQUIRED_CELLS if name not in defined_cells(netlist_text)]
+    if missing:
+        raise BenchError(f"the netlist defines no {', '.join(missing)}")
+
+
+def seed_netlist(text, seed):
+    """The netlist with threshold offsets on every device of the corrector and the bias."""
+    text, offsets = mismatch.rewrite(text, seed, SEED_CELLS)
+    return text, len(offsets)
+
+
+def run_length(period, settle, window=WINDOW):
+    """Whole periods covering the settling time and two windows, so a run ends in the phase it began."""
+    return math.ceil((settle + 2 * window) / period - 1e-9) * period
+
+
+def deck(name, period, width, vdd, stop, header, netlist, hold=0.0, state=None, steps=STEPS_PER_PERIOD):
+    lines = [f"* Corrector bench, {name}", f".include {header}", f".include {netlist}"]
+    delay = (period - width - 2 * EDGE) / 2
+
+    # Supply and bias
+    lines += [f"Vdd vdd 0 {vdd}", "Vss vss 0 0", "Xbias ib_cp ib_lim ib_ring ib_dcc vdd vss bias"]
+    lines += [f"Nload_{net} {net} {net} vdd vdd pmos_lvt l=60n nfin=8 asej=9.6e-15 adej=9.6e-15 psej=7.04e-7 "
+              "pdej=7.04e-7" for net in BIAS_LOADS]
+
+    # Clock through the ring buffer
+    lines += [f"Vclock clock_source 0 PULSE(0 {vdd} {delay:.6e} {EDGE:.3e} {EDGE:.3e} {width:.6e} {period:.6e})",
+              f"Rclock clock_source ph2 {SOURCE_OHMS}",
+              f"Rtie_ph1 ph1 vss {SOURCE_OHMS}",
+              f"Rtie_ph3 ph3 vss {SOURCE_OHMS}",
+              "Xringbuf ph1 ph2 ph3 ck_div ck_dcc vdd vss ringbuf"]
+
+    # Corrector into the spine
+    lines.append("Xdcc ck_dcc dcc_en ib_dcc clk_spine vdd vss dcc")
+    if hold > 0:
+        lines.append(f"Vdcc_en dcc_en_source 0 PWL(0 0 {hold:.4e} 0 {hold + EDGE:.4e} {vdd})")
+        lines.append(f"Rdcc_en dcc_en_source dcc_en {SOURCE_OHMS}")
+    else:
+        lines.append(f"Rtie_dcc_en dcc_en vdd {SOURCE_OHMS}")
+    lines.append(f"Cspine clk_spine vss {SPINE_LOAD}")
+    lines += [f"Cw_{wire} {wire} vss {{0.5f*wire_scale}}" for wire in WIRES]
+
+    # Start the loop where an earlier run left it
+    if state:
+        lines.append(".ic " + " ".join(f"v(xdcc.{node})={value:.6f}" for node, value in sorted(state.items())))
+
+    step = period / steps
+    saved = " ".join(["v(clk_spine) v(ck_dcc)"] + [f"v(xdcc.{node})" for node in STATE_NODES])
+    lines += [".options method=trap", ".control", f"tran {step:.4e} {stop:.6e} 0 {step:.4e}",
+              f"wrdata {name}.txt {saved}", "rusage all", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def columns(table, names):
+    for name in names:
+        if name not in table:
+            raise BenchError(f"the simulation wrote no '{name}' column")
+    return [np.asarray(table[name], float) for name in names]
+
+
+def end_state(table):
+    """The corrector's slow nodes at the last point of a run."""
+    values = columns(table, [f"v(xdcc.{node})" for node in STATE_NODES])
+    return {node: float(column[-1]) for node, column in zip(STATE_NODES, values)}
+
+
+class Bench:
+    def __init__(self, header, netlist, folder, vdd, tally):
+        self.header, self.netlist, self.folder, self.vdd, self.tally = header, netlist, folder, vdd, tally
+        self.text = netlist.read_text()
+        check_cells(self.text)
+        self.level = vdd / 2
+        self.widths = {}
+        self.inputs = {}
+
+    def simulate(self, name, text):
+        self.tally.add(spice.run(text, self.folder, name))
+        return spice.read_table(self.folder / f"{name}.txt")
+
+    def source(self, frequency, duty):
+        """Source pulse width for which ck_in carries the wanted duty, from a short run of the driver."""
+        period = 1 / frequency
+        width = duty * period - EDGE
+        name = f"input_{frequency / 1e9:.1f}ghz_{100 * duty:.0f}"
+        table = self.simulate(name, deck(name, period, width, self.vdd, TRIAL_PERIODS * period, self.header,
+                                         self.netlist))
+        t, v = columns(table, ["time", "v(ck_dcc)"])
+        measured = window_duty(t, v, self.level, TRIAL_SKIP * period, t[-1])
+        corrected = source_width(period, duty, measured, duty)
+        spice.progress(f"{name}: ck_in {100 * measured:.3f} % from the plain pulse, width moved by "
+                       f"{(corrected - width) * 1e12:+.2f} ps")
+        return corrected
+
+    def case(self, name, frequency, duty, netlist, settle, hold=0.0, state=None, extend=True):
+        """Settled duty at the spine and at ck_in, and the end state, of one run.
+
+        A run that has not settled is continued once from its end state for the same length.
+        """
+        period = 1 / frequency
+        stop = run_length(period, settle)
+        text = deck(name, period, self.widths[(frequency, duty)], self.vdd, stop, self.header, netlist, hold, state)
+        table = self.simulate(name, text)
+        t, spine, clock = columns(table, ["time", "v(clk_spine)", "v(ck_dcc)"])
+        try:
+            duty_out = settled_duty(t, spine, self.level, WINDOW)
+            duty_in = window_duty(t, clock, self.level, t[-1] - WINDOW, t[-1])
+        except NotSettled as failure:
+            if not extend:
+                raise NotSettled(f"{name}: {failure}") from None
+            spice.progress(f"{name}: {failure}; continuing from its end state")
+            return self.case(f"{name}_more", frequency, duty, netlist, settle, state=end_state(table), extend=False)
+        except (BenchError, wave.WaveformError) as failure:
+            raise BenchError(f"{name}: {failure}") from None
+        if abs(duty_in - duty) > INPUT_TOLERANCE:
+            raise BenchError(f"{name}: ck_in carried {100 * duty_in:.3f} % against {100 * duty:.0f} %")
+        spice.progress(f"{name}: ck_in {100 * duty_in:.3f} %, clk_spine {100 * duty_out:.3f} %")
+        return duty_out, duty_in, end_state(table)
+
+    def run(self):
+        duties, inputs, states = {}, {}, {}
+        for frequency in FREQUENCIES:
+            for duty in DUTIES:
+                self.widths[(frequency, duty)] = self.source(frequency, duty)
+
+        # Settle the nominal corrector from dcc_en rising
+        for frequency in FREQUENCIES:
+            for duty in DUTIES:
+                name = f"nominal_{frequency / 1e9:.1f}ghz_{100 * duty:.0f}"
+                case = (None, frequency, duty)
+                duties[case], inputs[case], states[(frequency, duty)] = self.case(
+                    name, frequency, duty, self.netlist, NOMINAL_SETTLE + HOLD, hold=HOLD)
+
+        # Start every seed from the nominal end state
+        for seed in SEEDS:
+            text, devices = seed_netlist(self.text, seed)
+            path = self.folder / f"netlist_seed{seed:02d}.sp"
+            path.write_text(text)
+            for frequency in FREQUENCIES:
+                for duty in DUTIES:
+                    name = f"seed{seed:02d}_{frequency / 1e9:.1f}ghz_{100 * duty:.0f}"
+                    case = (seed, frequency, duty)
+                    duties[case], inputs[case], _ = self.case(name, frequency, duty, path, SEED_SETTLE,
+                                                              state=states[(frequency, duty)])
+            spice.progress(f"seed {seed}: {devices} devices offset, clk_spine " + ", ".join(
+                f"{100 * duties[(seed, f, d)]:.3f} %" for f in FREQUENCIES for d in DUTIES))
+
+        low, high = worst_cases(duties)
+        nominal = {case: value for case, value in duties.items() if case[0] is None}
+        spice.progress(f"least duty {100 * duties[low]:.3f} % ({case_label(low)}), greatest "
+                       f"{100 * duties[high]:.3f} % ({case_label(high)})")
+        lows = [value for case, value in inputs.items() if case[2] < 0.5]
+        highs = [value for case, value in inputs.items() if case[2] > 0.5]
+        return {
+            "duty_min_pct": 100 * duties[low],
+            "duty_max_pct": 100 * duties[high],
+            "nominal_duty_min_pct": 100 * min(nominal.values()),
+            "nominal_duty_max_pct": 100 * max(nominal.values()),
+            "seeds": len(SEEDS),
+            "sigma_one_fin_mv": mismatch.SIGMA_ONE_FIN * 1e3,
+            "input_low_max_pct": 100 * max(lows),
+            "input_high_min_pct": 100 * min(highs),
+        }
+
+
+def main():
+    tally = spice.Tally()
+    try:
+        vdd = spice.environment_float("SIGNOFF_VDD")
+        bench = Bench(spice.header(), spice.netlist(), spice.workdir(), vdd, tally)
+        figures = bench.run()
+    except (spice.SimulationError, BenchError, mismatch.MismatchError, wave.WaveformError) as failure:
+        spice.progress(f"corrector bench failed: {failure}")
+        return 1
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            spice.progress(f"corrector bench failed: {name} is not a number")
+            return 1
+        print(f"{name} = {value:.6g}")
+    tally.print_totals()
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,292 @@
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+import dcc
+import mismatch
+import spice
+import wave
+
+CASES = Path(__file__).resolve().parent / "cases"
+CELLS = Path(__file__).resolve().parent.parent / "cells"
+VDD = 0.7
+
+
+def clock(frequency, duty, cycles, points_per_cycle=200, edge=0.05, drift=0.0, vdd=VDD):
+    """Trapezoid clock whose high time at vdd/2 is duty of a period, moving by drift a cycle."""
+    t = np.linspace(0, cycles / frequency, cycles * points_per_cycle + 1)
+    share = duty + drift * t * frequency
+    phase = (t * frequency + edge / 2) % 1 - edge / 2
+    rise = (phase + edge / 2) / edge
+    fall = (share + edge / 2 - phase) / edge
+    return t, vdd * np.clip(np.minimum(rise, fall), 0, 1)
+
+
+# Measure duty over a window
+
+@pytest.mark.parametrize("duty", [0.40, 0.60])
+def test_window_duty_of_known_clock(duty):
+    t, v = clock(3.0e9, duty, 30)
+    assert dcc.window_duty(t, v, VDD / 2, 2e-9, t[-1]) == pytest.approx(duty, abs=1e-4)
+
+
+def test_window_duty_tells_a_swapped_edge():
+    # The inverted clock is high where the original is low
+    t, v = clock(4.5e9, 0.40, 30)
+    assert dcc.window_duty(t, VDD - v, VDD / 2, 1e-9, t[-1]) == pytest.approx(0.60, abs=1e-4)
+
+
+def test_window_duty_does_not_halve_or_double():
+    t, v = clock(4.5e9, 0.30, 40)
+    measured = dcc.window_duty(t, v, VDD / 2, 1e-9, t[-1])
+    assert measured == pytest.approx(0.30, abs=1e-4)
+    assert measured != pytest.approx(0.15, abs=0.05)
+    assert measured != pytest.approx(0.60, abs=0.05)
+
+
+def test_window_duty_reads_only_its_window():
+    # 40 % for 20 cycles, then 60 %
+    first_t, first_v = clock(3.0e9, 0.40, 20)
+    second_t, second_v = clock(3.0e9, 0.60, 20)
+    t = np.concatenate((first_t, first_t[-1] + second_t[1:]))
+    v = np.concatenate((first_v, second_v[1:]))
+    middle = first_t[-1]
+    assert dcc.window_duty(t, v, VDD / 2, 0.5e-9, middle) == pytest.approx(0.40, abs=1e-4)
+    assert dcc.window_duty(t, v, VDD / 2, middle + 0.1e-9, t[-1]) == pytest.approx(0.60, abs=1e-4)
+
+
+def test_window_without_edges_fails():
+    t = np.linspace(0, 10e-9, 2001)
+    with pytest.raises(dcc.BenchError):
+        dcc.window_duty(t, np.full_like(t, VDD), VDD / 2, 0, t[-1])
+    t, v = clock(3.0e9, 0.5, 30)
+    with pytest.raises(dcc.BenchError):
+        dcc.window_duty(t, v, VDD / 2, 2.1e-9, 2.2e-9)
+
+
+def test_period_with_a_glitch_fails():
+    t, v = clock(3.0e9, 0.5, 30)
+    v = v.copy()
+    # Pull the clock low for 1 % of a period in the middle of its 16th high phase
+    middle = np.nonzero(np.abs(t - 15.25 / 3.0e9) < 0.005 / 3.0e9)[0]
+    v[middle] = 0.0
+    with pytest.raises(dcc.BenchError):
+        dcc.window_duty(t, v, VDD / 2, 2e-9, t[-1])
+
+
+def test_garbled_waveform_fails():
+    t, v = clock(3.0e9, 0.5, 30)
+    v = v.copy()
+    v[900] = np.nan
+    with pytest.raises(wave.WaveformError):
+        dcc.window_duty(t, v, VDD / 2, 0, t[-1])
+
+
+# Check settling
+
+@pytest.mark.parametrize("duty", [0.40, 0.60])
+def test_settled_duty_is_the_last_window(duty):
+    t, v = clock(4.5e9, duty, 60)
+    assert dcc.settled_duty(t, v, VDD / 2, 3e-9) == pytest.approx(duty, abs=1e-4)
+
+
+@pytest.mark.parametrize("drift", [1e-3, -1e-3])
+def test_drifting_duty_is_not_settled(drift):
+    # 0.1 % a cycle moves the duty by about 1.3 % from one 3 ns window to the next at 4.5 GHz
+    t, v = clock(4.5e9, 0.45, 60, drift=drift)
+    with pytest.raises(dcc.NotSettled):
+        dcc.settled_duty(t, v, VDD / 2, 3e-9)
+
+
+def test_slow_drift_within_the_bound_settles():
+    # 0.001 % a cycle moves it by 0.014 %, under the 0.02 % bound
+    t, v = clock(4.5e9, 0.45, 60, drift=1e-5)
+    late = 0.45 + 1e-5 * 60
+    assert dcc.settled_duty(t, v, VDD / 2, 3e-9) == pytest.approx(late - 1e-5 * 6.75, abs=2e-4)
+
+
+def test_run_shorter_than_two_windows_fails():
+    t, v = clock(4.5e9, 0.5, 20)
+    with pytest.raises(dcc.BenchError):
+        dcc.settled_duty(t, v, VDD / 2, 3e-9)
+    with pytest.raises(dcc.BenchError):
+        dcc.settled_duty(t[:1], v[:1], VDD / 2, 3e-9)
+
+
+# Pick the worst cases
+
+def test_worst_cases_of_known_duties():
+    duties = {(None, 3.0e9, 0.35): 0.4998, (1, 3.0e9, 0.65): 0.4921, (2, 4.5e9, 0.35): 0.5063,
+              (3, 4.5e9, 0.65): 0.5010}
+    assert dcc.worst_cases(duties) == ((1, 3.0e9, 0.65), (2, 4.5e9, 0.35))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_cases_in_both_orders(order):
+    items = [((1, 3.0e9, 0.35), 0.5012), ((2, 4.5e9, 0.65), 0.4870), ((3, 3.0e9, 0.65), 0.5140),
+             ((4, 4.5e9, 0.35), 0.4990)][::order]
+    low, high = dcc.worst_cases(dict(items))
+    assert low == (2, 4.5e9, 0.65)
+    assert high == (3, 3.0e9, 0.65)
+
+
+def test_worst_cases_keep_a_worse_nominal():
+    duties = {(None, 4.5e9, 0.65): 0.4790, (1, 4.5e9, 0.65): 0.4950, (2, 4.5e9, 0.65): 0.5050,
+              (None, 3.0e9, 0.35): 0.5230}
+    assert dcc.worst_cases(duties) == ((None, 4.5e9, 0.65), (None, 3.0e9, 0.35))
+
+
+def test_worst_cases_of_nothing_fail():
+    with pytest.raises(dcc.BenchError):
+        dcc.worst_cases({})
+
+
+@pytest.mark.parametrize("bad", [np.nan, np.inf, 0.0, 1.0, 50.0, -0.5, "0.5", None])
+def test_worst_cases_with_a_garbled_duty_fail(bad):
+    with pytest.raises(dcc.BenchError):
+        dcc.worst_cases({(None, 3.0e9, 0.35): 0.5, (1, 3.0e9, 0.35): bad})
+
+
+def test_case_labels():
+    assert dcc.case_label((None, 3.0e9, 0.35)) == "nominal, 35 % at 3.0 GHz"
+    assert dcc.case_label((7, 4.5e9, 0.65)) == "seed 7, 65 % at 4.5 GHz"
+
+
+# Size the source and the runs
+
+def test_source_width_of_known_error():
+    # ck_in read 0.2 % high at 3 GHz: (0.35 - 0.002) of 333.3 ps less the 10 ps edge
+    width = dcc.source_width(1 / 3.0e9, 0.35, 0.352, 0.35)
+    assert width == pytest.approx(0.348 / 3.0e9 - 10e-12, rel=1e-9)
+    assert width == pytest.approx(106.0e-12, abs=0.01e-12)
+
+
+def test_source_width_moves_against_the_error():
+    plain = dcc.source_width(1 / 4.5e9, 0.65, 0.65, 0.65)
+    assert plain == pytest.approx(0.65 / 4.5e9 - 10e-12)
+    assert dcc.source_width(1 / 4.5e9, 0.65, 0.655, 0.65) < plain
+    assert dcc.source_width(1 / 4.5e9, 0.65, 0.645, 0.65) > plain
+
+
+@pytest.mark.parametrize("measured", [0.99, -0.40])
+def test_source_width_out_of_reach_fails(measured):
+    with pytest.raises(dcc.BenchError):
+        dcc.source_width(1 / 4.5e9, 0.35, measured, 0.35)
+
+
+def test_run_length_is_whole_periods():
+    period = 1 / 3.5e9
+    stop = dcc.run_length(period, 20e-9, window=3e-9)
+    assert stop / period == pytest.approx(round(stop / period), abs=1e-9)
+    # 26 ns is 91 periods of 3.5 GHz, so the run takes 91
+    assert stop == pytest.approx(91 * period)
+    assert dcc.run_length(period, 20.1e-9, window=3e-9) == pytest.approx(92 * period)
+    # 26 ns is exactly 78 periods of 3 GHz
+    assert dcc.run_length(1 / 3.0e9, 20e-9, window=3e-9) == pytest.approx(78 / 3.0e9)
+
+
+# Read the tables
+
+def test_truncated_table_fails():
+    with pytest.raises(spice.SimulationError):
+        spice.read_table(CASES / "dcc_run_truncated.txt")
+
+
+def test_garbled_table_fails():
+    with pytest.raises(spice.SimulationError):
+        spice.read_table(CASES / "dcc_run_garbled.txt")
+
+
+def test_missing_column_fails():
+    t, v = clock(3.0e9, 0.5, 10)
+    with pytest.raises(dcc.BenchError):
+        dcc.columns({"time": t, "v(ck_dcc)": v}, ["time", "v(clk_spine)"])
+    with pytest.raises(dcc.BenchError):
+        dcc.end_state({"time": t, "v(xdcc.vc)": v})
+
+
+def test_end_state_takes_the_last_point():
+    table = {f"v(xdcc.{node})": np.array([0.1, 0.2, 0.3 + index / 100]) for index, node in enumerate(dcc.STATE_NODES)}
+    state = dcc.end_state(table)
+    assert set(state) == set(dcc.STATE_NODES)
+    assert state["vc"] == pytest.approx(0.30)
+    assert state[dcc.STATE_NODES[-1]] == pytest.approx(0.30 + (len(dcc.STATE_NODES) - 1) / 100)
+
+
+# Offset the corrector and the bias
+
+def offsets_by_device(text):
+    found, cell = {}, None
+    for line in text.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            cell = words[1]
+        elif words[0].startswith("N"):
+            found[f"{cell}.{words[0].lower()}"] = (float(line.split("delvtrand=")[1].split()[0])
+                                                  if "delvtrand=" in line else None)
+    return found
+
+
+def test_seed_netlist_offsets_corrector_and_bias_only():
+    text, devices = dcc.seed_netlist((CASES / "dcc_seed_netlist.sp").read_text(), 4)
+    found = offsets_by_device(text)
+    assert devices == 4
+    assert found["ringbuf.nsecond_n2"] is None
+    assert found["dcc.nin_average"] == pytest.approx(mismatch.offset(4, "dcc.nin_average", 96), rel=1e-5)
+    assert found["dcc.nstarve1"] == pytest.approx(mismatch.offset(4, "dcc.nstarve1", 1), rel=1e-5)
+    assert found["dcc.npush6"] == pytest.approx(mismatch.offset(4, "dcc.npush6", 56), rel=1e-5)
+    assert found["bias.nmirror_dcc"] == pytest.approx(mismatch.offset(4, "bias.nmirror_dcc", 256), rel=1e-5)
+    assert "$ pair device" in text
+
+
+def test_seed_netlist_of_the_cells_offsets_every_device():
+    source = "".join((CELLS / f"{cell}.sp").read_text() for cell in dcc.REQUIRED_CELLS)
+    text, devices = dcc.seed_netlist(source, 1)
+    found = offsets_by_device(text)
+    expected = [name for name in found if name.split(".")[0] in dcc.SEED_CELLS]
+    assert devices == len(expected) > 40
+    assert all(found[name] is not None for name in expected)
+    assert all(value is None for name, value in found.items() if name.startswith("ringbuf."))
+
+
+def test_seed_netlist_without_the_bias_fails():
+    source = (CASES / "dcc_seed_netlist.sp").read_text()
+    with pytest.raises(mismatch.MismatchError):
+        dcc.seed_netlist(source[:source.index(".subckt bias")], 1)
+
+
+# Build the deck
+
+def test_netlist_without_the_buffer_fails():
+    with pytest.raises(dcc.BenchError):
+        dcc.check_cells(".subckt dcc a\n.ends\n.subckt bias b\n.ends\n")
+    dcc.check_cells(".subckt dcc a\n.ends\n.SUBCKT bias b\n.ends\n.subckt ringbuf c\n.ends\n")
+
+
+def test_deck_drives_ck_in_through_the_buffer(tmp_path):
+    period = 1 / 3.0e9
+    text = dcc.deck("nominal_3.0ghz_35", period, 0.35 * period - 10e-12, 0.665, 80e-9, tmp_path / "h.sp",
+                    tmp_path / "n.sp", hold=5e-9)
+    assert "Rclock clock_source ph2 1000" in text
+    assert "Xringbuf ph1 ph2 ph3 ck_div ck_dcc vdd vss ringbuf" in text
+    assert "Xdcc ck_dcc dcc_en ib_dcc clk_spine vdd vss dcc" in text
+    assert "Cspine clk_spine vss 50f" in text
+    assert "Cw_clk_spine clk_spine vss {0.5f*wire_scale}" in text
+    assert "PWL(0 0 5.0000e-09 0 5.0100e-09 0.665)" in text
+    assert "PULSE(0 0.665 " in text and " 1.066667e-10 3.333333e-10)" in text
+    assert ".ic" not in text
+    assert "tran 6.6667e-12 8.000000e-08 0 6.6667e-12" in text
+    assert text.rstrip().endswith(".end")
+
+
+def test_deck_starts_from_a_state(tmp_path):
+    period = 1 / 4.5e9
+    text = dcc.deck("seed03_4.5ghz_65", period, 0.65 * period - 10e-12, 0.7, 34e-9, tmp_path / "h.sp",
+                    tmp_path / "netlist_seed03.sp", state={"vc": 0.2855, "pair_out": 0.2})
+    assert ".ic v(xdcc.pair_out)=0.200000 v(xdcc.vc)=0.285500" in text
+    assert "Rtie_dcc_en dcc_en vdd 1000" in text
+    assert f".include {tmp_path / 'netlist_seed03.sp'}" in text
+    assert "wrdata seed03_4.5ghz_65.txt v(clk_spine) v(ck_dcc) v(xdcc.vc)" in text
