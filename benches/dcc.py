@@ -26,10 +26,12 @@ TRIAL_PERIODS = 8
 TRIAL_SKIP = 2
 INPUT_TOLERANCE = 0.002
 HOLD = 5e-9
-NOMINAL_SETTLE = 60e-9
+NOMINAL_SETTLE = 50e-9
 SEED_SETTLE = 20e-9
-WINDOW = 3e-9
-SETTLED = 0.0002
+GUIDED_SETTLE = 8e-9
+WINDOW = 2e-9
+WINDOWS = 3
+SETTLED = 0.0005
 EVEN = 0.1
 STATE_NODES = ("vc", "miller", "pair_out", "filter", "average", "vref")
 BIAS_LOADS = ("ib_cp", "ib_lim", "ib_ring")
@@ -66,17 +68,20 @@ def window_duty(t, v, level, start, stop):
     return float(high / (rises[-1] - rises[0]))
 
 
-def settled_duty(t, v, level, window, tolerance=SETTLED):
-    """Duty over the last window, after checking it against the window before."""
+def settled_duty(t, v, level, window, windows=WINDOWS, tolerance=SETTLED):
+    """Duty over the last window, once the last few windows agree within tolerance.
+
+    Three windows are compared, not two, because two windows at the turn of a ringing loop agree while the
+    duty is still on its way.
+    """
     t = np.asarray(t, float)
-    if t.size < 2 or window <= 0 or t[-1] - t[0] < 2 * window:
-        raise BenchError("the run is shorter than two windows")
-    stop = t[-1]
-    early = window_duty(t, v, level, stop - 2 * window, stop - window)
-    late = window_duty(t, v, level, stop - window, stop)
-    if abs(late - early) > tolerance:
-        raise NotSettled(f"duty still moving: {100 * early:.3f} % then {100 * late:.3f} %")
-    return late
+    if t.size < 2 or window <= 0 or windows < 2 or t[-1] - t[0] < windows * window:
+        raise BenchError(f"the run is shorter than {windows} windows")
+    ends = t[-1] - window * np.arange(windows, -1, -1)
+    duties = [window_duty(t, v, level, start, stop) for start, stop in zip(ends[:-1], ends[1:])]
+    if max(duties) - min(duties) > tolerance:
+        raise NotSettled("duty still moving: " + ", ".join(f"{100 * duty:.3f} %" for duty in duties))
+    return duties[-1]
 
 
 def worst_cases(duties):
@@ -89,12 +94,28 @@ def worst_cases(duties):
     return min(duties, key=duties.get), max(duties, key=duties.get)
 
 
-def source_width(period, duty, measured, wanted, edge=EDGE):
-    """Pulse width at the source that moves the duty at ck_in from measured to wanted."""
-    width = (duty - (measured - wanted)) * period - edge
-    if not 0 < width < period - 2 * edge:
-        raise BenchError(f"no pulse width gives {100 * wanted:.1f} % at ck_in")
-    return width
+def source_high(period, high, measured, wanted, edge=EDGE):
+    """High time at the source that moves the duty at ck_in from measured to wanted."""
+    corrected = high - (measured - wanted) * period
+    if not 2 * edge < corrected < period - 2 * edge:
+        raise BenchError(f"no source pulse gives {100 * wanted:.1f} % at ck_in")
+    return corrected
+
+
+def source(period, high, vdd, edge=EDGE):
+    """PULSE card whose high time at half swing is high, starting near the end of its longer phase.
+
+    Every run begins and ends one source edge before the longer phase ends. The buffers and the corrector
+    have then settled to the level of that phase, as the operating point puts them, and a run started from
+    the end state of another begins without a kick.
+    """
+    if not 2 * edge < high < period - 2 * edge:
+        raise BenchError(f"high time {high * 1e12:.2f} ps does not fit a period of {period * 1e12:.2f} ps")
+    if high <= period / 2:
+        first, second, width = 0, vdd, high - edge
+    else:
+        first, second, width = vdd, 0, period - high - edge
+    return f"PULSE({first} {second} {edge:.3e} {edge:.3e} {edge:.3e} {width:.6e} {period:.6e})"
 
 
 def case_label(case):
@@ -120,14 +141,13 @@ def seed_netlist(text, seed):
     return text, len(offsets)
 
 
-def run_length(period, settle, window=WINDOW):
-    """Whole periods covering the settling time and two windows, so a run ends in the phase it began."""
-    return math.ceil((settle + 2 * window) / period - 1e-9) * period
+def run_length(period, settle, window=WINDOW, windows=WINDOWS):
+    """Whole periods covering the settling time and the windows, so a run ends in the phase it began."""
+    return math.ceil((settle + windows * window) / period - 1e-9) * period
 
 
-def deck(name, period, width, vdd, stop, header, netlist, hold=0.0, state=None, steps=STEPS_PER_PERIOD):
+def deck(name, period, high, vdd, stop, header, netlist, hold=0.0, state=None, steps=STEPS_PER_PERIOD):
     lines = [f"* Corrector bench, {name}", f".include {header}", f".include {netlist}"]
-    delay = (period - width - 2 * EDGE) / 2
 
     # Supply and bias
     lines += [f"Vdd vdd 0 {vdd}", "Vss vss 0 0", "Xbias ib_cp ib_lim ib_ring ib_dcc vdd vss bias"]
@@ -135,7 +155,7 @@ def deck(name, period, width, vdd, stop, header, netlist, hold=0.0, state=None, 
               "pdej=7.04e-7" for net in BIAS_LOADS]
 
     # Clock through the ring buffer
-    lines += [f"Vclock clock_source 0 PULSE(0 {vdd} {delay:.6e} {EDGE:.3e} {EDGE:.3e} {width:.6e} {period:.6e})",
+    lines += [f"Vclock clock_source 0 {source(period, high, vdd)}",
               f"Rclock clock_source ph2 {SOURCE_OHMS}",
               f"Rtie_ph1 ph1 vss {SOURCE_OHMS}",
               f"Rtie_ph3 ph3 vss {SOURCE_OHMS}",
@@ -169,6 +189,13 @@ def columns(table, names):
     return [np.asarray(table[name], float) for name in names]
 
 
+def shifted(base, reference, moved):
+    """base moved node by node as far as moved lies from reference."""
+    if not set(base) == set(reference) == set(moved):
+        raise BenchError("the states hold different nodes")
+    return {node: base[node] + moved[node] - reference[node] for node in base}
+
+
 def end_state(table):
     """The corrector's slow nodes at the last point of a run."""
     values = columns(table, [f"v(xdcc.{node})" for node in STATE_NODES])
@@ -181,7 +208,7 @@ class Bench:
         self.text = netlist.read_text()
         check_cells(self.text)
         self.level = vdd / 2
-        self.widths = {}
+        self.highs = {}
         self.inputs = {}
 
     def simulate(self, name, text):
@@ -189,17 +216,17 @@ class Bench:
         return spice.read_table(self.folder / f"{name}.txt")
 
     def source(self, frequency, duty):
-        """Source pulse width for which ck_in carries the wanted duty, from a short run of the driver."""
+        """Source high time for which ck_in carries the wanted duty, from a short run of the driver."""
         period = 1 / frequency
-        width = duty * period - EDGE
+        high = duty * period
         name = f"input_{frequency / 1e9:.1f}ghz_{100 * duty:.0f}"
-        table = self.simulate(name, deck(name, period, width, self.vdd, TRIAL_PERIODS * period, self.header,
+        table = self.simulate(name, deck(name, period, high, self.vdd, TRIAL_PERIODS * period, self.header,
                                          self.netlist))
         t, v = columns(table, ["time", "v(ck_dcc)"])
         measured = window_duty(t, v, self.level, TRIAL_SKIP * period, t[-1])
-        corrected = source_width(period, duty, measured, duty)
-        spice.progress(f"{name}: ck_in {100 * measured:.3f} % from the plain pulse, width moved by "
-                       f"{(corrected - width) * 1e12:+.2f} ps")
+        corrected = source_high(period, high, measured, duty)
+        spice.progress(f"{name}: ck_in {100 * measured:.3f} % from the plain pulse, high time moved by "
+                       f"{(corrected - high) * 1e12:+.2f} ps")
         return corrected
 
     def case(self, name, frequency, duty, netlist, settle, hold=0.0, state=None, extend=True):
@@ -209,7 +236,7 @@ class Bench:
         """
         period = 1 / frequency
         stop = run_length(period, settle)
-        text = deck(name, period, self.widths[(frequency, duty)], self.vdd, stop, self.header, netlist, hold, state)
+        text = deck(name, period, self.highs[(frequency, duty)], self.vdd, stop, self.header, netlist, hold, state)
         table = self.simulate(name, text)
         t, spine, clock = columns(table, ["time", "v(clk_spine)", "v(ck_dcc)"])
         try:
@@ -231,7 +258,7 @@ class Bench:
         duties, inputs, states = {}, {}, {}
         for frequency in FREQUENCIES:
             for duty in DUTIES:
-                self.widths[(frequency, duty)] = self.source(frequency, duty)
+                self.highs[(frequency, duty)] = self.source(frequency, duty)
 
         # Settle the nominal corrector from dcc_en rising
         for frequency in FREQUENCIES:
@@ -241,17 +268,24 @@ class Bench:
                 duties[case], inputs[case], states[(frequency, duty)] = self.case(
                     name, frequency, duty, self.netlist, NOMINAL_SETTLE + HOLD, hold=HOLD)
 
-        # Start every seed from the nominal end state
+        # Start each seed at the first frequency from the nominal end state
+        # A seed moves the corrector's state by about the same amount at either frequency, so the run at
+        # the second frequency starts from its nominal state moved by what the seed did at the first.
+        first, second = FREQUENCIES
         for seed in SEEDS:
             text, devices = seed_netlist(self.text, seed)
             path = self.folder / f"netlist_seed{seed:02d}.sp"
             path.write_text(text)
-            for frequency in FREQUENCIES:
-                for duty in DUTIES:
-                    name = f"seed{seed:02d}_{frequency / 1e9:.1f}ghz_{100 * duty:.0f}"
-                    case = (seed, frequency, duty)
-                    duties[case], inputs[case], _ = self.case(name, frequency, duty, path, SEED_SETTLE,
-                                                              state=states[(frequency, duty)])
+            for duty in DUTIES:
+                name = f"seed{seed:02d}_{first / 1e9:.1f}ghz_{100 * duty:.0f}"
+                case = (seed, first, duty)
+                duties[case], inputs[case], moved = self.case(name, first, duty, path, SEED_SETTLE,
+                                                              state=states[(first, duty)])
+
+                name = f"seed{seed:02d}_{second / 1e9:.1f}ghz_{100 * duty:.0f}"
+                case = (seed, second, duty)
+                guess = shifted(states[(second, duty)], states[(first, duty)], moved)
+                duties[case], inputs[case], _ = self.case(name, second, duty, path, GUIDED_SETTLE, state=guess)
             spice.progress(f"seed {seed}: {devices} devices offset, clk_spine " + ", ".join(
                 f"{100 * duties[(seed, f, d)]:.3f} %" for f in FREQUENCIES for d in DUTIES))
 

@@ -100,13 +100,25 @@ def test_drifting_duty_is_not_settled(drift):
 
 
 def test_slow_drift_within_the_bound_settles():
-    # 0.001 % a cycle moves it by 0.014 %, under the 0.02 % bound
+    # 0.001 % a cycle moves it by 0.027 % over three 3 ns windows, under the 0.05 % bound
     t, v = clock(4.5e9, 0.45, 60, drift=1e-5)
     late = 0.45 + 1e-5 * 60
     assert dcc.settled_duty(t, v, VDD / 2, 3e-9) == pytest.approx(late - 1e-5 * 6.75, abs=2e-4)
 
 
-def test_run_shorter_than_two_windows_fails():
+def test_duty_still_only_over_two_windows_is_not_settled():
+    # 49 % for 14 cycles (3.1 ns), then 50 % for the last 27 (6 ns), as at the turn of a ringing loop
+    pieces = [clock(4.5e9, duty, cycles) for duty, cycles in ((0.50, 30), (0.49, 14), (0.50, 27))]
+    t, v = pieces[0]
+    for piece_t, piece_v in pieces[1:]:
+        t = np.concatenate((t, t[-1] + piece_t[1:]))
+        v = np.concatenate((v, piece_v[1:]))
+    assert dcc.settled_duty(t, v, VDD / 2, 3e-9, windows=2) == pytest.approx(0.50, abs=1e-4)
+    with pytest.raises(dcc.NotSettled):
+        dcc.settled_duty(t, v, VDD / 2, 3e-9)
+
+
+def test_run_shorter_than_its_windows_fails():
     t, v = clock(4.5e9, 0.5, 20)
     with pytest.raises(dcc.BenchError):
         dcc.settled_duty(t, v, VDD / 2, 3e-9)
@@ -155,35 +167,63 @@ def test_case_labels():
 
 # Size the source and the runs
 
-def test_source_width_of_known_error():
-    # ck_in read 0.2 % high at 3 GHz: (0.35 - 0.002) of 333.3 ps less the 10 ps edge
-    width = dcc.source_width(1 / 3.0e9, 0.35, 0.352, 0.35)
-    assert width == pytest.approx(0.348 / 3.0e9 - 10e-12, rel=1e-9)
-    assert width == pytest.approx(106.0e-12, abs=0.01e-12)
+def test_source_high_of_known_error():
+    # ck_in read 0.2 % high at 3 GHz, so the source's 116.67 ps loses 0.667 ps
+    high = dcc.source_high(1 / 3.0e9, 0.35 / 3.0e9, 0.352, 0.35)
+    assert high == pytest.approx(0.348 / 3.0e9, rel=1e-9)
+    assert high == pytest.approx(116.0e-12, abs=0.01e-12)
 
 
-def test_source_width_moves_against_the_error():
-    plain = dcc.source_width(1 / 4.5e9, 0.65, 0.65, 0.65)
-    assert plain == pytest.approx(0.65 / 4.5e9 - 10e-12)
-    assert dcc.source_width(1 / 4.5e9, 0.65, 0.655, 0.65) < plain
-    assert dcc.source_width(1 / 4.5e9, 0.65, 0.645, 0.65) > plain
+def test_source_high_moves_against_the_error():
+    plain = 0.65 / 4.5e9
+    assert dcc.source_high(1 / 4.5e9, plain, 0.65, 0.65) == pytest.approx(plain)
+    assert dcc.source_high(1 / 4.5e9, plain, 0.655, 0.65) < plain
+    assert dcc.source_high(1 / 4.5e9, plain, 0.645, 0.65) > plain
 
 
 @pytest.mark.parametrize("measured", [0.99, -0.40])
-def test_source_width_out_of_reach_fails(measured):
+def test_source_high_out_of_reach_fails(measured):
     with pytest.raises(dcc.BenchError):
-        dcc.source_width(1 / 4.5e9, 0.35, measured, 0.35)
+        dcc.source_high(1 / 4.5e9, 0.35 / 4.5e9, measured, 0.35)
+
+
+def pulse_duty(card, vdd):
+    """High share at half swing of a PULSE card, from its own numbers."""
+    first, second, delay, rise, fall, width, period = (float(word) for word in card[6:-1].split())
+    assert rise == fall
+    held = (width + rise) / period
+    return held if second == vdd else 1 - held
+
+
+@pytest.mark.parametrize("duty", [0.35, 0.65])
+def test_source_gives_its_high_time(duty):
+    period = 1 / 4.5e9
+    card = dcc.source(period, duty * period, 0.7)
+    assert pulse_duty(card, 0.7) == pytest.approx(duty, rel=1e-6)
+
+
+def test_source_starts_in_its_longer_phase():
+    period = 1 / 3.0e9
+    assert dcc.source(period, 0.35 * period, 0.7).startswith("PULSE(0 0.7 1.000e-11 ")
+    assert dcc.source(period, 0.65 * period, 0.7).startswith("PULSE(0.7 0 1.000e-11 ")
+
+
+@pytest.mark.parametrize("high", [0.0, 15e-12, 210e-12, 222.3e-12])
+def test_source_without_room_for_its_edges_fails(high):
+    with pytest.raises(dcc.BenchError):
+        dcc.source(1 / 4.5e9, high, 0.7)
 
 
 def test_run_length_is_whole_periods():
     period = 1 / 3.5e9
-    stop = dcc.run_length(period, 20e-9, window=3e-9)
+    stop = dcc.run_length(period, 17e-9, window=3e-9)
     assert stop / period == pytest.approx(round(stop / period), abs=1e-9)
-    # 26 ns is 91 periods of 3.5 GHz, so the run takes 91
+    # 17 ns and three 3 ns windows are 91 periods of 3.5 GHz
     assert stop == pytest.approx(91 * period)
-    assert dcc.run_length(period, 20.1e-9, window=3e-9) == pytest.approx(92 * period)
-    # 26 ns is exactly 78 periods of 3 GHz
-    assert dcc.run_length(1 / 3.0e9, 20e-9, window=3e-9) == pytest.approx(78 / 3.0e9)
+    assert dcc.run_length(period, 17.1e-9, window=3e-9) == pytest.approx(92 * period)
+    assert dcc.run_length(period, 20e-9, window=3e-9, windows=2) == pytest.approx(91 * period)
+    # and exactly 78 periods of 3 GHz
+    assert dcc.run_length(1 / 3.0e9, 17e-9, window=3e-9) == pytest.approx(78 / 3.0e9)
 
 
 # Read the tables
@@ -268,7 +308,7 @@ def test_netlist_without_the_buffer_fails():
 
 def test_deck_drives_ck_in_through_the_buffer(tmp_path):
     period = 1 / 3.0e9
-    text = dcc.deck("nominal_3.0ghz_35", period, 0.35 * period - 10e-12, 0.665, 80e-9, tmp_path / "h.sp",
+    text = dcc.deck("nominal_3.0ghz_35", period, 0.35 * period, 0.665, 80e-9, tmp_path / "h.sp",
                     tmp_path / "n.sp", hold=5e-9)
     assert "Rclock clock_source ph2 1000" in text
     assert "Xringbuf ph1 ph2 ph3 ck_div ck_dcc vdd vss ringbuf" in text
@@ -276,7 +316,7 @@ def test_deck_drives_ck_in_through_the_buffer(tmp_path):
     assert "Cspine clk_spine vss 50f" in text
     assert "Cw_clk_spine clk_spine vss {0.5f*wire_scale}" in text
     assert "PWL(0 0 5.0000e-09 0 5.0100e-09 0.665)" in text
-    assert "PULSE(0 0.665 " in text and " 1.066667e-10 3.333333e-10)" in text
+    assert "Vclock clock_source 0 PULSE(0 0.665 1.000e-11 1.000e-11 1.000e-11 1.066667e-10 3.333333e-10)" in text
     assert ".ic" not in text
     assert "tran 6.6667e-12 8.000000e-08 0 6.6667e-12" in text
     assert text.rstrip().endswith(".end")
@@ -284,9 +324,31 @@ def test_deck_drives_ck_in_through_the_buffer(tmp_path):
 
 def test_deck_starts_from_a_state(tmp_path):
     period = 1 / 4.5e9
-    text = dcc.deck("seed03_4.5ghz_65", period, 0.65 * period - 10e-12, 0.7, 34e-9, tmp_path / "h.sp",
+    text = dcc.deck("seed03_4.5ghz_65", period, 0.65 * period, 0.7, 34e-9, tmp_path / "h.sp",
                     tmp_path / "netlist_seed03.sp", state={"vc": 0.2855, "pair_out": 0.2})
     assert ".ic v(xdcc.pair_out)=0.200000 v(xdcc.vc)=0.285500" in text
     assert "Rtie_dcc_en dcc_en vdd 1000" in text
     assert f".include {tmp_path / 'netlist_seed03.sp'}" in text
     assert "wrdata seed03_4.5ghz_65.txt v(clk_spine) v(ck_dcc) v(xdcc.vc)" in text
+
+
+# Carry a seed's shift to the second frequency
+
+def test_shifted_state_of_known_move():
+    base = {"vc": 0.30, "pair_out": 0.20}
+    reference = {"vc": 0.40, "pair_out": 0.21}
+    moved = {"vc": 0.42, "pair_out": 0.19}
+    state = dcc.shifted(base, reference, moved)
+    assert state["vc"] == pytest.approx(0.32)
+    assert state["pair_out"] == pytest.approx(0.18)
+
+
+def test_shifted_state_takes_the_sign_of_the_move():
+    base = {"vc": 0.30}
+    assert dcc.shifted(base, {"vc": 0.40}, {"vc": 0.38})["vc"] == pytest.approx(0.28)
+    assert dcc.shifted(base, {"vc": 0.38}, {"vc": 0.40})["vc"] == pytest.approx(0.32)
+
+
+def test_shifted_state_with_a_missing_node_fails():
+    with pytest.raises(dcc.BenchError):
+        dcc.shifted({"vc": 0.3, "vref": 0.35}, {"vc": 0.4, "vref": 0.35}, {"vc": 0.42})
