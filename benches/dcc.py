@@ -27,9 +27,9 @@ TRIAL_SKIP = 2
 INPUT_TOLERANCE = 0.002
 HOLD = 5e-9
 NOMINAL_SETTLE = 50e-9
-SEED_SETTLE = 20e-9
-GUIDED_SETTLE = 8e-9
-WINDOW = 2e-9
+SEED_SETTLE = 28e-9
+GUIDED_SETTLE = 14e-9
+WINDOW = 3e-9
 WINDOWS = 3
 SETTLED = 0.0005
 EVEN = 0.1
@@ -71,8 +71,8 @@ def window_duty(t, v, level, start, stop):
 def settled_duty(t, v, level, window, windows=WINDOWS, tolerance=SETTLED):
     """Duty over the last window, once the last few windows agree within tolerance.
 
-    Three windows are compared, not two, because two windows at the turn of a ringing loop agree while the
-    duty is still on its way.
+    Three windows are compared, not two, because two windows at the peak of the loop's overshoot agree
+    while the duty is still 0.2 % from its end (ss, 3.0 GHz).
     """
     t = np.asarray(t, float)
     if t.size < 2 or window <= 0 or windows < 2 or t[-1] - t[0] < windows * window:
@@ -209,7 +209,6 @@ class Bench:
         check_cells(self.text)
         self.level = vdd / 2
         self.highs = {}
-        self.inputs = {}
 
     def simulate(self, name, text):
         self.tally.add(spice.run(text, self.folder, name))
