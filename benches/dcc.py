@@ -15,7 +15,8 @@ DUTIES = (0.35, 0.65)
 SEEDS = range(1, 11)
 SEED_CELLS = ("dcc", "bias")
 REQUIRED_CELLS = ("dcc", "bias", "ringbuf")
-# Against 100 steps a period the spine duty moved by 0.009 % (nominal, 35 % at 4.5 GHz, tt)
+# Against 100 steps a period the nominal spine duty moved by 0.009 % (35 % at 4.5 GHz, tt) and 0.040 %
+# (65 % at 4.5 GHz, ss)
 STEPS_PER_PERIOD = 50
 SOURCE_OHMS = 1000
 SPINE_LOAD = "50f"
@@ -26,9 +27,9 @@ TRIAL_PERIODS = 8
 TRIAL_SKIP = 2
 INPUT_TOLERANCE = 0.002
 HOLD = 5e-9
-NOMINAL_SETTLE = 50e-9
-SEED_SETTLE = 28e-9
-GUIDED_SETTLE = 14e-9
+NOMINAL_SETTLE = 40e-9
+SEED_SETTLE = 24e-9
+GUIDED_SETTLE = 10e-9
 WINDOW = 3e-9
 WINDOWS = 3
 SETTLED = 0.0005
