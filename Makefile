@@ -5,7 +5,7 @@ CORNER ?= tt
 LOCK_RUN := build/lock/tt
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all lock test pytest signoff slice ring strike logic model ramp clean
+.PHONY: all lock test pytest signoff slice ring strike logic model ramp margins clean
 
 all: lock
 
@@ -46,6 +46,23 @@ ring strike: $(VENV)/ready
 # Block runs and the loop model at one corner outside signoff
 model: $(VENV)/ready
 	python3 benches/loop.py model --corner $(CORNER)
+
+# Every transistor bench and the model bench at each corner, wire loads as drawn and doubled
+MARGIN_BENCHES := $(shell python3 benches/margins.py benches $(CONFIG))
+MARGIN_RUNS := $(foreach bench,$(MARGIN_BENCHES),$(foreach corner,tt ss ff,$(foreach scale,1 2,build/margins/$(bench)-$(corner)-w$(scale)/done)))
+
+margins: $(MARGIN_RUNS)
+	python3 benches/margins.py report $(CONFIG) build/margins doc/margins.rst
+
+# A failed run leaves no done file, so the next make runs it again
+build/margins/%/done: | $(VENV)/ready
+	@mkdir -p build/margins
+	rm -f $@ build/margins/$*.status
+	git rev-parse --short HEAD > build/margins/$*.commit
+	signoff sim $(CONFIG) $(word 1,$(subst -, ,$*)) -j 1 --corner $(word 2,$(subst -, ,$*)) \
+		--at wire_scale=$(patsubst w%,%,$(word 3,$(subst -, ,$*))) --out build/margins/$* \
+		> build/margins/$*.log 2>&1; echo $$? > build/margins/$*.status
+	python3 benches/margins.py check build/margins/$* && touch $@ || true
 
 clean:
 	rm -rf build
