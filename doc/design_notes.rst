@@ -201,8 +201,72 @@ Strike charge from a current integral
    The charge a strike leaves on the filter was first taken from a current integral. It is now taken from the
    voltages on C1 and C2 at the end of the run, and agrees with the integral within 0.004 fC.
 
-Duty-cycle corrector
---------------------
+Wire loads of pump_out, lim, vhold and vctrl
+--------------------------------------------
+
+The cells give pump_out, lim, vhold and vctrl 2 fF each, times wire_scale. No block is drawn, so this load was
+checked against a floorplan sketch of the pump, limiter and filter built from their netlists. It is an estimate
+on paper, and no layout or extraction was made for it.
+
+The sketch rests on these assumptions:
+
+- Every device is drawn in rows 0.27 um high with 4 fins a finger (fin pitch 27 nm), one gate pitch of 54 nm a
+  finger for each 20 nm of gate length, and two gate pitches of diffusion break, and routing doubles that area.
+- Large capacitors are MOS capacitors of about 5 fF/um2. The four 100 fF comparator couplers float, so they
+  are metal capacitors of about 2 fF/um2. The limiter's resistors take about 50 um2 in all.
+- A local wire carries 0.15 fF/um (0.1 to 0.2 fF/um), and a net's length is the half perimeter of the box
+  around its pins.
+- The pump and the limiter sit side by side with their switch rows facing each other. C2 and Rzero sit at the
+  corner of the filter nearest the limiter, and the ring's vctrl converter is placed beside them.
+
+The capacitors set the size of every block:
+
++------------+---------+-------+-------------------+----------------------------------+-----------------+
+| Block      | Devices | Fins  | Device area (um2) | Capacitors                       | Size (um)       |
++============+=========+=======+===================+==================================+=================+
+| chargepump | 49      | 2,478 | 48                | 4.4 pF (servo, levels, gates)    | about 30 x 30   |
++------------+---------+-------+-------------------+----------------------------------+-----------------+
+| limiter    | 69      | 3,400 | 66                | C_hold 2 pF, couplers 4 x 100 fF | about 27 x 27   |
++------------+---------+-------+-------------------+----------------------------------+-----------------+
+| filter     | 6       | 10    | 1                 | C1 50 pF, C2 1.2 pF, Ctap 0.2 pF | about 100 x 100 |
++------------+---------+-------+-------------------+----------------------------------+-----------------+
+
+The four nets then come out as follows:
+
++----------+------------------------------------------------------------------------+-------------+------------------+
+| Net      | Pins                                                                   | Length (um) | Wire load (fF)   |
++==========+========================================================================+=============+==================+
+| pump_out | two 64-fin out switches, Rs, two couplers                              | about 12    | 1.8 (1.2 to 2.4) |
++----------+------------------------------------------------------------------------+-------------+------------------+
+| lim      | Rs, four 24-fin switches, two couplers                                 | about 10    | 1.5 (1.0 to 2.0) |
++----------+------------------------------------------------------------------------+-------------+------------------+
+| vhold    | two 64-fin hold switches and the servo gate in the pump, two divert    | about 30    | 4.5 (3.0 to 6.0) |
+|          | switches and four buffer devices, C_hold                               |             |                  |
++----------+------------------------------------------------------------------------+-------------+------------------+
+| vctrl    | two pass switches and two 64-fin buffer gates, C2 and Rzero, the       | about 40    | 6 (4 to 8)       |
+|          | preset gates, the ring's 640-fin converter gate                        |             |                  |
++----------+------------------------------------------------------------------------+-------------+------------------+
+
+For pump_out and lim, 2 fF matches the sketch, and wire_scale 2 (4 fF) covers about twice the sketched length
+at 0.15 fF/um. These are the nets that a strike charges before the comparators trip, so they are the ones whose
+load moves the trip delay and the charge that passes the limiter.
+
+For vhold and vctrl, 2 fF is short of the sketch, and wire_scale 2 about meets vhold's estimate but not the
+upper end of vctrl's. Both nodes are held by large capacitors (C_hold 2 pF, C2 1.2 pF), so a few femtofarads
+more is 0.2 % to 0.5 % of their load, and the doubled-load runs in the margins report show how little the loop's
+figures move with it. Route vctrl away from the ring phases, because coupling into it matters far more than its
+load to ground.
+
+Two loads that layout would add are not covered by wire_scale 2:
+
+- The bottom plates of the four comparator couplers. A metal capacitor puts a few percent of its value on its
+  lower plate (an assumed 2 % to 5 %, so 2 fF to 5 fF a coupler), which lands on pump_out and lim and is as
+  large as their whole wire load. The ideal capacitors in the cells carry none. Place the lower plates on the
+  comparator side to keep them off pump_out and lim.
+- Local nets that cross the limiter. divert reaches ten gates and drains, divert_b six and nref seven, spread
+  over most of the block, so their wires are several microns long, not the 1 um that 0.15 fF stands for. divert
+  drives the switch gates, so its load moves the trip delay directly.
+
 
 Windup from a stopped clock
    With a static clock at the operating point the integrator's amplifier ran to its rail, and the duty was
