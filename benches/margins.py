@@ -354,6 +354,7 @@ def render(rows, runs, benches, missing):
            "is ``signoff sim`` of one bench at one corner with ``--at wire_scale=1`` or ``2``, in "
            "``build/margins/BENCH-CORNER-wSCALE``. It tabulates figures against limits for the reader and gates "
            "nothing.\n",
+           "In the tables x1 and x2 stand for wire_scale 1 and 2. "
            "A margin is the distance of the figure inside its limit, in the row's unit, and is negative outside it. "
            "Lost is the margin at wire_scale 1 less that at wire_scale 2, so a positive number is margin given up "
            "to the doubled loads. A row that holds the figure at several temperatures (the ring's) shows its worst. "
