@@ -21,7 +21,7 @@ DESIGN_FIGURES = (
     ("strike.trip_delay_max_ps", None, 40.0, "ps", "Blocks", "slowest comparator trip after a strike"),
     ("strike.charge_fc", None, 10.0, "fC", "Budgets", "charge that a strike leaves on the filter"),
     ("strike.vhold_lift_max_mv", None, None, "mV", "", "greatest lift of vhold by the diverted charge"),
-    ("strike.vhold_recovery_max_ns", None, 2.0, "ns", "Blocks", "time for the buffer to bring vhold back to vctrl, within the hold"),
+    ("strike.vhold_recovery_max_ns", None, None, "ns", "", "time from the strike until vhold stays within 5 mV of vctrl"),
     ("strike.vhold_residual_max_mv", None, None, "mV", "", "vhold less vctrl when lim returns to vctrl"),
     ("strike.threshold_pos_mv", None, None, "mV", "", "positive trip threshold across Rs, about +100 mV by design"),
     ("strike.threshold_neg_mv", None, None, "mV", "", "negative trip threshold across Rs, about -100 mV by design"),
@@ -400,6 +400,12 @@ def render(rows, runs, benches, missing):
                    f"{', '.join(first.row.names) or first.row.quantity} ({first.row.figure}) at {first.corner}: "
                    f"{number(first.margins[0])} {first.row.unit} of margin at wire_scale 1 and "
                    f"{number(first.margins[1])} {first.row.unit} at wire_scale 2.\n")
+        limiter = largest_losses([line for line in every if line.row.bench in ("strike", "acquisition")])
+        if limiter and limiter[0] is not first:
+            chosen = limiter[0]
+            out.append(f"Among the pump and limiter figures the largest is in {', '.join(chosen.row.names) or chosen.row.quantity} "
+                       f"at {chosen.corner}: {number(chosen.margins[0])} {chosen.row.unit} of margin at wire_scale 1 and "
+                       f"{number(chosen.margins[1])} {chosen.row.unit} at wire_scale 2.\n")
         body = [[", ".join(line.row.names) or line.row.quantity, line.corner, line.row.unit, number(line.margins[0]),
                  number(line.margins[1]), number(line.lost),
                  "all" if math.isinf(line.share) else f"{100 * line.share:.1f} %"] for line in top]

@@ -196,3 +196,12 @@ def test_report_names_the_largest_loss_and_the_failed_run(tmp_path):
     assert "strike-ff-w1 |" in text and "failed: the command of bench strike exited with 1" in text
     assert "The dcc bench is not in the configuration yet" in text
     assert "| range_low" in text
+
+
+def test_report_names_the_limiter_loss_beside_a_larger_ring_loss():
+    runs = {("strike", "tt", scale): margins.collect_run(CASES, "strike", "tt", scale) for scale in (1, 2)}
+    runs[("ring", "tt", 1)] = margins.Run("ring-tt-w1", "ok", {"cold": {"f_high_ghz": 5.0}})
+    runs[("ring", "tt", 2)] = margins.Run("ring-tt-w2", "ok", {"cold": {"f_high_ghz": 4.6}})
+    text = margins.render(margins.load_rows(CONFIG), runs, ["ring", "strike"], [])
+    assert "lost to doubled wire loads is in range_high (ring.f_high_ghz) at tt: 0.5 GHz" in text
+    assert "Among the pump and limiter figures the largest is in strike_trip_margin at tt: 10 mV" in text
