@@ -333,14 +333,16 @@ def heading(text, mark):
 
 
 def basis_sentence(rows):
-    kinds = {row.basis for row in rows}
-    if kinds == {"schematic"}:
-        return "Every figure in this table comes from the schematic."
-    if kinds == {"model"}:
-        return "Every figure in this table comes from the model, with its parameters from the bench's own block runs."
-    mixed = [", ".join(row.names) or row.quantity for row in rows if row.basis != "schematic"]
-    return ("Figures come from the schematic, except " + ", ".join(mixed)
-            + ", which " + ("compares" if len(mixed) == 1 else "compare") + " the model with the schematic.")
+    words = {"schematic": "the schematic", "model": "the model, with its parameters from the bench's own block runs",
+             "model against schematic": "a comparison of the model with the schematic"}
+    kinds = [row.basis for row in rows]
+    main = max(set(kinds), key=kinds.count)
+    others = [(", ".join(row.names) or row.quantity, row.basis) for row in rows if row.basis != main]
+    text = f"Figures in this table come from {words[main]}"
+    if not others:
+        return text + "."
+    short = {"schematic": "from the schematic", "model": "from the model", "model against schematic": "the model against the schematic"}
+    return text + ", except " + " and ".join(f"{name} ({short[row_basis]})" for name, row_basis in others) + "."
 
 
 def render(rows, runs, benches, missing):

@@ -205,3 +205,12 @@ def test_report_names_the_limiter_loss_beside_a_larger_ring_loss():
     text = margins.render(margins.load_rows(CONFIG), runs, ["ring", "strike"], [])
     assert "lost to doubled wire loads is in range_high (ring.f_high_ghz) at tt: 0.5 GHz" in text
     assert "Among the pump and limiter figures the largest is in strike_trip_margin at tt: 10 mV" in text
+
+
+def test_each_table_says_where_its_figures_come_from():
+    rows = margins.load_rows(CONFIG)
+    model = margins.basis_sentence([row for row in rows if row.bench == "model"])
+    lock = margins.basis_sentence([row for row in rows if row.bench == "lock"])
+    assert model.startswith("Figures in this table come from the model") and "model_steps (from the schematic)" in model
+    assert lock.startswith("Figures in this table come from the schematic")
+    assert "model_agreement (the model against the schematic)" in lock
