@@ -356,14 +356,18 @@ def render(rows, runs, benches, missing):
            "is ``signoff sim`` of one bench at one corner with ``--at wire_scale=1`` or ``2``, in "
            "``build/margins/BENCH-CORNER-wSCALE``. It tabulates figures against limits for the reader and gates "
            "nothing.\n",
-           "In the tables x1 and x2 stand for wire_scale 1 and 2. "
-           "A margin is the distance of the figure inside its limit, in the row's unit, and is negative outside it. "
-           "Lost is the margin at wire_scale 1 less that at wire_scale 2, so a positive number is margin given up "
-           "to the doubled loads. A row that holds the figure at several temperatures (the ring's) shows its worst. "
-           "Rows that hold the same figure to the same limit share a line. Limits are the specification's, except those marked project (rows of the project's own configuration) and design. The doubled-wire rows strike_ratio_wire2x "
-           "and lock_wire2x are the x2 columns of strike_ratio and lock_tt. The limiter's own figures that no row "
-           f"holds are held to the design's targets in {GUIDE} (sections Blocks and Budgets) where one is stated, and "
-           "otherwise show their change only.\n"]
+           "In the tables x1 and x2 stand for wire_scale 1 and 2. A margin is the distance of the figure inside its "
+           "limit, in the row's unit, and is negative outside it. Lost is the margin at wire_scale 1 less that at "
+           "wire_scale 2, so a positive number is margin given up to the doubled loads. A row that holds its figure at "
+           "both temperature ends (the ring's) shows the worse one. Rows that hold the same figure to the same limit "
+           "share a line, and the doubled-wire rows strike_ratio_wire2x and lock_wire2x are the x2 columns of "
+           "strike_ratio and lock_tt. Rows that the specification holds at tt alone (power, lock_tt) are shown at "
+           "every corner for comparison.\n",
+           "Limits are the specification's, except those marked project, which are rows of the project's own "
+           "configuration, and those marked design. The limiter's figures that no row holds are set against the "
+           f"design targets in {GUIDE} where it states one: a trip delay below 40 ps (section Blocks) and under "
+           "10 fC left on the filter by a strike (section Budgets). The other limiter figures show their change "
+           "only.\n"]
 
     # List the runs
     out.append(heading("Runs", "-"))
