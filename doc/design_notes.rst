@@ -253,8 +253,8 @@ load moves the trip delay and the charge that passes the limiter.
 
 For vhold and vctrl, 2 fF is short of the sketch, and wire_scale 2 about meets vhold's estimate but not the
 upper end of vctrl's. Both nodes are held by large capacitors (C_hold 2 pF, C2 1.2 pF), so a few femtofarads
-more is 0.2 % to 0.5 % of their load, and the doubled-load runs in the margins report show how little the loop's
-figures move with it. Route vctrl away from the ring phases, because coupling into it matters far more than its
+more is 0.2 % to 0.5 % of their load. The loop figures that move in the margins report's doubled-load runs,
+such as the bandwidth at ff, move with every net of the ring as well, so they do not single out these two. Route vctrl away from the ring phases, because coupling into it matters far more than its
 load to ground.
 
 Two loads that layout would add are not covered by wire_scale 2:
@@ -266,6 +266,13 @@ Two loads that layout would add are not covered by wire_scale 2:
 - Local nets that cross the limiter. divert reaches ten gates and drains, divert_b six and nref seven, spread
   over most of the block, so their wires are several microns long, not the 1 um that 0.15 fF stands for. divert
   drives the switch gates, so its load moves the trip delay directly.
+
+Ring operating point at ss and -40 C with doubled wire loads
+   The model bench at ss with wire_scale 2 stopped on its ring deck for band 11 at vctrl 362.9 mV and -40 C.
+   Source stepping failed, and the transient operating point met a singular matrix at the band capacitor
+   node of the third stage (ncap_p3) and then a time step too small on ring_en_b (margins run model-ss-w2).
+   The same bench converged at ss with wire loads as drawn, and at tt and ff with both. No fix is in the
+   design yet, so the model's figures at ss with doubled wire loads are missing from the margins report.
 
 
 Windup from a stopped clock
