@@ -251,11 +251,11 @@ For pump_out and lim, 2 fF matches the sketch, and wire_scale 2 (4 fF) covers ab
 at 0.15 fF/um. These are the nets that a strike charges before the comparators trip, so they are the ones whose
 load moves the trip delay and the charge that passes the limiter.
 
-For vhold and vctrl, 2 fF is short of the sketch, and wire_scale 2 about meets vhold's estimate but not the
-upper end of vctrl's. Both nodes are held by large capacitors (C_hold 2 pF, C2 1.2 pF), so a few femtofarads
-more is 0.2 % to 0.5 % of their load. The loop figures that move in the margins report's doubled-load runs,
-such as the bandwidth at ff, move with every net of the ring as well, so they do not single out these two. Route vctrl away from the ring phases, because coupling into it matters far more than its
-load to ground.
+For vhold and vctrl, 2 fF is short of the sketch, and wire_scale 2 about meets vhold's estimate but not the upper
+end of vctrl's. Both nodes are held by large capacitors (C_hold 2 pF, C2 1.2 pF), so a few femtofarads more is
+0.2 % to 0.5 % of their load. The loop figures that move in the margins report's doubled-load runs, such as the
+bandwidth at ff, move with every net of the ring as well, so they do not single out these two. Route vctrl away
+from the ring phases, because coupling into it matters far more than its load to ground.
 
 Two loads that layout would add are not covered by wire_scale 2:
 
