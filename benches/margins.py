@@ -165,7 +165,8 @@ def collect_run(base, bench, corner, scale):
     try:
         points = load_run(folder)
     except RunError as error:
-        return Run(name, "failed", reason=str(error), commit=commit, finished=finished)
+        reason = str(error).replace(f"{pathlib.Path.cwd()}/", "")
+        return Run(name, "failed", reason=reason, commit=commit, finished=finished)
     return Run(name, "ok", points, commit=commit, finished=finished)
 
 
