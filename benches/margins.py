@@ -98,7 +98,7 @@ def configured_benches(config):
 
 
 def read_figures(text):
-    """The 'name = number' lines of a bench log. Any other line of that form is garbled and raises."""
+    """The 'name = number' lines of a bench log. A one-word value that is no number is garbled and raises."""
     figures = {}
     for line in text.splitlines():
         match = FIGURE_LINE.match(line.strip())
@@ -153,13 +153,13 @@ def load_run(folder):
 
 
 def collect_run(base, bench, corner, scale):
-    """One run's state: ok, failed, running or not run."""
+    """One run's state: ok, failed, unfinished or not run."""
     name = f"{bench}-{corner}-w{scale}"
     folder, status = base / name, base / f"{name}.status"
     commit_file = base / f"{name}.commit"
     commit = commit_file.read_text().strip() if commit_file.is_file() else ""
     if not status.is_file():
-        state = "running" if folder.is_dir() else "not run"
+        state = "unfinished" if folder.is_dir() else "not run"
         return Run(name, state, commit=commit)
     finished = datetime.datetime.fromtimestamp(status.stat().st_mtime, datetime.timezone.utc).strftime("%Y-%m-%d %H:%M")
     try:
