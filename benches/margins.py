@@ -5,6 +5,7 @@ import datetime
 import math
 import pathlib
 import re
+import subprocess
 import sys
 import tomllib
 
@@ -15,6 +16,8 @@ SCALES = (1, 2)
 FIGURE_LINE = re.compile(r"^([A-Za-z_]\w*) =(.*)$")
 NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
 GUIDE = "Rowvane architecture"
+DESIGN_PATHS = ("cells", "benches", "model", "rtl", "signoff/rowvane.toml", "signoff/rowvane.limits.toml",
+                ":(exclude)benches/margins.py")
 
 # Limiter and pump figures that no row holds, with the design's own targets where it states one
 DESIGN_FIGURES = (
@@ -168,6 +171,15 @@ def collect_run(base, bench, corner, scale):
         reason = str(error).replace(f"{pathlib.Path.cwd()}/", "")
         return Run(name, "failed", reason=reason, commit=commit, finished=finished)
     return Run(name, "ok", points, commit=commit, finished=finished)
+
+
+def design_commit(commit):
+    """Last commit up to this one that changed what the benches run, or '' where git can't tell."""
+    if not commit:
+        return ""
+    done = subprocess.run(["git", "log", "-1", "--format=%h", commit, "--", *DESIGN_PATHS],
+                          capture_output=True, text=True)
+    return done.stdout.strip() if done.returncode == 0 else ""
 
 
 # Read the rows
@@ -374,9 +386,16 @@ def render(rows, runs, benches, missing):
     out.append(heading("Runs", "-"))
     body = []
     for (bench, corner, scale), run in runs.items():
-        state = run.state + (f": {run.reason}" if run.reason else "")
-        body.append([run.name, run.commit or "", run.finished or "", number(run.cpu_s) if run.cpu_s is not None else "", state])
-    out.append(rst_table(["Run", "Commit", "Finished (UTC)", "cpu_s", "State"], body) + "\n")
+        state = run.state
+        body.append([run.name, run.commit, design_commit(run.commit), run.finished,
+                     number(run.cpu_s) if run.cpu_s is not None else "", state])
+    out.append("Commit is the project's commit when the run started, and Design is the last commit before it that "
+               "changed the cells, benches, model, logic or configuration.\n")
+    out.append(rst_table(["Run", "Commit", "Design", "Finished (UTC)", "cpu_s", "State"], body) + "\n")
+    failed = [run for run in runs.values() if run.state == "failed"]
+    if failed:
+        out.append("These runs failed and give no figure:\n")
+        out.append("\n".join(f"- {run.name} failed: ``{run.reason}``" for run in failed) + "\n")
     for name in missing:
         out.append(f"The {name} bench is not in the configuration yet, so it has no runs here.\n")
 

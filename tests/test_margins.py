@@ -193,7 +193,7 @@ def test_report_names_the_largest_loss_and_the_failed_run(tmp_path):
             for bench in benches for corner in margins.CORNERS for scale in margins.SCALES}
     text = margins.render(margins.load_rows(CONFIG), runs, benches, ["dcc"])
     assert "largest share of margin lost to doubled wire loads is in strike_trip_margin (strike.trip_margin_mv) at tt" in text
-    assert "strike-ff-w1 |" in text and "failed: the command of bench strike exited with 1" in text
+    assert "strike-ff-w1 |" in text and "failed: ``the command of bench strike exited with 1" in text
     assert "The dcc bench is not in the configuration yet" in text
     assert "| range_low" in text
 
