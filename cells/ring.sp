@@ -18,11 +18,12 @@ Nbias_ndiode vbn_in vbn_in vss vss nmos_lvt l=2u nfin=64 asej=7.68e-14 adej=7.68
 
 * Filter both leg biases
 * Each low-pass follows the last device that makes its bias, so the copy devices' noise is filtered with the
-* bias output's. The corner is 60 kHz, and 94 kHz with both passives at 0.8.
+* bias output's. The corner is 30 kHz, and 47 kHz with both passives at 0.8. The resistors' own thermal noise
+* above the corner falls with the square of C, and at 2.2 pF it set the ring's phase noise at 1 MHz at ff.
 Rbias_filter bias_in vbp {1.2meg*res_scale}
-Cbias_filter vbp vdd {2.2p*cap_scale}
+Cbias_filter vbp vdd {4.4p*cap_scale}
 Rbias_nfilter vbn_in vbn {1.2meg*res_scale}
-Cbias_nfilter vbn vss {2.2p*cap_scale}
+Cbias_nfilter vbn vss {4.4p*cap_scale}
 
 * Turn the legs off when disabled
 * The pull-offs act on the diode nodes, and the bypass gates below, closed while ring_en is low, carry them to
@@ -31,21 +32,21 @@ Nbias_pulloff bias_in ring_en vdd vdd pmos_lvt l=20n nfin=1 asej=1.2e-15 adej=1.
 Nbias_npulloff vbn_in ring_en_b vss vss nmos_lvt l=20n nfin=1 asej=1.2e-15 adej=1.2e-15 psej=8.8e-08 pdej=8.8e-08 $ pulls the NMOS legs' gate to vss
 
 * Charge the filters at enable
-* The filters start from the rails, and at their 3.8 us time constant at ss the legs would still be 2 % to
-* 5 % short 16 us after enable. Transmission gates across both resistors are closed while ring_en is low,
-* and after it rises their gates follow two 1 us RC timers, so the capacitors follow the diodes until the
-* gates open, at zero voltage, 0.5 to 1 time constant later. The leg currents are within 0.1 % of their
-* final value 3 us after enable at every corner.
-Rstart ring_en start {1meg*res_scale}
+* The filters start from the rails, and at their 7.6 us time constant at ss the legs would still be far
+* short 16 us after enable. Transmission gates across both resistors are closed while ring_en is low, and
+* after it rises their gates follow two 2 us RC timers, so the capacitors follow the diodes until the gates
+* open, at zero voltage, 0.5 to 1 time constant later. 16 us after enable vbp and vbn are within 0.06 mV of
+* their final levels at tt, ss and ff.
+Rstart ring_en start {2meg*res_scale}
 Cstart start vss {1p*cap_scale}
-Rstart_b ring_en_b start_b {1meg*res_scale}
+Rstart_b ring_en_b start_b {2meg*res_scale}
 Cstart_b start_b vdd {1p*cap_scale}
 Nstart_reset start ring_en_b vss vss nmos_lvt l=20n nfin=1 asej=1.2e-15 adej=1.2e-15 psej=8.8e-08 pdej=8.8e-08 $ empties the timer while disabled
 Nstart_b_reset start_b ring_en vdd vdd pmos_lvt l=20n nfin=1 asej=1.2e-15 adej=1.2e-15 psej=8.8e-08 pdej=8.8e-08 $ as above
-Nbypass_pn bias_in start_b vbp vss nmos_slvt l=20n nfin=2 asej=2.4e-15 adej=2.4e-15 psej=1.76e-07 pdej=1.76e-07 $ conducts at the running level of vbp
-Nbypass_pp bias_in start vbp vdd pmos_slvt l=20n nfin=2 asej=2.4e-15 adej=2.4e-15 psej=1.76e-07 pdej=1.76e-07 $ passes vdd while disabled
-Nbypass_nn vbn_in start_b vbn vss nmos_slvt l=20n nfin=2 asej=2.4e-15 adej=2.4e-15 psej=1.76e-07 pdej=1.76e-07 $ passes vss while disabled
-Nbypass_np vbn_in start vbn vdd pmos_slvt l=20n nfin=2 asej=2.4e-15 adej=2.4e-15 psej=1.76e-07 pdej=1.76e-07 $ conducts at the running level of vbn
+Nbypass_pn bias_in start_b vbp vss nmos_slvt l=20n nfin=4 asej=4.8e-15 adej=4.8e-15 psej=3.52e-07 pdej=3.52e-07 $ conducts at the running level of vbp, 4 fins charge 4.4 pF before the timer opens it
+Nbypass_pp bias_in start vbp vdd pmos_slvt l=20n nfin=4 asej=4.8e-15 adej=4.8e-15 psej=3.52e-07 pdej=3.52e-07 $ passes vdd while disabled
+Nbypass_nn vbn_in start_b vbn vss nmos_slvt l=20n nfin=4 asej=4.8e-15 adej=4.8e-15 psej=3.52e-07 pdej=3.52e-07 $ passes vss while disabled
+Nbypass_np vbn_in start vbn vdd pmos_slvt l=20n nfin=4 asej=4.8e-15 adej=4.8e-15 psej=3.52e-07 pdej=3.52e-07 $ conducts at the running level of vbn
 
 * Convert vctrl to a current
 * A replica biased at the window bottom (0.3*vdd) is subtracted at vcp. The tuning current is then about

@@ -121,6 +121,17 @@ Slow start of the bias filters
    figures come from a deck of the bias chain alone, with the stage inverters left out and the leg drains held
    0.2 V from the rails, which leaves out the ring's coupling into the bias nodes.
 
+Bias filter resistor noise
+   With the window divider mended, the thermal noise of the 1.2 MOhm resistors in the bias low-passes set the
+   ring's phase noise at 1 MHz at ff, -77.5 dBc/Hz against -86.9 dBc/Hz from the converter, and the vbn
+   resistor alone made 58 % of the shared nets' frequency noise (ring noise estimate at ff and 4.52 GHz,
+   schematic). Above its corner a low-pass passes the resistor's noise in proportion to 1/(R C^2), so both
+   capacitors are now 4.4 pF, and the bias share at 1 MHz fell to -83.4 dBc/Hz. At the old 1 us timers the
+   gates opened before the larger capacitors had followed the diodes, and vbn was still 1.1 mV short at tt
+   16 us after enable. The bypass gates now have 4 fins and the timers 2 us, and vbp and vbn are within
+   0.06 mV of their final levels 16 us after enable at tt, ss and ff (deck of the ring with its phases held
+   and the bias block).
+
 Operating point at ss and -40 C
    The ring bench's operating point failed at ss and -40 C for band 9 at the window bottom and for 2 of 40
    seed decks at the end bands, with a time step too small on ring_en_b after gmin and source stepping. Every
