@@ -487,7 +487,8 @@ class Blocks:
         edges_needed = skip + periods + 1
         stop = (edges_needed + 0.5) / lowest_hz
         for attempt in range(2):
-            ring.run(name, body, [f"tran {loop.RING_STEP} {stop:.4e}", f"wrdata {name}.txt v(ph1)"])
+            ring.run(name, body, [f"tran {loop.RING_STEP} {stop:.4e}", f"wrdata {name}.txt v(ph1)"],
+                     shunt=loop.RING_SHUNT)
             table = spice.read_table(self.folder / f"{name}.txt")
             edges = wave.crossings(table["time"], table["v(ph1)"], self.vdd / 2, rising=True)
             if edges.size >= edges_needed:

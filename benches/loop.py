@@ -46,6 +46,9 @@ DELAY_SPREAD_S = 2e-12
 TABLE_FRACTIONS = (0.3, 0.4, 0.5, 0.6, 0.7)
 BIAS_FILTERS = ("vbn", "vbp")
 BIAS_RUN_S = 12e-9
+# Shunt every ring deck's nodes with 10 pS. At 1 pS the operating point failed at ss and -40 C for some bands and
+# control voltages, among them band 11 at 362.9 mV and most bands at 0.20 V.
+RING_SHUNT = 1e11
 FRONT_END_SWEEPS = ((5e-3, 1e12), (1e-3, 1e8), (0.5e-3, 1e8), (1e-3, 1e9))
 
 
@@ -400,7 +403,7 @@ class Loop:
         stop = 0.6e-9 + (cycles + 2) / 3.0e9
         body = self.ring_deck(self.ring_path(band) if whole else tuning_path(), band, f"{vctrl:.6f}")
         control = [f"tran {RING_STEP} {stop:.4e}", f"wrdata {name}.txt v(ph1)"]
-        self.run(name, body, control)
+        self.run(name, body, control, shunt=RING_SHUNT)
         table = spice.read_table(self.folder / f"{name}.txt")
         t, v = table["time"], table["v(ph1)"]
         edges = wave.crossings(t, v, self.vdd / 2)
@@ -436,7 +439,7 @@ class Loop:
         body = self.ring_deck(tuning_path(), band,
                               f"PWL(0 {low:.6f} {start:.4e} {low:.6f} {start + ramp:.4e} {high:.6f})")
         control = [f"tran {RING_STEP} {start + ramp:.4e}", f"wrdata {name}.txt v(ph1) v(vctrl)"]
-        self.run(name, body, control)
+        self.run(name, body, control, shunt=RING_SHUNT)
         table = spice.read_table(self.folder / f"{name}.txt")
         t = table["time"]
         edges = wave.crossings(t, table["v(ph1)"], self.vdd / 2)
@@ -464,7 +467,7 @@ class Loop:
             body = self.ring_deck(tuning_path(), band, f"{vctrl:.6f}")
             control = [f"tran {RING_STEP} {BIAS_RUN_S:.4e}",
                        "wrdata bias.txt v(ph1) " + " ".join(f"v({node})" for node in nodes)]
-            self.run(f"bias{run}", body, control)
+            self.run(f"bias{run}", body, control, shunt=RING_SHUNT)
             table = spice.read_table(self.folder / "bias.txt")
             t = table["time"]
             edges = wave.crossings(t, table["v(ph1)"], self.vdd / 2, rising=True)

@@ -139,6 +139,14 @@ Operating point at ss and -40 C
    window points at tt, ss and ff at both temperature ends, and for 20 seeds at both end bands at every corner
    and temperature end but tt at 125 C.
 
+Operating point of the model bench's ring decks
+   With every wire load doubled, the model bench stopped at ss on the ring deck for band 11 at 362.9 mV and
+   -40 C, with a time step too small on ring_en_b after source stepping. The same deck failed at wire_scale 1,
+   and at 0.20 V it failed for bands 0, 3, 6, 9, 12 and 15 (a grid of 6 bands and 6 control voltages run
+   outside the bench). The model bench had passed only because band search never landed there. Every
+   ring deck of the loop benches now shunts each node with 10 pS instead of 1 pS, and the whole grid then
+   converged. The shunt carries 7 pA at most.
+
 Phase-frequency detector and divider
 ------------------------------------
 
