@@ -5,7 +5,7 @@ CORNER ?= tt
 LOCK_RUN := build/lock/tt
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all lock test pytest signoff slice ring strike logic model ramp margins clean
+.PHONY: all lock test pytest signoff slice ring strike dcc logic model ramp margins clean
 
 all: lock
 
@@ -40,7 +40,7 @@ logic: $(VENV)/ready
 ramp: $(VENV)/ready
 	python3 benches/loop.py ramp --corner $(CORNER)
 
-ring strike: $(VENV)/ready
+ring strike dcc: $(VENV)/ready
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # Block runs and the loop model at one corner outside signoff
