@@ -5,7 +5,7 @@ CORNER ?= tt
 LOCK_RUN := build/lock/tt
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all lock test pytest signoff slice ring strike logic model ramp clean
+.PHONY: all lock test pytest signoff slice ring strike logic model ramp jitter clean
 
 all: lock
 
@@ -46,6 +46,10 @@ ring strike: $(VENV)/ready
 # Block runs and the loop model at one corner outside signoff
 model: $(VENV)/ready
 	python3 benches/loop.py model --corner $(CORNER)
+
+# Block noise and the loop's jitter estimate at one corner outside signoff
+jitter: $(VENV)/ready
+	python3 benches/loop.py jitter --corner $(CORNER)
 
 clean:
 	rm -rf build
