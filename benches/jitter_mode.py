@@ -120,8 +120,11 @@ class LinearLoop:
                                     self.pump_a, delay=self.delay_s)
 
     def bandwidth(self):
-        return loopfilter.bandwidth_and_peaking(self.resistance, self.c1, self.c2, self.kvco / self.ratio,
-                                                self.pump_a, delay=self.delay_s)
+        try:
+            return loopfilter.bandwidth_and_peaking(self.resistance, self.c1, self.c2, self.kvco / self.ratio,
+                                                    self.pump_a, delay=self.delay_s)
+        except ValueError as failure:
+            raise BenchError(f"linear loop at N = {self.ratio}: {failure}") from None
 
     def shaping(self, frequencies):
         """Factors from each kind of source density to the output's phase noise (rad^2/Hz)."""
@@ -509,6 +512,8 @@ def run(corner):
             found = ring_noise.ring_phase_noise(bench, band, vctrl, grid, name=f"ring_noise_n{ratio}")
         except ring_noise.BenchError as failure:
             raise BenchError(f"ring noise at N = {ratio}: {failure}") from None
+        for note in getattr(found, "notes", []):
+            spice.progress(f"ring noise at N = {ratio}: {note}")
         ring = ring_densities(found, grid, ratio * parameters.reference_hz)
 
         densities = dict(ring, pump=pump["pump"], bias_pump=pump["bias"], resistor=resistor)

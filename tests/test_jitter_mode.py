@@ -268,3 +268,11 @@ def test_table_round_trip_and_refusals(tmp_path):
         jitter_mode.read_table(path)
     with pytest.raises(jitter_mode.BenchError):
         jitter_mode.read_table(tmp_path / "absent.txt")
+
+
+def test_linear_loop_bandwidth_is_the_loop_calculation():
+    # The filter sizing's known answer: 11 kOhm, 27 pF, 1.8 pF, Kvco/N 212.5 MHz/V and 10 uA give 5.30 MHz, 1.18 dB
+    linear = jitter_mode.LinearLoop(16, 10e-6, 11e3, 27e-12, 1.8e-12, 16 * 212.5e6)
+    bandwidth, peaking = linear.bandwidth()
+    assert bandwidth == pytest.approx(5.30e6, rel=0.005)
+    assert peaking == pytest.approx(1.18, abs=0.01)
