@@ -301,3 +301,20 @@ Longer steps in the settling run
    100 ps, and backward Euler (maxord 1) took 6,298 and 6,080. reltol 1e-4 with trtol 70, which restores
    the step control's tolerance, stopped again. KLU took 3 % less CPU time than the default solver. The
    settling run keeps its 10 ps maximum step and gear.
+
+Jitter bench
+------------
+
+Edge noise held at a rail
+   The edge-noise decks hold a block's switching node with a slow integrator, so that the output sits at half
+   the supply. With a linear drive the reference buffer's operating point settled with its input several volts
+   below ground, where the input gates conducted the integrator's whole current, and for inverting blocks the
+   drive ran to the rail that kept the output there. The drive is now a tanh of the integrator's state, which
+   stays between the rails, the integrator's sign follows the block's inversion, and a deck whose output is
+   not within 1 mV of half the supply is refused.
+
+Dynamic nodes without a DC level
+   With ref held at its threshold the PFD's up_arm node disarms as ref rises, so no level of ref put up at half
+   the supply, and the divider's retime_q has no pull-up while ck_div is high. The PFD and divider decks now hold
+   the node that drives the output inverter (up_b, retime_q) with the block idle. The devices that switch that
+   node in an edge are then off, so their noise is left out of the estimate.
