@@ -43,10 +43,30 @@ SERVO_FARADS = 1e3
 # Held through 10 MOhm, vctrl keeps the lock voltage with a corner 300 times below the band
 VCTRL_HOLD_OHMS = 10e6
 PUMP_NOISE_POINTS = (1e4, 1e9, 10)
+# Node shunts tried in turn, as the lock bench's front end does: the flops of the PFD and the divider left
+# some operating points singular with the usual 1 TOhm
+EDGE_SHUNTS_OHMS = (1e12, 1e9, 1e8)
 
 # Copy of the ring's tuning input, the load of vctrl
 TUNING_INPUT = ["Nload_tune vdd vctrl load_tune_source vss nmos_slvt l=40n nfin=640 asej=7.68e-13 adej=7.68e-13 "
                 "psej=5.632e-05 pdej=5.632e-05", "Rload_tune load_tune_source vss {2k*res_scale}"]
+
+
+
+
+def pfd_input(net):
+    """Copy of the PFD's input devices on one of its inputs, the load of the reference buffer or the divider."""
+    return [f"Nload_{net}_p vdd {net} vdd vdd pmos_lvt l=20n nfin=2 asej=2.4e-15 adej=2.4e-15 psej=1.76e-7 "
+            "pdej=1.76e-7",
+            f"Nload_{net}_n vdd {net} vss vss nmos_lvt l=20n nfin=4 asej=4.8e-15 adej=4.8e-15 psej=3.52e-7 "
+            "pdej=3.52e-7"]
+
+
+# Copy of the pump's up and dn input devices, the load of the PFD
+PUMP_INPUT = ["Nload_up_p vdd up vdd vdd pmos_lvt l=20n nfin=4 asej=4.8e-15 adej=4.8e-15 psej=3.52e-7 pdej=3.52e-7",
+              "Nload_up_n vdd up vss vss nmos_lvt l=20n nfin=6 asej=7.2e-15 adej=7.2e-15 psej=5.28e-7 pdej=5.28e-7",
+              "Nload_dn_p vdd dn vdd vdd pmos_lvt l=20n nfin=4 asej=4.8e-15 adej=4.8e-15 psej=3.52e-7 pdej=3.52e-7",
+              "Nload_dn_n vdd dn vss vss nmos_lvt l=20n nfin=4 asej=4.8e-15 adej=4.8e-15 psej=3.52e-7 pdej=3.52e-7"]
 
 
 class BenchError(loop.BenchError):
@@ -285,7 +305,8 @@ def servo(node, output, inverting, vdd):
     sensed = f"half {output}" if not inverting else f"{output} half"
     return ["Ehalf half 0 vdd 0 0.5", f"Gservo 0 servo_state {sensed} {SERVO_GM:g}",
             f"Cservo servo_state 0 {SERVO_FARADS:g}", "Bservo servo 0 V=v(vdd)*0.5*(1+tanh(v(servo_state)))",
-            f"Rdrive servo {node} {blocks.SOURCE_OHMS}", f".nodeset v(servo_state)=0 v({output})={vdd / 2:.6f}"]
+            f"Rdrive servo {node} {blocks.SOURCE_OHMS}",
+            f".nodeset v(servo_state)=0 v(servo)={vdd / 2:.6f} v({node})={vdd / 2:.6f} v({output})={vdd / 2:.6f}"]
 
 
 class NoiseBench:
@@ -296,9 +317,13 @@ class NoiseBench:
         self.vdd = bench.vdd
         self.folder = bench.folder
 
-    def noise(self, name, body, output, points):
+    def run(self, name, body, control, shunt=1e12):
+        deck = loop.assemble(name, body, control, self.bench.header, self.bench.netlist, shunt=shunt)
+        return self.bench.tally.add(spice.run(deck, self.folder, name))
+
+    def noise(self, name, body, output, points, shunt=1e12):
         body = body + ["Vnoise_input noise_input 0 dc 0 ac 1"]
-        run = self.bench.run(name, body, noise_control(f"v({output})", name, points))
+        run = self.run(name, body, noise_control(f"v({output})", name, points), shunt)
         held = run.value("held")
         table = spice.read_table(self.folder / f"{name}.txt")
         return held, group_noise(table, element_groups(body, self.bench.netlist_text))
@@ -339,33 +364,51 @@ class NoiseBench:
 
     # Edge blocks
 
+    def pfd_idle(self):
+        """Nodesets of the PFD's idle state, armed with both outputs low, which its operating point does not
+        always find alone."""
+        high = [f"v(xpfd.{node})={self.vdd:.4f}" for node in ("up_pre", "up_arm", "dn_pre", "dn_arm", "dn_b",
+                                                                 "both_b", "delay")]
+        low = [f"v(xpfd.{node})=0" for node in ("up_reset", "dn_reset", "up_eval", "dn_eval")] + ["v(dn)=0"]
+        return loop.cards(".nodeset", high + low)
+
     def edge_decks(self):
         """Body, held node, output, inversion and instance of each edge block's deck.
 
-        The reference buffer is static, so its input ref_in is held. The PFD's up_b and the divider's retime_q
-        are dynamic nodes without a DC level of their own, so each is held directly, with the block idle
-        (ref low, ck_div low). That node drives the output inverter, and the devices that switch it in the
-        edge are off, so their noise is left out.
+        Each block is loaded by copies of its next stage's input devices, because the whole PFD has no operating
+        point with ref at half the supply, and the decks with the pump and bias or the PFD had none at ff.
+
+        The reference buffer is static, so its input ref_in is held. The PFD's up_b and the
+        divider's retime_q are dynamic nodes without a DC level of their own, so each is held directly, with
+        the block idle (ref low, ck_div low). That node drives the output inverter, and the devices that switch
+        it in the edge are off, so their noise is left out.
         """
-        middle = blocks.MIDDLE * self.vdd
-        front = loop.place(("refbuf", "pfd", "chargepump", "bias"))
-        front += blocks.bias_loads(front) + loop.supplies(self.vdd)
-        front += [f"Vout pump_out 0 {middle:.6f}", "Ehold vhold 0 pump_out 0 1"]
-        front_refbuf = front + blocks.ties({"cp_en": 1, "fb": 0}, blocks.nets_of(front))
-        front_pfd = front + blocks.ties({"cp_en": 1, "fb": 0, "ref_in": 0}, blocks.nets_of(front))
+        refbuf = loop.place(("refbuf",)) + pfd_input("ref") + loop.supplies(self.vdd)
+        front = loop.place(("refbuf", "pfd")) + PUMP_INPUT + loop.supplies(self.vdd)
+        front += blocks.ties({"fb": 0, "ref_in": 0}, blocks.nets_of(front)) + self.pfd_idle()
+        # Park dn low, as the lock bench's front end does, because at ff the operating point also held the DN
+        # latch half way
+        front += ["Rpark_dn dn vss 10k"]
         select0, select1 = loop.DIVIDER_SELECT[loop.RATIO]
-        divider = loop.place(("divider", "refbuf", "pfd")) + loop.supplies(self.vdd)
-        divider += blocks.ties({"div_sel0": select0, "div_sel1": select1, "ck_div": 0, "ref_in": 0},
-                               blocks.nets_of(divider))
-        return {"refbuf": (front_refbuf, "ref_in", "ref", False, "xrefbuf"),
-                "pfd": (front_pfd, "xpfd.up_b", "up", True, "xpfd"),
+        divider = loop.place(("divider",)) + pfd_input("fb") + loop.supplies(self.vdd)
+        divider += blocks.ties({"div_sel0": select0, "div_sel1": select1, "ck_div": 0}, blocks.nets_of(divider))
+        return {"refbuf": (refbuf, "ref_in", "ref", False, "xrefbuf"),
+                "pfd": (front, "xpfd.up_b", "up", True, "xpfd"),
                 "divider": (divider, "xdivider.retime_q", "fb", True, "xdivider")}
 
     def edge(self, block):
         """Timing sigma (s) and white timing density (s^2/Hz) of a block's output edge into the PFD or pump."""
         body, node, output, inverting, instance = self.edge_decks()[block]
-        held, (frequencies, powers) = self.noise(f"edge_{block}", body + servo(node, output, inverting, self.vdd), output,
-                                                 (EDGE_NOISE_HZ[0], EDGE_NOISE_HZ[1], EDGE_POINTS_PER_DECADE))
+        points = (EDGE_NOISE_HZ[0], EDGE_NOISE_HZ[1], EDGE_POINTS_PER_DECADE)
+        for shunt in EDGE_SHUNTS_OHMS:
+            try:
+                held, (frequencies, powers) = self.noise(f"edge_{block}", body + servo(node, output, inverting,
+                                                                                      self.vdd), output, points, shunt)
+                break
+            except spice.SimulationError as failure:
+                spice.progress(f"edge_{block} with {shunt:.0e} Ohm node shunts: {failure}")
+        else:
+            raise BenchError(f"edge_{block}: no operating point with any of the node shunts")
         if abs(held - self.vdd / 2) > HELD_TOLERANCE_V:
             raise BenchError(f"edge_{block}: the servo left {output} at {held:.4f} V, not at half the supply")
         if instance not in powers:
@@ -376,8 +419,8 @@ class NoiseBench:
         name = f"slew_{block}"
         drive = [f"Vdrive servo 0 PULSE({start:g} {end:g} {EDGE_DELAY_S:.3e} {EDGE_RISE_S:.3e} {EDGE_RISE_S:.3e} "
                  f"1n 2n)", f"Rdrive servo {node} {blocks.SOURCE_OHMS}"]
-        self.bench.run(name, body + drive, [f"tran {EDGE_STEP} {EDGE_STOP_S:.3e} 0 {EDGE_STEP}",
-                                            f"wrdata {name}.txt v({output})"])
+        self.run(name, body + drive, [f"tran {EDGE_STEP} {EDGE_STOP_S:.3e} 0 {EDGE_STEP}",
+                                      f"wrdata {name}.txt v({output})"], shunt)
         table = spice.read_table(self.folder / f"{name}.txt")
         slew = slew_rate(table["time"], table[f"v({output})"], self.vdd / 2)
         sigma, density = edge_timing(frequencies, np.sqrt(powers[instance]), slew)
