@@ -328,3 +328,12 @@ Dynamic nodes without a DC level
    the supply, and the divider's retime_q has no pull-up while ck_div is high. The PFD and divider decks now hold
    the node that drives the output inverter (up_b, retime_q) with the block idle. The devices that switch that
    node in an edge are then off, so their noise is left out of the estimate.
+
+Edge decks without an operating point
+   With the whole PFD as its load, the reference buffer's deck found no operating point at ss, because ref at
+   half the supply leaves the PFD's flops undecided, and with the pump and bias as its load the PFD's deck
+   found none at ff. Each edge deck now loads its block with copies of the next stage's input devices. The
+   flops of the PFD and the divider still left some operating points singular with 1 TOhm node shunts (the
+   divider at tt, both at ff), so the bench tries 1 GOhm and then 100 MOhm. At ff with 1 GOhm the PFD settled
+   with its DN latch half way and gave 57 mV rms at up against 3.2 mV when idle, so its deck parks dn low
+   through 10 kOhm, as the lock bench's front end does, and gives the idle levels as nodesets.
