@@ -72,7 +72,7 @@ def main():
     axis.set_ylabel("L(f) (dBc/Hz)")
     axis.legend(fontsize=7, ncol=2, loc="lower left")
     axis.set_title(f"Rowvane phase noise by source at N = {ratio} ({carrier / 1e9:.1f} GHz), {arguments.corner}, "
-                   f"jitter bench run {arguments.run.name} at commit {commit}\n"
+                   f"jitter bench run {arguments.run} at commit {commit}\n"
                    "estimate from simulated sensitivities and device noise, model, written by benches/plot_noise.py",
                    fontsize=8)
     figure.tight_layout()
