@@ -51,17 +51,6 @@ EDGE_SHUNTS_OHMS = (1e12, 1e9, 1e8)
 TUNING_INPUT = ["Nload_tune vdd vctrl load_tune_source vss nmos_slvt l=40n nfin=640 asej=7.68e-13 adej=7.68e-13 "
                 "psej=5.632e-05 pdej=5.632e-05", "Rload_tune load_tune_source vss {2k*res_scale}"]
 
-
-
-
-def pfd_input(net):
-    """Copy of the PFD's input devices on one of its inputs, the load of the reference buffer or the divider."""
-    return [f"Nload_{net}_p vdd {net} vdd vdd pmos_lvt l=20n nfin=2 asej=2.4e-15 adej=2.4e-15 psej=1.76e-7 "
-            "pdej=1.76e-7",
-            f"Nload_{net}_n vdd {net} vss vss nmos_lvt l=20n nfin=4 asej=4.8e-15 adej=4.8e-15 psej=3.52e-7 "
-            "pdej=3.52e-7"]
-
-
 # Copy of the pump's up and dn input devices, the load of the PFD
 PUMP_INPUT = ["Nload_up_p vdd up vdd vdd pmos_lvt l=20n nfin=4 asej=4.8e-15 adej=4.8e-15 psej=3.52e-7 pdej=3.52e-7",
               "Nload_up_n vdd up vss vss nmos_lvt l=20n nfin=6 asej=7.2e-15 adej=7.2e-15 psej=5.28e-7 pdej=5.28e-7",
@@ -71,6 +60,14 @@ PUMP_INPUT = ["Nload_up_p vdd up vdd vdd pmos_lvt l=20n nfin=4 asej=4.8e-15 adej
 
 class BenchError(loop.BenchError):
     pass
+
+
+def pfd_input(net):
+    """Copy of the PFD's input devices on one of its inputs, the load of the reference buffer or the divider."""
+    return [f"Nload_{net}_p vdd {net} vdd vdd pmos_lvt l=20n nfin=2 asej=2.4e-15 adej=2.4e-15 psej=1.76e-7 "
+            "pdej=1.76e-7",
+            f"Nload_{net}_n vdd {net} vss vss nmos_lvt l=20n nfin=4 asej=4.8e-15 adej=4.8e-15 psej=3.52e-7 "
+            "pdej=3.52e-7"]
 
 
 # Frequency grid and integration
