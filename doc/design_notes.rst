@@ -406,3 +406,40 @@ Longer steps in the settling run
    100 ps, and backward Euler (maxord 1) took 6,298 and 6,080. reltol 1e-4 with trtol 70, which restores
    the step control's tolerance, stopped again. KLU took 3 % less CPU time than the default solver. The
    settling run keeps its 10 ps maximum step and gear.
+
+Jitter bench
+------------
+
+Edge noise held at a rail
+   The edge-noise decks hold a block's switching node with a slow integrator, so that the output sits at half
+   the supply. With a linear drive the reference buffer's operating point settled with its input several volts
+   below ground, where the input gates conducted the integrator's whole current, and for inverting blocks the
+   drive ran to the rail that kept the output there. The drive is now a tanh of the integrator's state, which
+   stays between the rails, the integrator's sign follows the block's inversion, and a deck whose output is
+   not within 1 mV of half the supply is refused.
+
+Dynamic nodes without a DC level
+   With ref held at its threshold the PFD's up_arm node disarms as ref rises, so no level of ref put up at half
+   the supply, and the divider's retime_q has no pull-up while ck_div is high. The PFD and divider decks now hold
+   the node that drives the output inverter (up_b, retime_q) with the block idle. The devices that switch that
+   node in an edge are then off, so their noise is left out of the estimate.
+
+Edge decks without an operating point
+   With the whole PFD as its load, the reference buffer's deck found no operating point at ss, because ref at
+   half the supply leaves the PFD's flops undecided, and with the pump and bias as its load the PFD's deck
+   found none at ff. Each edge deck now loads its block with copies of the next stage's input devices. The
+   flops of the PFD and the divider still left some operating points singular with 1 TOhm node shunts (the
+   divider at tt, both at ff), so the bench tries 1 GOhm and then 100 MOhm. At ff with 1 GOhm the PFD settled
+   with its DN latch half way and gave 57 mV rms at up against 3.2 mV when idle, so its deck parks dn low
+   through 10 kOhm, as the lock bench's front end does, and gives the idle levels as nodesets.
+
+Integrated jitter over the limit
+   The jitter estimate is 7.16 ps rms at tt (N = 14), 8.83 ps at ss (N = 12) and 5.90 ps at ff (N = 14)
+   against 5 ps (jitter bench, model, commits 2fc299b and f35bcf9). The ring's tuning converter gives 6.27,
+   7.99 and 4.62 ps of it, the bias 2.41, 1.94 and 3.10 ps and the ring's own thermal noise 2.01, 2.67 and
+   1.59 ps. The tuning share is the thermal noise of the replica's divider (see Tuning converter noise), whose
+   two resistors make about 90 % of the shared nets' frequency noise at 5 MHz at tt. The bias share lies below
+   300 kHz and comes from the 1.2 MOhm resistors of the vbn and vbp low-passes, which make about 75 % and 10 %
+   of that noise at 100 kHz. Scaled from the same runs, a divider of 7 kOhm over 3 kOhm, which draws 70 uA
+   (49 uW at tt), would leave 3.99, 4.50 and 4.00 ps, and 70 kOhm over 30 kOhm 4.38, 5.05 and 4.21 ps. The
+   ring cell has not been changed, so the row stays open.
