@@ -299,15 +299,8 @@ Two loads that layout would add are not covered by wire_scale 2:
   over most of the block, so their wires are several microns long, not the 1 um that 0.15 fF stands for. divert
   drives the switch gates, so its load moves the trip delay directly.
 
-Ring operating point at ss and -40 C in the model bench
-   The model bench at ss with wire_scale 2 stopped on its ring deck for band 11 at vctrl 362.9 mV and -40 C.
-   Source stepping failed, and the transient operating point met a singular matrix at the band capacitor node
-   of the third stage (ncap_p3) and then a time step too small on ring_en_b (margins run model-ss-w2). The
-   doubled loads are not the cause. The same deck run by hand with wire_scale 1 fails in the same way, and at
-   wire_scale 2 so does band 11 at 353 mV, while 342.9 mV converged in the same run and 348.6 mV in the run at
-   wire_scale 1. The run with wire loads as drawn passed only because its band search never asked for 362.9 mV. No fix is in the design yet, so the model's figures at ss
-   with doubled wire loads are missing from the margins report.
-
+Duty-cycle corrector
+--------------------
 
 Windup from a stopped clock
    With a static clock at the operating point the integrator's amplifier ran to its rail, and the duty was
