@@ -5,7 +5,7 @@ CORNER ?= tt
 LOCK_RUN := build/lock/tt
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all lock test pytest signoff slice ring strike logic model ramp clean
+.PHONY: all lock test pytest signoff slice ring strike logic model ramp crossings clean
 
 all: lock
 
@@ -46,6 +46,24 @@ ring strike: $(VENV)/ready
 # Block runs and the loop model at one corner outside signoff
 model: $(VENV)/ready
 	python3 benches/loop.py model --corner $(CORNER)
+
+# Crossings of the corners, outside CI
+CROSSING_RUNS := build/crossings
+CROSSINGS := ss_cold ff_hot_low ss_passives_low ff_passives_high
+CROSSING_BENCHES := ring acquisition model
+AT_ss_cold := --corner ss --at temp=-40
+AT_ff_hot_low := --corner ff --at temp=125 --at vdd=0.665
+AT_ss_passives_low := --corner ss --at temp=125 --at res_scale=0.8 --at cap_scale=0.8
+AT_ff_passives_high := --corner ff --at temp=-40 --at res_scale=1.2 --at cap_scale=1.2
+
+# Run every bench to the end and fail at the end if any failed
+crossings: $(VENV)/ready
+	@status=0; \
+	python3 benches/crossings.py --folder $(CROSSING_RUNS)/blocks || status=1; \
+	$(foreach crossing,$(CROSSINGS),$(foreach bench,$(CROSSING_BENCHES), \
+	echo "== $(crossing): $(bench)"; \
+	signoff sim $(CONFIG) $(bench) $(AT_$(crossing)) --out $(CROSSING_RUNS)/$(crossing)/$(bench) || status=1;)) \
+	exit $$status
 
 clean:
 	rm -rf build
