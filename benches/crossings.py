@@ -240,16 +240,16 @@ class Crossing(blocks.Blocks):
         return self.tally_last
 
     def buffer_edges(self):
-        """10 % to 90 % edges at the reference buffer's output, loaded by the PFD with the pump behind it."""
+        """10 % to 90 % edges at the reference buffer's output, loaded by the PFD."""
         starts = [blocks.PFD_FIRST_S + index * blocks.PERIOD for index in range(EDGE_CYCLES)]
         edges = [(start, start + blocks.PERIOD / 2) for start in starts]
+        # Leave the pump out, because its held output stopped the run on a time step too small at ff, -40 C
+        # and passives 1.2, and it loads only the PFD's outputs, not the buffer
         lines = [line.replace(" fb ", " fb_buffered ") if line.lower().startswith("xpfd ") else line
-                 for line in loop.place(("refbuf", "pfd", "chargepump", "bias"))]
-        body = lines + blocks.bias_loads(lines) + loop.supplies(self.vdd)
+                 for line in loop.place(("refbuf", "pfd"))]
+        body = lines + loop.supplies(self.vdd)
         body += ["Xfbbuf fb fb_buffered vdd vss refbuf", "Cw_fb_buffered fb_buffered vss {0.5f*wire_scale}"]
         body += blocks.clock("ref", "ref_in", edges, self.vdd) + blocks.clock("fb", "fb", edges, self.vdd)
-        body += [f"Vout pump_out 0 {blocks.MIDDLE * self.vdd:.6f}", "Ehold vhold 0 pump_out 0 1"]
-        body += blocks.ties({"cp_en": 1}, blocks.nets_of(body))
         stop = starts[-1] + blocks.PERIOD * 0.75
         self.run("buffer", body, [f"tran {blocks.PFD_STEP} {stop:.4e} 0 {EDGE_MAX_STEP_S:.1e} uic",
                                   "wrdata buffer.txt v(ref)"])
@@ -271,7 +271,10 @@ class Crossing(blocks.Blocks):
 
 # Crossing run
 
-def measure(name, folder):
+BLOCKS = ("filter", "chargepump", "pfd", "divider", "limiter", "bias", "refbuf")
+
+
+def measure(name, folder, chosen=BLOCKS):
     conditions = conditions_of(name)
     vdd, res_scale, cap_scale = conditions["vdd"], conditions["res_scale"], conditions["cap_scale"]
     header, netlist = corner_files(name, conditions, folder)
@@ -286,98 +289,105 @@ def measure(name, folder):
     filter_values, pump = None, None
 
     # Filter values and preset level
-    try:
-        filter_values = bench.filter()
-        found.note("filter", "R, C1, C2", f"{filter_values['resistance_ohm'] / 1e3:.2f} kOhm, "
-                   f"{filter_values['c1_f'] * 1e12:.1f} pF, {filter_values['c2_f'] * 1e12:.2f} pF",
-                   f"9.5 kOhm x {res_scale}, 50 pF and 1.2 pF x {cap_scale}")
-        level = bench.preset()
-        found.add("filter", "vctrl with vc_preset", f"{level * 1e3:.1f} mV ({level / vdd:.4f} vdd)",
-                  f"0.5 vdd within {PRESET_TOLERANCE:.0%} of vdd", abs(level - 0.5 * vdd) <= PRESET_TOLERANCE * vdd)
-    except failures as failure:
-        found.failed("filter", str(failure))
+    if "filter" in chosen:
+        try:
+            filter_values = bench.filter()
+            found.note("filter", "R, C1, C2", f"{filter_values['resistance_ohm'] / 1e3:.2f} kOhm, "
+                       f"{filter_values['c1_f'] * 1e12:.1f} pF, {filter_values['c2_f'] * 1e12:.2f} pF",
+                       f"9.5 kOhm x {res_scale}, 50 pF and 1.2 pF x {cap_scale}")
+            level = bench.preset()
+            found.add("filter", "vctrl with vc_preset", f"{level * 1e3:.1f} mV ({level / vdd:.4f} vdd)",
+                      f"0.5 vdd within {PRESET_TOLERANCE:.0%} of vdd", abs(level - 0.5 * vdd) <= PRESET_TOLERANCE * vdd)
+        except failures as failure:
+            found.failed("filter", str(failure))
 
     # Pump currents across the window
-    try:
-        pump = bench.pump()
-        found.note("chargepump", "Ip (UP, DN at mid-window)",
-                   f"{pump['up_a'] * 1e6:.3f} uA, {pump['down_a'] * 1e6:.3f} uA", "10 uA at tt")
-        found.add("chargepump", "UP/DN mismatch over the window",
-                  f"{pump['mismatch_max_pct']:+.2f} % at {pump['mismatch_at_v']:.3f} V",
-                  f"below {MISMATCH_MAX_PCT:g} %", abs(pump["mismatch_max_pct"]) < MISMATCH_MAX_PCT)
-        if filter_values:
-            product = 0.5 * (pump["up_a"] + pump["down_a"]) * filter_values["resistance_ohm"]
-            wanted = NOMINAL_IP_R_V * vdd / NOMINAL_VDD
-            found.add("chargepump", "Ip R", f"{product * 1e3:.1f} mV ({100 * relative(product, wanted):+.1f} %)",
-                      f"{wanted * 1e3:.1f} mV within {IP_R_TOLERANCE:.0%}", abs(relative(product, wanted)) <= IP_R_TOLERANCE)
-    except failures as failure:
-        found.failed("chargepump", str(failure))
+    if "chargepump" in chosen:
+        try:
+            pump = bench.pump()
+            found.note("chargepump", "Ip (UP, DN at mid-window)",
+                       f"{pump['up_a'] * 1e6:.3f} uA, {pump['down_a'] * 1e6:.3f} uA", "10 uA at tt")
+            found.add("chargepump", "UP/DN mismatch over the window",
+                      f"{pump['mismatch_max_pct']:+.2f} % at {pump['mismatch_at_v']:.3f} V",
+                      f"below {MISMATCH_MAX_PCT:g} %", abs(pump["mismatch_max_pct"]) < MISMATCH_MAX_PCT)
+            if filter_values:
+                product = 0.5 * (pump["up_a"] + pump["down_a"]) * filter_values["resistance_ohm"]
+                wanted = NOMINAL_IP_R_V * vdd / NOMINAL_VDD
+                found.add("chargepump", "Ip R", f"{product * 1e3:.1f} mV ({100 * relative(product, wanted):+.1f} %)",
+                          f"{wanted * 1e3:.1f} mV within {IP_R_TOLERANCE:.0%}", abs(relative(product, wanted)) <= IP_R_TOLERANCE)
+        except failures as failure:
+            found.failed("chargepump", str(failure))
 
     # PFD reset pulse
-    try:
-        pfd = bench.pfd()
-        low, high = RESET_RANGE_S
-        found.add("pfd", "reset pulse", f"{pfd['reset_s'] * 1e12:.1f} ps (gain {pfd['pfd_gain']:.3f})",
-                  f"{low * 1e12:g} to {high * 1e12:g} ps", low <= pfd["reset_s"] <= high)
-    except failures as failure:
-        found.failed("pfd", str(failure))
+    if "pfd" in chosen:
+        try:
+            pfd = bench.pfd()
+            low, high = RESET_RANGE_S
+            found.add("pfd", "reset pulse", f"{pfd['reset_s'] * 1e12:.1f} ps (gain {pfd['pfd_gain']:.3f})",
+                      f"{low * 1e12:g} to {high * 1e12:g} ps", low <= pfd["reset_s"] <= high)
+        except failures as failure:
+            found.failed("pfd", str(failure))
 
     # Divider delays at 4.5 GHz and the toggle at 5.4 GHz
-    try:
-        divider = bench.divider()
-        found.note("divider", "delays at 4.5 GHz, N = 18",
-                   f"ph1 to ck_div {divider['buffer_delay_s'] * 1e12:.1f} ps, ck_div to fb "
-                   f"{divider['divider_delay_s'] * 1e12:.1f} ps")
-        error, edges, clock_period = bench.toggle()
-        found.add("divider", "toggle at 5.4 GHz, N = 18",
-                  f"{edges} feedback edges, spacing within {100 * error:.3f} % of 18 periods "
-                  f"(ck_div {1e-9 / clock_period:.3f} GHz)", "18 clock periods between feedback edges",
-                  error <= TOGGLE_TOLERANCE)
-    except failures as failure:
-        found.failed("divider", str(failure))
+    if "divider" in chosen:
+        try:
+            divider = bench.divider()
+            found.note("divider", "delays at 4.5 GHz, N = 18",
+                       f"ph1 to ck_div {divider['buffer_delay_s'] * 1e12:.1f} ps, ck_div to fb "
+                       f"{divider['divider_delay_s'] * 1e12:.1f} ps")
+            error, edges, clock_period = bench.toggle()
+            found.add("divider", "toggle at 5.4 GHz, N = 18",
+                      f"{edges} feedback edges, spacing within {100 * error:.3f} % of 18 periods "
+                      f"(ck_div {1e-9 / clock_period:.3f} GHz)", "18 clock periods between feedback edges",
+                      error <= TOGGLE_TOLERANCE)
+        except failures as failure:
+            found.failed("divider", str(failure))
 
     # Limiter trips, hold and strike charge
-    try:
-        limiter = bench.limiter()
-        ip = limiter["bias_ip_a"]
-        room = trip_room(limiter["trip_high_v"], limiter["trip_low_v"], ip, limiter["rs_ohm"])
-        found.note("limiter", "trip levels", f"{limiter['trip_high_v'] * 1e3:+.1f} / {limiter['trip_low_v'] * 1e3:+.1f} mV",
-                   f"plan +-2 Ip Rs = +-{2 * ip * limiter['rs_ohm'] * 1e3:.1f} mV")
-        found.add("limiter", "trip level beyond Ip Rs", f"{room * 1e3:.1f} mV (Ip Rs {ip * limiter['rs_ohm'] * 1e3:.1f} mV)",
-                  f"at least {OFFSET_ALLOWANCE_V * 1e3:g} mV, the 3 sigma offset allowed", room >= OFFSET_ALLOWANCE_V)
-        found.add("limiter", "diverts from one strike", "1 for each polarity", "exactly 1", True)
-        found.note("limiter", "hold after the last trip", f"{limiter['hold_s'] * 1e9:.2f} ns", "plan 2 ns")
-        charge = max(abs(limiter["charge_positive_c"]), abs(limiter["charge_negative_c"]))
-        found.add("limiter", "strike charge on the filter",
-                  f"{limiter['charge_positive_c'] * 1e15:+.2f} / {limiter['charge_negative_c'] * 1e15:+.2f} fC",
-                  f"below {STRIKE_CHARGE_MAX_C * 1e15:g} fC (plan budget)", charge < STRIKE_CHARGE_MAX_C)
-    except failures as failure:
-        found.failed("limiter", str(failure))
+    if "limiter" in chosen:
+        try:
+            limiter = bench.limiter()
+            ip = limiter["bias_ip_a"]
+            room = trip_room(limiter["trip_high_v"], limiter["trip_low_v"], ip, limiter["rs_ohm"])
+            found.note("limiter", "trip levels", f"{limiter['trip_high_v'] * 1e3:+.1f} / {limiter['trip_low_v'] * 1e3:+.1f} mV",
+                       f"plan +-2 Ip Rs = +-{2 * ip * limiter['rs_ohm'] * 1e3:.1f} mV")
+            found.add("limiter", "trip level beyond Ip Rs", f"{room * 1e3:.1f} mV (Ip Rs {ip * limiter['rs_ohm'] * 1e3:.1f} mV)",
+                      f"at least {OFFSET_ALLOWANCE_V * 1e3:g} mV, the 3 sigma offset allowed", room >= OFFSET_ALLOWANCE_V)
+            found.add("limiter", "diverts from one strike", "1 for each polarity", "exactly 1", True)
+            found.note("limiter", "hold after the last trip", f"{limiter['hold_s'] * 1e9:.2f} ns", "plan 2 ns")
+            charge = max(abs(limiter["charge_positive_c"]), abs(limiter["charge_negative_c"]))
+            found.add("limiter", "strike charge on the filter",
+                      f"{limiter['charge_positive_c'] * 1e15:+.2f} / {limiter['charge_negative_c'] * 1e15:+.2f} fC",
+                      f"below {STRIKE_CHARGE_MAX_C * 1e15:g} fC (plan budget)", charge < STRIKE_CHARGE_MAX_C)
+        except failures as failure:
+            found.failed("limiter", str(failure))
 
     # Bias start on a supply ramp
-    try:
-        steady, ramped, settled = bench.bias_start()
-        wanted = bias_expected(vdd, res_scale)
-        worst_start = max(abs(relative(ramped[net], steady[net])) for net in steady)
-        worst_range = max((relative(steady[net], wanted) for net in steady), key=abs)
-        found.add("bias", "outputs after a 1 us supply ramp",
-                  f"{min(ramped.values()) * 1e6:.3f} to {max(ramped.values()) * 1e6:.3f} uA, within "
-                  f"{100 * worst_start:.2f} % of the operating point, settled {settled * 1e6:.2f} us",
-                  f"within {BIAS_START_TOLERANCE:.0%} of the operating point at {BIAS_STOP_S * 1e6:g} us",
-                  worst_start <= BIAS_START_TOLERANCE)
-        found.add("bias", "outputs in range", f"{100 * worst_range:+.2f} % from {wanted * 1e6:.3f} uA",
-                  f"10 uA x vdd/0.7 / res_scale within {BIAS_RANGE_TOLERANCE:.0%}",
-                  abs(worst_range) <= BIAS_RANGE_TOLERANCE)
-    except failures as failure:
-        found.failed("bias", str(failure))
+    if "bias" in chosen:
+        try:
+            steady, ramped, settled = bench.bias_start()
+            wanted = bias_expected(vdd, res_scale)
+            worst_start = max(abs(relative(ramped[net], steady[net])) for net in steady)
+            worst_range = max((relative(steady[net], wanted) for net in steady), key=abs)
+            found.add("bias", "outputs after a 1 us supply ramp",
+                      f"{min(ramped.values()) * 1e6:.3f} to {max(ramped.values()) * 1e6:.3f} uA, within "
+                      f"{100 * worst_start:.2f} % of the operating point, settled {settled * 1e6:.2f} us",
+                      f"within {BIAS_START_TOLERANCE:.0%} of the operating point at {BIAS_STOP_S * 1e6:g} us",
+                      worst_start <= BIAS_START_TOLERANCE)
+            found.add("bias", "outputs in range", f"{100 * worst_range:+.2f} % from {wanted * 1e6:.3f} uA",
+                      f"10 uA x vdd/0.7 / res_scale within {BIAS_RANGE_TOLERANCE:.0%}",
+                      abs(worst_range) <= BIAS_RANGE_TOLERANCE)
+        except failures as failure:
+            found.failed("bias", str(failure))
 
     # Reference buffer edges
-    try:
-        rise, fall = bench.buffer_edges()
-        found.add("refbuf", "edges into the PFD, 10 % to 90 %", f"rise {rise * 1e12:.1f} ps, fall {fall * 1e12:.1f} ps",
-                  f"below {EDGE_MAX_S * 1e12:g} ps", max(rise, fall) < EDGE_MAX_S)
-    except failures as failure:
-        found.failed("refbuf", str(failure))
+    if "refbuf" in chosen:
+        try:
+            rise, fall = bench.buffer_edges()
+            found.add("refbuf", "edges into the PFD, 10 % to 90 %", f"rise {rise * 1e12:.1f} ps, fall {fall * 1e12:.1f} ps",
+                      f"below {EDGE_MAX_S * 1e12:g} ps", max(rise, fall) < EDGE_MAX_S)
+        except failures as failure:
+            found.failed("refbuf", str(failure))
 
     return found, tally
 
@@ -387,14 +397,18 @@ def main():
     parser.add_argument("names", nargs="*", default=list(CROSSINGS),
                         help="crossings or locked corners (default: every crossing)")
     parser.add_argument("--folder", default="build/crossings/blocks", help="run folders go under it")
+    parser.add_argument("--blocks", default=",".join(BLOCKS), help="blocks to run, with commas between them")
     arguments = parser.parse_args()
+    chosen = arguments.blocks.split(",")
+    if not chosen or set(chosen) - set(BLOCKS):
+        parser.error(f"--blocks takes some of {', '.join(BLOCKS)}")
     unknown = [name for name in arguments.names if name not in CROSSINGS and name not in ("tt", "ss", "ff")]
     if unknown:
         parser.error(f"unknown crossing {', '.join(unknown)}; there are {', '.join(CROSSINGS)}, tt, ss and ff")
 
     unmet = 0
     for name in arguments.names:
-        found, tally = measure(name, Path(arguments.folder) / name)
+        found, tally = measure(name, Path(arguments.folder) / name, chosen)
         print(f"\n{name}: {conditions_of(name)}")
         print(found.table())
         print(f"{name}: {tally.runs} ngspice runs, {tally.steps} steps, cpu_s = {tally.cpu_s:.1f}", flush=True)
