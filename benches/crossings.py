@@ -46,7 +46,7 @@ BIAS_MAX_STEP_S = 5e-9
 
 # Reference buffer deck
 EDGE_CYCLES = 3
-EDGE_MAX_STEP_S = 1e-12
+EDGE_MAX_STEP_S = 0.9e-12
 EDGE_LOW, EDGE_HIGH = 0.1, 0.9
 
 
@@ -250,8 +250,9 @@ class Crossing(blocks.Blocks):
         body = lines + loop.supplies(self.vdd)
         body += ["Xfbbuf fb fb_buffered vdd vss refbuf", "Cw_fb_buffered fb_buffered vss {0.5f*wire_scale}"]
         body += blocks.clock("ref", "ref_in", edges, self.vdd) + blocks.clock("fb", "fb", edges, self.vdd)
-        stop = starts[-1] + blocks.PERIOD * 0.75
-        self.run("buffer", body, [f"tran {blocks.PFD_STEP} {stop:.4e} 0 {EDGE_MAX_STEP_S:.1e} uic",
+        stop = starts[-1] + blocks.PERIOD * 0.4
+        # Keep the step off 1 ps, which stopped the run on a time step too small at its end at most corners
+        self.run("buffer", body, [f"tran {EDGE_MAX_STEP_S:.1e} {stop:.4e} 0 {EDGE_MAX_STEP_S:.1e} uic",
                                   "wrdata buffer.txt v(ref)"])
         table = spice.read_table(self.folder / "buffer.txt")
         t, v = table["time"], table["v(ref)"]
