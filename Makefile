@@ -50,7 +50,9 @@ model: $(VENV)/ready
 # Crossings of the corners, outside CI
 CROSSING_RUNS := build/crossings
 CROSSINGS := ss_cold ff_hot_low ss_passives_low ff_passives_high
-CROSSING_BENCHES := ring acquisition model
+CROSSING_BENCHES := ring acquisition strike model
+# Keep the strike bench to single wire loads, because its doubled-wire row would double its time
+AT_BENCH_strike := --at wire_scale=1.0
 AT_ss_cold := --corner ss --at temp=-40
 AT_ff_hot_low := --corner ff --at temp=125 --at vdd=0.665
 AT_ss_passives_low := --corner ss --at temp=125 --at res_scale=0.8 --at cap_scale=0.8
@@ -62,7 +64,7 @@ crossings: $(VENV)/ready
 	python3 benches/crossings.py --folder $(CROSSING_RUNS)/blocks || status=1; \
 	$(foreach crossing,$(CROSSINGS),$(foreach bench,$(CROSSING_BENCHES), \
 	echo "== $(crossing): $(bench)"; \
-	signoff sim $(CONFIG) $(bench) $(AT_$(crossing)) --out $(CROSSING_RUNS)/$(crossing)/$(bench) || status=1;)) \
+	signoff sim $(CONFIG) $(bench) $(AT_$(crossing)) $(AT_BENCH_$(bench)) --out $(CROSSING_RUNS)/$(crossing)/$(bench) || status=1;)) \
 	exit $$status
 
 clean:

@@ -224,7 +224,7 @@ class Crossing(blocks.Blocks):
         body += ["Vss vss 0 0"]
         lets = [f"let {net}_a = -i(vsense_{net})" for net in outputs]
         self.run("bias_op", body + [f"Vdd vdd 0 {self.vdd}"], ["op"] + lets + [f"print {net}_a" for net in outputs])
-        steady = {net: self.tally_last.value(f"{net}_a") for net in outputs}
+        steady = {net: self.last_run.value(f"{net}_a") for net in outputs}
         ramp = body + [f"Vdd vdd 0 PWL(0 0 {SUPPLY_RAMP_S:.3e} {self.vdd})"]
         self.run("bias_ramp", ramp, [f"tran {BIAS_MAX_STEP_S / 5:.3e} {BIAS_STOP_S:.3e} 0 {BIAS_MAX_STEP_S:.3e} uic",
                                      "wrdata bias_ramp.txt " + " ".join(f"i(vsense_{net})" for net in outputs)])
@@ -236,8 +236,8 @@ class Crossing(blocks.Blocks):
         return steady, ramped, start_time(t, currents, steady)
 
     def run(self, name, body, control):
-        self.tally_last = super().run(name, body, control)
-        return self.tally_last
+        self.last_run = super().run(name, body, control)
+        return self.last_run
 
     def buffer_edges(self):
         """10 % to 90 % edges at the reference buffer's output, loaded by the PFD."""
@@ -267,7 +267,7 @@ class Crossing(blocks.Blocks):
         body = loop.place(("filter",)) + loop.supplies(self.vdd)
         body += blocks.ties({"vc_preset": 1}, blocks.nets_of(body))
         self.run("preset", body, ["op", "let preset_v = v(vctrl)", "print preset_v"])
-        return self.tally_last.value("preset_v")
+        return self.last_run.value("preset_v")
 
 
 # Crossing run

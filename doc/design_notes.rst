@@ -301,3 +301,441 @@ Longer steps in the settling run
    100 ps, and backward Euler (maxord 1) took 6,298 and 6,080. reltol 1e-4 with trtol 70, which restores
    the step control's tolerance, stopped again. KLU took 3 % less CPU time than the default solver. The
    settling run keeps its 10 ps maximum step and gear.
+
+Crossings
+---------
+
+The locked corners pair slow devices with heat, low supply and high passives, and fast devices with cold, high
+supply and low passives. The crossings below take other ends of the same ranges, so that a block that works only
+when its process, temperature and passives move together is found. You can run every block's shortest bench at
+each crossing with ``make crossings``, outside CI. It runs the crossings bench (``benches/crossings.py``) and
+then the ring, acquisition, strike and model benches under ``signoff sim`` with the crossing's conditions, one
+run at a time, and fails at the end if any bench failed or missed a figure. The strike bench runs with single
+wire loads only, so its doubled-wire row is judged there at single loads.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Process
+     - Supply
+     - Temperature
+     - res_scale and cap_scale
+     - signoff sim conditions
+   * - ss_cold
+     - ss
+     - 0.665 V
+     - -40 C
+     - 1.2
+     - ``--corner ss --at temp=-40``
+   * - ff_hot_low
+     - ff
+     - 0.665 V
+     - 125 C
+     - 0.8
+     - ``--corner ff --at temp=125 --at vdd=0.665``
+   * - ss_passives_low
+     - ss
+     - 0.665 V
+     - 125 C
+     - 0.8
+     - ``--corner ss --at temp=125 --at res_scale=0.8 --at cap_scale=0.8``
+   * - ff_passives_high
+     - ff
+     - 0.735 V
+     - -40 C
+     - 1.2
+     - ``--corner ff --at temp=-40 --at res_scale=1.2 --at cap_scale=1.2``
+
+The crossings bench measures the pump, PFD, divider, limiter and filter with the same methods of
+``benches/blocks.py`` that the model bench uses, and adds four short checks of its own. The divider is driven at
+5.4 GHz with N = 18 and must give exactly 18 clock periods between feedback edges. The bias is started from a
+supply that ramps from zero in 1 us, and each output must be within 1 % of its operating point 2 us after the
+ramp ends. The reference buffer drives the PFD from a 250 MHz clock with 20 ps edges through 1 kOhm, and its
+10 % to 90 % edges are timed. vctrl is read with vc_preset asserted. Where the plan gives a value without a
+tolerance, the bench holds the figure to the tolerance that the Needs column states. The rows of the ring,
+acquisition, strike and model benches are judged by signoff itself.
+
+Every run below was made on the cells of commit 352b207, which are those of commit 266c71e. The crossings bench
+ran at commit 352b207 (``python3 benches/crossings.py NAME``), except for the reference buffer, which ran at
+commit ae0fc44 (``python3 benches/crossings.py NAME --blocks refbuf``). CPU seconds are those that each bench
+printed. The crossings bench took 145 s at ss_cold, 159 s at ff_hot_low, 180 s at ss_passives_low and 135 s at
+ff_passives_high, and 10 s to 11 s more for each reference buffer run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 9 22 24 20 7 14
+
+   * - Crossing
+     - Block
+     - Figure
+     - Measured
+     - Needs
+     - Met
+     - Run
+   * - ss_cold
+     - filter
+     - vctrl with vc_preset asserted
+     - 332.5 mV (0.5000 vdd)
+     - 0.5 vdd within 1 % of vdd
+     - met
+     - crossings bench, schematic
+   * - ss_cold
+     - chargepump
+     - UP and DN at mid-window, worst UP/DN mismatch over the window, Ip R
+     - 7.618 and 7.619 uA, +0.51 % at 0.200 V, 86.9 mV
+     - mismatch below 5 %, Ip R within 5 % of 95 mV times vdd/0.7 (90.3 mV)
+     - met
+     - crossings bench, schematic
+   * - ss_cold
+     - pfd
+     - Reset pulse
+     - 61.9 ps
+     - 40 to 80 ps
+     - met
+     - crossings bench, schematic
+   * - ss_cold
+     - divider
+     - Toggle at 5.4 GHz, N = 18 (delays at 4.5 GHz)
+     - 18 periods within 0.007 % (16.4 ps and 19.0 ps)
+     - 18 clock periods between feedback edges
+     - met
+     - crossings bench, schematic
+   * - ss_cold
+     - limiter
+     - Trip levels, nearer level beyond Ip Rs, diverts from one strike, hold, strike charge
+     - +105.0 and -106.9 mV, 57.4 mV, 1 of each polarity, 2.30 ns, +2.90 and -1.80 fC
+     - at least 25 mV beyond Ip Rs, exactly 1 divert, charge below 10 fC (plan: hold 2 ns)
+     - met
+     - crossings bench, schematic
+   * - ss_cold
+     - limiter
+     - Diverts under acquisition trains, 10 seeds
+     - 0
+     - 0 (row acquisition_diverts)
+     - met
+     - acquisition bench, schematic, 245.6 s
+   * - ss_cold
+     - limiter
+     - Strike ratio, diverts from one strike, false and missed trips, trip margin at 3 sigma over 10 seeds,
+       toggle errors, longest trip delay, hold
+     - 1.36 %, 1, 0 and 0, 13.3 mV (least seed 23.3 mV), 0, 22.6 ps, 2.24 to 2.33 ns
+     - rows: at most 30 % (15 % stretch), at most 1, 0 and 0, at least 15 mV, 0 (plan: delay below 40 ps)
+     - trip margin missed, the rest met
+     - strike bench, schematic, 604.5 s
+   * - ss_cold
+     - bias
+     - Outputs 2 us after a 1 us ramp, against the operating point and 10 uA times vdd/0.7/res_scale
+     - 7.913 uA, 0.00 % and -0.04 % (7.917 uA)
+     - within 1 % and 5 %
+     - met
+     - crossings bench, schematic
+   * - ss_cold
+     - refbuf
+     - Rise and fall, 10 % to 90 %
+     - 8.8 and 7.4 ps
+     - below 20 ps
+     - met
+     - crossings bench, schematic
+   * - ss_cold
+     - ring
+     - Lowest and highest band at the window ends, overlap, end bands at mid-window (worst of 10 seeds), least
+       tuning
+     - 2.091 and 5.820 GHz, 73.7 %, 2.473 and 5.116 GHz, 12.9 %
+     - rows: at most 3.0 and at least 4.5 GHz, at least 20 %, at most 3.0 and at least 4.5 GHz (plan: 11 %)
+     - met
+     - ring bench, schematic, 150.2 s
+   * - ss_cold
+     - loop
+     - Bandwidth and peaking, N = 12 to 18 at -40 and 125 C, slips, pulse errors and settling after strikes
+     - 4.32 to 5.10 MHz, 0.56 dB, 0, 0 and 0 ns
+     - rows: 3 to 6 MHz, at most 1.5 dB, 0, 0, at most 400 ns
+     - met
+     - model bench, model, 232.5 s
+   * - ff_hot_low
+     - filter
+     - vctrl with vc_preset asserted
+     - 332.5 mV (0.5000 vdd)
+     - 0.5 vdd within 1 % of vdd
+     - met
+     - crossings bench, schematic
+   * - ff_hot_low
+     - chargepump
+     - UP and DN at mid-window, worst UP/DN mismatch over the window, Ip R
+     - 12.418 and 12.419 uA, +2.00 % at 0.200 V, 94.4 mV
+     - mismatch below 5 %, Ip R within 5 % of 90.3 mV
+     - met
+     - crossings bench, schematic
+   * - ff_hot_low
+     - pfd
+     - Reset pulse
+     - 55.5 ps
+     - 40 to 80 ps
+     - met
+     - crossings bench, schematic
+   * - ff_hot_low
+     - divider
+     - Toggle at 5.4 GHz, N = 18 (delays at 4.5 GHz)
+     - 18 periods within 0.009 % (13.5 ps and 15.6 ps)
+     - 18 clock periods between feedback edges
+     - met
+     - crossings bench, schematic
+   * - ff_hot_low
+     - limiter
+     - Trip levels, nearer level beyond Ip Rs, diverts from one strike, hold, strike charge
+     - +106.9 and -114.6 mV, 59.1 mV, 1 of each polarity, 2.20 ns, +3.35 and -2.58 fC
+     - at least 25 mV beyond Ip Rs, exactly 1 divert, charge below 10 fC (plan: hold 2 ns)
+     - met
+     - crossings bench, schematic
+   * - ff_hot_low
+     - limiter
+     - Diverts under acquisition trains, 10 seeds
+     - 0
+     - 0 (row acquisition_diverts)
+     - met
+     - acquisition bench, schematic, 276.6 s
+   * - ff_hot_low
+     - limiter
+     - Strike ratio, diverts from one strike, false and missed trips, trip margin at 3 sigma over 10 seeds,
+       toggle errors, longest trip delay, hold
+     - 1.66 %, 1, 0 and 0, 29.0 mV (least seed 37.3 mV), 0, 20.0 ps, 2.13 to 2.24 ns
+     - rows: at most 30 % (15 % stretch), at most 1, 0 and 0, at least 15 mV, 0 (plan: delay below 40 ps)
+     - met
+     - strike bench, schematic, 597.1 s
+   * - ff_hot_low
+     - bias
+     - Outputs 2 us after a 1 us ramp, against the operating point and the expected current
+     - 11.917 uA, 0.00 % and +0.35 % (11.875 uA)
+     - within 1 % and 5 %
+     - met
+     - crossings bench, schematic
+   * - ff_hot_low
+     - refbuf
+     - Rise and fall, 10 % to 90 %
+     - 7.9 and 6.7 ps
+     - below 20 ps
+     - met
+     - crossings bench, schematic
+   * - ff_hot_low
+     - ring
+     - Window ends, overlap, end bands at mid-window, least tuning
+     - 2.245 and 7.319 GHz, 56.4 %, 2.596 and 6.576 GHz, 11.1 %
+     - as for ss_cold
+     - met
+     - ring bench, schematic, 143.2 s
+   * - ff_hot_low
+     - loop
+     - Bandwidth, peaking and strike recovery, as for ss_cold
+     - 4.92 to 5.54 MHz, 0.89 dB, 0, 0 and 5 ns
+     - as for ss_cold
+     - met
+     - model bench, model, 274 s
+   * - ss_passives_low
+     - filter
+     - vctrl with vc_preset asserted
+     - 332.5 mV (0.5000 vdd)
+     - 0.5 vdd within 1 % of vdd
+     - met
+     - crossings bench, schematic
+   * - ss_passives_low
+     - chargepump
+     - UP and DN at mid-window, worst UP/DN mismatch over the window, Ip R
+     - 12.189 and 12.190 uA, -2.01 % at 0.466 V, 92.6 mV
+     - mismatch below 5 %, Ip R within 5 % of 90.3 mV
+     - met
+     - crossings bench, schematic
+   * - ss_passives_low
+     - pfd
+     - Reset pulse
+     - 63.0 ps
+     - 40 to 80 ps
+     - met
+     - crossings bench, schematic
+   * - ss_passives_low
+     - divider
+     - Toggle at 5.4 GHz, N = 18 (delays at 4.5 GHz)
+     - 18 periods within 0.009 % (17.8 ps and 21.7 ps)
+     - 18 clock periods between feedback edges
+     - met
+     - crossings bench, schematic
+   * - ss_passives_low
+     - limiter
+     - Trip levels, nearer level beyond Ip Rs, diverts from one strike, hold, strike charge
+     - +111.7 and -108.0 mV, 60.2 mV, 1 of each polarity, 1.58 ns, +4.91 and -3.63 fC
+     - at least 25 mV beyond Ip Rs, exactly 1 divert, charge below 10 fC (plan: hold 2 ns)
+     - met, hold short of the plan
+     - crossings bench, schematic
+   * - ss_passives_low
+     - limiter
+     - Diverts under acquisition trains, 10 seeds
+     - 0
+     - 0 (row acquisition_diverts)
+     - met
+     - acquisition bench, schematic, 311.7 s
+   * - ss_passives_low
+     - limiter
+     - Strike ratio, diverts from one strike, false and missed trips, trip margin at 3 sigma over 10 seeds,
+       toggle errors, longest trip delay, hold
+     - 2.39 %, 1, 0 and 0, 14.0 mV (least seed 36.0 mV), 0, 28.4 ps, 1.52 to 1.60 ns
+     - rows: at most 30 % (15 % stretch), at most 1, 0 and 0, at least 15 mV, 0 (plan: delay below 40 ps)
+     - trip margin missed, the rest met
+     - strike bench, schematic, 542.5 s
+   * - ss_passives_low
+     - bias
+     - Outputs 2 us after a 1 us ramp, against the operating point and the expected current
+     - 11.895 uA, 0.07 % and +0.10 % (11.875 uA)
+     - within 1 % and 5 %
+     - met
+     - crossings bench, schematic
+   * - ss_passives_low
+     - refbuf
+     - Rise and fall, 10 % to 90 %
+     - 11.5 and 9.3 ps
+     - below 20 ps
+     - met
+     - crossings bench, schematic
+   * - ss_passives_low
+     - ring
+     - Window ends, overlap, end bands at mid-window, least tuning
+     - 2.483 and 6.603 GHz, 68.6 %, 2.884 and 6.024 GHz, 10.9 %
+     - as for ss_cold
+     - rows met, tuning short of the plan's 11 %
+     - ring bench, schematic, 132.5 s
+   * - ss_passives_low
+     - loop
+     - Bandwidth, peaking and strike recovery
+     - not measured: the bench stopped at its ring runs at -40 C
+     - as for ss_cold
+     - not run
+     - model bench, 108 s until it stopped
+   * - ff_passives_high
+     - filter
+     - vctrl with vc_preset asserted
+     - 367.5 mV (0.5000 vdd)
+     - 0.5 vdd within 1 % of vdd
+     - met
+     - crossings bench, schematic
+   * - ff_passives_high
+     - chargepump
+     - UP and DN at mid-window, worst UP/DN mismatch over the window, Ip R
+     - 8.493 and 8.496 uA, +0.48 % at 0.221 V, 96.8 mV
+     - mismatch below 5 %, Ip R within 5 % of 99.8 mV
+     - met
+     - crossings bench, schematic
+   * - ff_passives_high
+     - pfd
+     - Reset pulse
+     - 58.3 ps
+     - 40 to 80 ps
+     - met
+     - crossings bench, schematic
+   * - ff_passives_high
+     - divider
+     - Toggle at 5.4 GHz, N = 18 (delays at 4.5 GHz)
+     - 18 periods within 0.009 % (11.1 ps and 13.2 ps)
+     - 18 clock periods between feedback edges
+     - met
+     - crossings bench, schematic
+   * - ff_passives_high
+     - limiter
+     - Trip levels, nearer level beyond Ip Rs, diverts from one strike, hold, strike charge
+     - +113.1 and -119.6 mV, 60.5 mV, 1 of each polarity, 3.43 ns, +2.31 and -1.06 fC
+     - at least 25 mV beyond Ip Rs, exactly 1 divert, charge below 10 fC (plan: hold 2 ns)
+     - met, hold longer than the plan
+     - crossings bench, schematic
+   * - ff_passives_high
+     - limiter
+     - Diverts under acquisition trains, 10 seeds
+     - 0
+     - 0 (row acquisition_diverts)
+     - met
+     - acquisition bench, schematic, 263.2 s
+   * - ff_passives_high
+     - limiter
+     - Strike ratio, diverts from one strike, false and missed trips, trip margin at 3 sigma over 10 seeds,
+       toggle errors, longest trip delay, hold
+     - 1.07 %, 1, 0 and 0, 18.6 mV (least seed 27.6 mV), 0, 15.0 ps, 3.33 to 3.45 ns
+     - rows: at most 30 % (15 % stretch), at most 1, 0 and 0, at least 15 mV, 0 (plan: delay below 40 ps)
+     - met
+     - strike bench, schematic, 659 s
+   * - ff_passives_high
+     - bias
+     - Outputs 2 us after a 1 us ramp, against the operating point and the expected current
+     - 8.756 uA, 0.00 % and +0.07 % (8.750 uA)
+     - within 1 % and 5 %
+     - met
+     - crossings bench, schematic
+   * - ff_passives_high
+     - refbuf
+     - Rise and fall, 10 % to 90 %
+     - 5.9 and 5.1 ps
+     - below 20 ps
+     - met
+     - crossings bench, schematic
+   * - ff_passives_high
+     - ring
+     - Window ends, overlap, end bands at mid-window, least tuning
+     - not measured: the bench stopped at band 4
+     - as for ss_cold
+     - not run
+     - ring bench, 40 s until it stopped
+   * - ff_passives_high
+     - loop
+     - Bandwidth, peaking and strike recovery
+     - 4.82 to 5.43 MHz, 0.52 dB, 0, 0 and 0 ns
+     - as for ss_cold
+     - met
+     - model bench, model, 261.5 s
+
+At tt, ss and ff the reference buffer's edges are 7.9 and 6.6 ps, 11.5 and 9.3 ps, and 5.9 and 5.1 ps (crossings
+bench at commit ae0fc44). The other block figures at tt, from the same bench at commit 352b207, are UP and DN
+of 9.858 uA, a worst mismatch of +0.84 %, a reset pulse of 56.5 ps, trip levels of +110.0 and -114.4 mV with
+59.9 mV beyond Ip Rs, a hold of 2.29 ns and bias outputs of 10.006 uA.
+
+Every block worked at every crossing where its bench ran to the end. One row was missed: the limiter's trip
+margin at both slow crossings. It was not mended in the time given to the crossings, so no cell was changed, and
+it is listed in the pending list with the two benches that stopped. The entries below give each failure.
+
+Trip margin at the slow crossings
+   The row strike_trip_margin (at least 15 mV) was missed at ss and -40 C, where the negative comparator gave
+   13.3 mV, and at ss with passives 0.8, where the positive comparator gave 14.0 mV. No seed came near a false
+   trip (the least seed margins were 23.3 mV and 36.0 mV), so the miss comes from the spread over the seeds.
+   At ss with passives 0.8 one seed (seed 2) set it: its positive comparator tripped at 139 mV across Rs
+   against about 100 mV at the others, which lifts the sigma. In that seed the pair's tail sits at 0.07 V to
+   0.2 V and pos_out rises by only 2 mV to 3 mV for each mV across Rs, so the mismatch of the 16-fin PMOS load
+   moves the trip point far. In one trial on that seed's deck alone, the load devices
+   widened to 32 fins (with their mismatch scaled to match) brought the seed's margin from 82.6 mV to 51.9 mV.
+   That change was not run over the seeds or at the locked corners, and the cell is unchanged.
+
+Ring bench stopped at ff, -40 C and passives 1.2
+   The ring bench stopped on a time step too small on ring_en_b in the run of band 4 at the window bottom. The
+   bench sizes that run from band 3 (1.96 GHz) and takes 8.9 ps steps. Runs with steps of up to 10.3 ps passed
+   at this crossing, and up to 8.3 ps at the others, so no plain step limit explains it. The same deck with 6 ps
+   steps ran and gave 2.05 GHz, so the ring oscillates there. The ring bench and the ring are not changed here,
+   and the ring's rows at this crossing are not measured.
+
+Model bench stopped at ss with passives 0.8
+   At -40 C the operating point of the ring deck for band 1 at 0.466 V (the window top) failed after source
+   stepping, with a singular matrix at the band capacitor of phase 3, and the model bench stopped there. The same
+   deck ran with 10 GOhm shunts in place of 1 TOhm and gave 3.42 GHz. It also ran with the operating point
+   skipped, but the ring had not settled in that run. The model bench is not changed here, and the model's rows
+   at this crossing are not measured. The crossing's own temperature (125 C) was not reached.
+
+Ring tuning at ss with passives 0.8
+   The narrowest band tunes 10.9 % either side of its centre across the window at 125 C, against the plan's 11 %.
+   No row holds tuning. The bands lie about 6.7 % apart at the window bottom, so band search leaves the target
+   within about 3.3 % of a band centre, and with the plan's 4 % of drift that stays inside 10.9 %.
+
+Limiter hold with the passives
+   The divert latch's hold follows the passives against the devices. It is 1.58 ns at ss with passives 0.8 and
+   3.43 ns at ff with passives 1.2, against 2 ns in the plan and 2.20 ns to 2.30 ns at the other crossings and
+   at tt. In both cases one strike still gave one divert, and the charge left on the filter stayed below 5 fC.
+   The short hold leaves the largest charge of the crossings (4.91 fC), and the long one keeps the loop open for
+   most of a reference period.
+
+Reference buffer deck stopped on a time step too small
+   The first deck of the reference buffer carried the pump behind the PFD, and stopped at ff, -40 C and passives
+   1.2 on the pump's held output. Without the pump it stopped at four of the seven corners, at the start of the
+   last falling edge or at the last time point, with 1 ps steps and a print step of 2 ps or 1 ps. The pump loads
+   only the PFD's outputs, so the deck leaves it out, and the steps are 0.9 ps, which ran at all seven corners.
+   Against 0.9 ps, 2 ps steps moved the edges by 0.35 ps at most.
