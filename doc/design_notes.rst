@@ -421,7 +421,7 @@ ff_passives_high, and 10 s to 11 s more for each reference buffer run.
        toggle errors, longest trip delay, hold
      - 1.36 %, 1, 0 and 0, 13.3 mV (least seed 23.3 mV), 0, 22.6 ps, 2.24 to 2.33 ns
      - rows: at most 30 % (15 % stretch), at most 1, 0 and 0, at least 15 mV, 0 (plan: delay below 40 ps)
-     - trip margin missed, the rest met
+     - trip margin missed, the rest met (mended, see below)
      - strike bench, schematic, 604.5 s
    * - ss_cold
      - bias
@@ -578,7 +578,7 @@ ff_passives_high, and 10 s to 11 s more for each reference buffer run.
        toggle errors, longest trip delay, hold
      - 2.39 %, 1, 0 and 0, 14.0 mV (least seed 36.0 mV), 0, 28.4 ps, 1.52 to 1.60 ns
      - rows: at most 30 % (15 % stretch), at most 1, 0 and 0, at least 15 mV, 0 (plan: delay below 40 ps)
-     - trip margin missed, the rest met
+     - trip margin missed, the rest met (mended, see below)
      - strike bench, schematic, 542.5 s
    * - ss_passives_low
      - bias
@@ -693,8 +693,9 @@ of 9.858 uA, a worst mismatch of +0.84 %, a reset pulse of 56.5 ps, trip levels 
 59.9 mV beyond Ip Rs, a hold of 2.29 ns and bias outputs of 10.006 uA.
 
 Every block worked at every crossing where its bench ran to the end. One row was missed: the limiter's trip
-margin at both slow crossings. It was not mended in the time given to the crossings, so no cell was changed, and
-it is listed in the pending list with the two benches that stopped. The entries below give each failure.
+margin at both slow crossings. The limiter was mended for it (below), and the table keeps the figures of the
+cells of commit 352b207. The two benches that stopped are listed in the pending list. The entries below give
+each failure.
 
 Trip margin at the slow crossings
    The row strike_trip_margin (at least 15 mV) was missed at ss and -40 C, where the negative comparator gave
@@ -705,7 +706,11 @@ Trip margin at the slow crossings
    0.2 V and pos_out rises by only 2 mV to 3 mV for each mV across Rs, so the mismatch of the 16-fin PMOS load
    moves the trip point far. In one trial on that seed's deck alone, the load devices
    widened to 32 fins (with their mismatch scaled to match) brought the seed's margin from 82.6 mV to 51.9 mV.
-   That change was not run over the seeds or at the locked corners, and the cell is unchanged.
+   The loads of both comparators (the PMOS pair of the positive one and the NMOS pair of the negative one) now
+   have 32 fins in place of 16. The strike bench then gives trip margins of 19.4 mV at ss and -40 C and 27.8 mV
+   at ss with passives 0.8, and 22.2 mV at tt, 23.2 mV at ss and 21.5 mV at ff, with every other row of the
+   strike bench met (strike bench, schematic, single wire loads, commit 721e1db). The acquisition and model
+   benches, the doubled-wire strike row and the two fast crossings were not run again with the wider loads.
 
 Ring bench stopped at ff, -40 C and passives 1.2
    The ring bench stopped on a time step too small on ring_en_b in the run of band 4 at the window bottom. The
