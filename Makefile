@@ -5,7 +5,7 @@ CORNER ?= tt
 LOCK_RUN := build/lock/tt
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all lock test pytest signoff slice ring strike dcc logic model ramp jitter margins clean
+.PHONY: all lock test pytest signoff slice ring strike dcc logic model ramp jitter margins crossings clean
 
 all: lock
 
@@ -67,6 +67,26 @@ build/margins/%/done: | $(VENV)/ready
 		--at wire_scale=$(patsubst w%,%,$(word 3,$(subst -, ,$*))) --out build/margins/$* \
 		> build/margins/$*.log 2>&1; echo $$? > build/margins/$*.status
 	python3 benches/margins.py check build/margins/$* && touch $@ || true
+
+# Crossings of the corners, outside CI
+CROSSING_RUNS := build/crossings
+CROSSINGS := ss_cold ff_hot_low ss_passives_low ff_passives_high
+CROSSING_BENCHES := ring acquisition strike model
+# Keep the strike bench to single wire loads, because its doubled-wire row would double its time
+AT_BENCH_strike := --at wire_scale=1.0
+AT_ss_cold := --corner ss --at temp=-40
+AT_ff_hot_low := --corner ff --at temp=125 --at vdd=0.665
+AT_ss_passives_low := --corner ss --at temp=125 --at res_scale=0.8 --at cap_scale=0.8
+AT_ff_passives_high := --corner ff --at temp=-40 --at res_scale=1.2 --at cap_scale=1.2
+
+# Run every bench to the end and fail at the end if any failed
+crossings: $(VENV)/ready
+	@status=0; \
+	python3 benches/crossings.py --folder $(CROSSING_RUNS)/blocks || status=1; \
+	$(foreach crossing,$(CROSSINGS),$(foreach bench,$(CROSSING_BENCHES), \
+	echo "== $(crossing): $(bench)"; \
+	signoff sim $(CONFIG) $(bench) $(AT_$(crossing)) $(AT_BENCH_$(bench)) --out $(CROSSING_RUNS)/$(crossing)/$(bench) || status=1;)) \
+	exit $$status
 
 clean:
 	rm -rf build
