@@ -427,15 +427,15 @@ Edge decks without an operating point
    through 10 kOhm, as the lock bench's front end does, and gives the idle levels as nodesets.
 
 Integrated jitter over the limit
-   The jitter estimate is 7.16 ps rms at tt (N = 14), 8.83 ps at ss (N = 12) and 5.90 ps at ff (N = 14)
-   against 5 ps (jitter bench, model, commits 2fc299b and f35bcf9). The ring's tuning converter gives 6.27,
-   7.99 and 4.62 ps of it, the bias 2.41, 1.94 and 3.10 ps and the ring's own thermal noise 2.01, 2.67 and
-   1.59 ps. The tuning share is the thermal noise of the replica's divider (see Tuning converter noise), whose
-   two resistors make about 90 % of the shared nets' frequency noise at 5 MHz at tt. The bias share lies below
-   300 kHz and comes from the 1.2 MOhm resistors of the vbn and vbp low-passes, which make about 75 % and 10 %
-   of that noise at 100 kHz. Scaled from the same runs, a divider of 7 kOhm over 3 kOhm, which draws 70 uA
-   (49 uW at tt), would leave 3.99, 4.50 and 4.00 ps, and 70 kOhm over 30 kOhm 4.38, 5.05 and 4.21 ps. The
-   ring cell has not been changed, so the row stays open.
+   The first jitter estimate was 7.16 ps rms at tt (N = 14), 8.83 ps at ss (N = 12) and 5.90 ps at ff
+   (N = 14) against 5 ps (jitter bench, model, commits 2fc299b and f35bcf9). The ring's tuning converter gave
+   6.27, 7.99 and 4.62 ps of it, the bias 2.41, 1.94 and 3.10 ps and the ring's own thermal noise 2.01, 2.67
+   and 1.59 ps. The tuning share was the thermal noise of the replica's divider (see Window divider noise),
+   whose two resistors made about 90 % of the shared nets' frequency noise at 5 MHz at tt. The bias share lies
+   below 300 kHz and came from the 1.2 MOhm resistors of the vbn and vbp low-passes, which made about 75 % and
+   10 % of that noise at 100 kHz (see Bias filter resistor noise). With the divider at 7 kOhm over 3 kOhm and
+   the low-passes at 4.4 pF the estimate is 3.42 ps at tt, 4.19 ps at ss and 3.04 ps at ff (jitter bench,
+   model, signoff sim on commit e5fc82a), and the row is met.
 
 Crossings
 ---------
