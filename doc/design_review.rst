@@ -50,15 +50,18 @@ added L1 to L6.
      - A corrector benched at 4.5 GHz alone passes with too little range for 3.0 GHz.
      - medium
      - The corrector bench runs 35 % and 65 % input duty at both 3.0 and 4.5 GHz with every seed.
-     - Corrector bench.
-     - not run: the corrector bench is not built yet
+     - Corrector bench, rows duty_low, duty_high, duty_seeds and duty_sigma, worst over both input duties and
+       both frequencies for every seed.
+     - run: corrector bench at tt, ss and ff, nominal and 10 seeds each. Not run: doubled wire loads at ss and
+       ff, where the bench stopped on its settling check (margins report)
    * - R5
      - Bias noise reaches the ring through its fixed leg, about 10 ps rms from the reference resistor alone.
      - medium
      - An RC low-pass below 100 kHz on the fixed-leg bias, a 16 us wait in the sequencer, a bias line in the
        jitter budget, and the real bias block in the ring's noise deck.
      - The low-pass is in the ring cell and in every transistor run. The jitter bench reports the bias share.
-     - run: the low-pass is in every ring and lock run; the jitter bench is not built yet
+     - run: jitter bench at tt, ss and ff (bias share 1.30, 0.92 and 1.67 ps of 3.42, 4.19 and 3.04 ps). The
+       bias share is printed at every corner in place of a model run without the bias source
    * - R6
      - The limiter could trip again when it released, and the model took only the charge before the divert.
      - medium
@@ -139,12 +142,14 @@ added L1 to L6.
      - The ring's bias low-pass sat on vbp ahead of the PMOS mirror and NMOS diode that make vbn, so their
        noise reached the NMOS legs through a 1 MHz filter only, about 3.6 ps rms at tt against a 1 ps bias line.
      - high
-     - A 60 kHz low-pass on vbn after the NMOS diode, as on vbp after the PMOS diode, both below 100 kHz at
-       every passive corner. Transmission gates charge both filters within 3 us of enable, inside the 16 us
-       wait.
+     - A low-pass on vbn after the NMOS diode, as on vbp after the PMOS diode, both below 100 kHz at every
+       passive corner (30 kHz, and 47 kHz with passives at 0.8, since the capacitors were doubled to 4.4 pF
+       for the jitter row). Transmission gates on 2 us timers charge both filters, which are within 0.06 mV of
+       their final levels 16 us after enable.
      - The jitter bench's bias share at every corner, with the real bias block in its noise deck.
-     - not run: the jitter bench is not built yet. The new filters are in every ring bench run, and the
-       settling after enable was run on a deck of the bias chain with the stages held
+     - run: jitter bench at tt, ss and ff, with the bias block and the copy devices in the ring's noise deck.
+       The bias share is 1.30, 0.92 and 1.67 ps against the budget's 1 ps, within the 5 ps row. The settling
+       after enable was run on a deck of the ring with its phases held and the bias block
    * - L3
      - The limiter's comparator inputs are AC coupled with a 50 ns memory, so after a long train of pulses of one
        sign, as in acquisition, a pulse of the other sign meets a trip point up to Ip*Rs nearer. No bench

@@ -87,7 +87,10 @@ failed is on the pending list.
 | `make test` | runs pytest, then `signoff run signoff/rowvane.toml` on every bench and corner |
 | `make model`, `make ramp` | the model bench or the ramp bench at one corner outside signoff (`CORNER=tt` by default) |
 | `make logic` | the logic's Icarus reset test and its cocotb cases around the model |
-| `make ring`, `make strike` | one bench at one corner under signoff (`CORNER=tt` by default) |
+| `make ring`, `make strike`, `make dcc` | one bench at one corner under signoff (`CORNER=tt` by default) |
+| `make jitter` | the jitter estimate at one corner outside signoff |
+| `make margins` | every transistor bench and the model bench at tt, ss and ff with wire loads single and doubled, and `doc/margins.rst` from them |
+| `make crossings` | each block's shortest bench at four crossings of the corners, outside CI |
 | `make slice` | times a 40 ns slice of the whole transistor deck (`CORNER=ss` for another corner) |
 
 `.ci/run` in a fresh clone with an empty HOME took 44 minutes 55 seconds on 8 cores (2,695 s, the Python
@@ -227,6 +230,76 @@ and the model bench's bandwidth_high catches it (9.76 MHz at tt in the CI run on
 carries Ip instead of 2·Ip and both trip levels fall to about Ip·Rs. The acquisition bench catches it through
 acquisition_diverts: a `signoff sim` of the acquisition bench at tt on a patched copy gave 10 diverts, one for
 each mismatch seed, against none allowed.
+
+## Jitter estimate
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so the jitter is an estimate
+from simulated sensitivities and device noise. No noise transient is run. The jitter bench (`make jitter
+CORNER=ss`) finds each ratio's band and lock voltage as the model bench does, and then:
+
+1. measures the ring's impulse sensitivity function from 24 charge kicks of 1 fC into ph1 in one transient at
+   200 steps a cycle, and runs `.noise` with the three phases held at 16 points of the cycle. Each stage
+   device's white and flicker current noise is weighted by the ISF, and the three stages are taken as alike
+   (`benches/ring_noise.py`);
+2. treats the noise of the bias and of the tuning converter, which moves vbp, vbn, vcp and vcn of all three
+   stages together, as frequency modulation, from the ring's measured df/dV of each net and one `.noise` of
+   their weighted sum;
+3. runs `.noise` of the pump (UP and DN on, weighted by the reset pulse's share of the period, and off), of the
+   filter's vctrl node with the pump side open, and of the reference buffer, PFD and divider held at their
+   switching points, whose output noise over the slew rate gives each edge's timing noise;
+4. shapes each source with the linear third-order loop built from the measured Ip, R, C1, C2, Kvco and
+   divider delay, and integrates from 100 kHz to 125 MHz. The linear loop's bandwidth agrees with the
+   edge-by-edge model's within 0.8 % (row jitter_bandwidth_agreement).
+
+Jitter by source at the worst ratio, in ps rms (jitter bench, model, estimate, `signoff sim` of all three
+corners on commit e5fc82a):
+
+| Source | tt (N = 12) | ss (N = 16) | ff (N = 12) |
+| --- | --- | --- | --- |
+| ring stages, thermal | 2.02 | 2.75 | 1.60 |
+| ring stages, flicker | 0.45 | 0.49 | 0.36 |
+| ring tuning converter | 1.97 | 2.44 | 1.61 |
+| bias, through the ring and the pump | 1.30 | 0.92 | 1.67 |
+| filter resistor | 1.26 | 1.58 | 1.00 |
+| charge pump | 0.42 | 0.53 | 0.35 |
+| reference buffer | 0.32 | 0.40 | 0.22 |
+| PFD and divider | 0.03 | 0.07 | 0.02 |
+| total | 3.42 | 4.19 | 3.04 |
+
+The first estimate was 7.2 ps at tt and 8.8 ps at ss, set by the thermal noise of the tuning converter's
+window divider, which the legs saw unfiltered. The divider now draws 70 µA, and the ring's bias low-passes
+have twice their capacitance (design notes, Window divider noise and Bias filter resistor noise).
+
+![Phase noise by source at tt](doc/phase_noise.png)
+
+## Corrector bench
+
+The corrector bench (`make dcc CORNER=ss`) drives ck_in through 1 kΩ with 10 ps edges into the ring buffer
+cell, and the real bias block feeds ib_dcc. clk_spine carries the spine's 50 fF. The bench runs 35 % and 65 %
+input duty at 3.0 and 4.5 GHz with nominal devices and over 10 fixed mismatch seeds on the corrector and the
+bias (delvtrand, 15 mV at one fin divided by the square root of the fin count). A short first run measures the
+duty at ck_in and sets the source so that ck_in sees 35 % or 65 % within 0.2 %. Each seed starts from the
+nominal case's settled state. Its duty is read over the last of three 3 ns windows, which must agree within
+0.05 %, and a run that has not settled runs on once. The duty is the share of each period that clk_spine
+spends above half the supply.
+
+## Margins and crossings
+
+No analog block is drawn on ASAP7, so the layout step is stood for by doubling every wire load (wire_scale 2).
+`make -j3 margins` runs every transistor bench and the model bench at tt, ss and ff with both loads (36
+`signoff sim` runs, about 6 CPU hours) and writes `doc/margins.rst`. No margin falls below its limit with
+doubled wires. The largest share lost is in bandwidth_high at ff (1.01 MHz of margin to 0.69 MHz), because band
+search picks band 9 in place of 8 for N = 16 at −40 °C. Among the limiter's own figures the trip delay loses
+most, 27.0 ps to 28.6 ps at ss against the plan's 40 ps, while the trip margin at 3 sigma grows at tt and ss and
+loses 0.18 mV at ff. Two gaps stay on the pending list: the corrector bench with doubled wires stopped at ss and
+ff, because one seed's duty still moved by more than its settling bound, and the ring, strike, acquisition and
+lock runs predate the ring's divider and bias filter changes.
+
+`make crossings` runs each block's shortest bench outside CI at four crossings of the corners: ss at −40 °C, ff
+at 125 °C and 0.665 V, ss with passives at 0.8 and ff with passives at 1.2. The results are in the design notes
+(Crossings). Every block worked where its bench ran to the end. The trip margin at 3 sigma was 13.3 mV at ss and
+−40 °C and 14.0 mV at ss with passives at 0.8 against 15 mV, and the ring bench at ff with passives at 1.2 and
+the model bench at ss with passives at 0.8 stopped on an operating point. These stay on the pending list.
 
 ## Logic
 
@@ -374,7 +447,7 @@ counts of quantisation of each other there.
 | --- | --- |
 | `cells/` | one block a file, and `rowvane.sp`, which joins them with their wire loads |
 | `rtl/` | the control logic, one SystemVerilog module a file |
-| `benches/` | the ring, strike, acquisition, loop and logic benches, the block benches that feed the model, and the behavioural parts of the settling run |
+| `benches/` | the ring, strike, acquisition, corrector, loop and logic benches, the block benches that feed the model, the ring's noise estimate, the crossings bench, the margins report and the behavioural parts of the settling run |
 | `model/` | the edge-by-edge loop model, its analysis, and the loop calculation used to size the filter |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `tests/` | pytest cases for every measurement script, their written inputs in `tests/cases/` and the planted faults in `tests/faults/` |
