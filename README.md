@@ -17,8 +17,8 @@ clock spine. Every analog block is hand-written SPICE on the PDK's BSIM-CMG mode
 
 ## Results
 
-Every figure below comes from one `signoff run` of the whole configuration, the CI run on commit bad83bc,
-and names the bench that made it. "Schematic" means ngspice on the hand-written cells with junction areas and
+Every figure below but the margins row, which names its own runs, comes from one `signoff run` of the whole
+configuration, the CI run on commit 8915fe7, and names the bench that made it. "Schematic" means ngspice on the hand-written cells with junction areas and
 wire loads. "Model" means the edge-by-edge model with its parameters measured on the schematic at that
 corner by the same bench. The lock figures come from the two-run form of the lock bench described below.
 Rows that are not met yet are listed in `signoff/pending` with their reasons.
@@ -26,10 +26,10 @@ Rows that are not met yet are listed in `signoff/pending` with their reasons.
 | Figure | Limit | Result | Corners | Run | From |
 | --- | --- | --- | --- | --- | --- |
 | Lowest band at the window bottom | at most 3.0 GHz | 2.09 to 2.33 GHz | tt, ss, ff at −40 and 125 °C | ring bench | schematic |
-| Highest band at the window top | at least 4.5 GHz | 5.79 to 8.02 GHz | tt, ss, ff at −40 and 125 °C | ring bench | schematic |
-| Overlap of adjacent bands | at least 20 % of band width | 56.9 % or more | tt, ss, ff at −40 and 125 °C | ring bench | schematic |
-| Band 0 at mid-window, worst of the nominal run and 10 mismatch seeds | at most 3.0 GHz | 2.72 GHz or less | tt, ss, ff at −40 and 125 °C | ring bench | schematic |
-| Band 15 at mid-window, worst of the nominal run and 10 mismatch seeds | at least 4.5 GHz | 5.12 GHz or more | tt, ss, ff at −40 and 125 °C | ring bench | schematic |
+| Highest band at the window top | at least 4.5 GHz | 5.78 to 8.00 GHz | tt, ss, ff at −40 and 125 °C | ring bench | schematic |
+| Overlap of adjacent bands | at least 20 % of band width | 56.8 % or more | tt, ss, ff at −40 and 125 °C | ring bench | schematic |
+| Band 0 at mid-window, worst of the nominal run and 10 mismatch seeds | at most 3.0 GHz | 2.71 GHz or less | tt, ss, ff at −40 and 125 °C | ring bench | schematic |
+| Band 15 at mid-window, worst of the nominal run and 10 mismatch seeds | at least 4.5 GHz | 5.11 GHz or more | tt, ss, ff at −40 and 125 °C | ring bench | schematic |
 | Closed-loop bandwidth, N = 12 to 18, at the vctrl band search leaves, limiter in place | 3 to 6 MHz | 4.51 to 5.58 MHz | tt, ss, ff at −40 and 125 °C (tt also at 25 °C) | model bench | model |
 | Closed-loop peaking, as above | at most 1.5 dB | 0.92 dB or less | as above | model bench | model |
 | Strike disturbance, limiter in against removed | at most 30 % (15 % stretch) | 1.32 to 1.66 % | tt, ss, ff, wire loads single and doubled | strike bench | schematic |
@@ -42,16 +42,17 @@ Rows that are not met yet are listed in `signoff/pending` with their reasons.
 | Time for vctrl to return within 1 % after a strike | at most 400 ns | 0 ns (vctrl moves 3.0 mV at most, inside the 1 % band) | tt, ss, ff | model bench | model |
 | Cycle slips through a 1 ms ramp, −40 to 125 °C and back, band frozen, N = 12 and 18 | 0 | 0 and 0 | tt, ss, ff | ramp bench | model and logic |
 | Failed cocotb tests of the logic around the corner's model | 0 of at least 4 | 0 of 6 | tt, ss, ff | ramp bench | model and logic |
-| Greatest phase error over the last 20 transistor cycles | at most 20 ps | 10.14 ps at tt, 6.45 to 10.14 ps over tt, ss and ff, 10.62 ps at tt with doubled wire loads | tt, ss, ff | lock bench, transistor run | schematic |
+| Greatest phase error over the last 20 transistor cycles | at most 20 ps | 10.02 ps at tt, 6.61 to 10.02 ps over tt, ss and ff, 10.68 ps at tt with doubled wire loads | tt, ss, ff | lock bench, transistor run | schematic |
 | Phase error at the start of the settling run | at least 500 ps | 590 to 595 ps | tt, ss, ff | lock bench, settling run | schematic front end, behavioural oscillator and divider |
 | Reference cycles on transistors | at least 30 | 30 | tt, ss, ff | lock bench, transistor run | schematic |
 | Wrong ring counts and wrong correction signs in the first ten cycles | 0 | 0 and 0, all ten cycles checked | tt, ss, ff | lock bench, transistor run | schematic |
-| Phase-step response, model against the settling run | within 20 % of the step | 1.55 to 2.82 % | tt, ss, ff | lock bench | model against schematic front end |
-| Power in lock, corrector and spine buffer included | at most 12 mW | 0.98 mW | tt | lock bench, transistor run | schematic |
+| Phase-step response, model against the settling run | within 20 % of the step | 1.77 to 2.79 % | tt, ss, ff | lock bench | model against schematic front end |
+| Power in lock, corrector and spine buffer included | at most 12 mW | 1.03 mW | tt | lock bench, transistor run | schematic |
 | Failed tests of the logic's self-checking bench | 0 of at least 5 | 0 of 16 | one run | logic bench | logic and model |
 | Outputs unknown after reset in Icarus | 0 | 0 | one run | logic bench | logic |
-| Jitter, 100 kHz to 125 MHz | at most 5 ps rms | not measured yet | | jitter bench | model |
-| Spine duty under mismatch | 50 ±2 % | not measured yet | | corrector bench | schematic |
+| Integrated jitter 100 kHz to 125 MHz, worst of N = 12 to 18 | at most 5 ps rms | 3.42 ps at tt, 4.19 ps at ss, 3.04 ps at ff | tt, ss, ff | jitter bench | model, estimate from .noise and the ring's impulse sensitivity |
+| Spine duty, worst of the nominal run and 10 mismatch seeds, 35 % and 65 % input at 3.0 and 4.5 GHz | 50 ±2 % | 49.15 to 50.48 % | tt, ss, ff | corrector bench | schematic |
+| Margins with every wire load doubled | each row's limit | none crosses its limit; largest loss bandwidth_high at ff, 1.01 to 0.69 MHz of margin; limiter trip delay 27.0 to 28.6 ps at ss against 40 | tt, ss, ff | `make margins`, 36 `signoff sim` runs listed in `doc/margins.rst` | schematic, model for model rows |
 | Logic layout, routing and slack | see the specification | not run yet | | flow bench | layout |
 
 ![Lock transient at tt](doc/lock_transient.png)
@@ -71,8 +72,8 @@ Block figures from the same run:
 | Comparator trip levels across Rs | +110 / −114 mV | +108 / −114 mV | +116 / −120 mV | strike | schematic |
 | Longest trip delay | 19.1 ps | 27.0 ps | 14.3 ps | strike | schematic |
 | PFD reset pulse | 56.5 ps | 69.8 ps | 48.2 ps | lock, block bench | schematic |
-| Model's CPU seconds against the settling run's, same 188-cycle step | 0.006 s against 479 s | 0.006 s against 448 s | 0.011 s against 501 s | lock | model, schematic |
-| Closest approach of vctrl to a window end in the ramps | 100 mV | 115 mV | 125 mV | ramp | model |
+| Model's CPU seconds against the settling run's, same 188-cycle step | 0.006 s against 688 s | 0.006 s against 599 s | 0.011 s against 635 s | lock | model, schematic |
+| Closest approach of vctrl to a window end in the ramps | 102 mV | 113 mV | 127 mV | ramp | model |
 
 ## Getting started
 
@@ -93,11 +94,13 @@ failed is on the pending list.
 | `make crossings` | each block's shortest bench at four crossings of the corners, outside CI |
 | `make slice` | times a 40 ns slice of the whole transistor deck (`CORNER=ss` for another corner) |
 
-`.ci/run` in a fresh clone with an empty HOME took 44 minutes 55 seconds on 8 cores (2,695 s, the Python
-packages' installation and pytest included) and ended in `SIGNOFF OPEN`, because the rows in
-`signoff/pending` stay open. Its benches used 12,403 CPU seconds and its two faults 946 more. The spec check
-took 37 minutes of it, and the lock bench, whose four runs took 20 to 24 minutes each under the full load and
-started after the ring, model and strike runs, sets that time. The faults ran after it, for 6 minutes.
+`.ci/run` in a fresh clone with an empty HOME took 70 minutes 27 seconds on 8 cores (4,227 s, the Python
+packages' installation and pytest included) on commit 8915fe7 and ended in `SIGNOFF OPEN`, because the rows in
+`signoff/pending` stay open. This is over the 60 minutes that CI may take, and the overrun is on the pending
+list. The benches used 19,751 CPU seconds and the three faults 2,187 more. The spec check took 56 minutes.
+signoff starts the runs in the order of the limit rows, so the four lock runs (25 to 28 CPU minutes each
+under the full load) started only after the ring, model, strike, ramp, jitter and corrector runs, about 20 to
+28 minutes in, and the last ended 58 minutes in. The faults then took 12 minutes.
 
 ## Lock bench
 
@@ -183,9 +186,9 @@ shortened as follows.
 | Transistor run step | 4 ps | unchanged | 55 steps a ring cycle, and the tuning fit runs at the same step |
 
 Before the change the bench took 182,638 steps and 1,442 CPU seconds at tt (`signoff sim`, 1 µs settling
-run of 121,261 steps and 619 s, transistor run of 33,051 steps and 664 s). In the CI run it took 156,513 steps
-and 1,275 CPU seconds at tt (settling run 479 s, transistor run 610 s), 149,216 steps at ss and 160,798 at
-ff. The bound of lock_steps lies 14 % above the most steps of a run.
+run of 121,261 steps and 619 s, transistor run of 33,051 steps and 664 s). In the CI run it took 156,499 steps
+and 1,671 CPU seconds at tt (settling run 688 s, transistor run 715 s), 149,213 steps at ss and 157,754 at
+ff. The bound of lock_steps lies 17 % above the most steps of a run.
 
 Each bench prints its accepted time steps and CPU seconds, and rows of the project's configuration bound the
 steps. The bounds restate the CPU budget of the plan from measured runs. The figures below come from the CI
@@ -193,13 +196,15 @@ run named under Results, with eight runs side by side.
 
 | Bench | Runs a corner | Steps bound | Steps measured | CPU measured |
 | --- | --- | --- | --- | --- |
-| ring | one at each temperature end | 25,000 | 21,688 to 21,889 | 138 to 179 s |
-| strike | one for each wire load | 140,000 | 119,328 to 119,337 | 559 to 593 s |
-| acquisition | one | 70,000 | 59,236 | 245 to 283 s |
-| model | one | 68,000 | 43,003 to 56,892 | 247 to 315 s |
-| ramp | one | 63,000 | 38,998 to 45,067 | 340 to 385 s |
-| lock | one, and a second with doubled wire loads at tt | 184,000 | 149,216 to 160,798 | 1,169 to 1,419 s |
-| logic | one, at no corner | none | none | 137 s |
+| ring | one at each temperature end | 25,000 | 21,688 to 21,894 | 163 to 213 s |
+| strike | one for each wire load | 140,000 | 119,328 to 119,337 | 736 to 754 s |
+| acquisition | one | 70,000 | 59,236 | 334 to 338 s |
+| model | one | 68,000 | 43,480 to 56,959 | 285 to 378 s |
+| ramp | one | 63,000 | 38,998 to 43,420 | 436 to 472 s |
+| jitter | one | 125,000 | 109,579 to 110,074 | 647 to 723 s |
+| dcc | one, 44 runs and up to 8 continuations | 360,000 | 277,524 to 326,575 | 690 to 795 s |
+| lock | one, and a second with doubled wire loads at tt | 184,000 | 149,213 to 157,754 | 1,529 to 1,671 s |
+| logic | one, at no corner | none | none | 174 s |
 
 ## Model and ramp benches
 
@@ -251,8 +256,7 @@ CORNER=ss`) finds each ratio's band and lock voltage as the model bench does, an
    divider delay, and integrates from 100 kHz to 125 MHz. The linear loop's bandwidth agrees with the
    edge-by-edge model's within 0.8 % (row jitter_bandwidth_agreement).
 
-Jitter by source at the worst ratio, in ps rms (jitter bench, model, estimate, `signoff sim` of all three
-corners on commit e5fc82a):
+Jitter by source at the worst ratio, in ps rms (jitter bench, model, estimate, the CI run on commit 8915fe7):
 
 | Source | tt (N = 12) | ss (N = 16) | ff (N = 12) |
 | --- | --- | --- | --- |
@@ -271,6 +275,8 @@ window divider, which the legs saw unfiltered. The divider now draws 70 µA, and
 have twice their capacitance (design notes, Window divider noise and Bias filter resistor noise).
 
 ![Phase noise by source at tt](doc/phase_noise.png)
+
+The plot is drawn by `benches/plot_noise.py` from the jitter bench's folder at tt in the same CI run.
 
 ## Corrector bench
 
