@@ -230,11 +230,11 @@ the −40 to 125 °C ramp in 1 ms each way at both ratios, with the band searche
 then frozen. A ramp case fails on any cycle slip of the model or loss of lock in the logic.
 
 Two faults are planted in the circuits. `filter_resistor_doubled` writes the filter's series resistor as 19 kΩ,
-and the model bench's bandwidth_high catches it (9.76 MHz at tt in the CI run on bad83bc).
-`limiter_replica_at_ip` draws the limiter's trip-level replica source with the UP source's 256 fins, so it
-carries Ip instead of 2·Ip and both trip levels fall to about Ip·Rs. The acquisition bench catches it through
-acquisition_diverts: a `signoff sim` of the acquisition bench at tt on a patched copy gave 10 diverts, one for
-each mismatch seed, against none allowed.
+and the model bench's bandwidth_high catches it (9.50, 8.54 and 10.47 MHz at tt, ss and ff in the CI run on
+8915fe7). `limiter_replica_at_ip` draws the limiter's trip-level replica source with the UP source's 256 fins,
+so it carries Ip instead of 2·Ip and both trip levels fall to about Ip·Rs. The acquisition bench catches it
+through acquisition_diverts, with 10 diverts at each corner in the same run, one for each mismatch seed,
+against none allowed.
 
 ## Jitter estimate
 
