@@ -854,14 +854,17 @@ Ring bench stopped at ff, -40 C and passives 1.2
    bench sizes that run from band 3 (1.96 GHz) and takes 8.9 ps steps. Runs with steps of up to 10.3 ps passed
    at this crossing, and up to 8.3 ps at the others, so no plain step limit explains it. The same deck with 6 ps
    steps ran and gave 2.05 GHz, so the ring oscillates there. The ring bench and the ring are not changed here,
-   and the ring's rows at this crossing are not measured.
+   and the ring's rows at this crossing are not measured. Run again on commit 74be1bd, after the ring's divider
+   and bias filter change, the bench stopped the same way in the run of band 1 at the window bottom.
 
 Model bench stopped at ss with passives 0.8
    At -40 C the operating point of the ring deck for band 1 at 0.466 V (the window top) failed after source
    stepping, with a singular matrix at the band capacitor of phase 3, and the model bench stopped there. The same
    deck ran with 10 GOhm shunts in place of 1 TOhm and gave 3.42 GHz. It also ran with the operating point
-   skipped, but the ring had not settled in that run. The model bench is not changed here, and the model's rows
-   at this crossing are not measured. The crossing's own temperature (125 C) was not reached.
+   skipped, but the ring had not settled in that run. Once every ring deck of the loop benches was shunted with
+   10 pS (see Operating point of the model bench's ring decks), the model bench ran at this crossing and met its
+   rows: bandwidth 4.24 to 5.33 MHz, peaking 1.00 dB at most, no slip or pulse error after a strike, settling in
+   6.5 ns (``signoff sim`` at ss, 125 C, passives 0.8, commit 74be1bd).
 
 Ring tuning at ss with passives 0.8
    The narrowest band tunes 10.9 % either side of its centre across the window at 125 C, against the plan's 11 %.

@@ -304,8 +304,9 @@ lock runs predate the ring's divider and bias filter changes.
 `make crossings` runs each block's shortest bench outside CI at four crossings of the corners: ss at −40 °C, ff
 at 125 °C and 0.665 V, ss with passives at 0.8 and ff with passives at 1.2. The results are in the design notes
 (Crossings). Every block worked where its bench ran to the end. The trip margin at 3 sigma was 13.3 mV at ss and
-−40 °C and 14.0 mV at ss with passives at 0.8 against 15 mV, and the ring bench at ff with passives at 1.2 and
-the model bench at ss with passives at 0.8 stopped on an operating point. These stay on the pending list.
+−40 °C and 14.0 mV at ss with passives at 0.8 against 15 mV, and the ring bench at ff with passives at 1.2
+stopped on a time step too small. These stay on the pending list. The model bench at ss with passives at 0.8
+stopped on a ring operating point in the first run and met its rows once the ring decks had 10 pS shunts.
 
 ## Logic
 
