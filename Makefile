@@ -52,7 +52,10 @@ jitter: $(VENV)/ready
 	python3 benches/loop.py jitter --corner $(CORNER)
 
 # Every transistor bench and the model bench at each corner, wire loads as drawn and doubled
+# Ask margins.py for the benches only when margins is a goal, so that other targets start no Python.
+ifneq ($(filter margins,$(MAKECMDGOALS)),)
 MARGIN_BENCHES := $(shell python3 benches/margins.py benches $(CONFIG))
+endif
 MARGIN_RUNS := $(foreach bench,$(MARGIN_BENCHES),$(foreach corner,tt ss ff,$(foreach scale,1 2,build/margins/$(bench)-$(corner)-w$(scale)/done)))
 
 margins: $(MARGIN_RUNS)
