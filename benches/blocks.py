@@ -27,13 +27,16 @@ BIAS_OUTPUTS = ("ib_cp", "ib_lim", "ib_ring", "ib_dcc")
 EDGE = 20e-12
 PFD_OFFSET_S = 100e-12
 PFD_FIRST_S = 1e-9
+# Pairs of edges come far more often than the reference's, as the PFD and pump are idle again within 0.2 ns
+PFD_SPACING_S = 1e-9
 PFD_STEP = "2p"
 PFD_MAX_STEP_S = 5e-12
 PFD_SEARCH_S = 50e-12
 DIVIDER_START_S = 0.3e-9
 DIVIDER_EDGES = 2
-DIVIDER_STEPS_A_CYCLE = 40
-DIVIDER_SETTLE_CK = 16
+DIVIDER_STEPS_A_CYCLE = 50
+# The deck holds no bias or filter node, and its delays repeat from the second clock edge on
+DIVIDER_SETTLE_CK = 2
 STRIKE_PHASE = 4
 
 
@@ -220,6 +223,18 @@ def edge_delays(causes, effects, period):
     return float(np.mean(delays))
 
 
+def whole_cycles(clock, feedback):
+    """Clock edges after the first feedback edge up to the last, which span whole divider cycles."""
+    clock = np.asarray(clock, dtype=float)
+    feedback = np.asarray(feedback, dtype=float)
+    if feedback.size < 2:
+        raise BenchError("fewer than two feedback edges bound no divider cycle")
+    kept = clock[(clock > feedback[0]) & (clock <= feedback[-1])]
+    if kept.size == 0:
+        raise BenchError("no clock edge falls between the feedback edges")
+    return kept
+
+
 def tuning_table(voltages, frequencies, vdd, fractions=TABLE_FRACTIONS):
     """Frequencies at fixed points across the window, from a cubic fitted to a sweep."""
     centre = MIDDLE * vdd
@@ -259,6 +274,39 @@ def model_parameters(vdd, pump, pfd, divider, filter_, limiter, tables, referenc
 
 
 # Decks
+
+def edge_halt(tran, node, level, count, stop, after=0.0):
+    """Control lines that run a transient and halt it at the count-th rising crossing of a node through a level
+    after a time, or at its stop time if that comes first.
+
+    A `stop when` breakpoint fires at every point where it holds, so the loop sets a below and an above
+    condition in turn. Each resume takes one first-order step, which moves a ring's frequency by less than 1e-6.
+    The loop is left at the stop time, so no resume follows the end of the analysis.
+    """
+    if isinstance(count, bool) or not isinstance(count, int) or count < 1:
+        raise BenchError(f"a transient cannot halt after {count!r} edges")
+    if not 0 <= after < stop:
+        raise BenchError(f"the edges are counted from {after:g} s, which is not inside the {stop:g} s run")
+    below, above = f"v({node}) < {level:.6f}", f"v({node}) > {level:.6f}"
+    ended = f"time[length(time) - 1] >= {stop:.6e}"
+    lines = [f"stop when time > {after:.6e} when {below}" if after else f"stop when {below}", tran,
+             "let edges = 0", f"while edges < {count}", f"  if {ended}", "    break", "  end", "  delete all",
+             f"  stop when {above}", "  resume", "  let edges = edges + 1", f"  if edges < {count}",
+             f"    if {ended}", "      break", "    end", "    delete all", f"    stop when {below}", "    resume",
+             "  end", "end", "delete all"]
+    return lines
+
+
+def nodeset(table, held=()):
+    """.nodeset lines from the first sample of every node in a table, leaving out held nodes, branch currents
+    and the devices' internal nodes."""
+    held = {name.lower() for name in held}
+    values = [f"v({name})={float(column[0]):.6g}" for name, column in table.items()
+              if name != "time" and "#" not in name and "(" not in name and name.lower() not in held]
+    if not values:
+        raise BenchError("the run left no node to start another from")
+    return loop.cards(".nodeset", values)
+
 
 def ties(levels, nets):
     """Static inputs, each through the source impedance of a driver, on the nets that exist."""
@@ -322,6 +370,7 @@ class Blocks:
         self.temperature = temperature
         self.netlist_text = self.netlist.read_text()
         self.cpu = {}
+        self.ring_starts = {}
 
     @classmethod
     def from_environment(cls, tally):
@@ -383,9 +432,10 @@ class Blocks:
         """Reset pulse from aligned, ref-leading and fb-leading edges into the PFD loaded by the pump."""
         before = self.tally.cpu_s
         offsets = (0.0, 0.0, PFD_OFFSET_S, -PFD_OFFSET_S)
-        starts = [PFD_FIRST_S + index * PERIOD for index in range(len(offsets))]
-        ref_edges = [(start + max(-offset, 0.0), start + PERIOD / 2) for start, offset in zip(starts, offsets)]
-        fb_edges = [(start + max(offset, 0.0), start + PERIOD / 2) for start, offset in zip(starts, offsets)]
+        starts = [PFD_FIRST_S + index * PFD_SPACING_S for index in range(len(offsets))]
+        high = PFD_SPACING_S / 2
+        ref_edges = [(start + max(-offset, 0.0), start + high) for start, offset in zip(starts, offsets)]
+        fb_edges = [(start + max(offset, 0.0), start + high) for start, offset in zip(starts, offsets)]
         lines = [line.replace(" fb ", " fb_buffered ") if line.lower().startswith("xpfd ") else line
                  for line in loop.place(("refbuf", "pfd", "chargepump", "bias"))]
         body = lines + bias_loads(lines) + loop.supplies(self.vdd)
@@ -393,7 +443,7 @@ class Blocks:
         body += clock("ref", "ref_in", ref_edges, self.vdd) + clock("fb", "fb", fb_edges, self.vdd)
         body += [f"Vout pump_out 0 {MIDDLE * self.vdd:.6f}", "Ehold vhold 0 pump_out 0 1"]
         body += ties({"cp_en": 1}, nets_of(body))
-        stop = starts[-1] + PERIOD / 2
+        stop = starts[-1] + high
         self.run("pfd", body, [f"tran {PFD_STEP} {stop:.4e} 0 {PFD_MAX_STEP_S:.1e} uic",
                                "wrdata pfd.txt v(ref) v(fb_buffered) v(up) v(dn)"])
         table = spice.read_table(self.folder / "pfd.txt")
@@ -428,24 +478,28 @@ class Blocks:
                      f"{period / 2 - EDGE:.6e} {period:.6e})", f"R{phase} {phase}_source {phase} {SOURCE_OHMS}"]
         select0, select1 = loop.DIVIDER_SELECT[ratio]
         body += ties({"div_sel0": select0, "div_sel1": select1}, nets_of(body))
-        stop = DIVIDER_START_S + (DIVIDER_SETTLE_CK + DIVIDER_EDGES * ratio + 4) * period
+        settled = DIVIDER_START_S + DIVIDER_SETTLE_CK * period
+        stop = float(f"{settled + (DIVIDER_EDGES * ratio + 4) * period:.4e}")
         step = period / DIVIDER_STEPS_A_CYCLE
-        self.run("divider", body, [f"tran {step:.3e} {stop:.4e} 0 {step:.3e} uic",
-                                   "wrdata divider.txt v(ph1) v(ck_div) v(fb)"])
+        level = self.vdd / 2
+
+        # Halt at the last judged feedback edge, whatever phase the divider starts in
+        tran = f"tran {step:.3e} {stop:.4e} 0 {step:.3e} uic"
+        control = edge_halt(tran, "fb", level, DIVIDER_EDGES, stop, after=settled)
+        self.run("divider", body, control + ["wrdata divider.txt v(ph1) v(ck_div) v(fb)"])
         table = spice.read_table(self.folder / "divider.txt")
         self._timed("divider", before)
-        t, level = table["time"], self.vdd / 2
+        t = table["time"]
         ph1 = wave.crossings(t, table["v(ph1)"], level)
         ck = wave.crossings(t, table["v(ck_div)"], level)
         fb = wave.crossings(t, table["v(fb)"], level)
-        settled = DIVIDER_START_S + DIVIDER_SETTLE_CK * period
         fb = fb[fb > settled]
         if fb.size < DIVIDER_EDGES:
             raise BenchError(f"the divider gave {fb.size} feedback edges after settling")
         spacing = np.diff(fb)
         if spacing.size and not np.allclose(spacing, ratio * period, rtol=0.01):
             raise BenchError(f"feedback edges are {spacing * 1e9} ns apart, not {ratio} clock periods")
-        figures = {"buffer_delay_s": edge_delays(ph1, ck[ck > settled], period),
+        figures = {"buffer_delay_s": edge_delays(ph1, whole_cycles(ck, fb), period),
                    "divider_delay_s": edge_delays(ck, fb, period)}
         spice.progress(f"divider: ph1 to ck_div {figures['buffer_delay_s'] * 1e12:.2f} ps, ck_div to fb "
                        f"{figures['divider_delay_s'] * 1e12:.2f} ps")
@@ -476,27 +530,37 @@ class Blocks:
 
         The ring starts at once from its clamped phases and is off by up to 2 % in its first period and 0.2 % in
         its second, so the first `skip` rising edges are left out and the next `periods` periods are timed. The
-        run is long enough for them at lowest_hz, and a ring slower than that is run once more, for as long as its
-        first edges ask. Three periods agree with twelve within 1e-4 at tt.
+        run halts at the last edge it times, or at a stop time long enough for it at lowest_hz, and a ring slower
+        than that is run once more, for as long as its first edges ask. Three periods agree with twelve within
+        1e-4 at tt.
+
+        The first run at a temperature finds its operating point by source stepping, and the later ones start
+        Newton from it. Their operating points then move the frequency by less than 1e-5.
         """
         before = self.tally.cpu_s
         header = temperature_header(self.header, temperature, self.folder)
         ring = loop.Loop(header, self.netlist, self.folder, self.vdd, self.tally, self.res_scale, self.cap_scale)
         name = f"ring_band{band:02d}_{1e3 * vctrl:.1f}mV_{temperature:g}C"
-        body = ring.ring_deck(loop.tuning_path(), band, f"{vctrl:.6f}")
+        start = self.ring_starts.get(temperature)
+        body = ring.ring_deck(loop.tuning_path(), band, f"{vctrl:.6f}") + (start or [])
+        vectors = "all" if start is None else "v(ph1)"
         edges_needed = skip + periods + 1
         stop = (edges_needed + 0.5) / lowest_hz
         for attempt in range(2):
-            ring.run(name, body, [f"tran {loop.RING_STEP} {stop:.4e}", f"wrdata {name}.txt v(ph1)"],
-                     shunt=loop.RING_SHUNT)
+            tran = f"tran {loop.RING_STEP} {stop:.4e}"
+            control = edge_halt(tran, "ph1", self.vdd / 2, edges_needed, float(f"{stop:.4e}"))
+            ring.run(name, body, control + [f"wrdata {name}.txt {vectors}"], shunt=loop.RING_SHUNT)
             table = spice.read_table(self.folder / f"{name}.txt")
-            edges = wave.crossings(table["time"], table["v(ph1)"], self.vdd / 2, rising=True)
+            edges = wave.crossings(table["time"], table["ph1"] if start is None else table["v(ph1)"],
+                                   self.vdd / 2, rising=True)
             if edges.size >= edges_needed:
                 break
             if attempt or edges.size < 2:
                 raise BenchError(f"{name}: the ring gave {edges.size} rising edges in {stop * 1e9:.2f} ns")
             stop = edges[0] + 1.2 * (edges_needed + 0.5) * (edges[-1] - edges[0]) / (edges.size - 1)
             spice.progress(f"{name}: {edges.size} rising edges, running again for {stop * 1e9:.2f} ns")
+        if start is None:
+            self.ring_starts[temperature] = nodeset(table, held=("ph1", "ph2", "ph3"))
         self._timed(f"ring points at {temperature:g} C", before)
         return periods / (edges[skip + periods] - edges[skip])
 

@@ -10,6 +10,7 @@ import blocks
 import loop
 import pll
 import spice
+import wave
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
@@ -133,6 +134,24 @@ def test_edge_delays_refuse_unsteady_or_long_delays():
         blocks.edge_delays(clock, [], period)
 
 
+def test_whole_cycles_span_the_feedback_edges():
+    period = 1 / 4.5e9
+    clock = np.arange(80) * period + 0.3e-9
+    kept = blocks.whole_cycles(clock, clock[[20, 38]] + 16e-12)
+    assert kept.size == 18
+    assert kept[0] == pytest.approx(clock[21]) and kept[-1] == pytest.approx(clock[38])
+    assert blocks.whole_cycles(clock, clock[[2, 20, 38]] + 16e-12).size == 36
+
+
+def test_whole_cycles_refuse_one_edge_or_an_empty_span():
+    period = 1 / 4.5e9
+    clock = np.arange(80) * period
+    with pytest.raises(blocks.BenchError):
+        blocks.whole_cycles(clock, clock[[20]] + 16e-12)
+    with pytest.raises(blocks.BenchError):
+        blocks.whole_cycles(clock, [clock[-1] + 1e-12, clock[-1] + 2e-12])
+
+
 # Tuning
 
 def test_tuning_table_from_a_cubic_sweep():
@@ -214,6 +233,59 @@ def test_bias_loads_only_where_no_block_takes_the_output():
 def test_ties_only_on_existing_nets():
     lines = blocks.ties({"up": 1, "dn": 0, "band0": 1}, {"up", "dn"})
     assert lines == ["Rtie_up up vdd 1000", "Rtie_dn dn vss 1000"]
+
+
+def test_edge_halt_alternates_its_conditions():
+    lines = blocks.edge_halt("tran 1p 5n", "ph1", 0.35, 3, 5e-9)
+    assert lines[:2] == ["stop when v(ph1) < 0.350000", "tran 1p 5n"]
+    assert sum("stop when v(ph1) > 0.350000" in line for line in lines) == 1
+    assert sum("stop when v(ph1) < 0.350000" in line for line in lines) == 2
+    assert "while edges < 3" in lines and lines[-1] == "delete all"
+    later = blocks.edge_halt("tran 1p 5n", "fb", 0.35, 2, 5e-9, after=1e-9)
+    assert later[0] == "stop when time > 1.000000e-09 when v(fb) < 0.350000"
+
+
+@pytest.mark.parametrize("count, after", [(0, 0.0), (2.0, 0.0), (True, 0.0), (2, 5e-9), (2, -1e-9)])
+def test_edge_halt_refuses_a_bad_count_or_start(count, after):
+    with pytest.raises(blocks.BenchError):
+        blocks.edge_halt("tran 1p 5n", "ph1", 0.35, count, 5e-9, after=after)
+
+
+def sine_run(folder, name, control):
+    body = ["V1 a 0 SIN(0 1 1G)", "R1 a b 1k", "C1 b 0 0.01p"]
+    spice.run(loop.assemble(name, body, control + [f"wrdata {name}.txt v(a)"], "/dev/null", "/dev/null"),
+              folder, name)
+    table = spice.read_table(Path(folder) / f"{name}.txt")
+    return table["time"], wave.crossings(table["time"], table["v(a)"], 0.5)
+
+
+def test_edge_halt_stops_ngspice_at_the_counted_edge(tmp_path):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+
+    # Rising crossings of 0.5 fall 83.3 ps after each whole ns
+    t, edges = sine_run(tmp_path, "halted", blocks.edge_halt("tran 1p 20n", "a", 0.5, 3, 20e-9, after=2.3e-9))
+    print(f"halted at {t[-1] * 1e9:.4f} ns after edges at {np.round(edges * 1e9, 4)} ns")
+    assert t[-1] == pytest.approx(5.0833e-9, abs=2e-12)
+    assert edges[edges > 2.3e-9] == pytest.approx([3.0833e-9, 4.0833e-9, 5.0833e-9], abs=1e-12)
+
+    # A run that ends first keeps its stop time and its edges
+    t, edges = sine_run(tmp_path, "ended", blocks.edge_halt("tran 1p 4.5n", "a", 0.5, 3, 4.5e-9, after=2.3e-9))
+    plain_t, plain_edges = sine_run(tmp_path, "plain", ["tran 1p 4.5n"])
+    assert t[-1] == pytest.approx(4.5e-9) and plain_t[-1] == pytest.approx(4.5e-9)
+    assert edges == pytest.approx(plain_edges, abs=1e-12)
+
+
+def test_nodeset_from_the_first_sample():
+    table = {"time": np.array([0.0, 1e-12]), "ph1": np.array([0.7, 0.6]), "xring.n1": np.array([0.3125, 0.5]),
+             "vdd#branch": np.array([-1e-5, -1e-5]), "n.xring.nn1#di": np.array([0.1, 0.1]),
+             "vctrl": np.array([0.35, 0.35])}
+    assert blocks.nodeset(table, held=("PH1",)) == [".nodeset v(xring.n1)=0.3125 v(vctrl)=0.35"]
+
+
+def test_nodeset_refuses_a_table_without_nodes():
+    with pytest.raises(blocks.BenchError):
+        blocks.nodeset({"time": np.array([0.0]), "ph1": np.array([0.7])}, held=("ph1",))
 
 
 def test_environment_is_restored():
