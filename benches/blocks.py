@@ -280,8 +280,8 @@ def edge_halt(tran, node, level, count, stop, after=0.0):
     after a time, or at its stop time if that comes first.
 
     A `stop when` breakpoint fires at every point where it holds, so the loop sets a below and an above
-    condition in turn. Each resume takes one first-order step, which moves a ring's frequency by less than 1e-6.
-    The loop is left at the stop time, so no resume follows the end of the analysis.
+    condition in turn. The loop is left at the stop time, so no resume follows the end of the analysis. A halt
+    and resume is not seamless, and it moved a ring's frequency by 4e-7 at tt.
     """
     if isinstance(count, bool) or not isinstance(count, int) or count < 1:
         raise BenchError(f"a transient cannot halt after {count!r} edges")
@@ -535,7 +535,8 @@ class Blocks:
         1e-4 at tt.
 
         The first run at a temperature finds its operating point by source stepping, and the later ones start
-        Newton from it. Their operating points then move the frequency by less than 1e-5.
+        Newton from it. Their bias nodes then settle up to 40 uV away from where source stepping leaves them,
+        well inside Newton's tolerance, and that moved their frequencies by up to 1.4e-4 at tt.
         """
         before = self.tally.cpu_s
         header = temperature_header(self.header, temperature, self.folder)
