@@ -34,9 +34,13 @@ PFD_MAX_STEP_S = 5e-12
 PFD_SEARCH_S = 50e-12
 DIVIDER_START_S = 0.3e-9
 DIVIDER_EDGES = 2
-DIVIDER_STEPS_A_CYCLE = 50
-# The deck holds no bias or filter node, and its delays repeat from the second clock edge on
-DIVIDER_SETTLE_CK = 2
+# Toggle run of the crossings bench
+DIVIDER_STEPS_A_CYCLE = 40
+DIVIDER_SETTLE_CK = 16
+# Delay run
+DELAY_STEPS_A_CYCLE = 50
+# The delay deck holds no bias or filter node, and its delays repeat from the second clock edge on
+DELAY_SETTLE_CK = 2
 STRIKE_PHASE = 4
 
 
@@ -478,9 +482,9 @@ class Blocks:
                      f"{period / 2 - EDGE:.6e} {period:.6e})", f"R{phase} {phase}_source {phase} {SOURCE_OHMS}"]
         select0, select1 = loop.DIVIDER_SELECT[ratio]
         body += ties({"div_sel0": select0, "div_sel1": select1}, nets_of(body))
-        settled = DIVIDER_START_S + DIVIDER_SETTLE_CK * period
+        settled = DIVIDER_START_S + DELAY_SETTLE_CK * period
         stop = float(f"{settled + (DIVIDER_EDGES * ratio + 4) * period:.4e}")
-        step = period / DIVIDER_STEPS_A_CYCLE
+        step = period / DELAY_STEPS_A_CYCLE
         level = self.vdd / 2
 
         # Halt at the last judged feedback edge, whatever phase the divider starts in
