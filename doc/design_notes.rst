@@ -404,22 +404,17 @@ Model bench
 -----------
 
 Model bench set its share of CI
-   The model bench took 340.7 CPU seconds at tt (``signoff sim`` at tt on commit c3522ce), and 377.7 s in the
-   CI run on commit 8915fe7 under full load. Its 72 ring runs took 246 s, the divider run 44 s, the PFD run 11 s
-   and the limiter runs 40 s. No ring run repeated a point of the band search or of a band's table. Each ran
-   to a stop time set from the slowest frequency its band could have, 28 % past its seventh rising edge on
-   average, and spent about 0.4 s of its 3.5 s in source stepping to its operating point. The divider run
-   settled for 16 clock periods and ran 40 more, although its delays repeat from the second clock edge on. The
-   PFD run spaced its four pairs of edges a reference period apart, while the PFD and pump are idle again within
-   0.2 ns. The ring and divider runs now halt at the last edge they time, with ngspice stop conditions in the
-   control script, and keep the old stop time as a bound. Every ring run but the first at a temperature starts
-   Newton from the first one's operating point. The divider settles for two clock periods, its buffer delay is
-   taken over one whole divider cycle, and its step is one fiftieth of the clock period instead of one
-   fortieth. The PFD's pairs of edges come 1 ns apart. The bench then took 215.4 CPU seconds at tt
-   (``signoff sim`` at tt on commit 29af2d8) with 43,867 steps against 56,959. It chose the same band at every
-   ratio and temperature, and its bandwidths and peaking moved by 0.0002 MHz and 0.001 dB at most. The ring
-   frequencies moved by up to 1.4e-4, because a Newton start from another operating point leaves the bias nodes
-   up to 40 uV from where source stepping does, and the finer step moved the divider's delays by 0.075 ps and
+   The model bench took 362.2 CPU seconds at tt (``signoff sim`` on commit c3522ce), 270 s of them in 72 short
+   ring runs that ran on average 28 % past the last edge they timed. The ring and divider runs now halt at that edge
+   with ngspice stop conditions, and every ring run but the first at a temperature starts Newton from the first
+   one's operating point instead of source stepping. The divider run settles for two clock periods instead of
+   16, as its delays repeat from the second clock edge on, takes its buffer delay over one whole divider cycle,
+   and steps at one fiftieth of the clock period instead of one fortieth. The PFD's four pairs of edges come
+   1 ns apart instead of a reference period. The bench then took 253.1 CPU seconds (``signoff sim`` at tt on
+   commit 67ed74a, run beside the one on c3522ce), with 43,867 steps against 56,959. The bands did not change,
+   the worst bandwidths moved by 0.0002 MHz, and the bandwidth at a single ratio moved by up to 0.04 % at tt and
+   0.15 % at ss, because a Newton start from another operating point leaves the ring's bias nodes up to 40 uV
+   away and moves its frequency by up to 1.4e-4. The finer step moved the divider's delays by 0.075 ps and
    0.058 ps.
 
 Jitter bench
