@@ -405,17 +405,16 @@ Model bench
 
 Model bench set its share of CI
    The model bench took 362.2 CPU seconds at tt (``signoff sim`` on commit c3522ce), 270 s of them in 72 short
-   ring runs that ran on average 28 % past the last edge they timed. The ring and divider runs now halt at that edge
-   with ngspice stop conditions, and every ring run but the first at a temperature starts Newton from the first
-   one's operating point instead of source stepping. The divider run settles for two clock periods instead of
-   16, as its delays repeat from the second clock edge on, takes its buffer delay over one whole divider cycle,
-   and steps at one fiftieth of the clock period instead of one fortieth. The PFD's four pairs of edges come
-   1 ns apart instead of a reference period. The bench then took 253.1 CPU seconds (``signoff sim`` at tt on
-   commit 67ed74a, run beside the one on c3522ce), with 43,867 steps against 56,959. The bands did not change,
-   the worst bandwidths moved by 0.0002 MHz, and the bandwidth at a single ratio moved by up to 0.04 % at tt and
-   0.15 % at ss, because a Newton start from another operating point leaves the ring's bias nodes up to 40 uV
-   away and moves its frequency by up to 1.4e-4. The finer step moved the divider's delays by 0.075 ps and
-   0.058 ps.
+   ring runs that ran on average 28 % past the last edge they timed. The ring and divider runs now halt at that
+   edge with ngspice stop conditions, and every ring run but the first at a temperature starts Newton from the
+   first one's operating point instead of source stepping. The divider run settles for two clock periods instead
+   of 16, as its delays repeat from the second clock edge on, takes its buffer delay over one whole divider cycle,
+   and steps at one fiftieth of the clock period instead of one fortieth. The PFD's four pairs of edges come 1 ns
+   apart instead of a reference period. The bench then took 253.1 CPU seconds (``signoff sim`` at tt on commit
+   67ed74a, run beside the one on c3522ce), with 43,867 steps against 56,959. The bands did not change, the worst
+   bandwidths moved by 0.0002 MHz, and the bandwidth at a single ratio moved by up to 0.04 % at tt and 0.15 % at
+   ss, because a Newton start from another operating point leaves the ring's bias nodes up to 40 uV away and moves
+   its frequency by up to 1.4e-4. The finer step moved the divider's delays by 0.075 ps and 0.058 ps.
 
 Jitter bench
 ------------
