@@ -28,6 +28,7 @@ TRIAL_SKIP = 2
 INPUT_TOLERANCE = 0.002
 HOLD = 5e-9
 NOMINAL_SETTLE = 40e-9
+SCALED_SETTLE = 24e-9
 SEED_SETTLE = 24e-9
 GUIDED_SETTLE = 10e-9
 WINDOW = 3e-9
@@ -35,6 +36,7 @@ WINDOWS = 3
 SETTLED = 0.0005
 EVEN = 0.1
 STATE_NODES = ("vc", "miller", "pair_out", "filter", "average", "vref")
+CONTROL_NODES = ("vc", "miller")
 BIAS_LOADS = ("ib_cp", "ib_lim", "ib_ring")
 WIRES = ("ph1", "ph2", "ph3", "ck_div", "ck_dcc", "clk_spine", "ib_cp", "ib_lim", "ib_ring", "ib_dcc", "dcc_en")
 
@@ -176,9 +178,10 @@ def deck(name, period, high, vdd, stop, header, netlist, hold=0.0, state=None, s
     if state:
         lines.append(".ic " + " ".join(f"v(xdcc.{node})={value:.6f}" for node, value in sorted(state.items())))
 
+    # Keep only the written vectors
     step = period / steps
     saved = " ".join(["v(clk_spine) v(ck_dcc)"] + [f"v(xdcc.{node})" for node in STATE_NODES])
-    lines += [".options method=trap", ".control", f"tran {step:.4e} {stop:.6e} 0 {step:.4e}",
+    lines += [".options method=trap", ".control", f"save {saved}", f"tran {step:.4e} {stop:.6e} 0 {step:.4e}",
               f"wrdata {name}.txt {saved}", "rusage all", ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -195,6 +198,16 @@ def shifted(base, reference, moved):
     if not set(base) == set(reference) == set(moved):
         raise BenchError("the states hold different nodes")
     return {node: base[node] + moved[node] - reference[node] for node in base}
+
+
+def scaled(state, middle, ratio, nodes=CONTROL_NODES):
+    """state with the control nodes moved toward middle, to ratio of their distance from it."""
+    missing = [node for node in nodes if node not in state]
+    if missing:
+        raise BenchError(f"the state holds no {', '.join(missing)}")
+    if not 0 < ratio <= 1:
+        raise BenchError(f"ratio {ratio!r} is not between 0 and 1")
+    return {node: middle + ratio * (value - middle) if node in nodes else value for node, value in state.items()}
 
 
 def end_state(table):
@@ -260,18 +273,27 @@ class Bench:
             for duty in DUTIES:
                 self.highs[(frequency, duty)] = self.source(frequency, duty)
 
-        # Settle the nominal corrector from dcc_en rising
-        for frequency in FREQUENCIES:
-            for duty in DUTIES:
-                name = f"nominal_{frequency / 1e9:.1f}ghz_{100 * duty:.0f}"
-                case = (None, frequency, duty)
-                duties[case], inputs[case], states[(frequency, duty)] = self.case(
-                    name, frequency, duty, self.netlist, NOMINAL_SETTLE + HOLD, hold=HOLD)
+        # Settle the nominal corrector at the first frequency from dcc_en rising
+        first, second = FREQUENCIES
+        for duty in DUTIES:
+            name = f"nominal_{first / 1e9:.1f}ghz_{100 * duty:.0f}"
+            case = (None, first, duty)
+            duties[case], inputs[case], states[(first, duty)] = self.case(
+                name, first, duty, self.netlist, NOMINAL_SETTLE + HOLD, hold=HOLD)
+
+        # Start the second frequency from the first, with the correction scaled by the period
+        # The adjuster's correction is a delay, so vc moves from its half-supply rest about in proportion to
+        # the period. This start lies within about 1 % duty of the end, and dcc_en rising about 15 % away.
+        for duty in DUTIES:
+            name = f"nominal_{second / 1e9:.1f}ghz_{100 * duty:.0f}"
+            case = (None, second, duty)
+            start = scaled(states[(first, duty)], self.vdd / 2, first / second)
+            duties[case], inputs[case], states[(second, duty)] = self.case(
+                name, second, duty, self.netlist, SCALED_SETTLE, state=start)
 
         # Start each seed at the first frequency from the nominal end state
         # A seed moves the corrector's state by about the same amount at either frequency, so the run at
         # the second frequency starts from its nominal state moved by what the seed did at the first.
-        first, second = FREQUENCIES
         for seed in SEEDS:
             text, devices = seed_netlist(self.text, seed)
             path = self.folder / f"netlist_seed{seed:02d}.sp"

@@ -319,6 +319,9 @@ def test_deck_drives_ck_in_through_the_buffer(tmp_path):
     assert "Vclock clock_source 0 PULSE(0 0.665 1.000e-11 1.000e-11 1.000e-11 1.066667e-10 3.333333e-10)" in text
     assert ".ic" not in text
     assert "tran 6.6667e-12 8.000000e-08 0 6.6667e-12" in text
+    saved = "v(clk_spine) v(ck_dcc) " + " ".join(f"v(xdcc.{node})" for node in dcc.STATE_NODES)
+    assert text.index(f"save {saved}") < text.index("tran ")
+    assert f"wrdata nominal_3.0ghz_35.txt {saved}" in text
     assert text.rstrip().endswith(".end")
 
 
@@ -352,3 +355,33 @@ def test_shifted_state_takes_the_sign_of_the_move():
 def test_shifted_state_with_a_missing_node_fails():
     with pytest.raises(dcc.BenchError):
         dcc.shifted({"vc": 0.3, "vref": 0.35}, {"vc": 0.4, "vref": 0.35}, {"vc": 0.42})
+
+
+# Carry the nominal correction to the second frequency
+
+def test_scaled_state_of_known_correction():
+    # 80 mV above half supply at 3.0 GHz is 53.3 mV at 4.5 GHz
+    state = dcc.scaled({"vc": 0.43, "miller": 0.429, "pair_out": 0.245, "vref": 0.35}, 0.35, 3.0 / 4.5)
+    assert state["vc"] == pytest.approx(0.35 + 0.08 * 2 / 3, abs=1e-9)
+    assert state["miller"] == pytest.approx(0.35 + 0.079 * 2 / 3, abs=1e-9)
+    assert state["pair_out"] == pytest.approx(0.245)
+    assert state["vref"] == pytest.approx(0.35)
+
+
+def test_scaled_state_keeps_the_side_of_half_supply():
+    below = dcc.scaled({"vc": 0.26, "miller": 0.26}, 0.35, 0.5)
+    above = dcc.scaled({"vc": 0.44, "miller": 0.44}, 0.35, 0.5)
+    assert below["vc"] == pytest.approx(0.305)
+    assert above["vc"] == pytest.approx(0.395)
+    assert dcc.scaled({"vc": 0.44, "miller": 0.44}, 0.35, 1.0)["vc"] == pytest.approx(0.44)
+
+
+def test_scaled_state_without_vc_fails():
+    with pytest.raises(dcc.BenchError):
+        dcc.scaled({"miller": 0.43, "pair_out": 0.245}, 0.35, 2 / 3)
+
+
+@pytest.mark.parametrize("ratio", [0.0, -2 / 3, 1.5, 3.0])
+def test_scaled_state_with_a_wrong_ratio_fails(ratio):
+    with pytest.raises(dcc.BenchError):
+        dcc.scaled({"vc": 0.43, "miller": 0.43}, 0.35, ratio)
