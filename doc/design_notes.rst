@@ -312,6 +312,17 @@ Ringing of the duty loop
    below 1/gm of the second stage and left a right-half-plane zero near crossover. 14 kOhm brings the
    overshoot to 13 %.
 
+Corrector bench time
+   The nominal 4.5 GHz runs start from the 3.0 GHz end state of the same input duty, with vc and the Miller
+   node moved toward half supply to two thirds of their distance from it, because the adjuster's correction
+   is a delay and scales with the period. That start lies within about 1 % duty of the end, against about
+   15 % from dcc_en rising, so these runs settle for 24 ns in place of 45 ns. Every run saves only the
+   vectors that it writes. The schematic bench took 689.5 CPU seconds for 277,524 steps at tt in the CI run
+   on 8915fe7 and 586.1 CPU seconds for 266,044 steps in `signoff sim` at tt on ffa1619, with every printed
+   figure unchanged. The two machines carried different loads, so the 4 % fewer steps is the firmer
+   measure. The seed runs keep their 24 ns and 10 ns, because several seeds at ss still run on once with
+   them, and the step size is already at 50 a period.
+
 Whole loop
 ----------
 
