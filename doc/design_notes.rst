@@ -317,11 +317,11 @@ Corrector bench time
    node moved toward half supply to two thirds of their distance from it, because the adjuster's correction
    is a delay and scales with the period. That start lies within about 1 % duty of the end, against about
    15 % from dcc_en rising, so these runs settle for 24 ns in place of 45 ns. Every run saves only the
-   vectors that it writes. The schematic bench took 689.5 CPU seconds for 277,524 steps at tt in the CI run
-   on 8915fe7 and 586.1 CPU seconds for 266,044 steps in `signoff sim` at tt on ffa1619, with every printed
-   figure unchanged. The two machines carried different loads, so the 4 % fewer steps is the firmer
-   measure. The seed runs keep their 24 ns and 10 ns, because several seeds at ss still run on once with
-   them, and the step size is already at 50 a period.
+   vectors that it writes. At tt the schematic bench took 277,524 steps on 8915fe7 and 266,044 on ffa1619,
+   with every printed figure unchanged. Run side by side with `signoff sim` at tt on one machine, the bench
+   of 8915fe7 took 672.3 CPU seconds and that of ffa1619 took 613.6 (the CI run on 8915fe7 took 689.5
+   under full load). The seed runs keep their 24 ns and 10 ns, because several seeds at ss still run on
+   once with them, and the step size is already at 50 a period.
 
 Whole loop
 ----------
