@@ -9,6 +9,7 @@ import numpy as np
 import blocks
 import loop
 import model_mode
+import noise
 import spice
 import strike
 import wave
@@ -240,60 +241,6 @@ def slew_rate(t, v, level, rising=True):
     return float(abs(slope))
 
 
-def element_groups(body, netlist_text):
-    """Noise vector name of every resistor and transistor of the placed blocks, with its instance's name.
-
-    ngspice names a device's output noise onoise_<letter>.<instance>.<device>. Elements at the deck's top level
-    are the bench's own sources and stand-in loads, grouped as "deck".
-    """
-    groups = {}
-    for line in body:
-        words = line.split()
-        if not words or words[0][0] in "*.":
-            continue
-        if words[0][0] in "xX":
-            instance = words[0].lower()
-            cell = [word for word in words[1:] if "=" not in word][-1]
-            _, lines = blocks.subckt(netlist_text, cell)
-            for element in lines:
-                name = element.split()[0]
-                if name[0] in "nNrR":
-                    groups[f"onoise_{name[0].lower()}.{instance}.{name.lower()}"] = instance
-        elif words[0][0] in "nNrR":
-            groups[f"onoise_{words[0].lower()}"] = "deck"
-    return groups
-
-
-def group_noise(table, groups, tolerance=1e-3):
-    """Frequency and the output density (unit^2/Hz) of each group from a wrdata table of the noise1 plot.
-
-    The devices' densities must add up, in power, to onoise_spectrum, so a device that the names miss fails.
-    """
-    if "frequency" not in table or "onoise_spectrum" not in table:
-        raise BenchError("the noise table holds no frequency or onoise_spectrum")
-    frequencies = np.asarray(table["frequency"], dtype=float)
-    total = spectrum(np.asarray(table["onoise_spectrum"], dtype=float) ** 2, frequencies, "onoise_spectrum")
-    powers = {}
-    for name, group in groups.items():
-        if name not in table:
-            continue
-        powers[group] = powers.get(group, 0.0) + spectrum(np.asarray(table[name], dtype=float) ** 2, frequencies, name)
-    if not powers:
-        raise BenchError("the noise table names none of the deck's devices")
-    summed = sum(powers.values())
-    if not np.allclose(summed, total, rtol=tolerance, atol=0):
-        worst = float(np.max(np.abs(summed - total) / np.maximum(total, 1e-300)))
-        raise BenchError(f"the devices' noise misses the total by up to {100 * worst:.2f} %")
-    return frequencies, powers
-
-
-def noise_control(output, name, points):
-    low, high, per_decade = points
-    return ["op", f"let held = {output}", "print held",
-            f"noise {output} Vnoise_input dec {per_decade} {low:.6g} {high:.6g} 1",
-            "setplot noise1", f"wrdata {name}.txt all"]
-
-
 def servo(node, output, inverting, vdd):
     """A slow integrator that holds `node`, through the source impedance, where `output` sits at vdd/2.
 
@@ -320,10 +267,11 @@ class NoiseBench:
 
     def noise(self, name, body, output, points, shunt=1e12):
         body = body + ["Vnoise_input noise_input 0 dc 0 ac 1"]
-        run = self.run(name, body, noise_control(f"v({output})", name, points), shunt)
+        control = noise.noise_control(f"v({output})", "Vnoise_input", name, points, held=True)
+        run = self.run(name, body, control, shunt)
         held = run.value("held")
-        table = spice.read_table(self.folder / f"{name}.txt")
-        return held, group_noise(table, element_groups(body, self.bench.netlist_text))
+        table = noise.read_noise(self.folder / f"{name}.txt", points)
+        return held, noise.group_noise(table, noise.element_groups(body, self.bench.netlist_text))
 
     # Pump
 
@@ -427,16 +375,6 @@ class NoiseBench:
         return sigma, density
 
 
-def on_grid(frequencies, density, grid):
-    """A density interpolated in log-log onto the jitter grid, which the noise run's grid must span."""
-    frequencies = np.asarray(frequencies, dtype=float)
-    if frequencies[0] > grid[0] * (1 + 1e-9) or frequencies[-1] < grid[-1] * (1 - 1e-9):
-        raise BenchError("the noise run does not span the jitter band")
-    density = spectrum(density, frequencies, "a block's noise")
-    floor = max(float(density.max()) * 1e-30, 1e-300)
-    return np.exp(np.interp(np.log(grid), np.log(frequencies), np.log(np.maximum(density, floor))))
-
-
 def ring_densities(result, grid, carrier_hz, tolerance=0.01):
     """The ring's free-running phase noise sources, checked against the grid and the lock frequency."""
     for field in ("frequency_hz", "offsets_hz", "sources"):
@@ -496,7 +434,7 @@ def table_name(ratio):
 def bench(corner):
     try:
         return run(corner)
-    except (blocks.BenchError, model_mode.BenchError, strike.BenchError, pll.ModelError) as failure:
+    except (blocks.BenchError, model_mode.BenchError, noise.NoiseError, strike.BenchError, pll.ModelError) as failure:
         raise BenchError(str(failure)) from None
 
 
@@ -523,12 +461,12 @@ def run(corner):
     voltages, up, down = (np.asarray(values, dtype=float) for values in measured["pump"]["sweep"])
     share = measured["pfd"]["reset_s"] * parameters.reference_hz
     filter_ = measured["filter_"]
-    noise = NoiseBench(bench)
+    decks = NoiseBench(bench)
 
     # Time the edges of the reference buffer, PFD and divider
     timing = {}
     for block in EDGE_BLOCKS:
-        _, timing[block] = noise.edge(block)
+        _, timing[block] = decks.edge(block)
 
     results, outputs = {}, {}
     for ratio in RATIOS:
@@ -545,10 +483,12 @@ def run(corner):
                        f"MHz in the edge-by-edge model, peaking {linear_peaking:.2f} against {model_peaking:.2f} dB")
 
         # Take each block's noise at this lock
-        states = noise.pump(vctrl, f"pump_n{ratio}")
-        pump = {kind: on_grid(states["on"][0], pump_density(states["on"][1][kind], states["off"][1][kind], share),
-                              grid) for kind in ("pump", "bias")}
-        resistor = on_grid(*noise.filter(vctrl, f"filter_n{ratio}"), grid)
+        states = decks.pump(vctrl, f"pump_n{ratio}")
+        pump = {kind: noise.log_interp(grid, states["on"][0], pump_density(states["on"][1][kind],
+                                                                          states["off"][1][kind], share))
+                for kind in ("pump", "bias")}
+        frequencies, powers = decks.filter(vctrl, f"filter_n{ratio}")
+        resistor = noise.log_interp(grid, frequencies, powers)
         try:
             found = ring_noise.ring_phase_noise(bench, band, vctrl, grid, name=f"ring_noise_n{ratio}")
         except ring_noise.BenchError as failure:

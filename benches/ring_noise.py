@@ -9,6 +9,7 @@ import numpy as np
 
 import blocks as block_benches
 import loop
+import noise
 import spice
 import wave
 
@@ -30,8 +31,7 @@ SETTLE_CYCLES = 1.0
 GLITCH = 0.1
 EDGES_AFTER_KICK = 4
 NOISE_POINTS = 16
-NOISE_SWEEP_HZ = (1e3, 1e10)
-NOISE_POINTS_A_DECADE = 10
+NOISE_SWEEP = (1e3, 1e10, 10)
 WHITE_BAND_HZ = (10e6, 1e9)
 FM_STEP_V = 2e-3
 # Stop the bias settling once a run moves its low-passes by less than this, about 0.02 % of the frequency
@@ -234,47 +234,7 @@ def sensitivities(voltage_moves, frequency_moves):
     return np.linalg.solve(moves, frequency)
 
 
-def log_interp(offsets, frequencies, values):
-    """Density at the offsets, interpolated on log scales; every offset must lie within the sweep."""
-    offsets = np.asarray(offsets, dtype=float)
-    frequencies = np.asarray(frequencies, dtype=float)
-    values = np.asarray(values, dtype=float)
-    if np.any(offsets < frequencies[0] * (1 - 1e-9)) or np.any(offsets > frequencies[-1] * (1 + 1e-9)):
-        raise BenchError(f"offsets reach outside the noise sweep of {frequencies[0]:.3g} to {frequencies[-1]:.3g} Hz")
-    floor = np.maximum(values, 1e-300)
-    return np.exp(np.interp(np.log(offsets), np.log(frequencies), np.log(floor)))
-
-
-# Noise tables
-
-def noise_vector(instance, device):
-    """ngspice's output noise vector of a device in a subcircuit instance, as .noise names it."""
-    kind = device[0].lower()
-    return f"onoise_{kind}.{instance.lower()}.{device.lower()}" if instance else f"onoise_{device.lower()}"
-
-
-def noise_table(path, vectors):
-    """Frequencies and each named vector (V/sqrt(Hz)) of a .noise table; a missing vector fails."""
-    try:
-        table = spice.read_table(path)
-    except spice.SimulationError as failure:
-        raise BenchError(str(failure)) from None
-    if "frequency" not in table:
-        raise BenchError(f"{path} holds no frequency column")
-    frequencies = table["frequency"]
-    points = math.log10(NOISE_SWEEP_HZ[1] / NOISE_SWEEP_HZ[0]) * NOISE_POINTS_A_DECADE + 1
-    if frequencies.size < points or np.any(np.diff(frequencies) <= 0):
-        raise BenchError(f"{path} holds {frequencies.size} frequencies, {points:.0f} expected in rising order")
-    found = {}
-    for vector in vectors:
-        if vector not in table:
-            raise BenchError(f"{path} holds no vector {vector}")
-        values = table[vector]
-        if not np.all(np.isfinite(values)) or np.any(values < 0):
-            raise BenchError(f"{vector} in {path} is not a non-negative density")
-        found[vector] = values
-    return frequencies, found
-
+# Device groups
 
 def device_groups(netlist_text):
     """(instance, device, group) of every noisy device of the ring and its buffer.
@@ -286,23 +246,15 @@ def device_groups(netlist_text):
     instances = loop.instance_names()
     found = []
     for cell in STAGE_CELLS + ("bias",):
-        _, lines = block_benches.subckt(netlist_text, cell)
-        for line in lines:
-            words = line.split()
-            kind = words[0][0].lower()
-            if kind == "n":
-                nets = {words[1].lower(), words[3].lower()}
-            elif kind == "r":
-                nets = {words[1].lower(), words[2].lower()}
-            else:
-                continue
+        for device, first, second in noise.noisy_elements(netlist_text, cell):
+            nets = {first, second}
             if cell == "bias" or nets & BIAS_NETS:
                 group = "bias"
             elif nets & TUNING_NETS:
                 group = "tuning"
             else:
                 group = "stage"
-            found.append((instances[cell], words[0], group))
+            found.append((instances[cell], device, group))
     return found
 
 
@@ -316,7 +268,7 @@ def white_and_flicker(frequencies, total, flicker, offsets):
     if np.count_nonzero(band) < 3:
         raise BenchError("the noise sweep holds too few points in the white band")
     white = float(np.median(np.maximum(total[band] ** 2 - flicker[band] ** 2, 0.0)))
-    return white, log_interp(offsets, frequencies, flicker ** 2)
+    return white, noise.log_interp(offsets, frequencies, flicker ** 2)
 
 
 # Runs
@@ -327,8 +279,8 @@ def ring_phase_noise(blocks, band, vctrl, offsets_hz, name="ring_noise"):
     offsets = np.asarray(offsets_hz, dtype=float)
     if offsets.ndim != 1 or offsets.size == 0 or np.any(offsets <= 0):
         raise BenchError("offsets must be a list of positive frequencies")
-    if offsets.min() < NOISE_SWEEP_HZ[0] or offsets.max() > NOISE_SWEEP_HZ[1]:
-        raise BenchError(f"offsets must lie within {NOISE_SWEEP_HZ[0]:g} to {NOISE_SWEEP_HZ[1]:g} Hz")
+    if offsets.min() < NOISE_SWEEP[0] or offsets.max() > NOISE_SWEEP[1]:
+        raise BenchError(f"offsets must lie within {NOISE_SWEEP[0]:g} to {NOISE_SWEEP[1]:g} Hz")
     if blocks.temperature is None:
         raise BenchError("the ring's noise needs a temperature")
     folder = blocks.folder / name
@@ -372,8 +324,8 @@ def ring_phase_noise(blocks, band, vctrl, offsets_hz, name="ring_noise"):
     for index, (phase, voltages) in enumerate(samples):
         frequencies, vectors = held_noise(ring, band, vctrl, voltages, stage, f"noise_phase{index:02d}")
         for instance, device in stage:
-            total = vectors[noise_vector(instance, device)]
-            slow = vectors[noise_vector(instance, device) + "_1overf"]
+            total = vectors[noise.noise_vector(instance, device)]
+            slow = vectors[noise.noise_vector(instance, device) + "_1overf"]
             density, slow_densities = white_and_flicker(frequencies, total, slow, offsets)
             white.setdefault(f"{instance}.{device}", []).append(density)
             flicker.setdefault(f"{instance}.{device}", []).append(slow_densities)
@@ -562,18 +514,13 @@ def held_run(ring, name, body, control):
     return ring.tally.add(spice.run(deck.replace(" gminsteps=0 ", " ", 1), ring.folder, f"{name}_gmin"))
 
 
-def noise_control(output, name):
-    start, stop = NOISE_SWEEP_HZ
-    return [f"noise {output} Vctrl dec {NOISE_POINTS_A_DECADE} {start:g} {stop:g} 1", "setplot noise1",
-            f"wrdata {name}.txt all"]
-
-
 def held_noise(ring, band, vctrl, voltages, devices, name):
     """Noise of every device in the current of ph1's holding source, read as a voltage across 1 Ohm."""
     body = held_body(ring, band, vctrl, voltages) + ["Hsense sense 0 Vhold1 1"]
-    held_run(ring, name, body, noise_control("v(sense)", name))
-    vectors = [noise_vector(instance, device) + suffix for instance, device in devices for suffix in ("", "_1overf")]
-    return noise_table(ring.folder / f"{name}.txt", vectors)
+    held_run(ring, name, body, noise.noise_control("v(sense)", "Vctrl", name, NOISE_SWEEP))
+    vectors = [noise.noise_vector(instance, device) + suffix for instance, device in devices
+               for suffix in ("", "_1overf")]
+    return noise.noise_table(ring.folder / f"{name}.txt", vectors, NOISE_SWEEP)
 
 
 def net_sensitivities(ring, band, vctrl, running, period, voltages):
@@ -671,13 +618,13 @@ def fm_noise(ring, band, vctrl, voltages, gains, groups, offsets):
     name = "fm_noise"
     held = [f"let held_{net} = v({instance}.{net})" for net in loop.BIAS_FILTERS]
     run = held_run(ring, name, body, ["op"] + held + [f"print held_{net}" for net in loop.BIAS_FILTERS]
-                   + noise_control("v(fm)", name))
-    vectors = [noise_vector(device_instance, device) for device_instance, device, _ in groups]
-    frequencies, table = noise_table(ring.folder / f"{name}.txt", vectors + ["onoise_spectrum"])
+                   + noise.noise_control("v(fm)", "Vctrl", name, NOISE_SWEEP))
+    vectors = [noise.noise_vector(device_instance, device) for device_instance, device, _ in groups]
+    frequencies, table = noise.noise_table(ring.folder / f"{name}.txt", vectors + ["onoise_spectrum"], NOISE_SWEEP)
     densities = {"tuning": 0.0, "bias": 0.0, "stage": 0.0}
     for (device_instance, device, group), vector in zip(groups, vectors):
-        densities[group] = densities[group] + log_interp(offsets, frequencies, table[vector] ** 2)
-    total = log_interp(offsets, frequencies, table["onoise_spectrum"] ** 2)
+        densities[group] = densities[group] + noise.log_interp(offsets, frequencies, table[vector] ** 2)
+    total = noise.log_interp(offsets, frequencies, table["onoise_spectrum"] ** 2)
     grouped = densities["tuning"] + densities["bias"] + densities["stage"]
     if np.any(grouped > 1.001 * total):
         raise BenchError("the devices' frequency noise adds to more than the probe's total")
@@ -735,7 +682,7 @@ def main():
             band, vctrl = operating_point(bench, arguments.target_ghz * 1e9)
         before = (tally.steps, tally.cpu_s)
         result = ring_phase_noise(bench, band, vctrl, offsets)
-    except (BenchError, block_benches.BenchError, loop.BenchError, spice.SimulationError,
+    except (BenchError, block_benches.BenchError, loop.BenchError, noise.NoiseError, spice.SimulationError,
             wave.WaveformError) as error:
         print(f"ring noise: {error}", file=sys.stderr)
         return 1

@@ -1,27 +1,12 @@
 import math
-from pathlib import Path
 from types import SimpleNamespace
 
 import numpy as np
 import pytest
 
 import jitter_mode
-import spice
 
-CASES = Path(__file__).resolve().parent / "cases"
 REFERENCE_HZ = 250e6
-
-NETLIST = """.subckt chargepump up dn pump_out vdd vss
-Nup_source pump_out up vdd vdd pmos_lvt l=60n nfin=4
-Cup pump_out vss 1f
-.ends chargepump
-.subckt bias ib vdd vss
-Rref vdd sense 8k
-Nmirror_cp ib sense vss vss nmos_lvt l=2u nfin=4
-.ends bias
-"""
-BODY = ["Xpump up dn pump_out vdd vss chargepump", "Xbias ib vdd vss bias", "Rtie_up up vss 1000",
-        "Vout pump_out 0 0.35"]
 
 
 def butterworth_loop(ratio=16):
@@ -154,48 +139,6 @@ def test_slew_rate_of_a_ramp_in_either_direction():
     assert jitter_mode.slew_rate(t, 0.7 - rising, 0.35, rising=False) == pytest.approx(3.5e10, rel=1e-6)
     with pytest.raises(jitter_mode.BenchError):
         jitter_mode.slew_rate(t, 0.7 - rising, 0.35)
-
-
-def test_element_groups_name_the_noise_vectors():
-    groups = jitter_mode.element_groups(BODY, NETLIST)
-    assert groups == {"onoise_n.xpump.nup_source": "xpump", "onoise_r.xbias.rref": "xbias",
-                      "onoise_n.xbias.nmirror_cp": "xbias", "onoise_rtie_up": "deck"}
-
-
-def test_group_noise_adds_devices_by_instance():
-    table = spice.read_table(CASES / "jitter_noise_pump.txt")
-    frequencies, powers = jitter_mode.group_noise(table, jitter_mode.element_groups(BODY, NETLIST))
-    assert frequencies[0] == pytest.approx(1e5)
-    assert np.sqrt(powers["xpump"][0]) == pytest.approx(2.997003e-12, rel=1e-6)
-    assert powers["xbias"][0] == pytest.approx(4e-13 ** 2 + 3.162278e-12 ** 2, rel=1e-6)
-
-
-def test_group_noise_fails_when_a_device_is_missing():
-    table = spice.read_table(CASES / "jitter_noise_pump_missing_device.txt")
-    with pytest.raises(jitter_mode.BenchError):
-        jitter_mode.group_noise(table, jitter_mode.element_groups(BODY, NETLIST))
-
-
-def test_group_noise_fails_on_a_garbled_table():
-    table = spice.read_table(CASES / "jitter_noise_pump_garbled.txt")
-    with pytest.raises(jitter_mode.BenchError):
-        jitter_mode.group_noise(table, jitter_mode.element_groups(BODY, NETLIST))
-    with pytest.raises(jitter_mode.BenchError):
-        jitter_mode.group_noise({"frequency": table["frequency"]}, jitter_mode.element_groups(BODY, NETLIST))
-
-
-def test_missing_noise_table_fails():
-    with pytest.raises(spice.SimulationError):
-        spice.read_table(CASES / "jitter_noise_absent.txt")
-
-
-def test_on_grid_interpolates_a_power_law_and_refuses_a_short_run():
-    frequencies = np.logspace(4, 9, 51)
-    grid = jitter_mode.offsets()
-    values = jitter_mode.on_grid(frequencies, 1e-6 / frequencies, grid)
-    assert values == pytest.approx(1e-6 / grid, rel=1e-6)
-    with pytest.raises(jitter_mode.BenchError):
-        jitter_mode.on_grid(np.logspace(6, 9, 31), np.ones(31), grid)
 
 
 # Ring sources

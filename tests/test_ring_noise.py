@@ -249,14 +249,7 @@ def test_sensitivities_of_dependent_runs_fail():
         ring_noise.sensitivities([[1e-3, 1e-3], [2e-3, 2e-3]], [1e6, 2e6])
 
 
-# Noise tables
-
-def write_table(path, frequencies, columns):
-    names = ["frequency"] + list(columns)
-    rows = [" ".join(f"{value:.8e}" for value in [frequency] + [columns[name][index] for name in columns])
-            for index, frequency in enumerate(frequencies)]
-    path.write_text(" ".join(names) + "\n" + "\n".join(rows) + "\n")
-
+# White and flicker parts
 
 def sweep():
     return np.logspace(3, 10, 71)
@@ -276,51 +269,7 @@ def test_white_and_flicker_of_a_known_device():
     assert slow == pytest.approx(1e-17 / OFFSETS, rel=1e-3)
 
 
-def test_noise_table_reads_known_vectors(tmp_path):
-    frequencies = sweep()
-    columns = device_columns(frequencies)
-    write_table(tmp_path / "point.txt", frequencies, columns)
-    found_frequencies, found = ring_noise.noise_table(tmp_path / "point.txt", list(columns))
-    assert found_frequencies == pytest.approx(frequencies)
-    assert found["onoise_n.xring.nfixed_n1_1overf"] == pytest.approx(columns["onoise_n.xring.nfixed_n1_1overf"])
-
-
-def test_missing_noise_table_fails(tmp_path):
-    with pytest.raises(ring_noise.BenchError):
-        ring_noise.noise_table(tmp_path / "absent.txt", ["onoise_n.xring.nfixed_n1"])
-
-
-def test_truncated_noise_table_fails(tmp_path):
-    frequencies = sweep()
-    write_table(tmp_path / "point.txt", frequencies, device_columns(frequencies))
-    lines = (tmp_path / "point.txt").read_text().splitlines()
-    (tmp_path / "short.txt").write_text("\n".join(lines[:40]) + "\n")
-    (tmp_path / "cut.txt").write_text("\n".join(lines[:40] + [lines[40][:30]]) + "\n")
-    for name in ("short.txt", "cut.txt"):
-        with pytest.raises(ring_noise.BenchError):
-            ring_noise.noise_table(tmp_path / name, ["onoise_n.xring.nfixed_n1"])
-
-
-def test_noise_table_without_a_device_fails(tmp_path):
-    frequencies = sweep()
-    write_table(tmp_path / "point.txt", frequencies, device_columns(frequencies))
-    with pytest.raises(ring_noise.BenchError):
-        ring_noise.noise_table(tmp_path / "point.txt", ["onoise_n.xring.nfixed_n2"])
-
-
-def test_offsets_outside_the_sweep_fail():
-    frequencies = sweep()
-    with pytest.raises(ring_noise.BenchError):
-        ring_noise.log_interp([100.0], frequencies, np.ones(71))
-
-
 # Devices of each group
-
-def test_noise_vector_names():
-    assert ring_noise.noise_vector("xring", "Nfixed_n1") == "onoise_n.xring.nfixed_n1"
-    assert ring_noise.noise_vector("xbias", "Rref") == "onoise_r.xbias.rref"
-    assert ring_noise.noise_vector("", "Rtie_band0") == "onoise_rtie_band0"
-
 
 def test_device_groups_of_the_cells():
     groups = {(instance, device.lower()): group for instance, device, group in ring_noise.device_groups(CELLS)}
