@@ -431,6 +431,18 @@ def table_name(ratio):
 
 # Bench
 
+def measure(corner, temperature):
+    """Pump, PFD, divider and filter at the corner, keyed as blocks.model_parameters takes them.
+
+    The model here runs phase steps only, which never bring the pump's pulses across Rs near the limiter's trip
+    levels, so it runs without the limiter and the limiter's runs are left out.
+    """
+    bench = blocks.Blocks(corner.header, corner.netlist, corner.folder, corner.vdd, corner.tally,
+                          corner.res_scale, corner.cap_scale, temperature)
+    measured = {"pump": bench.pump(), "pfd": bench.pfd(), "divider": bench.divider(), "filter_": bench.filter()}
+    return bench, dict(measured, limiter=None)
+
+
 def bench(corner):
     try:
         return run(corner)
@@ -454,7 +466,7 @@ def run(corner):
     ring_noise = ring_noise_module()
 
     # Measure the blocks and each ratio's lock
-    bench, measured = model_mode.measure(corner, temperature)
+    bench, measured = measure(corner, temperature)
     rings = model_mode.Rings(bench, vdd)
     chosen, tables = model_mode.search(rings, vdd, temperature)
     parameters = blocks.model_parameters(vdd, tables=tables, **measured)
@@ -469,6 +481,7 @@ def run(corner):
         _, timing[block] = decks.edge(block)
 
     results, outputs = {}, {}
+    bias_start = None
     for ratio in RATIOS:
         band = chosen[ratio]
         vctrl = model_mode.lock_voltage(parameters, band, ratio, temperature, low, high)
@@ -490,9 +503,12 @@ def run(corner):
         frequencies, powers = decks.filter(vctrl, f"filter_n{ratio}")
         resistor = noise.log_interp(grid, frequencies, powers)
         try:
-            found = ring_noise.ring_phase_noise(bench, band, vctrl, grid, name=f"ring_noise_n{ratio}")
+            found = ring_noise.ring_phase_noise(bench, band, vctrl, grid, name=f"ring_noise_n{ratio}",
+                                                bias_start=bias_start)
         except ring_noise.BenchError as failure:
             raise BenchError(f"ring noise at N = {ratio}: {failure}") from None
+        # Settle the next ring's bias low-passes from here, nearer their level than the held operating point
+        bias_start = found.bias
         for note in getattr(found, "notes", []):
             spice.progress(f"ring noise at N = {ratio}: {note}")
         ring = ring_densities(found, grid, ratio * parameters.reference_hz)

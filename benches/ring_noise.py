@@ -36,6 +36,11 @@ WHITE_BAND_HZ = (10e6, 1e9)
 FM_STEP_V = 2e-3
 # Stop the bias settling once a run moves its low-passes by less than this, about 0.02 % of the frequency
 BIAS_TOLERANCE_V = 0.5e-3
+# Settle the low-passes with runs this long, whose moves agree with those of the lock bench's 12 ns runs
+# within 0.05 mV
+BIAS_RUN_S = 8e-9
+BIAS_SETTLED_S = 2e-9
+BIAS_RUNS = 5
 FM_CURRENT_A = 2e-6
 DC_CURRENT_A = 5e-6
 # Let the steady-current check differ from the ISF's DC value by this share of its rms
@@ -72,6 +77,7 @@ class RingNoise:
     sources: dict
     isf: np.ndarray
     notes: list = field(default_factory=list)
+    bias: dict = field(default_factory=dict)
 
 
 # Edge shifts of the kicks
@@ -273,8 +279,12 @@ def white_and_flicker(frequencies, total, flicker, offsets):
 
 # Runs
 
-def ring_phase_noise(blocks, band, vctrl, offsets_hz, name="ring_noise"):
-    """Free-running phase noise of the ring at this band and control voltage."""
+def ring_phase_noise(blocks, band, vctrl, offsets_hz, name="ring_noise", bias_start=None):
+    """Free-running phase noise of the ring at this band and control voltage.
+
+    bias_start holds levels of the bias low-passes to start their settling from, such as those of a
+    neighbouring lock, in place of the held operating point.
+    """
     before = blocks.tally.cpu_s
     offsets = np.asarray(offsets_hz, dtype=float)
     if offsets.ndim != 1 or offsets.size == 0 or np.any(offsets <= 0):
@@ -292,7 +302,7 @@ def ring_phase_noise(blocks, band, vctrl, offsets_hz, name="ring_noise"):
     label = f"{name}: band {band} at {vctrl:.4f} V"
 
     # Start the bias low-passes at their running level
-    ring.settle_bias(band, vctrl, tolerance=BIAS_TOLERANCE_V)
+    settle_bias(ring, band, vctrl, bias_start)
     period, reference, fall = running_timing(folder / "bias.txt", blocks.vdd)
     running = bias_levels(ring.bias)
 
@@ -317,12 +327,16 @@ def ring_phase_noise(blocks, band, vctrl, offsets_hz, name="ring_noise"):
     notes.append(f"A steady current of {DC_CURRENT_A * 1e6:g} uA of either sign into ph1 moved the frequency as a "
                  f"DC value of {steady:+.4g} s/C would, against {summary['dc']:+.4g} s/C from the ISF.")
 
+    # Start every held deck from the operating point at the first phase
+    held_point = operating_point_levels(ring, band, vctrl, samples[0][1])
+    start = loop.cards(".nodeset", [f"v({node})={value:.6f}" for node, value in held_point.items()])
+
     # Measure the stages' own noise at the sampled phases
     groups = device_groups(blocks.netlist_text)
     stage = [(instance, device) for instance, device, group in groups if group == "stage"]
     white, flicker = {}, {}
     for index, (phase, voltages) in enumerate(samples):
-        frequencies, vectors = held_noise(ring, band, vctrl, voltages, stage, f"noise_phase{index:02d}")
+        frequencies, vectors = held_noise(ring, band, vctrl, voltages, stage, f"noise_phase{index:02d}", start)
         for instance, device in stage:
             total = vectors[noise.noise_vector(instance, device)]
             slow = vectors[noise.noise_vector(instance, device) + "_1overf"]
@@ -346,13 +360,13 @@ def ring_phase_noise(blocks, band, vctrl, offsets_hz, name="ring_noise"):
             f"{device} {100 * per_device[device][part][0] / max(total[0], 1e-300):.0f} %" for device in leading) + ".")
 
     # Measure the shared nets' frequency sensitivities
-    gains = net_sensitivities(ring, band, vctrl, running, period, samples[0][1])
+    gains = net_sensitivities(ring, band, vctrl, running, period, samples[0][1], held_point)
     notes.append("The shared nets act as frequency modulation, with df/dV of " + ", ".join(
         f"{net} {gain / 1e9:+.3f} GHz/V" for net, gain in zip(SHARED_NETS, gains)) + " from short ring runs; "
                  "a move of vbp or vbn is taken to reach no other net.")
 
     # Carry the shared noise through the sensitivities
-    shared = fm_noise(ring, band, vctrl, samples[0][1], gains, groups, offsets)
+    shared = fm_noise(ring, band, vctrl, samples[0][1], gains, groups, offsets, start)
     sources = {"ring_thermal": thermal, "ring_flicker": upconverted,
                "tuning": fm_phase_noise(shared["tuning"], offsets), "bias": fm_phase_noise(shared["bias"], offsets)}
     notes.append("The frequency probe (ideal controlled sources summing the four nets) is a measurement device "
@@ -362,16 +376,68 @@ def ring_phase_noise(blocks, band, vctrl, offsets_hz, name="ring_noise"):
     notes.append(f"Leading sources of the shared nets' frequency noise near {offsets[0]:.3g} Hz: " + ", ".join(
         f"{device} ({group}) {100 * share:.0f} %" for device, group, share in shared["leading"]) + ".")
     notes.append("The held operating point puts " + ", ".join(
-        f"{node} at {shared['held'][node]:.5f} V (running {running[node]:.5f} V)" for node in running) + ".")
+        f"{node} at {held_point[node]:.5f} V (running {running[node]:.5f} V)" for node in running) + ".")
     blocks._timed(f"ring noise {name}", before)
     spice.progress(f"{label}: " + ", ".join(
         f"{group} {value[0]:.3g}" for group, value in sources.items()) + f" rad^2/Hz at {offsets[0]:.3g} Hz")
-    return RingNoise(frequency, offsets, sources, isf, notes)
+    return RingNoise(frequency, offsets, sources, isf, notes, running)
+
+
+def bias_filters(res_scale, cap_scale):
+    """Flattened names and time constants of the ring's bias low-pass nodes with the corner's scales."""
+    instance = loop.instance_names()["ring"]
+    cell = (loop.ROOT / "cells" / "ring.sp").read_text()
+    return [f"{instance}.{node}" for node in loop.BIAS_FILTERS], [
+        loop.time_constant(cell, node, res_scale, cap_scale) for node in loop.BIAS_FILTERS]
+
+
+def bias_moves(table, nodes, taus, vdd, settled=BIAS_SETTLED_S):
+    """Move of each low-pass node to its running level, its time constant times its drift over whole ring
+    cycles after `settled`."""
+    missing = [name for name in ["time", "v(ph1)"] + [f"v({node})" for node in nodes] if name not in table]
+    if missing:
+        raise BenchError(f"the run wrote no {', '.join(missing)}")
+    t = table["time"]
+    edges = wave.crossings(t, table["v(ph1)"], vdd / 2, rising=True)
+    edges = edges[edges > settled]
+    try:
+        return {node: tau * loop.cycle_slope(t, table[f"v({node})"], edges) for node, tau in zip(nodes, taus)}
+    except loop.BenchError as failure:
+        raise BenchError(str(failure)) from None
+
+
+def start_line(levels):
+    return ".ic " + " ".join(f"v({node})={value:.6f}" for node, value in levels.items())
+
+
+def settle_bias(ring, band, vctrl, start=None):
+    """Start the ring's bias low-passes where the running ring holds them, as the lock bench does, from `start`
+    or from the held operating point if None.
+
+    Each run moves the start of every low-pass node by its predicted move, until the moves are below the
+    tolerance. The ring's .ic line for them is left in ring.bias.
+    """
+    nodes, taus = bias_filters(ring.res_scale, ring.cap_scale)
+    ring.bias = [] if start is None else [start_line({node: start[node] for node in nodes})]
+    for run in range(BIAS_RUNS):
+        body = ring.ring_deck(loop.tuning_path(), band, f"{vctrl:.6f}")
+        ring.run(f"bias{run}", body, [f"tran {loop.RING_STEP} {BIAS_RUN_S:.4e}",
+                                      "wrdata bias.txt v(ph1) " + " ".join(f"v({node})" for node in nodes)],
+                 shunt=loop.RING_SHUNT)
+        table = spice.read_table(ring.folder / "bias.txt")
+        levels = {node: float(table[f"v({node})"][0]) for node in nodes}
+        moves = bias_moves(table, nodes, taus, ring.vdd)
+        spice.progress("bias low-passes: " + ", ".join(
+            f"{node} moves {moves[node] * 1e3:+.3f} mV to {levels[node] + moves[node]:.6f} V" for node in nodes))
+        ring.bias = [start_line({node: levels[node] + moves[node] for node in nodes})]
+        if max(abs(move) for move in moves.values()) < BIAS_TOLERANCE_V:
+            return
+    raise BenchError(f"the ring's bias low-passes still drift after {BIAS_RUNS} runs")
 
 
 def running_timing(path, vdd):
     """Period, first rising edge of ph1 after the start-up and phase of its falling edge in the last bias run,
-    which starts as the kicked run does."""
+    which starts as the kicked run does but for the low-passes' last moves."""
     table = spice.read_table(path)
     edges = wave.crossings(table["time"], table["v(ph1)"], vdd / 2, rising=True)
     settled = edges[edges > 2e-9]
@@ -413,10 +479,11 @@ def kick_current(times, charges):
 def kicked_run(ring, band, vctrl, period, reference, fall, name):
     """ISF table, ring frequency, sampled phase voltages and linearity ratio from one kicked transient.
 
-    The kicks are placed against the ph1 edges of the last bias run, which starts from the same state, and
-    their phases are then taken from the kicked run's own edges. Neighbouring kicks take opposite signs, so
-    the ring's phase stays within about one kick's shift of its plan. Two larger kicks open the run, ahead of
-    the falling and the rising edge of ph1, before the plan has drifted.
+    The kicks are placed against the ph1 edges of the last bias run, which starts as this one does but for
+    moves of the low-passes below the bias tolerance, and their phases are then taken from the kicked run's
+    own edges. Neighbouring kicks take
+    opposite signs, so the ring's phase stays within about one kick's shift of its plan. Two larger kicks open
+    the run, ahead of the falling and the rising edge of ph1, before the plan has drifted.
     """
     vdd = ring.vdd
 
@@ -514,17 +581,30 @@ def held_run(ring, name, body, control):
     return ring.tally.add(spice.run(deck.replace(" gminsteps=0 ", " ", 1), ring.folder, f"{name}_gmin"))
 
 
-def held_noise(ring, band, vctrl, voltages, devices, name):
-    """Noise of every device in the current of ph1's holding source, read as a voltage across 1 Ohm."""
-    body = held_body(ring, band, vctrl, voltages) + ["Hsense sense 0 Vhold1 1"]
+def operating_point_levels(ring, band, vctrl, voltages, name="held_op"):
+    """Level of every node of the held ring at its operating point."""
+    run = held_run(ring, name, held_body(ring, band, vctrl, voltages), ["op", "print all"])
+    levels = {node: value for node, value in run.values.items() if node.lower() not in ("0", "gnd")}
+    if not levels:
+        raise BenchError(f"{name}: the operating point printed no node")
+    return levels
+
+
+def held_noise(ring, band, vctrl, voltages, devices, name, start=()):
+    """Noise of every device in the current of ph1's holding source, read as a voltage across 1 Ohm.
+
+    start holds .nodeset lines from a nearby operating point, which cut its iterations about sixfold.
+    """
+    body = held_body(ring, band, vctrl, voltages) + list(start) + ["Hsense sense 0 Vhold1 1"]
     held_run(ring, name, body, noise.noise_control("v(sense)", "Vctrl", name, NOISE_SWEEP))
     vectors = [noise.noise_vector(instance, device) + suffix for instance, device in devices
                for suffix in ("", "_1overf")]
     return noise.noise_table(ring.folder / f"{name}.txt", vectors, NOISE_SWEEP)
 
 
-def net_sensitivities(ring, band, vctrl, running, period, voltages):
-    """df/dV of vbp, vbn, vcp and vcn from short ring runs that move each in turn.
+def net_sensitivities(ring, band, vctrl, running, period, voltages, base):
+    """df/dV of vbp, vbn, vcp and vcn from short ring runs that move each in turn, with base the node levels
+    of the held operating point at these phase voltages.
 
     The low-passed nets start FM_STEP_V above their running level, which holds for microseconds and reaches
     no other net, because the legs take no DC gate current. The tuning nets take FM_CURRENT_A into their
@@ -536,8 +616,8 @@ def net_sensitivities(ring, band, vctrl, running, period, voltages):
     injections = {net: [f"Imove_{net} 0 {instance}.{net} DC {FM_CURRENT_A:.4e}"] for net in ("vcp", "vcn")}
 
     # Find the DC moves of the injected currents
-    levels = {}
-    for label, extra in [("base", [])] + list(injections.items()):
+    levels = {"base": np.array([base[f"{instance}.{net}"] for net in SHARED_NETS])}
+    for label, extra in injections.items():
         run_name = f"fm_op_{label}"
         lets = [f"let level_{net} = v({instance}.{net})" for net in SHARED_NETS]
         run = held_run(ring, run_name, held_body(ring, band, vctrl, voltages) + extra,
@@ -568,7 +648,7 @@ def net_sensitivities(ring, band, vctrl, running, period, voltages):
 def timed_frequency(ring, band, vctrl, period, extra, name):
     """Frequency over FM_PERIODS periods after start-up, from a short run of the ring with extra lines."""
     step = period / FM_STEPS_A_CYCLE
-    stop = (FM_SKIP_EDGES + FM_PERIODS + 1.5) * period * 1.05
+    stop = (FM_SKIP_EDGES + FM_PERIODS + 1) * period * 1.05
     body = ring.ring_deck(loop.tuning_path(), band, f"{vctrl:.6f}") + extra
     ring.run(name, body, [f"tran {step:.4e} {stop:.4e} 0 {step:.4e}", f"wrdata {name}.txt v(ph1)"])
     table = spice.read_table(ring.folder / f"{name}.txt")
@@ -599,7 +679,7 @@ def dc_from_frequencies(plus, minus, current):
     return (plus - minus) / (2 * current * 0.5 * (plus + minus))
 
 
-def fm_noise(ring, band, vctrl, voltages, gains, groups, offsets):
+def fm_noise(ring, band, vctrl, voltages, gains, groups, offsets, start=()):
     """Frequency noise density (Hz^2/Hz) at the offsets of the tuning and bias groups.
 
     Ideal controlled sources sum the four nets, weighted by their sensitivities, into an unloaded probe node,
@@ -610,15 +690,13 @@ def fm_noise(ring, band, vctrl, voltages, gains, groups, offsets):
     # Chain one source a net in series up to the probe node
     # The probe's ideal sources are measurement devices of the bench, not part of the ring, and load no net.
     nodes = ["0"] + [f"probe{index}" for index in range(1, len(SHARED_NETS))] + ["fm"]
-    body = held_body(ring, band, vctrl, voltages)
+    body = held_body(ring, band, vctrl, voltages) + list(start)
     for index, (net, gain) in enumerate(zip(SHARED_NETS, gains)):
         body.append(f"Eprobe_{net} {nodes[index + 1]} {nodes[index]} {instance}.{net} 0 {gain:.6e}")
 
     # Run .noise on the probe and split its noise by group
     name = "fm_noise"
-    held = [f"let held_{net} = v({instance}.{net})" for net in loop.BIAS_FILTERS]
-    run = held_run(ring, name, body, ["op"] + held + [f"print held_{net}" for net in loop.BIAS_FILTERS]
-                   + noise.noise_control("v(fm)", "Vctrl", name, NOISE_SWEEP))
+    held_run(ring, name, body, noise.noise_control("v(fm)", "Vctrl", name, NOISE_SWEEP))
     vectors = [noise.noise_vector(device_instance, device) for device_instance, device, _ in groups]
     frequencies, table = noise.noise_table(ring.folder / f"{name}.txt", vectors + ["onoise_spectrum"], NOISE_SWEEP)
     densities = {"tuning": 0.0, "bias": 0.0, "stage": 0.0}
@@ -630,7 +708,6 @@ def fm_noise(ring, band, vctrl, voltages, gains, groups, offsets):
         raise BenchError("the devices' frequency noise adds to more than the probe's total")
     densities["stage_share"] = float(densities["stage"][0] / max(total[0], 1e-300))
     densities["other_share"] = float(1 - grouped[0] / max(total[0], 1e-300))
-    densities["held"] = {f"{instance}.{net}": run.value(f"held_{net}") for net in loop.BIAS_FILTERS}
     shares = {vector: table[vector][np.argmin(np.abs(frequencies - offsets[0]))] ** 2 for vector in vectors}
     whole = sum(shares.values())
     densities["leading"] = [(vector.removeprefix("onoise_"), group, shares[vector] / max(whole, 1e-300))

@@ -121,6 +121,45 @@ def test_bias_levels_from_the_start_lines():
         ring_noise.bias_levels([])
 
 
+def drifting_run(slopes, stop=8e-9, period=250e-12):
+    """A ring at 4 GHz with a 20 mV edge ripple on each low-pass node and a known drift of each."""
+    t = np.linspace(0, stop, int(stop / 1e-12) + 1)
+    table = {"time": t, "v(ph1)": 0.35 + 0.35 * np.sign(np.sin(2 * np.pi * t / period + 0.3))}
+    for index, (node, slope) in enumerate(slopes.items()):
+        ripple = 0.01 * np.sin(2 * np.pi * t / period + index)
+        table[f"v({node})"] = 0.4 - 0.1 * index + slope * t + ripple
+    return table
+
+
+@pytest.mark.parametrize("slopes", [{"xring.vbn": 60.0, "xring.vbp": -35.0}, {"xring.vbn": -35.0, "xring.vbp": 60.0}])
+def test_bias_moves_are_the_time_constant_times_the_drift(slopes):
+    table = drifting_run(slopes)
+    moves = ring_noise.bias_moves(table, list(slopes), [5e-6, 2.5e-6], 0.7)
+    assert moves["xring.vbn"] == pytest.approx(5e-6 * slopes["xring.vbn"], rel=1e-3)
+    assert moves["xring.vbp"] == pytest.approx(2.5e-6 * slopes["xring.vbp"], rel=1e-3)
+
+
+def test_bias_moves_leave_out_the_start():
+    table = drifting_run({"xring.vbn": 0.0})
+    # A fast start in the first nanosecond must not count as drift
+    table["v(xring.vbn)"] = table["v(xring.vbn)"] + 0.05 * np.exp(-table["time"] / 0.05e-9)
+    assert abs(ring_noise.bias_moves(table, ["xring.vbn"], [5e-6], 0.7)["xring.vbn"]) < 1e-6
+    assert abs(ring_noise.bias_moves(table, ["xring.vbn"], [5e-6], 0.7, settled=0)["xring.vbn"]) > 1e-5
+
+
+def test_bias_moves_of_a_short_or_incomplete_run_fail():
+    with pytest.raises(ring_noise.BenchError):
+        ring_noise.bias_moves(drifting_run({"xring.vbn": 60.0}, stop=3e-9), ["xring.vbn"], [5e-6], 0.7)
+    with pytest.raises(ring_noise.BenchError):
+        ring_noise.bias_moves(drifting_run({"xring.vbn": 60.0}), ["xring.vbn", "xring.vbp"], [5e-6, 5e-6], 0.7)
+
+
+def test_start_line_of_levels():
+    line = ring_noise.start_line({"xring.vbn": 0.4333, "xring.vbp": 0.2663})
+    assert line == ".ic v(xring.vbn)=0.433300 v(xring.vbp)=0.266300"
+    assert ring_noise.bias_levels([line]) == {"xring.vbn": pytest.approx(0.4333), "xring.vbp": pytest.approx(0.2663)}
+
+
 @pytest.mark.parametrize("table", [np.zeros((3, 2)), np.array([[0.1, 1], [0.1, 2], [0.3, 1], [0.5, 1]]),
                                    np.array([[0.1, 1], [0.2, np.nan], [0.3, 1], [0.5, 1]]),
                                    np.array([[0.1, 1], [0.2, 1], [0.3, 1], [1.5, 1]])])
