@@ -437,6 +437,20 @@ Integrated jitter over the limit
    the low-passes at 4.4 pF the estimate is 3.42 ps at tt, 4.19 ps at ss and 3.04 ps at ff (jitter bench,
    model, signoff sim on commit e5fc82a), and the row is met.
 
+CPU time of the bench
+   The bench ran ahead of the lock runs and took 645 CPU seconds and 109,579 steps at tt. Its model runs phase
+   steps only, which never bring the pump's pulses across Rs near the limiter's trip levels, so it now runs
+   without the limiter and the limiter's six runs are left out. Each ratio starts its bias low-passes from the
+   levels of the ratio before, in 8 ns settling runs in place of 12 ns, and the held .noise decks start from the
+   held operating point through nodesets. The bench then took 541 CPU seconds and 95,233 steps at tt
+   (signoff sim on commit 9ee5226, run beside the unchanged bench, which took the 645 s). The printed figures
+   moved by 0.0002 ps at most, but single sources of other ratios moved by up to 1.7 %, because the kick
+   phases and the time step of the sensitivity runs follow the settling run's period. At ss and ff the bench
+   took 93,288 and 93,705 steps and estimated 4.19 ps (N = 18) and 3.04 ps (N = 12) from the model (signoff
+   sim on the same commit), so its rows are met there. The ISF transients keep their 24 kicks two cycles
+   apart, because leaving out the last 0.14 cycle after each kick moved the ISF's rms by 1.8 % and its DC
+   value by 2 % at N = 14 (refit of the kicked transient of the CI run on commit 8915fe7 at tt).
+
 Crossings
 ---------
 
