@@ -121,6 +121,45 @@ def test_bias_levels_from_the_start_lines():
         ring_noise.bias_levels([])
 
 
+def drifting_run(slopes, stop=8e-9, period=250e-12):
+    """A ring at 4 GHz with a 20 mV edge ripple on each low-pass node and a known drift of each."""
+    t = np.linspace(0, stop, int(stop / 1e-12) + 1)
+    table = {"time": t, "v(ph1)": 0.35 + 0.35 * np.sign(np.sin(2 * np.pi * t / period + 0.3))}
+    for index, (node, slope) in enumerate(slopes.items()):
+        ripple = 0.01 * np.sin(2 * np.pi * t / period + index)
+        table[f"v({node})"] = 0.4 - 0.1 * index + slope * t + ripple
+    return table
+
+
+@pytest.mark.parametrize("slopes", [{"xring.vbn": 60.0, "xring.vbp": -35.0}, {"xring.vbn": -35.0, "xring.vbp": 60.0}])
+def test_bias_moves_are_the_time_constant_times_the_drift(slopes):
+    table = drifting_run(slopes)
+    moves = ring_noise.bias_moves(table, list(slopes), [5e-6, 2.5e-6], 0.7)
+    assert moves["xring.vbn"] == pytest.approx(5e-6 * slopes["xring.vbn"], rel=1e-3)
+    assert moves["xring.vbp"] == pytest.approx(2.5e-6 * slopes["xring.vbp"], rel=1e-3)
+
+
+def test_bias_moves_leave_out_the_start():
+    table = drifting_run({"xring.vbn": 0.0})
+    # A fast start in the first nanosecond must not count as drift
+    table["v(xring.vbn)"] = table["v(xring.vbn)"] + 0.05 * np.exp(-table["time"] / 0.05e-9)
+    assert abs(ring_noise.bias_moves(table, ["xring.vbn"], [5e-6], 0.7)["xring.vbn"]) < 1e-6
+    assert abs(ring_noise.bias_moves(table, ["xring.vbn"], [5e-6], 0.7, settled=0)["xring.vbn"]) > 1e-5
+
+
+def test_bias_moves_of_a_short_or_incomplete_run_fail():
+    with pytest.raises(ring_noise.BenchError):
+        ring_noise.bias_moves(drifting_run({"xring.vbn": 60.0}, stop=3e-9), ["xring.vbn"], [5e-6], 0.7)
+    with pytest.raises(ring_noise.BenchError):
+        ring_noise.bias_moves(drifting_run({"xring.vbn": 60.0}), ["xring.vbn", "xring.vbp"], [5e-6, 5e-6], 0.7)
+
+
+def test_start_line_of_levels():
+    line = ring_noise.start_line({"xring.vbn": 0.4333, "xring.vbp": 0.2663})
+    assert line == ".ic v(xring.vbn)=0.433300 v(xring.vbp)=0.266300"
+    assert ring_noise.bias_levels([line]) == {"xring.vbn": pytest.approx(0.4333), "xring.vbp": pytest.approx(0.2663)}
+
+
 @pytest.mark.parametrize("table", [np.zeros((3, 2)), np.array([[0.1, 1], [0.1, 2], [0.3, 1], [0.5, 1]]),
                                    np.array([[0.1, 1], [0.2, np.nan], [0.3, 1], [0.5, 1]]),
                                    np.array([[0.1, 1], [0.2, 1], [0.3, 1], [1.5, 1]])])
@@ -249,14 +288,7 @@ def test_sensitivities_of_dependent_runs_fail():
         ring_noise.sensitivities([[1e-3, 1e-3], [2e-3, 2e-3]], [1e6, 2e6])
 
 
-# Noise tables
-
-def write_table(path, frequencies, columns):
-    names = ["frequency"] + list(columns)
-    rows = [" ".join(f"{value:.8e}" for value in [frequency] + [columns[name][index] for name in columns])
-            for index, frequency in enumerate(frequencies)]
-    path.write_text(" ".join(names) + "\n" + "\n".join(rows) + "\n")
-
+# White and flicker parts
 
 def sweep():
     return np.logspace(3, 10, 71)
@@ -276,51 +308,7 @@ def test_white_and_flicker_of_a_known_device():
     assert slow == pytest.approx(1e-17 / OFFSETS, rel=1e-3)
 
 
-def test_noise_table_reads_known_vectors(tmp_path):
-    frequencies = sweep()
-    columns = device_columns(frequencies)
-    write_table(tmp_path / "point.txt", frequencies, columns)
-    found_frequencies, found = ring_noise.noise_table(tmp_path / "point.txt", list(columns))
-    assert found_frequencies == pytest.approx(frequencies)
-    assert found["onoise_n.xring.nfixed_n1_1overf"] == pytest.approx(columns["onoise_n.xring.nfixed_n1_1overf"])
-
-
-def test_missing_noise_table_fails(tmp_path):
-    with pytest.raises(ring_noise.BenchError):
-        ring_noise.noise_table(tmp_path / "absent.txt", ["onoise_n.xring.nfixed_n1"])
-
-
-def test_truncated_noise_table_fails(tmp_path):
-    frequencies = sweep()
-    write_table(tmp_path / "point.txt", frequencies, device_columns(frequencies))
-    lines = (tmp_path / "point.txt").read_text().splitlines()
-    (tmp_path / "short.txt").write_text("\n".join(lines[:40]) + "\n")
-    (tmp_path / "cut.txt").write_text("\n".join(lines[:40] + [lines[40][:30]]) + "\n")
-    for name in ("short.txt", "cut.txt"):
-        with pytest.raises(ring_noise.BenchError):
-            ring_noise.noise_table(tmp_path / name, ["onoise_n.xring.nfixed_n1"])
-
-
-def test_noise_table_without_a_device_fails(tmp_path):
-    frequencies = sweep()
-    write_table(tmp_path / "point.txt", frequencies, device_columns(frequencies))
-    with pytest.raises(ring_noise.BenchError):
-        ring_noise.noise_table(tmp_path / "point.txt", ["onoise_n.xring.nfixed_n2"])
-
-
-def test_offsets_outside_the_sweep_fail():
-    frequencies = sweep()
-    with pytest.raises(ring_noise.BenchError):
-        ring_noise.log_interp([100.0], frequencies, np.ones(71))
-
-
 # Devices of each group
-
-def test_noise_vector_names():
-    assert ring_noise.noise_vector("xring", "Nfixed_n1") == "onoise_n.xring.nfixed_n1"
-    assert ring_noise.noise_vector("xbias", "Rref") == "onoise_r.xbias.rref"
-    assert ring_noise.noise_vector("", "Rtie_band0") == "onoise_rtie_band0"
-
 
 def test_device_groups_of_the_cells():
     groups = {(instance, device.lower()): group for instance, device, group in ring_noise.device_groups(CELLS)}
