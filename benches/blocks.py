@@ -554,7 +554,7 @@ class Blocks:
         for attempt in range(2):
             tran = f"tran {loop.RING_STEP} {stop:.4e}"
             control = edge_halt(tran, "ph1", self.vdd / 2, edges_needed, float(f"{stop:.4e}"))
-            ring.run(name, body, control + [f"wrdata {name}.txt {vectors}"], shunt=loop.RING_SHUNT)
+            ring.run_ring(name, body, control + [f"wrdata {name}.txt {vectors}"])
             table = spice.read_table(self.folder / f"{name}.txt")
             edges = wave.crossings(table["time"], table["ph1"] if start is None else table["v(ph1)"],
                                    self.vdd / 2, rising=True)

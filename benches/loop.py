@@ -393,6 +393,10 @@ class Loop:
         deck = assemble(name, body, control, self.header, self.netlist, behavioural, options, shunt)
         return self.tally.add(spice.run(deck, self.folder, name))
 
+    def run_ring(self, name, body, control):
+        """Run a deck of the running ring, its nodes shunted with RING_SHUNT."""
+        return self.run(name, body, control, shunt=RING_SHUNT)
+
     def ring_deck(self, path, band, vctrl_source):
         """A ring path started at once, with its band, its bias low-passes and a source on vctrl."""
         return (path + supplies(self.vdd) + logic_ties(band, RATIO) + ring_start(self.vdd) + self.bias
@@ -403,7 +407,7 @@ class Loop:
         stop = 0.6e-9 + (cycles + 2) / 3.0e9
         body = self.ring_deck(self.ring_path(band) if whole else tuning_path(), band, f"{vctrl:.6f}")
         control = [f"tran {RING_STEP} {stop:.4e}", f"wrdata {name}.txt v(ph1)"]
-        self.run(name, body, control, shunt=RING_SHUNT)
+        self.run_ring(name, body, control)
         table = spice.read_table(self.folder / f"{name}.txt")
         t, v = table["time"], table["v(ph1)"]
         edges = wave.crossings(t, v, self.vdd / 2)
@@ -439,7 +443,7 @@ class Loop:
         body = self.ring_deck(tuning_path(), band,
                               f"PWL(0 {low:.6f} {start:.4e} {low:.6f} {start + ramp:.4e} {high:.6f})")
         control = [f"tran {RING_STEP} {start + ramp:.4e}", f"wrdata {name}.txt v(ph1) v(vctrl)"]
-        self.run(name, body, control, shunt=RING_SHUNT)
+        self.run_ring(name, body, control)
         table = spice.read_table(self.folder / f"{name}.txt")
         t = table["time"]
         edges = wave.crossings(t, table["v(ph1)"], self.vdd / 2)
@@ -467,7 +471,7 @@ class Loop:
             body = self.ring_deck(tuning_path(), band, f"{vctrl:.6f}")
             control = [f"tran {RING_STEP} {BIAS_RUN_S:.4e}",
                        "wrdata bias.txt v(ph1) " + " ".join(f"v({node})" for node in nodes)]
-            self.run(f"bias{run}", body, control, shunt=RING_SHUNT)
+            self.run_ring(f"bias{run}", body, control)
             table = spice.read_table(self.folder / "bias.txt")
             t = table["time"]
             edges = wave.crossings(t, table["v(ph1)"], self.vdd / 2, rising=True)
@@ -613,6 +617,7 @@ class Loop:
         """Time of the first feedback edge of the transistor ring and divider from the preset state."""
         body = self.ring_deck(self.ring_path(band), band, f"{state['vctrl']:.6f}")
         control = [f"tran {RING_STEP} 8n", "wrdata prerun.txt v(fb)"]
+        # Keep the whole loop's 1 pS shunts here, because this run times the first edge of that run
         self.run("prerun", body, control)
         table = spice.read_table(self.folder / "prerun.txt")
         edges = wave.crossings(table["time"], table["v(fb)"], self.vdd / 2)

@@ -421,9 +421,8 @@ def settle_bias(ring, band, vctrl, start=None):
     ring.bias = [] if start is None else [start_line({node: start[node] for node in nodes})]
     for run in range(BIAS_RUNS):
         body = ring.ring_deck(loop.tuning_path(), band, f"{vctrl:.6f}")
-        ring.run(f"bias{run}", body, [f"tran {loop.RING_STEP} {BIAS_RUN_S:.4e}",
-                                      "wrdata bias.txt v(ph1) " + " ".join(f"v({node})" for node in nodes)],
-                 shunt=loop.RING_SHUNT)
+        ring.run_ring(f"bias{run}", body, [f"tran {loop.RING_STEP} {BIAS_RUN_S:.4e}",
+                                           "wrdata bias.txt v(ph1) " + " ".join(f"v({node})" for node in nodes)])
         table = spice.read_table(ring.folder / "bias.txt")
         levels = {node: float(table[f"v({node})"][0]) for node in nodes}
         moves = bias_moves(table, nodes, taus, ring.vdd)
@@ -500,8 +499,8 @@ def kicked_run(ring, band, vctrl, period, reference, fall, name):
     step = period / STEPS_A_CYCLE
     body = ring.ring_deck(loop.tuning_path(), band, f"{vctrl:.6f}") + [kick_current(times, charges)]
     run_name = f"{name}_isf"
-    ring.run(run_name, body, [f"tran {step:.4e} {stop:.4e} 0 {step:.4e}",
-                              f"wrdata {run_name}.txt " + " ".join(f"v({phase})" for phase in PHASES)])
+    ring.run_ring(run_name, body, [f"tran {step:.4e} {stop:.4e} 0 {step:.4e}",
+                                   f"wrdata {run_name}.txt " + " ".join(f"v({phase})" for phase in PHASES)])
     table = spice.read_table(ring.folder / f"{run_name}.txt")
 
     # Fit the lasting shift of every kick
@@ -650,7 +649,7 @@ def timed_frequency(ring, band, vctrl, period, extra, name):
     step = period / FM_STEPS_A_CYCLE
     stop = (FM_SKIP_EDGES + FM_PERIODS + 1) * period * 1.05
     body = ring.ring_deck(loop.tuning_path(), band, f"{vctrl:.6f}") + extra
-    ring.run(name, body, [f"tran {step:.4e} {stop:.4e} 0 {step:.4e}", f"wrdata {name}.txt v(ph1)"])
+    ring.run_ring(name, body, [f"tran {step:.4e} {stop:.4e} 0 {step:.4e}", f"wrdata {name}.txt v(ph1)"])
     table = spice.read_table(ring.folder / f"{name}.txt")
     rises = wave.crossings(table["time"], table["v(ph1)"], ring.vdd / 2, rising=True)[FM_SKIP_EDGES:]
     if rises.size < FM_PERIODS + 1:
