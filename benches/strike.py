@@ -25,7 +25,7 @@ SETTLE_REMOVED = 2e-9
 PRESET_END = 0.5e-9
 PUMP_ON = 0.6e-9
 SWEEPS = ((1e-3, 1e8), (0.5e-3, 1e8), (2e-3, 1e8), (1e-3, 1e7), (0.5e-3, 1e9), (1e-3, 1e9))
-EDGE_STEP = 2.5e-12
+EDGE_STEP = 10e-12
 EDGE_SETTLE = 100e-12
 REQUIRED_CELLS = ("refbuf", "pfd", "chargepump", "limiter", "bias", "filter")
 MISMATCH_CELLS = ("chargepump", "limiter", "pfd", "bias")
@@ -44,6 +44,8 @@ HISTORY_WIDTH = 3.0e-9
 ACQUISITION_WIDTHS = (3.0e-9, 3.4e-9)
 ACQUISITION_GROWTH = 3
 ACQUISITION_REVERSED = 2
+TRAIN_TAIL = 0.5e-9
+CHARGE_TOLERANCE = 1e-16
 FEEDBACK_HIGH = PERIOD / 2 - PHASE_ERROR / 2
 
 SAVED = "v(vctrl) v(xlim.lim) v(vhold) v(xlim.divert) v(divert_toggle) i(vfilter) i(vibcp)"
@@ -85,7 +87,9 @@ def pwl(edges, vdd, edge=EDGE):
     """PWL points of a clock from (rise, fall) times; the first rise must be after one edge time.
 
     Flat points follow each rising edge EDGE_STEP apart, so that the time step stays short while the PFD
-    and pump switch. Longer steps there reach the NaN of the kit's devices at the cold corner.
+    and pump switch. Longer steps there reach the NaN of the kit's devices at the cold corner. ngspice cuts
+    the step to a tenth of the gap at each breakpoint and at most doubles it after, so points 10 ps apart
+    hold it at 4 ps or less.
     """
     points = [(0.0, 0.0)]
     for rise, fall in edges:
@@ -268,6 +272,13 @@ def acquisition_delays(widths=ACQUISITION_WIDTHS, growth=ACQUISITION_GROWTH, rev
     return delays + [float(width) for width in np.linspace(delays[-1], -last, reversed_cycles + 1)[1:]]
 
 
+def train_stop(delays, tail=TRAIN_TAIL, period=PERIOD, first_edge=FIRST_EDGE):
+    """End of an acquisition run, tail after the reference edge that ends the train's last pulse."""
+    if len(delays) < 2 or tail <= 0:
+        raise BenchError("an acquisition train needs two or more cycles and a positive tail")
+    return first_edge + (len(delays) - 1) * period + tail
+
+
 def check_train(sense):
     """Refuse a run whose pulses across Rs do not outgrow the history drop, sense[0], in both directions."""
     sense = np.asarray(sense, float)
@@ -389,9 +400,12 @@ class Deck:
         # edge. The BSIM-CMG devices stamp no gmin and have no Newton limiting, and a Newton pass that fails
         # can leave them at a NaN that no later attempt recovers from. From zero the deck fails at some seeds
         # in both gmin and source stepping, while a vdd sweep in small steps converges.
+        # Set a charge tolerance of 0.1 fC, so that the step control also watches the bias and PFD nodes,
+        # which hold less than the default 10 fC. Without it, flat points 5 ps apart stopped an acquisition seed
+        # on a time step too small at ib_cp.
         if nodeset:
             lines.append(".nodeset " + " ".join(f"v({node})={value:.6g}" for node, value in sorted(nodeset.items())))
-        lines.append(f".options method=trap gminsteps=0 rshunt={shunt:.0e}")
+        lines.append(f".options method=trap gminsteps=0 rshunt={shunt:.0e} chgtol={CHARGE_TOLERANCE:.0e}")
         lines.append(".control")
         if stop > 0:
             lines.append(f"tran 1p {stop:.6e} 0 {max_step:.3e}")
@@ -690,11 +704,12 @@ class Bench:
         passes Rs alone and leaves the filter's charge alone.
         """
         self.nodesets = {True: self.operating_point("op_limiter", self.deck, True)}
-        reference = self.transient("ip", self.deck, self.nodesets[True], stop=PUMP_ON + 0.2e-9)[1]
+        # End the ip run before the first edge, because only its operating point is read
+        reference = self.transient("ip", self.deck, self.nodesets[True], stop=FIRST_EDGE / 2)[1]
         self.ip = abs(float(reference["i(vibcp)"][0]))
         history = self.ip * HISTORY_WIDTH / PERIOD
         delays = acquisition_delays()
-        stop = FIRST_EDGE + len(delays) * PERIOD
+        stop = train_stop(delays)
         extra = f"Ihistory vctrl pump_out PWL(0 {history:.4e} {PRELOAD_END:.1e} 0)"
         spice.progress(f"acquisition train of {len(delays)} cycles, history {history * 1e6:.2f} uA through Rs")
         total = 0

@@ -60,9 +60,9 @@ def test_pwl_keeps_steps_short_after_rising_edges():
     values = [float(word) for word in strike.pwl([(1e-9, 3e-9)], 0.7, edge=20e-12).split()]
     times = np.array(values[0::2])
     after = times[(times > 1.01e-9) & (times < 2.99e-9)]
-    assert after.size == 39
-    assert np.allclose(np.diff(after), 2.5e-12)
-    assert after[-1] == pytest.approx(1.01e-9 + 39 * 2.5e-12)
+    assert after.size == 9
+    assert np.allclose(np.diff(after), 10e-12)
+    assert after[0] == pytest.approx(1.02e-9) and after[-1] == pytest.approx(1.10e-9)
     short = [float(word) for word in strike.pwl([(1e-9, 1.06e-9)], 0.7, edge=20e-12).split()]
     assert np.all(np.diff(short[0::2]) > 0)
 
@@ -304,6 +304,13 @@ def test_deck_without_limiter_pumps_into_vctrl():
     assert "Cw_pump_out" not in text
 
 
+def test_deck_sets_the_charge_tolerance():
+    text = strike.Deck("header.sp", "netlist.sp", CELLS, 0.7).build(10e-9, True)
+    options = next(line for line in text.splitlines() if line.startswith(".options"))
+    assert "method=trap" in options.split()
+    assert "chgtol=1e-16" in options.split()
+
+
 def test_short_strike_runs_in_ngspice(tmp_path, monkeypatch):
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH")
@@ -444,6 +451,23 @@ def test_acquisition_delays_reject_widths_out_of_range():
             strike.acquisition_delays(widths, 9, 4)
     with pytest.raises(strike.BenchError):
         strike.acquisition_delays((3.0e-9, 3.4e-9), 1, 4)
+
+
+def test_train_stop_follows_the_edge_that_ends_the_last_pulse():
+    delays = strike.acquisition_delays()
+    assert len(delays) == 8
+    assert strike.train_stop(delays) == pytest.approx(28.7e-9)
+    assert strike.train_stop(delays, tail=1e-9) == pytest.approx(29.2e-9)
+    assert strike.train_stop([0.0, 1e-9]) == pytest.approx(4.7e-9)
+    last_edge = strike.FIRST_EDGE + (len(delays) - 1) * strike.PERIOD
+    last_fb = last_edge + delays[-1]
+    assert last_fb < last_edge < strike.train_stop(delays) < last_edge + strike.PERIOD / 2
+
+
+def test_train_stop_rejects_a_short_train_or_no_tail():
+    for delays, tail in (([0.0], 1e-9), ([], 1e-9), ([0.0, 1e-9], 0.0), ([0.0, 1e-9], -1e-9)):
+        with pytest.raises(strike.BenchError):
+            strike.train_stop(delays, tail=tail)
 
 
 def test_main_refuses_an_unknown_mode(capsys):
