@@ -233,6 +233,22 @@ Strike charge from a current integral
    The charge a strike leaves on the filter was first taken from a current integral. It is now taken from the
    voltages on C1 and C2 at the end of the run, and agrees with the integral within 0.004 fC.
 
+Run time of the strike and acquisition benches
+   Most steps of both benches were spent at PWL breakpoints, because ngspice cuts the time step to a tenth of
+   the gap at each breakpoint and then at most doubles it. The reference clock's flat points, 2.5 ps apart
+   for 100 ps after each rising edge, took about 170 steps an edge. They are now 10 ps apart, which still
+   holds the step at 4 ps or less there, and every deck sets a charge tolerance of 0.1 fC so that the step
+   control also watches the bias and PFD nodes. With flat points 5 ps apart and the default tolerance one
+   acquisition seed at tt stopped on a time step too small at ib_cp. A maximum step of 20 ps stopped a strike
+   seed after 82 ps with either tolerance, so the maximum step stays at 10 ps. The acquisition runs now end
+   0.5 ns after the reference edge that ends the last DN pulse, where they ran a whole period past it, and the
+   ip run stops before the first edge. The train keeps its 8 cycles and 10 seeds. Run side by side on a
+   shared machine with ``signoff sim`` at tt (schematic), the acquisition bench took 144.9 CPU s on commit
+   ac3e6fa against 220.1 CPU s before (benches of commit 8915fe7), and the strike bench at wire_scale 2 took
+   387.3 CPU s against 478.6 CPU s. At wire_scale 1 it took 523.0 CPU s on ac3e6fa, against 736 CPU s in
+   CI's run of 8915fe7 under full load. Steps fell from 59,236 to 38,498 and from 119,328 to 101,190. Every figure
+   of the strike bench at tt moved by less than 0.8 %, the trip margin by 0.18 mV, and the counts are equal.
+
 Wire loads of pump_out, lim, vhold and vctrl
 --------------------------------------------
 
