@@ -38,7 +38,10 @@ TRANSISTOR_KICK_S = 5e-12
 INITIAL_ERROR_S = 600e-12
 SETTLE_CYCLES = 188
 RING_STEP = "4p"
-SETTLE_STEP = "10p"
+# The settling run keeps to its largest step between edges. At 20 ps it stopped on a time step too small at
+# xrefbuf.ref_mid (tt, 33 ns), and 15 ps moved the settling track by at most 1.2 ps against 10 ps at tt, ss, ff
+# and tt with doubled wires, for a quarter fewer steps.
+SETTLE_STEP = "15p"
 SETTLE_CHARGE_TOLERANCE = "1e-16"
 SOURCE_OHMS = 1000
 SIGN_THRESHOLD_S = 1e-12
