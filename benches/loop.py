@@ -39,9 +39,9 @@ INITIAL_ERROR_S = 600e-12
 SETTLE_CYCLES = 188
 RING_STEP = "4p"
 # The settling run keeps to its largest step between edges. At 20 ps it stopped on a time step too small at
-# xrefbuf.ref_mid (tt, 33 ns), and 15 ps moved the settling track by at most 1.2 ps against 10 ps at tt, ss, ff
-# and tt with doubled wires, for a quarter fewer steps.
-SETTLE_STEP = "15p"
+# xrefbuf.ref_mid (tt, 33 ns), and at 15 ps the feedback edges' delay spread past the 2 ps that divider_delay
+# accepts (2.36 ps at tt). 12.5 ps gave spreads of 1.34 to 1.78 ps at tt, ss, ff and tt with doubled wires.
+SETTLE_STEP = "12.5p"
 SETTLE_CHARGE_TOLERANCE = "1e-16"
 SOURCE_OHMS = 1000
 SIGN_THRESHOLD_S = 1e-12

@@ -424,11 +424,14 @@ Longer steps in the settling run
    diverged solve, which the BSIM-CMG devices without Newton limiting allow. Tighter control ran, but spent
    more steps at the edges than it saved between them: reltol 1e-4 took 4,507 steps at 50 ps and 4,281 at
    100 ps, and backward Euler (maxord 1) took 6,298 and 6,080. reltol 1e-4 with trtol 70, which restores
-   the step control's tolerance, stopped again. KLU took 3 % less CPU time than the default solver. A 15 ps
-   maximum then ran the whole 752 ns at tt, ss, ff and tt with doubled wires (the settling decks of the CI run
-   on commit 8915fe7, rerun alone) in a quarter fewer steps (68,452 against 91,564 at tt). The phase track
-   stayed within 1.2 ps of the 10 ps run, the mean of its last five errors within 0.1 ps, and vctrl and the
-   filter's zero node at the end within 6 uV. The settling run now steps at 15 ps at most, with gear.
+   the step control's tolerance, stopped again. KLU took 3 % less CPU time than the default solver. The
+   settling decks of the CI run on commit 8915fe7, rerun alone at a 15 ps maximum, ran the whole 752 ns at
+   tt, ss, ff and tt with doubled wires in a quarter fewer steps, within 1.2 ps of the 10 ps track, but the
+   lock bench at tt then stopped in divider_delay, because the delays from the behavioural divider's cycles
+   to the feedback edges spread by 2.36 ps, past the 2 ps it accepts (1.31 ps at 10 ps). At 12.5 ps the four
+   decks took 77,432, 73,606, 82,018 and 78,160 steps (91,564, 87,288, 95,825 and 92,158 at 10 ps), the
+   spreads were 1.78, 1.61, 1.34 and 1.76 ps, the mean delays moved by 0.06 ps at most and the phase track
+   by 0.8 ps at most. The settling run now steps at 12.5 ps at most, with gear.
 
 Model bench
 -----------
