@@ -433,6 +433,14 @@ Longer steps in the settling run
    spreads were 1.78, 1.61, 1.34 and 1.76 ps, the mean delays moved by 0.06 ps at most and the phase track
    by 0.8 ps at most. The settling run now steps at 12.5 ps at most, with gear.
 
+CI over its 60 minutes
+   The CI run on commit 8915fe7 took 70 min 27 s. signoff starts the runs in the order of the limit rows, so
+   the four lock runs started 18 to 28 minutes in, after the strike, jitter and corrector runs, and the fault
+   check then ran the model and acquisition benches twice in a row. Every bench ahead of the lock runs was made
+   cheaper without a change in what it measures (see each bench's entry), and the settling run steps at
+   12.5 ps. The CI run on commit d49dbc6 took 49 min 15 s, and its benches used 15,095 CPU seconds against
+   19,751.
+
 Model bench
 -----------
 

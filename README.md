@@ -18,7 +18,7 @@ clock spine. Every analog block is hand-written SPICE on the PDK's BSIM-CMG mode
 ## Results
 
 Every figure below but the margins row, which names its own runs, comes from one `signoff run` of the whole
-configuration, the CI run on commit 8915fe7, and names the bench that made it. "Schematic" means ngspice on the hand-written cells with junction areas and
+configuration, the CI run on commit d49dbc6, and names the bench that made it. "Schematic" means ngspice on the hand-written cells with junction areas and
 wire loads. "Model" means the edge-by-edge model with its parameters measured on the schematic at that
 corner by the same bench. The lock figures come from the two-run form of the lock bench described below.
 Rows that are not met yet are listed in `signoff/pending` with their reasons.
@@ -30,27 +30,27 @@ Rows that are not met yet are listed in `signoff/pending` with their reasons.
 | Overlap of adjacent bands | at least 20 % of band width | 56.8 % or more | tt, ss, ff at −40 and 125 °C | ring bench | schematic |
 | Band 0 at mid-window, worst of the nominal run and 10 mismatch seeds | at most 3.0 GHz | 2.71 GHz or less | tt, ss, ff at −40 and 125 °C | ring bench | schematic |
 | Band 15 at mid-window, worst of the nominal run and 10 mismatch seeds | at least 4.5 GHz | 5.11 GHz or more | tt, ss, ff at −40 and 125 °C | ring bench | schematic |
-| Closed-loop bandwidth, N = 12 to 18, at the vctrl band search leaves, limiter in place | 3 to 6 MHz | 4.51 to 5.58 MHz | tt, ss, ff at −40 and 125 °C (tt also at 25 °C) | model bench | model |
+| Closed-loop bandwidth, N = 12 to 18, at the vctrl band search leaves, limiter in place | 3 to 6 MHz | 4.52 to 5.58 MHz | tt, ss, ff at −40 and 125 °C (tt also at 25 °C) | model bench | model |
 | Closed-loop peaking, as above | at most 1.5 dB | 0.92 dB or less | as above | model bench | model |
 | Strike disturbance, limiter in against removed | at most 30 % (15 % stretch) | 1.32 to 1.66 % | tt, ss, ff, wire loads single and doubled | strike bench | schematic |
 | Diverts from one strike | at most 1 | 1 | tt, ss, ff, both wire loads | strike bench | schematic |
-| Charge a strike leaves on the filter | none set | 2.9 to 3.6 fC | tt, ss, ff | strike bench | schematic |
+| Charge a strike leaves on the filter | none set | 2.9 to 3.5 fC | tt, ss, ff | strike bench | schematic |
 | False and missed trips over 10 mismatch seeds | 0 | 0 and 0 | tt, ss, ff, both wire loads | strike bench | schematic |
-| Trip margin at 3 sigma over 10 seeds, 1 ns pulse | at least 15 mV | 23.1 to 25.8 mV | tt, ss, ff | strike bench | schematic |
+| Trip margin at 3 sigma over 10 seeds, 1 ns pulse | at least 15 mV | 23.2 to 25.9 mV | tt, ss, ff | strike bench | schematic |
 | Diverts in an acquisition-like pulse train over 10 seeds | 0 | 0 | tt, ss, ff | acquisition bench | schematic |
 | Slips, missing or extra pulses after ±1 mA strikes at 8 phases, N = 12 to 18 | 0 | 0 and 0 | tt, ss, ff | model bench | model |
 | Time for vctrl to return within 1 % after a strike | at most 400 ns | 0 ns (vctrl moves 3.0 mV at most, inside the 1 % band) | tt, ss, ff | model bench | model |
 | Cycle slips through a 1 ms ramp, −40 to 125 °C and back, band frozen, N = 12 and 18 | 0 | 0 and 0 | tt, ss, ff | ramp bench | model and logic |
 | Failed cocotb tests of the logic around the corner's model | 0 of at least 4 | 0 of 6 | tt, ss, ff | ramp bench | model and logic |
-| Greatest phase error over the last 20 transistor cycles | at most 20 ps | 10.02 ps at tt, 6.61 to 10.02 ps over tt, ss and ff, 10.68 ps at tt with doubled wire loads | tt, ss, ff | lock bench, transistor run | schematic |
+| Greatest phase error over the last 20 transistor cycles | at most 20 ps | 10.05 ps at tt, 6.65 to 10.05 ps over tt, ss and ff, 10.67 ps at tt with doubled wire loads | tt, ss, ff | lock bench, transistor run | schematic |
 | Phase error at the start of the settling run | at least 500 ps | 590 to 595 ps | tt, ss, ff | lock bench, settling run | schematic front end, behavioural oscillator and divider |
 | Reference cycles on transistors | at least 30 | 30 | tt, ss, ff | lock bench, transistor run | schematic |
 | Wrong ring counts and wrong correction signs in the first ten cycles | 0 | 0 and 0, all ten cycles checked | tt, ss, ff | lock bench, transistor run | schematic |
-| Phase-step response, model against the settling run | within 20 % of the step | 1.77 to 2.79 % | tt, ss, ff | lock bench | model against schematic front end |
+| Phase-step response, model against the settling run | within 20 % of the step | 1.80 to 2.79 % | tt, ss, ff | lock bench | model against schematic front end |
 | Power in lock, corrector and spine buffer included | at most 12 mW | 1.03 mW | tt | lock bench, transistor run | schematic |
 | Failed tests of the logic's self-checking bench | 0 of at least 5 | 0 of 16 | one run | logic bench | logic and model |
 | Outputs unknown after reset in Icarus | 0 | 0 | one run | logic bench | logic |
-| Integrated jitter 100 kHz to 125 MHz, worst of N = 12 to 18 | at most 5 ps rms | 3.42 ps at tt, 4.19 ps at ss, 3.04 ps at ff | tt, ss, ff | jitter bench | model, estimate from .noise and the ring's impulse sensitivity |
+| Integrated jitter 100 kHz to 125 MHz, worst of N = 12 to 18 | at most 5 ps rms | 3.43 ps at tt, 4.19 ps at ss, 3.05 ps at ff | tt, ss, ff | jitter bench | model, estimate from .noise and the ring's impulse sensitivity |
 | Spine duty, worst of the nominal run and 10 mismatch seeds, 35 % and 65 % input at 3.0 and 4.5 GHz | 50 ±2 % | 49.15 to 50.48 % | tt, ss, ff | corrector bench | schematic |
 | Margins with every wire load doubled | each row's limit | none crosses its limit; largest loss bandwidth_high at ff, 1.01 to 0.69 MHz of margin; limiter trip delay 27.0 to 28.6 ps at ss against 40 | tt, ss, ff | `make margins`, 36 `signoff sim` runs listed in `doc/margins.rst` | schematic, model for model rows |
 | Logic layout, routing and slack | see the specification | not run yet | | flow bench | layout |
@@ -71,8 +71,8 @@ Block figures from the same run:
 | Ip, bias current into the pump | 10.02 µA | 7.97 µA | 13.15 µA | strike | schematic |
 | Comparator trip levels across Rs | +110 / −114 mV | +108 / −114 mV | +116 / −120 mV | strike | schematic |
 | Longest trip delay | 19.1 ps | 27.0 ps | 14.3 ps | strike | schematic |
-| PFD reset pulse | 56.5 ps | 69.8 ps | 48.2 ps | lock, block bench | schematic |
-| Model's CPU seconds against the settling run's, same 188-cycle step | 0.006 s against 688 s | 0.006 s against 599 s | 0.011 s against 635 s | lock | model, schematic |
+| PFD reset pulse | 56.9 ps | 69.8 ps | 48.1 ps | lock, block bench | schematic |
+| Model's CPU seconds against the settling run's, same 188-cycle step | 0.010 s against 493 s | 0.010 s against 423 s | 0.011 s against 458 s | lock | model, schematic |
 | Closest approach of vctrl to a window end in the ramps | 102 mV | 113 mV | 127 mV | ramp | model |
 
 ## Getting started
@@ -94,13 +94,13 @@ failed is on the pending list.
 | `make crossings` | each block's shortest bench at four crossings of the corners, outside CI |
 | `make slice` | times a 40 ns slice of the whole transistor deck (`CORNER=ss` for another corner) |
 
-`.ci/run` in a fresh clone with an empty HOME took 70 minutes 27 seconds on 8 cores (4,227 s, the Python
-packages' installation and pytest included) on commit 8915fe7 and ended in `SIGNOFF OPEN`, because the rows in
-`signoff/pending` stay open. This is over the 60 minutes that CI may take, and the overrun is on the pending
-list. The benches used 19,751 CPU seconds and the three faults 2,187 more. The spec check took 56 minutes.
-signoff starts the runs in the order of the limit rows, so the four lock runs (25 to 28 CPU minutes each
-under the full load) started only after the ring, model, strike, ramp, jitter and corrector runs, about 20 to
-28 minutes in, and the last ended 58 minutes in. The faults then took 12 minutes.
+`.ci/run` in a fresh clone with an empty HOME took 49 minutes 15 seconds on 8 cores (2,955 s, the Python
+packages' installation and pytest included) on commit d49dbc6 and ended in `SIGNOFF OPEN`, because the rows in
+`signoff/pending` stay open. The spec check took 2,526 s and the three faults 346 s. The benches used 15,095
+CPU seconds and the faults 1,074 more. signoff starts the runs in the order of the limit rows, eight at a time,
+so the four lock runs (19 to 21 CPU minutes each under the full load) start after the ring, model, strike,
+ramp, jitter and corrector runs, and their end sets the spec check's length. The last lock run started about
+23 minutes into the spec check.
 
 ## Lock bench
 
@@ -149,9 +149,9 @@ track to `model.txt` in the run folder, which the plot draws over the settling r
 
 | Corner | model_error_pct | model_cpu_s | settle_cpu_s |
 | --- | --- | --- | --- |
-| tt | 2.51 % | 0.006 | 479 |
-| ss | 1.55 % | 0.006 | 448 |
-| ff | 2.82 % | 0.011 | 501 |
+| tt | 2.61 % | 0.010 | 493 |
+| ss | 1.80 % | 0.010 | 423 |
+| ff | 2.79 % | 0.011 | 458 |
 
 The figures come from the model and the settling run (schematic front end, behavioural oscillator and
 divider) of the CI run named under Results. The model recovers from the step slightly sooner than the settling
@@ -182,13 +182,13 @@ shortened as follows.
 | Settling run | 1 µs | 188 reference cycles (752 ns) | leaves about 10 ps of tail at tt and ss, so the residual stays near 11 ps to 12 ps against 20 |
 | Transistor run | 32 cycles, 33 paired edges | 30 paired edges | ten checked and twenty judged are all the rows need |
 | Kick of the transistor run | 10 ps | 5 ps | the tail alone now carries 5 ps to 10 ps into the checked cycles |
-| Settling run step | 10 ps, gear, chgtol 0.1 fC | unchanged | 20 ps and more stopped on a time step too small (design notes) |
+| Settling run step | 10 ps, gear, chgtol 0.1 fC | 12.5 ps, gear, chgtol 0.1 fC | 15 % fewer steps; at 15 ps the feedback delay spread past the 2 ps the bench accepts, and 20 ps and more stopped on a time step too small (design notes) |
 | Transistor run step | 4 ps | unchanged | 55 steps a ring cycle, and the tuning fit runs at the same step |
 
 Before the change the bench took 182,638 steps and 1,442 CPU seconds at tt (`signoff sim`, 1 µs settling
-run of 121,261 steps and 619 s, transistor run of 33,051 steps and 664 s). In the CI run it took 156,499 steps
-and 1,671 CPU seconds at tt (settling run 688 s, transistor run 715 s), 149,213 steps at ss and 157,754 at
-ff. The bound of lock_steps lies 17 % above the most steps of a run.
+run of 121,261 steps and 619 s, transistor run of 33,051 steps and 664 s). In the CI run it took 138,709 steps
+and 1,289 CPU seconds at tt (settling run 493 s, transistor run 573 s), 131,758 steps at ss and 140,397 at
+ff. The bound of lock_steps lies 8 % above the most steps of a run.
 
 Each bench prints its accepted time steps and CPU seconds, and rows of the project's configuration bound the
 steps. The bounds restate the CPU budget of the plan from measured runs. The figures below come from the CI
@@ -196,15 +196,15 @@ run named under Results, with eight runs side by side.
 
 | Bench | Runs a corner | Steps bound | Steps measured | CPU measured |
 | --- | --- | --- | --- | --- |
-| ring | one at each temperature end | 25,000 | 21,688 to 21,894 | 163 to 213 s |
-| strike | one for each wire load | 140,000 | 119,328 to 119,337 | 736 to 754 s |
-| acquisition | one | 70,000 | 59,236 | 334 to 338 s |
-| model | one | 68,000 | 43,480 to 56,959 | 285 to 378 s |
-| ramp | one | 63,000 | 38,998 to 43,420 | 436 to 472 s |
-| jitter | one | 125,000 | 109,579 to 110,074 | 647 to 723 s |
-| dcc | one, 44 runs and up to 8 continuations | 360,000 | 277,524 to 326,575 | 690 to 795 s |
-| lock | one, and a second with doubled wire loads at tt | 184,000 | 149,213 to 157,754 | 1,529 to 1,671 s |
-| logic | one, at no corner | none | none | 174 s |
+| ring | one at each temperature end | 25,000 | 21,688 to 21,894 | 127 to 185 s |
+| strike | one for each wire load | 112,000 | 98,500 to 102,800 | 596 to 640 s |
+| acquisition | one | 43,000 | 37,190 to 39,760 | 191 to 199 s |
+| model | one | 46,000 | 31,500 to 42,310 | 164 to 222 s |
+| ramp | one | 63,000 | 33,410 to 37,950 | 381 to 428 s |
+| jitter | one | 98,000 | 85,300 to 87,240 | 421 to 470 s |
+| dcc | one, 44 runs and up to 8 continuations | 330,000 | 266,000 to 315,100 | 561 to 634 s |
+| lock | one, and a second with doubled wire loads at tt | 152,000 | 131,758 to 140,397 | 1,166 to 1,289 s |
+| logic | one, at no corner | none | none | 152 s |
 
 ## Model and ramp benches
 
@@ -231,7 +231,7 @@ then frozen. A ramp case fails on any cycle slip of the model or loss of lock in
 
 Two faults are planted in the circuits. `filter_resistor_doubled` writes the filter's series resistor as 19 kΩ,
 and the model bench's bandwidth_high catches it (9.50, 8.54 and 10.47 MHz at tt, ss and ff in the CI run on
-8915fe7). `limiter_replica_at_ip` draws the limiter's trip-level replica source with the UP source's 256 fins,
+d49dbc6). `limiter_replica_at_ip` draws the limiter's trip-level replica source with the UP source's 256 fins,
 so it carries Ip instead of 2·Ip and both trip levels fall to about Ip·Rs. The acquisition bench catches it
 through acquisition_diverts, with 10 diverts at each corner in the same run, one for each mismatch seed,
 against none allowed.
@@ -256,19 +256,19 @@ CORNER=ss`) finds each ratio's band and lock voltage as the model bench does, an
    divider delay, and integrates from 100 kHz to 125 MHz. The linear loop's bandwidth agrees with the
    edge-by-edge model's within 0.8 % (row jitter_bandwidth_agreement).
 
-Jitter by source at the worst ratio, in ps rms (jitter bench, model, estimate, the CI run on commit 8915fe7):
+Jitter by source at the worst ratio, in ps rms (jitter bench, model, estimate, the CI run on commit d49dbc6):
 
-| Source | tt (N = 12) | ss (N = 16) | ff (N = 12) |
+| Source | tt (N = 12) | ss (N = 18) | ff (N = 12) |
 | --- | --- | --- | --- |
-| ring stages, thermal | 2.02 | 2.75 | 1.60 |
-| ring stages, flicker | 0.45 | 0.49 | 0.36 |
-| ring tuning converter | 1.97 | 2.44 | 1.61 |
-| bias, through the ring and the pump | 1.30 | 0.92 | 1.67 |
+| ring stages, thermal | 2.03 | 2.79 | 1.60 |
+| ring stages, flicker | 0.45 | 0.48 | 0.36 |
+| ring tuning converter | 1.97 | 2.42 | 1.62 |
+| bias, through the ring and the pump | 1.31 | 0.88 | 1.68 |
 | filter resistor | 1.26 | 1.58 | 1.00 |
 | charge pump | 0.42 | 0.53 | 0.35 |
 | reference buffer | 0.32 | 0.40 | 0.22 |
 | PFD and divider | 0.03 | 0.07 | 0.02 |
-| total | 3.42 | 4.19 | 3.04 |
+| total | 3.43 | 4.19 | 3.05 |
 
 The first estimate was 7.2 ps at tt and 8.8 ps at ss, set by the thermal noise of the tuning converter's
 window divider, which the legs saw unfiltered. The divider now draws 70 µA, and the ring's bias low-passes
