@@ -175,10 +175,12 @@ added L1 to L6.
      - The lock bench set CI's wall time, about 20 minutes a run alone and up to 30 under load.
      - low
      - The settling run stops after 188 reference cycles, where its slow tail is about 10 ps, and the transistor
-       run judges exactly 30 paired cycles. Larger settling steps, another integration method and KLU were tried
-       and gave nothing (design notes).
+       run judges exactly 30 paired cycles. The settling run steps at 12.5 ps, for 15 % fewer steps than at
+       10 ps, because 15 ps spread the feedback delay past the 2 ps the bench accepts and 20 ps stopped on a
+       time step too small. Another integration method and KLU gave nothing (design notes). The benches ahead
+       of the lock runs were made cheaper.
      - Rows lock_steps and the lock rows at every corner, the CI wall time and the sum of cpu_s.
-     - run: lock bench at tt, ss and ff
+     - run: lock bench at tt, ss and ff; CI on commit d49dbc6 took 2,955 s
    * - L6
      - ``make`` stopped with an error after 30 minutes in a fresh clone, because ``signoff sim`` exits 1 while a
        row has no figure, so the lock plot was never drawn.
