@@ -338,13 +338,7 @@ def main():
     except (spice.SimulationError, BenchError, mismatch.MismatchError, wave.WaveformError) as failure:
         spice.progress(f"corrector bench failed: {failure}")
         return 1
-    for name, value in figures.items():
-        if not math.isfinite(value):
-            spice.progress(f"corrector bench failed: {name} is not a number")
-            return 1
-        print(f"{name} = {value:.6g}")
-    tally.print_totals()
-    return 0
+    return spice.report(figures, tally, "corrector")
 
 
 if __name__ == "__main__":

@@ -1,5 +1,6 @@
 """ngspice runs for the Rowvane benches"""
 
+import math
 import os
 import re
 import resource
@@ -180,6 +181,18 @@ class Tally:
     def print_totals(self):
         print(f"steps = {self.steps}")
         print(f"cpu_s = {self.cpu_s:.1f}")
+
+
+def report(figures, tally, bench):
+    """Print every figure and the tally and return 0, or return 1 before printing if a figure is not finite."""
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            progress(f"{bench} bench failed: {name} is not a number")
+            return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    tally.print_totals()
+    return 0
 
 
 def progress(message):

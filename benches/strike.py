@@ -743,10 +743,7 @@ def main(argv):
     except (spice.SimulationError, BenchError, mismatch.MismatchError, wave.WaveformError) as failure:
         print(f"strike bench failed: {failure}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    bench.tally.print_totals()
-    return 0
+    return spice.report(figures, bench.tally, "strike")
 
 
 if __name__ == "__main__":

@@ -94,3 +94,20 @@ rusage all
     run = spice.run(deck, tmp_path, "divider")
     assert run.value("x_out") == pytest.approx(0.525, rel=1e-6)
     assert run.steps > 0
+
+
+def test_report_prints_figures_then_totals(capsys):
+    tally = spice.Tally()
+    tally.add(spice.Run("deck", "", steps=120, iterations=400, cpu_s=2.5))
+    assert spice.report({"ratio_pct": 1.42655, "seeds": 10}, tally, "strike") == 0
+    assert capsys.readouterr().out.splitlines() == ["ratio_pct = 1.42655", "seeds = 10", "steps = 120",
+                                                    "cpu_s = 2.5"]
+
+
+@pytest.mark.parametrize("bad", [float("nan"), float("inf"), float("-inf")])
+def test_report_prints_nothing_for_a_figure_that_is_not_finite(capsys, bad):
+    tally = spice.Tally()
+    assert spice.report({"f_low_ghz": 2.3, "f_high_ghz": bad}, tally, "ring") == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert "ring bench failed: f_high_ghz is not a number" in captured.err
