@@ -263,7 +263,7 @@ class NoiseBench:
 
     def run(self, name, body, control, shunt=1e12):
         deck = loop.assemble(name, body, control, self.bench.header, self.bench.netlist, shunt=shunt)
-        return self.bench.tally.add(spice.run(deck, self.folder, name))
+        return self.bench.tally.run_deck(deck, self.folder, name)
 
     def noise(self, name, body, output, points, shunt=1e12):
         body = body + ["Vnoise_input noise_input 0 dc 0 ac 1"]

@@ -1,7 +1,6 @@
 """Ring phase noise"""
 
 import math
-import resource
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -566,13 +565,9 @@ def held_run(ring, name, body, control):
     """
     deck = loop.assemble(name, body, [QUICK_OPERATING_POINT] + control, ring.header, ring.netlist,
                          options="sparse")
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
-        return ring.tally.add(spice.run(deck, ring.folder, name))
+        return ring.tally.run_deck(deck, ring.folder, name)
     except spice.SimulationError as failure:
-        after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-        ring.tally.add(spice.Run(name, "", cpu_s=cpu))
         spice.progress(f"{failure}; running again with gmin stepping")
     deck = loop.assemble(name, body, control, ring.header, ring.netlist, options="sparse")
     if " gminsteps=0 " not in deck:

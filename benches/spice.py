@@ -178,6 +178,16 @@ class Tally:
         progress(f"{result.name}: {result.steps} steps, {result.iterations} iterations, {result.cpu_s:.1f} s")
         return result
 
+    def run_deck(self, deck, folder, name):
+        """Run a deck and add it, a failed run's CPU time included before its failure is raised."""
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        try:
+            return self.add(run(deck, folder, name))
+        except SimulationError:
+            after = resource.getrusage(resource.RUSAGE_CHILDREN)
+            self.add(Run(name, "", cpu_s=(after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)))
+            raise
+
     def print_totals(self):
         print(f"steps = {self.steps}")
         print(f"cpu_s = {self.cpu_s:.1f}")

@@ -111,3 +111,27 @@ def test_report_prints_nothing_for_a_figure_that_is_not_finite(capsys, bad):
     captured = capsys.readouterr()
     assert captured.out == ""
     assert "ring bench failed: f_high_ghz is not a number" in captured.err
+
+
+def test_run_deck_counts_a_finished_and_a_failed_run(tmp_path):
+    tally = spice.Tally()
+    good = """* divider check
+V1 a 0 0.7
+R1 a b 1k
+R2 b 0 3k
+.control
+tran 1p 10p
+rusage all
+.endc
+.end
+"""
+    run = tally.run_deck(good, tmp_path, "good")
+    assert tally.runs == 1 and tally.steps == run.steps > 0
+
+    # A deck that never reports its usage fails, and still counts as a run
+    failed = "* no usage report\nV1 a 0 0.7\nR1 a 0 1k\n.control\nop\n.endc\n.end\n"
+    with pytest.raises(spice.SimulationError):
+        tally.run_deck(failed, tmp_path, "failed")
+    assert tally.runs == 2
+    assert tally.steps == run.steps
+    assert tally.cpu_s >= run.cpu_s
