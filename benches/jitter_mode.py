@@ -265,9 +265,11 @@ class NoiseBench:
         deck = loop.assemble(name, body, control, self.bench.header, self.bench.netlist, shunt=shunt)
         return self.bench.tally.run_deck(deck, self.folder, name)
 
-    def noise(self, name, body, output, points, shunt=1e12):
+    def noise(self, name, body, output, points, shunt=1e12, quick=False):
         body = body + ["Vnoise_input noise_input 0 dc 0 ac 1"]
         control = noise.noise_control(f"v({output})", "Vnoise_input", name, points, held=True)
+        if quick:
+            control = [noise.QUICK_OPERATING_POINT] + control
         run = self.run(name, body, control, shunt)
         held = run.value("held")
         table = noise.read_noise(self.folder / f"{name}.txt", points)
@@ -345,10 +347,12 @@ class NoiseBench:
         """Timing sigma (s) and white timing density (s^2/Hz) of a block's output edge into the PFD or pump."""
         body, node, output, inverting, instance = self.edge_decks()[block]
         points = (EDGE_NOISE_HZ[0], EDGE_NOISE_HZ[1], EDGE_POINTS_PER_DECADE)
+        # Leave the transient operating point to the last shunt, because a failed one took up to 130 s
         for shunt in EDGE_SHUNTS_OHMS:
             try:
-                held, (frequencies, powers) = self.noise(f"edge_{block}", body + servo(node, output, inverting,
-                                                                                      self.vdd), output, points, shunt)
+                held, (frequencies, powers) = self.noise(
+                    f"edge_{block}", body + servo(node, output, inverting, self.vdd), output, points, shunt,
+                    quick=shunt != EDGE_SHUNTS_OHMS[-1])
                 break
             except spice.SimulationError:
                 # Say no more than this, because signoff reads the words of a failed run as the bench's failure

@@ -57,6 +57,10 @@ def element_groups(body, netlist_text):
 
 # Control lines
 
+# Newton's method and source stepping, without gmin steps or the transient operating point
+QUICK_OPERATING_POINT = "optran 1 0 1 0 0 0"
+
+
 def noise_control(output, source, name, sweep, held=False):
     """A .noise sweep (low, high, points a decade) of the output against the source, written whole to name.txt.
 

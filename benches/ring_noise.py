@@ -48,8 +48,6 @@ FM_SKIP_EDGES = 3
 FM_PERIODS = 4
 FM_STEPS_A_CYCLE = 50
 GRID = 512
-# Newton's method and source stepping, without gmin steps or the transient operating point
-QUICK_OPERATING_POINT = "optran 1 0 1 0 0 0"
 START_S = 0.6e-9
 
 # Nets of the ring that every stage shares, and the diffusion nets that place a device in a group
@@ -563,7 +561,7 @@ def held_run(ring, name, body, control):
     so the second attempt turns back on the gmin steps that the loop's decks turn off, which cost ten times
     the iterations where Newton's method converges.
     """
-    deck = loop.assemble(name, body, [QUICK_OPERATING_POINT] + control, ring.header, ring.netlist,
+    deck = loop.assemble(name, body, [noise.QUICK_OPERATING_POINT] + control, ring.header, ring.netlist,
                          options="sparse")
     try:
         return ring.tally.run_deck(deck, ring.folder, name)
