@@ -1,5 +1,6 @@
 """ngspice runs for the Rowvane benches"""
 
+import math
 import os
 import re
 import resource
@@ -177,9 +178,31 @@ class Tally:
         progress(f"{result.name}: {result.steps} steps, {result.iterations} iterations, {result.cpu_s:.1f} s")
         return result
 
+    def run_deck(self, deck, folder, name):
+        """Run a deck and add it, a failed run's CPU time included before its failure is raised."""
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        try:
+            return self.add(run(deck, folder, name))
+        except SimulationError:
+            after = resource.getrusage(resource.RUSAGE_CHILDREN)
+            self.add(Run(name, "", cpu_s=(after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)))
+            raise
+
     def print_totals(self):
         print(f"steps = {self.steps}")
         print(f"cpu_s = {self.cpu_s:.1f}")
+
+
+def report(figures, tally, bench):
+    """Print every figure and the tally and return 0, or return 1 before printing if a figure is not finite."""
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            progress(f"{bench} bench failed: {name} is not a number")
+            return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    tally.print_totals()
+    return 0
 
 
 def progress(message):
