@@ -508,6 +508,14 @@ CPU time of the bench
    apart, because leaving out the last 0.14 cycle after each kick moved the ISF's rms by 1.8 % and its DC
    value by 2 % at N = 14 (refit of the kicked transient of the CI run on commit 8915fe7 at tt).
 
+Failed operating points counted nowhere
+   The divider's edge noise deck finds no operating point with 1 TOhm or 1 GOhm node shunts at tt, and ngspice
+   then tried a transient operating point that took 62 s and 128 s before it failed too. Those runs were
+   left out of cpu_s. Every ngspice run, failed ones included, is now counted, and only the last shunt of an
+   edge deck is allowed the transient operating point. At tt the bench then took 399.7 CPU seconds against
+   585.5 with the failed runs counted, and at ff 422.4 against 469.9, with every figure unchanged
+   (signoff sim at tt and ff on commit 412eda7).
+
 Crossings
 ---------
 
