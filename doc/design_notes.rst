@@ -439,7 +439,8 @@ CI over its 60 minutes
    check then ran the model and acquisition benches twice in a row. Every bench ahead of the lock runs was made
    cheaper without a change in what it measures (see each bench's entry), and the settling run steps at
    12.5 ps. The CI run on commit d49dbc6 took 49 min 15 s, and its benches used 15,095 CPU seconds against
-   19,751.
+   19,751. The CI run on commit eef7113, with the jitter bench's failed operating points cut short, took
+   46 min 43 s and 13,455 CPU seconds.
 
 Model bench
 -----------

@@ -180,7 +180,7 @@ added L1 to L6.
        time step too small. Another integration method and KLU gave nothing (design notes). The benches ahead
        of the lock runs were made cheaper.
      - Rows lock_steps and the lock rows at every corner, the CI wall time and the sum of cpu_s.
-     - run: lock bench at tt, ss and ff; CI on commit d49dbc6 took 2,955 s
+     - run: lock bench at tt, ss and ff; CI took 2,955 s on commit d49dbc6 and 2,803 s on eef7113
    * - L6
      - ``make`` stopped with an error after 30 minutes in a fresh clone, because ``signoff sim`` exits 1 while a
        row has no figure, so the lock plot was never drawn.

@@ -94,13 +94,14 @@ failed is on the pending list.
 | `make crossings` | each block's shortest bench at four crossings of the corners, outside CI |
 | `make slice` | times a 40 ns slice of the whole transistor deck (`CORNER=ss` for another corner) |
 
-`.ci/run` in a fresh clone with an empty HOME took 49 minutes 15 seconds on 8 cores (2,955 s, the Python
-packages' installation and pytest included) on commit d49dbc6 and ended in `SIGNOFF OPEN`, because the rows in
-`signoff/pending` stay open. The spec check took 2,526 s and the three faults 346 s. The benches used 15,095
-CPU seconds and the faults 1,074 more. signoff starts the runs in the order of the limit rows, eight at a time,
-so the four lock runs (19 to 21 CPU minutes each under the full load) start after the ring, model, strike,
+`.ci/run` in a fresh clone with an empty HOME took 46 minutes 43 seconds on 8 cores (2,803 s, the Python
+packages' installation and pytest included) on commit eef7113 and ended in `SIGNOFF OPEN`, because the rows in
+`signoff/pending` stay open. The spec check took 2,280 s and the three faults 428 s. The benches used 13,455
+CPU seconds and the faults 1,228 more. signoff starts the runs in the order of the limit rows, eight at a time,
+so the four lock runs (17 to 20 CPU minutes each under the full load) start after the ring, model, strike,
 ramp, jitter and corrector runs, and their end sets the spec check's length. The last lock run started about
-23 minutes into the spec check.
+18 minutes into the spec check. Every figure of that run equals the one given under Results from the run on
+d49dbc6, which differs from eef7113 in the CPU time that the jitter bench spends on failed operating points.
 
 ## Lock bench
 
