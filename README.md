@@ -101,7 +101,8 @@ CPU seconds and the faults 1,228 more. signoff starts the runs in the order of t
 so the four lock runs (17 to 20 CPU minutes each under the full load) start after the ring, model, strike,
 ramp, jitter and corrector runs, and their end sets the spec check's length. The last lock run started about
 18 minutes into the spec check. Every figure of that run equals the one given under Results from the run on
-d49dbc6, which differs from eef7113 in the CPU time that the jitter bench spends on failed operating points.
+d49dbc6. In code, eef7113 adds the benches' shared figure printing, counts the CPU time of failed ngspice runs
+and cuts the jitter bench's failed operating points short.
 
 ## Lock bench
 
