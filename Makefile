@@ -5,7 +5,7 @@ CORNER ?= tt
 LOCK_RUN := build/lock/tt
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all lock test pytest signoff slice ring strike dcc logic model ramp jitter margins crossings clean
+.PHONY: all lock test pytest signoff slice ring strike dcc logic flow model ramp jitter margins crossings clean
 
 all: lock
 
@@ -35,6 +35,16 @@ slice: $(VENV)/ready
 # Reset test and cocotb cases of the control logic
 logic: $(VENV)/ready
 	SIGNOFF_DIR=build/logic python3 benches/logic.py
+
+# Logic through the stock OpenROAD flow, timed at slow and fast, and its layout plot
+FLOW_RUN := build/flow
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+
+flow: $(VENV)/ready
+	rm -rf $(FLOW_RUN)
+	SIGNOFF_DIR=$(FLOW_RUN) python3 flow/flow.py
+	@test -n "$(KLAYOUT_PYTHON)" || { echo "flow: set KLAYOUT_PYTHON to a Python with the klayout module"; exit 1; }
+	$(KLAYOUT_PYTHON) flow/plot_layout.py $(FLOW_RUN)/results/asap7/rowvane_logic/base/6_final.gds doc/logic_layout.png
 
 # Logic around one corner's model, cold starts and both temperature ramps
 ramp: $(VENV)/ready
