@@ -517,6 +517,21 @@ Failed operating points counted nowhere
    585.5 with the failed runs counted, and at ff 422.4 against 469.9, with every figure unchanged
    (signoff sim at tt and ff on commit 412eda7).
 
+Logic layout
+------------
+
+Hold at the fast corner
+   With the slow corner alone, which is how the platform runs by default, repair left the worst hold slack at
+   the fast corner at -5.4 ps, while the slow corner had 17.6 ps (flow.py on commit 92a3997's flow with CORNERS
+   set to slow, outside signoff). The failing path was the removal check of rst_n at a window counter flop,
+   whose 0 ns minimum input delay meets the clock tree's latency, and the hold buffers sized at the slow corner
+   were 11 ps each at the fast one. Repair now runs at both corners with a 20 ps hold margin, and the worst hold
+   slack is 65 ps at slow and 19 ps at fast. The same slip is kept as the fault flow_fast_corner_dropped.
+
+The flow otherwise ran to the end on its first settings. Detailed routing took 4 iterations to reach no
+violation, from 206 after the first, and it holds 228 of the flow's 417 CPU seconds. Global and detailed
+routing each spend about 37 s on pin access.
+
 Crossings
 ---------
 

@@ -17,8 +17,8 @@ clock spine. Every analog block is hand-written SPICE on the PDK's BSIM-CMG mode
 
 ## Results
 
-Every figure below but the margins row, which names its own runs, comes from one `signoff run` of the whole
-configuration, the CI run on commit d49dbc6, and names the bench that made it. "Schematic" means ngspice on the hand-written cells with junction areas and
+Every figure below but the margins row and the logic's layout rows, which name their own runs, comes from one
+`signoff run` of the whole configuration, the CI run on commit d49dbc6, and names the bench that made it. "Schematic" means ngspice on the hand-written cells with junction areas and
 wire loads. "Model" means the edge-by-edge model with its parameters measured on the schematic at that
 corner by the same bench. The lock figures come from the two-run form of the lock bench described below.
 Rows that are not met yet are listed in `signoff/pending` with their reasons.
@@ -53,7 +53,11 @@ Rows that are not met yet are listed in `signoff/pending` with their reasons.
 | Integrated jitter 100 kHz to 125 MHz, worst of N = 12 to 18 | at most 5 ps rms | 3.43 ps at tt, 4.19 ps at ss, 3.05 ps at ff | tt, ss, ff | jitter bench | model, estimate from .noise and the ring's impulse sensitivity |
 | Spine duty, worst of the nominal run and 10 mismatch seeds, 35 % and 65 % input at 3.0 and 4.5 GHz | 50 ±2 % | 49.15 to 50.48 % | tt, ss, ff | corrector bench | schematic |
 | Margins with every wire load doubled | each row's limit | none crosses its limit; largest loss bandwidth_high at ff, 1.01 to 0.69 MHz of margin; limiter trip delay 27.0 to 28.6 ps at ss against 40 | tt, ss, ff | `make margins`, 36 `signoff sim` runs listed in `doc/margins.rst` | schematic, model for model rows |
-| Logic layout, routing and slack | see the specification | not run yet | | flow bench | layout |
+| Violations after detailed routing, DRC and antenna | 0 | 0 | slow and fast libraries | flow bench | layout of the logic |
+| Clock period timed | at most 4.0 ns | 4.0 ns | slow and fast libraries | flow bench | layout of the logic |
+| On-chip derate, early and late | at least 5 % | 5 % | slow and fast libraries | flow bench | layout of the logic |
+| Worst setup slack after routing | at least 0 | 1.143 ns slow, 1.162 ns fast | slow and fast libraries | flow bench | layout of the logic |
+| Worst hold slack after routing | at least 0 | 0.065 ns slow, 0.019 ns fast | slow and fast libraries | flow bench | layout of the logic |
 
 ![Lock transient at tt](doc/lock_transient.png)
 
@@ -88,6 +92,7 @@ failed is on the pending list.
 | `make test` | runs pytest, then `signoff run signoff/rowvane.toml` on every bench and corner |
 | `make model`, `make ramp` | the model bench or the ramp bench at one corner outside signoff (`CORNER=tt` by default) |
 | `make logic` | the logic's Icarus reset test and its cocotb cases around the model |
+| `make flow` | the logic through the stock OpenROAD flow in `build/flow/`, timed at slow and fast, and `doc/logic_layout.png` |
 | `make ring`, `make strike`, `make dcc` | one bench at one corner under signoff (`CORNER=tt` by default) |
 | `make jitter` | the jitter estimate at one corner outside signoff |
 | `make margins` | every transistor bench and the model bench at tt, ss and ff with wire loads single and doubled, and `doc/margins.rst` from them |
@@ -207,6 +212,7 @@ run named under Results, with eight runs side by side.
 | dcc | one, 44 runs and up to 8 continuations | 330,000 | 266,000 to 315,100 | 561 to 634 s |
 | lock | one, and a second with doubled wire loads at tt | 152,000 | 131,758 to 140,397 | 1,166 to 1,289 s |
 | logic | one, at no corner | none | none | 152 s |
+| flow | one, at no corner | none | none | 417 s (`signoff sim` on commit 92a3997, alone) |
 
 ## Model and ramp benches
 
@@ -450,12 +456,58 @@ logic_failures: band_search at N = 12, 14 and 18, ratio_change and reset_in_sear
 had 15 cases, before recalibration was added). N = 16 still passes, because bands 8 and 9 lie within the two
 counts of quantisation of each other there.
 
+## Logic layout
+
+The logic goes through the stock OpenROAD flow scripts (ORFS, in `$FLOW_HOME`) on the asap7 platform. Synthesis
+reads the same SystemVerilog files that the benches simulate, through Yosys's slang front end. `flow/flow.py`
+runs the flow on one thread, then times the routed design with OpenSTA at each corner on its own, from the
+flow's final database, the constraints it wrote and the parasitics that OpenRCX extracted. It prints the
+figures and fails when a flow step fails or a report is missing or cannot be read. `make flow` runs it in
+`build/flow/` and draws `doc/logic_layout.png` with the klayout module of `$PYTHON_EXE` (set KLAYOUT_PYTHON to
+use another). Under signoff it is the flow bench (`signoff sim signoff/rowvane.toml flow`).
+
+| Setting | Value |
+| --- | --- |
+| Synthesis library | slow (CORNER = WC) |
+| Repair and timing corners | slow: asap7 SS NLDM libraries, 0.63 V, 100 °C; fast: FF, 0.77 V, 25 °C |
+| Hold margin in repair | 20 ps |
+| Floorplan | core utilisation 40 %, placement density 0.55, square core, 2 µm margin |
+| Clock | ref_clk, 4.0 ns, 20 ps uncertainty |
+| Bus, reset and analog controls | 0.8 ns at most and 0 at least against ref_clk, in and out; BUFx2 drive, 2 fF load |
+| fb_slow and divert_toggle | at most 2.0 ns to the synchronisers' first flops, no hold check |
+| Derate | 0.95 early, 1.05 late, on cells and nets |
+
+rst_n is timed as a synchronous input, so you must release it on ref_clk. Its recovery check behind the 0.8 ns
+input budget is the worst setup path at both corners.
+
+The figures below come from `signoff sim signoff/rowvane.toml flow` on commit 92a3997.
+
+| Figure | slow | fast |
+| --- | --- | --- |
+| Violations after detailed routing (DRC, antenna) | 0, 0 | |
+| Worst setup slack, recovery included | 1.143 ns | 1.162 ns |
+| Worst hold slack, removal included | 0.065 ns | 0.019 ns |
+| Cells, fill and tap cells aside | 1,179 | |
+| Core area, cell area and utilisation | 311.8 µm², 150 µm², 48 % | |
+| CPU time of the flow and both timing runs | 417 s | |
+
+![Routed logic, metals M1 to M7](doc/logic_layout.png)
+
+KLayout's DRC deck and LVS are not run on the logic. The flow's `make lvs` fails as installed, so it is left out.
+
+The fault `flow_fast_corner_dropped` (`tests/faults/flow_fast_corner_dropped.patch`) gives the flow the slow
+corner alone, as the platform's one-corner default would. Repair then never sees the fast library's short hold
+paths, and flow_hold_fast catches it. In a `signoff run --only faults` of a configuration that held the flow
+bench and this fault alone, on commit 92a3997, the worst hold slack at fast fell from 0.019 ns to −0.005 ns,
+and the faulted flow took 372 CPU seconds.
+
 ## Layout
 
 | Folder | Contents |
 | --- | --- |
 | `cells/` | one block a file, and `rowvane.sp`, which joins them with their wire loads |
 | `rtl/` | the control logic, one SystemVerilog module a file |
+| `flow/` | the logic's OpenROAD flow settings, constraints, timing script and layout plot |
 | `benches/` | the ring, strike, acquisition, corrector, loop and logic benches, the block benches that feed the model, the ring's noise estimate, the crossings bench, the margins report and the behavioural parts of the settling run |
 | `model/` | the edge-by-edge loop model, its analysis, and the loop calculation used to size the filter |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
