@@ -100,7 +100,7 @@ def passives(lines, kind):
 
 def filter_values(netlist_text, res_scale, cap_scale):
     """R, C1 and C2 of the filter: C2 from vctrl to ground, R from vctrl to the node of the largest other
-    capacitor to ground, which is C1."""
+    capacitor to ground, which is C1. The preset resistance is that of the divider from vdd to ground."""
     ports, lines = subckt(netlist_text, "filter")
     vctrl, ground = ports[0], "vss"
     capacitors = [(scaled_value(text, res_scale, cap_scale), a if b == ground else b)
@@ -114,7 +114,28 @@ def filter_values(netlist_text, res_scale, cap_scale):
     series = [value for (a, b), value in resistors.items() if {a, b} == {vctrl, zero}]
     if len(series) != 1:
         raise BenchError(f"the filter has no single resistor from {vctrl} to {zero}")
-    return {"resistance_ohm": series[0], "c1_f": c1, "c2_f": on_vctrl[0]}
+    return {"resistance_ohm": series[0], "c1_f": c1, "c2_f": on_vctrl[0],
+            "preset_resistance_ohm": preset_resistance(lines, res_scale, cap_scale, ground)}
+
+
+def preset_resistance(lines, res_scale, cap_scale, ground, supply="vdd"):
+    """Thevenin resistance of the one node tied by resistors to both the supply and ground.
+
+    The pass gates' on-resistance in series is left out, so the model's preset settles somewhat faster than
+    the schematic's (design notes, Preset time).
+    """
+    conductances = {}
+    for _, a, b, text in passives(lines, "r"):
+        rails = {a, b} & {supply, ground}
+        if len(rails) == 1 and a != b:
+            node = b if a in rails else a
+            rail = rails.pop()
+            sides = conductances.setdefault(node, {})
+            sides[rail] = sides.get(rail, 0.0) + 1 / scaled_value(text, res_scale, cap_scale)
+    taps = [sum(sides.values()) for sides in conductances.values() if len(sides) == 2]
+    if len(taps) != 1:
+        raise BenchError(f"the filter has {len(taps)} resistor dividers from {supply} to {ground}, not one")
+    return 1 / taps[0]
 
 
 def memory_time(netlist_text, res_scale, cap_scale):
@@ -271,7 +292,8 @@ def model_parameters(vdd, pump, pfd, divider, filter_, limiter, tables, referenc
             vdd=vdd, reference_hz=reference_hz, up_a=pump["up_a"], down_a=pump["down_a"], reset_s=pfd["reset_s"],
             divider_delay_s=divider["buffer_delay_s"] + divider["divider_delay_s"],
             resistance_ohm=filter_["resistance_ohm"], c1_f=filter_["c1_f"], c2_f=filter_["c2_f"],
-            preset_v=MIDDLE * vdd, tuning=pll.Tuning(merge_tuning(tables)),
+            preset_v=MIDDLE * vdd, preset_resistance_ohm=filter_["preset_resistance_ohm"],
+            tuning=pll.Tuning(merge_tuning(tables)),
             limiter=None if limiter is None else pll.Limiter(**{name: limiter[name] for name in pll.LIMITER_FIELDS}))
     except (KeyError, pll.ModelError) as failure:
         raise BenchError(f"model parameters: {failure}") from None

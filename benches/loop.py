@@ -246,8 +246,8 @@ def model_parameters(vdd, measured, preset, delay, tuning):
             vdd=vdd, reference_hz=REFERENCE_HZ, up_a=float(np.interp(preset, voltages, up)),
             down_a=float(np.interp(preset, voltages, down)), reset_s=measured["pfd"]["reset_s"],
             divider_delay_s=delay, resistance_ohm=measured["filter_"]["resistance_ohm"],
-            c1_f=measured["filter_"]["c1_f"], c2_f=measured["filter_"]["c2_f"], preset_v=preset, tuning=tuning,
-            limiter=limiter)
+            c1_f=measured["filter_"]["c1_f"], c2_f=measured["filter_"]["c2_f"], preset_v=preset,
+            preset_resistance_ohm=measured["filter_"]["preset_resistance_ohm"], tuning=tuning, limiter=limiter)
     except (KeyError, ValueError, pll.ModelError) as failure:
         raise BenchError(f"model parameters: {failure}") from None
 

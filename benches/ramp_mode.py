@@ -363,8 +363,10 @@ def measure_blocks(loop, folder):
                           loop.cap_scale)
     measured = parts.loop_blocks()
     filter_ = measured["filter_"]
+    preset_tau = filter_["preset_resistance_ohm"] * (filter_["c1_f"] + filter_["c2_f"])
     spice.progress(f"filter: R {filter_['resistance_ohm'] / 1e3:.3f} kOhm, C1 {filter_['c1_f'] * 1e12:.2f} pF, "
-                   f"C2 {filter_['c2_f'] * 1e12:.3f} pF")
+                   f"C2 {filter_['c2_f'] * 1e12:.3f} pF, preset through {filter_['preset_resistance_ohm'] / 1e3:.1f} "
+                   f"kOhm in {preset_tau * 1e6:.2f} us")
 
     bands = BandTables(loop.header, loop.netlist, folder, loop.vdd, loop.tally)
     searches = [(ratio, temperature) for temperature in (COLD_C, HOT_C) for ratio in RAMP_RATIOS]

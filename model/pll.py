@@ -274,7 +274,7 @@ class Tuning:
 LIMITER_FIELDS = ("rs_ohm", "trip_high_v", "trip_low_v", "memory_s", "hold_s", "strike_peak_a",
                   "charge_positive_c", "charge_negative_c")
 PARAMETER_FIELDS = ("vdd", "reference_hz", "up_a", "down_a", "reset_s", "divider_delay_s", "resistance_ohm",
-                    "c1_f", "c2_f", "preset_v")
+                    "c1_f", "c2_f", "preset_v", "preset_resistance_ohm")
 
 
 @dataclass
@@ -337,8 +337,9 @@ def _fields(values, names, what):
 class Parameters:
     """Every value the loop model takes from the block benches at one corner.
 
-    Currents are in A, times in s, R in Ohm and C1, C2 in F, already scaled to the corner. limiter is None
-    when the limiter is removed, so that pump_out is vctrl.
+    Currents are in A, times in s, R in Ohm and C1, C2 in F, already scaled to the corner. The preset drives
+    vctrl and C1 towards preset_v through preset_resistance_ohm. limiter is None when the limiter is removed,
+    so that pump_out is vctrl.
     """
 
     vdd: float
@@ -351,6 +352,7 @@ class Parameters:
     c1_f: float
     c2_f: float
     preset_v: float
+    preset_resistance_ohm: float
     tuning: Tuning
     limiter: Limiter = None
 
@@ -398,7 +400,8 @@ def nominal_parameters(vdd=0.7):
     The tuning is not a measurement. Its bands are spaced evenly in log frequency from 2.6 to 5.6 GHz at
     mid-window, each tuning 0.85 of its frequency per volt across the window, and drifting down 2 % from
     25 to 125 C. The PFD reset and the delay from the ring to fb are those that benches/blocks.py measured
-    once at tt (56.5 ps, and 14 ps in the ring buffer plus 16 ps in the divider).
+    once at tt (56.5 ps, and 14 ps in the ring buffer plus 16 ps in the divider). The preset resistance is
+    that of the filter's 50 kOhm divider.
     """
     voltages = [round(vdd * fraction, 6) for fraction in (0.3, 0.4, 0.5, 0.6, 0.7)]
     temperatures = [-40.0, 25.0, 125.0]
@@ -412,7 +415,7 @@ def nominal_parameters(vdd=0.7):
                       strike_peak_a=1e-3, charge_positive_c=3e-15, charge_negative_c=-3e-15)
     return Parameters(vdd=vdd, reference_hz=250e6, up_a=10e-6, down_a=10e-6, reset_s=56.5e-12,
                       divider_delay_s=30e-12, resistance_ohm=9.5e3, c1_f=50e-12, c2_f=1.2e-12,
-                      preset_v=0.5 * vdd, tuning=Tuning(bands), limiter=limiter)
+                      preset_v=0.5 * vdd, preset_resistance_ohm=25e3, tuning=Tuning(bands), limiter=limiter)
 
 
 # Loop
@@ -426,6 +429,9 @@ class Loop:
     curve along that vctrl, and a feedback edge follows, by the divider delay, the moment the ring completes
     `ratio` cycles. Times are in seconds from the start, where the filter is settled at vctrl and the first
     reference edge is one period away.
+
+    While vc_preset is asserted, vctrl and C1 relax together to the preset voltage with the time constant
+    preset_resistance_ohm*(C1+C2), and the ring's phase follows that exponential.
 
     vctrl defaults to the voltage at which the band runs at ratio times the reference, or to the preset
     voltage where the band does not reach it. A positive phase_error_s puts the first feedback edge after
@@ -464,6 +470,7 @@ class Loop:
         p = parameters
         self._total_c = p.c1_f + p.c2_f
         self._tau = p.resistance_ohm * p.c1_f * p.c2_f / self._total_c
+        self._preset_tau = p.preset_resistance_ohm * self._total_c
         self._share = p.c1_f / self._total_c
         self._resistance = p.resistance_ohm
         self._rs = p.limiter.rs_ohm if p.limiter else 0.0
@@ -552,9 +559,6 @@ class Loop:
         if closed and not self._closed:
             self.slips = 0
         self._closed = closed
-        if self.vc_preset:
-            self._mean_v = self.parameters.preset_v
-            self._across_r = 0.0
         self._ring_now = self._ring()
         self._set_pump()
 
@@ -570,6 +574,8 @@ class Loop:
 
     def _deposit(self, charge):
         """Put a charge on vctrl at once, on C2."""
+        # Drop it under the preset, whose gate on vctrl returns C2 to the tap within about R_preset*C2 (30 ns),
+        # far sooner than the single preset time constant would
         if self.vc_preset:
             return
         self._mean_v += charge / self._total_c
@@ -587,8 +593,7 @@ class Loop:
 
     def _ring_phase(self, terms, duration, evaluate):
         """Ring cycles over a time from the start of the terms' interval."""
-        a, b, d = terms
-        tau = self._tau
+        a, b, d, tau = terms
         if duration <= tau and abs(b) * duration - abs(d) * math.expm1(-duration / tau) <= QUIET_V:
             if duration <= SHORT_S:
                 half = 0.5 * duration
@@ -619,11 +624,11 @@ class Loop:
 
     def _crossing(self, terms, duration, gained, evaluate):
         """Time into the interval at which the ring has run _ring_left cycles, by Newton's method."""
-        a, b, d = terms
+        a, b, d, tau = terms
         target = self._ring_left
         t = duration * target / gained
         for _ in range(NEWTON_STEPS):
-            rate = evaluate(a + b * t + d * math.exp(-t / self._tau))
+            rate = evaluate(a + b * t + d * math.exp(-t / tau))
             step = (target - self._ring_phase(terms, t, evaluate)) / rate
             t = min(max(t + step, 0.0), duration)
             if abs(step) < NEWTON_TOLERANCE_S:
@@ -639,13 +644,15 @@ class Loop:
         evaluate, constant = self._ring_now
 
         # Take vctrl(t) = A + B*t + D*exp(-t/tau): the charge on C1 and C2 grows as I*t, and the voltage
-        # across R settles to I*R*C1/(C1+C2)
+        # across R settles to I*R*C1/(C1+C2). Under the preset, both relax to preset_v.
         share = self._share
+        preset = self.parameters.preset_v
         if self.vc_preset:
-            settled, terms = 0.0, (self.vctrl, 0.0, 0.0)
+            terms = (preset, 0.0, self.vctrl - preset, self._preset_tau)
         else:
             settled = current * self._resistance * share
-            terms = (self._mean_v + share * settled, current / self._total_c, share * (self._across_r - settled))
+            terms = (self._mean_v + share * settled, current / self._total_c, share * (self._across_r - settled),
+                     self._tau)
 
         # Run the ring along it, and stop at a feedback edge inside the interval
         gained = self._ring_phase(terms, duration, evaluate) if evaluate else constant * duration
@@ -659,8 +666,8 @@ class Loop:
                 duration = edge
                 reached = start + edge
                 if evaluate:
-                    a, b, d = terms
-                    shifted = (a + b * crossing, b, d * math.exp(-crossing / self._tau))
+                    a, b, d, tau = terms
+                    shifted = (a + b * crossing, b, d * math.exp(-crossing / tau), tau)
                     gained = target + self._ring_phase(shifted, delay, evaluate)
                 else:
                     gained = target + constant * delay
@@ -671,7 +678,11 @@ class Loop:
         self.ring_cycles += gained
 
         # Step the filter and the comparators' memory exactly
-        if not self.vc_preset:
+        if self.vc_preset:
+            decay = math.exp(-duration / self._preset_tau)
+            self._mean_v = preset + (self._mean_v - preset) * decay
+            self._across_r *= decay
+        else:
             self._mean_v += current * duration / self._total_c
             self._across_r = settled + (self._across_r - settled) * math.exp(-duration / self._tau)
         if self._memory_tau < math.inf:

@@ -26,12 +26,29 @@ def test_filter_values_from_the_cell(res_scale, cap_scale):
     assert values["resistance_ohm"] == pytest.approx(9.5e3 * res_scale)
     assert values["c1_f"] == pytest.approx(50e-12 * cap_scale)
     assert values["c2_f"] == pytest.approx(1.2e-12 * cap_scale)
+    assert values["preset_resistance_ohm"] == pytest.approx(25e3 * res_scale)
 
 
 def test_filter_values_across_continuation_lines():
     values = blocks.filter_values((CASES / "blocks_filter_split.sp").read_text(), 1.0, 1.0)
     assert values == {"resistance_ohm": pytest.approx(12e3), "c1_f": pytest.approx(40e-12),
-                      "c2_f": pytest.approx(1.5e-12)}
+                      "c2_f": pytest.approx(1.5e-12), "preset_resistance_ohm": pytest.approx(24e3)}
+
+
+@pytest.mark.parametrize("line", ["Rtap_top vdd tap", "Rtap_bottom vss"])
+def test_filter_without_one_side_of_the_preset_divider_fails(line):
+    text = (CASES / "blocks_filter_split.sp").read_text()
+    text = text.replace("Rtap_bottom\n+ tap vss", "Rtap_bottom tap vss")
+    text = "\n".join(row for row in text.splitlines() if not row.startswith(line.split()[0]))
+    with pytest.raises(blocks.BenchError):
+        blocks.filter_values(text, 1.0, 1.0)
+
+
+def test_filter_with_two_preset_dividers_fails():
+    text = (CASES / "blocks_filter_split.sp").read_text()
+    text = text.replace(".ends", "Rother_top vdd other {10k*res_scale}\nRother_bottom other vss {10k*res_scale}\n.ends")
+    with pytest.raises(blocks.BenchError):
+        blocks.filter_values(text, 1.0, 1.0)
 
 
 def test_filter_without_c1_fails():
@@ -192,7 +209,7 @@ MEASURED = dict(
     pump={"up_a": 9.9e-6, "down_a": 9.8e-6},
     pfd={"reset_s": 56e-12},
     divider={"buffer_delay_s": 14e-12, "divider_delay_s": 16e-12},
-    filter_={"resistance_ohm": 9.5e3, "c1_f": 50e-12, "c2_f": 1.2e-12},
+    filter_={"resistance_ohm": 9.5e3, "c1_f": 50e-12, "c2_f": 1.2e-12, "preset_resistance_ohm": 25e3},
     limiter={"rs_ohm": 5e3, "trip_high_v": 0.104, "trip_low_v": -0.109, "memory_s": 50e-9, "hold_s": 2.3e-9,
              "strike_peak_a": 1e-3, "charge_positive_c": 3e-15, "charge_negative_c": -2e-15},
     tables={(11, 25.0): ([0.21, 0.35, 0.49], [3.75e9, 4.4e9, 4.96e9])},
@@ -203,12 +220,14 @@ def test_model_parameters_from_measurements():
     p = blocks.model_parameters(VDD, **MEASURED)
     assert p.divider_delay_s == pytest.approx(30e-12)
     assert p.preset_v == pytest.approx(0.35)
+    assert p.preset_resistance_ohm == 25e3
     assert p.limiter.trip_low_v == -0.109
     assert p.tuning.frequency(11, 0.35, 25.0) == pytest.approx(4.4e9)
     assert blocks.model_parameters(VDD, **{**MEASURED, "limiter": None}).limiter is None
 
 
-@pytest.mark.parametrize("part, field", [("pump", "down_a"), ("limiter", "hold_s"), ("divider", "buffer_delay_s")])
+@pytest.mark.parametrize("part, field", [("pump", "down_a"), ("limiter", "hold_s"), ("divider", "buffer_delay_s"),
+                                         ("filter_", "preset_resistance_ohm")])
 def test_model_parameters_refuse_a_missing_measurement(part, field):
     measured = {key: dict(value) if isinstance(value, dict) else value for key, value in MEASURED.items()}
     del measured[part][field]

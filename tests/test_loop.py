@@ -281,7 +281,7 @@ def measured_front_end(up=10e-6, down=10e-6):
     voltages = np.linspace(0.21, 0.49, 9)
     return {"pump": {"sweep": (voltages, up * (1 + 0.1 * (voltages - 0.35)), down * (1 - 0.1 * (voltages - 0.35)))},
             "pfd": {"reset_s": 55e-12},
-            "filter_": {"resistance_ohm": 9.5e3, "c1_f": 50e-12, "c2_f": 1.2e-12},
+            "filter_": {"resistance_ohm": 9.5e3, "c1_f": 50e-12, "c2_f": 1.2e-12, "preset_resistance_ohm": 25e3},
             "limiter": {"rs_ohm": 5e3, "trip_high_v": 0.104, "trip_low_v": -0.109, "memory_s": 50e-9,
                         "hold_s": 2e-9, "strike_peak_a": 1e-3, "charge_positive_c": 3e-15,
                         "charge_negative_c": -3e-15}}
@@ -295,6 +295,7 @@ def test_model_parameters_take_the_pump_at_the_preset():
     assert parameters.divider_delay_s == 14e-12
     assert parameters.reset_s == 55e-12
     assert parameters.preset_v == 0.42
+    assert parameters.preset_resistance_ohm == 25e3
     assert parameters.limiter.trip_low_v == -0.109
 
 
@@ -304,7 +305,9 @@ def test_model_parameters_refuse_a_missing_or_garbled_measurement():
     del missing["pfd"]["reset_s"]
     garbled = measured_front_end()
     garbled["limiter"]["trip_low_v"] = 0.1
-    for measured in (missing, garbled):
+    no_preset = measured_front_end()
+    del no_preset["filter_"]["preset_resistance_ohm"]
+    for measured in (missing, garbled, no_preset):
         with pytest.raises(loop.BenchError):
             loop.model_parameters(0.7, measured, 0.35, 14e-12, tuning)
     with pytest.raises(loop.BenchError):

@@ -155,7 +155,8 @@ def linear_parameters(kvco=3.4e9, centre=4e9, band=5, **changes):
     rows = [[centre + kvco * (voltage - 0.35) for voltage in VOLTAGES]]
     tuning = pll.Tuning({str(band): {"voltages_v": VOLTAGES, "temperatures_c": [25.0], "frequencies_hz": rows}})
     values = dict(vdd=VDD, reference_hz=REFERENCE_HZ, up_a=10e-6, down_a=10e-6, reset_s=0.0, divider_delay_s=0.0,
-                  resistance_ohm=9.5e3, c1_f=50e-12, c2_f=1.2e-12, preset_v=0.35, tuning=tuning,
+                  resistance_ohm=9.5e3, c1_f=50e-12, c2_f=1.2e-12, preset_v=0.35, preset_resistance_ohm=25e3,
+                  tuning=tuning,
                   limiter=pll.nominal_parameters().limiter)
     values.update(changes)
     return pll.Parameters(**values)
@@ -236,7 +237,7 @@ class FakeRing:
 
 MEASURED = {"pump": {"up_a": 10e-6, "down_a": 10e-6}, "pfd": {"reset_s": 0.0},
             "divider": {"buffer_delay_s": 0.0, "divider_delay_s": 0.0},
-            "filter_": {"resistance_ohm": 9.5e3, "c1_f": 50e-12, "c2_f": 1.2e-12},
+            "filter_": {"resistance_ohm": 9.5e3, "c1_f": 50e-12, "c2_f": 1.2e-12, "preset_resistance_ohm": 25e3},
             "limiter": pll.nominal_parameters().limiter.to_dict()}
 
 

@@ -20,7 +20,7 @@ KVCO = 3.4e9
 CENTRE_HZ = 4e9
 BAND = 5
 RATIO = 16
-FILTER = dict(resistance_ohm=9.5e3, c1_f=50e-12, c2_f=1.2e-12)
+FILTER = dict(resistance_ohm=9.5e3, c1_f=50e-12, c2_f=1.2e-12, preset_resistance_ohm=25e3)
 
 
 def linear_tuning(kvco=KVCO, drift_hz_per_c=0.0, temperatures=(25.0,)):
@@ -189,11 +189,59 @@ def test_constant_current_gives_the_closed_form_filter_voltages():
     assert c1 * (loop.c1_voltage - 0.3) + c2 * (loop.vctrl - 0.3) == pytest.approx(current * 300e-9, rel=1e-9)
 
 
-def test_preset_holds_both_filter_nodes():
-    loop = pll.Loop(parameters(), RATIO, BAND, vctrl=0.3, phase_error_s=1e-9)
+# Preset through the tap: 25 kOhm on C1 + C2 = 51.2 pF gives 1.28 us
+PRESET_TAU = 25e3 * (50e-12 + 1.2e-12)
+
+
+def preset_loop(resistance=25e3, vctrl=0.3):
+    loop = pll.Loop(parameters(preset_resistance_ohm=resistance), RATIO, BAND, vctrl=vctrl)
     loop.vc_preset = True
-    loop.advance(200e-9)
-    assert loop.vctrl == 0.35 and loop.c1_voltage == 0.35
+    loop.cp_en = False
+    return loop
+
+
+def test_preset_relaxes_both_filter_nodes_by_one_e_in_one_time_constant():
+    loop = preset_loop()
+    loop.advance(PRESET_TAU)
+    expected = 0.35 - 0.05 * math.exp(-1)
+    assert expected == pytest.approx(0.33161, abs=1e-5)
+    assert loop.vctrl == pytest.approx(expected, abs=1e-9)
+    assert loop.c1_voltage == pytest.approx(expected, abs=1e-9)
+    loop.advance(20 * PRESET_TAU)
+    assert loop.vctrl == pytest.approx(0.35, abs=1e-9) and loop.c1_voltage == pytest.approx(0.35, abs=1e-9)
+
+
+@pytest.mark.parametrize("factor", [0.5, 2.0])
+def test_preset_time_constant_wrong_by_two_is_caught(factor):
+    loop = preset_loop(25e3 * factor)
+    loop.advance(PRESET_TAU)
+    assert loop.vctrl != pytest.approx(0.35 - 0.05 * math.exp(-1), abs=1e-3)
+
+
+def test_preset_takes_the_voltage_across_r_along():
+    # Lift vctrl above C1 with the pump, then let the preset take both nodes to the tap
+    loop = pll.Loop(parameters(), RATIO, BAND, vctrl=0.3)
+    loop.ring_en = False
+    loop.advance(PERIOD + 3e-9)
+    vctrl, c1 = loop.vctrl, loop.c1_voltage
+    assert vctrl - c1 > 10e-3
+    loop.vc_preset = True
+    loop.cp_en = False
+    start = loop.time
+    loop.advance(start + PRESET_TAU)
+    decay = math.exp(-(loop.time - start) / PRESET_TAU)
+    assert loop.vctrl == pytest.approx(0.35 + (vctrl - 0.35) * decay, abs=1e-9)
+    assert loop.c1_voltage == pytest.approx(0.35 + (c1 - 0.35) * decay, abs=1e-9)
+
+
+def test_ring_phase_follows_the_preset_relaxation():
+    # With the linear band, the ring gains f0*T + Kvco*(v0 - preset)*tau*(1 - exp(-T/tau)) cycles
+    duration = 2e-6
+    loop = preset_loop()
+    loop.advance(duration)
+    lost = KVCO * 0.05 * PRESET_TAU * -math.expm1(-duration / PRESET_TAU)
+    assert lost == pytest.approx(172.0, abs=0.1)
+    assert loop.ring_cycles == pytest.approx(CENTRE_HZ * duration - lost, abs=1e-6)
 
 
 # Tuning
@@ -398,7 +446,9 @@ def test_garbled_parameter_file_fails(name):
 @pytest.mark.parametrize("change", [
     {"remove": "c2_f"}, {"remove": "limiter"}, {"set": ("up_a", "10u")}, {"set": ("reset_s", -1e-12)},
     {"set": ("c1_f", float("nan"))}, {"set": ("vdd", True)}, {"set": ("preset_v", 0.9)},
-    {"set": ("extra_field", 1.0)}, {"limiter": ("trip_low_v", 0.1)}, {"limiter": ("hold_s", None)},
+    {"set": ("extra_field", 1.0)}, {"remove": "preset_resistance_ohm"}, {"set": ("preset_resistance_ohm", 0.0)},
+    {"set": ("preset_resistance_ohm", "25k")}, {"set": ("preset_resistance_ohm", -25e3)},
+    {"limiter": ("trip_low_v", 0.1)}, {"limiter": ("hold_s", None)},
     {"limiter": ("memory_s", 0.0)}, {"tuning": ("voltages_v", [0.3, 0.2, 0.4])},
     {"tuning": ("frequencies_hz", [[1e9, 2e9]])}, {"tuning": ("temperatures_c", [1, 2, 3, 4])},
 ])

@@ -225,7 +225,7 @@ def saved_parameters(tmp_path):
     pump = {"up_a": 9.9e-6, "down_a": 9.8e-6}
     pfd = {"reset_s": 56e-12}
     divider = {"buffer_delay_s": 14e-12, "divider_delay_s": 16e-12}
-    filter_ = {"resistance_ohm": 9.5e3, "c1_f": 50e-12, "c2_f": 1.2e-12}
+    filter_ = {"resistance_ohm": 9.5e3, "c1_f": 50e-12, "c2_f": 1.2e-12, "preset_resistance_ohm": 25e3}
     limiter = {"rs_ohm": 5e3, "trip_high_v": 0.104, "trip_low_v": -0.109, "memory_s": 50e-9, "hold_s": 2.3e-9,
                "strike_peak_a": 1e-3, "charge_positive_c": 3e-15, "charge_negative_c": -2e-15}
     parameters = blocks.model_parameters(VDD, pump, pfd, divider, filter_, limiter, tables.tables())

@@ -42,6 +42,7 @@ def parameters():
         "c1_f": 50e-12,
         "c2_f": 1.2e-12,
         "preset_v": 0.5 * VDD,
+        "preset_resistance_ohm": 25e3,
         "tuning": {str(band): band_table(band) for band in range(BANDS)},
         "limiter": LIMITER,
     }
