@@ -17,6 +17,8 @@ RAMP_S = 1e-3
 SAMPLE_CYCLES = 250
 RAMP_STRIDE = 16
 HOLD_WINDOWS = 2
+# Stop the first window's sample this many cycles short of each end, inside the band's own window
+WINDOW_GUARD = 8
 
 
 def ratios(variable):
@@ -29,6 +31,7 @@ def ratios(variable):
 
 COLD_START_RATIOS = ratios("ROWVANE_COLD_START_RATIOS")
 RAMPS = [(direction, ratio) for ratio in ratios("ROWVANE_RAMP_RATIOS") for direction in ramp_mode.DIRECTIONS]
+RETURN_RATIOS = ratios("ROWVANE_RETURN_RATIOS")
 
 
 def check(condition, message):
@@ -38,6 +41,10 @@ def check(condition, message):
 
 def corner_parameters():
     return pll.Parameters.load(os.environ["ROWVANE_RAMP_PARAMETERS"])
+
+
+def corner_temperature():
+    return float(os.environ["ROWVANE_RAMP_TEMPERATURE"])
 
 
 def write_record(name, record):
@@ -61,6 +68,10 @@ async def acquire(harness, ratio):
     """Enable with auto_recal clear and wait for lock; report cal_fail if the search ended in it."""
     await harness.write(DIV, divide_code(ratio))
     await harness.write(CTRL, ENABLE)
+    return await wait_for_lock(harness, ratio)
+
+
+async def wait_for_lock(harness, ratio):
     try:
         return await harness.wait_until(lambda: harness.locked, LOCK_LIMIT_CYCLES, f"lock at N = {ratio}")
     except HarnessError as failure:
@@ -68,6 +79,32 @@ async def acquire(harness, ratio):
         band = await harness.read(BAND)
         raise HarnessError(f"{failure}: STATUS {status:#04x}, cal_fail {bool(status & CAL_FAIL)}, band {band}, "
                            f"vctrl {harness.loop.vctrl:.4f} V") from None
+
+
+async def first_window(harness, parameters, ratio, temperature):
+    """The first search window's count, and its error in counts against the ring held at the preset.
+
+    The error comes from the model's ring cycles over the window, so it keeps the fraction of a count that the
+    logic's whole count drops.
+    """
+    trial = ramp_mode.FIRST_TRIAL
+    await harness.wait_until(lambda: harness.controls.get("band") == trial, LOCK_LIMIT_CYCLES,
+                             f"the first trial band at N = {ratio}", step_cycles=1)
+
+    # Sample the ring across the window
+    loop = harness.loop
+    await harness.wait(ramp_mode.SETTLE_CYCLES + WINDOW_GUARD)
+    start_s, start_cycles = loop.time, loop.ring_cycles
+    await harness.wait(ramp_mode.WINDOW_CYCLES - 2 * WINDOW_GUARD)
+    span_s, cycles = loop.time - start_s, loop.ring_cycles - start_cycles
+    check(harness.controls["band"] == trial, f"band {harness.controls['band']} replaced band {trial} within its window")
+    held = parameters.tuning.frequency(trial, parameters.preset_v, temperature) * span_s
+    scale = ramp_mode.WINDOW_CYCLES / (span_s * parameters.reference_hz * ramp_mode.FB_SLOW_DIVIDE * ratio)
+    error = (cycles - held) * scale
+
+    # Read the count once the window has closed
+    await harness.wait(2 * WINDOW_GUARD)
+    return int(harness.dut.count.value), error
 
 
 async def check_lock(harness, parameters, ratio, temperature):
@@ -159,4 +196,50 @@ async def ramp(dut, direction, ratio):
                       f"{min(samples):.4f} to {max(samples):.4f} V over the ramp, no slip, lock held")
     finally:
         write_record(record["case"], record)
+        harness.stop()
+
+
+@cocotb.test()
+async def ratio_return(dut):
+    low, high = RETURN_RATIOS
+    temperature = corner_temperature()
+    trial = ramp_mode.FIRST_TRIAL
+    parameters = corner_parameters()
+    harness = Harness(dut, pll.Loop(parameters, low, ramp_mode.IDLE_BAND, temperature=temperature))
+    await harness.start()
+    try:
+        # Cold start at the lower ratio
+        await harness.write(DIV, divide_code(low))
+        await harness.write(CTRL, ENABLE)
+        cold_count, cold_error = await first_window(harness, parameters, low, temperature)
+        await wait_for_lock(harness, low)
+        cold = await check_lock(harness, parameters, low, temperature)
+        dut._log.info(f"cold start at N = {low}, {temperature:g} C: band {trial} counted {cold_count} "
+                      f"({cold_error:+.4f} against the preset), locked on band {cold}")
+
+        # Lock at the higher ratio
+        await harness.write(DIV, divide_code(high))
+        await harness.wait_until(lambda: not harness.locked, 16, "the end of lock after a DIV write")
+        await wait_for_lock(harness, high)
+        middle = await check_lock(harness, parameters, high, temperature)
+        dut._log.info(f"N = {high}: locked on band {middle}, vctrl {harness.loop.vctrl:.4f} V")
+        check(middle != trial, f"N = {high} locked on the first trial band, so its window cannot be told apart")
+
+        # Return to the lower ratio from the higher ratio's lock voltage
+        vctrl = harness.loop.vctrl
+        await harness.write(DIV, divide_code(low))
+        count, error = await first_window(harness, parameters, low, temperature)
+        dut._log.info(f"back at N = {low} from vctrl {vctrl:.4f} V: band {trial} counted {count} "
+                      f"({error:+.4f} against the preset)")
+        await wait_for_lock(harness, low)
+        back = await check_lock(harness, parameters, low, temperature)
+        dut._log.info(f"back at N = {low}: locked on band {back}, cold start chose band {cold}")
+
+        # Judge the band and the first window
+        check(back == cold, f"N = {low} locked on band {back} after N = {high}, on band {cold} from a cold start")
+        check(abs(error) < ramp_mode.COUNT_SLACK,
+              f"the first window after the return read {error:+.4f} counts off the preset's count, "
+              f"beyond the {ramp_mode.COUNT_SLACK} that the search prediction allows")
+        check(harness.searches == 3, f"{harness.searches} searches for one enable and two DIV writes")
+    finally:
         harness.stop()

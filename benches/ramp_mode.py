@@ -20,9 +20,11 @@ REFERENCE_HZ = 250e6
 COLD_C, NOMINAL_C, HOT_C = -40.0, 25.0, 125.0
 COLD_START_RATIOS = (12, 18)
 RAMP_RATIOS = (18, 12)
+RETURN_RATIOS = (14, 18)
 DIRECTIONS = {"up": (COLD_C, HOT_C), "down": (HOT_C, COLD_C)}
 
 # Band search as the sequencer runs it
+SETTLE_CYCLES = 32
 WINDOW_CYCLES = 4096
 FB_SLOW_DIVIDE = 16
 TARGET_COUNT = WINDOW_CYCLES // FB_SLOW_DIVIDE
@@ -327,7 +329,7 @@ def vctrl_margin(records):
 
 # Cocotb run
 
-def run_cases(folder, parameters_file, records_folder):
+def run_cases(folder, parameters_file, records_folder, temperature):
     from cocotb_tools.runner import get_runner
 
     for path in (ROOT / "benches", ROOT / "model"):
@@ -340,7 +342,9 @@ def run_cases(folder, parameters_file, records_folder):
         stale.unlink()
     environment = {"ROWVANE_RAMP_PARAMETERS": str(parameters_file), "ROWVANE_RAMP_RECORDS": str(records_folder),
                    "ROWVANE_RAMP_RATIOS": ",".join(str(ratio) for ratio in RAMP_RATIOS),
-                   "ROWVANE_COLD_START_RATIOS": ",".join(str(ratio) for ratio in COLD_START_RATIOS)}
+                   "ROWVANE_COLD_START_RATIOS": ",".join(str(ratio) for ratio in COLD_START_RATIOS),
+                   "ROWVANE_RETURN_RATIOS": ",".join(str(ratio) for ratio in RETURN_RATIOS),
+                   "ROWVANE_RAMP_TEMPERATURE": f"{temperature:g}"}
     runner = get_runner("icarus")
     try:
         with logic.output_to_stderr():
@@ -371,6 +375,7 @@ def measure_blocks(loop, folder):
     bands = BandTables(loop.header, loop.netlist, folder, loop.vdd, loop.tally)
     searches = [(ratio, temperature) for temperature in (COLD_C, HOT_C) for ratio in RAMP_RATIOS]
     searches += [(ratio, NOMINAL_C) for ratio in COLD_START_RATIOS]
+    searches += [(ratio, loop.temperature) for ratio in RETURN_RATIOS if (ratio, loop.temperature) not in searches]
     outcomes = bands.plan(searches)
     for (ratio, temperature), found in sorted(outcomes.items(), key=lambda item: (item[0][1], item[0][0])):
         paths = "; ".join(f"bands {', '.join(map(str, outcome.counted))} to {outcome.chosen}"
@@ -391,7 +396,7 @@ def run(loop):
     # Close the logic around the model
     records_folder = folder / RECORDS_FOLDER
     spice.progress("cocotb cases around the model")
-    results = run_cases(folder, parameters_file, records_folder)
+    results = run_cases(folder, parameters_file, records_folder, loop.temperature)
     for case in results.cases:
         verdict = "passed" if case.passed else "FAILED"
         spice.progress(f"{case.name}: {verdict}, {case.sim_ns / REFERENCE_PERIOD_NS:.0f} cycles, {case.real_s:.1f} s")
