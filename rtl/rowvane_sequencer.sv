@@ -2,7 +2,7 @@
 
 module rowvane_sequencer #(
     parameter int BIAS_CYCLES = 4000,
-    parameter int PRESET_CYCLES = 512,
+    parameter int PRESET_CYCLES = 4096,
     parameter int SETTLE_CYCLES = 32,
     parameter int WINDOW_CYCLES = 4096,
     parameter int LOCK_WINDOWS = 4,
