@@ -215,7 +215,7 @@ async def ratio_return(dut):
         await wait_for_lock(harness, low)
         cold = await check_lock(harness, parameters, low, temperature)
         dut._log.info(f"cold start at N = {low}, {temperature:g} C: band {trial} counted {cold_count} "
-                      f"({cold_error:+.4f} against the preset), locked on band {cold}")
+                      f"({cold_error:+.5f} against the preset), locked on band {cold}")
 
         # Lock at the higher ratio
         await harness.write(DIV, divide_code(high))
@@ -230,7 +230,7 @@ async def ratio_return(dut):
         await harness.write(DIV, divide_code(low))
         count, error = await first_window(harness, parameters, low, temperature)
         dut._log.info(f"back at N = {low} from vctrl {vctrl:.4f} V: band {trial} counted {count} "
-                      f"({error:+.4f} against the preset)")
+                      f"({error:+.5f} against the preset)")
         await wait_for_lock(harness, low)
         back = await check_lock(harness, parameters, low, temperature)
         dut._log.info(f"back at N = {low}: locked on band {back}, cold start chose band {cold}")
