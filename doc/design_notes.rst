@@ -41,6 +41,31 @@ Time step too small at the preset edge
    A transient stopped on a time step too small at the vc_preset edge, because the divider tap between the two
    transmission gates was a bare 0.15 fF node. The tap now carries 0.2 pF.
 
+Preset time
+   The preset charges C1 and C2 through the 25 kOhm tap of the filter's divider, with a time constant of
+   1.28 us at tt and 1.84 us at ss (passives at 1.2). The pass gates lengthen it to 1.44 us at tt, 2.10 us at
+   ss and 0.91 us at ff (slow decay of a transient of the filter cell alone, from 0.13 V either side of
+   mid-supply, run outside the benches). The first search window after a write of DIV opened 2.18 us after
+   vc_preset rose, but the model jumped vctrl to the preset, so no bench saw the difference. The model now
+   relaxes vctrl and C1 through the tap's resistance, and the ramp bench's ratio_return case starts cold at
+   N = 14, locks at N = 18 and writes N = 14 again.
+
+   With 512 preset cycles the case failed at ss and tt (ramp bench, model, ``signoff sim`` on commit
+   6508542). The bands came back (8, 13 and 8 at ss, 7, 11 and 7 at tt), but the first window after the return
+   read 0.102 counts low at ss and 0.029 counts low at tt, against the 0.02 counts that the bench's prediction
+   of the search allows. The locks at N = 18 lay only 12 mV and 8 mV below mid-window. A lock at a window end
+   would have moved band 8's first window at ss by about 1.1 counts in the model and 1.5 with the pass
+   gates, and band 8 (250.7 counts at N = 14 and
+   125 C) gives way to band 9 (263.9 counts) after a loss of about 1.7.
+
+   PRESET_CYCLES is now 4,096 (16.4 us), so the first window opens 7.8 time constants after the preset at ss
+   with the pass gates. With vctrl at a window end, a Kvco of 4.4 GHz/V and N = 12, that window is off by at
+   most 0.0025 counts at ss and less at tt and ff. The case then passed at ss (commit eeebb76), tt and ff
+   (commit 6a0f029), with the first window within 0.0001 counts of the preset's count and bands 8, 13 and 8,
+   7, 11 and 7, and 6, 10 and 6. The ramp bench at ss took 249.6 CPU seconds against 240.1 on commit f2aec8a
+   before the case. The logic bench ran 914,328 reference cycles against 850,328, because every search waits
+   3,584 cycles longer, and took 107.4 CPU seconds against 94.0 (``make logic`` beside a ramp bench both times).
+
 Ring oscillator
 ---------------
 

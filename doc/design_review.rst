@@ -5,7 +5,7 @@ The plan was reviewed before design work by reading and hand calculation, withou
 below names the case that fails, its severity, the fix taken into the design and the test or run that covers it.
 The last column says whether that test or run has been run on the current design. A second reading of the plan
 added the cases S1 and S2, and a reading of the first closed loop (netlists, waveforms and the pending list)
-added L1 to L6.
+added L1 to L6. A reading of the loop with its logic and model at the corners added the M findings.
 
 .. list-table::
    :header-rows: 1
@@ -188,3 +188,19 @@ added L1 to L6.
      - ``make`` runs the lock bench once at tt outside signoff, prints its figures and draws the plot.
      - ``make`` in a fresh clone with an empty HOME.
      - run: about 23 minutes, exit 0
+   * - M3
+     - After a write of DIV or a recalibration the first search window opened 544 reference cycles (2.18 us)
+       after vc_preset rose, about 1.2 time constants of the preset through the filter's 25 kOhm tap at ss
+       (1.84 us with passives at 1.2). A lock voltage 0.13 V from mid-window moves that window by about one
+       count, against 0.02 counts of slack in the ramp bench's prediction of the search. The model jumped vctrl
+       to the preset, so no bench could see it.
+     - low
+     - PRESET_CYCLES is 4,096 (16.4 us), 7.8 time constants at ss with the pass gates, which leaves under
+       0.003 counts in the first window at every corner with vctrl at a window end. The model relaxes vctrl
+       and C1 to the preset through the tap's resistance (design notes, Preset time).
+     - pytest of the relaxation (one time constant, a factor of two in it, a missing or garbled field), and the
+       ramp bench's ratio_return case at each corner: a cold start at N = 14, lock at N = 18 and a return to
+       N = 14 on the cold start's band, with a first window within 0.02 counts of the preset's count.
+     - run: pytest (665 passed); ramp bench with 512 cycles at ss and tt on commit 6508542, failed with the first window
+       0.102 and 0.029 counts low and the bands unchanged; with 4,096 at ss (eeebb76), tt and ff (6a0f029),
+       passed

@@ -227,9 +227,13 @@ against 4.29 MHz in pytest), because C2 settles through R in about 11 ns.
 
 The ramp bench (`make ramp CORNER=ff`) measures the bands that the logic's search visits at −40 and 125 °C and
 the chosen bands at −40, 25 and 125 °C, and runs the SystemVerilog logic in Icarus under cocotb, closed around
-that corner's model through `benches/harness.py`. Its six cases are cold starts to lock at N = 12 and 18, and
+that corner's model through `benches/harness.py`. Its seven cases are cold starts to lock at N = 12 and 18,
 the −40 to 125 °C ramp in 1 ms each way at both ratios, with the band searched at the starting temperature and
-then frozen. A ramp case fails on any cycle slip of the model or loss of lock in the logic.
+then frozen, and a change of ratio and back at the corner's temperature. A ramp case fails on any cycle slip of
+the model or loss of lock in the logic. The ratio case (ratio_return) starts cold at N = 14, locks at N = 18 and
+writes N = 14 again. It fails unless the loop locks again on the band of the cold start and the first search
+window after the return lies within 0.02 counts of the count of a ring held at the preset, which the bench's
+prediction of the search assumes.
 
 Two faults are planted in the circuits. `filter_resistor_doubled` writes the filter's series resistor as 19 kΩ,
 and the model bench's bandwidth_high catches it (9.50, 8.54 and 10.47 MHz at tt, ss and ff in the CI run on
@@ -328,7 +332,7 @@ prdata, which is decoded from the registers.
 ### Operation
 
 When you set enable, the sequencer raises ring_en and dcc_en and waits 4,000 cycles (16 µs) for the bias
-and the ring's bias filter. It then holds vctrl at mid-window for 512 cycles (vc_preset high, cp_en low),
+and the ring's bias filter. It then holds vctrl at mid-window for 4,096 cycles (vc_preset high, cp_en low),
 searches the band with vctrl still held, and closes the loop (vc_preset low, cp_en high). Clearing enable
 returns every output but div_sel and band to its reset level.
 
@@ -356,7 +360,7 @@ cycles count once. Diverts while the loop is not locked, as in acquisition, are 
 | Parameter | Default | Meaning |
 | --- | --- | --- |
 | BIAS_CYCLES | 4000 | bias wait after enable, 16 µs |
-| PRESET_CYCLES | 512 | vctrl preset before a search, 2.05 µs |
+| PRESET_CYCLES | 4096 | vctrl preset before a search, 16.4 µs |
 | SETTLE_CYCLES | 32 | wait after each band change before a window |
 | WINDOW_CYCLES | 4096 | window length, with 1/16 of it as the target count |
 | LOCK_WINDOWS | 4 | good windows in a row before lock |
