@@ -31,8 +31,9 @@ TARGET_COUNT = WINDOW_CYCLES // FB_SLOW_DIVIDE
 REACH_COUNTS = 16
 FIRST_TRIAL = 8
 IDLE_BAND = 0
-# The model holds vctrl at the preset during the search, so a window reads the floor or the ceiling of the
-# ring's count. The slack only covers rounding of the tuning's evaluation.
+# The preset has settled vctrl to well under a thousandth of a count by the first window, so a window reads
+# the floor or the ceiling of the ring's count at the preset. The slack covers that remainder and rounding of
+# the tuning's evaluation, and the ratio_return case checks it.
 COUNT_SLACK = 0.02
 
 # Ring tables: search bands at two points about mid-window, chosen bands across the window
