@@ -419,7 +419,7 @@ the same cycle as a write to STRIKES leaves it at 1.
 | locked | out | 1 | 0 | lock status |
 
 Icarus (`-g2012`), Verilator's lint and Yosys's `read_slang` all accept the sources, and
-`yosys -p "read_slang rtl/*.sv; synth -top rowvane_logic"` maps them to 149 flops and no latch.
+`yosys -p "read_slang rtl/*.sv; synth -top rowvane_logic"` maps them to 150 flops and no latch.
 
 ### Logic bench
 
@@ -431,11 +431,11 @@ any. The cocotb cases (`benches/logic_cases.py`) close the loop around the edge-
 `benches/harness.py`, which advances the model one reference period at each clock edge and drives fb_slow and
 divert_toggle at the model's times. The model runs on nominal values typed in from the plan (Ip 10 µA, R
 9.5 kΩ, C1 50 pF, C2 1.2 pF, a 55 ps reset pulse, a 30 ps divider delay, band b at 2.5 GHz × 1.057^b at
-mid-window and ±15 % across the window, a ±100 mV limiter with a 50 ns memory and 3 fC left by a strike).
+mid-window and ±15 % across the window, a ±100 mV limiter with a 50 ns memory and 3 fC left by a strike, and a 25 kΩ preset tap).
 They are not measurements. `tests/cases/logic_nominal.py` writes them to `tests/cases/logic_nominal.json`.
 
-Every result below comes from one `make logic` run on the model, which passed all 16 cases with no unknown
-output after reset, over 850,328 reference cycles in 149 CPU seconds.
+Every result below comes from one `make logic` run on the model, on commit 31e59ec, which passed all 16 cases
+with no unknown output after reset, over 914,328 reference cycles in 85 CPU seconds.
 
 | Case | What it checks | Result |
 | --- | --- | --- |
