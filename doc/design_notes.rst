@@ -54,9 +54,8 @@ Preset time
    6508542). The bands came back (8, 13 and 8 at ss, 7, 11 and 7 at tt), but the first window after the return
    read 0.102 counts low at ss and 0.029 counts low at tt, against the 0.02 counts that the bench's prediction
    of the search allows. The locks at N = 18 lay only 12 mV and 8 mV below mid-window. A lock at a window end
-   would have moved band 8's first window at ss by about 1.1 counts in the model and 1.5 with the pass
-   gates, and band 8 (250.7 counts at N = 14 and
-   125 C) gives way to band 9 (263.9 counts) after a loss of about 1.7.
+   would have moved band 8's first window at ss by about 1.1 counts in the model and 1.5 with the pass gates,
+   and band 8 (250.7 counts at N = 14 and 125 C) gives way to band 9 (263.9 counts) after a loss of about 1.7.
 
    PRESET_CYCLES is now 4,096 (16.4 us), so the first window opens 7.8 time constants after the preset at ss
    with the pass gates. With vctrl at a window end, a Kvco of 4.4 GHz/V and N = 12, that window is off by at
