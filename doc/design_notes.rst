@@ -550,11 +550,14 @@ Hold at the fast corner
    set to slow, outside signoff). The failing path was the removal check of rst_n at a window counter flop,
    whose 0 ns minimum input delay meets the clock tree's latency, and the hold buffers sized at the slow corner
    were 11 ps each at the fast one. Repair now runs at both corners with a 20 ps hold margin, and the worst hold
-   slack is 65 ps at slow and 19 ps at fast. The same slip is kept as the fault flow_fast_corner_dropped.
+   slack is 64 ps at slow and 20 ps at fast (flow bench in the CI run on commit 2d616b2). The same slip is kept
+   as the fault flow_fast_corner_dropped.
 
-The flow otherwise ran to the end on its first settings. Detailed routing took 4 iterations to reach no
-violation, from 206 after the first, and it holds 228 of the flow's 417 CPU seconds. Global and detailed
-routing each spend about 37 s on pin access.
+The flow otherwise ran to the end on its first settings. In the CI run on 2d616b2 detailed routing took 4
+iterations to reach no violation, from 201 after the first, and held 243 of the flow bench's 445 CPU seconds.
+Global and detailed routing each spend about 37 s on pin access. A core at 30 % utilisation and a placement
+density of 0.45 cut the bench to 364 CPU seconds for a third more core area (flow.py on commit 92a3997's flow,
+outside signoff), which was not taken.
 
 Crossings
 ---------

@@ -17,8 +17,10 @@ clock spine. Every analog block is hand-written SPICE on the PDK's BSIM-CMG mode
 
 ## Results
 
-Every figure below but the margins row and the logic's layout rows, which name their own runs, comes from one
-`signoff run` of the whole configuration, the CI run on commit d49dbc6, and names the bench that made it. "Schematic" means ngspice on the hand-written cells with junction areas and
+Every figure below comes from one `signoff run` of the whole configuration, the CI run on commit d49dbc6, and
+names the bench that made it. The margins row names its own runs. The row of the logic's tests around the model
+and the rows of the logic's layout come from the CI run on commit 2d616b2, which gave every other figure of the
+table again. "Schematic" means ngspice on the hand-written cells with junction areas and
 wire loads. "Model" means the edge-by-edge model with its parameters measured on the schematic at that
 corner by the same bench. The lock figures come from the two-run form of the lock bench described below.
 Rows that are not met yet are listed in `signoff/pending` with their reasons.
@@ -41,7 +43,7 @@ Rows that are not met yet are listed in `signoff/pending` with their reasons.
 | Slips, missing or extra pulses after ±1 mA strikes at 8 phases, N = 12 to 18 | 0 | 0 and 0 | tt, ss, ff | model bench | model |
 | Time for vctrl to return within 1 % after a strike | at most 400 ns | 0 ns (vctrl moves 3.0 mV at most, inside the 1 % band) | tt, ss, ff | model bench | model |
 | Cycle slips through a 1 ms ramp, −40 to 125 °C and back, band frozen, N = 12 and 18 | 0 | 0 and 0 | tt, ss, ff | ramp bench | model and logic |
-| Failed cocotb tests of the logic around the corner's model | 0 of at least 4 | 0 of 6 | tt, ss, ff | ramp bench | model and logic |
+| Failed cocotb tests of the logic around the corner's model | 0 of at least 4 | 0 of 7 | tt, ss, ff | ramp bench | model and logic |
 | Greatest phase error over the last 20 transistor cycles | at most 20 ps | 10.05 ps at tt, 6.65 to 10.05 ps over tt, ss and ff, 10.67 ps at tt with doubled wire loads | tt, ss, ff | lock bench, transistor run | schematic |
 | Phase error at the start of the settling run | at least 500 ps | 590 to 595 ps | tt, ss, ff | lock bench, settling run | schematic front end, behavioural oscillator and divider |
 | Reference cycles on transistors | at least 30 | 30 | tt, ss, ff | lock bench, transistor run | schematic |
@@ -56,12 +58,12 @@ Rows that are not met yet are listed in `signoff/pending` with their reasons.
 | Violations after detailed routing, DRC and antenna | 0 | 0 | slow and fast libraries | flow bench | layout of the logic |
 | Clock period timed | at most 4.0 ns | 4.0 ns | slow and fast libraries | flow bench | layout of the logic |
 | On-chip derate, early and late | at least 5 % | 5 % | slow and fast libraries | flow bench | layout of the logic |
-| Worst setup slack after routing | at least 0 | 1.143 ns slow, 1.162 ns fast | slow and fast libraries | flow bench | layout of the logic |
-| Worst hold slack after routing | at least 0 | 0.065 ns slow, 0.019 ns fast | slow and fast libraries | flow bench | layout of the logic |
+| Worst setup slack after routing | at least 0 | 1.130 ns slow, 1.156 ns fast | slow and fast libraries | flow bench | layout of the logic |
+| Worst hold slack after routing | at least 0 | 0.064 ns slow, 0.020 ns fast | slow and fast libraries | flow bench | layout of the logic |
 
 ![Lock transient at tt](doc/lock_transient.png)
 
-The plot shows both runs of the lock bench at tt in the CI run above, with the model's track over the settling
+The plot shows both runs of the lock bench at tt in the CI run on d49dbc6, with the model's track over the settling
 run, drawn by `benches/plot_lock.py` from that run's folder.
 
 Block figures from the same run:
@@ -76,7 +78,7 @@ Block figures from the same run:
 | Comparator trip levels across Rs | +110 / −114 mV | +108 / −114 mV | +116 / −120 mV | strike | schematic |
 | Longest trip delay | 19.1 ps | 27.0 ps | 14.3 ps | strike | schematic |
 | PFD reset pulse | 56.9 ps | 69.8 ps | 48.1 ps | lock, block bench | schematic |
-| Model's CPU seconds against the settling run's, same 188-cycle step | 0.010 s against 493 s | 0.010 s against 423 s | 0.011 s against 458 s | lock | model, schematic |
+| Model's CPU seconds against the settling run's, same 188-cycle step, CI run on 2d616b2 | 0.004 s against 332 s | 0.004 s against 283 s | 0.006 s against 323 s | lock | model, schematic |
 | Closest approach of vctrl to a window end in the ramps | 102 mV | 113 mV | 127 mV | ramp | model |
 
 ## Getting started
@@ -99,15 +101,15 @@ failed is on the pending list.
 | `make crossings` | each block's shortest bench at four crossings of the corners, outside CI |
 | `make slice` | times a 40 ns slice of the whole transistor deck (`CORNER=ss` for another corner) |
 
-`.ci/run` in a fresh clone with an empty HOME took 46 minutes 43 seconds on 8 cores (2,803 s, the Python
-packages' installation and pytest included) on commit eef7113 and ended in `SIGNOFF OPEN`, because the rows in
-`signoff/pending` stay open. The spec check took 2,280 s and the three faults 428 s. The benches used 13,455
-CPU seconds and the faults 1,228 more. signoff starts the runs in the order of the limit rows, eight at a time,
-so the four lock runs (17 to 20 CPU minutes each under the full load) start after the ring, model, strike,
-ramp, jitter and corrector runs, and their end sets the spec check's length. The last lock run started about
-18 minutes into the spec check. Every figure of that run equals the one given under Results from the run on
-d49dbc6. In code, eef7113 adds the benches' shared figure printing, counts the CPU time of failed ngspice runs
-and cuts the jitter bench's failed operating points short.
+`.ci/run` in a fresh clone with ../shared beside it and an empty HOME took 35 minutes (2,099 s, the Python
+packages' installation and pytest included) on 8 cores on commit 2d616b2, and ended in `SIGNOFF PASS`: every
+row of signoff's own is met, and the items on `signoff/pending` are parts of the specification not built yet.
+The spec check took 1,702 s and the four faults 340 s. The benches used 10,501 CPU seconds and the faults 1,211
+more, 195 CPU minutes in all, with lock 3,416 s, strike 2,144 s, corrector 1,188 s, ramp 887 s, jitter 844 s,
+ring 680 s, flow 445 s, acquisition 400 s, model 389 s and logic 108 s. The same benches took more CPU time in
+the run on f2aec8a (222 minutes with the faults), which ran them under a heavier load. signoff starts the runs
+in the order of the limit rows, eight at a time, so the four lock runs start after the ring, model, strike,
+ramp, jitter and corrector runs, and their end sets the spec check's length.
 
 ## Lock bench
 
@@ -156,12 +158,12 @@ track to `model.txt` in the run folder, which the plot draws over the settling r
 
 | Corner | model_error_pct | model_cpu_s | settle_cpu_s |
 | --- | --- | --- | --- |
-| tt | 2.61 % | 0.010 | 493 |
-| ss | 1.80 % | 0.010 | 423 |
-| ff | 2.79 % | 0.011 | 458 |
+| tt | 2.61 % | 0.004 | 332 |
+| ss | 1.80 % | 0.004 | 283 |
+| ff | 2.79 % | 0.006 | 323 |
 
 The figures come from the model and the settling run (schematic front end, behavioural oscillator and
-divider) of the CI run named under Results. The model recovers from the step slightly sooner than the settling
+divider) of the CI run on 2d616b2, whose error figures equal those of the run on d49dbc6. The model recovers from the step slightly sooner than the settling
 run, and its tail after the overshoot lies a few picoseconds above the run's.
 
 ### Run lengths
@@ -193,26 +195,26 @@ shortened as follows.
 | Transistor run step | 4 ps | unchanged | 55 steps a ring cycle, and the tuning fit runs at the same step |
 
 Before the change the bench took 182,638 steps and 1,442 CPU seconds at tt (`signoff sim`, 1 µs settling
-run of 121,261 steps and 619 s, transistor run of 33,051 steps and 664 s). In the CI run it took 138,709 steps
-and 1,289 CPU seconds at tt (settling run 493 s, transistor run 573 s), 131,758 steps at ss and 140,397 at
-ff. The bound of lock_steps lies 8 % above the most steps of a run.
+run of 121,261 steps and 619 s, transistor run of 33,051 steps and 664 s). In the CI run on d49dbc6 it took
+138,709 steps and 1,289 CPU seconds at tt (settling run 493 s, transistor run 573 s), 131,758 steps at ss and
+140,397 at ff. The bound of lock_steps lies 8 % above the most steps of a run.
 
 Each bench prints its accepted time steps and CPU seconds, and rows of the project's configuration bound the
 steps. The bounds restate the CPU budget of the plan from measured runs. The figures below come from the CI
-run named under Results, with eight runs side by side.
+run on 2d616b2, with eight runs side by side.
 
 | Bench | Runs a corner | Steps bound | Steps measured | CPU measured |
 | --- | --- | --- | --- | --- |
-| ring | one at each temperature end | 25,000 | 21,688 to 21,894 | 127 to 185 s |
-| strike | one for each wire load | 112,000 | 98,500 to 102,800 | 596 to 640 s |
-| acquisition | one | 43,000 | 37,190 to 39,760 | 191 to 199 s |
-| model | one | 46,000 | 31,500 to 42,310 | 164 to 222 s |
-| ramp | one | 63,000 | 33,410 to 37,950 | 381 to 428 s |
-| jitter | one | 98,000 | 85,300 to 87,240 | 421 to 470 s |
-| dcc | one, 44 runs and up to 8 continuations | 330,000 | 266,000 to 315,100 | 561 to 634 s |
-| lock | one, and a second with doubled wire loads at tt | 152,000 | 131,758 to 140,397 | 1,166 to 1,289 s |
-| logic | one, at no corner | none | none | 152 s |
-| flow | one, at no corner | none | none | 417 s (`signoff sim` on commit 92a3997, alone) |
+| ring | one at each temperature end | 25,000 | 21,688 to 21,894 | 100 to 133 s |
+| strike | one for each wire load | 112,000 | 98,504 to 103,255 | 341 to 367 s |
+| acquisition | one | 43,000 | 37,190 to 39,761 | 128 to 140 s |
+| model | one | 46,000 | 31,504 to 42,307 | 113 to 157 s |
+| ramp | one | 63,000 | 41,720 to 46,220 | 285 to 316 s |
+| jitter | one | 98,000 | 85,301 to 87,242 | 253 to 299 s |
+| dcc | one, 44 runs and up to 8 continuations | 330,000 | 266,044 to 315,095 | 376 to 431 s |
+| lock | one, and a second with doubled wire loads at tt | 152,000 | 131,758 to 140,397 | 776 to 904 s |
+| logic | one, at no corner | none | none | 108 s |
+| flow | one, at no corner | none | none | 445 s |
 
 ## Model and ramp benches
 
@@ -484,16 +486,17 @@ use another). Under signoff it is the flow bench (`signoff sim signoff/rowvane.t
 rst_n is timed as a synchronous input, so you must release it on ref_clk. Its recovery check behind the 0.8 ns
 input budget is the worst setup path at both corners.
 
-The figures below come from `signoff sim signoff/rowvane.toml flow` on commit 92a3997.
+The figures below come from the flow bench in the CI run on commit 2d616b2. `make flow` on commit 31e59ec, which
+has the same logic and flow, gave the same figures and drew the plot.
 
 | Figure | slow | fast |
 | --- | --- | --- |
 | Violations after detailed routing (DRC, antenna) | 0, 0 | |
-| Worst setup slack, recovery included | 1.143 ns | 1.162 ns |
-| Worst hold slack, removal included | 0.065 ns | 0.019 ns |
-| Cells, fill and tap cells aside | 1,179 | |
-| Core area, cell area and utilisation | 311.8 µm², 150 µm², 48 % | |
-| CPU time of the flow and both timing runs | 417 s | |
+| Worst setup slack, recovery included | 1.130 ns | 1.156 ns |
+| Worst hold slack, removal included | 0.064 ns | 0.020 ns |
+| Cells, fill and tap cells aside | 1,164 | |
+| Core area, cell area and utilisation | 309.9 µm², 148 µm², 48 % | |
+| CPU time of the flow and both timing runs | 445 s | |
 
 ![Routed logic, metals M1 to M7](doc/logic_layout.png)
 
@@ -501,9 +504,8 @@ KLayout's DRC deck and LVS are not run on the logic. The flow's `make lvs` fails
 
 The fault `flow_fast_corner_dropped` (`tests/faults/flow_fast_corner_dropped.patch`) gives the flow the slow
 corner alone, as the platform's one-corner default would. Repair then never sees the fast library's short hold
-paths, and flow_hold_fast catches it. In a `signoff run --only faults` of a configuration that held the flow
-bench and this fault alone, on commit 92a3997, the worst hold slack at fast fell from 0.019 ns to −0.005 ns,
-and the faulted flow took 372 CPU seconds.
+paths, and flow_hold_fast catches it. In the CI run on 2d616b2 the worst hold slack at fast fell from 0.020 ns
+to −0.005 ns, and the faulted flow took 336 CPU seconds.
 
 ## Layout
 
