@@ -5,7 +5,8 @@ The plan was reviewed before design work by reading and hand calculation, withou
 below names the case that fails, its severity, the fix taken into the design and the test or run that covers it.
 The last column says whether that test or run has been run on the current design. A second reading of the plan
 added the cases S1 and S2, and a reading of the first closed loop (netlists, waveforms and the pending list)
-added L1 to L6. A reading of the loop with its logic and model at the corners added the M findings.
+added L1 to L6. A reading of the loop with its logic and model at the corners found M1 to M6. M3 is mended and
+listed below, and the other five stand in the pending list until they are.
 
 .. list-table::
    :header-rows: 1
