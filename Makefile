@@ -42,7 +42,7 @@ KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 
 flow: $(VENV)/ready
 	rm -rf $(FLOW_RUN)
-	SIGNOFF_DIR=$(FLOW_RUN) python3 flow/flow.py
+	SIGNOFF_DIR=$(FLOW_RUN) python3 benches/flow.py
 	@test -n "$(KLAYOUT_PYTHON)" || { echo "flow: set KLAYOUT_PYTHON to a Python with the klayout module"; exit 1; }
 	$(KLAYOUT_PYTHON) flow/plot_layout.py $(FLOW_RUN)/results/asap7/rowvane_logic/base/6_final.gds doc/logic_layout.png
 

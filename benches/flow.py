@@ -2,12 +2,13 @@
 
 import os
 import re
-import resource
 import subprocess
 import sys
 import time
 from dataclasses import dataclass
 from pathlib import Path
+
+from logic import cpu_seconds
 
 ROOT = Path(__file__).resolve().parent.parent
 FLOW = ROOT / "flow"
@@ -165,9 +166,10 @@ def flow_command(work):
 
 def libraries(work):
     """Each corner's Liberty files, as the platform lists them for the flow."""
+    run = subprocess.run([*flow_command(work), *(f"print-{variable}" for variable in CORNER_LIBRARIES.values())],
+                         capture_output=True, text=True)
     found = {}
     for corner, variable in CORNER_LIBRARIES.items():
-        run = subprocess.run([*flow_command(work), f"print-{variable}"], capture_output=True, text=True)
         value = _only(rf"^{variable}: (.*)$", run.stdout, f"the flow's {variable}") if run.returncode == 0 else ""
         files = value.split()
         if not files or not all(Path(file).is_file() for file in files):
@@ -185,11 +187,12 @@ def run_flow(work):
         tail = "".join(log.read_text(errors="replace").splitlines(keepends=True)[-20:])
         raise FlowError(f"the flow stopped with {run.returncode}:\n{tail}")
     logs = work / "logs" / PLATFORM / DESIGN / "base"
+    texts = {}
     for stage in STAGE_LOGS:
-        text = _read(logs / f"{stage}.log", f"log of stage {stage}")
-        if "Elapsed time:" not in text:
+        texts[stage] = _read(logs / f"{stage}.log", f"log of stage {stage}")
+        if "Elapsed time:" not in texts[stage]:
             raise FlowError(f"stage {stage} did not finish")
-    return logs
+    return texts
 
 
 def time_corner(work, corner, files):
@@ -203,12 +206,6 @@ def time_corner(work, corner, files):
     if run.returncode != 0:
         raise FlowError(f"timing at the {corner} corner stopped with {run.returncode}:\n{text[-2000:]}")
     return read_timing(text)
-
-
-def cpu_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def main():
@@ -225,9 +222,8 @@ def main():
         progress("flow finished, reading its reports")
         reports = work / "reports" / PLATFORM / DESIGN / "base"
         results = work / "results" / PLATFORM / DESIGN / "base"
-        drc, antenna = read_route(_read(logs / "5_2_route.log", "routing log"),
-                                  _read(reports / "5_route_drc.rpt", "routing DRC report"))
-        cells, design_area, utilisation = read_cells(_read(logs / "6_report.log", "final report"))
+        drc, antenna = read_route(logs["5_2_route"], _read(reports / "5_route_drc.rpt", "routing DRC report"))
+        cells, design_area, utilisation = read_cells(logs["6_report"])
         derate = read_derate(_read(results / "6_final.sdc", "final constraints"))
         timing = {}
         for corner, files in corner_files.items():

@@ -465,7 +465,7 @@ counts of quantisation of each other there.
 ## Logic layout
 
 The logic goes through the stock OpenROAD flow scripts (ORFS, in `$FLOW_HOME`) on the asap7 platform. Synthesis
-reads the same SystemVerilog files that the benches simulate, through Yosys's slang front end. `flow/flow.py`
+reads the same SystemVerilog files that the benches simulate, through Yosys's slang front end. `benches/flow.py`
 runs the flow on one thread, then times the routed design with OpenSTA at each corner on its own, from the
 flow's final database, the constraints it wrote and the parasitics that OpenRCX extracted. It prints the
 figures and fails when a flow step fails or a report is missing or cannot be read. `make flow` runs it in
@@ -514,7 +514,7 @@ to −0.005 ns, and the faulted flow took 336 CPU seconds.
 | `cells/` | one block a file, and `rowvane.sp`, which joins them with their wire loads |
 | `rtl/` | the control logic, one SystemVerilog module a file |
 | `flow/` | the logic's OpenROAD flow settings, constraints, timing script and layout plot |
-| `benches/` | the ring, strike, acquisition, corrector, loop and logic benches, the block benches that feed the model, the ring's noise estimate, the crossings bench, the margins report and the behavioural parts of the settling run |
+| `benches/` | the ring, strike, acquisition, corrector, loop, logic and flow benches, the block benches that feed the model, the ring's noise estimate, the crossings bench, the margins report and the behavioural parts of the settling run |
 | `model/` | the edge-by-edge loop model, its analysis, and the loop calculation used to size the filter |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `tests/` | pytest cases for every measurement script, their written inputs in `tests/cases/` and the planted faults in `tests/faults/` |
