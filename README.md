@@ -101,15 +101,16 @@ failed is on the pending list.
 | `make crossings` | each block's shortest bench at four crossings of the corners, outside CI |
 | `make slice` | times a 40 ns slice of the whole transistor deck (`CORNER=ss` for another corner) |
 
-`.ci/run` in a fresh clone with ../shared beside it and an empty HOME took 35 minutes (2,099 s, the Python
-packages' installation and pytest included) on 8 cores on commit 2d616b2, and ended in `SIGNOFF PASS`: every
-row of signoff's own is met, and the items on `signoff/pending` are parts of the specification not built yet.
-The spec check took 1,702 s and the four faults 340 s. The benches used 10,501 CPU seconds and the faults 1,211
-more, 195 CPU minutes in all, with lock 3,416 s, strike 2,144 s, corrector 1,188 s, ramp 887 s, jitter 844 s,
-ring 680 s, flow 445 s, acquisition 400 s, model 389 s and logic 108 s. The same benches took more CPU time in
-the run on f2aec8a (222 minutes with the faults), which ran them under a heavier load. signoff starts the runs
-in the order of the limit rows, eight at a time, so the four lock runs start after the ring, model, strike,
-ramp, jitter and corrector runs, and their end sets the spec check's length.
+`.ci/run` in a fresh clone with ../shared beside it and an empty HOME took 32 minutes (1,935 s, the Python
+packages' installation and pytest included) on 8 cores on commit 068a7e2, and ended in `SIGNOFF PASS`: every
+row of signoff's own is met, and the items on `signoff/pending` are parts of the specification not built yet
+or open review findings. The spec check took 1,522 s and the four faults 367 s. The benches used 8,870 CPU
+seconds and the faults 1,160 more, 167 CPU minutes in all, with lock 3,323 s, strike 1,654 s, corrector 944 s,
+jitter 687 s, ramp 689 s, ring 430 s, flow 422 s, acquisition 355 s, model 280 s and logic 85 s. Every figure
+equalled that of the CI run on 2d616b2, which took 35 minutes and 195 CPU minutes for the same benches, so the
+CPU time moves by a sixth with the load on the machine. signoff starts the runs in the order of the limit rows,
+eight at a time, so the four lock runs start after the ring, model, strike, ramp, jitter and corrector runs,
+and their end sets the spec check's length.
 
 ## Lock bench
 
