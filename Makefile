@@ -92,14 +92,24 @@ AT_ff_hot_low := --corner ff --at temp=125 --at vdd=0.665
 AT_ss_passives_low := --corner ss --at temp=125 --at res_scale=0.8 --at cap_scale=0.8
 AT_ff_passives_high := --corner ff --at temp=-40 --at res_scale=1.2 --at cap_scale=1.2
 
-# Run every bench to the end and fail at the end if any failed
-crossings: $(VENV)/ready
-	@status=0; \
-	python3 benches/crossings.py --folder $(CROSSING_RUNS)/blocks || status=1; \
-	$(foreach crossing,$(CROSSINGS),$(foreach bench,$(CROSSING_BENCHES), \
-	echo "== $(crossing): $(bench)"; \
-	signoff sim $(CONFIG) $(bench) $(AT_$(crossing)) $(AT_BENCH_$(bench)) --out $(CROSSING_RUNS)/$(crossing)/$(bench) || status=1;)) \
-	exit $$status
+# Run every bench to the end, any number at a time (make -j), and fail at the end if any failed
+CROSSING_DONE := $(foreach crossing,$(CROSSINGS),$(CROSSING_RUNS)/$(crossing)/blocks.done \
+	$(foreach bench,$(CROSSING_BENCHES),$(CROSSING_RUNS)/$(crossing)/$(bench).done))
+
+crossings: | $(VENV)/ready
+	@$(MAKE) --no-print-directory -k $(CROSSING_DONE) || true
+	@status=0; for run in $(basename $(CROSSING_DONE)); do \
+		test -f $$run.done || { echo "crossings: $$run failed, see $$run.log"; status=1; }; done; exit $$status
+
+# A failed run leaves no done file, so the next make runs it again
+$(CROSSING_RUNS)/%/blocks.done:
+	@mkdir -p $(@D)
+	python3 benches/crossings.py $* --folder $(@D)/blocks > $(@D)/blocks.log 2>&1 && touch $@
+
+$(CROSSING_RUNS)/%.done:
+	@mkdir -p $(@D)
+	signoff sim $(CONFIG) $(notdir $*) -j 1 $(AT_$(patsubst %/,%,$(dir $*))) $(AT_BENCH_$(notdir $*)) \
+		--out $(CROSSING_RUNS)/$* > $(CROSSING_RUNS)/$*.log 2>&1 && touch $@
 
 clean:
 	rm -rf build

@@ -566,8 +566,9 @@ The locked corners pair slow devices with heat, low supply and high passives, an
 supply and low passives. The crossings below take other ends of the same ranges, so that a block that works only
 when its process, temperature and passives move together is found. You can run every block's shortest bench at
 each crossing with ``make crossings``, outside CI. It runs the crossings bench (``benches/crossings.py``) and
-then the ring, acquisition, strike and model benches under ``signoff sim`` with the crossing's conditions, one
-run at a time, and fails at the end if any bench failed or missed a figure. The strike bench runs with single
+then the ring, acquisition, strike and model benches under ``signoff sim`` with the crossing's conditions. Each
+run is a target of its own, so ``make -j 8 crossings`` runs eight at a time. Every run goes to the end, and the
+target fails at the end if any bench failed or missed a figure, naming its log. The strike bench runs with single
 wire loads only, so its doubled-wire row is judged there at single loads.
 
 .. list-table::
