@@ -14,6 +14,7 @@ FREQUENCIES = (3.0e9, 4.5e9)
 DUTIES = (0.35, 0.65)
 SEEDS = range(1, 11)
 SEED_CELLS = ("dcc", "bias")
+CHECK_DEVICE = "dcc.nin_average"
 REQUIRED_CELLS = ("dcc", "bias", "ringbuf")
 # Against 100 steps a period the nominal spine duty moved by 0.009 % (35 % at 4.5 GHz, tt) and 0.040 %
 # (65 % at 4.5 GHz, ss)
@@ -323,7 +324,7 @@ class Bench:
             "nominal_duty_min_pct": 100 * min(nominal.values()),
             "nominal_duty_max_pct": 100 * max(nominal.values()),
             "seeds": len(SEEDS),
-            "sigma_one_fin_mv": mismatch.SIGMA_ONE_FIN * 1e3,
+            "sigma_one_fin_mv": mismatch.deck_sigma(self.folder, "seed{seed:02d}_*.sp", SEEDS, SEED_CELLS) * 1e3,
             "input_low_max_pct": 100 * max(lows),
             "input_high_min_pct": 100 * min(highs),
         }
@@ -334,7 +335,8 @@ def main():
     try:
         vdd = spice.environment_float("SIGNOFF_VDD")
         bench = Bench(spice.header(), spice.netlist(), spice.workdir(), vdd, tally)
-        figures = bench.run()
+        offset = mismatch.dc_check(bench.header, bench.text, CHECK_DEVICE, vdd, bench.folder, tally)
+        figures = {**bench.run(), **offset}
     except (spice.SimulationError, BenchError, mismatch.MismatchError, wave.WaveformError) as failure:
         spice.progress(f"corrector bench failed: {failure}")
         return 1

@@ -24,6 +24,7 @@ REQUIRED_CELLS = ("ring", "ringbuf", "dcc", "bias")
 END_BANDS = (0, BANDS - 1)
 SEEDS = range(1, 11)
 SEED_CELLS = ("ring", "bias")
+CHECK_DEVICE = "ring.nfixed_p1"
 # Size a seed's run for 0.85 of the nominal frequency, about five sigma below, and its step for 1.05
 SEED_BRACKET = (0.85, 1.05)
 
@@ -240,6 +241,7 @@ def main():
     try:
         vdd = spice.environment_float("SIGNOFF_VDD")
         bench = Bench(spice.header(), spice.netlist(), spice.workdir(), vdd, tally)
+        offset = mismatch.dc_check(bench.header, bench.netlist.read_text(), CHECK_DEVICE, vdd, bench.folder, tally)
         bottom, top, mid = bench.sweep()
         seeds = bench.seeds(mid)
         band0, band15 = worst_band_ends(mid, seeds)
@@ -252,8 +254,9 @@ def main():
             "band0_mid_nominal_ghz": mid[0] / 1e9,
             "band15_mid_nominal_ghz": mid[BANDS - 1] / 1e9,
             "band_seeds": len(seeds),
-            "sigma_one_fin_mv": mismatch.SIGMA_ONE_FIN * 1e3,
+            "sigma_one_fin_mv": mismatch.deck_sigma(bench.folder, "seed{seed:02d}_*.sp", SEEDS, SEED_CELLS) * 1e3,
             "tuning_min_pct": least(tuning_pct(bottom, top)),
+            **offset,
         }
     except (spice.SimulationError, BenchError, mismatch.MismatchError, wave.WaveformError) as failure:
         spice.progress(f"ring bench failed: {failure}")

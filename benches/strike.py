@@ -29,6 +29,7 @@ EDGE_STEP = 10e-12
 EDGE_SETTLE = 100e-12
 REQUIRED_CELLS = ("refbuf", "pfd", "chargepump", "limiter", "bias", "filter")
 MISMATCH_CELLS = ("chargepump", "limiter", "pfd", "bias")
+CHECK_DEVICE = "limiter.npos_pump"
 PRELOAD_NODES = {"pos_pump": 1, "neg_pump": -1}
 PRELOAD_END = 10e-12
 VHOLD_TOLERANCE = 5e-3
@@ -692,7 +693,9 @@ class Bench:
                            f"{margins[1][-1] * 1e3:.1f} mV and {margins[-1][-1] * 1e3:.1f} mV; totals "
                            f"{false_trips} false, {missed_trips} missed")
         return {"false_trips": false_trips, "missed_trips": missed_trips, "seeds": len(SEEDS),
-                "sigma_one_fin_mv": mismatch.SIGMA_ONE_FIN * 1e3, "seed_diverts_max": max(diverts),
+                "sigma_one_fin_mv": mismatch.deck_sigma(self.folder, "seed{seed}/seed{seed}.sp", SEEDS,
+                                                        MISMATCH_CELLS) * 1e3,
+                "seed_diverts_max": max(diverts),
                 "trip_margin_mv": trip_margin({"positive": margins[1], "negative": margins[-1]}) * 1e3,
                 "trip_margin_min_mv": min(margins[1] + margins[-1]) * 1e3}
 
@@ -724,7 +727,9 @@ class Bench:
             spice.progress(f"acquisition seed {seed}: {found} diverts, sense {sense.min() * 1e3:.1f} to "
                            f"{sense.max() * 1e3:.1f} mV")
         return {"acquisition_diverts": total, "acquisition_seeds": len(SEEDS), "acquisition_cycles": len(delays),
-                "sigma_one_fin_mv": mismatch.SIGMA_ONE_FIN * 1e3, "retries": self.retries}
+                "sigma_one_fin_mv": mismatch.deck_sigma(self.folder, "acquisition{seed}/acquisition{seed}.sp", SEEDS,
+                                                        MISMATCH_CELLS) * 1e3,
+                "retries": self.retries}
 
 
 def main(argv):
@@ -733,6 +738,8 @@ def main(argv):
         return 2
     try:
         bench = Bench()
+        offset = mismatch.dc_check(bench.deck.header, bench.netlist_text, CHECK_DEVICE, bench.vdd, bench.folder,
+                                   bench.tally)
         if argv:
             figures = bench.acquisition()
         else:
@@ -740,6 +747,7 @@ def main(argv):
             figures.update(bench.seeds())
             figures["diverts_max"] = max(figures["diverts_max"], figures.pop("seed_diverts_max"))
             figures["retries"] = bench.retries
+        figures.update(offset)
     except (spice.SimulationError, BenchError, mismatch.MismatchError, wave.WaveformError) as failure:
         print(f"strike bench failed: {failure}", file=sys.stderr)
         return 1
