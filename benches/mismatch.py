@@ -296,12 +296,13 @@ def dc_check(header, netlist_text, device, vdd, folder, tally, written=CHECK_OFF
         points[name] = (run.value("drain_current"), run.value("drain_gm"))
         cpu += run.cpu_s
 
-    # Take the offset from the deck that ran
-    cards = {name: next((line for line in (folder / f"offset_{name}.sp").read_text().splitlines()
+    # Take the offsets from the decks that ran
+    cards = {name: next((line.partition("$")[0] for line in (folder / f"offset_{name}.sp").read_text().splitlines()
                          if line.startswith("Ncheck")), "") for name in points}
     if OFFSET.search(cards["nominal"]):
         raise MismatchError(f"the nominal check deck carries an offset: '{cards['nominal']}'")
-    written = written_offset(cards["offset"])
+    if abs(written_offset(cards["offset"]) - written) > 1e-9:
+        raise MismatchError(f"the offset check deck carries '{cards['offset']}', not {written * 1e3:+g} mV")
     expected, measured = offset_ratio(points["nominal"], points["offset"], written)
     spice.progress(f"offset check on {device}: {written * 1e3:+g} mV moved the drain current from "
                    f"{points['nominal'][0] * 1e6:.4f} to {points['offset'][0] * 1e6:.4f} uA, ratio {measured:.5f} "

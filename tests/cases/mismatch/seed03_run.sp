@@ -1,0 +1,8 @@
+* Mismatch read-back deck, seed 3
+.include netlist_seed03.sp
+Xshift a b vdd vss shift
+Xhold b c vdd vss hold
+Vdd vdd 0 0.7
+Vss vss 0 0
+Vin a 0 0.35
+.end
