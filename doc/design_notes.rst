@@ -559,6 +559,131 @@ Global and detailed routing each spend about 37 s on pin access. A core at 30 % 
 density of 0.45 cut the bench to 364 CPU seconds for a third more core area (flow.py on commit 92a3997's flow,
 outside signoff), which was not taken.
 
+Mismatch seeds
+--------------
+
+The ring, strike, acquisition and corrector benches run 10 fixed mismatch seeds. For each seed
+``benches/mismatch.py`` writes delvtrand on every device of the bench's listed cells into a copy of the netlist,
+which the seed's decks include. The offset is a standard normal draw, fixed by the seed and the device's name
+(cell.device), times 15 mV over the square root of the device's fins (nfin times nf times m).
+
+sigma_one_fin_mv is read back from the decks that ran, not taken from the module's constant. After its seed
+runs, the bench reads each seed's decks from disk with every included file in place of its ``.include`` line.
+Each device of a listed cell gives its own sigma at one fin, the written delvtrand over the device's draw times
+the square root of its fins, and the figure is the least of these over every device and seed deck. The bench
+stops with an error when a seed has no deck, when a listed cell is missing, defined twice or without devices,
+when a device carries no delvtrand or a value that is not a number, when a device gives a sigma that is not
+positive, or when the sigmas spread by more than 1e-4 of the least. The offsets are written with seven
+significant digits, so the sigmas of a sound deck agree within about 1e-6.
+
+Before its own runs, each bench checks that the model applies a written offset. It takes one device's card from
+its netlist and runs two operating points at the corner: the device alone with gate and drain at half the
+supply and source and bulk on its own rail, first without delvtrand and then with +15 mV written. A positive
+delvtrand lowers the threshold's magnitude in the kit's BSIM-CMG (the model's vth output moved by 15.0 mV toward
+zero on nmos_lvt and pmos_lvt at tt), so the drain current must grow by exp(15 mV times gm/Id) within 0.5 %, or
+the bench fails. gm/Id is the mean of the two operating points, because ln(Id) is the integral of gm/Id over
+the shift. With ±15 mV on the three check devices at tt, ss and ff, each at -40 and 125 C, the mean came within
+0.06 % of the model, while gm/Id at the nominal point alone was up to 2.0 % out (ngspice on the kit's model
+cards outside signoff). The weak-inversion factor exp(-dV/(n Ut)) was not used, because the devices run in
+moderate inversion at half the supply, with gm/Id of 6 to 21 per volt, and the model gives no n. A model that
+ignored delvtrand gives a ratio of 1 against 1.09 to 1.35 expected. An offset of half the size misses by 4 % or
+more, and one of twice the size or of the other sign by 9 % or more.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Cells offset
+     - Seed decks read back
+     - Device of the offset check
+   * - ring
+     - ring, bias
+     - ``seed01_*.sp`` to ``seed10_*.sp`` (both end bands)
+     - ring.nfixed_p1, pmos_slvt, 47 fins
+   * - strike
+     - chargepump, limiter, pfd, bias
+     - ``seed1/seed1.sp`` to ``seed10/seed10.sp``
+     - limiter.npos_pump, nmos_slvt, 48 fins
+   * - acquisition
+     - chargepump, limiter, pfd, bias
+     - ``acquisition1/acquisition1.sp`` to ``acquisition10/acquisition10.sp``
+     - limiter.npos_pump, nmos_slvt, 48 fins
+   * - dcc
+     - dcc, bias
+     - ``seed01_*.sp`` to ``seed10_*.sp`` (both frequencies and duties)
+     - dcc.nin_average, pmos_lvt, 96 fins
+
+Each bench prints the check as offset_ratio_expected and offset_ratio_measured, which carry no row. The two
+operating points add no time steps, so the steps rows are unchanged.
+
+The runs below were made with ``signoff sim`` at tt, one bench at a time (``-j 1``). The ring runs are on commit
+1f3ca22 and the others on commit 1c23d75, which adds to it only the check that the offset deck that ran carries
++15 mV. Every figure comes from the schematic. sigma_one_fin_mv read 15 mV in every run. The steps of the strike
+bench at wire_scale 2, the acquisition bench and the corrector bench equal those given under Run time of the
+strike and acquisition benches and Corrector bench time, and the other figures lie within the ranges of the
+results table (Rowvane, Results). The two operating points took 0.02 to 0.03 CPU seconds of ngspice in each run,
+which cpu_s includes. The read-back took 0.09 to 0.18 s of Python CPU a run (strike 0.09 s, corrector 0.16 s, ring
+0.18 s), which cpu_s does not count. The benches were not run at ss and ff.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Conditions
+     - Devices read back
+     - offset_ratio_expected
+     - offset_ratio_measured
+     - steps
+     - cpu_s
+   * - ring
+     - tt, -40 C
+     - 1,620 in 20 decks
+     - 1.19140
+     - 1.19119
+     - 21,785
+     - 145.7
+   * - ring
+     - tt, 125 C
+     - 1,620 in 20 decks
+     - 1.10798
+     - 1.10794
+     - 21,695
+     - 106.7
+   * - strike
+     - tt
+     - 1,640 in 10 decks
+     - 1.12486
+     - 1.12471
+     - 100,885
+     - 402.1
+   * - strike
+     - tt, wire_scale 2
+     - 1,640 in 10 decks
+     - 1.12486
+     - 1.12471
+     - 101,190
+     - 442.7
+   * - acquisition
+     - tt
+     - 1,640 in 10 decks
+     - 1.12486
+     - 1.12471
+     - 38,498
+     - 134.0
+   * - dcc
+     - tt
+     - 1,680 in 40 decks
+     - 1.22086
+     - 1.22066
+     - 266,044
+     - 440.5
+
+Read-back sigma a few parts in ten million below its limit
+   A first read-back of the ring and bias netlists written for seeds 1 and 2 (outside a bench) gave
+   14.999993 mV against duty_sigma's 15 mV, because each written offset is rounded to seven digits and the
+   least of 324 sigmas fell on one rounded down. The figure is now rounded to six digits, one fewer than the
+   offsets carry, and reads 15 mV.
+
 Crossings
 ---------
 
