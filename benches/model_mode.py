@@ -7,6 +7,7 @@ from pathlib import Path
 
 import blocks
 import loop
+import seed_gain
 import spice
 import strike
 
@@ -316,6 +317,7 @@ def run(corner):
                                                 ("greatest bandwidth", f"{bw_max / 1e6:.3f} MHz", bw_max_at),
                                                 ("greatest peaking", f"{peaking:.3f} dB", peaking_at)):
         spice.progress(f"{name}: {value} at N = {ratio} and {temperature_c:g} C")
+    seeded = seed_gain.run(corner, bench, rings, chosen, parameters, responses, choose_band, worst)
     slips, _ = worst(recoveries, "slips")
     pulse_errors, _ = worst(recoveries, "pulse_errors")
     settle, settle_at = worst(recoveries, "settle_s")
@@ -342,5 +344,7 @@ def run(corner):
     for temperature_c in temperatures:
         for ratio in RATIOS:
             print(f"band_n{ratio}_{label(temperature_c)} = {chosen[temperature_c][ratio]}")
+    for name, value in seeded.items():
+        print(f"{name} = {value:.6g}")
     print(f"model_cpu_s = {model_cpu:.1f}")
     corner.tally.print_totals()

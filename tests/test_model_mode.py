@@ -7,6 +7,7 @@ import loop
 import loopfilter
 import model_mode
 import pll
+import seed_gain
 import spice
 
 REFERENCE_HZ = 250e6
@@ -311,19 +312,36 @@ def test_rings_refuse_a_garbled_frequency(reading):
         rings(8, 0.35, 25.0)
 
 
+class FakeSeed(FakeRing):
+    """FakeRing with its gain per volt times `gain`, about mid-window."""
+
+    def __init__(self, gain):
+        super().__init__()
+        self.gain = gain
+
+    def ring_point(self, band, vctrl, temperature, lowest_hz):
+        return self.middle(band, temperature) * (1 + self.gain * self.GAIN[temperature] * (vctrl - 0.35))
+
+
+SEED_GAINS = {seed: 1.08 if seed == 4 else 0.93 if seed == 9 else 1 + 0.01 * (seed - 5) for seed in seed_gain.ring.SEEDS}
+
+
 def test_bench_figures_against_the_closed_form(tmp_path, monkeypatch, capsys):
     ring = FakeRing()
     monkeypatch.setattr(model_mode, "measure", lambda corner, temperature: (ring, MEASURED))
+    monkeypatch.setattr(seed_gain, "seeded_rings", lambda corner, bench, tally: {
+        0: FakeRing(), **{seed: FakeSeed(gain) for seed, gain in SEED_GAINS.items()}})
     model_mode.bench(FakeCorner(tmp_path, 25))
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
 
     # Work out each case from the closed form: Kvco is the gain per volt times the band's mid frequency
-    expected = {}
+    expected, kvco_over_n = {}, {}
     for temperature in (-40.0, 25.0, 125.0):
         for ratio in model_mode.RATIOS:
             band = min(range(16), key=lambda b: abs(ring.middle(b, temperature) - ratio * REFERENCE_HZ))
             assert int(printed[f"band_n{ratio}_{model_mode.label(temperature)}"]) == band
             kvco = FakeRing.GAIN[temperature] * ring.middle(band, temperature)
+            kvco_over_n[(ratio, temperature)] = kvco / ratio
             expected[(ratio, temperature)] = loopfilter.bandwidth_and_peaking(9.5e3, 50e-12, 1.2e-12, kvco / ratio,
                                                                               10e-6)
     low = min(expected, key=lambda key: expected[key][0])
@@ -340,6 +358,25 @@ def test_bench_figures_against_the_closed_form(tmp_path, monkeypatch, capsys):
     # The limiter leaves 3 fC, which moves vctrl by 3 fC / C2
     assert float(printed["strike_vctrl_peak_mv"]) == pytest.approx(2.5, rel=0.02)
     assert printed["steps"] == "0"
+
+    # Seeds 4 and 9 have the highest and lowest gain, and every ratio and temperature is run at both
+    assert float(printed["seed_gain_max_pct"]) == pytest.approx(8.0, abs=1e-3)
+    assert float(printed["seed_gain_min_pct"]) == pytest.approx(-7.0, abs=1e-3)
+    assert (printed["seed_gain_max_seed"], printed["seed_gain_min_seed"]) == ("4", "9")
+    assert (printed["gain_seeds"], printed["seed_band_changes"], printed["seed_steps"]) == ("10", "0", "0")
+    seeded = {}
+    for key, kvco in kvco_over_n.items():
+        for name, ratio in (("high", 1.08), ("low", 0.93)):
+            seeded[(key, name)] = loopfilter.bandwidth_and_peaking(9.5e3, 50e-12, 1.2e-12, ratio * kvco, 10e-6)
+    low = min(seeded, key=lambda key: seeded[key][0])
+    high = max(seeded, key=lambda key: seeded[key][0])
+    assert low[1] == "low" and high[1] == "high"
+    assert float(printed["bw_seed_min_mhz"]) == pytest.approx(seeded[low][0] / 1e6, rel=0.02)
+    assert (int(printed["bw_seed_min_ratio"]), float(printed["bw_seed_min_temp_c"])) == low[0]
+    assert float(printed["bw_seed_max_mhz"]) == pytest.approx(seeded[high][0] / 1e6, rel=0.02)
+    assert (int(printed["bw_seed_max_ratio"]), float(printed["bw_seed_max_temp_c"])) == high[0]
+    assert float(printed["peaking_seed_max_db"]) == pytest.approx(max(value[1] for value in seeded.values()),
+                                                                  rel=0.05)
 
 
 def test_bench_fails_on_a_missing_or_garbled_measurement(tmp_path, monkeypatch):
