@@ -66,6 +66,17 @@ def worst_seeds(gains):
     return (values[highest], highest), (values[lowest], lowest)
 
 
+def case_gains(ratios, cases):
+    """Highest and lowest gain ratio for each case, as worst_seeds gives them, over the case's own seeds where it
+    was measured and over every measured case where it was not."""
+    overall = worst_seeds(ratios)
+    found = {}
+    for case in cases:
+        own = {key: value for key, value in ratios.items() if key[1] == case}
+        found[case] = worst_seeds(own) if own else overall
+    return found
+
+
 # Gain from two points
 
 def second_voltage(first, predicted, span=SPAN_V):
@@ -291,12 +302,12 @@ def run(corner, bench, rings, chosen, parameters, responses, search, worst):
                    f"{highest_at[1][1]:g} C; lowest {100 * (lowest - 1):+.2f} % at seed {lowest_at[0]}, "
                    f"N = {lowest_at[1][0]} and {lowest_at[1][1]:g} C")
 
-    # Run the model at both worst gains everywhere
+    # Run the model at the highest and lowest gain of every case
     start = time.process_time()
     results = {}
-    for (ratio, temperature) in responses:
+    for (ratio, temperature), ((case_highest, _), (case_lowest, _)) in case_gains(ratios, responses).items():
         band = chosen[temperature][ratio]
-        for name, gain_ratio in (("highest", highest), ("lowest", lowest)):
+        for name, gain_ratio in (("highest", case_highest), ("lowest", case_lowest)):
             bandwidth, peaking = response_at(parameters[temperature], ratio, band, temperature, gain_ratio)
             results[(ratio, temperature, name)] = {"bandwidth_hz": bandwidth, "peaking_db": peaking}
             spice.progress(f"model N = {ratio} at {temperature:g} C, {name} seed gain: bandwidth "

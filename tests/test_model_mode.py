@@ -313,17 +313,22 @@ def test_rings_refuse_a_garbled_frequency(reading):
 
 
 class FakeSeed(FakeRing):
-    """FakeRing with its gain per volt times `gain`, about mid-window."""
+    """FakeRing with its gain per volt times gains[temperature], about mid-window."""
 
-    def __init__(self, gain):
+    def __init__(self, gains):
         super().__init__()
-        self.gain = gain
+        self.gains = gains
 
     def ring_point(self, band, vctrl, temperature, lowest_hz):
-        return self.middle(band, temperature) * (1 + self.gain * self.GAIN[temperature] * (vctrl - 0.35))
+        gain = self.gains[temperature] * self.GAIN[temperature]
+        return self.middle(band, temperature) * (1 + gain * (vctrl - 0.35))
 
 
-SEED_GAINS = {seed: 1.08 if seed == 4 else 0.93 if seed == 9 else 1 + 0.01 * (seed - 5) for seed in seed_gain.ring.SEEDS}
+# Seed 4 has the highest gain when cold and seed 9 the lowest when hot
+SEED_GAINS = {seed: {-40.0: 1 + 0.01 * (seed - 5), 25.0: 1 + 0.01 * (seed - 5), 125.0: 1 + 0.01 * (seed - 5)}
+              for seed in seed_gain.ring.SEEDS}
+SEED_GAINS[4] = {-40.0: 1.08, 25.0: 1.03, 125.0: 1.03}
+SEED_GAINS[9] = {-40.0: 0.97, 25.0: 0.97, 125.0: 0.93}
 
 
 def test_bench_figures_against_the_closed_form(tmp_path, monkeypatch, capsys):
@@ -359,14 +364,21 @@ def test_bench_figures_against_the_closed_form(tmp_path, monkeypatch, capsys):
     assert float(printed["strike_vctrl_peak_mv"]) == pytest.approx(2.5, rel=0.02)
     assert printed["steps"] == "0"
 
-    # Seeds 4 and 9 have the highest and lowest gain, and every ratio and temperature is run at both
-    assert float(printed["seed_gain_max_pct"]) == pytest.approx(8.0, abs=1e-3)
-    assert float(printed["seed_gain_min_pct"]) == pytest.approx(-7.0, abs=1e-3)
-    assert (printed["seed_gain_max_seed"], printed["seed_gain_min_seed"]) == ("4", "9")
+    # A case that sets an extreme takes its own seeds' gains, and every other case the extremes of those
+    measured = {low, high, max(expected, key=lambda key: expected[key][1])}
+    temperatures = {temperature for _, temperature in measured}
+    highest = max(gains[temperature] for gains in SEED_GAINS.values() for temperature in temperatures)
+    lowest = min(gains[temperature] for gains in SEED_GAINS.values() for temperature in temperatures)
+    assert float(printed["seed_gain_max_pct"]) == pytest.approx(100 * (highest - 1), abs=1e-3)
+    assert float(printed["seed_gain_min_pct"]) == pytest.approx(100 * (lowest - 1), abs=1e-3)
+    assert printed["seed_gain_max_seed"] == ("4" if highest > 1.05 else "10")
+    assert printed["seed_gain_min_seed"] == ("9" if lowest < 0.96 else "1")
     assert (printed["gain_seeds"], printed["seed_band_changes"], printed["seed_steps"]) == ("10", "0", "0")
     seeded = {}
     for key, kvco in kvco_over_n.items():
-        for name, ratio in (("high", 1.08), ("low", 0.93)):
+        own = [gains[key[1]] for gains in SEED_GAINS.values()]
+        for name, ratio in (("high", max(own) if key in measured else highest),
+                            ("low", min(own) if key in measured else lowest)):
             seeded[(key, name)] = loopfilter.bandwidth_and_peaking(9.5e3, 50e-12, 1.2e-12, ratio * kvco, 10e-6)
     low = min(seeded, key=lambda key: seeded[key][0])
     high = max(seeded, key=lambda key: seeded[key][0])

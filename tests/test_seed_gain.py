@@ -74,6 +74,22 @@ def test_worst_seeds_refuse_a_garbled_gain(value):
         seed_gain.worst_seeds({})
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_case_gains_take_a_measured_case_own_seeds_and_the_others_every_seed(order):
+    gains = dict(list(GAINS.items())[::order])
+    found = seed_gain.case_gains(gains, [(18, 125.0), (12, -40.0), (16, 25.0)])
+    assert found[(18, 125.0)] == ((1.04, (2, (18, 125.0))), (0.97, (1, (18, 125.0))))
+    assert found[(12, -40.0)] == ((1.06, (3, (12, -40.0))), (0.95, (4, (12, -40.0))))
+    assert found[(16, 25.0)] == ((1.06, (3, (12, -40.0))), (0.95, (4, (12, -40.0))))
+
+
+def test_case_gains_refuse_a_garbled_or_missing_gain():
+    with pytest.raises(seed_gain.BenchError):
+        seed_gain.case_gains({**GAINS, (5, (18, 125.0)): float("nan")}, [(12, -40.0)])
+    with pytest.raises(seed_gain.BenchError):
+        seed_gain.case_gains({}, [(12, -40.0)])
+
+
 # Gain from two points
 
 @pytest.mark.parametrize("first, predicted, expected", [
