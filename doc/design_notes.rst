@@ -482,6 +482,91 @@ Model bench set its share of CI
    ss, because a Newton start from another operating point leaves the ring's bias nodes up to 40 uV away and moves
    its frequency by up to 1.4e-4. The finer step moved the divider's delays by 0.075 ps and 0.058 ps.
 
+Bandwidth at the worst mismatch seed
+   The band rows took the ring over ten mismatch seeds, but the bandwidth and peaking rows took the nominal ring
+   only. A seed moves the loop's gain in two ways. Its offsets change the ring's gain at a given vctrl, and its
+   frequency shift moves the lock along the tuning curve, or into the next band where band search chooses
+   another one. The model bench now measures both at the ring bench's seeds, with the same offsets on the ring
+   and bias cells, for the ratio and temperature of the nominal loop's least bandwidth, greatest bandwidth and
+   greatest peaking (``benches/seed_gain.py``).
+
+   In each of these cases the nominal ring and every seed run twice on the tuning path. The first run sits at
+   the nominal lock. A seed's frequency there over the nominal one scales the mid-window frequency of every band,
+   because most of the shift comes from the bias copy that all bands share, and band search is replayed on those
+   frequencies. If the search keeps the band, the second run is placed so that the two points straddle the
+   seed's predicted lock at least 20 mV apart. If it takes another band, that band is run nominal at the window
+   ends and the seed is run twice around the lock that those points predict. The seed's gain is the slope
+   between its two points, and its ratio is taken against the nominal ring's slope found the same way. The
+   nominal slope differed from the model's own gain at the lock by up to 1.4 % (3.108 against 3.153 GHz/V at
+   tt, N = 14 at 125 C), because the two points can centre up to 10 mV to one side of the lock, where the gain
+   is not the same. A ratio against the model's gain would have carried that error.
+
+   The model then runs every ratio and temperature with the chosen band's table scaled about the lock by the
+   highest and by the lowest ratio, so that the lock stays where it was. The model takes the pump, limiter and
+   filter at mid-window, so the gain at the lock is all that the seed changes there. A case that sets a nominal
+   extreme takes the highest and lowest ratio of its own seeds, and every other case takes those of all the
+   measured cases. Peaking is taken at both ratios. In this loop it rose at the lowest ratio and fell at the
+   highest, but a third-order loop can peak more at either end.
+
+   The first form applied the highest and lowest ratio of all measured cases to every case, and gave 6.017 MHz
+   at ss (N = 14 at -40 C) against 6 MHz (model bench on commit 73e1d5c). That ratio, +7.43 %, came from seed 6
+   at N = 14 and 125 C, which moved from band 8 to band 9 and locked 46 mV lower, where the curve is steeper.
+   At N = 14 and -40 C the nominal lock sits 15 mV below mid-window, so a fast seed moves it into the band below,
+   and the ten seeds raised the gain there by 3.79 % at most. Each measured case now keeps its own seeds.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - tt
+        - ss
+        - ff
+      * - Cases measured (least bandwidth and peaking, greatest bandwidth)
+        - N = 14 at 125 C, N = 12 at -40 C
+        - N = 14 at 125 C, N = 14 at -40 C
+        - N = 16 at 125 C, N = 12 at -40 C
+      * - Highest gain ratio against the nominal ring
+        - +9.41 % (seed 10, N = 14 at 125 C, band 6 to 7)
+        - +7.43 % (seed 6, N = 14 at 125 C, band 8 to 9)
+        - +11.53 % (seed 8, N = 12 at -40 C, band 3 to 4)
+      * - Lowest gain ratio
+        - -11.49 % (seed 5, N = 12 at -40 C, band 4 to 3)
+        - -12.11 % (seed 5, N = 14 at -40 C, band 9 to 8)
+        - -4.42 % (seed 5, N = 12 at -40 C, band kept)
+      * - Seed runs that moved band
+        - 6 of 20
+        - 4 of 20
+        - 5 of 20
+      * - Bandwidth at the seeds' gains (bandwidth_seed_low and bandwidth_seed_high, 3 to 6 MHz)
+        - 4.150 MHz (N = 12, 125 C) to 5.670 MHz (N = 14, -40 C)
+        - 4.319 MHz (N = 18, 125 C) to 5.805 MHz (N = 14, -40 C)
+        - 4.595 MHz (N = 16, -40 C) to 5.603 MHz (N = 12, -40 C)
+      * - Greatest peaking (peaking_seed, at most 1.5 dB)
+        - 0.732 dB (N = 12, 125 C)
+        - 0.555 dB (N = 18, 125 C)
+        - 0.939 dB (N = 16, -40 C)
+      * - Nominal bandwidth and peaking, for comparison
+        - 4.521 to 5.242 MHz, 0.690 dB
+        - 4.742 to 5.583 MHz, 0.522 dB
+        - 4.758 to 4.989 MHz, 0.915 dB
+      * - Steps and CPU seconds of the seed runs (seed_gain_steps, at most 32,000)
+        - 29,020 and 96.9 s
+        - 25,104 and 88.9 s
+        - 26,285 and 89.0 s
+      * - Run
+        - b53f800
+        - e7adcc3
+        - b53f800
+
+   Every figure comes from ``signoff sim`` of the model bench. Bandwidth and peaking are model figures on gains
+   measured on the schematic. The bench code is the same on e7adcc3 and b53f800, which only set the step bound
+   (40,000 on e7adcc3). The seed runs are counted in their own figure, seed_steps, so model_steps is unchanged,
+   and their CPU time is added to the bench's cpu_s, which came to 258.3, 218.0 and 216.1 s. There were 55, 52
+   and 52 seed runs of about 500 steps each, 1.6 s to 1.8 s of CPU time a run with the machine's other cores
+   busy. Most of the largest ratios came from seeds that moved band, but seed 4 also raised the gain by 7.47 %
+   at tt and 10.78 % at ff on its nominal band. The seeds were not run with doubled wire loads or at the
+   crossings.
+
 Jitter bench
 ------------
 
