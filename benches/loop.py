@@ -328,7 +328,7 @@ def place(keep):
 def output_loads(body):
     """Loads of the IP's outputs, on those that the kept blocks drive."""
     nets = {word for line in body for word in line.split()[1:]}
-    loads = {"clk_spine": "50f", "fb_slow": "0.3f", "divert_toggle": "0.3f"}
+    loads = {"clk_spine": "50f", "fb_slow": "0.3f", "divert_count0": "0.3f", "divert_count1": "0.3f"}
     return [f"C{net} {net} vss {value}" for net, value in loads.items() if net in nets]
 
 

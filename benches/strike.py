@@ -48,7 +48,10 @@ TRAIN_TAIL = 0.5e-9
 CHARGE_TOLERANCE = 1e-16
 FEEDBACK_HIGH = PERIOD / 2 - PHASE_ERROR / 2
 
-SAVED = "v(vctrl) v(xlim.lim) v(vhold) v(xlim.divert) v(divert_toggle) i(vfilter) i(vibcp)"
+GRAY_ORDER = ((0, 0), (0, 1), (1, 1), (1, 0))
+
+SAVED = ("v(vctrl) v(xlim.lim) v(vhold) v(xlim.divert) v(divert_count0) v(divert_count1) i(vfilter) "
+         "i(vibcp)")
 
 
 class BenchError(RuntimeError):
@@ -142,11 +145,32 @@ def count_pulses(t, v, level, start, stop=None):
     return int(np.sum((rises > start) & (rises <= stop)))
 
 
-def count_changes(t, v, level, start):
-    """Crossings of level in either direction after start."""
-    rises = wave.crossings(t, v, level, rising=True)
-    falls = wave.crossings(t, v, level, rising=False)
-    return int(np.sum(rises > start) + np.sum(falls > start))
+def gray_steps(t, bit0, bit1, level, start):
+    """Steps of the two-bit Gray count after start, in time order: +1 forward (00, 01, 11, 10), -1 back."""
+    t, bit0, bit1 = (np.asarray(values, float) for values in (t, bit0, bit1))
+    if t.size < 2 or bit0.shape != t.shape or bit1.shape != t.shape:
+        raise BenchError("the count's bits and time do not match")
+    if not (np.all(np.isfinite(bit0)) and np.all(np.isfinite(bit1))):
+        raise BenchError("the count's bits hold values that are not finite")
+    if not t[0] <= start < t[-1]:
+        raise BenchError(f"start {start:.4g} s is outside the run")
+
+    # Each bit's crossings after start, merged in time order
+    flips = []
+    for bit, values in enumerate((bit0, bit1)):
+        for rising in (True, False):
+            flips += [(moment, bit) for moment in wave.crossings(t, values, level, rising=rising) if moment > start]
+    flips.sort()
+
+    # Walk the count from its level at start
+    bits = [int(np.interp(start, t, values) > level) for values in (bit0, bit1)]
+    steps = []
+    for _, bit in flips:
+        before = GRAY_ORDER.index((bits[1], bits[0]))
+        bits[bit] ^= 1
+        after = GRAY_ORDER.index((bits[1], bits[0]))
+        steps.append(1 if (after - before) % 4 == 1 else -1)
+    return steps
 
 
 def worst_magnitude(values):
@@ -359,12 +383,12 @@ class Deck:
         lines.append("Xfbbuf fb_in fb vdd 0 refbuf")
         lines.append("Xpfd ref fb up dn vdd 0 pfd")
         nets = ["ref", "fb", "up", "dn", "cp_en", "vc_preset", "ib_cp", "ib_lim", "ib_ring", "ib_dcc",
-                "divert_toggle"]
+                "divert_count0", "divert_count1"]
 
         # Pump, limiter and filter
         pump_out = "pump_out" if limiter else "vctrl"
         lines.append(f"Xcp up dn cp_en {pump_out} vhold ib_cp_pump vdd 0 chargepump")
-        lines.append(f"Xlim {pump_out} vctrl vhold divert_toggle ib_lim ib_cp_pump vdd 0 limiter")
+        lines.append(f"Xlim {pump_out} vctrl vhold divert_count0 divert_count1 ib_lim ib_cp_pump vdd 0 limiter")
         lines.append("Vfilter vctrl vctrl_filter 0")
         lines.append("Xfilter vctrl_filter vc_preset vdd 0 filter")
 
@@ -374,11 +398,12 @@ class Deck:
         lines.append(f"Vpreset vdd vc_preset PWL(0 0 {PRESET_END - EDGE:.3e} 0 {PRESET_END:.3e} {vdd})")
         lines.append(f"Vcpen cp_en 0 PWL(0 0 {PUMP_ON - EDGE:.3e} 0 {PUMP_ON:.3e} {vdd})")
 
-        # Load the toggle with the logic's synchroniser input
-        lines.append("Ntog1 tog_b divert_toggle vdd vdd pmos_lvt l=20n nfin=1 "
-                     "asej=1.2e-15 adej=1.2e-15 psej=8.8e-8 pdej=8.8e-8")
-        lines.append("Ntog2 tog_b divert_toggle 0 0 nmos_lvt l=20n nfin=1 "
-                     "asej=1.2e-15 adej=1.2e-15 psej=8.8e-8 pdej=8.8e-8")
+        # Load each count bit with the logic's synchroniser input
+        for bit in (0, 1):
+            lines.append(f"Ncount{bit}_load_p count{bit}_load_b divert_count{bit} vdd vdd pmos_lvt l=20n nfin=1 "
+                         "asej=1.2e-15 adej=1.2e-15 psej=8.8e-8 pdej=8.8e-8")
+            lines.append(f"Ncount{bit}_load_n count{bit}_load_b divert_count{bit} 0 0 nmos_lvt l=20n nfin=1 "
+                         "asej=1.2e-15 adej=1.2e-15 psej=8.8e-8 pdej=8.8e-8")
 
         # Wire loads between blocks
         for net in nets:
@@ -557,7 +582,9 @@ class Bench:
                 currents.append(current - integral(base["time"], base["i(vfilter)"], time - 0.1e-9, stop))
                 count = count_pulses(t, divert, self.level, time - 0.1e-9)
                 diverts.append(count)
-                if count != count_changes(t, table["v(divert_toggle)"], self.level, time - 0.1e-9):
+                steps = gray_steps(t, table["v(divert_count0)"], table["v(divert_count1)"], self.level,
+                                   time - 0.1e-9)
+                if steps != [1] * count:
                     toggle_errors += 1
                 lift = table["v(vhold)"] - np.interp(t, base["time"], base["v(vhold)"])
                 lifts.append(float(np.max(np.abs(lift[t >= time]))))
@@ -574,7 +601,7 @@ class Bench:
                     residuals.append(abs(float(np.interp(release, t, table["v(vhold)"] - table["v(vctrl)"]))))
                 spice.progress(f"{name}: disturbance {kept[key] * 1e3:.2f} mV, ratio "
                                f"{100 * kept[key] / removed[key]:.2f} %, {count} diverts, "
-                               f"charge {charges[-1] * 1e15:.2f} fC")
+                               f"count steps {steps}, charge {charges[-1] * 1e15:.2f} fC")
         if not delays:
             raise BenchError("no strike caused a divert")
 

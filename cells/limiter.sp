@@ -1,5 +1,5 @@
 * Strike limiter
-.subckt limiter pump_out vctrl vhold divert_toggle ib_lim ib_cp vdd vss
+.subckt limiter pump_out vctrl vhold divert_count0 divert_count1 ib_lim ib_cp vdd vss
 
 * Sense the pump current
 Rs pump_out lim {5k*res_scale}
@@ -86,29 +86,46 @@ Ns_pass_p lim divert vctrl vdd pmos_slvt l=20n nfin=24 asej=2.88e-14 adej=2.88e-
 Ns_divert_n lim divert vhold vss nmos_slvt l=20n nfin=24 asej=2.88e-14 adej=2.88e-14 psej=2.112e-6 pdej=2.112e-6 $ S_divert
 Ns_divert_p lim divert_b vhold vdd pmos_slvt l=20n nfin=24 asej=2.88e-14 adej=2.88e-14 psej=2.112e-6 pdej=2.112e-6 $ S_divert
 
-* Clock the toggle slave from the timer
-* This inverter switches at about 0.4 V, above the hold inverter. The slave therefore closes about 0.8 ns
-* before divert falls and opens the master, and the toggle cannot race through both latches.
+* Clock the count's slaves from the timer
+* This inverter switches at about 0.4 V, above the hold inverter. The slaves therefore close about 0.8 ns
+* before divert falls and opens the masters, and the count cannot race through both latches.
 Nslave_p slave_b timer vdd vdd pmos_lvt l=20n nfin=2 asej=2.4e-15 adej=2.4e-15 psej=1.76e-7 pdej=1.76e-7 $ strong pull-up, high threshold
 Nslave_n slave_b timer vss vss nmos_rvt l=40n nfin=1 asej=1.2e-15 adej=1.2e-15 psej=8.8e-8 pdej=8.8e-8 $ weak pull-down, high threshold
 Nslave_inv_p slave slave_b vdd vdd pmos_lvt l=20n nfin=2 asej=2.4e-15 adej=2.4e-15 psej=1.76e-7 pdej=1.76e-7 $ minimum
 Nslave_inv_n slave slave_b vss vss nmos_lvt l=20n nfin=2 asej=2.4e-15 adej=2.4e-15 psej=1.76e-7 pdej=1.76e-7 $ minimum
 
-* Toggle once per divert
-Nmaster_n toggle_b divert_b master vss nmos_lvt l=20n nfin=2 asej=2.4e-15 adej=2.4e-15 psej=1.76e-7 pdej=1.76e-7 $ master, open while divert is low
-Nmaster_p toggle_b divert master vdd pmos_lvt l=20n nfin=2 asej=2.4e-15 adej=2.4e-15 psej=1.76e-7 pdej=1.76e-7 $ as above
-Nmaster_inv_p master_b master vdd vdd pmos_lvt l=20n nfin=2 asej=2.4e-15 adej=2.4e-15 psej=1.76e-7 pdej=1.76e-7 $ minimum
-Nmaster_inv_n master_b master vss vss nmos_lvt l=20n nfin=2 asej=2.4e-15 adej=2.4e-15 psej=1.76e-7 pdej=1.76e-7 $ minimum
-Nmaster_keep_p master master_b vdd vdd pmos_lvt l=80n nfin=1 asej=1.2e-15 adej=1.2e-15 psej=8.8e-8 pdej=8.8e-8 $ weak keeper
-Nmaster_keep_n master master_b vss vss nmos_lvt l=80n nfin=1 asej=1.2e-15 adej=1.2e-15 psej=8.8e-8 pdej=8.8e-8 $ weak keeper
-Nslave_pass_n master_b slave stored vss nmos_lvt l=20n nfin=2 asej=2.4e-15 adej=2.4e-15 psej=1.76e-7 pdej=1.76e-7 $ slave, open during the hold
-Nslave_pass_p master_b slave_b stored vdd pmos_lvt l=20n nfin=2 asej=2.4e-15 adej=2.4e-15 psej=1.76e-7 pdej=1.76e-7 $ as above
-Ntoggle_p divert_toggle stored vdd vdd pmos_lvt l=20n nfin=2 asej=2.4e-15 adej=2.4e-15 psej=1.76e-7 pdej=1.76e-7 $ drives the logic's synchroniser
-Ntoggle_n divert_toggle stored vss vss nmos_lvt l=20n nfin=2 asej=2.4e-15 adej=2.4e-15 psej=1.76e-7 pdej=1.76e-7 $ as above
-Nslave_keep_p stored divert_toggle vdd vdd pmos_lvt l=80n nfin=1 asej=1.2e-15 adej=1.2e-15 psej=8.8e-8 pdej=8.8e-8 $ weak keeper
-Nslave_keep_n stored divert_toggle vss vss nmos_lvt l=80n nfin=1 asej=1.2e-15 adej=1.2e-15 psej=8.8e-8 pdej=8.8e-8 $ weak keeper
-Ntoggle_inv_p toggle_b divert_toggle vdd vdd pmos_lvt l=20n nfin=1 asej=1.2e-15 adej=1.2e-15 psej=8.8e-8 pdej=8.8e-8 $ drives the master input, not a keeper node
-Ntoggle_inv_n toggle_b divert_toggle vss vss nmos_lvt l=20n nfin=1 asej=1.2e-15 adej=1.2e-15 psej=8.8e-8 pdej=8.8e-8 $ as above
+* Count diverts in Gray code
+* Two master-slave stages form a Johnson counter (next count0 = not count1, next count1 = count0), so each
+* divert changes exactly one output bit. The logic can then take a count that moved by two steps between its
+* samples as a change, where a single toggle would have returned to its old level.
+Nmaster0_n count1_b divert_b master0 vss nmos_lvt l=20n nfin=2 asej=2.4e-15 adej=2.4e-15 psej=1.76e-7 pdej=1.76e-7 $ master of count0, open while divert is low
+Nmaster0_p count1_b divert master0 vdd pmos_lvt l=20n nfin=2 asej=2.4e-15 adej=2.4e-15 psej=1.76e-7 pdej=1.76e-7 $ as above
+Nmaster0_inv_p master0_b master0 vdd vdd pmos_lvt l=20n nfin=2 asej=2.4e-15 adej=2.4e-15 psej=1.76e-7 pdej=1.76e-7 $ minimum
+Nmaster0_inv_n master0_b master0 vss vss nmos_lvt l=20n nfin=2 asej=2.4e-15 adej=2.4e-15 psej=1.76e-7 pdej=1.76e-7 $ minimum
+Nmaster0_keep_p master0 master0_b vdd vdd pmos_lvt l=80n nfin=1 asej=1.2e-15 adej=1.2e-15 psej=8.8e-8 pdej=8.8e-8 $ weak keeper
+Nmaster0_keep_n master0 master0_b vss vss nmos_lvt l=80n nfin=1 asej=1.2e-15 adej=1.2e-15 psej=8.8e-8 pdej=8.8e-8 $ weak keeper
+Nslave0_pass_n master0_b slave stored0 vss nmos_lvt l=20n nfin=2 asej=2.4e-15 adej=2.4e-15 psej=1.76e-7 pdej=1.76e-7 $ slave of count0, open during the hold
+Nslave0_pass_p master0_b slave_b stored0 vdd pmos_lvt l=20n nfin=2 asej=2.4e-15 adej=2.4e-15 psej=1.76e-7 pdej=1.76e-7 $ as above
+Ncount0_p divert_count0 stored0 vdd vdd pmos_lvt l=20n nfin=2 asej=2.4e-15 adej=2.4e-15 psej=1.76e-7 pdej=1.76e-7 $ drives the logic's synchroniser
+Ncount0_n divert_count0 stored0 vss vss nmos_lvt l=20n nfin=2 asej=2.4e-15 adej=2.4e-15 psej=1.76e-7 pdej=1.76e-7 $ as above
+Nslave0_keep_p stored0 divert_count0 vdd vdd pmos_lvt l=80n nfin=1 asej=1.2e-15 adej=1.2e-15 psej=8.8e-8 pdej=8.8e-8 $ weak keeper
+Nslave0_keep_n stored0 divert_count0 vss vss nmos_lvt l=80n nfin=1 asej=1.2e-15 adej=1.2e-15 psej=8.8e-8 pdej=8.8e-8 $ weak keeper
+Ncount0_copy_p count0_copy stored0 vdd vdd pmos_lvt l=20n nfin=1 asej=1.2e-15 adej=1.2e-15 psej=8.8e-8 pdej=8.8e-8 $ own copy of count0 for the next master, keeps its opening off the output
+Ncount0_copy_n count0_copy stored0 vss vss nmos_lvt l=20n nfin=1 asej=1.2e-15 adej=1.2e-15 psej=8.8e-8 pdej=8.8e-8 $ as above
+Nmaster1_n count0_copy divert_b master1 vss nmos_lvt l=20n nfin=2 asej=2.4e-15 adej=2.4e-15 psej=1.76e-7 pdej=1.76e-7 $ master of count1, as count0
+Nmaster1_p count0_copy divert master1 vdd pmos_lvt l=20n nfin=2 asej=2.4e-15 adej=2.4e-15 psej=1.76e-7 pdej=1.76e-7 $ as above
+Nmaster1_inv_p master1_b master1 vdd vdd pmos_lvt l=20n nfin=2 asej=2.4e-15 adej=2.4e-15 psej=1.76e-7 pdej=1.76e-7 $ minimum
+Nmaster1_inv_n master1_b master1 vss vss nmos_lvt l=20n nfin=2 asej=2.4e-15 adej=2.4e-15 psej=1.76e-7 pdej=1.76e-7 $ minimum
+Nmaster1_keep_p master1 master1_b vdd vdd pmos_lvt l=80n nfin=1 asej=1.2e-15 adej=1.2e-15 psej=8.8e-8 pdej=8.8e-8 $ weak keeper
+Nmaster1_keep_n master1 master1_b vss vss nmos_lvt l=80n nfin=1 asej=1.2e-15 adej=1.2e-15 psej=8.8e-8 pdej=8.8e-8 $ weak keeper
+Nslave1_pass_n master1_b slave stored1 vss nmos_lvt l=20n nfin=2 asej=2.4e-15 adej=2.4e-15 psej=1.76e-7 pdej=1.76e-7 $ slave of count1, as count0
+Nslave1_pass_p master1_b slave_b stored1 vdd pmos_lvt l=20n nfin=2 asej=2.4e-15 adej=2.4e-15 psej=1.76e-7 pdej=1.76e-7 $ as above
+Ncount1_p divert_count1 stored1 vdd vdd pmos_lvt l=20n nfin=2 asej=2.4e-15 adej=2.4e-15 psej=1.76e-7 pdej=1.76e-7 $ drives the logic's synchroniser
+Ncount1_n divert_count1 stored1 vss vss nmos_lvt l=20n nfin=2 asej=2.4e-15 adej=2.4e-15 psej=1.76e-7 pdej=1.76e-7 $ as above
+Nslave1_keep_p stored1 divert_count1 vdd vdd pmos_lvt l=80n nfin=1 asej=1.2e-15 adej=1.2e-15 psej=8.8e-8 pdej=8.8e-8 $ weak keeper
+Nslave1_keep_n stored1 divert_count1 vss vss nmos_lvt l=80n nfin=1 asej=1.2e-15 adej=1.2e-15 psej=8.8e-8 pdej=8.8e-8 $ weak keeper
+Ncount1_inv_p count1_b divert_count1 vdd vdd pmos_lvt l=20n nfin=1 asej=1.2e-15 adej=1.2e-15 psej=8.8e-8 pdej=8.8e-8 $ drives the count0 master input, not a keeper node
+Ncount1_inv_n count1_b divert_count1 vss vss nmos_lvt l=20n nfin=1 asej=1.2e-15 adej=1.2e-15 psej=8.8e-8 pdej=8.8e-8 $ as above
 
 * Hold vhold at vctrl
 * Two 5-transistor amplifiers in parallel cover the window, the NMOS pair the top and the PMOS pair the
@@ -159,10 +176,14 @@ Cw_divert_stack1 divert_stack1 vss {0.15f*wire_scale}
 Cw_divert_stack2 divert_stack2 vss {0.15f*wire_scale}
 Cw_slave slave vss {0.15f*wire_scale}
 Cw_slave_b slave_b vss {0.15f*wire_scale}
-Cw_master master vss {0.15f*wire_scale}
-Cw_master_b master_b vss {0.15f*wire_scale}
-Cw_stored stored vss {0.15f*wire_scale}
-Cw_toggle_b toggle_b vss {0.15f*wire_scale}
+Cw_master0 master0 vss {0.15f*wire_scale}
+Cw_master0_b master0_b vss {0.15f*wire_scale}
+Cw_stored0 stored0 vss {0.15f*wire_scale}
+Cw_count0_copy count0_copy vss {0.15f*wire_scale}
+Cw_master1 master1 vss {0.15f*wire_scale}
+Cw_master1_b master1_b vss {0.15f*wire_scale}
+Cw_stored1 stored1 vss {0.15f*wire_scale}
+Cw_count1_b count1_b vss {0.15f*wire_scale}
 Cw_buffer_n_diode buffer_n_diode vss {0.15f*wire_scale}
 Cw_buffer_n_tail buffer_n_tail vss {0.15f*wire_scale}
 Cw_buffer_n_boost buffer_n_boost vss {0.15f*wire_scale}

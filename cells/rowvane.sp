@@ -1,5 +1,5 @@
 * Rowvane clock generator
-.subckt rowvane ref_in clk_spine fb_slow divert_toggle band0 band1 band2 band3 div_sel0 div_sel1
+.subckt rowvane ref_in clk_spine fb_slow divert_count0 divert_count1 band0 band1 band2 band3 div_sel0 div_sel1
 + vc_preset cp_en ring_en dcc_en vdd vss
 
 * Compare phases
@@ -8,7 +8,7 @@ Xpfd ref fb up dn vdd vss pfd
 
 * Pump through the strike limiter into the filter
 Xpump up dn cp_en pump_out vhold ib_cp vdd vss chargepump
-Xlimiter pump_out vctrl vhold divert_toggle ib_lim ib_cp vdd vss limiter
+Xlimiter pump_out vctrl vhold divert_count0 divert_count1 ib_lim ib_cp vdd vss limiter
 Xfilter vctrl vc_preset vdd vss filter
 
 * Oscillate and divide
@@ -38,7 +38,8 @@ Cw_ck_div ck_div vss {0.5f*wire_scale}
 Cw_ck_dcc ck_dcc vss {0.5f*wire_scale}
 Cw_clk_spine clk_spine vss {0.5f*wire_scale}
 Cw_fb_slow fb_slow vss {0.5f*wire_scale}
-Cw_divert_toggle divert_toggle vss {0.5f*wire_scale}
+Cw_divert_count0 divert_count0 vss {0.5f*wire_scale}
+Cw_divert_count1 divert_count1 vss {0.5f*wire_scale}
 Cw_ib_cp ib_cp vss {0.5f*wire_scale}
 Cw_ib_lim ib_lim vss {0.5f*wire_scale}
 Cw_ib_ring ib_ring vss {0.5f*wire_scale}

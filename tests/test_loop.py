@@ -124,7 +124,7 @@ def test_top_body_keeps_the_named_blocks():
 
 
 def test_held_levels_keeps_latches_of_rails_only_blocks():
-    body = ["Xpfd ref fb up dn vdd vss pfd", "Xlimiter pump_out vctrl vhold divert_toggle ib_lim vdd vss limiter"]
+    body = ["Xpfd ref fb up dn vdd vss pfd", "Xlimiter pump_out vctrl vhold divert_count0 divert_count1 ib_lim vdd vss limiter"]
     table = {"time": np.array([0.0, 1.0]),
              "xpfd.up_b": np.array([0.0, 0.69]),
              "xpfd.mid": np.array([0.0, 0.35]),

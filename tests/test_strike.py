@@ -123,10 +123,51 @@ def test_count_pulses_rejects_a_high_start():
         strike.count_pulses(t, v, 0.35, 3e-9)
 
 
-def test_count_changes_counts_both_edges():
-    t, v = pulse_train([2e-9, 6e-9], 1e-9)
-    assert strike.count_changes(t, v, 0.35, 1e-9) == 4
-    assert strike.count_changes(t, v, 0.35, 4e-9) == 2
+def gray_count(changes, stop=20e-9, high=0.7, start=(0, 0)):
+    """Two bit waveforms from (time, bit) flips, starting at (bit1, bit0) = start."""
+    t = np.linspace(0, stop, 20001)
+    bits = [np.full_like(t, start[1] * high), np.full_like(t, start[0] * high)]
+    for moment, bit in changes:
+        after = t >= moment
+        bits[bit][after] = high - bits[bit][after]
+    return t, bits[0], bits[1]
+
+
+def test_gray_steps_counts_forward_steps():
+    t, bit0, bit1 = gray_count([(2e-9, 0), (5e-9, 1), (9e-9, 0), (13e-9, 1)])
+    assert strike.gray_steps(t, bit0, bit1, 0.35, 1e-9) == [1, 1, 1, 1]
+    assert strike.gray_steps(t, bit0, bit1, 0.35, 6e-9) == [1, 1]
+    assert strike.gray_steps(t, bit0, bit1, 0.35, 14e-9) == []
+
+
+def test_gray_steps_starts_from_the_level_at_start():
+    # From 11 a flip of bit 0 steps forward to 10, a flip of bit 1 back to 01
+    t, bit0, bit1 = gray_count([(3e-9, 0)], start=(1, 1))
+    assert strike.gray_steps(t, bit0, bit1, 0.35, 1e-9) == [1]
+    t, bit0, bit1 = gray_count([(3e-9, 1)], start=(1, 1))
+    assert strike.gray_steps(t, bit0, bit1, 0.35, 1e-9) == [-1]
+
+
+def test_gray_steps_finds_a_step_back_and_a_swapped_bit():
+    # A flip that returns, as the single toggle did for two close diverts, is a step forward and one back
+    t, bit0, bit1 = gray_count([(2e-9, 0), (5e-9, 0)])
+    assert strike.gray_steps(t, bit0, bit1, 0.35, 1e-9) == [1, -1]
+    # From 00 a flip of bit 1 first runs the count backwards
+    t, bit0, bit1 = gray_count([(2e-9, 1), (5e-9, 0)])
+    assert strike.gray_steps(t, bit0, bit1, 0.35, 1e-9) == [-1, -1]
+    assert strike.gray_steps(t, bit1, bit0, 0.35, 1e-9) == [1, 1]
+
+
+def test_gray_steps_rejects_garbled_input():
+    t, bit0, bit1 = gray_count([(2e-9, 0)])
+    with pytest.raises(strike.BenchError):
+        strike.gray_steps(t, bit0[:-1], bit1, 0.35, 1e-9)
+    with pytest.raises(strike.BenchError):
+        strike.gray_steps(t, bit0, np.where(t > 3e-9, np.nan, bit1), 0.35, 1e-9)
+    with pytest.raises(strike.BenchError):
+        strike.gray_steps(t, bit0, bit1, 0.35, 25e-9)
+    with pytest.raises(strike.BenchError):
+        strike.gray_steps([], [], [], 0.35, 0.0)
 
 
 def test_ratio_takes_the_worst_case_in_either_order():
@@ -207,7 +248,7 @@ Rzero vctrl zero {9.5k*res_scale}
 C1 zero vss {50p*cap_scale}
 C2 vctrl vss {1.2p*cap_scale}
 .ends filter
-.subckt limiter pump_out vctrl vhold divert_toggle ib_lim vdd vss
+.subckt limiter pump_out vctrl vhold divert_count0 divert_count1 ib_lim vdd vss
 Rs pump_out lim {5k*res_scale}
 Rpos_pump pos_pump level_low {500k*res_scale}
 Rbig a b {1meg*res_scale}

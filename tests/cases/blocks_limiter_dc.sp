@@ -1,5 +1,5 @@
 * Limiter with DC-coupled comparator inputs, for the memory reading
-.subckt limiter pump_out vctrl vhold divert_toggle ib_lim ib_replica
+.subckt limiter pump_out vctrl vhold divert_count0 divert_count1 ib_lim ib_replica
 + vdd vss
 Rs pump_out lim {5k*res_scale}
 Cw_pos_pump pos_pump vss {0.15f*wire_scale}

@@ -1,5 +1,5 @@
 * Limiter whose two coupled inputs have different memories
-.subckt limiter pump_out vctrl vhold divert_toggle ib_lim vdd vss
+.subckt limiter pump_out vctrl vhold divert_count0 divert_count1 ib_lim vdd vss
 Rs pump_out lim {5k*res_scale}
 Cpos_pump pump_out pos_pump {100f*cap_scale}
 Rpos_pump pos_pump level_low {500k*res_scale}
