@@ -26,11 +26,11 @@ class Harness:
     """Runs the reference clock and, with a loop, the model one reference period at a time.
 
     At 1 ps after each rising edge the logic's registered outputs are copied to the loop's controls, the
-    loop is advanced to 1 ps after the next rising edge, and the fb_slow and divert_toggle changes it made
+    loop is advanced to 1 ps after the next rising edge, and the fb_slow and divert_count changes it made
     on the way are driven at their own times.
 
     With a stride above one, the outputs are copied and the loop advanced every `stride` periods instead. The
-    fb_slow and divert_toggle changes are still driven at their own times, so this only suits stretches in
+    fb_slow and divert_count changes are still driven at their own times, so this only suits stretches in
     which the logic's outputs to the loop hold still, such as a locked loop with its band frozen.
     """
 
@@ -57,7 +57,7 @@ class Harness:
         self.slip_times = []
         self._slips = 0
         self._fb_index = 0
-        self._toggle_index = 0
+        self._count_index = 0
         self._pending = []
         self._running = None
         self._clock = None
@@ -68,7 +68,7 @@ class Harness:
         """Drive every input idle, hold reset, start the clock on a rising edge and the model with it."""
         dut = self.dut
         dut.rst_n.value = 0
-        for name in ("psel", "penable", "pwrite", "paddr", "pwdata", "fb_slow", "divert_toggle"):
+        for name in ("psel", "penable", "pwrite", "paddr", "pwdata", "fb_slow", "divert_count"):
             getattr(dut, name).value = 0
         now = get_sim_time("ps")
         self.origin_ps = now + self.period_ps
@@ -137,15 +137,15 @@ class Harness:
         loop.ring_en = bool(controls["ring_en"])
 
     def _collect(self):
-        """Queue the loop's new fb_slow and divert_toggle changes in time order."""
+        """Queue the loop's new fb_slow and divert_count changes in time order."""
         loop = self.loop
         changes = []
         for time_s, level in loop.fb_slow_changes[self._fb_index:]:
             changes.append((time_s, "fb_slow", level))
         self._fb_index = len(loop.fb_slow_changes)
-        for time_s, level in loop.toggle_changes[self._toggle_index:]:
-            changes.append((time_s, "divert_toggle", level))
-        self._toggle_index = len(loop.toggle_changes)
+        for time_s, value in loop.divert_count_changes[self._count_index:]:
+            changes.append((time_s, "divert_count", value))
+        self._count_index = len(loop.divert_count_changes)
 
         # The loop restarts its slip count each time it closes
         if loop.slips > self._slips:

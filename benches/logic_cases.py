@@ -33,6 +33,8 @@ STRIKE_PEAK_A = 1e-3
 STRIKE_GAP_CYCLES = 3
 STRIKE_SPREAD_CYCLES = 12
 STRIKE_LEAD_CYCLES = 20
+CLOSE_PHASES = 16
+CLOSE_GAP_S = 3e-9
 
 RESET_REGISTERS = {CTRL: 0, DIV: 0, BAND: 0, STATUS: 0, COUNT: 0, STRIKES: 0, 6: 0, 7: 0}
 RESET_OUTPUTS = {"band": 0, "div_sel": 0, "vc_preset": 1, "cp_en": 0, "ring_en": 0, "dcc_en": 0, "locked": 0}
@@ -382,11 +384,11 @@ async def strikes(dut):
         await acquire(harness, 16)
 
         # Count 100 strikes three or more cycles apart
-        toggles = len(harness.loop.toggle_changes)
+        steps = len(harness.loop.divert_count_changes)
         await strike_train(harness, 100, random)
-        flips = len(harness.loop.toggle_changes) - toggles
+        steps = len(harness.loop.divert_count_changes) - steps
         counted = await harness.read(STRIKES)
-        check(flips == 100, f"the limiter flipped divert_toggle {flips} times for 100 strikes")
+        check(steps == 100, f"the limiter stepped divert_count {steps} times for 100 strikes")
         check(counted == 100, f"STRIKES reads {counted} after 100 strikes")
 
         # Saturate at 255
@@ -411,6 +413,45 @@ async def strikes(dut):
 
 
 @cocotb.test()
+async def close_diverts(dut):
+    parameters = nominal_parameters()
+    harness = new_harness(dut, parameters)
+    await harness.start()
+    try:
+        await acquire(harness, 16)
+        await harness.write(STRIKES, 0)
+        period_s = 1 / parameters.reference_hz
+
+        # Two strikes 3 ns apart at each of 16 phases of the reference clock
+        counts, unsampled = [], 0
+        for phase in range(CLOSE_PHASES):
+            edge = round(harness.loop.time / period_s) + STRIKE_LEAD_CYCLES
+            first_s = (edge + phase / CLOSE_PHASES) * period_s
+            before = await harness.read(STRIKES)
+            steps = len(harness.loop.divert_count_changes)
+            polarity = 1 if phase % 2 else -1
+            harness.loop.strike(first_s, polarity * STRIKE_PEAK_A)
+            harness.loop.strike(first_s + CLOSE_GAP_S, -polarity * STRIKE_PEAK_A)
+            await harness.wait(3 * STRIKE_LEAD_CYCLES)
+            changes = harness.loop.divert_count_changes[steps:]
+            check(len(changes) == 2, f"phase {phase}: {len(changes)} diverts from two strikes 3 ns apart, not 2")
+
+            # A single toggle would have flipped back before a rising edge sampled it
+            moments = [harness._sim_ps(time_s, "divert_count", value)[0] - harness.origin_ps
+                       for time_s, value in changes]
+            if moments[0] // harness.period_ps == moments[1] // harness.period_ps:
+                unsampled += 1
+            counts.append(await harness.read(STRIKES) - before)
+        check(counts == [1] * CLOSE_PHASES, f"two diverts 3 ns apart counted {counts} at the 16 phases")
+        check(unsampled > 0, "no pair fell between two samples, so the case does not test the count")
+        check(not harness.locked_falls, "lock fell during the strikes")
+        report(dut, f"two diverts 3 ns apart counted once at all {CLOSE_PHASES} phases, {unsampled} of them with no "
+                    f"rising edge between the diverts")
+    finally:
+        harness.stop()
+
+
+@cocotb.test()
 async def divert_in_acquisition(dut):
     parameters = nominal_parameters()
     harness = new_harness(dut, parameters)
@@ -421,11 +462,11 @@ async def divert_in_acquisition(dut):
         await harness.wait_until(lambda: harness.closings, SEARCH_LIMIT_CYCLES, "the end of the search")
 
         # Strike while the loop acquires
-        toggles = len(harness.loop.toggle_changes)
+        steps = len(harness.loop.divert_count_changes)
         period_s = 1 / parameters.reference_hz
         harness.loop.strike(harness.loop.time + STRIKE_LEAD_CYCLES * period_s, STRIKE_PEAK_A)
         await harness.wait(2 * STRIKE_LEAD_CYCLES)
-        check(len(harness.loop.toggle_changes) > toggles, "the strike did not flip divert_toggle")
+        check(len(harness.loop.divert_count_changes) > steps, "the strike did not step divert_count")
         check(not harness.locked, "the loop locked before the strike")
         await harness.wait_until(lambda: harness.locked, LOCK_LIMIT_CYCLES, "lock after the strike")
         counted = await harness.read(STRIKES)

@@ -15,7 +15,7 @@ module logic_reset #(
     logic [7:0] pwdata;
     logic [7:0] prdata;
     logic       fb_slow;
-    logic       divert_toggle;
+    logic [1:0] divert_count;
     logic [3:0] band;
     logic [1:0] div_sel;
     logic       vc_preset;
@@ -82,13 +82,13 @@ module logic_reset #(
             paddr = 3'bx;
             pwdata = 8'bx;
             fb_slow = 1'bx;
-            divert_toggle = 1'bx;
+            divert_count = 2'bx;
         end else begin
             pwrite = 1'b0;
             paddr = 3'd0;
             pwdata = 8'd0;
             fb_slow = 1'b0;
-            divert_toggle = 1'b0;
+            divert_count = 2'b0;
         end
 
         #1 check("at reset");

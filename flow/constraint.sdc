@@ -23,9 +23,9 @@ set_output_delay -max $io_budget -clock ref_clk [all_outputs]
 set_output_delay -min 0 -clock ref_clk [all_outputs]
 
 # Asynchronous inputs into the synchronisers' first stages
-# fb_slow and divert_toggle have no phase to ref_clk. Their wires to the first flops are bounded instead of
+# fb_slow and divert_count have no phase to ref_clk. Their wires to the first flops are bounded instead of
 # cut, and hold is not checked on them.
-set asynchronous_inputs [get_ports {fb_slow divert_toggle}]
+set asynchronous_inputs [get_ports {fb_slow divert_count[*]}]
 set_input_delay 0 -clock ref_clk $asynchronous_inputs
 set_max_delay -ignore_clock_latency $async_budget -from $asynchronous_inputs
 set_false_path -hold -from $asynchronous_inputs

@@ -14,6 +14,7 @@ BANDS = 16
 STRIKE_RISE_S = 5e-12
 STRIKE_FALL_S = 200e-12
 FB_SLOW_DIVIDE = 16
+DIVERT_GRAY = (0b00, 0b01, 0b11, 0b10)
 
 # The ring and pump are modelled a quarter of the table's span beyond its end voltages. The pump runs out of
 # headroom there, so its current stops, and the ring holds the frequency it has at that voltage.
@@ -460,7 +461,7 @@ class Loop:
         self.fb_edges = []
         self.reference_edges = []
         self.fb_slow_changes = []
-        self.toggle_changes = []
+        self.divert_count_changes = []
         self.samples = []
         self.diverts = 0
         self.slips = 0
@@ -508,7 +509,7 @@ class Loop:
         self._release = math.inf
         self._diverting = False
         self._divert_end = math.inf
-        self._toggle = 0
+        self._divert_count = 0
         self._strikes = []
         self._active = []
 
@@ -763,8 +764,8 @@ class Loop:
             if not self._diverting:
                 self._diverting = True
                 self.diverts += 1
-                self._toggle ^= 1
-                self.toggle_changes.append((time, self._toggle))
+                self._divert_count = (self._divert_count + 1) % len(DIVERT_GRAY)
+                self.divert_count_changes.append((time, DIVERT_GRAY[self._divert_count]))
             self._tripped = side
             self._release = self._release_time(time, limiter, sense)
             self._divert_end = self._release + limiter.hold_s

@@ -17,7 +17,7 @@ module rowvane_logic #(
     input  logic [7:0] pwdata,
     output logic [7:0] prdata,
     input  logic       fb_slow,
-    input  logic       divert_toggle,
+    input  logic [1:0] divert_count,
     output logic [3:0] band,
     output logic [1:0] div_sel,
     output logic       vc_preset,
@@ -30,7 +30,7 @@ module rowvane_logic #(
     localparam int COUNT_BITS = $clog2(WINDOW_CYCLES);
 
     logic                  fb_sync;
-    logic                  toggle_sync;
+    logic [1:0]            count_sync;
     logic                  enable;
     logic                  auto_recal;
     logic                  band_override;
@@ -57,11 +57,11 @@ module rowvane_logic #(
         .out(fb_sync)
     );
 
-    rowvane_synchroniser #(.FALLING_FIRST(1'b0)) toggle_synchroniser (
+    rowvane_synchroniser #(.FALLING_FIRST(1'b0), .WIDTH(2)) count_synchroniser (
         .clk(ref_clk),
         .rst_n,
-        .in(divert_toggle),
-        .out(toggle_sync)
+        .in(divert_count),
+        .out(count_sync)
     );
 
     rowvane_monitor #(
@@ -115,7 +115,7 @@ module rowvane_logic #(
     rowvane_strikes strike_counter (
         .clk(ref_clk),
         .rst_n,
-        .toggle_sync,
+        .count_sync,
         .armed(locked),
         .clear(strikes_clear),
         .strikes

@@ -167,7 +167,7 @@ def test_divide_codes():
 class FakeLoop:
     def __init__(self):
         self.fb_slow_changes = []
-        self.toggle_changes = []
+        self.divert_count_changes = []
         self.slips = 0
         self.time = 0.0
         self.band = self.ratio = self.cp_en = self.vc_preset = self.ring_en = None
@@ -188,9 +188,10 @@ def controls(band=0, div_sel=0, cp_en=0, vc_preset=1, ring_en=0, locked=0):
 def test_changes_of_both_signals_are_queued_in_time_order():
     bench = coupled()
     bench.loop.fb_slow_changes += [(9e-9, 1), (3e-9, 0)]
-    bench.loop.toggle_changes += [(5e-9, 1)]
+    bench.loop.divert_count_changes += [(5e-9, 0b01), (7e-9, 0b11)]
     bench._collect()
-    assert bench._pending == [(1_003_000, "fb_slow", 0), (1_005_000, "divert_toggle", 1), (1_009_000, "fb_slow", 1)]
+    assert bench._pending == [(1_003_000, "fb_slow", 0), (1_005_000, "divert_count", 1), (1_007_000, "divert_count", 3),
+                              (1_009_000, "fb_slow", 1)]
 
 
 def test_only_new_changes_are_queued():

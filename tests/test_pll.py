@@ -351,7 +351,7 @@ def test_diverted_strike_leaves_its_measured_charge(peak, charge):
     loop.advance(400e-9)
     assert loop.vctrl - 0.35 == pytest.approx(charge / (p.c1_f + p.c2_f), rel=1e-6)
     assert loop.diverts == 1
-    assert len(loop.toggle_changes) == 1 and loop.toggle_changes[0] == (pytest.approx(10e-9), 1)
+    assert len(loop.divert_count_changes) == 1 and loop.divert_count_changes[0] == (pytest.approx(10e-9), 0b01)
 
 
 def test_divert_lasts_until_the_hold_after_the_strike_falls_below_the_level():

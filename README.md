@@ -11,7 +11,7 @@ clock spine. Every analog block is hand-written SPICE on the PDK's BSIM-CMG mode
                       ▲                 ▲ vhold ◄───────────┘ │             ▲ band[3:0]           │
                       └── fb ◄── divider ◄───────────────────┼─────────────┼─────────────────────┘
                                  │ div_sel[1:0]              │  filter (R, C1, C2) on vctrl
-                                 └─ fb_slow                  └─ divert_toggle
+                                 └─ fb_slow                  └─ divert_count[1:0]
  bias (current reference) feeds the pump, limiter, ring (through a low-pass) and DCC
 ```
 
@@ -362,9 +362,18 @@ set until you clear it. After a loss of lock the sequencer searches again only i
 cal_fail is clear, so by default the band stays frozen.
 
 fb_slow is sampled first on the falling edge of ref_clk, because in lock it moves near the rising edge.
-divert_toggle passes two rising-edge flops. While locked, each change of it counts one strike, and a change
-within two cycles after a counted one is taken as the same strike, so strikes closer together than three
-cycles count once. Diverts while the loop is not locked, as in acquisition, are not counted.
+
+The limiter counts its diverts in a two-bit Gray code on divert_count (00, 01, 11, 10 as bits 1 and 0), so
+each divert changes exactly one bit. Each bit passes two rising-edge flops of its own. While locked, a strike
+is counted when the synchronised count differs from its value one cycle earlier, and a change within two
+cycles after a counted one is taken as the same strike. Strikes closer together than three cycles therefore
+count once. One divert lasts about 3 ns, so at most two fall between two samples. Two of them move the
+count by two steps and still change it, so a close pair is never lost. Diverts while the loop is not locked,
+as in acquisition, are not counted. The count has no reset of its own, and its level at power-up is not
+counted because the loop is not locked then.
+
+Note that the limiter counts a strike that arrives during a divert, or within about 30 ps after its end,
+as part of that divert (design notes, Two-bit divert count).
 
 | Parameter | Default | Meaning |
 | --- | --- | --- |
@@ -412,7 +421,7 @@ the same cycle as a write to STRIKES leaves it at 1.
 | pwdata | in | 8 | | APB write data |
 | prdata | out | 8 | 0 | APB read data |
 | fb_slow | in | 1 | | divide-by-16 feedback tap, asynchronous |
-| divert_toggle | in | 1 | | limiter output that flips once for each divert, asynchronous |
+| divert_count | in | 2 | | limiter's Gray count of diverts, one bit changes for each divert, asynchronous |
 | band | out | 4 | 0 | ring band |
 | div_sel | out | 2 | 0 | divide ratio |
 | vc_preset | out | 1 | 1 | holds vctrl at 0.5 vdd |
@@ -428,11 +437,11 @@ Icarus (`-g2012`), Verilator's lint and Yosys's `read_slang` all accept the sour
 
 `make logic` runs the logic bench and prints its progress, and `signoff sim signoff/rowvane.toml logic` runs
 it under signoff. It takes 2.5 to 3 CPU minutes. The Icarus reset test (`benches/logic_reset.sv`) holds reset
-first with every input defined and then with fb_slow, divert_toggle, pwrite, paddr and pwdata unknown. It
+first with every input defined and then with fb_slow, divert_count, pwrite, paddr and pwdata unknown. It
 checks every output and prdata for X or Z during and after reset and in a read of every address, and fails on
 any. The cocotb cases (`benches/logic_cases.py`) close the loop around the edge-by-edge model through
 `benches/harness.py`, which advances the model one reference period at each clock edge and drives fb_slow and
-divert_toggle at the model's times. The model runs on nominal values typed in from the plan (Ip 10 µA, R
+divert_count at the model's times. The model runs on nominal values typed in from the plan (Ip 10 µA, R
 9.5 kΩ, C1 50 pF, C2 1.2 pF, a 55 ps reset pulse, a 30 ps divider delay, band b at 2.5 GHz × 1.057^b at
 mid-window and ±15 % across the window, a ±100 mV limiter with a 50 ns memory and 3 fC left by a strike, and a 25 kΩ preset tap).
 They are not measurements. `tests/cases/logic_nominal.py` writes them to `tests/cases/logic_nominal.json`.
@@ -481,7 +490,7 @@ use another). Under signoff it is the flow bench (`signoff sim signoff/rowvane.t
 | Floorplan | core utilisation 40 %, placement density 0.55, square core, 2 µm margin |
 | Clock | ref_clk, 4.0 ns, 20 ps uncertainty |
 | Bus, reset and analog controls | 0.8 ns at most and 0 at least against ref_clk, in and out; BUFx2 drive, 2 fF load |
-| fb_slow and divert_toggle | at most 2.0 ns to the synchronisers' first flops, no hold check |
+| fb_slow and divert_count | at most 2.0 ns to the synchronisers' first flops, no hold check |
 | Derate | 0.95 early, 1.05 late, on cells and nets |
 
 rst_n is timed as a synchronous input, so you must release it on ref_clk. Its recovery check behind the 0.8 ns
