@@ -50,7 +50,7 @@ Rows that are not met yet are listed in `signoff/pending` with their reasons.
 | Wrong ring counts and wrong correction signs in the first ten cycles | 0 | 0 and 0, all ten cycles checked | tt, ss, ff | lock bench, transistor run | schematic |
 | Phase-step response, model against the settling run | within 20 % of the step | 1.80 to 2.79 % | tt, ss, ff | lock bench | model against schematic front end |
 | Power in lock, corrector and spine buffer included | at most 12 mW | 1.03 mW | tt | lock bench, transistor run | schematic |
-| Failed tests of the logic's self-checking bench | 0 of at least 5 | 0 of 16 | one run | logic bench | logic and model |
+| Failed tests of the logic's self-checking bench | 0 of at least 5 | 0 of 16 (0 of 17 with close_diverts, logic bench on 2e3f477) | one run | logic bench | logic and model |
 | Outputs unknown after reset in Icarus | 0 | 0 | one run | logic bench | logic |
 | Integrated jitter 100 kHz to 125 MHz, worst of N = 12 to 18 | at most 5 ps rms | 3.43 ps at tt, 4.19 ps at ss, 3.05 ps at ff | tt, ss, ff | jitter bench | model, estimate from .noise and the ring's impulse sensitivity |
 | Spine duty, worst of the nominal run and 10 mismatch seeds, 35 % and 65 % input at 3.0 and 4.5 GHz | 50 ±2 % | 49.15 to 50.48 % | tt, ss, ff | corrector bench | schematic |
@@ -446,8 +446,9 @@ divert_count at the model's times. The model runs on nominal values typed in fro
 mid-window and ±15 % across the window, a ±100 mV limiter with a 50 ns memory and 3 fC left by a strike, and a 25 kΩ preset tap).
 They are not measurements. `tests/cases/logic_nominal.py` writes them to `tests/cases/logic_nominal.json`.
 
-Every result below comes from one `make logic` run on the model, on commit 31e59ec, which passed all 16 cases
-with no unknown output after reset, over 914,328 reference cycles in 85 CPU seconds.
+Every result below comes from one `signoff sim signoff/rowvane.toml logic` run on the model, on commit 2e3f477,
+which passed all 17 cases with no unknown output after reset, over 956,390 reference cycles in 125 CPU seconds.
+The 16 cases it shares with the run on commit 31e59ec gave the same results.
 
 | Case | What it checks | Result |
 | --- | --- | --- |
@@ -461,6 +462,7 @@ with no unknown output after reset, over 914,328 reference cycles in 85 CPU seco
 | cal_fail, slow ring | ring at 0.6 of nominal, N = 18, auto_recal set: cal_fail on band 15, one search in 24 windows, cleared by a CTRL write, set again by a DIV write | passed |
 | cal_fail, fast ring | ring at 1.7 of nominal, N = 12: as above on band 0 | passed |
 | strikes | 100 strikes of ±1 mA at random phases 3 to 15 cycles apart count 100, 300 count 255, two 1.5 cycles apart count 1 | passed |
+| close_diverts | two strikes of opposite sign 3 ns apart, at 16 phases of the reference clock, each give two diverts and count exactly 1 | passed, counted 1 at every phase, 4 pairs with no sampling edge between their diverts |
 | divert_in_acquisition | a strike between closing and lock is not counted | passed |
 | reset_in_search | reset in the second search step, then a new search and lock | passed |
 | band_override | a forced band is used alone, with no search, and the loop locks on it | passed |
