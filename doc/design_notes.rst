@@ -273,6 +273,36 @@ Run time of the strike and acquisition benches
    CI's run of 8915fe7 under full load. Steps fell from 59,236 to 38,498 and from 119,328 to 101,190. Every figure
    of the strike bench at tt moved by less than 0.8 %, the trip margin by 0.18 mV, and the counts are equal.
 
+Two-bit divert count
+   The limiter first flipped a single toggle once per divert, and the logic sampled it every 4 ns. A divert
+   lasts about 3 ns, so a second divert 2.8 to 4 ns after the first could flip the toggle back before the next
+   sample, with a probability of (4 - gap)/4, and STRIKES did not move although the README said that such
+   strikes count once. The toggle is now a two-stage Johnson counter in the same master-slave latch style,
+   clocked by divert and the hold timer, whose outputs divert_count0 and divert_count1 step through the Gray
+   sequence 00, 01, 11, 10. Each divert changes exactly one bit, and two diverts between samples move the
+   count by two steps, which the logic still sees as a change. The logic synchronises each bit in two flops
+   and keeps its rule that a change within two cycles of a counted one is the same strike. The second stage
+   takes the first bit from its own inverter on the first stage's stored node, so that the opening of its
+   master does not disturb the output that runs to the logic.
+
+   A short transient on the strike bench's deck at tt with a +1 mA strike and a -1 mA strike after it
+   (schematic, commit 729b1f8, outside signoff) gave a first divert from 1.02 ns to 4.19 ns. With the second
+   strike 3.6 ns or 3.25 ns after the first, a second divert began 0.43 ns or 83 ps after the first ended and
+   the count stepped twice. At 3.2 ns the second divert began 30 ps after the first ended, before the
+   reopened masters had taken their new inputs, and the count stepped once. At 3.0 ns the second strike came
+   during the first divert, which then lasted to 7.1 ns, and one divert stepped the count once. No gap left
+   the count where it started.
+
+   The strike bench's row strike_toggle now counts the strikes after which the count did not step forward
+   exactly once for each divert. At tt it was 0 with wire loads single and doubled, and the other figures
+   stayed close to those of the toggle (trip delay 19.2 ps and 20.4 ps, trip margin 23.8 mV and 26.7 mV,
+   hold 2.21 ns to 2.35 ns; strike bench, schematic, commit 729b1f8, 100,863 steps and 522 CPU s). The
+   acquisition bench gave no divert over its 10 seeds at tt (schematic, commit 2e3f477, 38,495 steps, 184 CPU
+   s). The logic bench's case close_diverts strikes the nominal model twice, 3 ns apart, at 16 phases of the
+   reference clock. Each pair gave two diverts and counted exactly 1, and in 4 of the pairs no rising edge
+   fell between the two diverts, which a single toggle would have counted as 0 (logic bench, model and
+   logic, commit 2e3f477, 17 of 17 cases passed, 125 CPU s).
+
 Wire loads of pump_out, lim, vhold and vctrl
 --------------------------------------------
 

@@ -366,14 +366,16 @@ fb_slow is sampled first on the falling edge of ref_clk, because in lock it move
 The limiter counts its diverts in a two-bit Gray code on divert_count (00, 01, 11, 10 as bits 1 and 0), so
 each divert changes exactly one bit. Each bit passes two rising-edge flops of its own. While locked, a strike
 is counted when the synchronised count differs from its value one cycle earlier, and a change within two
-cycles after a counted one is taken as the same strike. Strikes closer together than three cycles therefore
-count once. One divert lasts about 3 ns, so at most two fall between two samples. Two of them move the
-count by two steps and still change it, so a close pair is never lost. Diverts while the loop is not locked,
+cycles after a counted one is taken as the same strike. Strikes less than two cycles apart therefore count
+once, strikes two to three cycles apart count once or twice with their phase, and strikes three or more cycles
+apart count once each. One divert lasts about 3 ns, so at most two fall between two samples. Two of them move
+the count by two steps and still change it, so a close pair is never lost. Diverts while the loop is not locked,
 as in acquisition, are not counted. The count has no reset of its own, and its level at power-up is not
 counted because the loop is not locked then.
 
-Note that the limiter counts a strike that arrives during a divert, or within about 30 ps after its end,
-as part of that divert (design notes, Two-bit divert count).
+Note that a strike that arrives during a divert only extends it, so the count moves once for both. At tt a
+second divert that began 30 ps after the first ended did not move the count either, while one that began
+83 ps after did (design notes, Two-bit divert count).
 
 | Parameter | Default | Meaning |
 | --- | --- | --- |
