@@ -433,7 +433,7 @@ the same cycle as a write to STRIKES leaves it at 1.
 | locked | out | 1 | 0 | lock status |
 
 Icarus (`-g2012`), Verilator's lint and Yosys's `read_slang` all accept the sources, and
-`yosys -p "read_slang rtl/*.sv; synth -top rowvane_logic"` maps them to 150 flops and no latch.
+`yosys -p "read_slang rtl/*.sv; synth -top rowvane_logic"` maps them to 153 flops and no latch.
 
 ### Logic bench
 
@@ -500,17 +500,20 @@ use another). Under signoff it is the flow bench (`signoff sim signoff/rowvane.t
 rst_n is timed as a synchronous input, so you must release it on ref_clk. Its recovery check behind the 0.8 ns
 input budget is the worst setup path at both corners.
 
-The figures below come from the flow bench in the CI run on commit 2d616b2. `make flow` on commit 31e59ec, which
-has the same logic and flow, gave the same figures and drew the plot.
+The figures below come from one `signoff sim signoff/rowvane.toml flow` run on commit 36180ad, with the
+two-bit divert count. The CI run on commit 2d616b2, with the single divert toggle, gave 1.130 ns and 1.156 ns
+of setup slack, 0.064 ns and 0.020 ns of hold slack, 1,164 cells and 148 µm² of cells in 445 CPU seconds.
+The plot was drawn by `make flow` on commit 31e59ec, which has the logic with the toggle, and is not drawn
+again.
 
 | Figure | slow | fast |
 | --- | --- | --- |
 | Violations after detailed routing (DRC, antenna) | 0, 0 | |
-| Worst setup slack, recovery included | 1.130 ns | 1.156 ns |
-| Worst hold slack, removal included | 0.064 ns | 0.020 ns |
-| Cells, fill and tap cells aside | 1,164 | |
-| Core area, cell area and utilisation | 309.9 µm², 148 µm², 48 % | |
-| CPU time of the flow and both timing runs | 445 s | |
+| Worst setup slack, recovery included | 1.138 ns | 1.160 ns |
+| Worst hold slack, removal included | 0.063 ns | 0.020 ns |
+| Cells, fill and tap cells aside | 1,196 | |
+| Core area, cell area and utilisation | 309.9 µm², 150 µm², 48 % | |
+| CPU time of the flow and both timing runs | 426 s | |
 
 ![Routed logic, metals M1 to M7](doc/logic_layout.png)
 
