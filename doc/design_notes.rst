@@ -276,8 +276,8 @@ Run time of the strike and acquisition benches
 Two-bit divert count
    The limiter first flipped a single toggle once per divert, and the logic sampled it every 4 ns. A divert
    lasts about 3 ns, so a second divert 2.8 to 4 ns after the first could flip the toggle back before the next
-   sample, with a probability of (4 - gap)/4, and STRIKES did not move although the README said that such
-   strikes count once. The toggle is now a two-stage Johnson counter in the same master-slave latch style,
+   sample, with a probability of (4 - gap)/4, and STRIKES did not move although the description of the logic
+   said that such strikes count once. The toggle is now a two-stage Johnson counter in the same master-slave latch style,
    clocked by divert and the hold timer, whose outputs divert_count0 and divert_count1 step through the Gray
    sequence 00, 01, 11, 10. Each divert changes exactly one bit, and two diverts between samples move the
    count by two steps, which the logic still sees as a change. The logic synchronises each bit in two flops
@@ -297,11 +297,20 @@ Two-bit divert count
    exactly once for each divert. At tt it was 0 with wire loads single and doubled, and the other figures
    stayed close to those of the toggle (trip delay 19.2 ps and 20.4 ps, trip margin 23.8 mV and 26.7 mV,
    hold 2.21 ns to 2.35 ns; strike bench, schematic, commit 729b1f8, 100,863 steps and 522 CPU s). The
-   acquisition bench gave no divert over its 10 seeds at tt (schematic, commit 2e3f477, 38,495 steps, 184 CPU
-   s). The logic bench's case close_diverts strikes the nominal model twice, 3 ns apart, at 16 phases of the
+   acquisition bench gave no divert over its 10 seeds at tt (schematic, commit 2e3f477, 38,495 steps and
+   184 CPU s). The logic bench's case close_diverts strikes the nominal model twice, 3 ns apart, at 16 phases of the
    reference clock. Each pair gave two diverts and counted exactly 1, and in 4 of the pairs no rising edge
    fell between the two diverts, which a single toggle would have counted as 0 (logic bench, model and
    logic, commit 2e3f477, 17 of 17 cases passed, 125 CPU s).
+
+   The other benches that the change reaches met their rows at tt, each run once with ``signoff sim``. The
+   model bench gave bandwidths of 4.52 MHz to 5.24 MHz, peaking of 0.69 dB and no slip or pulse error after
+   the strikes (model, commit 9fe64e2, 42,307 steps, 174 CPU s). The flow bench gave setup slacks of 1.138 ns
+   and 1.160 ns and hold slacks of 0.063 ns and 0.020 ns at slow and fast, with 1,196 cells and no violation
+   (layout of the logic, commit 36180ad, 426 CPU s). The lock bench gave a residual of 10.05 ps (10.63 ps with
+   doubled wire loads), no count or sign error and 1.03 mW (schematic, commit c10ace5, 138,720 steps and
+   930 CPU s). The strike, acquisition, model and lock benches were not run at ss or ff, and the crossings bench was
+   not run, because its limiter part does not read the count.
 
 Wire loads of pump_out, lim, vhold and vctrl
 --------------------------------------------
