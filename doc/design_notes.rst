@@ -309,8 +309,22 @@ Two-bit divert count
    and 1.160 ns and hold slacks of 0.063 ns and 0.020 ns at slow and fast, with 1,196 cells and no violation
    (layout of the logic, commit 36180ad, 426 CPU s). The lock bench gave a residual of 10.05 ps (10.63 ps with
    doubled wire loads), no count or sign error and 1.03 mW (schematic, commit c10ace5, 138,720 steps and
-   930 CPU s). The strike, acquisition, model and lock benches were not run at ss or ff, and the crossings bench was
-   not run, because its limiter part does not read the count.
+   930 CPU s). The ramp bench, whose cases drive the logic through the same harness as the logic bench, passed
+   its 7 cases with no slip (model and logic, commit 35527e9, 46,220 steps and 315 CPU s). The acquisition,
+   model, ramp and lock benches were not run at ss or ff, and the crossings bench was not run, because its
+   limiter part does not read the count.
+
+   The strike bench also ran at ss and ff (schematic, commit 453d435, 405 and 426 CPU s at single wire loads).
+   strike_toggle was 0 at both corners and both wire loads. The longest trip delay at ss was 27.2 ps (28.8 ps
+   with doubled wire loads), against 27.0 ps and 28.6 ps with the toggle, because divert and divert_b now
+   drive two more master gates. At ff the trip margin at 3 sigma fell from 23.2 mV to 18.6 mV (limit 15 mV)
+   while the least seed margin stayed 32.1 mV. The seeds part of the bench was run again at ff on the limiter
+   of commit 09cb37f, outside signoff. Nine of the ten seeds gave the same margins within 0.1 mV. At seed 8
+   the negative margin grew from 47.5 mV to 59.9 mV, which widens the spread over the seeds. In that seed the
+   negative ramp starts while the divert of the positive ramp is still held, which ends 75 ps before the
+   negative trip, and the trip point read off the ramp moved from 121.5 mV to 133.9 mV. That reading depends
+   on the release of the held divert rather than on the comparator, so the change is in the bench's reading
+   and not in the design.
 
 Wire loads of pump_out, lim, vhold and vctrl
 --------------------------------------------
