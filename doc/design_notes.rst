@@ -322,9 +322,9 @@ Two-bit divert count
    of commit 09cb37f, outside signoff. Nine of the ten seeds gave the same margins within 0.1 mV. At seed 8
    the negative margin grew from 47.5 mV to 59.9 mV, which widens the spread over the seeds. In that seed the
    negative ramp starts while the divert of the positive ramp is still held, which ends 75 ps before the
-   negative trip, and the trip point read off the ramp moved from 121.5 mV to 133.9 mV. That reading depends
-   on the release of the held divert rather than on the comparator, so the change is in the bench's reading
-   and not in the design.
+   negative trip, and the trip point read off the ramp moved from 121.5 mV to 133.9 mV as the trip came 36 ps
+   later. The comparator's devices and offsets are the same in both runs, so the move is taken to lie in
+   the bench's reading just after the release rather than in the comparator.
 
 Wire loads of pump_out, lim, vhold and vctrl
 --------------------------------------------

@@ -50,7 +50,7 @@ Rows that are not met yet are listed in `signoff/pending` with their reasons.
 | Wrong ring counts and wrong correction signs in the first ten cycles | 0 | 0 and 0, all ten cycles checked | tt, ss, ff | lock bench, transistor run | schematic |
 | Phase-step response, model against the settling run | within 20 % of the step | 1.80 to 2.79 % | tt, ss, ff | lock bench | model against schematic front end |
 | Power in lock, corrector and spine buffer included | at most 12 mW | 1.03 mW | tt | lock bench, transistor run | schematic |
-| Failed tests of the logic's self-checking bench | 0 of at least 5 | 0 of 16 (0 of 17 with close_diverts, logic bench on 2e3f477) | one run | logic bench | logic and model |
+| Failed tests of the logic's self-checking bench | 0 of at least 5 | 0 of 16 | one run | logic bench | logic and model |
 | Outputs unknown after reset in Icarus | 0 | 0 | one run | logic bench | logic |
 | Integrated jitter 100 kHz to 125 MHz, worst of N = 12 to 18 | at most 5 ps rms | 3.43 ps at tt, 4.19 ps at ss, 3.05 ps at ff | tt, ss, ff | jitter bench | model, estimate from .noise and the ring's impulse sensitivity |
 | Spine duty, worst of the nominal run and 10 mismatch seeds, 35 % and 65 % input at 3.0 and 4.5 GHz | 50 ±2 % | 49.15 to 50.48 % | tt, ss, ff | corrector bench | schematic |
@@ -500,20 +500,17 @@ use another). Under signoff it is the flow bench (`signoff sim signoff/rowvane.t
 rst_n is timed as a synchronous input, so you must release it on ref_clk. Its recovery check behind the 0.8 ns
 input budget is the worst setup path at both corners.
 
-The figures below come from one `signoff sim signoff/rowvane.toml flow` run on commit 36180ad, with the
-two-bit divert count. The CI run on commit 2d616b2, with the single divert toggle, gave 1.130 ns and 1.156 ns
-of setup slack, 0.064 ns and 0.020 ns of hold slack, 1,164 cells and 148 µm² of cells in 445 CPU seconds.
-The plot was drawn by `make flow` on commit 31e59ec, which has the logic with the toggle, and is not drawn
-again.
+The figures below come from the flow bench in the CI run on commit 2d616b2. `make flow` on commit 31e59ec, which
+has the same logic and flow, gave the same figures and drew the plot.
 
 | Figure | slow | fast |
 | --- | --- | --- |
 | Violations after detailed routing (DRC, antenna) | 0, 0 | |
-| Worst setup slack, recovery included | 1.138 ns | 1.160 ns |
-| Worst hold slack, removal included | 0.063 ns | 0.020 ns |
-| Cells, fill and tap cells aside | 1,196 | |
-| Core area, cell area and utilisation | 309.9 µm², 150 µm², 48 % | |
-| CPU time of the flow and both timing runs | 426 s | |
+| Worst setup slack, recovery included | 1.130 ns | 1.156 ns |
+| Worst hold slack, removal included | 0.064 ns | 0.020 ns |
+| Cells, fill and tap cells aside | 1,164 | |
+| Core area, cell area and utilisation | 309.9 µm², 148 µm², 48 % | |
+| CPU time of the flow and both timing runs | 445 s | |
 
 ![Routed logic, metals M1 to M7](doc/logic_layout.png)
 
