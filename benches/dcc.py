@@ -31,11 +31,20 @@ NOMINAL_SETTLE = 40e-9
 SCALED_SETTLE = 24e-9
 SEED_SETTLE = 24e-9
 GUIDED_SETTLE = 10e-9
+# A continuation starts from the whole end state without a kick and lies within about 0.1 % duty of its end, so
+# it settles for half as long before its windows
+CONTINUED_SHARE = 0.5
 WINDOW = 3e-9
 WINDOWS = 3
 SETTLED = 0.0005
 EVEN = 0.1
-STATE_NODES = ("vc", "miller", "pair_out", "filter", "average", "vref")
+# Carry every node of the corrector and the spine from one run to the next, because at 4.5 GHz with doubled
+# wire loads at ss the spine is still high when a run ends, and an operating point with the slow nodes
+# alone pulled it low and kicked the loop by 0.3 % duty
+STATE_NODES = ("vc", "miller", "pair_out", "filter", "average", "vref", "sense", "tail", "mirror", "foot_average",
+               "foot_half", "foot_gain", "stage1", "starve1", "stage2", "stage3", "starve3", "drive1", "drive2",
+               "clk_spine")
+OUTER_NODES = ("clk_spine",)
 CONTROL_NODES = ("vc", "miller")
 BIAS_LOADS = ("ib_cp", "ib_lim", "ib_ring")
 WIRES = ("ph1", "ph2", "ph3", "ck_div", "ck_dcc", "clk_spine", "ib_cp", "ib_lim", "ib_ring", "ib_dcc", "dcc_en")
@@ -176,12 +185,14 @@ def deck(name, period, high, vdd, stop, header, netlist, hold=0.0, state=None, s
 
     # Start the loop where an earlier run left it
     if state:
-        lines.append(".ic " + " ".join(f"v(xdcc.{node})={value:.6f}" for node, value in sorted(state.items())))
+        lines.append(".ic " + " ".join(f"{vector(node)}={value:.6f}" for node, value in sorted(state.items())))
 
     # Keep only the written vectors
+    # Run with trtol=3 in place of the default 7. At the default, the spine edges of a settled run at ff with
+    # doubled wire loads wandered by up to 1.3 ps from period to period, and its 3 ns windows by 0.11 % duty.
     step = period / steps
-    saved = " ".join(["v(clk_spine) v(ck_dcc)"] + [f"v(xdcc.{node})" for node in STATE_NODES])
-    lines += [".options method=trap", ".control", f"save {saved}", f"tran {step:.4e} {stop:.6e} 0 {step:.4e}",
+    saved = " ".join(["v(clk_spine) v(ck_dcc)"] + [vector(node) for node in STATE_NODES if node not in OUTER_NODES])
+    lines += [".options method=trap trtol=3", ".control", f"save {saved}", f"tran {step:.4e} {stop:.6e} 0 {step:.4e}",
               f"wrdata {name}.txt {saved}", "rusage all", ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -210,9 +221,13 @@ def scaled(state, middle, ratio, nodes=CONTROL_NODES):
     return {node: middle + ratio * (value - middle) if node in nodes else value for node, value in state.items()}
 
 
+def vector(node):
+    return f"v({node})" if node in OUTER_NODES else f"v(xdcc.{node})"
+
+
 def end_state(table):
-    """The corrector's slow nodes at the last point of a run."""
-    values = columns(table, [f"v(xdcc.{node})" for node in STATE_NODES])
+    """The corrector's nodes and the spine at the last point of a run."""
+    values = columns(table, [vector(node) for node in STATE_NODES])
     return {node: float(column[-1]) for node, column in zip(STATE_NODES, values)}
 
 
@@ -245,7 +260,7 @@ class Bench:
     def case(self, name, frequency, duty, netlist, settle, hold=0.0, state=None, extend=True):
         """Settled duty at the spine and at ck_in, and the end state, of one run.
 
-        A run that has not settled is continued once from its end state for the same length.
+        A run that has not settled is continued once from its end state, settling for half as long.
         """
         period = 1 / frequency
         stop = run_length(period, settle)
@@ -259,7 +274,8 @@ class Bench:
             if not extend:
                 raise NotSettled(f"{name}: {failure}") from None
             spice.progress(f"{name}: {failure}; continuing from its end state")
-            return self.case(f"{name}_more", frequency, duty, netlist, settle, state=end_state(table), extend=False)
+            return self.case(f"{name}_more", frequency, duty, netlist, CONTINUED_SHARE * settle,
+                             state=end_state(table), extend=False)
         except (BenchError, wave.WaveformError) as failure:
             raise BenchError(f"{name}: {failure}") from None
         if abs(duty_in - duty) > INPUT_TOLERANCE:

@@ -247,11 +247,33 @@ def test_missing_column_fails():
 
 
 def test_end_state_takes_the_last_point():
-    table = {f"v(xdcc.{node})": np.array([0.1, 0.2, 0.3 + index / 100]) for index, node in enumerate(dcc.STATE_NODES)}
+    table = {dcc.vector(node): np.array([0.1, 0.2, 0.3 + index / 100]) for index, node in enumerate(dcc.STATE_NODES)}
     state = dcc.end_state(table)
     assert set(state) == set(dcc.STATE_NODES)
     assert state["vc"] == pytest.approx(0.30)
     assert state[dcc.STATE_NODES[-1]] == pytest.approx(0.30 + (len(dcc.STATE_NODES) - 1) / 100)
+
+
+def test_end_state_holds_the_spine_and_the_adjuster():
+    table = {dcc.vector(node): np.array([0.7, 0.0]) for node in dcc.STATE_NODES}
+    table["v(clk_spine)"] = np.array([0.0, 0.627])
+    table["v(xdcc.drive2)"] = np.array([0.7, 0.003])
+    state = dcc.end_state(table)
+    assert state["clk_spine"] == pytest.approx(0.627)
+    assert state["drive2"] == pytest.approx(0.003)
+    assert {"stage1", "stage2", "stage3", "drive1"} <= set(state)
+
+
+def test_end_state_without_the_spine_fails():
+    table = {dcc.vector(node): np.array([0.1, 0.2]) for node in dcc.STATE_NODES}
+    del table["v(clk_spine)"]
+    with pytest.raises(dcc.BenchError):
+        dcc.end_state(table)
+
+
+def test_vector_names_the_spine_outside_the_corrector():
+    assert dcc.vector("clk_spine") == "v(clk_spine)"
+    assert dcc.vector("stage3") == "v(xdcc.stage3)"
 
 
 # Offset the corrector and the bias
@@ -319,7 +341,10 @@ def test_deck_drives_ck_in_through_the_buffer(tmp_path):
     assert "Vclock clock_source 0 PULSE(0 0.665 1.000e-11 1.000e-11 1.000e-11 1.066667e-10 3.333333e-10)" in text
     assert ".ic" not in text
     assert "tran 6.6667e-12 8.000000e-08 0 6.6667e-12" in text
-    saved = "v(clk_spine) v(ck_dcc) " + " ".join(f"v(xdcc.{node})" for node in dcc.STATE_NODES)
+    saved = "v(clk_spine) v(ck_dcc) " + " ".join(f"v(xdcc.{node})" for node in dcc.STATE_NODES if node != "clk_spine")
+    assert "v(xdcc.clk_spine)" not in text
+    assert "v(xdcc.drive2)" in saved
+    assert ".options method=trap trtol=3" in text
     assert text.index(f"save {saved}") < text.index("tran ")
     assert f"wrdata nominal_3.0ghz_35.txt {saved}" in text
     assert text.rstrip().endswith(".end")
@@ -328,8 +353,8 @@ def test_deck_drives_ck_in_through_the_buffer(tmp_path):
 def test_deck_starts_from_a_state(tmp_path):
     period = 1 / 4.5e9
     text = dcc.deck("seed03_4.5ghz_65", period, 0.65 * period, 0.7, 34e-9, tmp_path / "h.sp",
-                    tmp_path / "netlist_seed03.sp", state={"vc": 0.2855, "pair_out": 0.2})
-    assert ".ic v(xdcc.pair_out)=0.200000 v(xdcc.vc)=0.285500" in text
+                    tmp_path / "netlist_seed03.sp", state={"vc": 0.2855, "pair_out": 0.2, "clk_spine": 0.627})
+    assert ".ic v(clk_spine)=0.627000 v(xdcc.pair_out)=0.200000 v(xdcc.vc)=0.285500" in text
     assert "Rtie_dcc_en dcc_en vdd 1000" in text
     assert f".include {tmp_path / 'netlist_seed03.sp'}" in text
     assert "wrdata seed03_4.5ghz_65.txt v(clk_spine) v(ck_dcc) v(xdcc.vc)" in text
@@ -385,3 +410,55 @@ def test_scaled_state_without_vc_fails():
 def test_scaled_state_with_a_wrong_ratio_fails(ratio):
     with pytest.raises(dcc.BenchError):
         dcc.scaled({"vc": 0.43, "miller": 0.43}, 0.35, ratio)
+
+
+# Continue a run that has not settled
+
+class ScriptedBench(dcc.Bench):
+    """Bench whose runs return the given tables in turn and keep the decks they were given."""
+
+    def __init__(self, tables, tmp_path):
+        self.header, self.netlist, self.folder, self.vdd = tmp_path / "h.sp", tmp_path / "n.sp", tmp_path, VDD
+        self.level = VDD / 2
+        self.highs = {(4.5e9, 0.35): 0.35 / 4.5e9}
+        self.tables, self.decks = list(tables), []
+
+    def simulate(self, name, text):
+        self.decks.append((name, text))
+        return self.tables.pop(0)
+
+
+def run_table(frequency, duty, cycles, drift=0.0, spine_end=None):
+    t, spine = clock(frequency, duty, cycles, drift=drift)
+    _, clock_in = clock(frequency, 0.35, cycles)
+    table = {"time": t, "v(clk_spine)": spine, "v(ck_dcc)": clock_in}
+    for index, node in enumerate(dcc.STATE_NODES):
+        if node not in dcc.OUTER_NODES:
+            table[dcc.vector(node)] = np.full(t.size, 0.1 + index / 100)
+    if spine_end is not None:
+        table["v(clk_spine)"][-1] = spine_end
+    return table
+
+
+def test_continuation_starts_from_the_whole_end_state_for_half_the_settling(tmp_path):
+    moving = run_table(4.5e9, 0.48, 90, drift=1e-4, spine_end=0.627)
+    settled = run_table(4.5e9, 0.50, 70)
+    bench = ScriptedBench([moving, settled], tmp_path)
+    duty_out, duty_in, state = bench.case("seed01_4.5ghz_35", 4.5e9, 0.35, tmp_path / "n.sp", 24e-9)
+    assert duty_out == pytest.approx(0.50, abs=1e-4)
+    assert duty_in == pytest.approx(0.35, abs=1e-3)
+    (first, first_deck), (second, second_deck) = bench.decks
+    assert (first, second) == ("seed01_4.5ghz_35", "seed01_4.5ghz_35_more")
+    assert f"{dcc.run_length(1 / 4.5e9, 24e-9):.6e}" in first_deck
+    assert f"{dcc.run_length(1 / 4.5e9, 12e-9):.6e}" in second_deck
+    assert "v(clk_spine)=0.627000" in second_deck
+    assert "v(xdcc.stage3)=" in second_deck and "v(xdcc.vc)=0.100000" in second_deck
+    assert ".ic" not in first_deck
+
+
+def test_continuation_that_still_moves_fails(tmp_path):
+    moving = run_table(4.5e9, 0.48, 90, drift=1e-4)
+    bench = ScriptedBench([moving, run_table(4.5e9, 0.48, 70, drift=1e-4)], tmp_path)
+    with pytest.raises(dcc.NotSettled, match="seed01_4.5ghz_35_more"):
+        bench.case("seed01_4.5ghz_35", 4.5e9, 0.35, tmp_path / "n.sp", 24e-9)
+    assert len(bench.decks) == 2
