@@ -15,10 +15,9 @@ DUTIES = (0.35, 0.65)
 SEEDS = range(1, 11)
 SEED_CELLS = ("dcc", "bias")
 REQUIRED_CELLS = ("dcc", "bias", "ringbuf")
-# Step at 40 a period under trtol=1 (see deck). Against 200 a period with reltol=1e-4 as well, a settled duty
-# moved by 0.05 % (nominal, 65 % at 3.0 GHz, tt) and 0.07 % (seed 4, 35 % at 3.0 GHz, ff), both with doubled
-# wire loads.
-STEPS_PER_PERIOD = 40
+# Against 200 steps a period with trap, trtol=1 and reltol=1e-4, a settled duty moved by 0.07 % (nominal, 65 %
+# at 3.0 GHz, tt) and 0.20 % (seed 4, 35 % at 3.0 GHz, ff), both with doubled wire loads
+STEPS_PER_PERIOD = 50
 SOURCE_OHMS = 1000
 SPINE_LOAD = "50f"
 # Give the source 10 ps edges, about those of the ring buffer's own output, and let the buffer pair
@@ -189,12 +188,11 @@ def deck(name, period, high, vdd, stop, header, netlist, hold=0.0, state=None, s
         lines.append(".ic " + " ".join(f"{vector(node)}={value:.6f}" for node, value in sorted(state.items())))
 
     # Keep only the written vectors
-    # Run with trtol=1 in place of the default 7. At the default, the spine edges of a settled run at ff with
-    # doubled wire loads wandered by up to 1.3 ps from period to period, and its 3 ns windows by 0.11 % duty.
-    # trtol=3 still left 0.09 % at tt.
+    # Integrate with gear, not trap. Under trap a settled run with doubled wire loads placed single spine edges up
+    # to 4 ps off from period to period, and its 3 ns windows wandered by 0.11 % duty at ff and 0.24 % at tt.
     step = period / steps
     saved = " ".join(["v(clk_spine) v(ck_dcc)"] + [vector(node) for node in STATE_NODES if node not in OUTER_NODES])
-    lines += [".options method=trap trtol=1", ".control", f"save {saved}", f"tran {step:.4e} {stop:.6e} 0 {step:.4e}",
+    lines += [".options method=gear", ".control", f"save {saved}", f"tran {step:.4e} {stop:.6e} 0 {step:.4e}",
               f"wrdata {name}.txt {saved}", "rusage all", ".endc", ".end", ""]
     return "\n".join(lines)
 

@@ -340,11 +340,11 @@ def test_deck_drives_ck_in_through_the_buffer(tmp_path):
     assert "PWL(0 0 5.0000e-09 0 5.0100e-09 0.665)" in text
     assert "Vclock clock_source 0 PULSE(0 0.665 1.000e-11 1.000e-11 1.000e-11 1.066667e-10 3.333333e-10)" in text
     assert ".ic" not in text
-    assert "tran 8.3333e-12 8.000000e-08 0 8.3333e-12" in text
+    assert "tran 6.6667e-12 8.000000e-08 0 6.6667e-12" in text
     saved = "v(clk_spine) v(ck_dcc) " + " ".join(f"v(xdcc.{node})" for node in dcc.STATE_NODES if node != "clk_spine")
     assert "v(xdcc.clk_spine)" not in text
     assert "v(xdcc.drive2)" in saved
-    assert ".options method=trap trtol=1" in text
+    assert ".options method=gear" in text
     assert text.index(f"save {saved}") < text.index("tran ")
     assert f"wrdata nominal_3.0ghz_35.txt {saved}" in text
     assert text.rstrip().endswith(".end")
