@@ -15,8 +15,8 @@ DUTIES = (0.35, 0.65)
 SEEDS = range(1, 11)
 SEED_CELLS = ("dcc", "bias")
 REQUIRED_CELLS = ("dcc", "bias", "ringbuf")
-# Against 200 steps a period with trap, trtol=1 and reltol=1e-4, a settled duty moved by 0.07 % (nominal, 65 %
-# at 3.0 GHz, tt) and 0.20 % (seed 4, 35 % at 3.0 GHz, ff), both with doubled wire loads
+# Against 100 steps a period the nominal spine duty moved by 0.009 % (35 % at 4.5 GHz, tt) and 0.040 %
+# (65 % at 4.5 GHz, ss)
 STEPS_PER_PERIOD = 50
 SOURCE_OHMS = 1000
 SPINE_LOAD = "50f"
@@ -188,11 +188,11 @@ def deck(name, period, high, vdd, stop, header, netlist, hold=0.0, state=None, s
         lines.append(".ic " + " ".join(f"{vector(node)}={value:.6f}" for node, value in sorted(state.items())))
 
     # Keep only the written vectors
-    # Integrate with gear, not trap. Under trap a settled run with doubled wire loads placed single spine edges up
-    # to 4 ps off from period to period, and its 3 ns windows wandered by 0.11 % duty at ff and 0.24 % at tt.
+    # Run with trtol=3 in place of the default 7. At the default, the spine edges of a settled run at ff with
+    # doubled wire loads wandered by up to 1.3 ps from period to period, and its 3 ns windows by 0.11 % duty.
     step = period / steps
     saved = " ".join(["v(clk_spine) v(ck_dcc)"] + [vector(node) for node in STATE_NODES if node not in OUTER_NODES])
-    lines += [".options method=gear", ".control", f"save {saved}", f"tran {step:.4e} {stop:.6e} 0 {step:.4e}",
+    lines += [".options method=trap trtol=3", ".control", f"save {saved}", f"tran {step:.4e} {stop:.6e} 0 {step:.4e}",
               f"wrdata {name}.txt {saved}", "rusage all", ".endc", ".end", ""]
     return "\n".join(lines)
 
