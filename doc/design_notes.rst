@@ -363,6 +363,96 @@ Corrector bench time
    under full load). The seed runs keep their 24 ns and 10 ns, because several seeds at ss still run on
    once with them, and the step size is already at 50 a period.
 
+Duty still moving with doubled wire loads
+   With every wire load doubled the corrector bench stopped at ss and ff on 26aa748, because the spine duty of
+   one case still moved by more than the bench's 0.05 % between its last three 3 ns windows after one
+   continuation. At ss it was seed 1 at 4.5 GHz and 35 % input (50.478, 50.412 and 50.392 %), and at ff seed 4 at
+   3.0 GHz and 35 % input (49.291, 49.181 and 49.203 %). Both failures were reproduced on 09cb37f, and the
+   waveforms of vc, the Miller node, pair_out and the spine were read over the whole run. The two failures have
+   different causes, and neither is a limit cycle of the loop.
+
+   At ff the loop had settled. vc reached 0.438 V within 6 ns, and its mean then stayed within 0.3 mV from window
+   to window. The duty of single periods moved between 49.05 % and 49.55 % in a sawtooth that repeated about
+   every seven periods, and even ck_in, which is driven from an ideal pulse, showed periods from 332.9 to
+   333.8 ps. The spine edges were placed by the integration, not by the circuit. The continuation deck of that
+   case gave the windows below when it was run again with other settings (the bench's own duty measure).
+
+   =================================  ======  ===========================  ======
+   Steps a period, method, options    Steps   Last three windows (%)       Spread
+   =================================  ======  ===========================  ======
+   50, trap (the failed run)          6,208   49.291, 49.181, 49.203       0.110
+   50, trap, trtol=5                  6,361   49.200, 49.213, 49.212       0.014
+   50, trap, trtol=3                  6,543   49.336 in all three          0
+   50, trap, reltol=1e-4              7,731   49.285 in all three          0
+   100, trap                          11,096  49.234 in all three          0
+   200, trap, trtol=1, reltol=1e-4    21,887  49.253 in all three          0
+   =================================  ======  ===========================  ======
+
+   The bench now runs trap with trtol=3. It costs 5 % more steps in that run, and its duty lies 0.08 % above the
+   run at 200 steps a period, where the defaults wandered from 0.07 % below it to 0.04 % above.
+
+   At ss the loop is slow, and every run at 4.5 GHz and 35 % input began with a kick. A run ends one source edge
+   before the long low phase of ck_in ends, and with doubled wire loads at ss the spine had not fallen yet
+   (0.627 V at the end of the run). The next run's operating point held only the six slow nodes of the loop, so
+   it put the spine low. The filter node fell by 10 mV in the first period, pair_out and the Miller node fell by
+   about 6 mV, and the duty rose from 50.44 % to 50.67 % and took about 15 ns to come back, so the continuation
+   ended while still falling. Without a kick the loop approaches its end slowly, with one small overshoot and no
+   ringing. At 3.0 GHz, seed 1 moved the duty from 46.95 % to 50.40 % in about 35 ns, with an overshoot of 0.17 %
+   and a tail of about 6 ns, near the 9.8 ns of Rmiller and Cmiller. That tail is why some seeds at ss need a
+   continuation at both wire loads.
+
+   Every run now starts from all 19 nodes of the corrector and the spine at the end of the run before it, so a
+   continuation or a start guided by an earlier run begins without a kick. A continuation settles for half as
+   long as the run it continues, because it starts within about 0.1 % duty of its end. In the doubled-wire run at
+   ss, each of the 11 continuations moved by at most 0.016 % from its first window to its last. The circuit, the
+   0.05 % bound, the windows and the bench's rows are unchanged.
+
+   The six runs below are ``signoff sim`` of the corrector bench on 9f1074c, one at a time, and the bench is the
+   same on 0f225cb. The figures come from the schematic, and duty_min and duty_max are in percent. The steps on
+   26aa748 come from the margins report (Margins with doubled wire loads, corrector bench), where the
+   doubled-wire runs at ss and ff gave no figures.
+
+   ======  ==========  ========  ========  =======  =============  =====  ==============
+   Corner  Wire loads  duty_min  duty_max  Steps    Continuations  CPU s  Steps, 26aa748
+   ======  ==========  ========  ========  =======  =============  =====  ==============
+   tt      single      49.153    50.464    271,807  0              402.1  277,524
+   tt      doubled     stopped   stopped   none     1              none   277,524
+   ss      single      49.151    50.486    291,106  6              413.6  326,575
+   ss      doubled     49.160    50.463    310,392  11             476.5  stopped
+   ff      single      49.206    50.507    284,425  1              445.0  279,517
+   ff      doubled     49.219    50.517    279,681  0              410.6  stopped
+   ======  ==========  ========  ========  =======  =============  =====  ==============
+
+Oscillation of the adjuster with doubled wire loads at tt
+   The run at tt with doubled wire loads on 9f1074c stopped on the nominal case at 3.0 GHz and 65 % input
+   (49.906, 49.995 and 49.973 % after its continuation). vc held within 0.4 mV, while the spine periods ran from
+   331.5 to 335.6 ps and pair_out moved by 2.0 mV peak to peak. On 26aa748 the same run met its rows. Two other
+   integrations were tried on the whole bench at tt with doubled wire loads, and both stopped on the nominal case
+   at 3.0 GHz and 35 % input. Trap with trtol=1 at 40 steps a period (83f0401) gave 49.984, 50.068 and 50.104 %,
+   and gear at 50 steps a period (80f309e) gave 49.929, 49.914 and 50.099 %. The bench went back to trap with
+   trtol=3 (0f225cb).
+
+   Under gear that case does not settle at all. The spine high time stays at 167.5 ps for about six periods,
+   falls to 165.3 ps and comes back, in a cycle of about 11 periods (270 MHz), and pair_out follows it with
+   3.45 mV peak to peak. The continuation deck of that case was run again with single wire loads on parts of the
+   corrector only.
+
+   ========================================  ===============  =============================
+   Continuation deck, gear                   pair_out (p-p)   Last three windows (%)
+   ========================================  ===============  =============================
+   As run, every wire load doubled           3.45 mV          49.929, 49.914, 50.099
+   10.3 fF more on vc                        4.53 mV          49.848, 50.091, 50.005
+   The 12 amplifier and filter wires single  3.07 mV          50.003, 50.198, 49.965
+   The 7 adjuster wires single               0.16 mV          50.029 in all three
+   Every corrector wire single               0.15 mV          50.029 in all three
+   ========================================  ===============  =============================
+
+   The oscillation needs the doubled loads on the adjuster's stage, starve and driver nodes. With those seven
+   single it dies out whatever the load on the amplifier's nodes, and its mechanism within the adjuster is not
+   found yet. The same deck under trap with trtol=3 settled (0.09 mV), so the mode is barely damped, and which
+   runs show it depends on the integration. This is not mended yet. The corrector at tt with doubled wire loads
+   has no figures from the bench at 0f225cb.
+
 Whole loop
 ----------
 
