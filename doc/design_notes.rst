@@ -450,9 +450,9 @@ Oscillation of the adjuster with doubled wire loads at tt
    The oscillation needs the doubled loads on the adjuster's stage, starve and driver nodes. With those seven
    single it dies out whatever the load on the amplifier's nodes, and single loads on any one group of them
    (stage1 and starve1, or stage2, stage3 and starve3, or drive1 and drive2) are enough to stop it. Its
-   mechanism within the adjuster is not found yet. The same deck under trap with trtol=3 settled (0.09 mV), so the mode is barely damped, and which
-   runs show it depends on the integration. This is not mended yet. The corrector at tt with doubled wire loads
-   has no figures from the bench at 0f225cb.
+   mechanism within the adjuster is not found yet. The same deck under trap with trtol=3 settled (0.09 mV), so
+   the mode is barely damped, and which runs show it depends on the integration. This is not mended yet. The
+   corrector at tt with doubled wire loads has no figures from the bench at 0f225cb.
 
 Whole loop
 ----------
