@@ -7,6 +7,7 @@ from pathlib import Path
 
 import blocks
 import loop
+import replay
 import spice
 import strike
 
@@ -307,6 +308,7 @@ def run(corner):
                        f"{max(f['diverts'] for f in found.values())}, "
                        f"peak {max(f['peak_v'] for f in found.values()) * 1e3:.2f} mV")
     model_cpu = time.process_time() - model_start
+    replayed = replay.bench(corner, parameters, chosen)
 
     # Take the worst cases
     bw_min, bw_min_at = worst(responses, "bandwidth_hz", highest=False)
@@ -343,4 +345,6 @@ def run(corner):
         for ratio in RATIOS:
             print(f"band_n{ratio}_{label(temperature_c)} = {chosen[temperature_c][ratio]}")
     print(f"model_cpu_s = {model_cpu:.1f}")
+    for name, value in replayed.items():
+        print(f"{name} = {value:.6g}")
     corner.tally.print_totals()

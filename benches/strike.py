@@ -328,7 +328,7 @@ class Deck:
         self.saved = " ".join(f"v({node})" for node in saved)
 
     def build(self, stop, limiter=True, strikes=(), fb_delays=(), extra="", nodeset=None, shunt=1e9,
-              max_step=MAX_STEP, sweep_step=1e-3):
+              max_step=MAX_STEP, sweep_step=1e-3, pump_on=PUMP_ON):
         """One transient; strikes holds (time, peak, polarity) and fb_delays fb's lag in each reference cycle.
 
         With stop at zero the deck sweeps vdd up from zero instead, and its last point is the operating point
@@ -372,7 +372,7 @@ class Deck:
         # first aligned edges have reset the PFD, whose state is not defined at DC. The preset hangs from vdd
         # so that it follows vdd in the sweep.
         lines.append(f"Vpreset vdd vc_preset PWL(0 0 {PRESET_END - EDGE:.3e} 0 {PRESET_END:.3e} {vdd})")
-        lines.append(f"Vcpen cp_en 0 PWL(0 0 {PUMP_ON - EDGE:.3e} 0 {PUMP_ON:.3e} {vdd})")
+        lines.append(f"Vcpen cp_en 0 PWL(0 0 {pump_on - EDGE:.3e} 0 {pump_on:.3e} {vdd})")
 
         # Load the toggle with the logic's synchroniser input
         lines.append("Ntog1 tog_b divert_toggle vdd vdd pmos_lvt l=20n nfin=1 "

@@ -1,0 +1,244 @@
+import math
+
+import numpy as np
+import pytest
+
+import pll
+import replay
+import strike
+
+PERIOD = 4e-9
+RS = 5e3
+IP = 10e-6
+MEMORY = 50e-9
+
+
+# Train from the model
+
+def test_pfd_train_pairs_each_reference_edge_with_its_feedback_edge():
+    reference = [4e-9, 8e-9, 12e-9, 16e-9]
+    feedback = [4.5e-9, 8.2e-9, 11.7e-9, 15.0e-9]
+    lags = replay.pfd_train(reference, feedback, PERIOD)
+    assert lags == pytest.approx([0.5e-9, 0.2e-9, -0.3e-9, -1.0e-9], abs=1e-15)
+
+    # One edge more on either side is the end of the run, not a slip
+    assert replay.pfd_train(reference, feedback[:3], PERIOD).size == 3
+    assert replay.pfd_train(reference[:3], feedback, PERIOD) == pytest.approx([0.5e-9, 0.2e-9, -0.3e-9], abs=1e-15)
+
+
+@pytest.mark.parametrize("reference, feedback", [
+    ([4e-9, 8e-9, 12e-9, 16e-9], [4.5e-9, 12.5e-9]),
+    ([4e-9, 8e-9, 12e-9], [4.5e-9, 12.1e-9, 16.2e-9]),
+    ([4e-9, 8e-9, math.nan], [4.5e-9, 8.5e-9, 12.5e-9]),
+    ([4e-9, 3e-9, 12e-9], [4.5e-9, 8.5e-9, 12.5e-9]),
+    ([4e-9], [4.5e-9]),
+    ([], []),
+])
+def test_pfd_train_refuses_slips_and_garbled_edges(reference, feedback):
+    with pytest.raises(replay.BenchError):
+        replay.pfd_train(reference, feedback, PERIOD)
+
+
+def test_lock_cycle():
+    lags = np.concatenate((np.full(30, -1e-9), [10e-12, -30e-12], np.full(200, 5e-12)))
+    assert replay.lock_cycle(lags) == 32
+    assert replay.lock_cycle(np.full(200, 1e-12)) == 0
+    with pytest.raises(replay.BenchError):
+        replay.lock_cycle(np.concatenate((np.zeros(150), [50e-12], np.zeros(50))))
+    with pytest.raises(replay.BenchError):
+        replay.lock_cycle(np.zeros(50))
+    with pytest.raises(replay.BenchError):
+        replay.lock_cycle(np.concatenate((np.zeros(150), [math.nan])))
+
+
+def test_longest_run_either_order():
+    lags = np.array([1e-9, 2e-9, -1e-9, -1e-9, -1e-9, 0.0, 1e-9])
+    assert replay.longest_run(lags) == (3, -1, 2)
+    assert replay.longest_run(-lags[::-1]) == (3, 1, 2)
+
+    # A lag within the floor ends a run
+    assert replay.longest_run([1e-9, 0.5e-12, 1e-9, 1e-9]) == (2, 1, 2)
+    with pytest.raises(replay.BenchError):
+        replay.longest_run([])
+    with pytest.raises(replay.BenchError):
+        replay.longest_run([1e-9, math.inf])
+
+
+def test_cold_start_opens_with_the_sign_of_the_frequency_error():
+    parameters = pll.nominal_parameters()
+    preset = parameters.preset_v
+    for ratio, band in ((12, 3), (16, 8)):
+        ahead = parameters.tuning.frequency(band, preset, 25.0) > ratio * parameters.reference_hz
+        lags = replay.cold_start(parameters, ratio, band, 25.0, 2e-9, cycles=300)
+        assert lags.size == 300
+        assert lags[0] == pytest.approx(-2e-9 if ahead else 2e-9, abs=20e-12)
+        assert np.all(np.sign(lags[:50]) == np.sign(lags[0]))
+    assert np.all(np.abs(replay.cold_start(parameters, 12, 3, 25.0, 0.0, cycles=1500)[-100:]) < 20e-12)
+
+
+# What the comparators see
+
+def test_comparator_input_of_a_wide_up_pulse():
+    lags = [3e-9, 0.0, 0.0]
+    times, inputs, memory = replay.comparator_inputs(lags, IP, IP, RS, MEMORY, PERIOD, sense_tau_s=0.25e-9,
+                                                     step_s=1e-12)
+    full = RS * IP
+    # The input peaks within the pulse, once the memory rises as fast as the sense voltage
+    tau = 0.25e-9
+    assert inputs.max() == pytest.approx(full * (1 - tau / MEMORY * (1 + math.log(MEMORY / tau))), rel=0.01)
+    assert PERIOD + 0.5e-9 < times[np.argmax(inputs)] < PERIOD + 3e-9
+
+    # After the pulse the input lies below zero by the memory
+    after = inputs[np.searchsorted(times, 2.5 * PERIOD)]
+    assert after == pytest.approx(-memory[np.searchsorted(times, 2.5 * PERIOD)] * RS, rel=1e-3)
+    assert -after == pytest.approx(full * 3e-9 / MEMORY, rel=0.1)
+
+
+def test_comparator_input_of_a_short_dn_pulse_and_a_history():
+    # A 0.25 ns pulse reaches 1 - 1/e of the full sense voltage
+    _, inputs, _ = replay.comparator_inputs([-0.25e-9, 0.0], IP, 2 * IP, RS, MEMORY, PERIOD,
+                                            sense_tau_s=0.25e-9, step_s=1e-12)
+    assert inputs.min() == pytest.approx(-2 * RS * IP * (1 - math.exp(-1)), rel=0.02)
+    assert inputs.max() == pytest.approx(2 * RS * IP * 0.25e-9 / MEMORY, rel=0.2)
+
+    # A history of UP current starts the memory high, and the input low by as much
+    _, inputs, memory = replay.comparator_inputs([0.0, 0.0], IP, IP, RS, MEMORY, PERIOD, history_a=4e-6,
+                                                 step_s=1e-12)
+    assert memory[0] == pytest.approx(4e-6, rel=1e-3)
+    assert inputs[2000] == pytest.approx(-RS * 4e-6 * math.exp(-2e-9 / MEMORY), rel=0.01)
+    assert memory[-1] == pytest.approx(4e-6 * math.exp(-3 * PERIOD / MEMORY), rel=0.02)
+
+
+@pytest.mark.parametrize("lags, up", [([], IP), ([1e-9, math.nan], IP), ([5e-9], IP), ([1e-9], -IP),
+                                      ([1e-9], math.inf)])
+def test_comparator_inputs_refuse_garbled_trains(lags, up):
+    with pytest.raises(replay.BenchError):
+        replay.comparator_inputs(lags, up, IP, RS, MEMORY, PERIOD)
+
+
+def test_cycle_margins():
+    inputs = np.array([0.0, 0.02, -0.01, 0.0, 0.0, -0.09, 0.05, 0.0])
+    margins = replay.cycle_margins(inputs, 2, 0.1, -0.11)
+    assert margins[1] == pytest.approx([0.08, 0.1, 0.1, 0.05])
+    assert margins[-1] == pytest.approx([0.11, 0.10, 0.02, 0.11])
+    with pytest.raises(replay.BenchError):
+        replay.cycle_margins(inputs, 3, 0.1, -0.11)
+    with pytest.raises(replay.BenchError):
+        replay.cycle_margins(inputs, 2, 0.1, 0.11)
+    with pytest.raises(replay.BenchError):
+        replay.cycle_margins(inputs[:2], 2, 0.1, -0.11)
+
+
+def test_score_finds_the_reversal_after_a_long_run():
+    parameters = pll.nominal_parameters()
+    # 40 cycles of 3.5 ns UP pulses and then DN pulses, as in the review: the DN comparator sees the memory
+    # of the UP run, about 0.875 of Rs*Ip after 160 ns, on top of its own full pulse
+    reversal = np.concatenate((np.full(40, 3.5e-9), np.full(5, -3.5e-9)))
+    margin, sign, nearest = replay.score(reversal, parameters)
+    expected = 0.1 - 0.05 - 0.05 * 0.875 * (1 - math.exp(-160e-9 / 50e-9))
+    assert sign == -1
+    assert margin == pytest.approx(expected, abs=4e-3)
+    assert nearest[-1] == 40
+
+    # The mirrored train reaches the other comparator. Its reversal leaves a cycle's gap, not half a ns.
+    margin_up, sign_up, _ = replay.score(-reversal, parameters)
+    assert (margin_up, sign_up) == (pytest.approx(expected, abs=6e-3), 1)
+
+    # A run of one sign alone leaves the full margin less the first pulse, which peaks as the memory rises
+    single, _, _ = replay.score(np.full(45, 3.5e-9), parameters)
+    assert single == pytest.approx(0.1 - 0.05 * (1 - 0.25 / 50 * (1 + math.log(50 / 0.25))), abs=1e-3)
+    assert single > margin + 0.03
+
+
+def train(margin, widest=1e-9, run=10):
+    return {"margin_v": margin, "widest_s": widest, "run_cycles": run}
+
+
+def test_worst_train_either_order():
+    assert replay.worst_train({"a": train(0.05), "b": train(0.03)}) == "b"
+    assert replay.worst_train({"b": train(0.03), "a": train(0.05)}) == "b"
+
+    # Within the tie band the widest pulse and then the longest run decide
+    close = {"a": train(0.0300, widest=1e-9), "b": train(0.0302, widest=3e-9), "c": train(0.0310, widest=4e-9)}
+    assert replay.worst_train(close) == "b"
+    runs = {"a": train(0.03, run=10), "b": train(0.03, run=40)}
+    assert replay.worst_train(runs) == "b"
+    assert replay.worst_train(dict(reversed(list(runs.items())))) == "b"
+
+
+@pytest.mark.parametrize("trains", [{}, {"a": train(math.nan)}, {"a": {"margin_v": 0.03, "widest_s": 1e-9}},
+                                    {"a": train(0.03, widest=None)}])
+def test_worst_train_refuses_missing_figures(trains):
+    with pytest.raises(replay.BenchError):
+        replay.worst_train(trains)
+
+
+# Window
+
+def test_window_and_delays():
+    lags = np.concatenate(([-3.75e-9, -3.7e-9], np.linspace(-3.5e-9, -0.5e-9, 30)))
+    first, end = replay.window(lags, [0, 15], lead=12, after=4)
+    assert (first, end) == (0, 20)
+    first, end = replay.window(lags, [25, 18], lead=12, after=4)
+    assert (first, end) == (6, 30)
+    assert replay.window(lags, [31], lead=2, after=4) == (29, 32)
+
+    # A wide DN pulse at the start is reached with the pump off, and a wide UP pulse at the end left
+    delays, enable = replay.replay_delays(lags, 0, 3)
+    assert delays[:2] == [0.0, pytest.approx(-replay.STEP_S)]
+    assert enable == 1
+    assert delays[2:] == pytest.approx(list(lags[:3]))
+    delays, enable = replay.replay_delays(np.array([1e-9, 3e-9, 3.6e-9]), 0, 3)
+    assert enable == 0
+    assert delays == pytest.approx([0.0, 1e-9, 3e-9, 3.6e-9, 3.6e-9 - replay.STEP_S])
+
+
+def test_window_refuses_what_the_deck_cannot_carry():
+    lags = np.array([1e-9, 3.5e-9, 0.5e-9, -1e-9])
+    with pytest.raises(replay.BenchError):
+        replay.window(lags, [1], lead=1, after=1)
+    with pytest.raises(replay.BenchError):
+        replay.window(lags, [4])
+    with pytest.raises(replay.BenchError):
+        replay.window(lags, [])
+    with pytest.raises(replay.BenchError):
+        replay.replay_delays(lags, 3, 2)
+
+
+# Transistor runs
+
+def ramp_run(offset=0.0):
+    t = np.linspace(0, 30e-9, 30001)
+    inputs = np.full(t.size, -0.1)
+    inputs[(t > 5e-9) & (t < 6e-9)] = -0.04 + offset
+    ramp = 20e-9
+    rising = (t >= ramp) & (t <= ramp + strike.RAMP_LENGTH)
+    inputs[rising] = -0.1 + 0.04e9 * (t[rising] - ramp)
+    tripped = np.where(inputs > -0.01, 0.7, 0.0) * rising
+    return t, inputs, tripped, ramp
+
+
+def test_margins_of_reads_the_trip_and_the_train_peak():
+    t, inputs, tripped, ramp = ramp_run()
+    assert replay.margins_of(t, inputs, tripped, 0.35, ramp, 18e-9) == pytest.approx(0.03, abs=1e-4)
+    t, inputs, tripped, ramp = ramp_run(offset=0.02)
+    assert replay.margins_of(t, inputs, tripped, 0.35, ramp, 18e-9) == pytest.approx(0.01, abs=1e-4)
+
+
+def test_margins_of_refuses_a_ramp_without_a_trip():
+    t, inputs, _, ramp = ramp_run()
+    with pytest.raises(replay.BenchError):
+        replay.margins_of(t, inputs, np.zeros(t.size), 0.35, ramp, 18e-9)
+    with pytest.raises(strike.BenchError):
+        replay.margins_of(t, inputs, ramp_run()[2], 0.35, ramp, 40e-9)
+
+
+def test_check_sense():
+    sense = np.concatenate((np.zeros(10), np.full(10, -0.045), np.zeros(10)))
+    replay.check_sense(sense, [-1e-9, -2e-9], 0.05)
+    with pytest.raises(replay.BenchError):
+        replay.check_sense(-sense, [-1e-9, -2e-9], 0.05)
+    with pytest.raises(replay.BenchError):
+        replay.check_sense(sense * 0.4, [-1e-9, -2e-9], 0.05)
+    with pytest.raises(replay.BenchError):
+        replay.check_sense(np.array([math.nan, 0.0]), [-1e-9], 0.05)
