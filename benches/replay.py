@@ -94,6 +94,16 @@ def longest_run(lags, floor=PULSE_FLOOR_S):
     return best
 
 
+def reversals(lags, floor=PULSE_FLOOR_S):
+    """Cycles at which a pulse above the floor has the other sign from the last such pulse."""
+    lags = np.asarray(lags, dtype=float)
+    if lags.ndim != 1 or not np.all(np.isfinite(lags)):
+        raise BenchError("the lags are not finite")
+    cycles = np.nonzero(np.abs(lags) > floor)[0]
+    signs = np.sign(lags[cycles])
+    return [int(cycle) for cycle in cycles[1:][signs[1:] != signs[:-1]]]
+
+
 def cold_start(parameters, ratio, band, temperature, width_s, cycles=LOCK_CYCLES):
     """Feedback lags of the model from the closing of the loop, with the band search's preset on vctrl.
 
@@ -259,8 +269,9 @@ def trains(parameters, chosen):
 def describe(lags):
     """Cycles to lock, longest run of one sign and widest pulse of a train."""
     run, sign, start = longest_run(lags)
-    return {"lock_cycles": lock_cycle(lags), "run_cycles": run, "run_sign": sign, "run_start": start,
-            "widest_s": float(np.max(np.abs(lags)))}
+    lock = lock_cycle(lags)
+    return {"lock_cycles": lock, "run_cycles": run, "run_sign": sign, "run_start": start,
+            "widest_s": float(np.max(np.abs(lags))), "reversals": reversals(lags[:lock])}
 
 
 def bench(corner, parameters, chosen):
@@ -283,6 +294,11 @@ def run(corner, parameters, chosen):
                    f"{SIGN_NAMES[train['run_sign']]} pulses, widest {train['widest_s'] * 1e9:.3f} ns, model margin "
                    f"{train['margin_v'] * 1e3:.1f} mV ({SIGN_NAMES[train['sign']]} comparator), nearest trips in "
                    f"cycles {train['nearest']}")
+    spice.progress(f"worst train: run from cycle {train['run_start']}, reversals before lock at cycles "
+                   f"{train['reversals']}, lags (ns) "
+                   + " ".join(f"{index}:{lags[index] * 1e9:+.3f}"
+                              for index in sorted(set(range(min(8, lags.size))) | set(train["nearest"].values())
+                                                  | set(train["reversals"][:4]))))
     model_cpu = time.process_time() - start
 
     # Window and the memory it starts from
@@ -350,6 +366,7 @@ def run(corner, parameters, chosen):
         "acquisition_train_start_ns": width * 1e9,
         "acquisition_train_lock_cycles": train["lock_cycles"],
         "acquisition_train_run_cycles": train["run_cycles"],
+        "acquisition_train_reversals": len(train["reversals"]),
         "acquisition_train_widest_ns": train["widest_s"] * 1e9,
         "acquisition_train_model_margin_mv": train["margin_v"] * 1e3,
         "acquisition_train_cpu_s": model_cpu,

@@ -64,6 +64,15 @@ def test_longest_run_either_order():
         replay.longest_run([1e-9, math.inf])
 
 
+def test_reversals():
+    lags = [2e-9, 1e-9, 0.5e-12, -0.3e-12, -1e-9, -2e-9, 0.0, 1e-9]
+    assert replay.reversals(lags) == [4, 7]
+    assert replay.reversals([-value for value in lags]) == [4, 7]
+    assert replay.reversals([1e-9, 2e-9]) == []
+    with pytest.raises(replay.BenchError):
+        replay.reversals([1e-9, math.nan])
+
+
 def test_cold_start_opens_with_the_sign_of_the_frequency_error():
     parameters = pll.nominal_parameters()
     preset = parameters.preset_v
