@@ -219,6 +219,17 @@ def window(lags, cycles, lead=LEAD_CYCLES, after=AFTER_CYCLES, step_s=STEP_S):
     return first, end
 
 
+def windows(lags, cycles, lead=LEAD_CYCLES, after=AFTER_CYCLES, step_s=STEP_S):
+    """A window around each given cycle, in order, with windows that meet or overlap joined."""
+    groups = []
+    for cycle in sorted(set(cycles)):
+        if groups and cycle - lead <= groups[-1][-1] + after + 1:
+            groups[-1].append(cycle)
+        else:
+            groups.append([cycle])
+    return [window(lags, group, lead, after, step_s) for group in groups]
+
+
 def replay_delays(lags, first, end, step_s=STEP_S):
     """fb_delays of the deck and the cycle whose reference edge enables the pump.
 
@@ -239,14 +250,24 @@ def replay_delays(lags, first, end, step_s=STEP_S):
     return delays, enable
 
 
-def margins_of(t, inputs, tripped, level, ramp, train_end):
-    """Input at the comparator's first trip on its ramp less the greatest input over the train."""
+def seed_margins(trips, peaks):
+    """Trip point less the greatest input over every window, for each comparator of one seed."""
+    margins = {}
+    for sign in COMPARATORS:
+        values = peaks.get(sign, [])
+        if sign not in trips or not values or not all(math.isfinite(value) for value in [trips[sign], *values]):
+            raise BenchError(f"the {SIGN_NAMES[sign]} comparator lacks its trip point or a window's peak")
+        margins[sign] = trips[sign] - max(values)
+    return margins
+
+
+def trip_point(t, inputs, tripped, level, ramp):
+    """Comparator input at the first trip on a ramp that starts at `ramp`."""
     t = np.asarray(t, dtype=float)
     keep = (t >= ramp) & (t <= ramp + strike.RAMP_LENGTH)
     if strike.count_pulses(t[keep], tripped[keep], level, ramp) == 0:
         raise BenchError("a comparator did not trip on its ramp")
-    trip = strike.threshold_at_trip(t[keep], inputs[keep], tripped[keep], level)
-    return trip - strike.pulse_peak(t, inputs, strike.FIRST_EDGE, train_end, 1)
+    return strike.threshold_at_trip(t[keep], inputs[keep], tripped[keep], level)
 
 
 # Bench
@@ -301,16 +322,34 @@ def run(corner, parameters, chosen):
                                                   | set(train["reversals"][:4]))))
     model_cpu = time.process_time() - start
 
-    # Window and the memory it starts from
+    # Windows and the memory each starts from
     p = parameters[temperature]
     period = 1 / p.reference_hz
-    first, end = window(lags, [train["nearest"][train["sign"]]])
     _, _, history = comparator_inputs(lags, p.up_a, p.down_a, p.limiter.rs_ohm, p.limiter.memory_s, period)
-    preload = float(history[int(round(period / GRID_S)) * first])
-    delays, enable = replay_delays(lags, first, end)
-    pump_on = strike.FIRST_EDGE + enable * strike.PERIOD + PUMP_AFTER_EDGE_S
-    spice.progress(f"replay of cycles {first} to {end - 1} in {len(delays)} deck cycles, pump on in cycle "
-                   f"{enable}, memory {preload * 1e6:+.3f} uA through Rs")
+    runs = []
+    for first, end in windows(lags, train["nearest"].values()):
+        delays, enable = replay_delays(lags, first, end)
+        runs.append({"first": first, "end": end, "delays": delays,
+                     "pump_on": strike.FIRST_EDGE + enable * strike.PERIOD + PUMP_AFTER_EDGE_S,
+                     "preload": float(history[int(round(period / GRID_S)) * first]),
+                     "train_end": strike.FIRST_EDGE + len(delays) * strike.PERIOD})
+        spice.progress(f"replay of cycles {first} to {end - 1} in {len(delays)} deck cycles, pump on in cycle "
+                       f"{enable}, memory {runs[-1]['preload'] * 1e6:+.3f} uA through Rs")
+
+    # Read the trip points on ramps after the first window
+    current = 0.5 * (p.up_a + p.down_a)
+    ramps = [(runs[0]["train_end"] + strike.RAMP_START, 1),
+             (runs[0]["train_end"] + strike.PERIOD + strike.RAMP_START, -1)]
+    for index, found in enumerate(runs):
+        extra = [f"Ihistory vctrl pump_out PWL(0 {found['preload']:.4e} {strike.PRELOAD_END:.1e} 0)"]
+        found["stop"] = found["train_end"]
+        if index == 0:
+            for moment, polarity in ramps:
+                points = " ".join(f"{t:.6e} {polarity * strike.RAMP_TOP * current * i:.6e}"
+                                  for t, i in strike.ramp_points(moment, strike.RAMP_LENGTH, 1.0))
+                extra.append(f"Iramp_{SIGN_NAMES[polarity]} 0 pump_out PWL({points})")
+            found["stop"] = ramps[-1][0] + strike.RAMP_LENGTH
+        found["extra"] = "\n".join(extra)
 
     # Transistor runs over the seeds
     folder = corner.folder / "replay"
@@ -321,33 +360,30 @@ def run(corner, parameters, chosen):
     with blocks.environment(values):
         deck = strike.Bench()
     nodeset = deck.operating_point("op_limiter", deck.deck, True)
-    current = 0.5 * (p.up_a + p.down_a)
-    train_end = strike.FIRST_EDGE + len(delays) * strike.PERIOD
-    ramps = [(train_end + strike.RAMP_START, 1), (train_end + strike.PERIOD + strike.RAMP_START, -1)]
-    stop = ramps[-1][0] + strike.RAMP_LENGTH
-    extra = [f"Ihistory vctrl pump_out PWL(0 {preload:.4e} {strike.PRELOAD_END:.1e} 0)"]
-    for moment, polarity in ramps:
-        points = " ".join(f"{t:.6e} {polarity * strike.RAMP_TOP * current * i:.6e}"
-                          for t, i in strike.ramp_points(moment, strike.RAMP_LENGTH, 1.0))
-        extra.append(f"Iramp_{SIGN_NAMES[polarity]} 0 pump_out PWL({points})")
     saved = [node for pair in COMPARATORS.values() for node in pair] + list(strike.TRIP_NODES.values())
     margins = {1: [], -1: []}
     diverts = 0
     for seed in strike.SEEDS:
         seeded, offsets = deck.seed_deck(seed, saved=saved)
-        _, table = deck.transient(f"replay{seed}", seeded, nodeset, stop=stop, fb_delays=delays,
-                                  extra="\n".join(extra), pump_on=pump_on)
-        t = table["time"]
-        found_diverts = strike.count_pulses(t, table["v(xlim.divert)"], deck.level, strike.FIRST_EDGE, train_end)
-        diverts += found_diverts
-        sense = table["v(pump_out)"] - table["v(xlim.lim)"]
-        check_sense(sense[t < train_end], lags[first:end], current * p.limiter.rs_ohm)
-        for moment, polarity in ramps:
-            pump, lim = COMPARATORS[polarity]
-            inputs = polarity * (table[f"v({pump})"] - table[f"v({lim})"])
-            tripped = corner.vdd - table[f"v({strike.TRIP_NODES[polarity]})"]
-            margins[polarity].append(margins_of(t, inputs, tripped, deck.level, moment, train_end))
-        spice.progress(f"replay seed {seed}: {len(offsets)} devices offset, {found_diverts} diverts, margins "
+        trips, peaks, seen = {}, {1: [], -1: []}, 0
+        for index, found in enumerate(runs):
+            _, table = deck.transient(f"replay{seed}_{index}", seeded, nodeset, stop=found["stop"],
+                                      fb_delays=found["delays"], extra=found["extra"], pump_on=found["pump_on"])
+            t, end = table["time"], found["train_end"]
+            seen += strike.count_pulses(t, table["v(xlim.divert)"], deck.level, strike.FIRST_EDGE, end)
+            sense = table["v(pump_out)"] - table["v(xlim.lim)"]
+            check_sense(sense[t < end], lags[found["first"]:found["end"]], current * p.limiter.rs_ohm)
+            for polarity, (pump, lim) in COMPARATORS.items():
+                inputs = polarity * (table[f"v({pump})"] - table[f"v({lim})"])
+                peaks[polarity].append(strike.pulse_peak(t, inputs, strike.FIRST_EDGE, end, 1))
+                if index == 0:
+                    moment = dict((sign, time) for time, sign in ramps)[polarity]
+                    tripped = corner.vdd - table[f"v({strike.TRIP_NODES[polarity]})"]
+                    trips[polarity] = trip_point(t, inputs, tripped, deck.level, moment)
+        for polarity, margin in seed_margins(trips, peaks).items():
+            margins[polarity].append(margin)
+        diverts += seen
+        spice.progress(f"replay seed {seed}: {len(offsets)} devices offset, {seen} diverts, margins "
                        f"{margins[1][-1] * 1e3:.1f} mV and {margins[-1][-1] * 1e3:.1f} mV")
     deck_margin = strike.trip_margin({"positive": margins[1], "negative": margins[-1]})
 
@@ -358,7 +394,7 @@ def run(corner, parameters, chosen):
         "acquisition_replay_margin_min_mv": min(margins[1] + margins[-1]) * 1e3,
         "acquisition_replay_diverts": diverts,
         "acquisition_replay_seeds": len(strike.SEEDS),
-        "acquisition_replay_cycles": len(delays),
+        "acquisition_replay_cycles": sum(len(found["delays"]) for found in runs),
         "acquisition_replay_steps": deck.tally.steps,
         "acquisition_replay_cpu_s": deck.tally.cpu_s,
         "acquisition_train_ratio": ratio,

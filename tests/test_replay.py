@@ -202,6 +202,17 @@ def test_window_and_delays():
     assert delays == pytest.approx([0.0, 1e-9, 3e-9, 3.6e-9, 3.6e-9 - replay.STEP_S])
 
 
+def test_windows_join_when_they_meet():
+    lags = np.linspace(3e-9, -0.5e-9, 60)
+    assert replay.windows(lags, [1, 42], lead=3, after=2) == [(0, 4), (39, 45)]
+    assert replay.windows(lags, [42, 1], lead=3, after=2) == [(0, 4), (39, 45)]
+    assert replay.windows(lags, [1, 7], lead=3, after=2) == [(0, 10)]
+    assert replay.windows(lags, [1, 8], lead=3, after=2) == [(0, 4), (5, 11)]
+    assert replay.windows(lags, [5, 5], lead=3, after=2) == [(2, 8)]
+    with pytest.raises(replay.BenchError):
+        replay.windows(lags, [70])
+
+
 def test_window_refuses_what_the_deck_cannot_carry():
     lags = np.array([1e-9, 3.5e-9, 0.5e-9, -1e-9])
     with pytest.raises(replay.BenchError):
@@ -227,19 +238,25 @@ def ramp_run(offset=0.0):
     return t, inputs, tripped, ramp
 
 
-def test_margins_of_reads_the_trip_and_the_train_peak():
+def test_trip_point_reads_the_input_at_the_first_trip():
     t, inputs, tripped, ramp = ramp_run()
-    assert replay.margins_of(t, inputs, tripped, 0.35, ramp, 18e-9) == pytest.approx(0.03, abs=1e-4)
-    t, inputs, tripped, ramp = ramp_run(offset=0.02)
-    assert replay.margins_of(t, inputs, tripped, 0.35, ramp, 18e-9) == pytest.approx(0.01, abs=1e-4)
-
-
-def test_margins_of_refuses_a_ramp_without_a_trip():
-    t, inputs, _, ramp = ramp_run()
+    assert replay.trip_point(t, inputs, tripped, 0.35, ramp) == pytest.approx(-0.01, abs=1e-4)
+    assert strike.pulse_peak(t, inputs, 0.0, 18e-9, 1) == pytest.approx(-0.04)
     with pytest.raises(replay.BenchError):
-        replay.margins_of(t, inputs, np.zeros(t.size), 0.35, ramp, 18e-9)
-    with pytest.raises(strike.BenchError):
-        replay.margins_of(t, inputs, ramp_run()[2], 0.35, ramp, 40e-9)
+        replay.trip_point(t, inputs, np.zeros(t.size), 0.35, ramp)
+
+
+def test_seed_margins_take_the_greatest_peak_of_every_window():
+    trips = {1: -0.01, -1: -0.012}
+    margins = replay.seed_margins(trips, {1: [-0.04, -0.03], -1: [-0.09]})
+    assert margins[1] == pytest.approx(0.02)
+    assert margins[-1] == pytest.approx(0.078)
+    assert replay.seed_margins(trips, {1: [-0.03, -0.04], -1: [-0.09]})[1] == pytest.approx(0.02)
+    for peaks in ({1: [-0.04], -1: []}, {1: [-0.04]}, {1: [math.nan], -1: [-0.09]}):
+        with pytest.raises(replay.BenchError):
+            replay.seed_margins(trips, peaks)
+    with pytest.raises(replay.BenchError):
+        replay.seed_margins({1: -0.01}, {1: [-0.04], -1: [-0.09]})
 
 
 def test_check_sense():
