@@ -314,8 +314,16 @@ def test_rings_refuse_a_garbled_frequency(reading):
 def test_bench_figures_against_the_closed_form(tmp_path, monkeypatch, capsys):
     ring = FakeRing()
     monkeypatch.setattr(model_mode, "measure", lambda corner, temperature: (ring, MEASURED))
+    replayed = []
+    monkeypatch.setattr(model_mode.replay, "bench", lambda corner, parameters, chosen: replayed.append(
+        (sorted(parameters), chosen)) or {"acquisition_replay_margin_mv": 31.5, "acquisition_replay_diverts": 0})
     model_mode.bench(FakeCorner(tmp_path, 25))
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+
+    # The replay gets the model of every temperature and the bands chosen there, and its figures are printed
+    assert replayed[0][0] == [-40.0, 25.0, 125.0]
+    assert replayed[0][1][25.0][18] == int(printed["band_n18_25c"])
+    assert (printed["acquisition_replay_margin_mv"], printed["acquisition_replay_diverts"]) == ("31.5", "0")
 
     # Work out each case from the closed form: Kvco is the gain per volt times the band's mid frequency
     expected = {}
