@@ -18,15 +18,16 @@ sys.path.insert(0, str(loop.ROOT / "model"))
 import pll  # noqa: E402
 
 RATIOS = (12, 14, 16, 18)
-# Share of the reference period by which the ring's phase leads or lags when the loop closes. The ring runs
-# free through the search, so the PFD already gives pulses of the frequency error's sign, of any width.
+# Widths of the first pulse, evenly spaced over the reference period. The ring runs free through the search,
+# so when the loop closes the PFD already gives pulses of the frequency error's sign, of any width.
 START_WIDTHS = 16
 LOCK_CYCLES = 2000
 LOCK_TOLERANCE_S = 20e-12
 LOCK_HELD = 100
 PULSE_FLOOR_S = 1e-12
 GRID_S = 5e-12
-# Rise of the sense voltage at the start of a pump pulse, Rs against the capacitance on pump_out
+# Rise of the sense voltage at the start of a pump pulse, an estimate of Rs against the capacitance on
+# pump_out. It ranks the trains and sets the check that a replayed pulse reached pump_out.
 SENSE_TAU_S = 0.25e-9
 TIE_V = 0.5e-3
 # The window's start takes the coupling's memory from the model as a current through Rs, so a few cycles

@@ -273,6 +273,135 @@ Run time of the strike and acquisition benches
    CI's run of 8915fe7 under full load. Steps fell from 59,236 to 38,498 and from 119,328 to 101,190. Every figure
    of the strike bench at tt moved by less than 0.8 %, the trip margin by 0.18 mV, and the counts are equal.
 
+Acquisition replay
+------------------
+
+The model bench replays the loop's own cold start on the transistor pump, limiter and filter. At each corner
+it runs the edge-by-edge model from the moment the loop closes, with vctrl and C1 at the preset and the band
+that band search chose, for N = 12, 14, 16 and 18 at -40 C, 125 C and the corner's own temperature. The PFD
+runs through the search with the pump off, so when the loop closes it already gives pulses of the sign of the
+ring's frequency error at the preset, of any width up to a period. Each cold start therefore opens with a
+pulse of that sign at one of 16 widths from 0 to 3.75 ns and runs for 2,000 reference cycles. A run fails if
+it slips a cycle or has not locked (every feedback lag within 20 ps over its last 100 cycles). The feedback
+lag of each cycle is the train, in the form that the strike bench's deck takes as fb_delays.
+
+Choice of the worst train
+   Each train is scored by what the comparators see. The sense voltage follows the pump current through Rs
+   with a rise of 0.25 ns, and the coupling's memory follows the sense voltage with the time constant of the
+   limiter's couplers (50 ns at tt, 72 ns at ss and 32 ns at ff, with the corners' passives). A
+   comparator's input is the sense voltage less the memory, and the train's margin is the least distance of
+   that input to the trip levels that the bench measured at the corner. A long run of one sign raises the
+   memory, so the other comparator comes nearer its level between pulses and nearer still after a reversal,
+   while a wide pulse reaches the full Ip*Rs. Trains within 0.5 mV of the least margin count as equal, and
+   the widest pulse and then the longest run of one sign decide among them. The 0.25 ns rise is an estimate
+   of Rs against the capacitance on pump_out, not a measurement, and it only ranks the trains.
+
+   The loop pulls in with little or no overshoot. A train keeps the sign of its first pulse while the
+   pulses shrink from the starting width to the lag that the frequency error leaves, and then decays over
+   some hundred cycles. Where the first pulses are wide and the frequency error small, the charge they leave
+   on the filter carries the frequency past its target. At ff (N = 16 at 125 C) the worst train therefore
+   reverses once, after 27 cycles of UP pulses from 3.68 ns, and goes on with DN pulses of up to about
+   0.35 ns. The pulses after a reversal are far narrower than the 3.5 ns DN pulses that follow the UP run
+   in the review's train. In every corner's worst train the model's nearest approach is the first wide
+   pulse, before the memory has taken any of it up, at the positive comparator. The negative comparator
+   comes nearest 15 cycles in at tt and 18 at ss, where the memory of the UP run peaks, and 42 cycles in at
+   ff, among the DN pulses after the reversal.
+
+Replay on transistors
+   The deck replays a window of 3 cycles before and 2 after each comparator's nearest approach, in its own
+   run, after one aligned cycle that resets the PFD. A DC current through Rs, from the operating point to
+   10 ps, starts the coupling at the model's memory at the window's start. Where a window opens on a DN pulse
+   wider than 2.44 ns, the feedback edge moves to it as fast as its 1.5 ns high time allows while the pump is
+   still off, and cp_en rises 0.15 ns after the reference edge that precedes the window, as the sequencer
+   closes the loop. After the first window a slow current ramp of each polarity into pump_out reads each
+   comparator's trip point at its output, as in the strike bench's seeds.
+
+   The margin is read at the comparator inputs, the pump-side gate less the lim-side gate, and not across
+   Rs, so that it holds the memory and the ripple of lim with vctrl. For each seed and comparator it is the
+   input at the first trip on the ramp less the greatest input over both windows. The figure is the mean
+   less three standard deviations over the strike bench's 10 seeds, for the worse comparator. The 100 fF
+   couplers lose a few percent to the gates, so a margin at the inputs is a little smaller than the same
+   margin across Rs.
+
+Results
+   The figures below come from the model bench (``signoff sim signoff/rowvane.toml model``) at each corner,
+   on commit 3dcc38a at tt and ss and on 4f79fac, whose bench is the same, at ff. The trains are from the
+   model with the corner's measured blocks, and the margins are from the schematic. The model ran 192 cold
+   starts at tt and 128 at ss and ff, where the corner's temperature is one of the ends, with no slip and
+   every run locked.
+
+   +---------------------------------------+---------------+---------------+---------------------+
+   | Figure                                | tt            | ss            | ff                  |
+   +=======================================+===============+===============+=====================+
+   | Worst train                           | N = 14, 125 C | N = 14, 125 C | N = 16, 125 C       |
+   +---------------------------------------+---------------+---------------+---------------------+
+   | First pulse                           | UP, 3.70 ns   | UP, 3.72 ns   | UP, 3.68 ns         |
+   +---------------------------------------+---------------+---------------+---------------------+
+   | Cycles to lock                        | 376           | 581           | 245                 |
+   +---------------------------------------+---------------+---------------+---------------------+
+   | Longest run of one sign               | 692 UP        | 1,055 UP      | 405 DN, after 27 UP |
+   +---------------------------------------+---------------+---------------+---------------------+
+   | Reversals before lock                 | 0             | 0             | 1, at cycle 27      |
+   +---------------------------------------+---------------+---------------+---------------------+
+   | Model margin, worse comparator        | 62.0 mV       | 59.4 mV       | 67.5 mV             |
+   +---------------------------------------+---------------+---------------+---------------------+
+   | Cycles replayed (windows)             | 0-3, 12-17    | 0-3, 15-20    | 0-3, 39-44          |
+   +---------------------------------------+---------------+---------------+---------------------+
+   | Positive comparator, mean and 3 sigma | 49.0, 32.3 mV | 49.1, 23.0 mV | 50.9, 32.0 mV       |
+   +---------------------------------------+---------------+---------------+---------------------+
+   | Negative comparator, mean and 3 sigma | 75.1, 66.5 mV | 82.9, 75.0 mV | 47.5, 26.8 mV       |
+   +---------------------------------------+---------------+---------------+---------------------+
+   | Trip margin at 3 sigma (limit 15 mV)  | 32.3 mV       | 23.0 mV       | 26.8 mV             |
+   +---------------------------------------+---------------+---------------+---------------------+
+   | Least margin of a seed                | 38.8 mV       | 39.0 mV       | 37.2 mV             |
+   +---------------------------------------+---------------+---------------+---------------------+
+   | Diverts over 10 seeds                 | 0             | 0             | 0                   |
+   +---------------------------------------+---------------+---------------+---------------------+
+   | Deck cycles of the replay             | 13            | 13            | 13                  |
+   +---------------------------------------+---------------+---------------+---------------------+
+   | Steps of the replay                   | 78,219        | 75,744        | 80,610              |
+   +---------------------------------------+---------------+---------------+---------------------+
+   | CPU of the replay                     | 267 s         | 245 s         | 308 s               |
+   +---------------------------------------+---------------+---------------+---------------------+
+
+   The replay takes 4 to 5 CPU minutes a corner on top of the model bench's own. Its steps are printed as
+   acquisition_replay_steps and bounded at 87,000, 8 % above the most of a corner, so model_steps keeps its
+   bound, while its CPU seconds are added to the bench's cpu_s. The margins keep 8 mV or more above the 15 mV of
+   the strike bench's trip margin at every corner, so the divert stays armed through acquisition and the
+   trip points stay AC coupled. At ss the 3 sigma figure is set by the spread of the positive comparator's
+   margins (39.0 to 71.7 mV, 8.7 mV sigma), not by a near seed.
+
+DN pulse ends on transistors
+   The model puts the negative comparator's nearest approach at ff 42 cycles into the train, where DN pulses
+   of 0.34 ns come with almost no memory left of the UP run, and gives it more margin than the positive
+   comparator's 67.5 mV. On transistors it kept 37.2 to 58.8 mV. At the end of each DN pulse, as the
+   reference edge sets UP and the PFD resets, the sense voltage overshoots its -54.5 mV plateau to -71.7 mV
+   for about 50 ps (seed 2, ff), and the comparator input rises from its rest of -113 mV to -44 mV, 40 mV
+   short of its trip point. The model, whose pump current is a step, does not see this. Its ranking of the
+   trains is therefore a guide, and the figure is the schematic's.
+
+Window length
+   The first replay took the 12 cycles before the nearest approach and 4 after it, cycles 0 to 19 at tt in
+   21 deck cycles, which held both comparators' nearest approaches in one run. It took about 12,000 steps
+   and 43 to 58 CPU seconds a seed at tt, near 8 CPU minutes a corner, and was stopped after four seeds. The
+   model's memory at the window's start now stands in for the cycles before it. Over those four seeds the
+   positive comparator's margins were 51.9, 60.3, 52.7 and 39.0 mV in the long window and 51.8, 59.6, 51.8
+   and 38.8 mV with 3 cycles before and 2 after (model bench, schematic, tt, the long window on 09cb37f with
+   the replay added in the working tree, the short one on 43623ef).
+
+Comparator loads of 32 fins
+   The comparators' loads (Npos_diode, Npos_load, Nneg_diode, Nneg_load) were also tried at 32 fins in
+   place of 16, a change that is not in the design. The worst trains and windows were the same. The trip
+   margin at 3 sigma was 30.6 mV at tt, 31.2 mV at ss and 28.7 mV at ff, against 32.3, 23.0 and 26.8 mV
+   with 16 fins, with no divert (model bench, schematic, commit 4f79fac with the cell changed in the working
+   tree).
+
+What was not run
+   The replay ran at tt, ss and ff with the wire loads as drawn. It was not run with doubled wire loads, at
+   the crossings of the corners or at other supplies. Each corner replays the one train that the model
+   ranks worst, so a train that it ranks lower, but whose DN pulse ends come nearer on transistors, is not
+   replayed.
+
 Wire loads of pump_out, lim, vhold and vctrl
 --------------------------------------------
 
