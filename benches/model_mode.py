@@ -8,6 +8,7 @@ from pathlib import Path
 import blocks
 import loop
 import seed_gain
+import replay
 import spice
 import strike
 
@@ -308,6 +309,7 @@ def run(corner):
                        f"{max(f['diverts'] for f in found.values())}, "
                        f"peak {max(f['peak_v'] for f in found.values()) * 1e3:.2f} mV")
     model_cpu = time.process_time() - model_start
+    replayed = replay.bench(corner, parameters, chosen)
 
     # Take the worst cases
     bw_min, bw_min_at = worst(responses, "bandwidth_hz", highest=False)
@@ -347,4 +349,6 @@ def run(corner):
     for name, value in seeded.items():
         print(f"{name} = {value:.6g}")
     print(f"model_cpu_s = {model_cpu:.1f}")
+    for name, value in replayed.items():
+        print(f"{name} = {value:.6g}")
     corner.tally.print_totals()
