@@ -15,6 +15,11 @@ WINDOW = (0.3, 0.5, 0.7)
 SKIP_EDGES = 2
 PERIODS = 3
 STEPS_PER_PERIOD = 50
+# Keep every step at 6.75 ps or less, close to the corrector bench's own 6.7 ps at 3.0 GHz, because the buffer
+# and the corrector switch in a few ps whatever the ring's period. At ff and -40 C runs with 8 ps steps stopped
+# on a time step too small, and once one Newton step fails ngspice restarts the shorter step from the failed
+# iterate and never recovers.
+MAX_STEP_S = 6.75e-12
 SETTLED = 1e-3
 SOURCE_OHMS = 1000
 FIRST_GUESS_HZ = (1.5e9, 3.2e9)
@@ -121,7 +126,7 @@ def frequency_from_table(table, vdd):
 def run_length(slowest, fastest):
     """Stop time and step for a run whose frequency lies between slowest and fastest."""
     stop = (SKIP_EDGES + PERIODS + 1.5) / slowest
-    step = 1 / (fastest * STEPS_PER_PERIOD)
+    step = min(1 / (fastest * STEPS_PER_PERIOD), MAX_STEP_S)
     return stop, step
 
 

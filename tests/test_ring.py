@@ -189,16 +189,30 @@ def test_garbled_table_file_raises(tmp_path):
 
 
 def test_run_length_covers_the_edges():
-    stop, step = ring.run_length(2.0e9, 2.3e9)
+    stop, step = ring.run_length(2.0e9, 3.2e9)
     assert stop * 2.0e9 >= ring.SKIP_EDGES + ring.PERIODS + 1
-    assert 1 / (2.3e9 * step) == pytest.approx(ring.STEPS_PER_PERIOD)
+    assert 1 / (3.2e9 * step) == pytest.approx(ring.STEPS_PER_PERIOD)
 
 
 def test_run_length_known_answer():
-    # 6.5 periods of 2 GHz, and 50 steps a period of 2.3 GHz
-    stop, step = ring.run_length(2.0e9, 2.3e9)
+    # 6.5 periods of 2 GHz, and 50 steps a period of 3.2 GHz
+    stop, step = ring.run_length(2.0e9, 3.2e9)
     assert stop == pytest.approx(3.25e-9)
-    assert step == pytest.approx(8.6957e-12, rel=1e-4)
+    assert step == pytest.approx(6.25e-12)
+
+
+def test_run_length_caps_the_step_of_slow_bands():
+    # 50 steps a period of 1.95 GHz would be 10.26 ps, beyond the cap
+    stop, step = ring.run_length(1.7e9, 1.95e9)
+    assert stop == pytest.approx(6.5 / 1.7e9)
+    assert step == pytest.approx(6.75e-12)
+    assert ring.run_length(1.0e9, 1.2e9)[1] == pytest.approx(6.75e-12)
+
+
+def test_run_length_cap_meets_the_period_rule_at_its_edge():
+    edge = 1 / (ring.STEPS_PER_PERIOD * ring.MAX_STEP_S)
+    assert ring.run_length(2.0e9, 0.99 * edge)[1] == pytest.approx(ring.MAX_STEP_S)
+    assert ring.run_length(2.0e9, 1.01 * edge)[1] == pytest.approx(ring.MAX_STEP_S / 1.01)
 
 
 # Pick the worst band ends over the seeds
