@@ -98,8 +98,9 @@ Operating point with clamped phases
 
 Time step too small at ring_en
    A transient with steps of 18 ps or more stopped on ring_en_b. The ring bench takes 50 steps a period of the
-   fastest frequency it expects, so its steps stay at 6.3 ps or less. Against 80 steps a period this moved the
-   band frequencies by 0.04 % to 0.06 % (tt at 25 C and ss at 125 C, both end bands at both window ends).
+   fastest frequency it expects, and never more than 6.75 ps (see Ring bench stopped at ff, -40 C and passives
+   1.2). Against 80 steps a period this moved the band frequencies by 0.04 % to 0.06 % (tt at 25 C and ss at
+   125 C, both end bands at both window ends).
 
 Bias copy mismatch
    The single-fin PMOS diode, PMOS mirror and NMOS diode that copy ib_ring into the fixed legs gave the legs
@@ -972,12 +973,68 @@ Trip margin at the slow crossings
    with them. The miss at the slow crossings stays on the pending list.
 
 Ring bench stopped at ff, -40 C and passives 1.2
-   The ring bench stopped on a time step too small on ring_en_b in the run of band 4 at the window bottom. The
-   bench sizes that run from band 3 (1.96 GHz) and takes 8.9 ps steps. Runs with steps of up to 10.3 ps passed
-   at this crossing, and up to 8.3 ps at the others, so no plain step limit explains it. The same deck with 6 ps
-   steps ran and gave 2.05 GHz, so the ring oscillates there. The ring bench and the ring are not changed here,
-   and the ring's rows at this crossing are not measured. Run again on commit 74be1bd, after the ring's divider
-   and bias filter change, the bench stopped the same way in the run of band 1 at the window bottom.
+   The ring bench stopped on a time step too small in the run of band 4 at the window bottom on commit 352b207,
+   and of band 1 on commit 74be1bd. The log names ring_en_b only because it is the first node of the deck:
+   ngspice reports the first node that fails its convergence test, and with ring_en_b held by a source the same
+   run named ring_en, and a deck with the corrector placed first named ib_dcc. The ring is not at fault.
+
+   The bench took 50 steps a period of the fastest frequency it expected, 1.15 times the band below. At this
+   crossing that gave 8.0 ps to 10.3 ps in bands 1 to 6 at the window bottom, which run at 1.77 GHz to 2.28 GHz,
+   and 9.6 ps in the seed runs of band 0. In the failed run of band 1 the step control took the step below its
+   bound at only 7 of 176 points after the start, never below 6.1 ps, and the step sat at its bound of 10.3 ps
+   through the edges of the ring buffer and the corrector, which switch in a few ps. At ff and -40 C a Newton
+   step across those edges can fail at such a step, and ngspice then retries a step an eighth as long from the
+   failed iterate, which the BSIM-CMG devices take as their starting point. Every retry failed, down to
+   1e-23 s. Started from the last accepted point instead, the same time point converged with a step of 1.28 ps
+   and of 5 ps, and the run reached its stop time (ngspice's shared library, outside the bench).
+
+   The stops follow the step. Over decks of every band at both window ends, 3.8 ns long, runs stopped in 4, 16, 18
+   and 22 of 32 at 8, 9, 10 and 11 ps at this crossing, and in 7, 23 and 18 of 32 at 8, 9 and 10 ps at ff and
+   -40 C. None stopped at 6.25 ps and 7 ps at this crossing, none at 7 ps at ff and -40 C, and none of the 32
+   decks at the window bottom and middle at 6.75 ps and 7.25 ps there. At tt and -40 C 4 of 32 stopped at 10 ps,
+   and at ss and -40 C none up to 10 ps. With the corrector replaced by a capacitor the decks at this crossing
+   first stopped at 10 ps, so the corrector's lightly loaded stages bring the failures down to 8 ps. The shunts
+   are not the cause: at 10 pS and 100 pS the deck of band 1 still stopped at other steps.
+
+   Every step of the ring bench is now 6.75 ps at most, close to the corrector bench's own 6.7 ps at 3.0 GHz.
+   The cap costs steps in the slow bands, so it could not be 6.25 ps: the bench then met every row at this
+   crossing but took 25,718 steps against ring_steps' 25,000. With the cap the bench ran to the end at this
+   crossing and met every row (``signoff sim`` at ff, -40 C, passives 1.2, commit ac3388f, 116 CPU seconds):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - Measured
+        - Row
+      * - Lowest band at the window bottom
+        - 1.693 GHz
+        - at most 3.0 GHz
+      * - Highest band at the window top
+        - 6.296 GHz
+        - at least 4.5 GHz
+      * - Least overlap of adjacent bands
+        - 62.0 %
+        - at least 20 %
+      * - Band 0 at mid-window, worst of the nominal run and 10 seeds
+        - 2.060 GHz (nominal 1.978 GHz)
+        - at most 3.0 GHz
+      * - Band 15 at mid-window, worst of the nominal run and 10 seeds
+        - 5.416 GHz (nominal 5.554 GHz)
+        - at least 4.5 GHz
+      * - Least tuning either side of a band centre
+        - 13.8 %
+        - none (plan: 11 %)
+      * - Accepted steps
+        - 24,744
+        - at most 25,000
+
+   The bench with the cap also met every row at tt, ss and ff at both temperature ends and at the other three
+   crossings (``signoff sim`` on commit ac3388f). The most steps at one temperature were 22,283 at tt, 22,701 at
+   ss, 22,357 at ff, 22,701 at ss and -40 C, 22,247 at ff, 125 C and 0.665 V, and 21,708 at ss with passives
+   0.8, and the bench printed 275, 239, 180, 115, 100 and 106 CPU seconds. At tt the capped runs moved band 0 at
+   mid-window by 0.5 MHz at most and left every other frequency as it was. The model bench was not run, because no
+   cell and no deck of the loop benches changed.
 
 Model bench stopped at ss with passives 0.8
    At -40 C the operating point of the ring deck for band 1 at 0.466 V (the window top) failed after source
