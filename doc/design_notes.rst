@@ -1031,10 +1031,13 @@ Ring bench stopped at ff, -40 C and passives 1.2
 
    The bench with the cap also met every row at tt, ss and ff at both temperature ends and at the other three
    crossings (``signoff sim`` on commit ac3388f). The most steps at one temperature were 22,283 at tt, 22,701 at
-   ss, 22,357 at ff, 22,701 at ss and -40 C, 22,247 at ff, 125 C and 0.665 V, and 21,708 at ss with passives
-   0.8, and the bench printed 275, 239, 180, 115, 100 and 106 CPU seconds. At tt the capped runs moved band 0 at
-   mid-window by 0.5 MHz at most and left every other frequency as it was. The model bench was not run, because no
-   cell and no deck of the loop benches changed.
+   ss, 22,357 at ff, 22,701 at ss and -40 C, 22,247 at ff, 125 C and 0.665 V, and 21,708 at ss with passives 0.8,
+   and the bench printed 275, 239, 180, 115, 100 and 106 CPU seconds. At tt the capped runs moved band 0 at
+   mid-window by 0.5 MHz at most and left every other frequency as it was. The ramp bench sizes its ring runs by
+   the same rule, and 4, 3 and 2 of them took the cap at tt, ss and ff. It met its rows there with 46,251, 41,754
+   and 43,559 steps against ramp_steps' 63,000, and vctrl came within 102.3, 113.2 and 127.4 mV of a window end
+   (``signoff sim`` on commit ac3388f, 271, 258 and 307 CPU seconds). The model bench was not run, because no cell
+   changed and its ring decks keep their fixed 4 ps steps.
 
 Model bench stopped at ss with passives 0.8
    At -40 C the operating point of the ring deck for band 1 at 0.466 V (the window top) failed after source
