@@ -40,10 +40,13 @@ Rneg_lim neg_lim level_mid {500k*res_scale}
 * Compare for a positive strike
 * The output is taken on the lim side. A strike drives the pump-side gate far above vdd, and that device then
 * pins the tail at the diode voltage, which keeps the lim-side device off.
+* The loads of both comparators have 32 fins. At ss the tail sits at 0.07 V to 0.2 V and the output moves
+* only 2 mV to 3 mV for each mV across Rs, so the loads' threshold mismatch moves the trip point far. With
+* 16 fins the trip margin at 3 sigma fell to 13.3 mV at ss and -40 C.
 Npos_pump pos_diode pos_pump pos_tail vss nmos_slvt l=20n nfin=48 asej=5.76e-14 adej=5.76e-14 psej=4.224e-6 pdej=4.224e-6 $ 3.1 mV sigma across the pair
 Npos_lim pos_out pos_lim pos_tail vss nmos_slvt l=20n nfin=48 asej=5.76e-14 adej=5.76e-14 psej=4.224e-6 pdej=4.224e-6 $ as above
-Npos_diode pos_diode pos_diode vdd vdd pmos_lvt l=20n nfin=16 asej=1.92e-14 adej=1.92e-14 psej=1.408e-6 pdej=1.408e-6 $ short, for a fast mirror
-Npos_load pos_out pos_diode vdd vdd pmos_lvt l=20n nfin=16 asej=1.92e-14 adej=1.92e-14 psej=1.408e-6 pdej=1.408e-6 $ as above
+Npos_diode pos_diode pos_diode vdd vdd pmos_lvt l=20n nfin=32 asej=3.84e-14 adej=3.84e-14 psej=2.816e-6 pdej=2.816e-6 $ short, for a fast mirror; 32 fins for a tighter trip point
+Npos_load pos_out pos_diode vdd vdd pmos_lvt l=20n nfin=32 asej=3.84e-14 adej=3.84e-14 psej=2.816e-6 pdej=2.816e-6 $ as above
 Npos_tail pos_tail nref vss vss nmos_lvt l=60n nfin=192 asej=2.304e-13 adej=2.304e-13 psej=1.69e-5 pdej=1.69e-5 $ 120 uA
 Npos_inv_p pos_trip_b pos_out vdd vdd pmos_lvt l=20n nfin=6 asej=7.2e-15 adej=7.2e-15 psej=5.28e-7 pdej=5.28e-7 $ drives the divert gate
 Npos_inv_n pos_trip_b pos_out vss vss nmos_lvt l=20n nfin=6 asej=7.2e-15 adej=7.2e-15 psej=5.28e-7 pdej=5.28e-7 $ as above
@@ -51,8 +54,8 @@ Npos_inv_n pos_trip_b pos_out vss vss nmos_lvt l=20n nfin=6 asej=7.2e-15 adej=7.
 * Compare for a negative strike
 Nneg_pump neg_out neg_pump neg_tail vdd pmos_slvt l=20n nfin=48 asej=5.76e-14 adej=5.76e-14 psej=4.224e-6 pdej=4.224e-6 $ as the positive pair
 Nneg_lim neg_diode neg_lim neg_tail vdd pmos_slvt l=20n nfin=48 asej=5.76e-14 adej=5.76e-14 psej=4.224e-6 pdej=4.224e-6 $ as the positive pair
-Nneg_diode neg_diode neg_diode vss vss nmos_lvt l=20n nfin=16 asej=1.92e-14 adej=1.92e-14 psej=1.408e-6 pdej=1.408e-6 $ as the positive pair
-Nneg_load neg_out neg_diode vss vss nmos_lvt l=20n nfin=16 asej=1.92e-14 adej=1.92e-14 psej=1.408e-6 pdej=1.408e-6 $ as the positive pair
+Nneg_diode neg_diode neg_diode vss vss nmos_lvt l=20n nfin=32 asej=3.84e-14 adej=3.84e-14 psej=2.816e-6 pdej=2.816e-6 $ 32 fins, as the positive loads
+Nneg_load neg_out neg_diode vss vss nmos_lvt l=20n nfin=32 asej=3.84e-14 adej=3.84e-14 psej=2.816e-6 pdej=2.816e-6 $ as above
 Nneg_tail neg_tail pref vdd vdd pmos_lvt l=60n nfin=384 asej=4.608e-13 adej=4.608e-13 psej=3.379e-5 pdej=3.379e-5 $ 120 uA
 Nneg_inv_p neg_trip_b neg_out vdd vdd pmos_lvt l=20n nfin=4 asej=4.8e-15 adej=4.8e-15 psej=3.52e-7 pdej=3.52e-7 $ threshold set low, neg_out rises only to about 0.43 V at ss
 Nneg_inv_n neg_trip_b neg_out vss vss nmos_lvt l=20n nfin=6 asej=7.2e-15 adej=7.2e-15 psej=5.28e-7 pdej=5.28e-7 $ as above
