@@ -949,27 +949,102 @@ bench at commit ae0fc44). The other block figures at tt, from the same bench at 
 of 9.858 uA, a worst mismatch of +0.84 %, a reset pulse of 56.5 ps, trip levels of +110.0 and -114.4 mV with
 59.9 mV beyond Ip Rs, a hold of 2.29 ns and bias outputs of 10.006 uA.
 
-Every block worked at every crossing where its bench ran to the end. One row was missed: the limiter's trip
-margin at both slow crossings. A mend was tried (below) but is not in the design, and the table keeps the
-figures of the cells of commit 352b207. The miss and the two benches that stopped are listed in the pending
-list. The entries below give each failure.
+Every block worked at every crossing where its bench ran to the end. One row was missed on those cells: the
+limiter's trip margin at both slow crossings. The comparator loads have since been widened, which meets it
+(below), and the table keeps the figures of the cells of commit 352b207 until ``make crossings`` is run on the
+present cells. The two benches that stopped are listed in the pending list. The entries below give each
+failure.
 
 Trip margin at the slow crossings
-   The row strike_trip_margin (at least 15 mV) was missed at ss and -40 C, where the negative comparator gave
-   13.3 mV, and at ss with passives 0.8, where the positive comparator gave 14.0 mV. No seed came near a false
-   trip (the least seed margins were 23.3 mV and 36.0 mV), so the miss comes from the spread over the seeds.
-   At ss with passives 0.8 one seed (seed 2) set it: its positive comparator tripped at 139 mV across Rs
-   against about 100 mV at the others, which lifts the sigma. In that seed the pair's tail sits at 0.07 V to
-   0.2 V and pos_out rises by only 2 mV to 3 mV for each mV across Rs, so the mismatch of the 16-fin PMOS load
-   moves the trip point far. In one trial on that seed's deck alone, the load devices
-   widened to 32 fins (with their mismatch scaled to match) brought the seed's margin from 82.6 mV to 51.9 mV.
-   With the loads of both comparators (the PMOS pair of the positive one and the NMOS pair of the negative one)
-   at 32 fins in place of 16, the strike bench gave trip margins of 19.4 mV at ss and -40 C and 27.8 mV at ss
-   with passives 0.8, and 22.2 mV at tt, 23.2 mV at ss and 21.5 mV at ff, with every other row of the strike
-   bench met (strike bench, schematic, single wire loads, commit 721e1db). The wider loads were not taken into
-   the design, because they cost 1.4 mV to 2.6 mV of trip margin at the three locked corners and the
-   acquisition, model and lock benches, the doubled-wire strike row and the two fast crossings were not run
-   with them. The miss at the slow crossings stays on the pending list.
+   The loads of both comparators (the PMOS mirror of the positive one and the NMOS mirror of the negative one)
+   have 32 fins. At ss the comparator's tail sits at 0.07 V to 0.2 V, and its output moves by only 2 mV to
+   3 mV for each mV across Rs, so the threshold mismatch of the loads moves the trip point far. With twice the
+   fins their threshold sigma falls by the square root of two, and strike_trip_margin is met at every locked
+   corner and at all four crossings.
+
+   The trip margins below are mean less 3 sigma over the ten seeds, for the worse comparator, with the least
+   single-seed margin beside them. They come from the strike bench (schematic) on commit c2b5446, at single
+   wire loads unless stated. The 16-fin figures come from the strike bench on commit 352b207 at the crossings
+   and from the CI run on d49dbc6 at tt, ss and ff.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner or crossing
+        - Trip margin, 32 fins
+        - Worse comparator
+        - Least seed
+        - Trip margin, 16 fins
+        - CPU seconds
+      * - tt
+        - 22.2 mV, 24.9 mV with doubled wire loads
+        - positive
+        - 28.9 mV
+        - 23.2 to 25.9 mV over tt, ss and ff
+        - 358 and 399
+      * - ss
+        - 23.3 mV, 25.5 mV with doubled wire loads
+        - positive
+        - 28.4 mV
+        - as above
+        - 353 and 342
+      * - ff
+        - 22.1 mV, 24.8 mV with doubled wire loads
+        - positive
+        - 31.0 mV
+        - as above
+        - 391 and 366
+      * - ss_cold
+        - 19.3 mV
+        - positive (negative 20.1 mV)
+        - 27.0 mV
+        - 13.3 mV
+        - 296
+      * - ff_hot_low
+        - 15.6 mV
+        - positive
+        - 29.3 mV
+        - 29.0 mV
+        - 438
+      * - ss_passives_low
+        - 27.9 mV
+        - positive
+        - 32.8 mV
+        - 14.0 mV
+        - 434
+      * - ff_passives_high
+        - 18.4 mV
+        - positive
+        - 27.3 mV
+        - 18.6 mV
+        - 463
+
+   Every other row of the strike bench was met in each of these runs, with no false or missed trip, one divert for
+   each strike and strike ratios of 1.05 % to 2.05 %. The wider loads add capacitance on the mirrors, so the
+   longest trip delay at ss grew from 27.0 ps to 28.7 ps, and from 28.6 ps to 30.8 ps with doubled wire loads,
+   against the plan's 40 ps (16-fin figures from the report Margins with doubled wire loads). The acquisition
+   bench gave no divert over its ten seeds at tt, ss and ff (156, 174 and 135 CPU seconds). The model bench met
+   its rows at tt, ss and ff, with bandwidths of 4.52 to 5.58 MHz, peaking of 0.92 dB at most, and no slip, pulse
+   error or settling time after a strike (163, 121 and 133 CPU seconds). The lock bench at tt, run once with
+   single wire loads, gave a residual of 10.03 ps over its last 20 transistor cycles, 2.59 % between the model and
+   the settling run, 1.03 mW and no count or sign error (855 CPU seconds). All of these ran on commit c2b5446
+   under ``signoff sim`` on one core, one run at a time. The ring and corrector benches do not contain the limiter
+   and were not run again, and neither were the acquisition and model benches at the crossings.
+
+   The wider loads cost most at ff, 125 C and 0.665 V, where the margin fell from 29.0 mV to 15.6 mV, 0.6 mV
+   above the limit. Seeds 2 and 4 give the positive comparator's widest and narrowest margins at every corner
+   and crossing above, but the seeds' spread there is 10.0 mV against 4.8 mV to 6.7 mV elsewhere, so the same
+   offsets move the trip point 1.5 to 2 times as far at this crossing (seed 2 at 64.7 mV and seed 4 at 29.3 mV,
+   against a mean of 45.7 mV). Without seed 2 the margin would be 19.8 mV, and without seed 4 21.4 mV. The
+   cause has not been traced.
+
+   On the 16-fin loads of commit 352b207 the row was missed at ss and -40 C (negative comparator, 13.3 mV) and at
+   ss with passives 0.8 (positive comparator, 14.0 mV). No seed came near a false trip there (least seed
+   margins of 23.3 mV and 36.0 mV), so the miss came from the spread over the seeds. At ss with passives 0.8
+   seed 2 set the sigma, because its positive comparator tripped at 139 mV across Rs against about 100 mV at
+   the other seeds. On that seed's deck alone the 32-fin loads brought its margin from 82.6 mV to 51.9 mV, and
+   the strike bench on commit 721e1db, which held the same loads, gave 19.4 mV and 27.8 mV at the two slow
+   crossings.
 
 Ring bench stopped at ff, -40 C and passives 1.2
    The ring bench stopped on a time step too small on ring_en_b in the run of band 4 at the window bottom. The
