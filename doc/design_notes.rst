@@ -1025,11 +1025,13 @@ Trip margin at the slow crossings
    against the plan's 40 ps (16-fin figures from the report Margins with doubled wire loads). The acquisition
    bench gave no divert over its ten seeds at tt, ss and ff (156, 174 and 135 CPU seconds). The model bench met
    its rows at tt, ss and ff, with bandwidths of 4.52 to 5.58 MHz, peaking of 0.92 dB at most, and no slip, pulse
-   error or settling time after a strike (163, 121 and 133 CPU seconds). The lock bench at tt, run once with
-   single wire loads, gave a residual of 10.03 ps over its last 20 transistor cycles, 2.59 % between the model and
-   the settling run, 1.03 mW and no count or sign error (855 CPU seconds). All of these ran on commit c2b5446
-   under ``signoff sim`` on one core, one run at a time. The ring and corrector benches do not contain the limiter
-   and were not run again, and neither were the acquisition and model benches at the crossings.
+   error or settling time after a strike (163, 121 and 133 CPU seconds). The lock bench at tt gave a residual of
+   10.03 ps over its last 20 transistor cycles, 2.59 % between the model and the settling run, 1.03 mW and no
+   count or sign error (855 CPU seconds), and 10.66 ps, 2.77 % and 1.05 mW with doubled wire loads (905 CPU
+   seconds). The two lock runs were made one after the other, each with one wire load given. All of these ran on
+   commit c2b5446 under ``signoff sim`` on one core, one run at a time. The ring and corrector benches do not
+   contain the limiter and were not run again. The ramp and jitter benches and the acquisition and model benches
+   at the crossings were not run with the wider loads.
 
    The wider loads cost most at ff, 125 C and 0.665 V, where the margin fell from 29.0 mV to 15.6 mV, 0.6 mV
    above the limit. Seeds 2 and 4 give the positive comparator's widest and narrowest margins at every corner
