@@ -5,8 +5,8 @@ The plan was reviewed before design work by reading and hand calculation, withou
 below names the case that fails, its severity, the fix taken into the design and the test or run that covers it.
 The last column says whether that test or run has been run on the current design. A second reading of the plan
 added the cases S1 and S2, and a reading of the first closed loop (netlists, waveforms and the pending list)
-added L1 to L6. A reading of the loop with its logic and model at the corners found M1 to M6. M3 is mended and
-listed below, and the other five stand in the pending list until they are.
+added L1 to L6. A reading of the loop with its logic and model at the corners found M1 to M6. M1 to M4 are
+mended and listed below, and M5 and M6 stand in the pending list until they are.
 
 .. list-table::
    :header-rows: 1
@@ -43,8 +43,9 @@ listed below, and the other five stand in the pending list until they are.
      - The strike counter had no input. A divert lasts under a nanosecond, so a synchronised level would catch
        about one strike in five.
      - medium
-     - The limiter flips divert_toggle on each divert and the logic counts its changes.
-     - The toggle is in the limiter and is probed by the strike bench. The logic bench's strikes case counts 100
+     - The limiter steps a two-bit Gray count (divert_count) on each divert and the logic counts its changes
+       (see M2).
+     - The count is in the limiter and is probed by the strike bench. The logic bench's strikes case counts 100
        strikes at random phases as 100, 300 as 255, and two 1.5 cycles apart as one.
      - run: strike bench at tt, ss and ff (row strike_toggle); logic bench
    * - R4
@@ -189,6 +190,33 @@ listed below, and the other five stand in the pending list until they are.
      - ``make`` runs the lock bench once at tt outside signoff, prints its figures and draws the plot.
      - ``make`` in a fresh clone with an empty HOME.
      - run: about 23 minutes, exit 0
+   * - M1
+     - The ring, strike and corrector benches printed sigma_one_fin_mv from the module's constant, so duty_sigma
+       could not fail if a seed's deck lost its offsets or the model ignored delvtrand.
+     - medium
+     - Each bench reads the sigma back from the seed decks it ran (each written offset over its draw, times the
+       square root of its fins, least over every device) and fails when a device of a listed cell carries no
+       offset. Before its runs it checks at one operating point that a written 15 mV offset moves one device's
+       drain current by exp(dV gm/Id) within 0.5 % (design notes, Mismatch seeds).
+     - pytest with a deck whose device carries +15 mV (known answer), one with delvtrand stripped, a missing
+       cell and garbled, doubled and reversed offsets, all of which but the first must fail; the offset check in
+       the ring, strike, acquisition and corrector benches.
+     - run: pytest; ring, strike, acquisition and corrector benches at tt (1f3ca22, 1c23d75), 15 mV read back
+       and the current ratio within 0.02 % of the expected one; every bench at tt, ss and ff in the margins run
+       and CI
+   * - M2
+     - One divert lasts about 3 ns and divert_toggle was sampled every 4 ns, so a second divert 2.8 to 4 ns
+       after the first could flip the toggle back before the next sample, and STRIKES did not move.
+     - low
+     - The limiter steps a two-stage Johnson count (divert_count, 00, 01, 11, 10) on each divert, so two diverts
+       leave a changed value. The logic synchronises both bits and counts any change of them, so close strikes
+       count once and never zero (design notes, Two-bit divert count).
+     - Logic bench case close_diverts: two diverts 3 ns apart at 16 phases of the reference clock must count
+       exactly one. The strike bench's row strike_toggle: the count steps forward exactly once for each divert
+       at 8 phases of either polarity.
+     - run: logic bench (2e3f477), 16 of 16 pairs counted one, 4 of them with no clock edge between the
+       diverts; strike bench at tt (729b1f8), ss and ff (453d435); flow, lock, acquisition, model and ramp
+       benches at tt
    * - M3
      - After a write of DIV or a recalibration the first search window opened 544 reference cycles (2.18 us)
        after vc_preset rose, about 1.2 time constants of the preset through the filter's 25 kOhm tap at ss
@@ -205,3 +233,17 @@ listed below, and the other five stand in the pending list until they are.
      - run: pytest (665 passed); ramp bench with 512 cycles at ss and tt on commit 6508542, failed with the first window
        0.102 and 0.029 counts low and the bands unchanged; with 4,096 at ss (eeebb76), tt and ff (6a0f029),
        passed
+   * - M4
+     - After 40 cycles of 3.5 ns UP pulses and then DN pulses, the DN comparator came within 5.2 mV of its trip
+       point at ff on one seed, and no bench replayed the pulse train that the loop makes in a cold start.
+     - medium
+     - The model bench takes the model's cold start from the preset at every ratio and temperature end, picks
+       the train that brings each comparator nearest its trip point, and replays a window around that approach
+       on the transistor pump, limiter and filter over ten mismatch seeds (design notes, Acquisition replay).
+       Cold starts keep one sign until lock, so the margin was not thin, and the divert stays armed in
+       acquisition.
+     - Model bench rows acquisition_replay_margin (at least 15 mV at 3 sigma), acquisition_replay_diverts,
+       acquisition_replay_seeds and acquisition_replay_steps at every corner; pytest of the train extraction,
+       the choice of the worst train and the margin.
+     - run: model bench at tt and ss (3dcc38a) and ff (4f79fac), 32.3, 23.0 and 26.8 mV, 0 diverts; with the
+       32-fin comparator loads (outside signoff) 30.6, 31.2 and 28.7 mV
