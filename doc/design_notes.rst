@@ -1098,347 +1098,152 @@ ramp ends. The reference buffer drives the PFD from a 250 MHz clock with 20 ps e
 tolerance, the bench holds the figure to the tolerance that the Needs column states. The rows of the ring,
 acquisition, strike and model benches are judged by signoff itself.
 
-Every run below was made on the cells of commit 352b207, which are those of commit 266c71e. The crossings bench
-ran at commit 352b207 (``python3 benches/crossings.py NAME``), except for the reference buffer, which ran at
-commit ae0fc44 (``python3 benches/crossings.py NAME --blocks refbuf``). CPU seconds are those that each bench
-printed. The crossings bench took 145 s at ss_cold, 159 s at ff_hot_low, 180 s at ss_passives_low and 135 s at
-ff_passives_high, and 10 s to 11 s more for each reference buffer run.
+Every run below was made on commit 0ff32b2 with ``make -j 7 crossings``, each run under ``signoff sim`` on one
+core. The cells are those of the final design of this list's runs, with the 32-fin comparator loads, the
+two-bit divert count and the ring bench's 6.75 ps step cap. CPU seconds are those each bench printed. The
+figures of the locked corners are in the README and in the report Margins with doubled wire loads.
 
 .. list-table::
    :header-rows: 1
-   :widths: 10 9 22 24 20 7 14
+   :widths: 12 12 50 12 14
 
    * - Crossing
-     - Block
-     - Figure
-     - Measured
-     - Needs
-     - Met
-     - Run
+     - Bench
+     - Figures
+     - Rows
+     - CPU s
    * - ss_cold
-     - filter
-     - vctrl with vc_preset asserted
-     - 332.5 mV (0.5000 vdd)
-     - 0.5 vdd within 1 % of vdd
-     - met
-     - crossings bench, schematic
-   * - ss_cold
-     - chargepump
-     - UP and DN at mid-window, worst UP/DN mismatch over the window, Ip R
-     - 7.618 and 7.619 uA, +0.51 % at 0.200 V, 86.9 mV
-     - mismatch below 5 %, Ip R within 5 % of 95 mV times vdd/0.7 (90.3 mV)
-     - met
-     - crossings bench, schematic
-   * - ss_cold
-     - pfd
-     - Reset pulse
-     - 61.9 ps
-     - 40 to 80 ps
-     - met
-     - crossings bench, schematic
-   * - ss_cold
-     - divider
-     - Toggle at 5.4 GHz, N = 18 (delays at 4.5 GHz)
-     - 18 periods within 0.007 % (16.4 ps and 19.0 ps)
-     - 18 clock periods between feedback edges
-     - met
-     - crossings bench, schematic
-   * - ss_cold
-     - limiter
-     - Trip levels, nearer level beyond Ip Rs, diverts from one strike, hold, strike charge
-     - +105.0 and -106.9 mV, 57.4 mV, 1 of each polarity, 2.30 ns, +2.90 and -1.80 fC
-     - at least 25 mV beyond Ip Rs, exactly 1 divert, charge below 10 fC (plan: hold 2 ns)
-     - met
-     - crossings bench, schematic
-   * - ss_cold
-     - limiter
-     - Diverts under acquisition trains, 10 seeds
-     - 0
-     - 0 (row acquisition_diverts)
-     - met
-     - acquisition bench, schematic, 245.6 s
-   * - ss_cold
-     - limiter
-     - Strike ratio, diverts from one strike, false and missed trips, trip margin at 3 sigma over 10 seeds,
-       toggle errors, longest trip delay, hold
-     - 1.36 %, 1, 0 and 0, 13.3 mV (least seed 23.3 mV), 0, 22.6 ps, 2.24 to 2.33 ns
-     - rows: at most 30 % (15 % stretch), at most 1, 0 and 0, at least 15 mV, 0 (plan: delay below 40 ps)
-     - trip margin missed, the rest met (mended, see below)
-     - strike bench, schematic, 604.5 s
-   * - ss_cold
-     - bias
-     - Outputs 2 us after a 1 us ramp, against the operating point and 10 uA times vdd/0.7/res_scale
-     - 7.913 uA, 0.00 % and -0.04 % (7.917 uA)
-     - within 1 % and 5 %
-     - met
-     - crossings bench, schematic
-   * - ss_cold
-     - refbuf
-     - Rise and fall, 10 % to 90 %
-     - 8.8 and 7.4 ps
-     - below 20 ps
-     - met
-     - crossings bench, schematic
+     - crossings
+     - vctrl at preset 0.5000 vdd, Ip 7.618 and 7.619 uA, mismatch +0.51 %, Ip R 86.9 mV, reset pulse 61.9 ps,
+       divider exactly 18 periods, trip levels +104.3 and -109.6 mV (56.8 mV beyond Ip Rs), one divert each
+       polarity, hold 2.31 ns, +2.77 and -1.95 fC, bias 7.913 uA settled, reference edges 8.8 and 7.4 ps
+     - every figure met
+     - 78.6
    * - ss_cold
      - ring
-     - Lowest and highest band at the window ends, overlap, end bands at mid-window (worst of 10 seeds), least
-       tuning
-     - 2.091 and 5.820 GHz, 73.7 %, 2.473 and 5.116 GHz, 12.9 %
-     - rows: at most 3.0 and at least 4.5 GHz, at least 20 %, at most 3.0 and at least 4.5 GHz (plan: 11 %)
-     - met
-     - ring bench, schematic, 150.2 s
+     - 2.088 to 5.812 GHz, overlap 73.6 %, band 0 at most 2.469 GHz and band 15 at least 5.107 GHz over 10
+       seeds, 22,701 steps
+     - all met
+     - 92.9
    * - ss_cold
-     - loop
-     - Bandwidth and peaking, N = 12 to 18 at -40 and 125 C, slips, pulse errors and settling after strikes
-     - 4.32 to 5.10 MHz, 0.56 dB, 0, 0 and 0 ns
-     - rows: 3 to 6 MHz, at most 1.5 dB, 0, 0, at most 400 ns
-     - met
-     - model bench, model, 232.5 s
+     - acquisition
+     - 0 diverts over 10 seeds
+     - all met
+     - 123.9
+   * - ss_cold
+     - strike
+     - ratio 1.28 %, 1 divert, 0 false and 0 missed trips, trip margin 19.3 mV, 0 count errors
+     - all met
+     - 342.2
+   * - ss_cold
+     - model
+     - bandwidth 4.32 to 5.10 MHz, peaking 0.56 dB, at the worst seed 3.93 to 5.31 MHz and 0.59 dB, replay
+       margin 27.7 mV with 0 diverts, no slip or pulse error after a strike
+     - all met
+     - 466.3
    * - ff_hot_low
-     - filter
-     - vctrl with vc_preset asserted
-     - 332.5 mV (0.5000 vdd)
-     - 0.5 vdd within 1 % of vdd
-     - met
-     - crossings bench, schematic
-   * - ff_hot_low
-     - chargepump
-     - UP and DN at mid-window, worst UP/DN mismatch over the window, Ip R
-     - 12.418 and 12.419 uA, +2.00 % at 0.200 V, 94.4 mV
-     - mismatch below 5 %, Ip R within 5 % of 90.3 mV
-     - met
-     - crossings bench, schematic
-   * - ff_hot_low
-     - pfd
-     - Reset pulse
-     - 55.5 ps
-     - 40 to 80 ps
-     - met
-     - crossings bench, schematic
-   * - ff_hot_low
-     - divider
-     - Toggle at 5.4 GHz, N = 18 (delays at 4.5 GHz)
-     - 18 periods within 0.009 % (13.5 ps and 15.6 ps)
-     - 18 clock periods between feedback edges
-     - met
-     - crossings bench, schematic
-   * - ff_hot_low
-     - limiter
-     - Trip levels, nearer level beyond Ip Rs, diverts from one strike, hold, strike charge
-     - +106.9 and -114.6 mV, 59.1 mV, 1 of each polarity, 2.20 ns, +3.35 and -2.58 fC
-     - at least 25 mV beyond Ip Rs, exactly 1 divert, charge below 10 fC (plan: hold 2 ns)
-     - met
-     - crossings bench, schematic
-   * - ff_hot_low
-     - limiter
-     - Diverts under acquisition trains, 10 seeds
-     - 0
-     - 0 (row acquisition_diverts)
-     - met
-     - acquisition bench, schematic, 276.6 s
-   * - ff_hot_low
-     - limiter
-     - Strike ratio, diverts from one strike, false and missed trips, trip margin at 3 sigma over 10 seeds,
-       toggle errors, longest trip delay, hold
-     - 1.66 %, 1, 0 and 0, 29.0 mV (least seed 37.3 mV), 0, 20.0 ps, 2.13 to 2.24 ns
-     - rows: at most 30 % (15 % stretch), at most 1, 0 and 0, at least 15 mV, 0 (plan: delay below 40 ps)
-     - met
-     - strike bench, schematic, 597.1 s
-   * - ff_hot_low
-     - bias
-     - Outputs 2 us after a 1 us ramp, against the operating point and the expected current
-     - 11.917 uA, 0.00 % and +0.35 % (11.875 uA)
-     - within 1 % and 5 %
-     - met
-     - crossings bench, schematic
-   * - ff_hot_low
-     - refbuf
-     - Rise and fall, 10 % to 90 %
-     - 7.9 and 6.7 ps
-     - below 20 ps
-     - met
-     - crossings bench, schematic
+     - crossings
+     - vctrl at preset 0.5000 vdd, Ip 12.418 and 12.419 uA, mismatch +2.00 %, Ip R 94.4 mV, reset pulse 55.4 ps,
+       divider exactly 18 periods, trip levels +102.7 and -119.9 mV (54.9 mV beyond Ip Rs), one divert each
+       polarity, hold 2.21 ns, +3.12 and -2.86 fC, bias 11.917 uA settled, reference edges 8.0 and 6.7 ps
+     - every figure met
+     - 67.5
    * - ff_hot_low
      - ring
-     - Window ends, overlap, end bands at mid-window, least tuning
-     - 2.245 and 7.319 GHz, 56.4 %, 2.596 and 6.576 GHz, 11.1 %
-     - as for ss_cold
-     - met
-     - ring bench, schematic, 143.2 s
+     - 2.241 to 7.307 GHz, overlap 56.4 %, band 0 at most 2.591 GHz and band 15 at least 6.562 GHz over 10
+       seeds, 22,247 steps
+     - all met
+     - 82.3
    * - ff_hot_low
-     - loop
-     - Bandwidth, peaking and strike recovery, as for ss_cold
-     - 4.92 to 5.54 MHz, 0.89 dB, 0, 0 and 5 ns
-     - as for ss_cold
-     - met
-     - model bench, model, 274 s
+     - acquisition
+     - 0 diverts over 10 seeds
+     - all met
+     - 116.5
+   * - ff_hot_low
+     - strike
+     - ratio 1.54 %, 1 divert, 0 false and 0 missed trips, trip margin 15.5 mV, 0 count errors
+     - all met
+     - 349.8
+   * - ff_hot_low
+     - model
+     - bandwidth 4.92 to 5.53 MHz, peaking 0.89 dB, at the worst seed 4.24 to 5.999 MHz and 1.00 dB, replay
+       margin 39.6 mV with 0 diverts, settling 4 ns after a strike
+     - all met
+     - 435.2
    * - ss_passives_low
-     - filter
-     - vctrl with vc_preset asserted
-     - 332.5 mV (0.5000 vdd)
-     - 0.5 vdd within 1 % of vdd
-     - met
-     - crossings bench, schematic
-   * - ss_passives_low
-     - chargepump
-     - UP and DN at mid-window, worst UP/DN mismatch over the window, Ip R
-     - 12.189 and 12.190 uA, -2.01 % at 0.466 V, 92.6 mV
-     - mismatch below 5 %, Ip R within 5 % of 90.3 mV
-     - met
-     - crossings bench, schematic
-   * - ss_passives_low
-     - pfd
-     - Reset pulse
-     - 63.0 ps
-     - 40 to 80 ps
-     - met
-     - crossings bench, schematic
-   * - ss_passives_low
-     - divider
-     - Toggle at 5.4 GHz, N = 18 (delays at 4.5 GHz)
-     - 18 periods within 0.009 % (17.8 ps and 21.7 ps)
-     - 18 clock periods between feedback edges
-     - met
-     - crossings bench, schematic
-   * - ss_passives_low
-     - limiter
-     - Trip levels, nearer level beyond Ip Rs, diverts from one strike, hold, strike charge
-     - +111.7 and -108.0 mV, 60.2 mV, 1 of each polarity, 1.58 ns, +4.91 and -3.63 fC
-     - at least 25 mV beyond Ip Rs, exactly 1 divert, charge below 10 fC (plan: hold 2 ns)
-     - met, hold short of the plan
-     - crossings bench, schematic
-   * - ss_passives_low
-     - limiter
-     - Diverts under acquisition trains, 10 seeds
-     - 0
-     - 0 (row acquisition_diverts)
-     - met
-     - acquisition bench, schematic, 311.7 s
-   * - ss_passives_low
-     - limiter
-     - Strike ratio, diverts from one strike, false and missed trips, trip margin at 3 sigma over 10 seeds,
-       toggle errors, longest trip delay, hold
-     - 2.39 %, 1, 0 and 0, 14.0 mV (least seed 36.0 mV), 0, 28.4 ps, 1.52 to 1.60 ns
-     - rows: at most 30 % (15 % stretch), at most 1, 0 and 0, at least 15 mV, 0 (plan: delay below 40 ps)
-     - trip margin missed, the rest met (mended, see below)
-     - strike bench, schematic, 542.5 s
-   * - ss_passives_low
-     - bias
-     - Outputs 2 us after a 1 us ramp, against the operating point and the expected current
-     - 11.895 uA, 0.07 % and +0.10 % (11.875 uA)
-     - within 1 % and 5 %
-     - met
-     - crossings bench, schematic
-   * - ss_passives_low
-     - refbuf
-     - Rise and fall, 10 % to 90 %
-     - 11.5 and 9.3 ps
-     - below 20 ps
-     - met
-     - crossings bench, schematic
+     - crossings
+     - vctrl at preset 0.5000 vdd, Ip 12.189 and 12.190 uA, mismatch -2.01 %, Ip R 92.6 mV, reset pulse 63.0 ps,
+       divider exactly 18 periods, trip levels +106.1 and -115.2 mV (58.3 mV beyond Ip Rs), one divert each
+       polarity, hold 1.59 ns, +4.10 and -3.98 fC, bias 11.895 uA settled, reference edges 11.6 and 9.3 ps
+     - every figure met
+     - 61.9
    * - ss_passives_low
      - ring
-     - Window ends, overlap, end bands at mid-window, least tuning
-     - 2.483 and 6.603 GHz, 68.6 %, 2.884 and 6.024 GHz, 10.9 %
-     - as for ss_cold
-     - rows met, tuning short of the plan's 11 %
-     - ring bench, schematic, 132.5 s
+     - 2.477 to 6.591 GHz, overlap 68.6 %, band 0 at most 2.875 GHz and band 15 at least 6.006 GHz over 10
+       seeds, 21,708 steps
+     - all met
+     - 77.6
    * - ss_passives_low
-     - loop
-     - Bandwidth, peaking and strike recovery
-     - not measured: the bench stopped at its ring runs at -40 C
-     - as for ss_cold
-     - not run
-     - model bench, 108 s until it stopped
+     - acquisition
+     - 0 diverts over 10 seeds
+     - all met
+     - 121.5
+   * - ss_passives_low
+     - strike
+     - ratio 2.06 %, 1 divert, 0 false and 0 missed trips, trip margin 27.9 mV, 0 count errors
+     - all met
+     - 355.7
+   * - ss_passives_low
+     - model
+     - bandwidth 4.24 to 5.32 MHz, peaking 1.00 dB, at the worst seed 3.84 to 6.52 MHz and 1.07 dB, replay
+       margin 18.8 mV with 0 diverts, settling 5.5 ns after a strike
+     - bandwidth_seed_high missed, the rest met
+     - 440.9
    * - ff_passives_high
-     - filter
-     - vctrl with vc_preset asserted
-     - 367.5 mV (0.5000 vdd)
-     - 0.5 vdd within 1 % of vdd
-     - met
-     - crossings bench, schematic
-   * - ff_passives_high
-     - chargepump
-     - UP and DN at mid-window, worst UP/DN mismatch over the window, Ip R
-     - 8.493 and 8.496 uA, +0.48 % at 0.221 V, 96.8 mV
-     - mismatch below 5 %, Ip R within 5 % of 99.8 mV
-     - met
-     - crossings bench, schematic
-   * - ff_passives_high
-     - pfd
-     - Reset pulse
-     - 58.3 ps
-     - 40 to 80 ps
-     - met
-     - crossings bench, schematic
-   * - ff_passives_high
-     - divider
-     - Toggle at 5.4 GHz, N = 18 (delays at 4.5 GHz)
-     - 18 periods within 0.009 % (11.1 ps and 13.2 ps)
-     - 18 clock periods between feedback edges
-     - met
-     - crossings bench, schematic
-   * - ff_passives_high
-     - limiter
-     - Trip levels, nearer level beyond Ip Rs, diverts from one strike, hold, strike charge
-     - +113.1 and -119.6 mV, 60.5 mV, 1 of each polarity, 3.43 ns, +2.31 and -1.06 fC
-     - at least 25 mV beyond Ip Rs, exactly 1 divert, charge below 10 fC (plan: hold 2 ns)
-     - met, hold longer than the plan
-     - crossings bench, schematic
-   * - ff_passives_high
-     - limiter
-     - Diverts under acquisition trains, 10 seeds
-     - 0
-     - 0 (row acquisition_diverts)
-     - met
-     - acquisition bench, schematic, 263.2 s
-   * - ff_passives_high
-     - limiter
-     - Strike ratio, diverts from one strike, false and missed trips, trip margin at 3 sigma over 10 seeds,
-       toggle errors, longest trip delay, hold
-     - 1.07 %, 1, 0 and 0, 18.6 mV (least seed 27.6 mV), 0, 15.0 ps, 3.33 to 3.45 ns
-     - rows: at most 30 % (15 % stretch), at most 1, 0 and 0, at least 15 mV, 0 (plan: delay below 40 ps)
-     - met
-     - strike bench, schematic, 659 s
-   * - ff_passives_high
-     - bias
-     - Outputs 2 us after a 1 us ramp, against the operating point and the expected current
-     - 8.756 uA, 0.00 % and +0.07 % (8.750 uA)
-     - within 1 % and 5 %
-     - met
-     - crossings bench, schematic
-   * - ff_passives_high
-     - refbuf
-     - Rise and fall, 10 % to 90 %
-     - 5.9 and 5.1 ps
-     - below 20 ps
-     - met
-     - crossings bench, schematic
+     - crossings
+     - vctrl at preset 0.5000 vdd, Ip 8.493 and 8.496 uA, mismatch +0.48 %, Ip R 96.8 mV, reset pulse 58.3 ps,
+       divider exactly 18 periods, trip levels +111.4 and -122.0 mV (58.8 mV beyond Ip Rs), one divert each
+       polarity, hold 3.43 ns, +2.28 and -1.20 fC, bias 8.756 uA settled, reference edges 5.9 and 5.1 ps
+     - every figure met
+     - 87.3
    * - ff_passives_high
      - ring
-     - Window ends, overlap, end bands at mid-window, least tuning
-     - not measured: the bench stopped at band 4
-     - as for ss_cold
-     - not run
-     - ring bench, 40 s until it stopped
+     - 1.693 to 6.296 GHz, overlap 62.0 %, band 0 at most 2.060 GHz and band 15 at least 5.416 GHz over 10
+       seeds, 24,744 steps
+     - all met
+     - 120.0
    * - ff_passives_high
-     - loop
-     - Bandwidth, peaking and strike recovery
-     - 4.82 to 5.43 MHz, 0.52 dB, 0, 0 and 0 ns
-     - as for ss_cold
-     - met
-     - model bench, model, 261.5 s
+     - acquisition
+     - 0 diverts over 10 seeds
+     - all met
+     - 140.1
+   * - ff_passives_high
+     - strike
+     - ratio 1.06 %, 1 divert, 0 false and 0 missed trips, trip margin 18.4 mV, 0 count errors
+     - all met
+     - 359.2
+   * - ff_passives_high
+     - model
+     - bandwidth 4.81 to 5.43 MHz, peaking 0.52 dB, at the worst seed 4.12 to 6.19 MHz and 0.57 dB, replay
+       margin 26.0 mV with 0 diverts, no slip or pulse error after a strike
+     - bandwidth_seed_high missed, the rest met
+     - 480.3
 
-At tt, ss and ff the reference buffer's edges are 7.9 and 6.6 ps, 11.5 and 9.3 ps, and 5.9 and 5.1 ps (crossings
-bench at commit ae0fc44). The other block figures at tt, from the same bench at commit 352b207, are UP and DN
-of 9.858 uA, a worst mismatch of +0.84 %, a reset pulse of 56.5 ps, trip levels of +110.0 and -114.4 mV with
-59.9 mV beyond Ip Rs, a hold of 2.29 ns and bias outputs of 10.006 uA.
+Every block worked at every crossing, and every run went to the end. The trip margin is met at both slow
+crossings now that the comparator loads have 32 fins, and the ring bench runs at ff with passives 1.2 since its
+step cap. One row was missed: bandwidth_seed_high, the loop's bandwidth at the ring's worst mismatch seed, at
+both crossings with passives at the opposite end from the devices. The nominal loop stays within 4.24 to
+5.53 MHz at every crossing. The entries below give each failure.
 
-Every block worked at every crossing where its bench ran to the end. One row was missed on those cells: the
-limiter's trip margin at both slow crossings. The comparator loads have since been widened, which meets it
-(below), and the table keeps the figures of the cells of commit 352b207 until ``make crossings`` is run on the
-present cells. The two benches that stopped are listed in the pending list. The entries below give each
-failure.
+Bandwidth at the worst mismatch seed at the passive crossings
+   At ss with passives 0.8 the worst seed raised the loop's bandwidth to 6.52 MHz against the nominal 5.32 MHz,
+   and at ff with passives 1.2 to 6.19 MHz against 5.43 MHz (row bandwidth_seed_high, at most 6 MHz, model
+   bench on commit 0ff32b2). At ff with 125 C and 0.665 V it gave 5.999 MHz. The nominal loop sits between
+   4.24 and 5.58 MHz at every corner and crossing, above the middle of the 3 to 6 MHz window, and a seed that
+   moves the ring to a steeper part of its band, or to another band, raises the greatest bandwidth by up to 23 %. A loop
+   gain about a tenth lower (a smaller pump current or filter resistor) would centre the nominal loop at about
+   4.1 to 5.0 MHz and keep every seed within the window. That change moves the pump, the filter, the jitter and
+   every loop figure, and has not been made or run. The miss stands in the pending list.
 
 Trip margin at the slow crossings
    The loads of both comparators (the PMOS mirror of the positive one and the NMOS mirror of the negative one)
