@@ -316,12 +316,13 @@ loses 0.18 mV at ff. Two gaps stay on the pending list: the corrector bench with
 ff, because one seed's duty still moved by more than its settling bound, and the ring, strike, acquisition and
 lock runs predate the ring's divider and bias filter changes.
 
-`make crossings` runs each block's shortest bench outside CI at four crossings of the corners: ss at −40 °C, ff
-at 125 °C and 0.665 V, ss with passives at 0.8 and ff with passives at 1.2. The results are in the design notes
-(Crossings). Every block worked where its bench ran to the end. The trip margin at 3 sigma was 13.3 mV at ss and
-−40 °C and 14.0 mV at ss with passives at 0.8 against 15 mV, and the ring bench at ff with passives at 1.2
-stopped on a time step too small. These stay on the pending list. The model bench at ss with passives at 0.8
-stopped on a ring operating point in the first run and met its rows once the ring decks had 10 pS shunts.
+`make -j 7 crossings` runs each block's shortest bench outside CI at four crossings of the corners: ss at
+−40 °C, ff at 125 °C and 0.665 V, ss with passives at 0.8 and ff with passives at 1.2. The results are in the
+design notes (Crossings). On commit 0ff32b2 every bench ran to the end at every crossing, and every block
+worked. The trip margin at 3 sigma was 15.5 to 27.9 mV against 15 mV. One row was missed: at the two crossings
+with passives at the opposite end from the devices, the loop's bandwidth at the ring's worst mismatch seed was
+6.52 MHz (ss, passives 0.8) and 6.19 MHz (ff, passives 1.2) against 6 MHz, while the nominal loop gave 5.32 and
+5.43 MHz. This miss is on the pending list.
 
 ## Logic
 
