@@ -19,6 +19,7 @@ REQUIRED_CELLS = ("dcc", "bias", "ringbuf")
 # Against 100 steps a period the nominal spine duty moved by 0.009 % (35 % at 4.5 GHz, tt) and 0.040 %
 # (65 % at 4.5 GHz, ss)
 STEPS_PER_PERIOD = 50
+FIXED_STEP_TRTOL = 1000
 SOURCE_OHMS = 1000
 SPINE_LOAD = "50f"
 # Give the source 10 ps edges, about those of the ring buffer's own output, and let the buffer pair
@@ -189,11 +190,12 @@ def deck(name, period, high, vdd, stop, header, netlist, hold=0.0, state=None, s
         lines.append(".ic " + " ".join(f"{vector(node)}={value:.6f}" for node, value in sorted(state.items())))
 
     # Keep only the written vectors
-    # Run with trtol=3 in place of the default 7. At the default, the spine edges of a settled run at ff with
-    # doubled wire loads wandered by up to 1.3 ps from period to period, and its 3 ns windows by 0.11 % duty.
+    # Switch off the truncation-error control with a huge trtol, so every step is the fixed 1/steps of a period
+    # apart from the source breakpoints. Under that control the step pattern changed with vc, the adjuster's
+    # delay jumped by up to 0.45 % duty where it changed, and the loop hunted across the jump without settling.
     step = period / steps
     saved = " ".join(["v(clk_spine) v(ck_dcc)"] + [vector(node) for node in STATE_NODES if node not in OUTER_NODES])
-    lines += [".options method=trap trtol=3", ".control", f"save {saved}", f"tran {step:.4e} {stop:.6e} 0 {step:.4e}",
+    lines += [f".options method=trap trtol={FIXED_STEP_TRTOL:g}", ".control", f"save {saved}", f"tran {step:.4e} {stop:.6e} 0 {step:.4e}",
               f"wrdata {name}.txt {saved}", "rusage all", ".endc", ".end", ""]
     return "\n".join(lines)
 

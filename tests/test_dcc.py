@@ -344,7 +344,7 @@ def test_deck_drives_ck_in_through_the_buffer(tmp_path):
     saved = "v(clk_spine) v(ck_dcc) " + " ".join(f"v(xdcc.{node})" for node in dcc.STATE_NODES if node != "clk_spine")
     assert "v(xdcc.clk_spine)" not in text
     assert "v(xdcc.drive2)" in saved
-    assert ".options method=trap trtol=3" in text
+    assert ".options method=trap trtol=1000" in text
     assert text.index(f"save {saved}") < text.index("tran ")
     assert f"wrdata nominal_3.0ghz_35.txt {saved}" in text
     assert text.rstrip().endswith(".end")
