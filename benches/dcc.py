@@ -195,8 +195,9 @@ def deck(name, period, high, vdd, stop, header, netlist, hold=0.0, state=None, s
     # delay jumped by up to 0.45 % duty where it changed, and the loop hunted across the jump without settling.
     step = period / steps
     saved = " ".join(["v(clk_spine) v(ck_dcc)"] + [vector(node) for node in STATE_NODES if node not in OUTER_NODES])
-    lines += [f".options method=trap trtol={FIXED_STEP_TRTOL:g}", ".control", f"save {saved}", f"tran {step:.4e} {stop:.6e} 0 {step:.4e}",
-              f"wrdata {name}.txt {saved}", "rusage all", ".endc", ".end", ""]
+    lines += [f".options method=trap trtol={FIXED_STEP_TRTOL:g}", ".control", f"save {saved}",
+              f"tran {step:.4e} {stop:.6e} 0 {step:.4e}", f"wrdata {name}.txt {saved}", "rusage all", ".endc", ".end",
+              ""]
     return "\n".join(lines)
 
 
