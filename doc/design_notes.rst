@@ -441,8 +441,9 @@ Duty still moving with doubled wire loads
    200, trap, trtol=1, reltol=1e-4    21,887  49.253 in all three          0
    =================================  ======  ===========================  ======
 
-   The bench now runs trap with trtol=3. It costs 5 % more steps in that run, and its duty lies 0.08 % above the
-   run at 200 steps a period, where the defaults wandered from 0.07 % below it to 0.04 % above.
+   The bench then ran trap with trtol=3. It cost 5 % more steps in that run, and its duty lay 0.08 % above the
+   run at 200 steps a period, where the defaults wandered from 0.07 % below it to 0.04 % above. The bench now
+   steps on a fixed grid instead (Hunting of the duty loop on the step pattern).
 
    At ss the loop is slow, and every run at 4.5 GHz and 35 % input began with a kick. A run ends one source edge
    before the long low phase of ck_in ends, and with doubled wire loads at ss the spine had not fallen yet
@@ -476,36 +477,91 @@ Duty still moving with doubled wire loads
    ff      doubled     49.219    50.517    279,681  0              410.6  stopped
    ======  ==========  ========  ========  =======  =============  =====  ==============
 
-Oscillation of the adjuster with doubled wire loads at tt
+Hunting of the duty loop on the step pattern
    The run at tt with doubled wire loads on 9f1074c stopped on the nominal case at 3.0 GHz and 65 % input
-   (49.906, 49.995 and 49.973 % after its continuation). vc held within 0.4 mV, while the spine periods ran from
-   331.5 to 335.6 ps and pair_out moved by 2.0 mV peak to peak. On 26aa748 the same run met its rows. Two other
-   integrations were tried on the whole bench at tt with doubled wire loads, and both stopped on the nominal case
-   at 3.0 GHz and 35 % input. Trap with trtol=1 at 40 steps a period (83f0401) gave 49.984, 50.068 and 50.104 %,
-   and gear at 50 steps a period (80f309e) gave 49.929, 49.914 and 50.099 %. The bench went back to trap with
-   trtol=3 (0f225cb).
+   (49.906, 49.995 and 49.973 % after its continuation). Two other integrations of the whole bench stopped on the
+   nominal case at 3.0 GHz and 35 % input, trap with trtol=1 at 40 steps a period on 83f0401 (49.984, 50.068 and
+   50.104 %) and gear at 50 steps a period on 80f309e (49.929, 49.914 and 50.099 %). Under gear the spine high
+   time stayed at 167.5 ps for about six periods and dipped to 165.3 ps in a cycle of about 11 periods (270 MHz),
+   and pair_out followed with 3.45 mV peak to peak. Single wire loads on the adjuster's stage, starve and driver
+   nodes stopped that cycle, and single loads on the amplifier and filter did not.
 
-   Under gear that case does not settle at all. The spine high time stays at 167.5 ps for about six periods,
-   falls to 165.3 ps and comes back, in a cycle of about 11 periods (270 MHz), and pair_out follows it with
-   3.45 mV peak to peak. The continuation deck of that case was run again with single wire loads on parts of the
-   corrector only.
+   The cycle is an artefact of the step control, not a mode of the loop. The continuation deck of the failed case
+   was run again alone with other steps and options. The spread is that of the bench's last three 3 ns windows,
+   and vc is its mean over the last 9 ns.
 
-   ========================================  ===============  =============================
-   Continuation deck, gear                   pair_out (p-p)   Last three windows (%)
-   ========================================  ===============  =============================
-   As run, every wire load doubled           3.45 mV          49.929, 49.914, 50.099
-   10.3 fF more on vc                        4.53 mV          49.848, 50.091, 50.005
-   The 12 amplifier and filter wires single  3.07 mV          50.003, 50.198, 49.965
-   The 7 adjuster wires single               0.16 mV          50.029 in all three
-   Every corrector wire single               0.15 mV          50.029 in all three
-   ========================================  ===============  =============================
+   ==================================  ======  ========================  ================  =======  ======
+   Steps a period, method, options     Steps   Last three windows (%)    Spine high (ps)   vc (mV)  Spread
+   ==================================  ======  ========================  ================  =======  ======
+   50, trap, trtol=3 (the failed run)  6,243   49.906, 49.995, 49.973    164.48 to 167.64  266.73   0.089
+   200, trap                           20,148  49.958 in all three       166.52 to 166.53  269.00   0
+   400, trap                           39,148  49.959 in all three       166.53            268.98   0
+   200, gear                           20,148  49.955 in all three       166.52            269.06   0
+   100, trap, trtol=3                  10,648  49.951 in all three       166.50            269.07   0
+   70, trap, trtol=3                   7,703   49.960, 49.961, 49.961    166.53 to 166.54  269.19   0.001
+   50, trap, trtol=3, chgtol=1e-16     10,495  49.969, 49.973, 49.951    166.31 to 166.69  268.82   0.022
+   50, trap, trtol=3, xmu=0.4          6,028   50.048 in all three       166.83            267.96   0
+   50, trap, trtol=1000                5,804   49.886 in all three       166.29            267.10   0
+   ==================================  ======  ========================  ================  =======  ======
 
-   The oscillation needs the doubled loads on the adjuster's stage, starve and driver nodes. With those seven
-   single it dies out whatever the load on the amplifier's nodes, and single loads on any one group of them
-   (stage1 and starve1, or stage2, stage3 and starve3, or drive1 and drive2) are enough to stop it. Its
-   mechanism within the adjuster is not found yet. The same deck under trap with trtol=3 settled (0.09 mV), so
-   the mode is barely damped, and which runs show it depends on the integration. This is not mended yet. The
-   corrector at tt with doubled wire loads has no figures from the bench at 0f225cb.
+   At 200 and 400 steps a period, under trap and under gear, every spine high time of the last 12 ns is the same
+   within 0.01 ps and the duty within 0.004 %. A mode of the loop would have kept its amplitude and frequency as
+   the step shrank. The 2.95 mV that pair_out still moves in those runs repeats in every clock period.
+
+   With vc held by an ideal source at its mean, the deck at 50 steps a period gave the same spine high time in
+   every period, so the cycle needs the loop. Holding vc at other values showed why. The runs below are 12 ns
+   long, and the duty is that of the last 3 ns.
+
+   =======  =====================  ========================  =============
+   vc (mV)  50, trap, trtol=3 (%)  50, trap, trtol=1000 (%)  200, trap (%)
+   =======  =====================  ========================  =============
+   266.5    49.778                 49.687                    49.280
+   267.0    49.883                 49.793
+   267.5    50.334                 49.898
+   268.0    50.097                 50.010                    49.638
+   268.5    50.206                 50.119
+   269.0    50.318                 50.233
+   269.5    50.437                 50.350                    49.996
+   =======  =====================  ========================  =============
+
+   Under the truncation-error control the step pattern changes with vc. These runs took 2,277 steps below 267.5 mV
+   and 2,312 from it, and the duty jumps by 0.45 % at 267.5 mV and falls back by 0.24 % at 268.0 mV. The failed case
+   needed a duty between 49.88 % and 50.33 %, which no vc gave, so its integrator hunted across the jump at a rate
+   set by its own gain. Doubling the adjuster's wire loads most likely only moved such a jump to where this case
+   settles, and gear and trtol=1 put other jumps under other cases. With trtol=1000 every step is 1/50 of a period
+   apart from the source breakpoints, every vc takes 2,205 steps, and the duty is a straight line of 0.22 % per mV.
+   ck_in, whose periods ran from 333.05 to 333.62 ps in the failed run, holds 333.33 ps in every period on the fixed
+   step. The xmu=0.4 damping settled this deck but left the 35 % deck of 80f309e hunting (50.076, 49.926 and
+   50.169 %). Finer steps or a lower chgtol cost 23 % to 71 % more steps, which the bound of 330,000 steps a corner
+   does not allow at ss.
+
+   The held-vc duty on the fixed step lies 0.35 % to 0.41 % above that at 200 steps. The loop removes that error of
+   the adjuster, because its average sees the same simulated spine. What is left is the error of the spine edges
+   themselves. The fixed step reads 49.886 % on this deck and 49.896 % on the 35 % deck, 0.07 % and 0.08 % below the
+   runs at 200 steps (49.958 % and 49.973 %). Up to 0.05 % of that comes from reading crossings by linear
+   interpolation between points 1/50 of a period apart (the run at 200 steps read 49.907 % from every fourth point).
+   The trtol=3 of 0f225cb read 0.08 % above the finest run at ff, so the error is no larger than before, and it is
+   small against the rows (48 % to 52 %).
+
+   The bench now runs trap with trtol=1000 at 50 steps a period. The circuit, the 0.05 % bound, the windows and
+   the rows are unchanged. The runs below are ``signoff sim`` of the corrector bench on 0052f44, one at a time.
+   The figures come from the schematic, and duty_min and duty_max are in percent.
+
+   ======  ==========  ========  ========  =======  =============  =====  ==============
+   Corner  Wire loads  duty_min  duty_max  Steps    Continuations  CPU s  Steps, 9f1074c
+   ======  ==========  ========  ========  =======  =============  =====  ==============
+   tt      single      49.146    50.447    266,044  0              395.1  271,807
+   tt      doubled     49.142    50.474    266,044  0              356.5  stopped
+   ss      single      49.150    50.486    291,106  6              378.5  291,106
+   ss      doubled     49.157    50.466    310,365  11             416.1  310,392
+   ff      single      49.160    50.447    266,044  0              354.9  284,425
+   ff      doubled     49.152    50.454    266,044  0              379.7  279,681
+   ======  ==========  ========  ========  =======  =============  =====  ==============
+
+   Every run met its rows. At tt and ff every run took 266,044 steps, fewer than with trtol=3, and needed no
+   continuation. The runs at ss took about the same steps as on 9f1074c and gave the same figures within 0.003 %.
+   They still need their continuations, because the loop is slow at ss (Duty still moving with doubled wire
+   loads).
 
 Whole loop
 ----------
