@@ -340,6 +340,13 @@ def end_step(t, v, t_ref, v_ref):
     return float(v[-1] - np.interp(t[-1], t_ref, v_ref))
 
 
+def sweep_grid(vdd, step):
+    """Largest step no longer than the one asked for that ends a sweep from zero exactly at vdd."""
+    if not (vdd > 0 and step > 0):
+        raise BenchError(f"no vdd sweep from 0 to {vdd} V in {step} V steps")
+    return vdd / math.ceil(vdd / step - 1e-9)
+
+
 def defined_cells(netlist_text):
     return {name.lower() for name in re.findall(r"^\s*\.subckt\s+(\S+)", netlist_text, re.I | re.M)}
 
@@ -437,7 +444,7 @@ class Deck:
             lines.append(f"tran 1p {stop:.6e} 0 {max_step:.3e}")
             lines.append(f"wrdata run.txt {SAVED} {self.saved}" + (" v(pump_out)" if limiter else ""))
         else:
-            lines.append(f"dc vdd 0 {vdd} {sweep_step}")
+            lines.append(f"dc vdd 0 {vdd} {sweep_grid(vdd, sweep_step):.9e}")
             lines.append("wrdata run.txt all")
         lines.append("rusage all")
         lines.append(".endc")
@@ -516,14 +523,16 @@ class Bench:
             try:
                 _, table = self.simulate(f"{name}_{step * 1e3:g}mV_{shunt:.0e}",
                                          deck.build(0, limiter, shunt=shunt, sweep_step=step))
-                break
             except spice.SimulationError as failure:
                 spice.progress(f"{name}: vdd sweep in {step * 1e3:g} mV steps with {shunt:.0e} Ohm shunts "
                                f"failed ({failure})")
+                continue
+            if abs(table["v-sweep"][-1] - self.vdd) <= 1e-6:
+                break
+            spice.progress(f"{name}: vdd sweep in {step * 1e3:g} mV steps with {shunt:.0e} Ohm shunts "
+                           f"stopped at {table['v-sweep'][-1]:.4g} V")
         else:
             raise BenchError(f"{name}: no vdd sweep reached the operating point")
-        if abs(table["v-sweep"][-1] - self.vdd) > 1e-6:
-            raise BenchError(f"{name}: the vdd sweep stopped at {table['v-sweep'][-1]:.4g} V")
         nodes = {re.fullmatch(r"v\((.+)\)", key).group(1) if key.startswith("v(") else key: float(values[-1])
                  for key, values in table.items()
                  if key not in ("v-sweep", "vdd") and "#" not in key and not key.startswith("i(")}

@@ -536,3 +536,18 @@ def test_check_train_refuses_missing_or_inverted_pulses():
     garbled[3000] = np.inf
     with pytest.raises(strike.BenchError):
         strike.check_train(garbled)
+
+
+def test_sweep_grid_ends_at_vdd():
+    assert strike.sweep_grid(0.7, 1e-3) == pytest.approx(1e-3, rel=1e-12)
+    assert strike.sweep_grid(0.735, 1e-3) == pytest.approx(1e-3, rel=1e-9)
+    step = strike.sweep_grid(0.735, 2e-3)
+    assert step == pytest.approx(0.735 / 368)
+    assert step <= 2e-3
+    assert 368 * step == pytest.approx(0.735)
+
+
+def test_sweep_grid_refuses_a_bad_range():
+    for vdd, step in ((0.7, 0.0), (0.0, 1e-3), (-0.7, 1e-3), (0.7, -1e-3)):
+        with pytest.raises(strike.BenchError):
+            strike.sweep_grid(vdd, step)
