@@ -327,6 +327,17 @@ Two-bit divert count
    later. The comparator's devices and offsets are the same in both runs, so the move is taken to lie in
    the bench's reading just after the release rather than in the comparator.
 
+Limiter operating point at ff
+   With the 32-fin comparator loads and the two-bit count together, the vdd sweep that gives the strike
+   bench's operating point failed at ff in 1 mV and 0.5 mV steps, at 0.28 V with a time step too small on
+   ib_cp, and the 2 mV sweep ended at 0.734 V, one step short of 0.735 V. The bench stopped there in the
+   strike, acquisition and model benches at ff (margins run on commit 3207c76). Each change alone had
+   passed at ff. The sweep step is now rounded so that a whole number of steps reaches vdd, and a sweep that
+   stops short is followed by the next one in the list, as a failed one already was. In the margins run on
+   commit f2e80d9 the 2 mV sweep still stopped one point short at ff (0.733 V), because ngspice adds the
+   rounded step 368 times and passes vdd by a few nanovolts, and the sweep in 1 mV steps with 10 MOhm shunts
+   gave the operating point.
+
 Acquisition replay
 ------------------
 
@@ -449,6 +460,14 @@ Comparator loads of 32 fins
    margin at 3 sigma was 30.6 mV at tt, 31.2 mV at ss and 28.7 mV at ff, against 32.3, 23.0 and 26.8 mV
    with 16 fins, with no divert (model bench, schematic, commit 4f79fac with the cell changed in the working
    tree).
+
+Replay steps with the final limiter
+   The replay's step bound was first set at 87,000, 8 % above the 80,610 steps of ff on the 16-fin comparator
+   loads. With the 32-fin loads and the two-bit count, the first window of seed 1 at ff failed at the bench's
+   steps and ran again at a quarter of them (13,359 steps against about 4,250), and the replay took 89,718
+   steps (margins run on commit f2e80d9, wire loads as drawn; 80,872 with doubled wire loads). The bound is now
+   97,000, 8 % above that count, and the failed first attempt is a retry that the strike bench's transient
+   already makes.
 
 What was not run
    The replay ran at tt, ss and ff with the wire loads as drawn. It was not run with doubled wire loads, at
