@@ -17,10 +17,8 @@ clock spine. Every analog block is hand-written SPICE on the PDK's BSIM-CMG mode
 
 ## Results
 
-Every figure below comes from one `signoff run` of the whole configuration, the CI run on commit d49dbc6, and
-names the bench that made it. The margins row names its own runs. The row of the logic's tests around the model
-and the rows of the logic's layout come from the CI run on commit 2d616b2, which gave every other figure of the
-table again. "Schematic" means ngspice on the hand-written cells with junction areas and
+Every figure below comes from one `signoff run` of the whole configuration, the CI run on commit f235fbd, and
+names the bench that made it. The margins row names its own runs. "Schematic" means ngspice on the hand-written cells with junction areas and
 wire loads. "Model" means the edge-by-edge model with its parameters measured on the schematic at that
 corner by the same bench. The lock figures come from the two-run form of the lock bench described below.
 Rows that are not met yet are listed in `signoff/pending` with their reasons.
@@ -34,32 +32,35 @@ Rows that are not met yet are listed in `signoff/pending` with their reasons.
 | Band 15 at mid-window, worst of the nominal run and 10 mismatch seeds | at least 4.5 GHz | 5.11 GHz or more | tt, ss, ff at −40 and 125 °C | ring bench | schematic |
 | Closed-loop bandwidth, N = 12 to 18, at the vctrl band search leaves, limiter in place | 3 to 6 MHz | 4.52 to 5.58 MHz | tt, ss, ff at −40 and 125 °C (tt also at 25 °C) | model bench | model |
 | Closed-loop peaking, as above | at most 1.5 dB | 0.92 dB or less | as above | model bench | model |
-| Strike disturbance, limiter in against removed | at most 30 % (15 % stretch) | 1.32 to 1.66 % | tt, ss, ff, wire loads single and doubled | strike bench | schematic |
+| Closed-loop bandwidth with the ring's gain at its worst of 10 mismatch seeds | 3 to 6 MHz | 4.15 to 5.81 MHz | tt, ss, ff at −40 and 125 °C (tt also at 25 °C) | model bench | model, ring gains from the schematic |
+| Closed-loop peaking, as above | at most 1.5 dB | 0.94 dB or less | as above | model bench | model, ring gains from the schematic |
+| Strike disturbance, limiter in against removed | at most 30 % (15 % stretch) | 1.30 to 1.52 % | tt, ss, ff, wire loads single and doubled | strike bench | schematic |
 | Diverts from one strike | at most 1 | 1 | tt, ss, ff, both wire loads | strike bench | schematic |
-| Charge a strike leaves on the filter | none set | 2.9 to 3.5 fC | tt, ss, ff | strike bench | schematic |
+| Charge a strike leaves on the filter | none set | 2.7 to 3.2 fC | tt, ss, ff | strike bench | schematic |
 | False and missed trips over 10 mismatch seeds | 0 | 0 and 0 | tt, ss, ff, both wire loads | strike bench | schematic |
-| Trip margin at 3 sigma over 10 seeds, 1 ns pulse | at least 15 mV | 23.2 to 25.9 mV | tt, ss, ff | strike bench | schematic |
+| Trip margin at 3 sigma over 10 seeds, 1 ns pulse | at least 15 mV | 22.1 to 23.4 mV | tt, ss, ff | strike bench | schematic |
 | Diverts in an acquisition-like pulse train over 10 seeds | 0 | 0 | tt, ss, ff | acquisition bench | schematic |
+| Trip margin at 3 sigma over 10 seeds in the model's worst cold-start train | at least 15 mV | 28.7 to 31.3 mV, no divert | tt, ss, ff | model bench | train from the model, replayed on the schematic |
 | Slips, missing or extra pulses after ±1 mA strikes at 8 phases, N = 12 to 18 | 0 | 0 and 0 | tt, ss, ff | model bench | model |
 | Time for vctrl to return within 1 % after a strike | at most 400 ns | 0 ns (vctrl moves 3.0 mV at most, inside the 1 % band) | tt, ss, ff | model bench | model |
 | Cycle slips through a 1 ms ramp, −40 to 125 °C and back, band frozen, N = 12 and 18 | 0 | 0 and 0 | tt, ss, ff | ramp bench | model and logic |
 | Failed cocotb tests of the logic around the corner's model | 0 of at least 4 | 0 of 7 | tt, ss, ff | ramp bench | model and logic |
-| Greatest phase error over the last 20 transistor cycles | at most 20 ps | 10.05 ps at tt, 6.65 to 10.05 ps over tt, ss and ff, 10.67 ps at tt with doubled wire loads | tt, ss, ff | lock bench, transistor run | schematic |
+| Greatest phase error over the last 20 transistor cycles | at most 20 ps | 10.06 ps at tt, 6.63 to 10.06 ps over tt, ss and ff, 10.67 ps at tt with doubled wire loads | tt, ss, ff | lock bench, transistor run | schematic |
 | Phase error at the start of the settling run | at least 500 ps | 590 to 595 ps | tt, ss, ff | lock bench, settling run | schematic front end, behavioural oscillator and divider |
 | Reference cycles on transistors | at least 30 | 30 | tt, ss, ff | lock bench, transistor run | schematic |
 | Wrong ring counts and wrong correction signs in the first ten cycles | 0 | 0 and 0, all ten cycles checked | tt, ss, ff | lock bench, transistor run | schematic |
-| Phase-step response, model against the settling run | within 20 % of the step | 1.80 to 2.79 % | tt, ss, ff | lock bench | model against schematic front end |
+| Phase-step response, model against the settling run | within 20 % of the step | 1.79 to 2.78 % | tt, ss, ff | lock bench | model against schematic front end |
 | Power in lock, corrector and spine buffer included | at most 12 mW | 1.03 mW | tt | lock bench, transistor run | schematic |
-| Failed tests of the logic's self-checking bench | 0 of at least 5 | 0 of 16 | one run | logic bench | logic and model |
+| Failed tests of the logic's self-checking bench | 0 of at least 5 | 0 of 17 | one run | logic bench | logic and model |
 | Outputs unknown after reset in Icarus | 0 | 0 | one run | logic bench | logic |
 | Integrated jitter 100 kHz to 125 MHz, worst of N = 12 to 18 | at most 5 ps rms | 3.43 ps at tt, 4.19 ps at ss, 3.05 ps at ff | tt, ss, ff | jitter bench | model, estimate from .noise and the ring's impulse sensitivity |
-| Spine duty, worst of the nominal run and 10 mismatch seeds, 35 % and 65 % input at 3.0 and 4.5 GHz | 50 ±2 % | 49.15 to 50.48 % | tt, ss, ff | corrector bench | schematic |
-| Margins with every wire load doubled | each row's limit | none crosses its limit; largest loss bandwidth_high at ff, 1.01 to 0.69 MHz of margin; limiter trip delay 27.0 to 28.6 ps at ss against 40 | tt, ss, ff | `make margins`, 36 `signoff sim` runs listed in `doc/margins.rst` | schematic, model for model rows |
+| Spine duty, worst of the nominal run and 10 mismatch seeds, 35 % and 65 % input at 3.0 and 4.5 GHz | 50 ±2 % | 49.15 to 50.49 % | tt, ss, ff | corrector bench | schematic |
+| Margins with every wire load doubled | each row's limit | none crosses its limit; largest loss of a loop figure in the worst-seed bandwidth at ff, 1.60 to 1.07 MHz of margin; limiter trip delay 28.8 to 30.9 ps at ss against 40 | tt, ss, ff | `make margins`, 36 `signoff sim` runs listed in `doc/margins.rst` | schematic, model for model rows |
 | Violations after detailed routing, DRC and antenna | 0 | 0 | slow and fast libraries | flow bench | layout of the logic |
 | Clock period timed | at most 4.0 ns | 4.0 ns | slow and fast libraries | flow bench | layout of the logic |
 | On-chip derate, early and late | at least 5 % | 5 % | slow and fast libraries | flow bench | layout of the logic |
-| Worst setup slack after routing | at least 0 | 1.130 ns slow, 1.156 ns fast | slow and fast libraries | flow bench | layout of the logic |
-| Worst hold slack after routing | at least 0 | 0.064 ns slow, 0.020 ns fast | slow and fast libraries | flow bench | layout of the logic |
+| Worst setup slack after routing | at least 0 | 1.138 ns slow, 1.160 ns fast | slow and fast libraries | flow bench | layout of the logic |
+| Worst hold slack after routing | at least 0 | 0.063 ns slow, 0.020 ns fast | slow and fast libraries | flow bench | layout of the logic |
 
 ![Lock transient at tt](doc/lock_transient.png)
 
@@ -75,10 +76,10 @@ Block figures from the same run:
 | Bands chosen for N = 12, 14, 16, 18 at −40 °C | 4, 7, 9, 11 | 5, 9, 11, 13 | 3, 6, 8, 10 | model | schematic |
 | Bands chosen for N = 12, 14, 16, 18 at 125 °C | 3, 6, 9, 11 | 5, 8, 11, 13 | 3, 6, 8, 10 | model | schematic |
 | Ip, bias current into the pump | 10.02 µA | 7.97 µA | 13.15 µA | strike | schematic |
-| Comparator trip levels across Rs | +110 / −114 mV | +108 / −114 mV | +116 / −120 mV | strike | schematic |
-| Longest trip delay | 19.1 ps | 27.0 ps | 14.3 ps | strike | schematic |
+| Comparator trip levels across Rs | +108 / −117 mV | +105 / −119 mV | +114 / −123 mV | strike | schematic |
+| Longest trip delay | 20.5 ps | 28.8 ps | 15.3 ps | strike | schematic |
 | PFD reset pulse | 56.9 ps | 69.8 ps | 48.1 ps | lock, block bench | schematic |
-| Model's CPU seconds against the settling run's, same 188-cycle step, CI run on 2d616b2 | 0.004 s against 332 s | 0.004 s against 283 s | 0.006 s against 323 s | lock | model, schematic |
+| Model's CPU seconds against the settling run's, same 188-cycle step | 0.005 s against 248 s | 0.006 s against 214 s | 0.003 s against 267 s | lock | model, schematic |
 | Closest approach of vctrl to a window end in the ramps | 102 mV | 113 mV | 127 mV | ramp | model |
 
 ## Getting started
@@ -101,16 +102,17 @@ failed is on the pending list.
 | `make crossings` | each block's shortest bench at four crossings of the corners, outside CI |
 | `make slice` | times a 40 ns slice of the whole transistor deck (`CORNER=ss` for another corner) |
 
-`.ci/run` in a fresh clone with ../shared beside it and an empty HOME took 32 minutes (1,935 s, the Python
-packages' installation and pytest included) on 8 cores on commit 068a7e2, and ended in `SIGNOFF PASS`: every
-row of signoff's own is met, and the items on `signoff/pending` are parts of the specification not built yet
-or open review findings. The spec check took 1,522 s and the four faults 367 s. The benches used 8,870 CPU
-seconds and the faults 1,160 more, 167 CPU minutes in all, with lock 3,323 s, strike 1,654 s, corrector 944 s,
-jitter 687 s, ramp 689 s, ring 430 s, flow 422 s, acquisition 355 s, model 280 s and logic 85 s. Every figure
-equalled that of the CI run on 2d616b2, which took 35 minutes and 195 CPU minutes for the same benches, so the
-CPU time moves by a sixth with the load on the machine. signoff starts the runs in the order of the limit rows,
-eight at a time, so the four lock runs start after the ring, model, strike, ramp, jitter and corrector runs,
-and their end sets the spec check's length.
+`.ci/run` in a fresh clone with ../shared beside it and an empty HOME took 34 minutes (2,052 s, the Python
+packages' installation and pytest included) on 8 cores on commit f235fbd, and ended in `SIGNOFF PASS`: every
+row of signoff's own is met, and the items on `signoff/pending` are parts of the specification not built yet,
+a row missed outside CI at the crossings of the corners, or open review findings. The spec check took 1,351 s
+and the four faults 664 s. The benches used 8,126 CPU seconds and the faults 1,513 more, 161 CPU minutes in
+all, with lock 2,469 s, strike 1,460 s, model 996 s, corrector 802 s, ramp 662 s, jitter 602 s, ring 406 s,
+acquisition 342 s, flow 307 s and logic 80 s. Of the faults, filter_resistor_doubled took 936 s, because it
+reruns the model bench with its seed runs and acquisition replay at every corner. The CPU time moves by about a
+sixth with the load on the machine: the CI runs on 2d616b2 and 068a7e2 gave equal figures in 195 and 167 CPU
+minutes. signoff starts the runs in the order of the limit rows, eight at a time, so the four lock runs start
+after the ring, model, strike, ramp, jitter and corrector runs, and their end sets the spec check's length.
 
 ## Lock bench
 
@@ -234,6 +236,15 @@ the locked model with ±1 mA at 8 phases of the reference for every ratio at the
 edge-by-edge model matches the closed-form third-order loop without the plan's 2 ns sampling delay (4.31 MHz
 against 4.29 MHz in pytest), because C2 settles through R in about 11 ns.
 
+The model bench also runs the ring at the ring bench's ten mismatch seeds, where the nominal loop has its least
+and greatest bandwidth and its greatest peaking, and gives the bandwidth and peaking of every ratio with the
+ring's gain at the worst seed (rows bandwidth_seed_low, bandwidth_seed_high and peaking_seed, design notes,
+Bandwidth at the worst mismatch seed). Last, it takes the model's cold start from the preset at every ratio and
+temperature end, picks the pulse train that brings each limiter comparator nearest its trip point, and replays
+a window around that approach on the transistor pump, limiter and filter over ten mismatch seeds. The least
+trip margin at 3 sigma there must be at least 15 mV, with no divert (rows acquisition_replay_margin and
+acquisition_replay_diverts, design notes, Acquisition replay).
+
 The ramp bench (`make ramp CORNER=ff`) measures the bands that the logic's search visits at −40 and 125 °C and
 the chosen bands at −40, 25 and 125 °C, and runs the SystemVerilog logic in Icarus under cocotb, closed around
 that corner's model through `benches/harness.py`. Its seven cases are cold starts to lock at N = 12 and 18,
@@ -246,10 +257,10 @@ prediction of the search assumes.
 
 Two faults are planted in the circuits. `filter_resistor_doubled` writes the filter's series resistor as 19 kΩ,
 and the model bench's bandwidth_high catches it (9.50, 8.54 and 10.47 MHz at tt, ss and ff in the CI run on
-d49dbc6). `limiter_replica_at_ip` draws the limiter's trip-level replica source with the UP source's 256 fins,
+f235fbd). `limiter_replica_at_ip` draws the limiter's trip-level replica source with the UP source's 256 fins,
 so it carries Ip instead of 2·Ip and both trip levels fall to about Ip·Rs. The acquisition bench catches it
-through acquisition_diverts, with 10 diverts at each corner in the same run, one for each mismatch seed,
-against none allowed.
+through acquisition_diverts, with 10, 9 and 10 diverts at tt, ss and ff in the same run, out of 10 mismatch
+seeds, against none allowed.
 
 ## Jitter estimate
 
@@ -301,20 +312,26 @@ input duty at 3.0 and 4.5 GHz with nominal devices and over 10 fixed mismatch se
 bias (delvtrand, 15 mV at one fin divided by the square root of the fin count). A short first run measures the
 duty at ck_in and sets the source so that ck_in sees 35 % or 65 % within 0.2 %. Each seed starts from the
 nominal case's settled state. Its duty is read over the last of three 3 ns windows, which must agree within
-0.05 %, and a run that has not settled runs on once. The duty is the share of each period that clk_spine
-spends above half the supply.
+0.05 %, and a run that has not settled runs on once from its whole end state. The bench steps on a fixed grid
+of 50 points a period, because the step control otherwise changed its pattern with vc and the loop hunted
+across the jump. The duty is the share of each period that clk_spine spends above half the supply.
+
+The ring, strike, acquisition and corrector benches read their mismatch sigma back from the seed decks they
+ran, and fail when a device of a seeded cell carries no offset. Before the seeds, each checks at one operating
+point that a written 15 mV offset moves one device's drain current by exp(dV gm/Id) within 0.5 %.
 
 ## Margins and crossings
 
 No analog block is drawn on ASAP7, so the layout step is stood for by doubling every wire load (wire_scale 2).
-`make -j3 margins` runs every transistor bench and the model bench at tt, ss and ff with both loads (36
-`signoff sim` runs, about 6 CPU hours) and writes `doc/margins.rst`. No margin falls below its limit with
-doubled wires. The largest share lost is in bandwidth_high at ff (1.01 MHz of margin to 0.69 MHz), because band
-search picks band 9 in place of 8 for N = 16 at −40 °C. Among the limiter's own figures the trip delay loses
-most, 27.0 ps to 28.6 ps at ss against the plan's 40 ps, while the trip margin at 3 sigma grows at tt and ss and
-loses 0.18 mV at ff. Two gaps stay on the pending list: the corrector bench with doubled wires stopped at ss and
-ff, because one seed's duty still moved by more than its settling bound, and the ring, strike, acquisition and
-lock runs predate the ring's divider and bias filter changes.
+`make -j 8 margins` runs every transistor bench and the model bench at tt, ss and ff with both loads (36
+`signoff sim` runs, about 40 minutes on 8 cores) and writes `doc/margins.rst`. Every run of the present report
+was made on commit f2e80d9, and every row is met with doubled wires. Apart from the step counts, the largest
+share lost is in the worst-seed bandwidth at ff (1.60 MHz of margin to 1.07 MHz) and in bandwidth_high at ff
+(1.01 MHz to 0.69 MHz), because band search picks band 9 in place of 8 for N = 16 at −40 °C. Among the
+limiter's own figures the trip delay loses most, 28.8 ps to 30.9 ps at ss against the plan's 40 ps, while the
+trip margin at 3 sigma grows by 2.1 to 2.5 mV at every corner. The corrector settles with doubled wires at
+every corner now that its bench steps on a fixed grid (design notes, Hunting of the duty loop on the step
+pattern).
 
 `make -j 7 crossings` runs each block's shortest bench outside CI at four crossings of the corners: ss at
 −40 °C, ff at 125 °C and 0.665 V, ss with passives at 0.8 and ff with passives at 1.2. The results are in the
@@ -501,17 +518,17 @@ use another). Under signoff it is the flow bench (`signoff sim signoff/rowvane.t
 rst_n is timed as a synchronous input, so you must release it on ref_clk. Its recovery check behind the 0.8 ns
 input budget is the worst setup path at both corners.
 
-The figures below come from the flow bench in the CI run on commit 2d616b2. `make flow` on commit 31e59ec, which
-has the same logic and flow, gave the same figures and drew the plot.
+The figures below come from the flow bench in the CI run on commit f235fbd. `make flow` on the same logic and
+flow drew the plot.
 
 | Figure | slow | fast |
 | --- | --- | --- |
 | Violations after detailed routing (DRC, antenna) | 0, 0 | |
-| Worst setup slack, recovery included | 1.130 ns | 1.156 ns |
-| Worst hold slack, removal included | 0.064 ns | 0.020 ns |
-| Cells, fill and tap cells aside | 1,164 | |
-| Core area, cell area and utilisation | 309.9 µm², 148 µm², 48 % | |
-| CPU time of the flow and both timing runs | 445 s | |
+| Worst setup slack, recovery included | 1.138 ns | 1.160 ns |
+| Worst hold slack, removal included | 0.063 ns | 0.020 ns |
+| Cells, fill and tap cells aside | 1,196 | |
+| Core area, cell area and utilisation | 309.9 µm², 150 µm², 48 % | |
+| CPU time of the flow and both timing runs | 307 s | |
 
 ![Routed logic, metals M1 to M7](doc/logic_layout.png)
 
@@ -519,8 +536,9 @@ KLayout's DRC deck and LVS are not run on the logic. The flow's `make lvs` fails
 
 The fault `flow_fast_corner_dropped` (`tests/faults/flow_fast_corner_dropped.patch`) gives the flow the slow
 corner alone, as the platform's one-corner default would. Repair then never sees the fast library's short hold
-paths, and flow_hold_fast catches it. In the CI run on 2d616b2 the worst hold slack at fast fell from 0.020 ns
-to −0.005 ns, and the faulted flow took 336 CPU seconds.
+paths, and flow_hold_fast catches it. In the CI run on f235fbd the worst hold slack at fast fell from 0.020 ns
+to −0.004 ns, and the faulted flow took 231 CPU seconds. The catch rests on a few picoseconds, so a change to
+the logic can move it.
 
 ## Layout
 
