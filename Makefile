@@ -17,8 +17,8 @@ $(VENV)/ready: requirements.txt
 
 # Lock on transistors at tt once and plot it
 lock: $(VENV)/ready
-	python3 benches/loop.py lock --corner tt --folder $(LOCK_RUN)
-	python3 benches/plot_lock.py $(LOCK_RUN) doc/lock_transient.png
+	python3 -m benches.loop lock --corner tt --folder $(LOCK_RUN)
+	python3 -m benches.plot_lock $(LOCK_RUN) doc/lock_transient.png
 
 test: pytest signoff
 
@@ -30,11 +30,11 @@ signoff: $(VENV)/ready
 
 # Time a 40 ns slice of the whole transistor deck
 slice: $(VENV)/ready
-	python3 benches/loop.py slice --corner $(CORNER)
+	python3 -m benches.loop slice --corner $(CORNER)
 
 # Reset test and cocotb cases of the control logic
 logic: $(VENV)/ready
-	SIGNOFF_DIR=build/logic python3 benches/logic.py
+	SIGNOFF_DIR=build/logic python3 -m benches.logic
 
 # Logic through the stock OpenROAD flow, timed at slow and fast, and its layout plot
 FLOW_RUN := build/flow
@@ -42,34 +42,34 @@ KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 
 flow: $(VENV)/ready
 	rm -rf $(FLOW_RUN)
-	SIGNOFF_DIR=$(FLOW_RUN) python3 benches/flow.py
+	SIGNOFF_DIR=$(FLOW_RUN) python3 -m benches.flow
 	@test -n "$(KLAYOUT_PYTHON)" || { echo "flow: set KLAYOUT_PYTHON to a Python with the klayout module"; exit 1; }
 	$(KLAYOUT_PYTHON) flow/plot_layout.py $(FLOW_RUN)/results/asap7/rowvane_logic/base/6_final.gds doc/logic_layout.png
 
 # Logic around one corner's model, cold starts and both temperature ramps
 ramp: $(VENV)/ready
-	python3 benches/loop.py ramp --corner $(CORNER)
+	python3 -m benches.loop ramp --corner $(CORNER)
 
 ring strike dcc: $(VENV)/ready
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # Block runs and the loop model at one corner outside signoff
 model: $(VENV)/ready
-	python3 benches/loop.py model --corner $(CORNER)
+	python3 -m benches.loop model --corner $(CORNER)
 
 # Block noise and the loop's jitter estimate at one corner outside signoff
 jitter: $(VENV)/ready
-	python3 benches/loop.py jitter --corner $(CORNER)
+	python3 -m benches.loop jitter --corner $(CORNER)
 
 # Every transistor bench and the model bench at each corner, wire loads as drawn and doubled
 # Ask margins.py for the benches only when margins is a goal, so that other targets start no Python.
 ifneq ($(filter margins,$(MAKECMDGOALS)),)
-MARGIN_BENCHES := $(shell python3 benches/margins.py benches $(CONFIG))
+MARGIN_BENCHES := $(shell python3 -m benches.margins benches $(CONFIG))
 endif
 MARGIN_RUNS := $(foreach bench,$(MARGIN_BENCHES),$(foreach corner,tt ss ff,$(foreach scale,1 2,build/margins/$(bench)-$(corner)-w$(scale)/done)))
 
 margins: $(MARGIN_RUNS)
-	python3 benches/margins.py report $(CONFIG) build/margins doc/margins.rst
+	python3 -m benches.margins report $(CONFIG) build/margins doc/margins.rst
 
 # A failed run leaves no done file, so the next make runs it again
 build/margins/%/done: | $(VENV)/ready
@@ -79,7 +79,7 @@ build/margins/%/done: | $(VENV)/ready
 	signoff sim $(CONFIG) $(word 1,$(subst -, ,$*)) -j 1 --corner $(word 2,$(subst -, ,$*)) \
 		--at wire_scale=$(patsubst w%,%,$(word 3,$(subst -, ,$*))) --out build/margins/$* \
 		> build/margins/$*.log 2>&1; echo $$? > build/margins/$*.status
-	python3 benches/margins.py check build/margins/$* && touch $@ || true
+	python3 -m benches.margins check build/margins/$* && touch $@ || true
 
 # Crossings of the corners, outside CI
 CROSSING_RUNS := build/crossings
@@ -104,7 +104,7 @@ crossings: | $(VENV)/ready
 # A failed run leaves no done file, so the next make runs it again
 $(CROSSING_RUNS)/%/blocks.done:
 	@mkdir -p $(@D)
-	python3 benches/crossings.py $* --folder $(@D)/blocks > $(@D)/blocks.log 2>&1 && touch $@
+	python3 -m benches.crossings $* --folder $(@D)/blocks > $(@D)/blocks.log 2>&1 && touch $@
 
 $(CROSSING_RUNS)/%.done:
 	@mkdir -p $(@D)

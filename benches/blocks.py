@@ -2,23 +2,16 @@
 
 import math
 import os
-import sys
 from contextlib import contextmanager
 from pathlib import Path
 
 import numpy as np
 
-import loop
-import spice
-import strike
-import wave
+from benches import core, spice, strike, wave
+from model import pll
 
-ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "model"))
-import pll  # noqa: E402
-
-SOURCE_OHMS = loop.SOURCE_OHMS
-PERIOD = 1 / loop.REFERENCE_HZ
+SOURCE_OHMS = core.SOURCE_OHMS
+PERIOD = 1 / core.REFERENCE_HZ
 WINDOW = (0.3, 0.7)
 MIDDLE = 0.5
 PUMP_POINTS = 9
@@ -80,7 +73,7 @@ def subckt(netlist_text, cell):
 
 def scaled_value(text, res_scale, cap_scale):
     """Value of an element expression with the corner's passive scales."""
-    value = loop.element_value(text)
+    value = core.element_value(text)
     if "res_scale" in text:
         value *= res_scale
     if "cap_scale" in text:
@@ -263,12 +256,12 @@ def whole_cycles(clock, feedback):
 def tuning_table(voltages, frequencies, vdd, fractions=TABLE_FRACTIONS):
     """Frequencies at fixed points across the window, from a cubic fitted to a sweep."""
     centre = MIDDLE * vdd
-    coefficients = loop.fit_tuning(voltages, frequencies, centre)
+    coefficients = core.fit_tuning(voltages, frequencies, centre)
     points = [round(fraction * vdd, 6) for fraction in fractions]
     if points[0] < np.min(voltages) - 0.02 * vdd or points[-1] > np.max(voltages) + 0.02 * vdd:
         raise BenchError("the sweep does not cover the table's voltages")
-    values = [loop.tuning_frequency(coefficients, point, centre) for point in points]
-    residual = np.asarray(frequencies) - np.array([loop.tuning_frequency(coefficients, v, centre) for v in voltages])
+    values = [core.tuning_frequency(coefficients, point, centre) for point in points]
+    residual = np.asarray(frequencies) - np.array([core.tuning_frequency(coefficients, v, centre) for v in voltages])
     return points, values, float(np.max(np.abs(residual)) / np.mean(frequencies))
 
 
@@ -285,7 +278,7 @@ def merge_tuning(tables):
     return bands
 
 
-def model_parameters(vdd, pump, pfd, divider, filter_, limiter, tables, reference_hz=loop.REFERENCE_HZ):
+def model_parameters(vdd, pump, pfd, divider, filter_, limiter, tables, reference_hz=core.REFERENCE_HZ):
     """The loop model's parameters from the block measurements of one corner; limiter None removes it."""
     try:
         return pll.Parameters(
@@ -331,7 +324,7 @@ def nodeset(table, held=()):
               if name != "time" and "#" not in name and "(" not in name and name.lower() not in held]
     if not values:
         raise BenchError("the run left no node to start another from")
-    return loop.cards(".nodeset", values)
+    return core.cards(".nodeset", values)
 
 
 def ties(levels, nets):
@@ -405,18 +398,19 @@ class Blocks:
                    spice.environment_float("SIGNOFF_TEMP"))
 
     def run(self, name, body, control):
-        deck = loop.assemble(name, body, control, self.header, self.netlist)
+        deck = core.assemble(name, body, control, self.header, self.netlist)
         return self.tally.add(spice.run(deck, self.folder, name))
 
     def _timed(self, key, before):
         self.cpu[key] = self.cpu.get(key, 0.0) + self.tally.cpu_s - before
 
-    def loop_blocks(self, divider=True):
-        """Pump, PFD, divider, limiter and filter, keyed as model_parameters takes them."""
+    def loop_blocks(self, divider=True, limiter=True):
+        """Pump, PFD, divider, limiter and filter, keyed as model_parameters takes them, the limiter None where it
+        is left out."""
         measured = {"pump": self.pump(), "pfd": self.pfd()}
         if divider:
             measured["divider"] = self.divider()
-        measured.update(limiter=self.limiter(), filter_=self.filter())
+        measured.update(limiter=self.limiter() if limiter else None, filter_=self.filter())
         return measured
 
     # Passives from the cell text
@@ -431,8 +425,8 @@ class Blocks:
         the limiter holds it at vctrl."""
         before = self.tally.cpu_s
         rs = sense_resistor(self.netlist_text, self.res_scale, self.cap_scale)
-        body = loop.place(("chargepump", "bias"))
-        body += bias_loads(body) + loop.supplies(self.vdd)
+        body = core.place(("chargepump", "bias"))
+        body += bias_loads(body) + core.supplies(self.vdd)
         body += [f"Rsense pump_out lim {rs:.6g}", "Vout lim 0 0", "Ehold vhold 0 lim 0 1"]
         low, high = (fraction * self.vdd for fraction in WINDOW)
         step = (high - low) / (PUMP_POINTS - 1)
@@ -463,8 +457,8 @@ class Blocks:
         ref_edges = [(start + max(-offset, 0.0), start + high) for start, offset in zip(starts, offsets)]
         fb_edges = [(start + max(offset, 0.0), start + high) for start, offset in zip(starts, offsets)]
         lines = [line.replace(" fb ", " fb_buffered ") if line.lower().startswith("xpfd ") else line
-                 for line in loop.place(("refbuf", "pfd", "chargepump", "bias"))]
-        body = lines + bias_loads(lines) + loop.supplies(self.vdd)
+                 for line in core.place(("refbuf", "pfd", "chargepump", "bias"))]
+        body = lines + bias_loads(lines) + core.supplies(self.vdd)
         body += ["Xfbbuf fb fb_buffered vdd vss refbuf", "Cw_fb_buffered fb_buffered vss {0.5f*wire_scale}"]
         body += clock("ref", "ref_in", ref_edges, self.vdd) + clock("fb", "fb", fb_edges, self.vdd)
         body += [f"Vout pump_out 0 {MIDDLE * self.vdd:.6f}", "Ehold vhold 0 pump_out 0 1"]
@@ -479,8 +473,8 @@ class Blocks:
         fb = wave.crossings(t, table["v(fb_buffered)"], level)
         if ref.size != len(offsets) or fb.size != len(offsets):
             raise BenchError(f"the PFD deck gave {ref.size} reference and {fb.size} feedback edges")
-        up = loop.pulse_widths(t, table["v(up)"], level, ref, PFD_SEARCH_S)
-        down = loop.pulse_widths(t, table["v(dn)"], level, fb, PFD_SEARCH_S)
+        up = core.pulse_widths(t, table["v(up)"], level, ref, PFD_SEARCH_S)
+        down = core.pulse_widths(t, table["v(dn)"], level, fb, PFD_SEARCH_S)
         # The first pair of edges takes the PFD out of its unknown start, so it is not judged
         measured = fb[1:] - ref[1:]
         figures = reset_width(up[1:], down[1:], np.where(np.abs(measured) < 10e-12, 0.0, measured))
@@ -490,19 +484,19 @@ class Blocks:
 
     # Ring buffer and divider
 
-    def divider(self, ratio=loop.RATIO):
+    def divider(self, ratio=core.RATIO):
         """Delays from ph1 to ck_div and from ck_div to fb, with the ring's phases driven at ratio times the
         reference, and fb loaded by the PFD."""
         before = self.tally.cpu_s
-        frequency = ratio * loop.REFERENCE_HZ
+        frequency = ratio * core.REFERENCE_HZ
         period = 1 / frequency
         keep = ("ringbuf", "divider", "refbuf", "pfd")
-        body = loop.place(keep) + loop.supplies(self.vdd) + loop.reference_clock(0, self.vdd, held=True)
+        body = core.place(keep) + core.supplies(self.vdd) + core.reference_clock(0, self.vdd, held=True)
         for index, phase in enumerate(("ph1", "ph2", "ph3")):
             delay = DIVIDER_START_S + index * period / 3
             body += [f"V{phase} {phase}_source 0 PULSE(0 {self.vdd} {delay:.6e} {EDGE:.1e} {EDGE:.1e} "
                      f"{period / 2 - EDGE:.6e} {period:.6e})", f"R{phase} {phase}_source {phase} {SOURCE_OHMS}"]
-        select0, select1 = loop.DIVIDER_SELECT[ratio]
+        select0, select1 = core.DIVIDER_SELECT[ratio]
         body += ties({"div_sel0": select0, "div_sel1": select1}, nets_of(body))
         settled = DIVIDER_START_S + DELAY_SETTLE_CK * period
         stop = float(f"{settled + (DIVIDER_EDGES * ratio + 4) * period:.4e}")
@@ -541,7 +535,7 @@ class Blocks:
             raise BenchError("the tuning needs a temperature")
 
         header = temperature_header(self.header, temperature, self.folder)
-        ring = loop.Loop(header, self.netlist, self.folder, self.vdd, self.tally, self.res_scale, self.cap_scale)
+        ring = core.Loop(header, self.netlist, self.folder, self.vdd, self.tally, self.res_scale, self.cap_scale)
         if settle_bias:
             ring.settle_bias(band, MIDDLE * self.vdd)
         voltages, frequencies = ring.sweep(band, name=f"sweep_band{band}_{temperature:g}C")
@@ -566,15 +560,15 @@ class Blocks:
         """
         before = self.tally.cpu_s
         header = temperature_header(self.header, temperature, self.folder)
-        ring = loop.Loop(header, self.netlist, self.folder, self.vdd, self.tally, self.res_scale, self.cap_scale)
+        ring = core.Loop(header, self.netlist, self.folder, self.vdd, self.tally, self.res_scale, self.cap_scale)
         name = f"ring_band{band:02d}_{1e3 * vctrl:.1f}mV_{temperature:g}C"
         start = self.ring_starts.get(temperature)
-        body = ring.ring_deck(loop.tuning_path(), band, f"{vctrl:.6f}") + (start or [])
+        body = ring.ring_deck(core.tuning_path(), band, f"{vctrl:.6f}") + (start or [])
         vectors = "all" if start is None else "v(ph1)"
         edges_needed = skip + periods + 1
         stop = (edges_needed + 0.5) / lowest_hz
         for attempt in range(2):
-            tran = f"tran {loop.RING_STEP} {stop:.4e}"
+            tran = f"tran {core.RING_STEP} {stop:.4e}"
             control = edge_halt(tran, "ph1", self.vdd / 2, edges_needed, float(f"{stop:.4e}"))
             ring.run_ring(name, body, control + [f"wrdata {name}.txt {vectors}"])
             table = spice.read_table(self.folder / f"{name}.txt")

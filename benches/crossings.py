@@ -8,11 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-import blocks
-import loop
-import spice
-import strike
-import wave
+from benches import blocks, core, spice, strike, wave
 
 CROSSINGS = {
     "ss_cold": {"process": "ss", "vdd": 0.665, "temp": -40.0, "res_scale": 1.2, "cap_scale": 1.2},
@@ -173,14 +169,14 @@ def corner_files(name, conditions, folder):
     header = folder / "header.spice"
     header.write_text("\n".join(lines) + "\n")
     netlist = folder / "cells.spice"
-    netlist.write_text("\n".join((loop.ROOT / "cells" / f"{block}.sp").read_text() for block in loop.BLOCKS))
+    netlist.write_text("\n".join((core.ROOT / "cells" / f"{block}.sp").read_text() for block in core.BLOCKS))
     return header, netlist
 
 
 def conditions_of(name):
     if name in CROSSINGS:
         return CROSSINGS[name]
-    corner = loop.locked_corner(name)
+    corner = core.locked_corner(name)
     params = corner.get("params", {})
     return {"process": corner["process"], "vdd": float(corner["vdd"]), "temp": float(corner["temp"]),
             "res_scale": params.get("res_scale", 1.0), "cap_scale": params.get("cap_scale", 1.0)}
@@ -192,13 +188,13 @@ class Crossing(blocks.Blocks):
     def toggle(self, frequency=TOGGLE_HZ, ratio=TOGGLE_RATIO):
         """Feedback edges with the ring's phases driven at frequency and the divider set to ratio."""
         period = 1 / frequency
-        body = loop.place(("ringbuf", "divider", "refbuf", "pfd")) + loop.supplies(self.vdd)
-        body += loop.reference_clock(0, self.vdd, held=True)
+        body = core.place(("ringbuf", "divider", "refbuf", "pfd")) + core.supplies(self.vdd)
+        body += core.reference_clock(0, self.vdd, held=True)
         for index, phase in enumerate(("ph1", "ph2", "ph3")):
             delay = blocks.DIVIDER_START_S + index * period / 3
             body += [f"V{phase} {phase}_source 0 PULSE(0 {self.vdd} {delay:.6e} {blocks.EDGE:.1e} {blocks.EDGE:.1e} "
-                     f"{period / 2 - blocks.EDGE:.6e} {period:.6e})", f"R{phase} {phase}_source {phase} {loop.SOURCE_OHMS}"]
-        select0, select1 = loop.DIVIDER_SELECT[ratio]
+                     f"{period / 2 - blocks.EDGE:.6e} {period:.6e})", f"R{phase} {phase}_source {phase} {core.SOURCE_OHMS}"]
+        select0, select1 = core.DIVIDER_SELECT[ratio]
         body += blocks.ties({"div_sel0": select0, "div_sel1": select1}, blocks.nets_of(body))
         stop = blocks.DIVIDER_START_S + (blocks.DIVIDER_SETTLE_CK + 3 * ratio + 4) * period
         step = period / blocks.DIVIDER_STEPS_A_CYCLE
@@ -216,7 +212,7 @@ class Crossing(blocks.Blocks):
     def bias_start(self):
         """Bias outputs after a 1 us supply ramp from zero, and at the operating point of a steady supply."""
         outputs = blocks.BIAS_OUTPUTS
-        body = loop.place(("bias",))
+        body = core.place(("bias",))
         for net in outputs:
             body += [f"Vsense_{net} {net} {net}_load 0",
                      f"Nload_{net} {net}_load {net}_load vdd vdd pmos_lvt l=60n nfin=8 asej=9.6e-15 adej=9.6e-15 "
@@ -246,8 +242,8 @@ class Crossing(blocks.Blocks):
         # Leave the pump out, because its held output stopped the run on a time step too small at ff, -40 C
         # and passives 1.2, and it loads only the PFD's outputs, not the buffer
         lines = [line.replace(" fb ", " fb_buffered ") if line.lower().startswith("xpfd ") else line
-                 for line in loop.place(("refbuf", "pfd"))]
-        body = lines + loop.supplies(self.vdd)
+                 for line in core.place(("refbuf", "pfd"))]
+        body = lines + core.supplies(self.vdd)
         body += ["Xfbbuf fb fb_buffered vdd vss refbuf", "Cw_fb_buffered fb_buffered vss {0.5f*wire_scale}"]
         body += blocks.clock("ref", "ref_in", edges, self.vdd) + blocks.clock("fb", "fb", edges, self.vdd)
         stop = starts[-1] + blocks.PERIOD * 0.4
@@ -264,7 +260,7 @@ class Crossing(blocks.Blocks):
 
     def preset(self):
         """vctrl with vc_preset asserted, at the operating point."""
-        body = loop.place(("filter",)) + loop.supplies(self.vdd)
+        body = core.place(("filter",)) + core.supplies(self.vdd)
         body += blocks.ties({"vc_preset": 1}, blocks.nets_of(body))
         self.run("preset", body, ["op", "let preset_v = v(vctrl)", "print preset_v"])
         return self.last_run.value("preset_v")
@@ -285,7 +281,7 @@ def measure(name, folder, chosen=BLOCKS):
     spice.progress(f"{name}: {conditions['process']}, {vdd} V, {conditions['temp']:g} C, res_scale {res_scale}, "
                    f"cap_scale {cap_scale}")
 
-    failures = (blocks.BenchError, BenchError, loop.BenchError, strike.BenchError, spice.SimulationError,
+    failures = (blocks.BenchError, BenchError, core.BenchError, strike.BenchError, spice.SimulationError,
                 wave.WaveformError)
     filter_values, pump = None, None
 

@@ -6,9 +6,7 @@ import sys
 
 import numpy as np
 
-import mismatch
-import spice
-import wave
+from benches import mismatch, spice, wave
 
 FREQUENCIES = (3.0e9, 4.5e9)
 DUTIES = (0.35, 0.65)

@@ -8,7 +8,7 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from logic import cpu_seconds
+from benches.logic import cpu_seconds
 
 ROOT = Path(__file__).resolve().parent.parent
 FLOW = ROOT / "flow"

@@ -1,22 +1,12 @@
 """Jitter bench of the Rowvane loop"""
 
 import math
-import sys
 from pathlib import Path
 
 import numpy as np
 
-import blocks
-import loop
-import model_mode
-import noise
-import spice
-import strike
-import wave
-
-sys.path.insert(0, str(loop.ROOT / "model"))
-import loopfilter  # noqa: E402
-import pll  # noqa: E402
+from benches import blocks, core, model_mode, noise, ring_noise, spice, strike, wave
+from model import loopfilter, pll
 
 RATIOS = model_mode.RATIOS
 BAND_HZ = (100e3, 125e6)
@@ -59,7 +49,7 @@ PUMP_INPUT = ["Nload_up_p vdd up vdd vdd pmos_lvt l=20n nfin=4 asej=4.8e-15 adej
               "Nload_dn_n vdd dn vss vss nmos_lvt l=20n nfin=4 asej=4.8e-15 adej=4.8e-15 psej=3.52e-7 pdej=3.52e-7"]
 
 
-class BenchError(loop.BenchError):
+class BenchError(core.BenchError):
     pass
 
 
@@ -80,14 +70,11 @@ def offsets(band=BAND_HZ, per_decade=POINTS_PER_DECADE):
 
 
 def spectrum(values, frequencies, name):
-    """A phase or current density on a frequency grid, checked to be finite, not negative and of its length."""
-    values = np.asarray(values, dtype=float)
-    frequencies = np.asarray(frequencies, dtype=float)
-    if values.shape != frequencies.shape:
-        raise BenchError(f"{name} holds {values.size} points against {frequencies.size} frequencies")
-    if not np.all(np.isfinite(values)) or np.any(values < 0):
-        raise BenchError(f"{name} holds a value that is not a finite density")
-    return values
+    """A phase or current density on a frequency grid, checked as noise.density checks it."""
+    try:
+        return noise.density(values, np.asarray(frequencies, dtype=float), name)
+    except noise.NoiseError as failure:
+        raise BenchError(str(failure)) from None
 
 
 def integrate(frequencies, density):
@@ -115,7 +102,7 @@ def dbc_per_hz(s_phi):
 class LinearLoop:
     """Third-order loop with a feedback delay, from the measured pump, filter and ring at one lock."""
 
-    def __init__(self, ratio, pump_a, resistance, c1, c2, kvco_hz_per_v, delay_s=0.0, reference_hz=loop.REFERENCE_HZ):
+    def __init__(self, ratio, pump_a, resistance, c1, c2, kvco_hz_per_v, delay_s=0.0, reference_hz=core.REFERENCE_HZ):
         for name, value in (("Ip", pump_a), ("R", resistance), ("C1", c1), ("Kvco", kvco_hz_per_v),
                             ("reference", reference_hz)):
             if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0 \
@@ -209,7 +196,7 @@ def pump_density(on, off, share):
     return share * on + (1 - share) * off
 
 
-def edge_timing(frequencies, density, slew, reference_hz=loop.REFERENCE_HZ, roll_off=EDGE_ROLL_OFF):
+def edge_timing(frequencies, density, slew, reference_hz=core.REFERENCE_HZ, roll_off=EDGE_ROLL_OFF):
     """Timing sigma (s) of an edge and its white density at the reference (s^2/Hz, single-sided).
 
     This is the usual voltage-to-time conversion: the output's noise voltage at the switching point, integrated
@@ -262,7 +249,7 @@ class NoiseBench:
         self.folder = bench.folder
 
     def run(self, name, body, control, shunt=1e12):
-        deck = loop.assemble(name, body, control, self.bench.header, self.bench.netlist, shunt=shunt)
+        deck = core.assemble(name, body, control, self.bench.header, self.bench.netlist, shunt=shunt)
         return self.bench.tally.run_deck(deck, self.folder, name)
 
     def noise(self, name, body, output, points, shunt=1e12, quick=False):
@@ -278,8 +265,8 @@ class NoiseBench:
     # Pump
 
     def pump_body(self, vctrl):
-        body = loop.place(("chargepump", "bias"))
-        body += blocks.bias_loads(body) + loop.supplies(self.vdd)
+        body = core.place(("chargepump", "bias"))
+        body += blocks.bias_loads(body) + core.supplies(self.vdd)
         # Read the output current through a 1 Ohm CCVS, as the noise analysis reads voltages
         body += [f"Vout pump_out 0 {vctrl:.6f}", "Ehold vhold 0 pump_out 0 1", "Hsense sense 0 Vout 1"]
         return body
@@ -299,7 +286,7 @@ class NoiseBench:
 
     def filter(self, vctrl, name):
         """Open-loop vctrl noise (V^2/Hz) of the filter, the pump side open and the ring's input as its load."""
-        body = loop.place(("filter",)) + loop.supplies(self.vdd)
+        body = core.place(("filter",)) + core.supplies(self.vdd)
         body += blocks.ties({"vc_preset": 0}, blocks.nets_of(body)) + TUNING_INPUT
         body += [f"Vlock lock 0 {vctrl:.6f}", f"Rlock lock vctrl {VCTRL_HOLD_OHMS:g}"]
         held, (frequencies, powers) = self.noise(name, body, "vctrl", PUMP_NOISE_POINTS)
@@ -317,7 +304,7 @@ class NoiseBench:
         high = [f"v(xpfd.{node})={self.vdd:.4f}" for node in ("up_pre", "up_arm", "dn_pre", "dn_arm", "dn_b",
                                                                  "both_b", "delay")]
         low = [f"v(xpfd.{node})=0" for node in ("up_reset", "dn_reset", "up_eval", "dn_eval")] + ["v(dn)=0"]
-        return loop.cards(".nodeset", high + low)
+        return core.cards(".nodeset", high + low)
 
     def edge_decks(self):
         """Body, held node, output, inversion and instance of each edge block's deck.
@@ -330,14 +317,14 @@ class NoiseBench:
         the block idle (ref low, ck_div low). That node drives the output inverter, and the devices that switch
         it in the edge are off, so their noise is left out.
         """
-        refbuf = loop.place(("refbuf",)) + pfd_input("ref") + loop.supplies(self.vdd)
-        front = loop.place(("refbuf", "pfd")) + PUMP_INPUT + loop.supplies(self.vdd)
+        refbuf = core.place(("refbuf",)) + pfd_input("ref") + core.supplies(self.vdd)
+        front = core.place(("refbuf", "pfd")) + PUMP_INPUT + core.supplies(self.vdd)
         front += blocks.ties({"fb": 0, "ref_in": 0}, blocks.nets_of(front)) + self.pfd_idle()
         # Park dn low, as the lock bench's front end does, because at ff the operating point also held the DN
         # latch half way
         front += ["Rpark_dn dn vss 10k"]
-        select0, select1 = loop.DIVIDER_SELECT[loop.RATIO]
-        divider = loop.place(("divider",)) + pfd_input("fb") + loop.supplies(self.vdd)
+        select0, select1 = core.DIVIDER_SELECT[core.RATIO]
+        divider = core.place(("divider",)) + pfd_input("fb") + core.supplies(self.vdd)
         divider += blocks.ties({"div_sel0": select0, "div_sel1": select1, "ck_div": 0}, blocks.nets_of(divider))
         return {"refbuf": (refbuf, "ref_in", "ref", False, "xrefbuf"),
                 "pfd": (front, "xpfd.up_b", "up", True, "xpfd"),
@@ -435,18 +422,6 @@ def table_name(ratio):
 
 # Bench
 
-def measure(corner, temperature):
-    """Pump, PFD, divider and filter at the corner, keyed as blocks.model_parameters takes them.
-
-    The model here runs phase steps only, which never bring the pump's pulses across Rs near the limiter's trip
-    levels, so it runs without the limiter and the limiter's runs are left out.
-    """
-    bench = blocks.Blocks(corner.header, corner.netlist, corner.folder, corner.vdd, corner.tally,
-                          corner.res_scale, corner.cap_scale, temperature)
-    measured = {"pump": bench.pump(), "pfd": bench.pfd(), "divider": bench.divider(), "filter_": bench.filter()}
-    return bench, dict(measured, limiter=None)
-
-
 def bench(corner):
     try:
         return run(corner)
@@ -454,23 +429,16 @@ def bench(corner):
         raise BenchError(str(failure)) from None
 
 
-def ring_noise_module():
-    try:
-        import ring_noise
-    except ImportError as failure:
-        raise BenchError(f"the ring's noise bench cannot be loaded: {failure}") from None
-    return ring_noise
-
-
 def run(corner):
     vdd = corner.vdd
     temperature = model_mode.header_temperature(corner.header)
     low, high = (fraction * vdd for fraction in blocks.WINDOW)
     grid = offsets()
-    ring_noise = ring_noise_module()
 
     # Measure the blocks and each ratio's lock
-    bench, measured = measure(corner, temperature)
+    # The model here runs phase steps only, which never bring the pump's pulses across Rs near the limiter's trip
+    # levels, so it runs without the limiter and the limiter's runs are left out
+    bench, measured = model_mode.measure(corner, temperature, limiter=False)
     rings = model_mode.Rings(bench, vdd)
     chosen, tables = model_mode.search(rings, vdd, temperature)
     parameters = blocks.model_parameters(vdd, tables=tables, **measured)

@@ -19,7 +19,7 @@ RESET_BENCH = ROOT / "benches" / "logic_reset.sv"
 RESET_TOP = "logic_reset"
 RESET_VARIANTS = {"defined inputs": 0, "unknown inputs": 1}
 RESET_LEAST_CHECKS = 100
-CASES_MODULE = "logic_cases"
+CASES_MODULE = "benches.logic_cases"
 PARAMETERS = ROOT / "tests" / "cases" / "logic_nominal.json"
 REFERENCE_PERIOD_NS = 4.0
 SEED = 7
@@ -177,9 +177,6 @@ def run_reset(folder):
 def run_cases(folder):
     from cocotb_tools.runner import get_runner
 
-    for path in (ROOT / "benches", ROOT / "model"):
-        if str(path) not in sys.path:
-            sys.path.insert(0, str(path))
     results_file = folder / "results.xml"
     results_file.unlink(missing_ok=True)
     runner = get_runner("icarus")

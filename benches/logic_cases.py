@@ -8,8 +8,9 @@ from random import Random
 import cocotb
 from cocotb.triggers import Timer
 
-from harness import (AUTO_RECAL, BAND, BAND_OVERRIDE, CAL_FAIL, COUNT, CTRL, DIV, ENABLE, LOCKED, LOST_LOCK,
-                     SEARCHING, STATUS, STRIKES, Harness, HarnessError, divide_code)
+from benches.harness import (AUTO_RECAL, BAND, BAND_OVERRIDE, CAL_FAIL, COUNT, CTRL, DIV, ENABLE, LOCKED,
+                             LOST_LOCK, SEARCHING, STATUS, STRIKES, Harness, HarnessError, divide_code)
+from model import pll
 
 BANDS = 16
 WINDOW_CYCLES = 4096
@@ -132,15 +133,11 @@ async def register_access(dut):
 # Cases around the model
 
 def nominal_parameters():
-    import pll
-
     return pll.Parameters.load(os.environ["ROWVANE_LOGIC_PARAMETERS"])
 
 
 def scaled_parameters(factor):
     """Nominal parameters with every band of the ring scaled in frequency."""
-    import pll
-
     data = json.loads(Path(os.environ["ROWVANE_LOGIC_PARAMETERS"]).read_text())
     for table in data["tuning"].values():
         table["frequencies_hz"] = [[value * factor for value in row] for row in table["frequencies_hz"]]
@@ -148,8 +145,6 @@ def scaled_parameters(factor):
 
 
 def new_harness(dut, parameters, ratio=16):
-    import pll
-
     return Harness(dut, pll.Loop(parameters, ratio, band=0))
 
 

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-import spice
+from benches import spice
 
 SIGMA_ONE_FIN = 0.015
 

@@ -1,20 +1,11 @@
 """Model bench of the Rowvane loop"""
 
 import math
-import sys
 import time
 from pathlib import Path
 
-import blocks
-import loop
-import seed_gain
-import replay
-import spice
-import strike
-
-sys.path.insert(0, str(loop.ROOT / "model"))
-import analysis  # noqa: E402
-import pll  # noqa: E402
+from benches import blocks, core, replay, seed_gain, spice, strike
+from model import analysis, pll
 
 RATIOS = (12, 14, 16, 18)
 ENDS_C = (-40.0, 125.0)
@@ -33,7 +24,7 @@ BRACKET_V = 10e-3
 SPACING_V = 5e-3
 
 
-class BenchError(loop.BenchError):
+class BenchError(core.BenchError):
     pass
 
 
@@ -231,11 +222,12 @@ class Rings:
         return max(value / ADJACENT_BANDS ** max(other - band, 0) for other, value in counted.items())
 
 
-def measure(corner, temperature):
-    """Every block figure the model takes, at the corner's process, supply and passives."""
+def measure(corner, temperature, limiter=True):
+    """Every block figure the model takes, at the corner's process, supply and passives, the limiter None where it
+    is left out."""
     bench = blocks.Blocks(corner.header, corner.netlist, corner.folder, corner.vdd, corner.tally,
                           corner.res_scale, corner.cap_scale, temperature)
-    return bench, bench.loop_blocks()
+    return bench, bench.loop_blocks(limiter=limiter)
 
 
 def search(rings, vdd, temperature):
@@ -244,7 +236,7 @@ def search(rings, vdd, temperature):
     frame = [round(fraction * vdd, 6) for fraction in (blocks.WINDOW[0], blocks.MIDDLE, blocks.WINDOW[1])]
     chosen = {}
     for ratio in RATIOS:
-        target = ratio * loop.REFERENCE_HZ
+        target = ratio * core.REFERENCE_HZ
         band, counted = choose_band(lambda trial: rings(trial, middle, temperature), target)
         chosen[ratio] = band
         spice.progress(f"N = {ratio} at {temperature:g} C: band search counted {counted}, chose band {band}")

@@ -4,8 +4,7 @@ import math
 
 import numpy as np
 
-import blocks
-import spice
+from benches import blocks, spice
 
 
 class NoiseError(RuntimeError):

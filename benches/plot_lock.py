@@ -10,16 +10,14 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-import loop
-import spice
-import wave
+from benches import core, lock_mode, spice, wave
 
 
 def phase_track(table, vdd):
     t = table["time"]
     reference = wave.crossings(t, table["v(ref)"], vdd / 2)
     feedback = wave.crossings(t, table["v(fb)"], vdd / 2)
-    errors = loop.pair_edges(reference, feedback)
+    errors = lock_mode.pair_edges(reference, feedback)
     return reference[-errors.size:], errors
 
 
@@ -39,8 +37,8 @@ def main():
         transistor_times, transistor_errors = phase_track(transistors, arguments.vdd)
         if model["time"].size != settle_times.size or not np.allclose(model["time"], settle_times, rtol=0,
                                                                         atol=1e-15):
-            raise loop.BenchError("the model's track does not follow the settling run's reference edges")
-    except (spice.SimulationError, loop.BenchError, wave.WaveformError, KeyError) as error:
+            raise core.BenchError("the model's track does not follow the settling run's reference edges")
+    except (spice.SimulationError, core.BenchError, wave.WaveformError, KeyError) as error:
         print(f"plot_lock: {error}", file=sys.stderr)
         return 1
 

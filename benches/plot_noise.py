@@ -11,8 +11,7 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
-import jitter_mode
-import loop
+from benches import core, jitter_mode
 
 LABELS = {"ring_thermal": "ring, thermal", "ring_flicker": "ring, flicker", "tuning": "ring's tuning converter",
           "bias": "bias (ring and pump)", "pump": "charge pump", "resistor": "filter", "divider": "divider",
@@ -31,7 +30,7 @@ def worst_table(run):
 
 
 def head_commit():
-    done = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=loop.ROOT, capture_output=True, text=True)
+    done = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=core.ROOT, capture_output=True, text=True)
     if done.returncode != 0:
         raise jitter_mode.BenchError("the commit cannot be read from git; give --commit")
     return done.stdout.strip()
@@ -51,7 +50,7 @@ def main():
     except jitter_mode.BenchError as error:
         print(f"plot_noise: {error}", file=sys.stderr)
         return 1
-    carrier = ratio * loop.REFERENCE_HZ
+    carrier = ratio * core.REFERENCE_HZ
     offsets = table["offset_hz"]
     total_ps = jitter_mode.rms_ps(offsets, table["total"], carrier)
     print(f"plot_noise: N = {ratio}, {total_ps:.3f} ps rms", file=sys.stderr)

@@ -6,10 +6,9 @@ from pathlib import Path
 
 import cocotb
 
-import analysis
-import pll
-import ramp_mode
-from harness import BAND, CAL_FAIL, COUNT, CTRL, DIV, ENABLE, LOCKED, STATUS, Harness, HarnessError, divide_code
+from benches import ramp_mode
+from benches.harness import BAND, CAL_FAIL, COUNT, CTRL, DIV, ENABLE, LOCKED, STATUS, Harness, HarnessError, divide_code
+from model import analysis, pll
 
 WINDOW_LOW, WINDOW_HIGH = 0.3, 0.7
 LOCK_LIMIT_CYCLES = 80_000

@@ -2,19 +2,11 @@
 
 import json
 import math
-import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-import blocks
-import logic
-import ring
-import spice
-import wave
-
-ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "model"))
-import pll  # noqa: E402
+from benches import blocks, logic, ring, spice, wave
+from model import pll
 
 REFERENCE_HZ = 250e6
 COLD_C, NOMINAL_C, HOT_C = -40.0, 25.0, 125.0
@@ -48,7 +40,7 @@ TEMPERATURE_STEP = 1.1
 GUESS_MARGIN = 1.05
 COARSEST = 1.6
 
-CASES_MODULE = "ramp_cases"
+CASES_MODULE = "benches.ramp_cases"
 PARAMETERS_FILE = "ramp_parameters.json"
 RECORDS_FOLDER = "records"
 SEED = 7
@@ -333,9 +325,6 @@ def vctrl_margin(records):
 def run_cases(folder, parameters_file, records_folder, temperature):
     from cocotb_tools.runner import get_runner
 
-    for path in (ROOT / "benches", ROOT / "model"):
-        if str(path) not in sys.path:
-            sys.path.insert(0, str(path))
     results_file = folder / "results.xml"
     results_file.unlink(missing_ok=True)
     records_folder.mkdir(parents=True, exist_ok=True)

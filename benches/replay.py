@@ -1,21 +1,13 @@
 """Acquisition replay on the limiter"""
 
 import math
-import sys
 import time
 
 import numpy as np
 from scipy.signal import lfilter
 
-import blocks
-import loop
-import mismatch
-import spice
-import strike
-import wave
-
-sys.path.insert(0, str(loop.ROOT / "model"))
-import pll  # noqa: E402
+from benches import blocks, core, mismatch, spice, strike, wave
+from model import pll
 
 RATIOS = (12, 14, 16, 18)
 # Widths of the first pulse, evenly spaced over the reference period. The ring runs free through the search,
@@ -42,7 +34,7 @@ COMPARATORS = {1: ("xlim.pos_pump", "xlim.pos_lim"), -1: ("xlim.neg_pump", "xlim
 SIGN_NAMES = {1: "positive", -1: "negative"}
 
 
-class BenchError(loop.BenchError):
+class BenchError(core.BenchError):
     pass
 
 

@@ -6,9 +6,7 @@ import sys
 
 import numpy as np
 
-import mismatch
-import spice
-import wave
+from benches import mismatch, spice, wave
 
 BANDS = 16
 WINDOW = (0.3, 0.5, 0.7)

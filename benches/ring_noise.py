@@ -1,16 +1,15 @@
 """Ring phase noise"""
 
+import argparse
 import math
+import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 
-import blocks as block_benches
-import loop
-import noise
-import spice
-import wave
+from benches import blocks as block_benches
+from benches import core, noise, spice, wave
 
 STAGES = 3
 PHASES = ("ph1", "ph2", "ph3")
@@ -38,8 +37,6 @@ BIAS_TOLERANCE_V = 0.5e-3
 # Settle the low-passes with runs this long, whose moves agree with those of the lock bench's 12 ns runs
 # within 0.05 mV
 BIAS_RUN_S = 8e-9
-BIAS_SETTLED_S = 2e-9
-BIAS_RUNS = 5
 FM_CURRENT_A = 2e-6
 DC_CURRENT_A = 5e-6
 # Let the steady-current check differ from the ISF's DC value by this share of its rms
@@ -57,7 +54,7 @@ BIAS_NETS = {"bias_in", "vbp", "vbn_in", "vbn", "start", "start_b"}
 STAGE_CELLS = ("ring", "ringbuf")
 
 
-class BenchError(RuntimeError):
+class BenchError(core.BenchError):
     pass
 
 
@@ -246,7 +243,7 @@ def device_groups(netlist_text):
     tuning group, one on a net of the bias copy and its low-passes of the bias group, and the rest belong
     to the stages. Every device of the bias block is of the bias group.
     """
-    instances = loop.instance_names()
+    instances = core.instance_names()
     found = []
     for cell in STAGE_CELLS + ("bias",):
         for device, first, second in noise.noisy_elements(netlist_text, cell):
@@ -293,13 +290,13 @@ def ring_phase_noise(blocks, band, vctrl, offsets_hz, name="ring_noise", bias_st
     folder = blocks.folder / name
     folder.mkdir(parents=True, exist_ok=True)
     header = block_benches.temperature_header(blocks.header, blocks.temperature, folder)
-    ring = loop.Loop(header, blocks.netlist, folder, blocks.vdd, blocks.tally, blocks.res_scale, blocks.cap_scale,
+    ring = core.Loop(header, blocks.netlist, folder, blocks.vdd, blocks.tally, blocks.res_scale, blocks.cap_scale,
                      blocks.temperature)
     notes = []
     label = f"{name}: band {band} at {vctrl:.4f} V"
 
     # Start the bias low-passes at their running level
-    settle_bias(ring, band, vctrl, bias_start)
+    ring.settle_bias(band, vctrl, BIAS_TOLERANCE_V, BIAS_RUN_S, bias_start, carry=False)
     period, reference, fall = running_timing(folder / "bias.txt", blocks.vdd)
     running = bias_levels(ring.bias)
 
@@ -326,7 +323,7 @@ def ring_phase_noise(blocks, band, vctrl, offsets_hz, name="ring_noise", bias_st
 
     # Start every held deck from the operating point at the first phase
     held_point = operating_point_levels(ring, band, vctrl, samples[0][1])
-    start = loop.cards(".nodeset", [f"v({node})={value:.6f}" for node, value in held_point.items()])
+    start = core.cards(".nodeset", [f"v({node})={value:.6f}" for node, value in held_point.items()])
 
     # Measure the stages' own noise at the sampled phases
     groups = device_groups(blocks.netlist_text)
@@ -380,57 +377,6 @@ def ring_phase_noise(blocks, band, vctrl, offsets_hz, name="ring_noise", bias_st
     return RingNoise(frequency, offsets, sources, isf, notes, running)
 
 
-def bias_filters(res_scale, cap_scale):
-    """Flattened names and time constants of the ring's bias low-pass nodes with the corner's scales."""
-    instance = loop.instance_names()["ring"]
-    cell = (loop.ROOT / "cells" / "ring.sp").read_text()
-    return [f"{instance}.{node}" for node in loop.BIAS_FILTERS], [
-        loop.time_constant(cell, node, res_scale, cap_scale) for node in loop.BIAS_FILTERS]
-
-
-def bias_moves(table, nodes, taus, vdd, settled=BIAS_SETTLED_S):
-    """Move of each low-pass node to its running level, its time constant times its drift over whole ring
-    cycles after `settled`."""
-    missing = [name for name in ["time", "v(ph1)"] + [f"v({node})" for node in nodes] if name not in table]
-    if missing:
-        raise BenchError(f"the run wrote no {', '.join(missing)}")
-    t = table["time"]
-    edges = wave.crossings(t, table["v(ph1)"], vdd / 2, rising=True)
-    edges = edges[edges > settled]
-    try:
-        return {node: tau * loop.cycle_slope(t, table[f"v({node})"], edges) for node, tau in zip(nodes, taus)}
-    except loop.BenchError as failure:
-        raise BenchError(str(failure)) from None
-
-
-def start_line(levels):
-    return ".ic " + " ".join(f"v({node})={value:.6f}" for node, value in levels.items())
-
-
-def settle_bias(ring, band, vctrl, start=None):
-    """Start the ring's bias low-passes where the running ring holds them, as the lock bench does, from `start`
-    or from the held operating point if None.
-
-    Each run moves the start of every low-pass node by its predicted move, until the moves are below the
-    tolerance. The ring's .ic line for them is left in ring.bias.
-    """
-    nodes, taus = bias_filters(ring.res_scale, ring.cap_scale)
-    ring.bias = [] if start is None else [start_line({node: start[node] for node in nodes})]
-    for run in range(BIAS_RUNS):
-        body = ring.ring_deck(loop.tuning_path(), band, f"{vctrl:.6f}")
-        ring.run_ring(f"bias{run}", body, [f"tran {loop.RING_STEP} {BIAS_RUN_S:.4e}",
-                                           "wrdata bias.txt v(ph1) " + " ".join(f"v({node})" for node in nodes)])
-        table = spice.read_table(ring.folder / "bias.txt")
-        levels = {node: float(table[f"v({node})"][0]) for node in nodes}
-        moves = bias_moves(table, nodes, taus, ring.vdd)
-        spice.progress("bias low-passes: " + ", ".join(
-            f"{node} moves {moves[node] * 1e3:+.3f} mV to {levels[node] + moves[node]:.6f} V" for node in nodes))
-        ring.bias = [start_line({node: levels[node] + moves[node] for node in nodes})]
-        if max(abs(move) for move in moves.values()) < BIAS_TOLERANCE_V:
-            return
-    raise BenchError(f"the ring's bias low-passes still drift after {BIAS_RUNS} runs")
-
-
 def running_timing(path, vdd):
     """Period, first rising edge of ph1 after the start-up and phase of its falling edge in the last bias run,
     which starts as the kicked run does but for the low-passes' last moves."""
@@ -455,7 +401,7 @@ def bias_levels(lines):
         for word in line.split()[1:]:
             node, value = word.split("=")
             levels[node[2:-1]] = float(value)
-    if len(levels) != len(loop.BIAS_FILTERS):
+    if len(levels) != len(core.BIAS_FILTERS):
         raise BenchError("the bias low-passes have no start levels")
     return levels
 
@@ -494,7 +440,7 @@ def kicked_run(ring, band, vctrl, period, reference, fall, name):
     # Run the kicked ring
     stop = times[-1] + (KICK_SPACING_CYCLES + 0.5) * period
     step = period / STEPS_A_CYCLE
-    body = ring.ring_deck(loop.tuning_path(), band, f"{vctrl:.6f}") + [kick_current(times, charges)]
+    body = ring.ring_deck(core.tuning_path(), band, f"{vctrl:.6f}") + [kick_current(times, charges)]
     run_name = f"{name}_isf"
     ring.run_ring(run_name, body, [f"tran {step:.4e} {stop:.4e} 0 {step:.4e}",
                                    f"wrdata {run_name}.txt " + " ".join(f"v({phase})" for phase in PHASES)])
@@ -546,7 +492,7 @@ def isf_value(isf, phase):
 
 def held_body(ring, band, vctrl, voltages):
     """The tuning path with its phases held by sources, for .noise at one point of the cycle."""
-    body = loop.tuning_path() + loop.supplies(ring.vdd) + loop.logic_ties(band, loop.RATIO)
+    body = core.tuning_path() + core.supplies(ring.vdd) + core.logic_ties(band, core.RATIO)
     body += [f"Vctrl vctrl 0 DC {vctrl:.6f} AC 1"]
     body += [f"Vhold{index + 1} {phase} 0 {voltage:.6f}" for index, (phase, voltage) in enumerate(zip(PHASES, voltages))]
     return body
@@ -561,13 +507,13 @@ def held_run(ring, name, body, control):
     so the second attempt turns back on the gmin steps that the loop's decks turn off, which cost ten times
     the iterations where Newton's method converges.
     """
-    deck = loop.assemble(name, body, [noise.QUICK_OPERATING_POINT] + control, ring.header, ring.netlist,
+    deck = core.assemble(name, body, [noise.QUICK_OPERATING_POINT] + control, ring.header, ring.netlist,
                          options="sparse")
     try:
         return ring.tally.run_deck(deck, ring.folder, name)
     except spice.SimulationError as failure:
         spice.progress(f"{failure}; running again with gmin stepping")
-    deck = loop.assemble(name, body, control, ring.header, ring.netlist, options="sparse")
+    deck = core.assemble(name, body, control, ring.header, ring.netlist, options="sparse")
     if " gminsteps=0 " not in deck:
         raise BenchError("the deck's options no longer turn gmin stepping off as expected")
     return ring.tally.add(spice.run(deck.replace(" gminsteps=0 ", " ", 1), ring.folder, f"{name}_gmin"))
@@ -604,7 +550,7 @@ def net_sensitivities(ring, band, vctrl, running, period, voltages, base):
     nets' cycle means in the running ring are not used, because the edges couple millivolts of ripple onto
     them. One solve then separates a move that reaches another net.
     """
-    instance = loop.instance_names()["ring"]
+    instance = core.instance_names()["ring"]
     injections = {net: [f"Imove_{net} 0 {instance}.{net} DC {FM_CURRENT_A:.4e}"] for net in ("vcp", "vcn")}
 
     # Find the DC moves of the injected currents
@@ -641,7 +587,7 @@ def timed_frequency(ring, band, vctrl, period, extra, name):
     """Frequency over FM_PERIODS periods after start-up, from a short run of the ring with extra lines."""
     step = period / FM_STEPS_A_CYCLE
     stop = (FM_SKIP_EDGES + FM_PERIODS + 1) * period * 1.05
-    body = ring.ring_deck(loop.tuning_path(), band, f"{vctrl:.6f}") + extra
+    body = ring.ring_deck(core.tuning_path(), band, f"{vctrl:.6f}") + extra
     ring.run_ring(name, body, [f"tran {step:.4e} {stop:.4e} 0 {step:.4e}", f"wrdata {name}.txt v(ph1)"])
     table = spice.read_table(ring.folder / f"{name}.txt")
     rises = wave.crossings(table["time"], table["v(ph1)"], ring.vdd / 2, rising=True)[FM_SKIP_EDGES:]
@@ -677,7 +623,7 @@ def fm_noise(ring, band, vctrl, voltages, gains, groups, offsets, start=()):
     Ideal controlled sources sum the four nets, weighted by their sensitivities, into an unloaded probe node,
     so the correlation between the nets is kept.
     """
-    instance = loop.instance_names()["ring"]
+    instance = core.instance_names()["ring"]
 
     # Chain one source a net in series up to the probe node
     # The probe's ideal sources are measurement devices of the bench, not part of the ring, and load no net.
@@ -717,19 +663,16 @@ def single_sideband_dbc(density):
 def operating_point(blocks, target):
     """Band and vctrl for a target frequency, from the band search and the band's tuning table."""
     header = block_benches.temperature_header(blocks.header, blocks.temperature, blocks.folder)
-    ring = loop.Loop(header, blocks.netlist, blocks.folder, blocks.vdd, blocks.tally, blocks.res_scale,
+    ring = core.Loop(header, blocks.netlist, blocks.folder, blocks.vdd, blocks.tally, blocks.res_scale,
                      blocks.cap_scale, blocks.temperature)
     band, _ = ring.choose_band(target)
     points, values, _ = blocks.tuning(band)
     centre = block_benches.MIDDLE * blocks.vdd
-    coefficients = loop.fit_tuning(points, values, centre)
-    return band, loop.solve_tuning(coefficients, target, centre, points[0], points[-1])
+    coefficients = core.fit_tuning(points, values, centre)
+    return band, core.solve_tuning(coefficients, target, centre, points[0], points[-1])
 
 
 def main():
-    import argparse
-    import sys
-
     parser = argparse.ArgumentParser(description="Free-running phase noise of the ring at one locked corner")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--target-ghz", type=float, default=4.5)
@@ -740,8 +683,8 @@ def main():
     folder = Path(arguments.folder or f"build/ring_noise/{arguments.corner}").resolve()
     offsets = np.array([1e6, 10e6])
     try:
-        header, netlist, vdd = loop.corner_files(arguments.corner, folder)
-        corner = loop.locked_corner(arguments.corner)
+        header, netlist, vdd = core.corner_files(arguments.corner, folder)
+        corner = core.locked_corner(arguments.corner)
         params = corner.get("params", {})
         tally = spice.Tally()
         bench = block_benches.Blocks(header, netlist, folder, vdd, tally, params.get("res_scale", 1.0),
@@ -751,7 +694,7 @@ def main():
             band, vctrl = operating_point(bench, arguments.target_ghz * 1e9)
         before = (tally.steps, tally.cpu_s)
         result = ring_phase_noise(bench, band, vctrl, offsets)
-    except (BenchError, block_benches.BenchError, loop.BenchError, noise.NoiseError, spice.SimulationError,
+    except (BenchError, block_benches.BenchError, core.BenchError, noise.NoiseError, spice.SimulationError,
             wave.WaveformError) as error:
         print(f"ring noise: {error}", file=sys.stderr)
         return 1
@@ -776,7 +719,4 @@ def main():
 
 
 if __name__ == "__main__":
-    # Run main inside the module that the jitter bench imports, so that there is one BenchError class
-    import ring_noise
-
-    raise SystemExit(ring_noise.main())
+    sys.exit(main())

@@ -2,19 +2,11 @@
 
 import dataclasses
 import math
-import sys
 import time
 from pathlib import Path
 
-import blocks
-import loop
-import mismatch
-import ring
-import spice
-
-sys.path.insert(0, str(loop.ROOT / "model"))
-import analysis  # noqa: E402
-import pll  # noqa: E402
+from benches import blocks, core, mismatch, ring, spice
+from model import analysis, pll
 
 # Least distance between a seed's two ring points
 SPAN_V = 20e-3
@@ -22,7 +14,7 @@ SPAN_V = 20e-3
 SLOWEST = ring.SEED_BRACKET[0]
 
 
-class BenchError(loop.BenchError):
+class BenchError(core.BenchError):
     pass
 
 

@@ -6,9 +6,7 @@ import sys
 
 import numpy as np
 
-import mismatch
-import spice
-import wave
+from benches import mismatch, spice, wave
 
 PERIOD = 4e-9
 RISE = 5e-12

@@ -5,9 +5,8 @@ import math
 
 import numpy as np
 
-import loopfilter
-import pll
-from pll import ModelError
+from model import loopfilter, pll
+from model.pll import ModelError
 
 STEP_S = 10e-12
 SETTLE_CYCLES = 500

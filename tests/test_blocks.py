@@ -6,11 +6,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-import blocks
-import loop
-import pll
-import spice
-import wave
+from benches import blocks, core, spice, wave
+from model import pll
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
@@ -184,7 +181,7 @@ def test_tuning_table_refuses_a_short_sweep():
     voltages = np.linspace(0.30, 0.49, 40)
     with pytest.raises(blocks.BenchError):
         blocks.tuning_table(voltages, 4e9 + 4e9 * voltages, VDD)
-    with pytest.raises(loop.BenchError):
+    with pytest.raises(core.BenchError):
         blocks.tuning_table(voltages[:3], 4e9 + 4e9 * voltages[:3], VDD)
 
 
@@ -243,7 +240,7 @@ def test_model_parameters_refuse_a_garbled_measurement():
 # Decks
 
 def test_bias_loads_only_where_no_block_takes_the_output():
-    body = loop.place(("chargepump", "bias"))
+    body = core.place(("chargepump", "bias"))
     loads = blocks.bias_loads(body)
     assert sorted(line.split()[1] for line in loads) == ["ib_dcc", "ib_lim", "ib_ring"]
     assert all(" pmos_lvt " in line for line in loads)
@@ -272,7 +269,7 @@ def test_edge_halt_refuses_a_bad_count_or_start(count, after):
 
 def sine_run(folder, name, control):
     body = ["V1 a 0 SIN(0 1 1G)", "R1 a b 1k", "C1 b 0 0.01p"]
-    spice.run(loop.assemble(name, body, control + [f"wrdata {name}.txt v(a)"], "/dev/null", "/dev/null"),
+    spice.run(core.assemble(name, body, control + [f"wrdata {name}.txt v(a)"], "/dev/null", "/dev/null"),
               folder, name)
     table = spice.read_table(Path(folder) / f"{name}.txt")
     return table["time"], wave.crossings(table["time"], table["v(a)"], 0.5)
@@ -317,7 +314,7 @@ def test_environment_is_restored():
 def test_pump_measures_the_bias_current_in_ngspice(tmp_path):
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH")
-    header, netlist, vdd = loop.corner_files("tt", tmp_path)
+    header, netlist, vdd = core.corner_files("tt", tmp_path)
     tally = spice.Tally()
     bench = blocks.Blocks(header, netlist, tmp_path, vdd, tally, 1.0, 1.0, 25.0)
     figures = bench.pump()
@@ -332,7 +329,7 @@ def test_pump_measures_the_bias_current_in_ngspice(tmp_path):
 
 def nmos_current(header, netlist, folder, name):
     body = ["Vd d 0 0.7", "Vg g 0 0.35", "Ntest d g 0 0 nmos_lvt l=20n nfin=4"]
-    deck = loop.assemble(name, body, ["op", "print -i(Vd)"], header, netlist)
+    deck = core.assemble(name, body, ["op", "print -i(Vd)"], header, netlist)
     run = spice.run(deck, folder, name)
     line = next(text for text in run.log.splitlines() if text.strip().lower().startswith("-i(vd)"))
     return float(line.split("=")[1])
@@ -341,7 +338,7 @@ def nmos_current(header, netlist, folder, name):
 def test_temperature_header_moves_the_devices(tmp_path):
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH")
-    header, netlist, _ = loop.corner_files("tt", tmp_path)
+    header, netlist, _ = core.corner_files("tt", tmp_path)
     at_corner = nmos_current(header, netlist, tmp_path, "corner")
     hot = nmos_current(blocks.temperature_header(header, 125.0, tmp_path), netlist, tmp_path, "hot")
     direct = tmp_path / "direct.spice"

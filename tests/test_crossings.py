@@ -1,9 +1,7 @@
 import numpy as np
 import pytest
 
-import crossings
-import loop
-import wave
+from benches import core, crossings, wave
 
 VDD = 0.7
 
@@ -134,7 +132,7 @@ def test_crossings_lie_inside_the_ranges_and_off_the_locked_corners():
 
 
 def test_a_corner_that_is_not_locked_fails():
-    with pytest.raises(loop.BenchError):
+    with pytest.raises(core.BenchError):
         crossings.conditions_of("nokit")
 
 

@@ -3,10 +3,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-import dcc
-import mismatch
-import spice
-import wave
+from benches import dcc, mismatch, spice, wave
 
 CASES = Path(__file__).resolve().parent / "cases"
 CELLS = Path(__file__).resolve().parent.parent / "cells"

@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-import flow
+from benches import flow
 
 CASES = Path(__file__).resolve().parent / "cases"
 ROUTE_LOG = (CASES / "flow_route.log").read_text()

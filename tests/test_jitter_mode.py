@@ -4,7 +4,7 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-import jitter_mode
+from benches import jitter_mode
 
 REFERENCE_HZ = 250e6
 

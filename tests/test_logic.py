@@ -2,8 +2,7 @@ from pathlib import Path
 
 import pytest
 
-import harness
-import logic
+from benches import harness, logic
 
 CASES = Path(__file__).resolve().parent / "cases"
 TWO_OF_SEVEN = CASES / "logic_results_two_of_seven.xml"

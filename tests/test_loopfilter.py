@@ -1,6 +1,6 @@
 import pytest
 
-import loopfilter
+from model import loopfilter
 
 # Known answers of the plan's first filter (Rowvane design review, R1)
 FIRST_CUT = dict(resistance=11e3, c1=27e-12, kvco_over_n=212.5e6, pump_current=10e-6)

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-import margins
+from benches import margins
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "margins"

@@ -7,8 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-import mismatch
-import spice
+from benches import mismatch, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 

@@ -2,13 +2,8 @@ import math
 
 import pytest
 
-import analysis
-import loop
-import loopfilter
-import model_mode
-import pll
-import seed_gain
-import spice
+from benches import core, model_mode, seed_gain, spice
+from model import analysis, loopfilter, pll
 
 REFERENCE_HZ = 250e6
 VDD = 0.7
@@ -120,7 +115,7 @@ def test_worst_refuses_a_missing_value_or_no_results():
 # Corner
 
 def test_header_temperature_of_a_corner_and_of_a_temperature_header(tmp_path):
-    header, _, _ = loop.corner_files("ss", tmp_path)
+    header, _, _ = core.corner_files("ss", tmp_path)
     assert model_mode.header_temperature(header) == 125.0
     cold = tmp_path / "cold.spice"
     cold.write_text(f".include {header}\n.temp -40\n")
@@ -402,11 +397,11 @@ def test_bench_figures_against_the_closed_form(tmp_path, monkeypatch, capsys):
 def test_bench_fails_on_a_missing_or_garbled_measurement(tmp_path, monkeypatch):
     measured = {**MEASURED, "pump": {"up_a": 10e-6}}
     monkeypatch.setattr(model_mode, "measure", lambda corner, temperature: (FakeRing(), measured))
-    with pytest.raises(loop.BenchError):
+    with pytest.raises(core.BenchError):
         model_mode.bench(FakeCorner(tmp_path, 25))
 
     ring = FakeRing()
     ring.ring_point = lambda band, vctrl, temperature, lowest_hz: float("nan")
     monkeypatch.setattr(model_mode, "measure", lambda corner, temperature: (ring, MEASURED))
-    with pytest.raises(loop.BenchError):
+    with pytest.raises(core.BenchError):
         model_mode.bench(FakeCorner(tmp_path, 25))

@@ -3,9 +3,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-import blocks
-import noise
-import spice
+from benches import blocks, noise, spice
 
 CASES = Path(__file__).resolve().parent / "cases"
 SWEEP = (1e3, 1e10, 10)

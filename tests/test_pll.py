@@ -8,9 +8,7 @@ import numpy as np
 import pytest
 from scipy.linalg import expm
 
-import analysis
-import loopfilter
-import pll
+from model import analysis, loopfilter, pll
 
 CASES = Path(__file__).resolve().parent / "cases"
 REFERENCE_HZ = 250e6

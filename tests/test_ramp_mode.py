@@ -3,10 +3,9 @@ from pathlib import Path
 
 import pytest
 
-import blocks
-import pll
-import ramp_mode
-from ramp_mode import MissingBand, Outcome
+from benches import blocks, ramp_mode
+from benches.ramp_mode import MissingBand, Outcome
+from model import pll
 
 CASES = Path(__file__).resolve().parent / "cases"
 RECORD = CASES / "ramp_record_up_n18.json"

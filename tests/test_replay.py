@@ -3,9 +3,8 @@ import math
 import numpy as np
 import pytest
 
-import pll
-import replay
-import strike
+from benches import replay, strike
+from model import pll
 
 PERIOD = 4e-9
 RS = 5e3

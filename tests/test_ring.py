@@ -3,10 +3,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-import mismatch
-import ring
-import spice
-import wave
+from benches import mismatch, ring, spice, wave
 
 CASES = Path(__file__).resolve().parent / "cases"
 

@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-import ring_noise
+from benches import core, ring_noise
 
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = "\n".join((ROOT / "cells" / f"{cell}.sp").read_text() for cell in ("ring", "ringbuf", "bias"))
@@ -134,7 +134,7 @@ def drifting_run(slopes, stop=8e-9, period=250e-12):
 @pytest.mark.parametrize("slopes", [{"xring.vbn": 60.0, "xring.vbp": -35.0}, {"xring.vbn": -35.0, "xring.vbp": 60.0}])
 def test_bias_moves_are_the_time_constant_times_the_drift(slopes):
     table = drifting_run(slopes)
-    moves = ring_noise.bias_moves(table, list(slopes), [5e-6, 2.5e-6], 0.7)
+    moves = core.bias_moves(table, list(slopes), [5e-6, 2.5e-6], 0.7)
     assert moves["xring.vbn"] == pytest.approx(5e-6 * slopes["xring.vbn"], rel=1e-3)
     assert moves["xring.vbp"] == pytest.approx(2.5e-6 * slopes["xring.vbp"], rel=1e-3)
 
@@ -143,19 +143,19 @@ def test_bias_moves_leave_out_the_start():
     table = drifting_run({"xring.vbn": 0.0})
     # A fast start in the first nanosecond must not count as drift
     table["v(xring.vbn)"] = table["v(xring.vbn)"] + 0.05 * np.exp(-table["time"] / 0.05e-9)
-    assert abs(ring_noise.bias_moves(table, ["xring.vbn"], [5e-6], 0.7)["xring.vbn"]) < 1e-6
-    assert abs(ring_noise.bias_moves(table, ["xring.vbn"], [5e-6], 0.7, settled=0)["xring.vbn"]) > 1e-5
+    assert abs(core.bias_moves(table, ["xring.vbn"], [5e-6], 0.7)["xring.vbn"]) < 1e-6
+    assert abs(core.bias_moves(table, ["xring.vbn"], [5e-6], 0.7, settled=0)["xring.vbn"]) > 1e-5
 
 
 def test_bias_moves_of_a_short_or_incomplete_run_fail():
-    with pytest.raises(ring_noise.BenchError):
-        ring_noise.bias_moves(drifting_run({"xring.vbn": 60.0}, stop=3e-9), ["xring.vbn"], [5e-6], 0.7)
-    with pytest.raises(ring_noise.BenchError):
-        ring_noise.bias_moves(drifting_run({"xring.vbn": 60.0}), ["xring.vbn", "xring.vbp"], [5e-6, 5e-6], 0.7)
+    with pytest.raises(core.BenchError):
+        core.bias_moves(drifting_run({"xring.vbn": 60.0}, stop=3e-9), ["xring.vbn"], [5e-6], 0.7)
+    with pytest.raises(core.BenchError):
+        core.bias_moves(drifting_run({"xring.vbn": 60.0}), ["xring.vbn", "xring.vbp"], [5e-6, 5e-6], 0.7)
 
 
 def test_start_line_of_levels():
-    line = ring_noise.start_line({"xring.vbn": 0.4333, "xring.vbp": 0.2663})
+    line = core.start_line({"xring.vbn": 0.4333, "xring.vbp": 0.2663})
     assert line == ".ic v(xring.vbn)=0.433300 v(xring.vbp)=0.266300"
     assert ring_noise.bias_levels([line]) == {"xring.vbn": pytest.approx(0.4333), "xring.vbp": pytest.approx(0.2663)}
 

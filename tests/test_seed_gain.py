@@ -3,12 +3,8 @@ from pathlib import Path
 
 import pytest
 
-import loopfilter
-import model_mode
-import pll
-import ring
-import seed_gain
-import spice
+from benches import model_mode, ring, seed_gain, spice
+from model import loopfilter, pll
 
 CASES = Path(__file__).resolve().parent / "cases"
 REFERENCE_HZ = 250e6

@@ -1,6 +1,6 @@
 import pytest
 
-import spice
+from benches import spice
 
 GOOD_LOG = """Circuit: divider check
 x_out               =  3.500000e-01

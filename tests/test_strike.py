@@ -6,8 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-import spice
-import strike
+from benches import spice, strike
 
 ROOT = Path(__file__).resolve().parent.parent
 RISE, FALL = 5e-12, 200e-12

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-import wave
+from benches import wave
 
 
 def square(frequency, duty, cycles, points_per_cycle=400, delay=0.0):

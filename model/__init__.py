@@ -1,0 +1,1 @@
+"""Rowvane loop model"""

@@ -102,6 +102,9 @@ failed is on the pending list.
 | `make crossings` | each block's shortest bench at four crossings of the corners, outside CI |
 | `make slice` | times a 40 ns slice of the whole transistor deck (`CORNER=ss` for another corner) |
 
+The benches and the model are the Python packages `benches` and `model`, so you run a script in `benches/`
+as a module from the project's root, for example `python3 -m benches.ring_noise --corner tt`.
+
 `.ci/run` in a fresh clone with ../shared beside it and an empty HOME took 34 minutes (2,052 s, the Python
 packages' installation and pytest included) on 8 cores on commit f235fbd, and ended in `SIGNOFF PASS`: every
 row of signoff's own is met, and the items on `signoff/pending` are parts of the specification not built yet,
@@ -138,8 +141,8 @@ corner, so the lock bench uses two runs.
    edges and the UP−DN pulse difference must have the sign of the phase error. residual_ps is the greatest
    phase error over its last 20 cycles, and power_mw is the mean supply power over them.
 
-`make` runs the lock bench once at tt outside signoff (`python3 benches/loop.py lock --corner tt --folder
-build/lock/tt`), prints its figures and draws `doc/lock_transient.png` from that run. From a fresh clone it
+`make` runs the lock bench once at tt outside signoff (`python3 -m benches.loop lock --corner tt --folder
+build/lock/tt`, from the project's root), prints its figures and draws `doc/lock_transient.png` from that run. From a fresh clone it
 took 23 minutes (1,366 s, the Python packages' installation included) on a machine shared with other jobs,
 and exited 0. `signoff sim signoff/rowvane.toml lock --corner tt` runs the doubled-wire variant as well, on a
 second core.
