@@ -1,7 +1,6 @@
 """Decks and runs of the loop benches"""
 
 import os
-import re
 import tomllib
 from pathlib import Path
 
@@ -473,11 +472,10 @@ class Loop:
 
 def element_value(text):
     """Leading value of an element's expression, e.g. {1.2meg*res_scale} gives 1.2e6."""
-    match = re.match(r"\{?\s*([0-9.]+)(?:e([-+]?\d+))?(meg|[fpnumkg]?)", text.lower())
-    if not match or match.group(1) == ".":
-        raise BenchError(f"element value '{text}' is not read")
-    mantissa, exponent, suffix = match.groups()
-    return float(mantissa) * 10 ** int(exponent or 0) * spice.UNIT_SCALE[suffix]
+    try:
+        return spice.number(text, leading=True)
+    except ValueError:
+        raise BenchError(f"element value '{text}' is not read") from None
 
 
 def time_constant(cell_text, node, res_scale, cap_scale):

@@ -4,11 +4,10 @@ import os
 import re
 import subprocess
 import sys
-import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from benches.logic import cpu_seconds
+from benches.logic import progress, run_bench
 
 ROOT = Path(__file__).resolve().parent.parent
 FLOW = ROOT / "flow"
@@ -37,10 +36,6 @@ class CornerTiming:
     setup_slack_ns: float
     hold_slack_ns: float
     core_area_um2: float
-
-
-def progress(message):
-    print(message, file=sys.stderr, flush=True)
 
 
 def _only(pattern, text, what, flags=re.M):
@@ -208,53 +203,38 @@ def time_corner(work, corner, files):
     return read_timing(text)
 
 
-def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        progress("flow bench failed: $SIGNOFF_DIR is not set")
-        return 1
-    work = Path(folder).resolve()
-    work.mkdir(parents=True, exist_ok=True)
-    start = time.monotonic()
-    try:
-        corner_files = libraries(work)
-        logs = run_flow(work)
-        progress("flow finished, reading its reports")
-        reports = work / "reports" / PLATFORM / DESIGN / "base"
-        results = work / "results" / PLATFORM / DESIGN / "base"
-        drc, antenna = read_route(logs["5_2_route"], _read(reports / "5_route_drc.rpt", "routing DRC report"))
-        cells, design_area, utilisation = read_cells(logs["6_report"])
-        derate = read_derate(_read(results / "6_final.sdc", "final constraints"))
-        timing = {}
-        for corner, files in corner_files.items():
-            progress(f"timing the routed logic at the {corner} corner")
-            timing[corner] = time_corner(work, corner, files)
-    except FlowError as failure:
-        progress(f"flow bench failed: {failure}")
-        return 1
+def bench(work):
+    corner_files = libraries(work)
+    logs = run_flow(work)
+    progress("flow finished, reading its reports")
+    reports = work / "reports" / PLATFORM / DESIGN / "base"
+    results = work / "results" / PLATFORM / DESIGN / "base"
+    drc, antenna = read_route(logs["5_2_route"], _read(reports / "5_route_drc.rpt", "routing DRC report"))
+    cells, design_area, utilisation = read_cells(logs["6_report"])
+    derate = read_derate(_read(results / "6_final.sdc", "final constraints"))
+    timing = {}
+    for corner, files in corner_files.items():
+        progress(f"timing the routed logic at the {corner} corner")
+        timing[corner] = time_corner(work, corner, files)
 
     periods = {round(corner.period_ns, 6) for corner in timing.values()}
     if len(periods) != 1:
-        progress(f"flow bench failed: the corners time different periods {sorted(periods)}")
-        return 1
+        raise FlowError(f"the corners time different periods {sorted(periods)}")
     for corner, figures in timing.items():
         progress(f"{corner}: setup slack {figures.setup_slack_ns:.3f} ns, hold slack {figures.hold_slack_ns:.3f} ns")
-    progress(f"flow bench took {time.monotonic() - start:.0f} s")
 
-    print(f"route_violations = {drc + antenna}")
-    print(f"drc_violations = {drc}")
-    print(f"antenna_violations = {antenna}")
-    print(f"clock_period_ns = {timing['slow'].period_ns:.4f}")
-    print(f"derate_pct = {derate:.2f}")
+    figures = {"route_violations": drc + antenna, "drc_violations": drc, "antenna_violations": antenna,
+               "clock_period_ns": f"{timing['slow'].period_ns:.4f}", "derate_pct": f"{derate:.2f}"}
     for corner in CORNER_LIBRARIES:
-        print(f"setup_slack_{corner}_ns = {timing[corner].setup_slack_ns:.4f}")
-        print(f"hold_slack_{corner}_ns = {timing[corner].hold_slack_ns:.4f}")
-    print(f"cells = {cells}")
-    print(f"core_area_um2 = {timing['slow'].core_area_um2:.2f}")
-    print(f"cell_area_um2 = {design_area:.2f}")
-    print(f"utilisation_pct = {utilisation:.1f}")
-    print(f"cpu_s = {cpu_seconds():.1f}")
-    return 0
+        figures[f"setup_slack_{corner}_ns"] = f"{timing[corner].setup_slack_ns:.4f}"
+        figures[f"hold_slack_{corner}_ns"] = f"{timing[corner].hold_slack_ns:.4f}"
+    figures.update(cells=cells, core_area_um2=f"{timing['slow'].core_area_um2:.2f}",
+                   cell_area_um2=f"{design_area:.2f}", utilisation_pct=f"{utilisation:.1f}")
+    return figures
+
+
+def main():
+    return run_bench("flow", bench, FlowError)
 
 
 if __name__ == "__main__":

@@ -200,34 +200,46 @@ def cpu_seconds():
     return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
-def main():
+def run_bench(name, bench, failure_class):
+    """Run a bench in the folder that signoff names in $SIGNOFF_DIR and print its figures, or say why it failed.
+
+    bench(folder) returns the figures, each formatted, and raises failure_class when the bench fails.
+    """
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
-        progress("logic bench failed: $SIGNOFF_DIR is not set")
+        progress(f"{name} bench failed: $SIGNOFF_DIR is not set")
         return 1
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     start = time.monotonic()
     try:
-        progress("reset test in Icarus")
-        unknowns = run_reset(folder)
-        progress(f"reset test: {unknowns} unknown outputs")
-        progress("cocotb cases around the model")
-        results = run_cases(folder)
-    except BenchError as failure:
-        progress(f"logic bench failed: {failure}")
+        figures = bench(folder)
+    except failure_class as failure:
+        progress(f"{name} bench failed: {failure}")
         return 1
+    progress(f"{name} bench took {time.monotonic() - start:.0f} s")
+
+    for figure, value in figures.items():
+        print(f"{figure} = {value}")
+    print(f"cpu_s = {cpu_seconds():.1f}")
+    return 0
+
+
+def bench(folder):
+    progress("reset test in Icarus")
+    unknowns = run_reset(folder)
+    progress(f"reset test: {unknowns} unknown outputs")
+    progress("cocotb cases around the model")
+    results = run_cases(folder)
     for case in results.cases:
         verdict = "passed" if case.passed else "FAILED"
         progress(f"{case.name}: {verdict}, {case.sim_ns / REFERENCE_PERIOD_NS:.0f} cycles, {case.real_s:.1f} s")
-    progress(f"logic bench took {time.monotonic() - start:.0f} s")
+    return {"failures": results.failures, "tests": results.tests, "reset_unknowns": unknowns,
+            "reference_cycles": f"{results.sim_ns / REFERENCE_PERIOD_NS:.0f}"}
 
-    print(f"failures = {results.failures}")
-    print(f"tests = {results.tests}")
-    print(f"reset_unknowns = {unknowns}")
-    print(f"reference_cycles = {results.sim_ns / REFERENCE_PERIOD_NS:.0f}")
-    print(f"cpu_s = {cpu_seconds():.1f}")
-    return 0
+
+def main():
+    return run_bench("logic", bench, BenchError)
 
 
 if __name__ == "__main__":

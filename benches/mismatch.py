@@ -16,7 +16,6 @@ ENDS = re.compile(r"^\s*\.ends\b", re.I)
 INCLUDE = re.compile(r"^\s*\.include\s+(\S+)", re.I)
 PARAMETER = re.compile(r"\b(nfin|nf|m|delvtrand)\s*=\s*(\S+)", re.I)
 OFFSET = re.compile(r"(?<![\w.])delvtrand\s*=\s*(\S*)", re.I)
-NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkg]?)", re.I)
 
 # Offsets are written with seven significant digits, so sigmas read back from one deck agree to about 1e-6
 AGREEMENT = 1e-4
@@ -120,17 +119,6 @@ def rewrite(text, seed, cells, sigma_one_fin=SIGMA_ONE_FIN):
 
 # Read the offsets back
 
-def spice_number(text):
-    """A SPICE number with an optional scale suffix, as ngspice reads it in a device card."""
-    match = NUMBER.fullmatch(text)
-    if not match:
-        raise MismatchError(f"'{text}' is not a number")
-    value = float(match.group(1)) * spice.UNIT_SCALE[match.group(2).lower()]
-    if not math.isfinite(value):
-        raise MismatchError(f"'{text}' is not a finite number")
-    return value
-
-
 def written_offset(card):
     """The delvtrand of one device card, in volts."""
     values = OFFSET.findall(card)
@@ -138,7 +126,10 @@ def written_offset(card):
         raise MismatchError(f"no delvtrand in '{card.strip()}'")
     if len(values) > 1:
         raise MismatchError(f"delvtrand set {len(values)} times in '{card.strip()}'")
-    return spice_number(values[0])
+    try:
+        return spice.number(values[0])
+    except ValueError as failure:
+        raise MismatchError(str(failure)) from None
 
 
 def deck_text(path):

@@ -34,6 +34,7 @@ FAILURE_MARKS = (
 MEASURE_FAILURE = re.compile(r"meas.*fail|fail.*meas", re.I)
 # SPICE scale suffixes, as a value such as {1.2meg*res_scale} writes them
 UNIT_SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkg]?)", re.I)
 
 
 class SimulationError(RuntimeError):
@@ -85,6 +86,21 @@ def environment_float(variable):
         return float(value)
     except ValueError:
         raise SimulationError(f"${variable} is '{value}', not a number") from None
+
+
+def number(text, leading=False):
+    """A SPICE number with an optional scale suffix, as ngspice reads it in a device card, or with leading set the
+    number that starts an element's expression, such as {1.2meg*res_scale}. Anything else raises ValueError."""
+    if leading:
+        match = NUMBER.match(text, re.match(r"\{?\s*", text).end())
+    else:
+        match = NUMBER.fullmatch(text)
+    if not match:
+        raise ValueError(f"'{text}' is not a number")
+    value = float(match.group(1)) * UNIT_SCALE[match.group(2).lower()]
+    if not math.isfinite(value):
+        raise ValueError(f"'{text}' is not a finite number")
+    return value
 
 
 def parse_log(name, log):

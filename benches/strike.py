@@ -317,11 +317,11 @@ def element(netlist_text, cell, name):
     body = re.search(rf"^\s*\.subckt\s+{cell}\b.*?^\s*\.ends\b", netlist_text, re.I | re.M | re.S)
     if not body:
         raise BenchError(f"the netlist has no subckt {cell}")
-    card = re.search(rf"^\s*{name}\s+(\S+)\s+(\S+)\s+\{{\s*([0-9.]+(?:e[-+]?\d+)?)(meg|[fpnumk]?)\s*\*\s*"
-                     rf"(?:res|cap)_scale\s*\}}", body.group(0), re.I | re.M)
+    card = re.search(rf"^\s*{name}\s+(\S+)\s+(\S+)\s+\{{\s*({spice.NUMBER.pattern})\s*\*\s*(?:res|cap)_scale\s*\}}",
+                     body.group(0), re.I | re.M)
     if not card:
         raise BenchError(f"no element {name} of the form {{VALUE*scale}} in subckt {cell}")
-    return card.group(1).lower(), card.group(2).lower(), float(card.group(3)) * spice.UNIT_SCALE[card.group(4).lower()]
+    return card.group(1).lower(), card.group(2).lower(), spice.number(card.group(3))
 
 
 def filter_charge(c1, c2, step_c1, step_c2):

@@ -2,16 +2,9 @@ import math
 
 import pytest
 
-from benches import core, model_mode, seed_gain, spice
+from benches import core, model_mode, seed_gain
 from model import analysis, loopfilter, pll
-
-REFERENCE_HZ = 250e6
-VDD = 0.7
-VOLTAGES = [0.21, 0.28, 0.35, 0.42, 0.49]
-
-
-def geometric(band, bottom=2.5e9, step=1.055):
-    return bottom * step ** band
+from tests.fakes import REFERENCE_HZ, RESPONSES, VDD, FakeCorner, FakeRing, geometric, linear_parameters
 
 
 # Band search
@@ -78,17 +71,11 @@ def test_band_search_fails_on_a_missing_band():
 
 # Worst cases
 
-RESPONSES = {(12, -40.0): {"bandwidth_hz": 4.1e6, "peaking_db": 0.62},
-             (18, -40.0): {"bandwidth_hz": 5.2e6, "peaking_db": 0.55},
-             (12, 125.0): {"bandwidth_hz": 3.6e6, "peaking_db": 0.81},
-             (18, 125.0): {"bandwidth_hz": 4.4e6, "peaking_db": 0.70}}
-
-
 @pytest.mark.parametrize("order", [1, -1])
 def test_worst_over_ratios_and_temperatures_in_both_orders(order):
     results = dict(list(RESPONSES.items())[::order])
-    assert model_mode.worst(results, "bandwidth_hz") == (5.2e6, (18, -40.0))
-    assert model_mode.worst(results, "bandwidth_hz", highest=False) == (3.6e6, (12, 125.0))
+    assert model_mode.worst(results, "bandwidth_hz") == (5.1e6, (12, -40.0))
+    assert model_mode.worst(results, "bandwidth_hz", highest=False) == (3.9e6, (18, 125.0))
     assert model_mode.worst(results, "peaking_db") == (0.81, (12, 125.0))
 
 
@@ -147,17 +134,6 @@ def test_strike_peak_is_twenty_times_ip_and_never_below_1_ma():
 
 # Model runs
 
-def linear_parameters(kvco=3.4e9, centre=4e9, band=5, **changes):
-    rows = [[centre + kvco * (voltage - 0.35) for voltage in VOLTAGES]]
-    tuning = pll.Tuning({str(band): {"voltages_v": VOLTAGES, "temperatures_c": [25.0], "frequencies_hz": rows}})
-    values = dict(vdd=VDD, reference_hz=REFERENCE_HZ, up_a=10e-6, down_a=10e-6, reset_s=0.0, divider_delay_s=0.0,
-                  resistance_ohm=9.5e3, c1_f=50e-12, c2_f=1.2e-12, preset_v=0.35, preset_resistance_ohm=25e3,
-                  tuning=tuning,
-                  limiter=pll.nominal_parameters().limiter)
-    values.update(changes)
-    return pll.Parameters(**values)
-
-
 def test_lock_voltage_of_a_linear_band():
     p = linear_parameters()
     assert model_mode.lock_voltage(p, 5, 16, 25.0, 0.21, 0.49) == pytest.approx(0.35, abs=1e-9)
@@ -202,34 +178,6 @@ def test_strike_in_lock_diverts_once_and_leaves_its_charge():
 
 
 # The whole bench on a ring of known tuning
-
-class FakeCorner:
-    def __init__(self, folder, temperature):
-        self.header = folder / "header.spice"
-        self.header.write_text(f".temp {temperature}\n")
-        self.netlist = folder / "cells.spice"
-        self.folder = folder
-        self.vdd = VDD
-        self.tally = spice.Tally()
-        self.res_scale = self.cap_scale = 1.0
-
-
-class FakeRing:
-    """Band b at 2.5 GHz * 1.055**b at mid-window, drifting 1 % cooler to hotter, with a gain per volt that falls
-    with temperature."""
-
-    GAIN = {-40.0: 0.9, 25.0: 0.8, 125.0: 0.6}
-
-    def __init__(self):
-        self.calls = []
-
-    def middle(self, band, temperature):
-        return geometric(band) * (1 - 0.01 * (temperature + 40) / 165)
-
-    def ring_point(self, band, vctrl, temperature, lowest_hz):
-        self.calls.append((band, vctrl, temperature, lowest_hz))
-        return self.middle(band, temperature) * (1 + self.GAIN[temperature] * (vctrl - 0.35))
-
 
 MEASURED = {"pump": {"up_a": 10e-6, "down_a": 10e-6}, "pfd": {"reset_s": 0.0},
             "divider": {"buffer_delay_s": 0.0, "divider_delay_s": 0.0},
@@ -307,18 +255,6 @@ def test_rings_refuse_a_garbled_frequency(reading):
         rings(8, 0.35, 25.0)
 
 
-class FakeSeed(FakeRing):
-    """FakeRing with its gain per volt times gains[temperature], about mid-window."""
-
-    def __init__(self, gains):
-        super().__init__()
-        self.gains = gains
-
-    def ring_point(self, band, vctrl, temperature, lowest_hz):
-        gain = self.gains[temperature] * self.GAIN[temperature]
-        return self.middle(band, temperature) * (1 + gain * (vctrl - 0.35))
-
-
 # Seed 4 has the highest gain when cold and seed 9 the lowest when hot
 SEED_GAINS = {seed: {-40.0: 1 + 0.01 * (seed - 5), 25.0: 1 + 0.01 * (seed - 5), 125.0: 1 + 0.01 * (seed - 5)}
               for seed in seed_gain.ring.SEEDS}
@@ -330,7 +266,7 @@ def test_bench_figures_against_the_closed_form(tmp_path, monkeypatch, capsys):
     ring = FakeRing()
     monkeypatch.setattr(model_mode, "measure", lambda corner, temperature: (ring, MEASURED))
     monkeypatch.setattr(seed_gain, "seeded_rings", lambda corner, bench, tally: {
-        0: FakeRing(), **{seed: FakeSeed(gain) for seed, gain in SEED_GAINS.items()}})
+        0: FakeRing(), **{seed: FakeRing(gains=gain) for seed, gain in SEED_GAINS.items()}})
     replayed = []
     monkeypatch.setattr(model_mode.replay, "bench", lambda corner, parameters, chosen: replayed.append(
         (sorted(parameters), chosen)) or {"acquisition_replay_margin_mv": 31.5, "acquisition_replay_diverts": 0})

@@ -121,13 +121,13 @@ def test_bias_levels_from_the_start_lines():
         ring_noise.bias_levels([])
 
 
-def drifting_run(slopes, stop=8e-9, period=250e-12):
+def drifting_run(slopes, stop=8e-9, period=250e-12, starts=None, ripple=0.01):
     """A ring at 4 GHz with a 20 mV edge ripple on each low-pass node and a known drift of each."""
-    t = np.linspace(0, stop, int(stop / 1e-12) + 1)
+    t = np.linspace(0, stop, int(round(stop / 1e-12)) + 1)
     table = {"time": t, "v(ph1)": 0.35 + 0.35 * np.sign(np.sin(2 * np.pi * t / period + 0.3))}
     for index, (node, slope) in enumerate(slopes.items()):
-        ripple = 0.01 * np.sin(2 * np.pi * t / period + index)
-        table[f"v({node})"] = 0.4 - 0.1 * index + slope * t + ripple
+        start = 0.4 - 0.1 * index if starts is None else starts[node]
+        table[f"v({node})"] = start + slope * t + ripple * np.sin(2 * np.pi * t / period + index)
     return table
 
 
@@ -152,6 +152,59 @@ def test_bias_moves_of_a_short_or_incomplete_run_fail():
         core.bias_moves(drifting_run({"xring.vbn": 60.0}, stop=3e-9), ["xring.vbn"], [5e-6], 0.7)
     with pytest.raises(core.BenchError):
         core.bias_moves(drifting_run({"xring.vbn": 60.0}), ["xring.vbn", "xring.vbp"], [5e-6, 5e-6], 0.7)
+
+
+class DriftingRing(core.Loop):
+    """A ring whose bias low-passes drift from their .ic levels toward `targets` at the rate that their time
+    constants predict, or at a fixed rate if `stuck` gives one."""
+
+    def __init__(self, folder, targets, held=0.4, stuck=None):
+        super().__init__("header.spice", "cells.spice", folder, 0.7, None)
+        self.targets, self.held, self.stuck = targets, held, stuck
+        self.nodes, self.taus = core.bias_filters(1.0, 1.0)
+        self.runs = []
+
+    def run_ring(self, name, body, control):
+        self.runs.append((name, control[0], list(self.bias)))
+        starts = {node: self.held for node in self.nodes}
+        starts.update(ring_noise.bias_levels(self.bias) if self.bias else {})
+        slopes = {node: self.stuck if self.stuck is not None else (self.targets[node] - starts[node]) / tau
+                  for node, tau in zip(self.nodes, self.taus)}
+        table = drifting_run(slopes, stop=float(control[0].split()[2]), starts=starts, ripple=0.0)
+        names = list(table)
+        np.savetxt(self.folder / "bias.txt", np.column_stack([table[name] for name in names]),
+                   header=" ".join(names), comments="")
+
+
+TARGETS = {"xring.vbn": 0.43361234, "xring.vbp": 0.26637768}
+
+
+@pytest.mark.parametrize("carry, levels", [(True, "0.433613 v(xring.vbp)=0.266377"),
+                                           (False, "0.433612 v(xring.vbp)=0.266378")])
+def test_settle_bias_carries_or_reads_back_its_levels(tmp_path, carry, levels):
+    ring = DriftingRing(tmp_path, TARGETS)
+    ring.settle_bias(15, 0.35, tolerance=1e-6, carry=carry)
+    assert [run[0] for run in ring.runs] == ["bias0", "bias1"]
+    assert ring.runs[0][2] == [] and ring.runs[1][2] == [".ic v(xring.vbn)=0.433612 v(xring.vbp)=0.266378"]
+    assert ring.runs[0][1] == "tran 4p 1.2000e-08"
+
+    # The second run's moves are the rounding of the first's levels, which carry keeps and reading back loses
+    assert ring.bias == [f".ic v(xring.vbn)={levels}"]
+
+
+def test_settle_bias_starts_from_given_levels_with_its_own_run_length(tmp_path):
+    ring = DriftingRing(tmp_path, TARGETS)
+    ring.settle_bias(15, 0.35, tolerance=0.5e-3, run_s=8e-9, start={"xring.vbn": 0.4335, "xring.vbp": 0.2664,
+                                                                     "xring.other": 0.1}, carry=False)
+    assert ring.runs == [("bias0", "tran 4p 8.0000e-09", [".ic v(xring.vbn)=0.433500 v(xring.vbp)=0.266400"])]
+    assert ring.bias == [".ic v(xring.vbn)=0.433612 v(xring.vbp)=0.266378"]
+
+
+def test_settle_bias_that_still_drifts_fails(tmp_path):
+    ring = DriftingRing(tmp_path, TARGETS, stuck=50.0)
+    with pytest.raises(core.BenchError):
+        ring.settle_bias(15, 0.35)
+    assert [run[0] for run in ring.runs] == [f"bias{run}" for run in range(5)]
 
 
 def test_start_line_of_levels():

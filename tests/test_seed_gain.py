@@ -5,24 +5,12 @@ import pytest
 
 from benches import model_mode, ring, seed_gain, spice
 from model import loopfilter, pll
+from tests.fakes import RESPONSES, VDD, VOLTAGES, FakeCorner, FakeRing, geometric, linear_parameters, parameters
 
 CASES = Path(__file__).resolve().parent / "cases"
-REFERENCE_HZ = 250e6
-VDD = 0.7
-VOLTAGES = [0.21, 0.28, 0.35, 0.42, 0.49]
-
-
-def geometric(band, bottom=2.5e9, step=1.055):
-    return bottom * step ** band
 
 
 # Extreme cases
-
-RESPONSES = {(12, -40.0): {"bandwidth_hz": 5.1e6, "peaking_db": 0.55},
-             (18, -40.0): {"bandwidth_hz": 4.4e6, "peaking_db": 0.60},
-             (12, 125.0): {"bandwidth_hz": 4.6e6, "peaking_db": 0.81},
-             (18, 125.0): {"bandwidth_hz": 3.9e6, "peaking_db": 0.70}}
-
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_extreme_cases_in_both_orders(order):
@@ -177,21 +165,6 @@ def test_seed_band_refuses_a_garbled_scale(scale):
 
 # Model at a gain
 
-def linear_parameters(kvco=3.4e9, centre=4e9, band=5, other=None):
-    bands = {str(band): {"voltages_v": VOLTAGES, "temperatures_c": [25.0],
-                         "frequencies_hz": [[centre + kvco * (voltage - 0.35) for voltage in VOLTAGES]]}}
-    if other is not None:
-        bands[str(other)] = {"voltages_v": VOLTAGES, "temperatures_c": [25.0],
-                             "frequencies_hz": [[1.1 * centre + kvco * (voltage - 0.35) for voltage in VOLTAGES]]}
-    return parameters(pll.Tuning(bands))
-
-
-def parameters(tuning):
-    return pll.Parameters(vdd=VDD, reference_hz=REFERENCE_HZ, up_a=10e-6, down_a=10e-6, reset_s=0.0,
-                          divider_delay_s=0.0, resistance_ohm=9.5e3, c1_f=50e-12, c2_f=1.2e-12, preset_v=0.35,
-                          preset_resistance_ohm=25e3, tuning=tuning, limiter=pll.nominal_parameters().limiter)
-
-
 @pytest.mark.parametrize("ratio", [2.0, 0.5, 1.07])
 def test_scaled_parameters_scale_the_gain_about_the_lock(ratio):
     p = linear_parameters(other=6)
@@ -240,17 +213,6 @@ def test_tally_keeps_its_steps_and_adds_its_time_to_the_bench():
     assert (bench.steps, bench.cpu_s, bench.runs) == (400, 1.75, 1)
 
 
-class Corner:
-    def __init__(self, folder, netlist):
-        self.header = folder / "header.spice"
-        self.header.write_text(".temp 25\n")
-        self.netlist = netlist
-        self.folder = folder
-        self.vdd = VDD
-        self.tally = spice.Tally()
-        self.res_scale = self.cap_scale = 1.0
-
-
 class Bench:
     temperature = 25.0
     ring_starts = {25.0: [".nodeset v(ph2)=0.3"]}
@@ -260,7 +222,7 @@ def test_seeded_rings_offset_the_ring_and_bias_of_each_seed(tmp_path):
     netlist = tmp_path / "cells.spice"
     text = (CASES / "ring_seed_netlist.sp").read_text()
     netlist.write_text(text)
-    rings = seed_gain.seeded_rings(Corner(tmp_path, netlist), Bench(), spice.Tally())
+    rings = seed_gain.seeded_rings(FakeCorner(tmp_path, netlist=netlist), Bench(), spice.Tally())
     assert sorted(rings) == [0] + list(ring.SEEDS)
     assert rings[0].netlist == netlist
     for seed in ring.SEEDS:
@@ -277,37 +239,27 @@ def test_seeded_rings_fail_without_a_bias_cell(tmp_path):
     text = (CASES / "ring_seed_netlist.sp").read_text()
     netlist.write_text(text[:text.index(".subckt bias")])
     with pytest.raises(seed_gain.BenchError):
-        seed_gain.seeded_rings(Corner(tmp_path, netlist), Bench(), spice.Tally())
+        seed_gain.seeded_rings(FakeCorner(tmp_path, netlist=netlist), Bench(), spice.Tally())
 
 
 # Gains on rings of known tuning
 
-class Seeded:
-    """Band b at geometric(b) at mid-window with a relative gain of 0.8 per volt, every band run `scale` times
-    faster and with its gain per volt times `gain`."""
-
-    def __init__(self, scale=1.0, gain=1.0):
-        self.scale, self.gain = scale, gain
-        self.calls = []
-
-    def __call__(self, band, vctrl):
-        return self.scale * geometric(band) * (1 + self.gain * 0.8 * (vctrl - 0.35))
-
-    def ring_point(self, band, vctrl, temperature, lowest_hz):
-        self.calls.append((band, vctrl, temperature, lowest_hz))
-        return self(band, vctrl)
+def seeded(scale=1.0, gain=1.0):
+    """Band b at geometric(b) at mid-window with a relative gain of 0.8 per volt at 25 C, every band run `scale`
+    times faster and with its gain per volt times `gain`."""
+    return FakeRing(scale, gain, drift=0.0)
 
 
 def band_parameters(band):
-    nominal = Seeded()
+    nominal = seeded()
     table = {"voltages_v": VOLTAGES, "temperatures_c": [25.0],
-             "frequencies_hz": [[nominal(band, voltage) for voltage in VOLTAGES]]}
+             "frequencies_hz": [[nominal.ring_point(band, voltage, 25.0, 0.0) for voltage in VOLTAGES]]}
     return parameters(pll.Tuning({str(band): table}))
 
 
 def seeded_gains(scales):
-    rings = {0: Seeded(), **{seed: Seeded(*scales.get(seed, (1.0, 1.0))) for seed in ring.SEEDS}}
-    nominal = model_mode.Rings(Seeded(), VDD)
+    rings = {0: seeded(), **{seed: seeded(*scales.get(seed, (1.0, 1.0))) for seed in ring.SEEDS}}
+    nominal = model_mode.Rings(seeded(), VDD)
     for band in range(16):
         nominal(band, 0.35, 25.0)
     return seed_gain.Gains(rings, nominal, model_mode.choose_band, VDD), rings

@@ -135,3 +135,24 @@ rusage all
     assert tally.runs == 2
     assert tally.steps == run.steps
     assert tally.cpu_s >= run.cpu_s
+
+
+# Numbers
+
+@pytest.mark.parametrize("text, value", [("2.2p", 2.2e-12), ("1m", 1e-3), ("1meg", 1e6), ("1MEG", 1e6), ("9.5k", 9.5e3),
+                                         (".5f", 0.5e-15), ("-3.5e-3", -3.5e-3), ("40", 40.0), ("1.5g", 1.5e9)])
+def test_number_of_a_card(text, value):
+    assert spice.number(text) == pytest.approx(value, rel=1e-12)
+
+
+@pytest.mark.parametrize("text, value", [("{1.2meg*res_scale}", 1.2e6), ("{ 0.8p*cap_scale}", 0.8e-12),
+                                         ("{0.15f*wire_scale}", 0.15e-15), ("200k", 2e5)])
+def test_number_leading_an_expression(text, value):
+    assert spice.number(text, leading=True) == pytest.approx(value, rel=1e-12)
+
+
+@pytest.mark.parametrize("text, leading", [("{cap_scale*50p}", True), ("{50p*cap_scale}", False), ("", False),
+                                           (".", True), ("abc", False), ("1e999", False), ("5q", False)])
+def test_number_refuses_what_it_cannot_read(text, leading):
+    with pytest.raises(ValueError):
+        spice.number(text, leading=leading)
