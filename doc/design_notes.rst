@@ -1507,3 +1507,52 @@ Reference buffer deck stopped on a time step too small
    last falling edge or at the last time point, with 1 ps steps and a print step of 2 ps or 1 ps. The pump loads
    only the PFD's outputs, so the deck leaves it out, and the steps are 0.9 ps, which ran at all seven corners.
    Against 0.9 ps, 2 ps steps moved the edges by 0.35 ps at most.
+
+Bench structure
+---------------
+
+The benches and the loop model are two Python packages, ``benches`` and ``model``, and every script runs as a
+module from the project's root, for example ``python3 -m benches.loop lock --corner tt``. The root is then on
+the import path, so no script adds a folder to it. The imports form layers, and a module imports only from its
+own layer and the layers above it, without a circle.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Layer
+     - Modules
+     - Contents
+   * - Model
+     - ``model.pll``, ``model.analysis``, ``model.loopfilter``
+     - the edge-by-edge model, its step and strike analysis, and the linear loop
+   * - Runs and waveforms
+     - ``spice``, ``wave``, ``mismatch``
+     - ngspice runs and tables, SPICE numbers, edge crossings and the mismatch seeds
+   * - Core
+     - ``core``
+     - the placed blocks and ties of a deck, its assembly and initial levels, the ``Loop`` runs (band search,
+       tuning sweep, bias settling, settling run, transistor run), the corner files and ``BenchError``
+   * - Block benches
+     - ``blocks``, ``noise``, ``strike``
+     - the pump, PFD, divider, limiter, filter and ring measurements that set the model's parameters
+   * - Modes
+     - ``lock_mode``, ``model_mode``, ``jitter_mode``, ``ramp_mode``, ``replay``, ``seed_gain``, ``ring_noise``
+     - one bench each, built from the core and the block benches
+   * - Entry
+     - ``loop``
+     - argument parsing and the choice of mode
+
+The entry is imported by no module, and no mode imports another inside a function. The jitter bench takes its
+block measurements and band search from the model bench, without the limiter, so both measure the blocks in
+one way. The transistor benches of single blocks (``ring``, ``strike``, ``dcc``) and the logic and flow benches
+stand beside the modes with their own entries. The core takes the copy of the divider's input stage from the
+ring bench, which imports nothing of the loop benches.
+
+The ring's bias low-passes are settled by one method of the core for the lock bench and the ring's noise bench.
+The lock bench carries the computed levels from run to run, and the noise bench starts each run from the levels
+that the previous run's deck held, which its ``.ic`` line rounds to 1 uV. Keep each bench's way, because the two
+give different ``.ic`` lines in the last digit and so different decks.
+
+The cocotb runner hands the simulator its own import path, and cocotb adds the test folder to it, so the logic
+and ramp benches name their cases as ``benches.logic_cases`` and ``benches.ramp_cases``, which import the model
+as ``model.pll``.
