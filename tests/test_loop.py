@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from benches import core, lock_mode, spice
+from benches import core, lock_mode, plot_lock, spice
 from model import pll
 
 PERIOD = 4e-9
@@ -353,8 +353,6 @@ def write_columns(path, columns):
 
 
 def lock_run(folder, model_rows=None):
-    from benches import plot_lock
-
     edges = 1.6e-9 + np.arange(6) * PERIOD
     errors = [-300e-12, -150e-12, -60e-12, -20e-12, -5e-12, 0.0]
     t, ref = square([(edge, PERIOD / 2) for edge in edges], stop=26e-9)
@@ -368,8 +366,6 @@ def lock_run(folder, model_rows=None):
 
 
 def test_plot_lock_draws_the_model_over_the_settling_run(tmp_path, monkeypatch):
-    from benches import plot_lock
-
     lock_run(tmp_path)
     monkeypatch.setattr("sys.argv", ["plot_lock.py", str(tmp_path), str(tmp_path / "lock.png")])
     assert plot_lock.main() == 0
@@ -378,8 +374,6 @@ def test_plot_lock_draws_the_model_over_the_settling_run(tmp_path, monkeypatch):
 
 @pytest.mark.parametrize("damage", ["short model", "no model", "no transistors"])
 def test_plot_lock_refuses_a_run_it_cannot_match(tmp_path, monkeypatch, damage):
-    from benches import plot_lock
-
     lock_run(tmp_path, model_rows=5 if damage == "short model" else None)
     if damage == "no model":
         (tmp_path / "model.txt").unlink()
