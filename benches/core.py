@@ -605,5 +605,3 @@ def corner_files(corner_name, folder):
     netlist = folder / "cells.spice"
     netlist.write_text("\n".join((ROOT / "cells" / f"{block}.sp").read_text() for block in BLOCKS))
     return header, netlist, float(corner["vdd"])
-
-

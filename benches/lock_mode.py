@@ -168,6 +168,8 @@ def write_track(path, times, errors):
     Path(path).write_text("\n".join(["time model_error"] + rows) + "\n")
 
 
+# Bench
+
 def front_end_blocks(loop):
     """Pump, PFD, limiter and filter of this corner, measured by the model's block benches."""
     bench = blocks.Blocks(loop.header, loop.netlist, loop.folder / "blocks", loop.vdd, loop.tally, loop.res_scale,
@@ -263,5 +265,3 @@ def slice_bench(corner_name, folder, band, length):
     print(f"slice_ns = {result['time'][-1] * 1e9:.1f}")
     print(f"iterations = {tally.iterations}")
     tally.print_totals()
-
-
