@@ -1,3 +1,9 @@
+import importlib.util
+import re
+import subprocess
+import sys
+import tomllib
+
 import numpy as np
 import pytest
 
@@ -382,3 +388,18 @@ def test_plot_lock_refuses_a_run_it_cannot_match(tmp_path, monkeypatch, damage):
     monkeypatch.setattr("sys.argv", ["plot_lock.py", str(tmp_path), str(tmp_path / "lock.png")])
     assert plot_lock.main() == 1
     assert not (tmp_path / "lock.png").exists()
+
+
+# Commands of the configuration
+
+def test_every_bench_command_runs_a_module_of_the_benches():
+    config = tomllib.loads((core.ROOT / "signoff" / "rowvane.toml").read_text())
+    usage = subprocess.run([sys.executable, "-m", "benches.loop", "--help"], cwd=core.ROOT, capture_output=True,
+                           text=True, check=True).stdout
+    modes = re.search(r"\{([a-z,]+)\}", usage).group(1).split(",")
+    for bench in config["bench"]:
+        words = bench["command"].split()
+        assert words[:2] == ["python3", "-m"] and words[2].startswith("benches."), bench["name"]
+        assert importlib.util.find_spec(words[2]) is not None, bench["name"]
+        if words[2] == "benches.loop":
+            assert words[3] in modes, bench["name"]
