@@ -5,7 +5,7 @@ CORNER ?= tt
 LOCK_RUN := build/lock/tt
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all lock test pytest signoff slice ring strike dcc logic flow model ramp jitter margins crossings clean
+.PHONY: all lock test pytest signoff slice ring strike dcc logic flow model seeds ramp jitter margins crossings clean
 
 all: lock
 
@@ -57,6 +57,10 @@ ring strike dcc: $(VENV)/ready
 model: $(VENV)/ready
 	python3 benches/loop.py model --corner $(CORNER)
 
+# Worst-seed ring gain and the limiter under the cold-start train at one corner outside signoff
+seeds: $(VENV)/ready
+	python3 benches/loop.py seeds --corner $(CORNER)
+
 # Block noise and the loop's jitter estimate at one corner outside signoff
 jitter: $(VENV)/ready
 	python3 benches/loop.py jitter --corner $(CORNER)
@@ -84,7 +88,7 @@ build/margins/%/done: | $(VENV)/ready
 # Crossings of the corners, outside CI
 CROSSING_RUNS := build/crossings
 CROSSINGS := ss_cold ff_hot_low ss_passives_low ff_passives_high
-CROSSING_BENCHES := ring acquisition strike model
+CROSSING_BENCHES := ring acquisition strike model seeds
 # Keep the strike bench to single wire loads, because its doubled-wire row would double its time
 AT_BENCH_strike := --at wire_scale=1.0
 AT_ss_cold := --corner ss --at temp=-40

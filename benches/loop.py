@@ -845,7 +845,7 @@ def slice_bench(corner_name, folder, band, length):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("mode", choices=["lock", "model", "ramp", "jitter", "slice"])
+    parser.add_argument("mode", choices=["lock", "model", "seeds", "ramp", "jitter", "slice"])
     parser.add_argument("--corner", help="locked corner to run outside signoff (the benches run under signoff without it)")
     parser.add_argument("--folder", help="run folder outside signoff (default build/MODE/CORNER)")
     parser.add_argument("--band", type=int, default=15, help="band of the slice")
@@ -864,6 +864,9 @@ def main():
         elif arguments.mode == "model":
             import model_mode
             model_mode.bench(loop)
+        elif arguments.mode == "seeds":
+            import model_mode
+            model_mode.seeds_bench(loop)
         elif arguments.mode == "jitter":
             import jitter_mode
             jitter_mode.bench(loop)

@@ -9,8 +9,8 @@ import subprocess
 import sys
 import tomllib
 
-BENCH_ORDER = ("strike", "acquisition", "ring", "model", "lock", "dcc")
-RUN_ORDER = ("ring", "strike", "acquisition", "model", "lock", "dcc")
+BENCH_ORDER = ("strike", "acquisition", "ring", "model", "seeds", "lock", "dcc")
+RUN_ORDER = ("ring", "strike", "acquisition", "model", "seeds", "lock", "dcc")
 CORNERS = ("tt", "ss", "ff")
 SCALES = (1, 2)
 FIGURE_LINE = re.compile(r"^([A-Za-z_]\w*) =(.*)$")
@@ -41,6 +41,7 @@ TITLES = {
     "acquisition": "Acquisition bench (pump, limiter and filter)",
     "ring": "Ring bench",
     "model": "Model bench",
+    "seeds": "Seeds bench (loop at the mismatch seeds)",
     "lock": "Lock bench",
     "dcc": "Corrector bench",
 }

@@ -264,42 +264,62 @@ def bench(corner):
         raise BenchError(str(failure)) from None
 
 
+def seeds_bench(corner):
+    try:
+        return run_seeds(corner)
+    except (blocks.BenchError, strike.BenchError, pll.ModelError) as failure:
+        raise BenchError(str(failure)) from None
+
+
+class Nominal:
+    """Blocks, bands, parameters and phase-step responses of the nominal loop at one corner."""
+
+    def __init__(self, corner):
+        self.corner = corner
+        vdd = corner.vdd
+        self.temperature = header_temperature(corner.header)
+        self.temperatures = sorted(set(ENDS_C) | {self.temperature})
+        low, high = (fraction * vdd for fraction in blocks.WINDOW)
+
+        # Measure the blocks
+        self.bench, self.measured = measure(corner, self.temperature)
+        self.peak = strike_peak(self.measured["pump"])
+        filter_ = self.measured["filter_"]
+        spice.progress(f"filter: R {filter_['resistance_ohm'] / 1e3:.3f} kOhm, "
+                       f"C1 {filter_['c1_f'] * 1e12:.2f} pF, C2 {filter_['c2_f'] * 1e12:.3f} pF, "
+                       f"strike peak {self.peak * 1e3:.3f} mA")
+
+        # Search the bands and measure each chosen one across the window
+        self.rings = Rings(self.bench, vdd)
+        self.chosen, self.parameters = {}, {}
+        for temperature_c in self.temperatures:
+            self.chosen[temperature_c], tables = search(self.rings, vdd, temperature_c)
+            self.parameters[temperature_c] = blocks.model_parameters(vdd, tables=tables, **self.measured)
+
+        # Run the model
+        start = time.process_time()
+        self.responses = {}
+        for temperature_c in self.temperatures:
+            for ratio in RATIOS:
+                band = self.chosen[temperature_c][ratio]
+                voltage = lock_voltage(self.parameters[temperature_c], band, ratio, temperature_c, low, high)
+                bandwidth, peaking = loop_response(self.parameters[temperature_c], ratio, band, temperature_c)
+                self.responses[(ratio, temperature_c)] = {"bandwidth_hz": bandwidth, "peaking_db": peaking}
+                spice.progress(f"model N = {ratio} at {temperature_c:g} C: band {band}, lock at {voltage:.4f} V, "
+                               f"bandwidth {bandwidth / 1e6:.3f} MHz, peaking {peaking:.3f} dB")
+        self.model_cpu = time.process_time() - start
+
+
 def run(corner):
-    vdd = corner.vdd
-    temperature = header_temperature(corner.header)
-    temperatures = sorted(set(ENDS_C) | {temperature})
-    low, high = (fraction * vdd for fraction in blocks.WINDOW)
+    nominal = Nominal(corner)
+    temperature, chosen, parameters = nominal.temperature, nominal.chosen, nominal.parameters
 
-    # Measure the blocks
-    bench, measured = measure(corner, temperature)
-    peak = strike_peak(measured["pump"])
-    spice.progress(f"filter: R {measured['filter_']['resistance_ohm'] / 1e3:.3f} kOhm, "
-                   f"C1 {measured['filter_']['c1_f'] * 1e12:.2f} pF, C2 {measured['filter_']['c2_f'] * 1e12:.3f} pF, "
-                   f"strike peak {peak * 1e3:.3f} mA")
-
-    # Search the bands and measure each chosen one across the window
-    rings = Rings(bench, vdd)
-    chosen, parameters = {}, {}
-    for temperature_c in temperatures:
-        chosen[temperature_c], tables = search(rings, vdd, temperature_c)
-        parameters[temperature_c] = blocks.model_parameters(vdd, tables=tables, **measured)
-
-    # Run the model
+    # Recover from strikes at the corner's own temperature
     model_start = time.process_time()
-    responses = {}
-    for temperature_c in temperatures:
-        for ratio in RATIOS:
-            band = chosen[temperature_c][ratio]
-            voltage = lock_voltage(parameters[temperature_c], band, ratio, temperature_c, low, high)
-            bandwidth, peaking = loop_response(parameters[temperature_c], ratio, band, temperature_c)
-            responses[(ratio, temperature_c)] = {"bandwidth_hz": bandwidth, "peaking_db": peaking}
-            spice.progress(f"model N = {ratio} at {temperature_c:g} C: band {band}, lock at {voltage:.4f} V, "
-                           f"bandwidth {bandwidth / 1e6:.3f} MHz, peaking {peaking:.3f} dB")
-
     recoveries = {}
     for ratio in RATIOS:
         band = chosen[temperature][ratio]
-        found = strikes(parameters[temperature], ratio, band, temperature, peak)
+        found = strikes(parameters[temperature], ratio, band, temperature, nominal.peak)
         recoveries.update({(ratio,) + key: figures for key, figures in found.items()})
         spice.progress(f"strikes N = {ratio} at {temperature:g} C: "
                        f"slips {max(f['slips'] for f in found.values())}, "
@@ -308,10 +328,10 @@ def run(corner):
                        f"diverts {min(f['diverts'] for f in found.values())} to "
                        f"{max(f['diverts'] for f in found.values())}, "
                        f"peak {max(f['peak_v'] for f in found.values()) * 1e3:.2f} mV")
-    model_cpu = time.process_time() - model_start
-    replayed = replay.bench(corner, parameters, chosen)
+    model_cpu = nominal.model_cpu + time.process_time() - model_start
 
     # Take the worst cases
+    responses = nominal.responses
     bw_min, bw_min_at = worst(responses, "bandwidth_hz", highest=False)
     bw_max, bw_max_at = worst(responses, "bandwidth_hz")
     peaking, peaking_at = worst(responses, "peaking_db")
@@ -319,7 +339,6 @@ def run(corner):
                                                 ("greatest bandwidth", f"{bw_max / 1e6:.3f} MHz", bw_max_at),
                                                 ("greatest peaking", f"{peaking:.3f} dB", peaking_at)):
         spice.progress(f"{name}: {value} at N = {ratio} and {temperature_c:g} C")
-    seeded = seed_gain.run(corner, bench, rings, chosen, parameters, responses, choose_band, worst)
     slips, _ = worst(recoveries, "slips")
     pulse_errors, _ = worst(recoveries, "pulse_errors")
     settle, settle_at = worst(recoveries, "settle_s")
@@ -342,13 +361,23 @@ def run(corner):
     print(f"strike_settle_ns = {settle * 1e9:.3f}")
     print(f"strike_diverts_min = {diverts:g}")
     print(f"strike_vctrl_peak_mv = {excursion * 1e3:.3f}")
-    print(f"strike_peak_ma = {peak * 1e3:.4f}")
-    for temperature_c in temperatures:
+    print(f"strike_peak_ma = {nominal.peak * 1e3:.4f}")
+    for temperature_c in nominal.temperatures:
         for ratio in RATIOS:
             print(f"band_n{ratio}_{label(temperature_c)} = {chosen[temperature_c][ratio]}")
+    print(f"model_cpu_s = {model_cpu:.1f}")
+    corner.tally.print_totals()
+
+
+def run_seeds(corner):
+    """Loop figures at the mismatch seeds: the ring's gain at the lock and the limiter under the cold-start train."""
+    nominal = Nominal(corner)
+    seeded = seed_gain.run(corner, nominal.bench, nominal.rings, nominal.chosen, nominal.parameters,
+                           nominal.responses, choose_band, worst)
+    replayed = replay.bench(corner, nominal.parameters, nominal.chosen)
     for name, value in seeded.items():
         print(f"{name} = {value:.6g}")
-    print(f"model_cpu_s = {model_cpu:.1f}")
+    print(f"model_cpu_s = {nominal.model_cpu:.1f}")
     for name, value in replayed.items():
         print(f"{name} = {value:.6g}")
     corner.tally.print_totals()

@@ -341,11 +341,18 @@ def test_bench_figures_against_the_closed_form(tmp_path, monkeypatch, capsys):
         (sorted(parameters), chosen)) or {"acquisition_replay_margin_mv": 31.5, "acquisition_replay_diverts": 0})
     model_mode.bench(FakeCorner(tmp_path, 25))
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    model_mode.seeds_bench(FakeCorner(tmp_path, 25))
+    seeds = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+
+    # Each bench prints its own figures only
+    assert "bw_seed_min_mhz" not in printed and "acquisition_replay_margin_mv" not in printed
+    assert "strike_slips" not in seeds and "bw_min_mhz" not in seeds
+    assert printed["steps"] == seeds["steps"] == "0"
 
     # The replay gets the model of every temperature and the bands chosen there, and its figures are printed
     assert replayed[0][0] == [-40.0, 25.0, 125.0]
     assert replayed[0][1][25.0][18] == int(printed["band_n18_25c"])
-    assert (printed["acquisition_replay_margin_mv"], printed["acquisition_replay_diverts"]) == ("31.5", "0")
+    assert (seeds["acquisition_replay_margin_mv"], seeds["acquisition_replay_diverts"]) == ("31.5", "0")
 
     # Work out each case from the closed form: Kvco is the gain per volt times the band's mid frequency
     expected, kvco_over_n = {}, {}
@@ -377,11 +384,11 @@ def test_bench_figures_against_the_closed_form(tmp_path, monkeypatch, capsys):
     temperatures = {temperature for _, temperature in measured}
     highest = max(gains[temperature] for gains in SEED_GAINS.values() for temperature in temperatures)
     lowest = min(gains[temperature] for gains in SEED_GAINS.values() for temperature in temperatures)
-    assert float(printed["seed_gain_max_pct"]) == pytest.approx(100 * (highest - 1), abs=1e-3)
-    assert float(printed["seed_gain_min_pct"]) == pytest.approx(100 * (lowest - 1), abs=1e-3)
-    assert printed["seed_gain_max_seed"] == ("4" if highest > 1.05 else "10")
-    assert printed["seed_gain_min_seed"] == ("9" if lowest < 0.96 else "1")
-    assert (printed["gain_seeds"], printed["seed_band_changes"], printed["seed_steps"]) == ("10", "0", "0")
+    assert float(seeds["seed_gain_max_pct"]) == pytest.approx(100 * (highest - 1), abs=1e-3)
+    assert float(seeds["seed_gain_min_pct"]) == pytest.approx(100 * (lowest - 1), abs=1e-3)
+    assert seeds["seed_gain_max_seed"] == ("4" if highest > 1.05 else "10")
+    assert seeds["seed_gain_min_seed"] == ("9" if lowest < 0.96 else "1")
+    assert (seeds["gain_seeds"], seeds["seed_band_changes"], seeds["seed_steps"]) == ("10", "0", "0")
     seeded = {}
     for key, kvco in kvco_over_n.items():
         own = [gains[key[1]] for gains in SEED_GAINS.values()]
@@ -391,22 +398,24 @@ def test_bench_figures_against_the_closed_form(tmp_path, monkeypatch, capsys):
     low = min(seeded, key=lambda key: seeded[key][0])
     high = max(seeded, key=lambda key: seeded[key][0])
     assert low[1] == "low" and high[1] == "high"
-    assert float(printed["bw_seed_min_mhz"]) == pytest.approx(seeded[low][0] / 1e6, rel=0.02)
-    assert (int(printed["bw_seed_min_ratio"]), float(printed["bw_seed_min_temp_c"])) == low[0]
-    assert float(printed["bw_seed_max_mhz"]) == pytest.approx(seeded[high][0] / 1e6, rel=0.02)
-    assert (int(printed["bw_seed_max_ratio"]), float(printed["bw_seed_max_temp_c"])) == high[0]
-    assert float(printed["peaking_seed_max_db"]) == pytest.approx(max(value[1] for value in seeded.values()),
+    assert float(seeds["bw_seed_min_mhz"]) == pytest.approx(seeded[low][0] / 1e6, rel=0.02)
+    assert (int(seeds["bw_seed_min_ratio"]), float(seeds["bw_seed_min_temp_c"])) == low[0]
+    assert float(seeds["bw_seed_max_mhz"]) == pytest.approx(seeded[high][0] / 1e6, rel=0.02)
+    assert (int(seeds["bw_seed_max_ratio"]), float(seeds["bw_seed_max_temp_c"])) == high[0]
+    assert float(seeds["peaking_seed_max_db"]) == pytest.approx(max(value[1] for value in seeded.values()),
                                                                   rel=0.05)
 
 
-def test_bench_fails_on_a_missing_or_garbled_measurement(tmp_path, monkeypatch):
+@pytest.mark.parametrize("name", ["bench", "seeds_bench"])
+def test_bench_fails_on_a_missing_or_garbled_measurement(tmp_path, monkeypatch, name):
+    bench = getattr(model_mode, name)
     measured = {**MEASURED, "pump": {"up_a": 10e-6}}
     monkeypatch.setattr(model_mode, "measure", lambda corner, temperature: (FakeRing(), measured))
     with pytest.raises(loop.BenchError):
-        model_mode.bench(FakeCorner(tmp_path, 25))
+        bench(FakeCorner(tmp_path, 25))
 
     ring = FakeRing()
     ring.ring_point = lambda band, vctrl, temperature, lowest_hz: float("nan")
     monkeypatch.setattr(model_mode, "measure", lambda corner, temperature: (ring, MEASURED))
     with pytest.raises(loop.BenchError):
-        model_mode.bench(FakeCorner(tmp_path, 25))
+        bench(FakeCorner(tmp_path, 25))

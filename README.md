@@ -32,15 +32,15 @@ Rows that are not met yet are listed in `signoff/pending` with their reasons.
 | Band 15 at mid-window, worst of the nominal run and 10 mismatch seeds | at least 4.5 GHz | 5.11 GHz or more | tt, ss, ff at −40 and 125 °C | ring bench | schematic |
 | Closed-loop bandwidth, N = 12 to 18, at the vctrl band search leaves, limiter in place | 3 to 6 MHz | 4.52 to 5.58 MHz | tt, ss, ff at −40 and 125 °C (tt also at 25 °C) | model bench | model |
 | Closed-loop peaking, as above | at most 1.5 dB | 0.92 dB or less | as above | model bench | model |
-| Closed-loop bandwidth with the ring's gain at its worst of 10 mismatch seeds | 3 to 6 MHz | 4.15 to 5.81 MHz | tt, ss, ff at −40 and 125 °C (tt also at 25 °C) | model bench | model, ring gains from the schematic |
-| Closed-loop peaking, as above | at most 1.5 dB | 0.94 dB or less | as above | model bench | model, ring gains from the schematic |
+| Closed-loop bandwidth with the ring's gain at its worst of 10 mismatch seeds | 3 to 6 MHz | 4.15 to 5.81 MHz | tt, ss, ff at −40 and 125 °C (tt also at 25 °C) | seeds bench | model, ring gains from the schematic |
+| Closed-loop peaking, as above | at most 1.5 dB | 0.94 dB or less | as above | seeds bench | model, ring gains from the schematic |
 | Strike disturbance, limiter in against removed | at most 30 % (15 % stretch) | 1.30 to 1.52 % | tt, ss, ff, wire loads single and doubled | strike bench | schematic |
 | Diverts from one strike | at most 1 | 1 | tt, ss, ff, both wire loads | strike bench | schematic |
 | Charge a strike leaves on the filter | none set | 2.7 to 3.2 fC | tt, ss, ff | strike bench | schematic |
 | False and missed trips over 10 mismatch seeds | 0 | 0 and 0 | tt, ss, ff, both wire loads | strike bench | schematic |
 | Trip margin at 3 sigma over 10 seeds, 1 ns pulse | at least 15 mV | 22.1 to 23.4 mV | tt, ss, ff | strike bench | schematic |
 | Diverts in an acquisition-like pulse train over 10 seeds | 0 | 0 | tt, ss, ff | acquisition bench | schematic |
-| Trip margin at 3 sigma over 10 seeds in the model's worst cold-start train | at least 15 mV | 28.7 to 31.3 mV, no divert | tt, ss, ff | model bench | train from the model, replayed on the schematic |
+| Trip margin at 3 sigma over 10 seeds in the model's worst cold-start train | at least 15 mV | 28.7 to 31.3 mV, no divert | tt, ss, ff | seeds bench | train from the model, replayed on the schematic |
 | Slips, missing or extra pulses after ±1 mA strikes at 8 phases, N = 12 to 18 | 0 | 0 and 0 | tt, ss, ff | model bench | model |
 | Time for vctrl to return within 1 % after a strike | at most 400 ns | 0 ns (vctrl moves 3.0 mV at most, inside the 1 % band) | tt, ss, ff | model bench | model |
 | Cycle slips through a 1 ms ramp, −40 to 125 °C and back, band frozen, N = 12 and 18 | 0 | 0 and 0 | tt, ss, ff | ramp bench | model and logic |
@@ -93,7 +93,7 @@ failed is on the pending list.
 | --- | --- |
 | `make` | installs the Python packages in `build/venv`, runs the lock bench at tt once and writes `doc/lock_transient.png` |
 | `make test` | runs pytest, then `signoff run signoff/rowvane.toml` on every bench and corner |
-| `make model`, `make ramp` | the model bench or the ramp bench at one corner outside signoff (`CORNER=tt` by default) |
+| `make model`, `make seeds`, `make ramp` | the model, seeds or ramp bench at one corner outside signoff (`CORNER=tt` by default) |
 | `make logic` | the logic's Icarus reset test and its cocotb cases around the model |
 | `make flow` | the logic through the stock OpenROAD flow in `build/flow/`, timed at slow and fast, and `doc/logic_layout.png` |
 | `make ring`, `make strike`, `make dcc` | one bench at one corner under signoff (`CORNER=tt` by default) |
@@ -236,14 +236,16 @@ the locked model with ±1 mA at 8 phases of the reference for every ratio at the
 edge-by-edge model matches the closed-form third-order loop without the plan's 2 ns sampling delay (4.31 MHz
 against 4.29 MHz in pytest), because C2 settles through R in about 11 ns.
 
-The model bench also runs the ring at the ring bench's ten mismatch seeds, where the nominal loop has its least
-and greatest bandwidth and its greatest peaking, and gives the bandwidth and peaking of every ratio with the
-ring's gain at the worst seed (rows bandwidth_seed_low, bandwidth_seed_high and peaking_seed, design notes,
-Bandwidth at the worst mismatch seed). Last, it takes the model's cold start from the preset at every ratio and
-temperature end, picks the pulse train that brings each limiter comparator nearest its trip point, and replays
-a window around that approach on the transistor pump, limiter and filter over ten mismatch seeds. The least
-trip margin at 3 sigma there must be at least 15 mV, with no divert (rows acquisition_replay_margin and
-acquisition_replay_diverts, design notes, Acquisition replay).
+The seeds bench (`make seeds CORNER=ss`) measures the same blocks and bands and runs the same nominal model,
+and then takes the loop to the mismatch seeds. It runs the ring at the ring bench's ten mismatch seeds, where
+the nominal loop has its least and greatest bandwidth and its greatest peaking, and gives the bandwidth and
+peaking of every ratio with the ring's gain at the worst seed (rows bandwidth_seed_low, bandwidth_seed_high and
+peaking_seed, design notes, Bandwidth at the worst mismatch seed). It then takes the model's cold start from
+the preset at every ratio and temperature end, picks the pulse train that brings each limiter comparator nearest
+its trip point, and replays a window around that approach on the transistor pump, limiter and filter over ten
+mismatch seeds. The least trip margin at 3 sigma there must be at least 15 mV, with no divert (rows
+acquisition_replay_margin and acquisition_replay_diverts, design notes, Acquisition replay). These runs have a
+bench of their own so that a fault aimed at the model bench reruns only the nominal loop.
 
 The ramp bench (`make ramp CORNER=ff`) measures the bands that the logic's search visits at −40 and 125 °C and
 the chosen bands at −40, 25 and 125 °C, and runs the SystemVerilog logic in Icarus under cocotb, closed around
