@@ -923,7 +923,7 @@ Seed and replay runs in a bench of their own
    followed its ss and ff runs one after the other (661 of 664 s). Both sets of runs now form the seeds bench
    (``python3 benches/loop.py seeds``), which measures the blocks, searches the bands and runs the nominal model
    as the model bench does, and then runs the seeds and the replay. The model bench keeps the nominal loop and the
-   strikes. At tt on commit d93d6f3 (``signoff sim``, both benches side by side), the model bench
+   strikes. At tt on the benches of commit 3bb13a1 (``signoff sim``, both benches side by side), the model bench
    took 87.4 CPU seconds and the seeds bench 328.4 s, against 335.6 s for the model bench in the CI run, and every
    figure of both benches equals that run's to the last printed digit. Over the three corners the seeds bench
    adds about 80 s a corner of block runs, and a rerun of the model bench costs about 250 s a corner less.
