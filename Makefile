@@ -77,7 +77,7 @@ build/margins/%/done: | $(VENV)/ready
 	rm -f $@ build/margins/$*.status
 	git rev-parse --short HEAD > build/margins/$*.commit
 	signoff sim $(CONFIG) $(word 1,$(subst -, ,$*)) -j 1 --corner $(word 2,$(subst -, ,$*)) \
-		--at wire_scale=$(patsubst w%,%,$(word 3,$(subst -, ,$*))) --out build/margins/$* \
+		--at wire_scale=$(patsubst w%,%,$(word 3,$(subst -, ,$*))) -D doubled_wire_seeds=run --out build/margins/$* \
 		> build/margins/$*.log 2>&1; echo $$? > build/margins/$*.status
 	python3 benches/margins.py check build/margins/$* && touch $@ || true
 

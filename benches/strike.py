@@ -16,6 +16,7 @@ FALL = 200e-12
 EDGE = 20e-12
 PHASES = 8
 SEEDS = range(1, 11)
+SEED_CHOICES = ("skip", "run")
 PHASE_ERROR = 1e-9
 THRESHOLD = 0.1
 FIRST_EDGE = 0.2e-9
@@ -615,7 +616,6 @@ class Bench:
         if not delays:
             raise BenchError("no strike caused a divert")
 
-        thresholds = self.thresholds(self.nodesets[True])
         return {
             "ip_ua": self.ip * 1e6,
             "strike_peak_ma": peak * 1e3,
@@ -634,8 +634,6 @@ class Bench:
             "vhold_lift_max_mv": max(lifts) * 1e3,
             "vhold_residual_max_mv": max(residuals) * 1e3,
             "vhold_recovery_max_ns": max(recoveries) * 1e9,
-            "threshold_pos_mv": thresholds[1] * 1e3,
-            "threshold_neg_mv": thresholds[-1] * 1e3,
         }
 
     def charge(self, table, base):
@@ -645,7 +643,7 @@ class Bench:
         return filter_charge(*self.capacitors, *steps)
 
     def thresholds(self, nodeset):
-        """Trip point of each comparator from a slow current ramp into pump_out."""
+        """Trip point of each comparator from a slow current ramp into pump_out, in mV as figures."""
         found = {}
         start, length, top = 0.7e-9, 3.3e-9, 44e-6
         for polarity in (1, -1):
@@ -655,7 +653,7 @@ class Bench:
             sense = polarity * (table["v(pump_out)"] - table["v(xlim.lim)"])
             found[polarity] = polarity * threshold_at_trip(table["time"], sense, table["v(xlim.divert)"],
                                                            TRIP_LEVEL * self.vdd)
-        return found
+        return {"threshold_pos_mv": found[1] * 1e3, "threshold_neg_mv": found[-1] * 1e3}
 
     def preload(self):
         """Current sources that start each pump-side comparator input where a steady phase error of the
@@ -768,20 +766,50 @@ class Bench:
                 "retries": self.retries}
 
 
+def seeds_wanted(wire_scale, choice):
+    """Whether the mismatch seeds, their offset check and the threshold ramps run at this wire scale.
+
+    They always run with the wire loads as drawn. With other wire loads they run only when choice is "run".
+    """
+    if choice not in SEED_CHOICES:
+        raise BenchError(f"doubled-wire seeds '{choice}' is not one of {', '.join(SEED_CHOICES)}")
+    if not math.isfinite(wire_scale) or wire_scale <= 0:
+        raise BenchError(f"wire scale {wire_scale} is not a positive number")
+    return wire_scale == 1 or choice == "run"
+
+
 def main(argv):
-    if argv not in ([], ["acquisition"]):
-        print("usage: strike.py [acquisition]", file=sys.stderr)
+    usage = f"usage: strike.py --doubled-wire-seeds {'|'.join(SEED_CHOICES)} | strike.py acquisition"
+    acquisition = argv == ["acquisition"]
+    if not acquisition and (len(argv) != 2 or argv[0] != "--doubled-wire-seeds" or argv[1] not in SEED_CHOICES):
+        print(usage, file=sys.stderr)
         return 2
     try:
+        seeds = acquisition
+        if not acquisition:
+            wire_scale = spice.environment_float("SIGNOFF_WIRE_SCALE")
+            seeds = seeds_wanted(wire_scale, argv[1])
         bench = Bench()
-        offset = mismatch.dc_check(bench.deck.header, bench.netlist_text, CHECK_DEVICE, bench.vdd, bench.folder,
-                                   bench.tally)
-        if argv:
-            figures = bench.acquisition()
+        if seeds:
+            offset = mismatch.dc_check(bench.deck.header, bench.netlist_text, CHECK_DEVICE, bench.vdd,
+                                       bench.folder, bench.tally)
         else:
+            offset = {}
+            spice.progress(f"wire scale {wire_scale:g}: leaving out the offset check, the threshold ramps and the "
+                           "mismatch seeds, because only the strike ratio is judged at this wire scale. "
+                           "--doubled-wire-seeds run keeps them. The divert count of the nominal strikes alone is "
+                           "printed as nominal_diverts_max.")
+        if acquisition:
+            figures = bench.acquisition()
+        elif seeds:
             figures = bench.nominal()
+            figures.update(bench.thresholds(bench.nodesets[True]))
             figures.update(bench.seeds())
             figures["diverts_max"] = max(figures["diverts_max"], figures.pop("seed_diverts_max"))
+            figures["retries"] = bench.retries
+        else:
+            figures = bench.nominal()
+            figures["nominal_diverts_max"] = figures.pop("diverts_max")
             figures["retries"] = bench.retries
         figures.update(offset)
     except (spice.SimulationError, BenchError, mismatch.MismatchError, wave.WaveformError) as failure:
