@@ -516,6 +516,113 @@ def test_main_refuses_an_unknown_mode(capsys):
     assert "usage" in capsys.readouterr().err
 
 
+def test_seeds_run_at_drawn_wire_loads_whatever_the_choice():
+    assert strike.seeds_wanted(1.0, "skip") is True
+    assert strike.seeds_wanted(1.0, "run") is True
+
+
+def test_seeds_run_at_other_wire_loads_only_when_chosen():
+    assert strike.seeds_wanted(2.0, "skip") is False
+    assert strike.seeds_wanted(2.0, "run") is True
+    assert strike.seeds_wanted(0.5, "skip") is False
+    assert strike.seeds_wanted(1.001, "skip") is False
+
+
+def test_seeds_wanted_refuses_a_garbled_choice_or_wire_scale():
+    for choice in ("Run", "", "nominal", "yes", None):
+        with pytest.raises(strike.BenchError):
+            strike.seeds_wanted(1.0, choice)
+    for wire_scale in (0.0, -2.0, math.nan, math.inf):
+        with pytest.raises(strike.BenchError):
+            strike.seeds_wanted(wire_scale, "run")
+
+
+def test_main_needs_exactly_one_known_seed_choice(capsys):
+    for argv in ([], ["--doubled-wire-seeds"], ["--doubled-wire-seeds", "bogus"], ["--doubled-wire-seeds", ""],
+                 ["--doubled-wire-seeds", "skip", "run"], ["--doubled-wire-seeds=run"], ["run"],
+                 ["acquisition", "--doubled-wire-seeds", "run"]):
+        assert strike.main(argv) == 2
+        assert "usage" in capsys.readouterr().err
+
+
+def test_main_fails_without_a_wire_scale(monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_WIRE_SCALE", raising=False)
+    assert strike.main(["--doubled-wire-seeds", "skip"]) == 1
+    monkeypatch.setenv("SIGNOFF_WIRE_SCALE", "two")
+    assert strike.main(["--doubled-wire-seeds", "run"]) == 1
+    assert "SIGNOFF_WIRE_SCALE" in capsys.readouterr().err
+
+
+class StubBench:
+    """Records which parts of the strike bench main asks for."""
+
+    def __init__(self):
+        self.calls = []
+        self.tally = spice.Tally()
+        self.retries = 0
+        self.deck = type("Deck", (), {"header": "header.sp"})()
+        self.netlist_text = ""
+        self.vdd = 0.7
+        self.folder = Path(".")
+        self.nodesets = {True: {}}
+
+    def nominal(self):
+        self.calls.append("nominal")
+        return {"ratio_pct": 1.3, "diverts_max": 1}
+
+    def thresholds(self, nodeset):
+        self.calls.append("thresholds")
+        return {"threshold_pos_mv": 108.0, "threshold_neg_mv": -117.0}
+
+    def seeds(self):
+        self.calls.append("seeds")
+        return {"false_trips": 0, "trip_margin_mv": 22.0, "seed_diverts_max": 2}
+
+
+def run_stub(monkeypatch, capsys, wire_scale, choice):
+    benches = []
+
+    def build():
+        benches.append(StubBench())
+        return benches[-1]
+
+    def dc_check(*arguments):
+        benches[-1].calls.append("offset check")
+        return {"offset_ratio_measured": 1.12}
+
+    monkeypatch.setenv("SIGNOFF_WIRE_SCALE", wire_scale)
+    monkeypatch.setattr(strike, "Bench", build)
+    monkeypatch.setattr(strike.mismatch, "dc_check", dc_check)
+    assert strike.main(["--doubled-wire-seeds", choice]) == 0
+    captured = capsys.readouterr()
+    printed = dict(line.split(" = ") for line in captured.out.splitlines())
+    return benches[0].calls, printed, captured.err
+
+
+def test_doubled_wires_run_the_nominal_strikes_alone(monkeypatch, capsys):
+    calls, printed, progress = run_stub(monkeypatch, capsys, "2", "skip")
+    assert calls == ["nominal"]
+    assert printed == {"ratio_pct": "1.3", "nominal_diverts_max": "1", "retries": "0", "steps": "0", "cpu_s": "0.0"}
+    assert "leaving out the offset check, the threshold ramps and the mismatch seeds" in progress
+
+
+def test_doubled_wires_run_every_part_when_chosen(monkeypatch, capsys):
+    calls, printed, progress = run_stub(monkeypatch, capsys, "2", "run")
+    assert calls == ["offset check", "nominal", "thresholds", "seeds"]
+    assert printed["diverts_max"] == "2"
+    assert printed["trip_margin_mv"] == "22"
+    assert "nominal_diverts_max" not in printed
+    assert "leaving out" not in progress
+
+
+def test_drawn_wires_run_every_part_either_way(monkeypatch, capsys):
+    for choice in ("skip", "run"):
+        calls, printed, _ = run_stub(monkeypatch, capsys, "1.0", choice)
+        assert calls == ["offset check", "nominal", "thresholds", "seeds"]
+        assert list(printed) == ["ratio_pct", "diverts_max", "threshold_pos_mv", "threshold_neg_mv", "false_trips",
+                                 "trip_margin_mv", "retries", "offset_ratio_measured", "steps", "cpu_s"]
+
+
 def train(history, up, down):
     t = np.arange(0, 12e-9, 1e-12)
     return np.where(t < 10e-12, history, 0.0) + np.where((t > 2e-9) & (t < 5e-9), up, 0.0) \
@@ -551,3 +658,13 @@ def test_sweep_grid_refuses_a_bad_range():
     for vdd, step in ((0.7, 0.0), (0.0, 1e-3), (-0.7, 1e-3), (0.7, -1e-3)):
         with pytest.raises(strike.BenchError):
             strike.sweep_grid(vdd, step)
+
+
+def test_configuration_skips_the_doubled_wire_seeds_outside_make_margins():
+    import tomllib
+    config = tomllib.loads((ROOT / "signoff/rowvane.toml").read_text())
+    command = next(bench["command"] for bench in config["bench"] if bench["name"] == "strike")
+    assert command.split()[2:] == ["--doubled-wire-seeds", "$doubled_wire_seeds"]
+    assert config["vars"]["doubled_wire_seeds"] == "skip"
+    recipe = (ROOT / "Makefile").read_text().partition("build/margins/%/done:")[2].partition("\n\n")[0]
+    assert "-D doubled_wire_seeds=run" in recipe
