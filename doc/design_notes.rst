@@ -274,6 +274,52 @@ Run time of the strike and acquisition benches
    CI's run of 8915fe7 under full load. Steps fell from 59,236 to 38,498 and from 119,328 to 101,190. Every figure
    of the strike bench at tt moved by less than 0.8 %, the trip margin by 0.18 mV, and the counts are equal.
 
+Strike bench at doubled wire loads
+   In CI the strike bench runs at tt, ss and ff with the wire loads as drawn and again with them doubled, and
+   with doubled wire loads only the row strike_ratio_wire2x is judged. There the bench runs the operating
+   points, the two reference runs and the 32 strike runs at 8 phases and both polarities with the limiter in
+   place and removed. It leaves out the ten mismatch seeds, the offset check that only they need and the two
+   threshold ramps, and says so in its log. These took 120.6 of the 236.4 CPU seconds at tt with doubled wire
+   loads in the CI run on commit f235fbd, 117.9 of them in the seeds. The greatest divert count of the nominal
+   strikes is then printed as nominal_diverts_max, because diverts_max also covers the seeds. With the wire
+   loads as drawn every part runs as before.
+
+   The choice is the entry doubled_wire_seeds of the configuration's [vars], "skip" by default, which the
+   strike command passes to the bench. Any value other than "skip" or "run" stops the bench with an error.
+   ``make margins`` sets it to "run" with ``-D doubled_wire_seeds=run``, so that its doubled-wire runs still
+   give the trip margin, the false and missed trips and the trip levels for the margins report. Note that
+   ``signoff sim --at wire_scale=2`` judges every row at that point and shows the seed rows as not measured,
+   while a whole run judges only strike_ratio_wire2x there.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Run (tt, schematic)
+        - Wire scale
+        - Steps
+        - CPU s
+        - CI run on f235fbd
+      * - ``signoff sim --at wire_scale=2``, commit 1e23bf9, alone
+        - 2
+        - 49,337
+        - 108.3
+        - 101,181 steps, 236.4 s
+      * - ``signoff sim --corner tt``, commit 1e23bf9, both runs side by side
+        - 1 and 2
+        - 100,864 and 49,337
+        - 245.4 and 125.9
+        - 100,864 steps, 238.7 s, and as above
+      * - ``make build/margins/strike-tt-w2/done``, commit b81bba6
+        - 2
+        - 101,181
+        - 244.4
+        - 101,181 steps, 236.4 s
+
+   Every figure that the runs printed, apart from cpu_s and the steps of the shortened run, equals the CI run's
+   at the same corner, and every deck that ran matches that run's deck except for the run folder. The margins
+   run printed all 29 figures of the CI run, the trip margin of 24.93 mV among them. The two runs of
+   ``signoff sim --corner tt`` shared the machine, which is why the shortened run took 125.9 CPU seconds there.
+
 Two-bit divert count
    The limiter first flipped a single toggle once per divert, and the logic sampled it every 4 ns. A divert
    lasts about 3 ns, so a second divert 2.8 to 4 ns after the first could flip the toggle back before the next
