@@ -643,7 +643,7 @@ class Bench:
         return filter_charge(*self.capacitors, *steps)
 
     def thresholds(self, nodeset):
-        """Trip point of each comparator from a slow current ramp into pump_out, in mV as figures."""
+        """Trip point of each comparator from a slow current ramp into pump_out."""
         found = {}
         start, length, top = 0.7e-9, 3.3e-9, 44e-6
         for polarity in (1, -1):
@@ -653,7 +653,7 @@ class Bench:
             sense = polarity * (table["v(pump_out)"] - table["v(xlim.lim)"])
             found[polarity] = polarity * threshold_at_trip(table["time"], sense, table["v(xlim.divert)"],
                                                            TRIP_LEVEL * self.vdd)
-        return {"threshold_pos_mv": found[1] * 1e3, "threshold_neg_mv": found[-1] * 1e3}
+        return found
 
     def preload(self):
         """Current sources that start each pump-side comparator input where a steady phase error of the
@@ -803,7 +803,8 @@ def main(argv):
             figures = bench.acquisition()
         elif seeds:
             figures = bench.nominal()
-            figures.update(bench.thresholds(bench.nodesets[True]))
+            thresholds = bench.thresholds(bench.nodesets[True])
+            figures.update({"threshold_pos_mv": thresholds[1] * 1e3, "threshold_neg_mv": thresholds[-1] * 1e3})
             figures.update(bench.seeds())
             figures["diverts_max"] = max(figures["diverts_max"], figures.pop("seed_diverts_max"))
             figures["retries"] = bench.retries

@@ -572,7 +572,7 @@ class StubBench:
 
     def thresholds(self, nodeset):
         self.calls.append("thresholds")
-        return {"threshold_pos_mv": 108.0, "threshold_neg_mv": -117.0}
+        return {1: 0.108, -1: -0.117}
 
     def seeds(self):
         self.calls.append("seeds")
@@ -611,6 +611,8 @@ def test_doubled_wires_run_every_part_when_chosen(monkeypatch, capsys):
     assert calls == ["offset check", "nominal", "thresholds", "seeds"]
     assert printed["diverts_max"] == "2"
     assert printed["trip_margin_mv"] == "22"
+    assert printed["threshold_pos_mv"] == "108"
+    assert printed["threshold_neg_mv"] == "-117"
     assert "nominal_diverts_max" not in printed
     assert "leaving out" not in progress
 
@@ -668,3 +670,21 @@ def test_configuration_skips_the_doubled_wire_seeds_outside_make_margins():
     assert config["vars"]["doubled_wire_seeds"] == "skip"
     recipe = (ROOT / "Makefile").read_text().partition("build/margins/%/done:")[2].partition("\n\n")[0]
     assert "-D doubled_wire_seeds=run" in recipe
+
+
+def test_thresholds_return_volts_by_polarity_for_the_block_bench():
+    bench = strike.Bench.__new__(strike.Bench)
+    bench.vdd, bench.deck = 0.7, None
+    trips = {"threshold_pos": (1, 2.16e-9), "threshold_neg": (-1, 2.34e-9)}
+
+    def transient(name, deck, nodeset, stop, extra):
+        polarity, trip = trips[name]
+        t = np.linspace(0, 4e-9, 4001)
+        return None, {"time": t, "v(pump_out)": polarity * 0.05e9 * t, "v(xlim.lim)": np.zeros_like(t),
+                      "v(xlim.divert)": np.where(t > trip, 0.7, 0.0)}
+
+    bench.transient = transient
+    found = bench.thresholds({})
+    assert set(found) == {1, -1}
+    assert found[1] == pytest.approx(0.108, abs=1e-4)
+    assert found[-1] == pytest.approx(-0.117, abs=1e-4)
