@@ -309,6 +309,11 @@ Strike bench at doubled wire loads
         - 100,864 and 49,337
         - 245.4 and 125.9
         - 100,864 steps, 238.7 s, and as above
+      * - ``signoff sim --at wire_scale=1.0``, commit 69688fc, alone
+        - 1
+        - 100,864
+        - 239.7
+        - 100,864 steps, 238.7 s
       * - ``make build/margins/strike-tt-w2/done``, commit b81bba6
         - 2
         - 101,181
@@ -319,6 +324,8 @@ Strike bench at doubled wire loads
    at the same corner, and every deck that ran matches that run's deck except for the run folder. The margins
    run printed all 29 figures of the CI run, the trip margin of 24.93 mV among them. The two runs of
    ``signoff sim --corner tt`` shared the machine, which is why the shortened run took 125.9 CPU seconds there.
+   Commit 69688fc returns the thresholds to the block bench in volts by polarity again, as before 1e23bf9, and
+   its run at tt repeats every figure.
 
 Two-bit divert count
    The limiter first flipped a single toggle once per divert, and the logic sampled it every 4 ns. A divert
