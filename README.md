@@ -35,9 +35,9 @@ Rows that are not met yet are listed in `signoff/pending` with their reasons.
 | Closed-loop bandwidth with the ring's gain at its worst of 10 mismatch seeds | 3 to 6 MHz | 4.15 to 5.81 MHz | tt, ss, ff at −40 and 125 °C (tt also at 25 °C) | seeds bench | model, ring gains from the schematic |
 | Closed-loop peaking, as above | at most 1.5 dB | 0.94 dB or less | as above | seeds bench | model, ring gains from the schematic |
 | Strike disturbance, limiter in against removed | at most 30 % (15 % stretch) | 1.30 to 1.52 % | tt, ss, ff, wire loads single and doubled | strike bench | schematic |
-| Diverts from one strike | at most 1 | 1 | tt, ss, ff, both wire loads | strike bench | schematic |
+| Diverts from one strike | at most 1 | 1 | tt, ss, ff (doubled wire loads in `make margins`) | strike bench | schematic |
 | Charge a strike leaves on the filter | none set | 2.7 to 3.2 fC | tt, ss, ff | strike bench | schematic |
-| False and missed trips over 10 mismatch seeds | 0 | 0 and 0 | tt, ss, ff, both wire loads | strike bench | schematic |
+| False and missed trips over 10 mismatch seeds | 0 | 0 and 0 | tt, ss, ff (doubled wire loads in `make margins`) | strike bench | schematic |
 | Trip margin at 3 sigma over 10 seeds, 1 ns pulse | at least 15 mV | 22.1 to 23.4 mV | tt, ss, ff | strike bench | schematic |
 | Diverts in an acquisition-like pulse train over 10 seeds | 0 | 0 | tt, ss, ff | acquisition bench | schematic |
 | Trip margin at 3 sigma over 10 seeds in the model's worst cold-start train | at least 15 mV | 28.7 to 31.3 mV, no divert | tt, ss, ff | seeds bench | train from the model, replayed on the schematic |
