@@ -11,6 +11,22 @@ Bedge drive vss V = 0.5*v(vdd)*(1 + tanh(sin(2*pi*v(phase))/{width}))
 Rout drive edge 200
 Cedge edge vss 0.5f
 
+* Hold the step short ahead of each edge
+* The settling run steps at up to 100 ps between edges, and a step of 12 ps or more that ends close to a feedback
+* edge can stop it on a time step too small. Each guard node ripples at 80 ps from about 100 ps before each
+* whole and half cycle of the phase to 40 ps after, and at 160 ps from about 300 ps before, and the step control
+* follows the ripple with steps of about 5 ps and 10 ps. The three nodes are a third of a period apart, so one of
+* them always has a steep ripple. Nothing else is connected to them.
+Bguard0 guard0 vss V = 1 + 1e4*(sin(2*pi*time/80p)*exp((cos(4*pi*(v(phase)+0.0025)) - 1)/0.00526)
++ + sin(2*pi*time/160p)*exp((cos(4*pi*(v(phase)+0.0225)) - 1)/0.0387))
+Bguard1 guard1 vss V = 1 + 1e4*(sin(2*pi*time/80p + pi/3)*exp((cos(4*pi*(v(phase)+0.0025)) - 1)/0.00526)
++ + sin(2*pi*time/160p + pi/3)*exp((cos(4*pi*(v(phase)+0.0225)) - 1)/0.0387))
+Bguard2 guard2 vss V = 1 + 1e4*(sin(2*pi*time/80p + 2*pi/3)*exp((cos(4*pi*(v(phase)+0.0025)) - 1)/0.00526)
++ + sin(2*pi*time/160p + 2*pi/3)*exp((cos(4*pi*(v(phase)+0.0225)) - 1)/0.0387))
+Cguard0 guard0 vss 1e-18
+Cguard1 guard1 vss 1e-18
+Cguard2 guard2 vss 1e-18
+
 * Buffer the edge as the divider does
 * A transistor stage gives fb a real edge. Straight from the source, the edge stopped the PFD's transient on a
 * time step too small whenever steps were longer than 10 ps.
@@ -20,6 +36,21 @@ Nb3 fb edge_b vss vss nmos_lvt l=20n nfin=4 asej=4.8e-15 adej=4.8e-15 psej=3.52e
 Nb4 fb edge_b vdd vdd pmos_lvt l=20n nfin=4 asej=4.8e-15 adej=4.8e-15 psej=3.52e-7 pdej=3.52e-7
 Cedge_b edge_b vss 0.15f
 .ends vco_model
+
+* Hold the step short around the reference edges and the start
+* As the oscillator's guard, from about 40 ps before each edge of the reference source to 120 ps after, and in
+* the first 200 ps, where the limiter's count latch resolves from the operating point.
+.subckt reference_guard vss first=1.6n period=4n
+Bguard0 guard0 vss V = 1 + 1e4*sin(2*pi*time/80p)
++ * (exp((cos(4*pi*(time-{first}-40p)/{period}) - 1)/0.0077) + exp(-(time/100p)^2))
+Bguard1 guard1 vss V = 1 + 1e4*sin(2*pi*time/80p + pi/3)
++ * (exp((cos(4*pi*(time-{first}-40p)/{period}) - 1)/0.0077) + exp(-(time/100p)^2))
+Bguard2 guard2 vss V = 1 + 1e4*sin(2*pi*time/80p + 2*pi/3)
++ * (exp((cos(4*pi*(time-{first}-40p)/{period}) - 1)/0.0077) + exp(-(time/100p)^2))
+Cguard0 guard0 vss 1e-18
+Cguard1 guard1 vss 1e-18
+Cguard2 guard2 vss 1e-18
+.ends reference_guard
 
 * Compare phases
 .model model_adc adc_bridge(in_low={0.45*vdd} in_high={0.55*vdd} rise_delay=1p fall_delay=1p)

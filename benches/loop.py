@@ -38,10 +38,12 @@ TRANSISTOR_KICK_S = 5e-12
 INITIAL_ERROR_S = 600e-12
 SETTLE_CYCLES = 188
 RING_STEP = "4p"
-# The settling run keeps to its largest step between edges. At 20 ps it stopped on a time step too small at
-# xrefbuf.ref_mid (tt, 33 ns), and at 15 ps the feedback edges' delay spread past the 2 ps that divider_delay
-# accepts (2.36 ps at tt). 12.5 ps gave spreads of 1.34 to 1.78 ps at tt, ss, ff and tt with doubled wires.
+# Step the settling run at up to 100 ps between edges, and let the guard nodes of behavioural.sp keep it short
+# near them. A cap of 20 ps or more without the guards stopped the run on a time step too small at xrefbuf.ref_mid
+# (tt, 33 ns), at the first feedback edge or as the limiter's count latch resolved in the first 100 ps, and a cap
+# of 15 ps spread the feedback edges' delays past the 2 ps that divider_delay accepts (2.36 ps at tt).
 SETTLE_STEP = "12.5p"
+SETTLE_MAX_STEP = "100p"
 SETTLE_CHARGE_TOLERANCE = "1e-16"
 SOURCE_OHMS = 1000
 SIGN_THRESHOLD_S = 1e-12
@@ -513,13 +515,15 @@ class Loop:
         body = (place(FRONT_END) + supplies(self.vdd) + logic_ties(0, RATIO)
                 + reference_clock(first_feedback + INITIAL_ERROR_S, self.vdd)
                 + [f"Xvco vctrl fb vdd vss vco_model n={RATIO} v0={centre} c0={c0:.9g} c1={c1:.9g} "
-                   f"c2={c2:.9g} c3={c3:.9g}"]
+                   f"c2={c2:.9g} c3={c3:.9g}",
+                   f"Xguard vss reference_guard first={first_feedback + INITIAL_ERROR_S:.6e} "
+                   f"period={1 / REFERENCE_HZ:.6e}"]
                 + [f".ic v(vctrl)={preset:.6f} v({filter_node})={preset:.6f} v({hold_node})={preset:.6f} "
                    f"v(xvco.phase)={-first_feedback * REFERENCE_HZ:.9f}"]
                 + self.digital_state(band, ("refbuf", "pfd", "limiter"))
                 + self.front_end_guess(("vctrl", "vhold", filter_node)))
         # Stop 2.4 ns after a reference edge, so that its feedback edge falls inside the run
-        control = [f"tran {SETTLE_STEP} {SETTLE_CYCLES / REFERENCE_HZ:.4e}",
+        control = [f"tran {SETTLE_STEP} {SETTLE_CYCLES / REFERENCE_HZ:.4e} 0 {SETTLE_MAX_STEP}",
                    f"wrdata settle.txt v(ref_in) v(ref) v(fb) v(vctrl) v({filter_node}) v({hold_node}) "
                    "v(xvco.phase)"]
         # Tighten the charge tolerance to a fraction of a femtocoulomb and integrate with gear. At the default
