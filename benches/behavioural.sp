@@ -12,7 +12,7 @@ Rout drive edge 200
 Cedge edge vss 0.5f
 
 * Hold the step short ahead of each edge
-* The settling run steps at up to 100 ps between edges, and a step of 12 ps or more that ends close to a feedback
+* The settling run steps at up to 100 ps between edges, and a step of 11 ps or more that ends close to a feedback
 * edge can stop it on a time step too small. Each guard node ripples at 80 ps from about 100 ps before each
 * whole and half cycle of the phase to 40 ps after, and at 160 ps from about 300 ps before, and the step control
 * follows the ripple with steps of about 5 ps and 10 ps. The three nodes are a third of a period apart, so one of

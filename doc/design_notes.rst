@@ -804,7 +804,70 @@ Longer steps in the settling run
    to the feedback edges spread by 2.36 ps, past the 2 ps it accepts (1.31 ps at 10 ps). At 12.5 ps the four
    decks took 77,432, 73,606, 82,018 and 78,160 steps (91,564, 87,288, 95,825 and 92,158 at 10 ps), the
    spreads were 1.78, 1.61, 1.34 and 1.76 ps, the mean delays moved by 0.06 ps at most and the phase track
-   by 0.8 ps at most. The settling run now steps at 12.5 ps at most, with gear.
+   by 0.8 ps at most. The settling run then stepped at 12.5 ps at most, with gear, until the guard nodes of
+   the next entry.
+
+Guard nodes in the settling run
+   At its 12.5 ps cap the settling run took about 412 steps a reference cycle at tt, of which about 320 were
+   quiet steps at the cap between edges, where only the filter and the behavioural phase move. A larger cap
+   alone could not be used. On the tt settling deck of the CI run on commit f235fbd, a 100 ps cap stopped on a
+   time step too small at 0.9 ns, where one step reached the first feedback edge, a 50 ps cap stopped at the
+   same edge, and a 25 ps cap stopped at 0.15 ns. The operating point leaves the limiter's count latch at its
+   metastable level (about 0.34 V), and with steps above 20 ps the latch rang from step to step as it resolved
+   instead of settling within 100 ps.
+
+   The run now steps at up to 100 ps and holds the step short only near the edges, with guard nodes that load
+   nothing. Each guard node is driven by a behavioural voltage source and has 1 aF to ground. It ripples by up
+   to 1e4 V within a window and stays flat outside it. The step control follows the ripple's charge with steps
+   of a few picoseconds inside the window and lets the step grow again after it. The oscillator's guards open
+   on the divider's phase, at 80 ps from about 100 ps before each whole and half cycle to 40 ps after it, and
+   at 160 ps from about 300 ps before. The reference guard opens on time, at 80 ps from 40 ps before each
+   reference edge to 120 ps after it, and over the first 200 ps of the run. Each guard has three nodes whose
+   ripples are a third of a period apart, so one of them is always steep.
+
+   Other guards failed first on the settling decks of the CI run on commit f235fbd, each rerun alone outside
+   the bench:
+
+   - One node with ripples at 100 ps and 161.8 ps within about 200 ps of each feedback edge ran the tt deck in
+     39,758 steps, but stopped the ss deck at 59 ns and the ff deck at 21 ns, where steps of 37 ps and 54 ps
+     still reached a feedback edge. With a ripple at 100 ps alone it had stopped the tt deck at 21 ns, because
+     each 100 ps step met the ripple at the same point, and a ripple at 170 ps let a 15 ps step through in the
+     first 50 ps, where the run stopped.
+   - One node with a second, slower ripple (250 ps and 404.5 ps) that opens 400 ps ahead ran the ss deck, but
+     stopped the ff deck at 19 ns, 61 ns and 65 ns with faster ripples of 130 ps, 100 ps and 70 ps near the
+     edge. Each stop came on steps of 11 ps to 15 ps within 40 ps of a feedback edge, because the step grows
+     wherever the third derivative of the node's ripple passes through zero.
+
+   The guards now in the bench ran the same ss and ff decks in 42,249 and 49,675 steps, with delay spreads of
+   0.45 ps and 0.40 ps (1.58 ps and 1.31 ps at the 12.5 ps cap).
+
+   The lock bench with the guards (``signoff sim`` on commit 2c3ea3a, ss and ff with ``--at wire_scale=1.0``,
+   their own value) gave the figures below, against those of the CI run on commit f235fbd. Every figure comes
+   from the schematic front end with the behavioural oscillator and divider, apart from residual_ps,
+   count_errors, wrong_sign_cycles, sign_checked_cycles and power_mw, which come from the whole schematic. The
+   CPU seconds of the CI run were taken with eight benches running side by side, and those of commit 2c3ea3a
+   with two of this bench beside the runs of other work.
+
+   =========================  =================  =================  =================  =================
+   Figure, f235fbd / 2c3ea3a  tt                 ss                 ff                 tt, doubled wires
+   =========================  =================  =================  =================  =================
+   Settling run steps         77,486 / 45,604    73,633 / 42,283    81,990 / 49,634    78,139 / 46,191
+   settle_cpu_s               248.0 / 161.3      214.1 / 152.6      267.2 / 183.5      247.1 / 166.7
+   Bench steps                138,758 / 106,876  131,783 / 100,433  140,367 / 108,011  139,462 / 107,514
+   Bench cpu_s                629.5 / 507.8      582.7 / 482.1      650.2 / 544.1      606.7 / 513.6
+   step_ps                    592.8 / 591.7      590.2 / 589.2      595.2 / 594.4      594.5 / 593.2
+   settle_residual_ps         12.39 / 12.20      11.43 / 11.51      8.02 / 7.98        13.09 / 13.11
+   model_error_pct            2.60 / 2.54        1.79 / 1.71        2.78 / 2.75        2.72 / 2.72
+   residual_ps                10.06 / 10.03      9.36 / 9.23        6.63 / 6.61        10.67 / 10.66
+   power_mw                   1.028 / 1.028      0.804 / 0.804      1.393 / 1.393      1.047 / 1.047
+   =========================  =================  =================  =================  =================
+
+   kvco_ghz_per_v did not move, and every run had no count error, no wrong sign and ten checked cycles. The
+   tolerances held were 2 ps on step_ps, 0.5 ps on settle_residual_ps and residual_ps, 0.5 points on
+   model_error_pct and 0.5 % on power_mw. step_ps moved most, by 0.8 ps to 1.3 ps, as the first feedback edge
+   now comes from steps of a few picoseconds. Only the lock bench was run. The other benches do not use the
+   settling run, and CI was not run on commit 2c3ea3a. Over the four runs the settling runs took 183,712 steps
+   against 311,248 (59 %) and 664 CPU seconds against 976, and the lock bench 2,048 CPU seconds against 2,469.
 
 CI over its 60 minutes
    The CI run on commit 8915fe7 took 70 min 27 s. signoff starts the runs in the order of the limit rows, so

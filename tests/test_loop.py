@@ -387,3 +387,32 @@ def test_plot_lock_refuses_a_run_it_cannot_match(tmp_path, monkeypatch, damage):
     monkeypatch.setattr("sys.argv", ["plot_lock.py", str(tmp_path), str(tmp_path / "lock.png")])
     assert plot_lock.main() == 1
     assert not (tmp_path / "lock.png").exists()
+
+
+# Step guards of the settling run
+
+def element_nodes(path):
+    """Nodes of each element line of a deck, by element name, with subcircuit prefixes."""
+    nodes, subcircuit = {}, ""
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if not words or words[0].startswith(("*", "+", ".model", ".ends")):
+            continue
+        if words[0] == ".subckt":
+            subcircuit = words[1]
+            continue
+        count = 4 if words[0][0] in "nN" else 2
+        nodes[f"{subcircuit}.{words[0]}"] = words[1:1 + count]
+    return nodes
+
+
+def test_step_guards_load_nothing():
+    nodes = element_nodes(loop.BEHAVIOURAL)
+    guards = {(name.split(".")[0], node) for name, pins in nodes.items() for node in pins if node.startswith("guard")}
+    assert len(guards) == 6
+    for subcircuit, guard in guards:
+        users = sorted(name.split(".")[1][0] for name, pins in nodes.items()
+                       if name.startswith(f"{subcircuit}.") and guard in pins)
+        assert users == ["B", "C"]
+        assert all(pins == [guard, "vss"] for name, pins in nodes.items()
+                   if name.startswith(f"{subcircuit}.") and guard in pins)
