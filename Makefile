@@ -5,7 +5,7 @@ CORNER ?= tt
 LOCK_RUN := build/lock/tt
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all lock test pytest signoff slice ring strike dcc logic flow model ramp jitter margins crossings clean
+.PHONY: all lock test pytest signoff slice ring strike dcc logic flow model seeds ramp jitter margins crossings clean
 
 all: lock
 
@@ -57,6 +57,10 @@ ring strike dcc: $(VENV)/ready
 model: $(VENV)/ready
 	python3 -m benches.loop model --corner $(CORNER)
 
+# Worst-seed ring gain and the limiter under the cold-start train at one corner outside signoff
+seeds: $(VENV)/ready
+	python3 -m benches.loop seeds --corner $(CORNER)
+
 # Block noise and the loop's jitter estimate at one corner outside signoff
 jitter: $(VENV)/ready
 	python3 -m benches.loop jitter --corner $(CORNER)
@@ -77,14 +81,14 @@ build/margins/%/done: | $(VENV)/ready
 	rm -f $@ build/margins/$*.status
 	git rev-parse --short HEAD > build/margins/$*.commit
 	signoff sim $(CONFIG) $(word 1,$(subst -, ,$*)) -j 1 --corner $(word 2,$(subst -, ,$*)) \
-		--at wire_scale=$(patsubst w%,%,$(word 3,$(subst -, ,$*))) --out build/margins/$* \
+		--at wire_scale=$(patsubst w%,%,$(word 3,$(subst -, ,$*))) -D doubled_wire_seeds=run --out build/margins/$* \
 		> build/margins/$*.log 2>&1; echo $$? > build/margins/$*.status
 	python3 -m benches.margins check build/margins/$* && touch $@ || true
 
 # Crossings of the corners, outside CI
 CROSSING_RUNS := build/crossings
 CROSSINGS := ss_cold ff_hot_low ss_passives_low ff_passives_high
-CROSSING_BENCHES := ring acquisition strike model
+CROSSING_BENCHES := ring acquisition strike model seeds
 # Keep the strike bench to single wire loads, because its doubled-wire row would double its time
 AT_BENCH_strike := --at wire_scale=1.0
 AT_ss_cold := --corner ss --at temp=-40

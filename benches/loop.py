@@ -6,7 +6,8 @@ from pathlib import Path
 
 from benches import core, jitter_mode, lock_mode, model_mode, ramp_mode, spice, wave
 
-MODES = {"lock": lock_mode.bench, "model": model_mode.bench, "ramp": ramp_mode.bench, "jitter": jitter_mode.bench}
+MODES = {"lock": lock_mode.bench, "model": model_mode.bench, "seeds": model_mode.seeds_bench,
+         "ramp": ramp_mode.bench, "jitter": jitter_mode.bench}
 
 
 def main():
