@@ -1665,7 +1665,8 @@ own layer and the layers above it, without a circle.
      - the pump, PFD, divider, limiter, filter and ring measurements that set the model's parameters
    * - Modes
      - ``lock_mode``, ``model_mode``, ``jitter_mode``, ``ramp_mode``, ``replay``, ``seed_gain``, ``ring_noise``
-     - one bench each, built from the core and the block benches
+     - the lock, model, seeds, jitter and ramp benches and the runs they share, built from the core and the
+       block benches (the model and seeds benches both live in ``model_mode``)
    * - Entry
      - ``loop``
      - argument parsing and the choice of mode
