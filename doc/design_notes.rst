@@ -1037,7 +1037,7 @@ Seed and replay runs in a bench of their own
    with 996 CPU seconds over tt, ss and ff in the CI run on f235fbd against 280 s before them. The fault
    filter_resistor_doubled reruns the model bench at every corner, so it took 936 s, and the faults' wall time
    followed its ss and ff runs one after the other (661 of 664 s). Both sets of runs now form the seeds bench
-   (``python3 benches/loop.py seeds``), which measures the blocks, searches the bands and runs the nominal model
+   (``python3 -m benches.loop seeds``), which measures the blocks, searches the bands and runs the nominal model
    as the model bench does, and then runs the seeds and the replay. The model bench keeps the nominal loop and the
    strikes. At tt on the benches of commit 3bb13a1 (``signoff sim``, both benches side by side), the model bench
    took 87.4 CPU seconds and the seeds bench 328.4 s, against 335.6 s for the model bench in the CI run, and every
