@@ -5,8 +5,8 @@ The plan was reviewed before design work by reading and hand calculation, withou
 below names the case that fails, its severity, the fix taken into the design and the test or run that covers it.
 The last column says whether that test or run has been run on the current design. A second reading of the plan
 added the cases S1 and S2, and a reading of the first closed loop (netlists, waveforms and the pending list)
-added L1 to L6. A reading of the loop with its logic and model at the corners found M1 to M6. M1 to M4 are
-mended and listed below, and M5 and M6 stand in the pending list until they are.
+added L1 to L6. A reading of the loop with its logic and model at the corners found M1 to M6, which are
+mended and listed below.
 
 .. list-table::
    :header-rows: 1
@@ -237,13 +237,45 @@ mended and listed below, and M5 and M6 stand in the pending list until they are.
      - After 40 cycles of 3.5 ns UP pulses and then DN pulses, the DN comparator came within 5.2 mV of its trip
        point at ff on one seed, and no bench replayed the pulse train that the loop makes in a cold start.
      - medium
-     - The model bench takes the model's cold start from the preset at every ratio and temperature end, picks
+     - The seeds bench (the model bench until the CI run on b2680e0) takes the model's cold start from the
+       preset at every ratio and temperature end, picks
        the train that brings each comparator nearest its trip point, and replays a window around that approach
        on the transistor pump, limiter and filter over ten mismatch seeds (design notes, Acquisition replay).
        Cold starts keep one sign until lock, so the margin was not thin, and the divert stays armed in
        acquisition.
-     - Model bench rows acquisition_replay_margin (at least 15 mV at 3 sigma), acquisition_replay_diverts,
+     - Seeds bench rows acquisition_replay_margin (at least 15 mV at 3 sigma), acquisition_replay_diverts,
        acquisition_replay_seeds and acquisition_replay_steps at every corner; pytest of the train extraction,
        the choice of the worst train and the margin.
      - run: model bench at tt and ss (3dcc38a) and ff (4f79fac), 32.3, 23.0 and 26.8 mV, 0 diverts; with the
-       32-fin comparator loads (outside signoff) 30.6, 31.2 and 28.7 mV
+       32-fin comparator loads (outside signoff) 30.6, 31.2 and 28.7 mV, and the same in the seeds bench of the
+       CI run on b2680e0
+   * - M5
+     - CI took 45 minutes (2,689 s) on 8 cores on f2aec8a, and its benches and faults used 222 CPU minutes,
+       about 115 minutes on a machine of two cores against the 120 minutes that a CI run may take.
+     - medium
+     - The strike bench runs only its nominal strikes at doubled wire loads, where only strike_ratio_wire2x
+       reads it, and ``make margins`` still runs its seeds there. The worst-seed ring runs and the acquisition
+       replay form the seeds bench, so filter_resistor_doubled reruns only the model bench's nominal loop. The
+       lock bench's settling run steps at up to 100 ps between edges, with guard nodes that hold the step short
+       near each edge (design notes, Strike bench at doubled wire loads, Seed and replay runs in a bench of
+       their own, and Guard nodes in the settling run). No row, corner, seed, strike phase or transistor cycle
+       was dropped and no bound raised, and lock_steps fell from 152,000 to 117,000.
+     - The CI wall time and the summed cpu_s of the benches and faults, every figure against the CI run on
+       f235fbd, the faults' figures, and the step rows with the new seeds_steps.
+     - run: CI on b2680e0, 1,565 s and 142 CPU minutes (2,052 s and 161 on f235fbd); every figure equal to
+       f235fbd's but the lock bench's, which moved within its tolerances (step_ps by 1.1 ps at most against
+       2 ps, residual_ps by 0.13 ps against 0.5, model_error_pct by 0.08 points against 0.5, power_mw not at
+       all), and every fault caught with the same figures
+   * - M6
+     - loop.py, blocks.py and the model, ramp and jitter modes imported one another in a circle, the model was
+       reached through sys.path inserts, and the benches held four duplications.
+     - low
+     - One deck-building core (``benches/core.py``) that imports no mode. The lock, model, seeds, jitter and
+       ramp modes import it, and ``benches/loop.py`` is an entry that nothing imports. The benches and the model
+       are packages, run as ``python3 -m benches.NAME`` from the root. Bias settling, the block measurement, the
+       density check, the tests' fake rings, the logic and flow benches' run set-up and the SPICE number
+       parsers each have one implementation (design notes, Bench structure).
+     - ``duplicates`` over the tree (none of the four pairs), pytest, and every bench at tt with its figures
+       and decks compared against the commit before.
+     - run: pytest (877 passed); every bench but flow at tt on the merged change and on 6d12a3d, every figure
+       and every deck equal (lock and strike at single wire loads); CI on b2680e0

@@ -17,7 +17,7 @@ clock spine. Every analog block is hand-written SPICE on the PDK's BSIM-CMG mode
 
 ## Results
 
-Every figure below comes from one `signoff run` of the whole configuration, the CI run on commit f235fbd, and
+Every figure below comes from one `signoff run` of the whole configuration, the CI run on commit b2680e0, and
 names the bench that made it. The margins row names its own runs. "Schematic" means ngspice on the hand-written cells with junction areas and
 wire loads. "Model" means the edge-by-edge model with its parameters measured on the schematic at that
 corner by the same bench. The lock figures come from the two-run form of the lock bench described below.
@@ -45,11 +45,11 @@ Rows that are not met yet are listed in `signoff/pending` with their reasons.
 | Time for vctrl to return within 1 % after a strike | at most 400 ns | 0 ns (vctrl moves 3.0 mV at most, inside the 1 % band) | tt, ss, ff | model bench | model |
 | Cycle slips through a 1 ms ramp, −40 to 125 °C and back, band frozen, N = 12 and 18 | 0 | 0 and 0 | tt, ss, ff | ramp bench | model and logic |
 | Failed cocotb tests of the logic around the corner's model | 0 of at least 4 | 0 of 7 | tt, ss, ff | ramp bench | model and logic |
-| Greatest phase error over the last 20 transistor cycles | at most 20 ps | 10.06 ps at tt, 6.63 to 10.06 ps over tt, ss and ff, 10.67 ps at tt with doubled wire loads | tt, ss, ff | lock bench, transistor run | schematic |
-| Phase error at the start of the settling run | at least 500 ps | 590 to 595 ps | tt, ss, ff | lock bench, settling run | schematic front end, behavioural oscillator and divider |
+| Greatest phase error over the last 20 transistor cycles | at most 20 ps | 10.03 ps at tt, 6.61 to 10.03 ps over tt, ss and ff, 10.66 ps at tt with doubled wire loads | tt, ss, ff | lock bench, transistor run | schematic |
+| Phase error at the start of the settling run | at least 500 ps | 589 to 594 ps | tt, ss, ff | lock bench, settling run | schematic front end, behavioural oscillator and divider |
 | Reference cycles on transistors | at least 30 | 30 | tt, ss, ff | lock bench, transistor run | schematic |
 | Wrong ring counts and wrong correction signs in the first ten cycles | 0 | 0 and 0, all ten cycles checked | tt, ss, ff | lock bench, transistor run | schematic |
-| Phase-step response, model against the settling run | within 20 % of the step | 1.79 to 2.78 % | tt, ss, ff | lock bench | model against schematic front end |
+| Phase-step response, model against the settling run | within 20 % of the step | 1.71 to 2.75 % | tt, ss, ff | lock bench | model against schematic front end |
 | Power in lock, corrector and spine buffer included | at most 12 mW | 1.03 mW | tt | lock bench, transistor run | schematic |
 | Failed tests of the logic's self-checking bench | 0 of at least 5 | 0 of 17 | one run | logic bench | logic and model |
 | Outputs unknown after reset in Icarus | 0 | 0 | one run | logic bench | logic |
@@ -79,7 +79,7 @@ Block figures from the same run:
 | Comparator trip levels across Rs | +108 / −117 mV | +105 / −119 mV | +114 / −123 mV | strike | schematic |
 | Longest trip delay | 20.5 ps | 28.8 ps | 15.3 ps | strike | schematic |
 | PFD reset pulse | 56.9 ps | 69.8 ps | 48.1 ps | lock, block bench | schematic |
-| Model's CPU seconds against the settling run's, same 188-cycle step | 0.005 s against 248 s | 0.006 s against 214 s | 0.003 s against 267 s | lock | model, schematic |
+| Model's CPU seconds against the settling run's, same 188-cycle step | 0.003 s against 177 s | 0.003 s against 160 s | 0.003 s against 198 s | lock | model, schematic |
 | Closest approach of vctrl to a window end in the ramps | 102 mV | 113 mV | 127 mV | ramp | model |
 
 ## Getting started
@@ -98,24 +98,48 @@ failed is on the pending list.
 | `make flow` | the logic through the stock OpenROAD flow in `build/flow/`, timed at slow and fast, and `doc/logic_layout.png` |
 | `make ring`, `make strike`, `make dcc` | one bench at one corner under signoff (`CORNER=tt` by default) |
 | `make jitter` | the jitter estimate at one corner outside signoff |
-| `make margins` | every transistor bench and the model bench at tt, ss and ff with wire loads single and doubled, and `doc/margins.rst` from them |
+| `make margins` | every transistor bench and the model and seeds benches at tt, ss and ff with wire loads single and doubled, and `doc/margins.rst` from them |
 | `make crossings` | each block's shortest bench at four crossings of the corners, outside CI |
 | `make slice` | times a 40 ns slice of the whole transistor deck (`CORNER=ss` for another corner) |
 
 The benches and the model are the Python packages `benches` and `model`, so you run a script in `benches/`
 as a module from the project's root, for example `python3 -m benches.ring_noise --corner tt`.
 
-`.ci/run` in a fresh clone with ../shared beside it and an empty HOME took 34 minutes (2,052 s, the Python
-packages' installation and pytest included) on 8 cores on commit f235fbd, and ended in `SIGNOFF PASS`: every
-row of signoff's own is met, and the items on `signoff/pending` are parts of the specification not built yet,
-a row missed outside CI at the crossings of the corners, or open review findings. The spec check took 1,351 s
-and the four faults 664 s. The benches used 8,126 CPU seconds and the faults 1,513 more, 161 CPU minutes in
-all, with lock 2,469 s, strike 1,460 s, model 996 s, corrector 802 s, ramp 662 s, jitter 602 s, ring 406 s,
-acquisition 342 s, flow 307 s and logic 80 s. Of the faults, filter_resistor_doubled took 936 s, because it
-reruns the model bench with its seed runs and acquisition replay at every corner. The CPU time moves by about a
-sixth with the load on the machine: the CI runs on 2d616b2 and 068a7e2 gave equal figures in 195 and 167 CPU
-minutes. signoff starts the runs in the order of the limit rows, eight at a time, so the four lock runs start
-after the ring, model, strike, ramp, jitter and corrector runs, and their end sets the spec check's length.
+`.ci/run` in a fresh clone with ../shared beside it and an empty HOME took 26 minutes (1,565 s, the Python
+packages' installation and pytest included) on 8 cores on commit b2680e0, with no other work on the machine,
+and ended in `SIGNOFF PASS`. Every row of signoff's own is met, and the items on `signoff/pending` are parts of
+the specification not built yet or a row missed outside CI at the crossings of the corners. The spec check took
+1,279 s and the four faults 240 s. The benches used 7,620 CPU seconds and the faults 878 more, 142 CPU minutes
+in all, against 161 on f235fbd.
+
+| Bench or fault | CPU on f235fbd | CPU on b2680e0 |
+| --- | --- | --- |
+| lock | 2,469 s | 2,201 s |
+| strike | 1,460 s | 1,071 s |
+| model | 996 s | 258 s |
+| seeds | | 958 s |
+| corrector | 802 s | 822 s |
+| ramp | 662 s | 655 s |
+| jitter | 602 s | 588 s |
+| ring | 406 s | 420 s |
+| acquisition | 342 s | 292 s |
+| flow | 307 s | 282 s |
+| logic | 80 s | 74 s |
+| filter_resistor_doubled | 936 s | 272 s |
+| limiter_replica_at_ip | 278 s | 294 s |
+| flow_fast_corner_dropped | 231 s | 237 s |
+| logic_farther_band | 68 s | 76 s |
+
+Three changes brought the sum down. The strike bench runs only its nominal strikes at doubled wire loads,
+where only strike_ratio_wire2x reads it. The worst-seed ring runs and the acquisition replay moved from the model
+bench to the seeds bench, so the fault filter_resistor_doubled reruns only the nominal loop. The lock bench's
+settling run steps at up to 100 ps between edges (design notes, Strike bench at doubled wire loads, Seed and
+replay runs in a bench of their own, and Guard nodes in the settling run). On two cores the 142 CPU minutes take
+about 71 minutes, against the 120 minutes that a CI run may take. The CPU time moves by about a sixth with the
+load on the machine, and the CI runs on 2d616b2 and 068a7e2 gave equal figures in 195 and 167 CPU minutes.
+signoff starts the runs in the order of the limit rows, eight at a time. The four lock runs start after the
+ring, model, strike, ramp, jitter and corrector runs, and the seeds bench, whose rows come last in the project's
+configuration, ended the spec check with its run at ff.
 
 ## Lock bench
 
@@ -164,12 +188,13 @@ track to `model.txt` in the run folder, which the plot draws over the settling r
 
 | Corner | model_error_pct | model_cpu_s | settle_cpu_s |
 | --- | --- | --- | --- |
-| tt | 2.61 % | 0.004 | 332 |
-| ss | 1.80 % | 0.004 | 283 |
-| ff | 2.79 % | 0.006 | 323 |
+| tt | 2.54 % | 0.003 | 177 |
+| ss | 1.71 % | 0.003 | 160 |
+| ff | 2.75 % | 0.003 | 198 |
 
 The figures come from the model and the settling run (schematic front end, behavioural oscillator and
-divider) of the CI run on 2d616b2, whose error figures equal those of the run on d49dbc6. The model recovers from the step slightly sooner than the settling
+divider) of the CI run on b2680e0. Before the settling run's guard nodes, the CI run on f235fbd gave 2.60, 1.79
+and 2.78 %. The model recovers from the step slightly sooner than the settling
 run, and its tail after the overshoot lies a few picoseconds above the run's.
 
 ### Run lengths
@@ -197,30 +222,35 @@ shortened as follows.
 | Settling run | 1 µs | 188 reference cycles (752 ns) | leaves about 10 ps of tail at tt and ss, so the residual stays near 11 ps to 12 ps against 20 |
 | Transistor run | 32 cycles, 33 paired edges | 30 paired edges | ten checked and twenty judged are all the rows need |
 | Kick of the transistor run | 10 ps | 5 ps | the tail alone now carries 5 ps to 10 ps into the checked cycles |
-| Settling run step | 10 ps, gear, chgtol 0.1 fC | 12.5 ps, gear, chgtol 0.1 fC | 15 % fewer steps; at 15 ps the feedback delay spread past the 2 ps the bench accepts, and 20 ps and more stopped on a time step too small (design notes) |
+| Settling run step | 10 ps, gear, chgtol 0.1 fC | up to 100 ps between edges and a few picoseconds near each reference and feedback edge, gear, chgtol 0.1 fC | 50 % fewer steps than at 10 ps; a plain cap of 15 ps spread the feedback delay past the 2 ps the bench accepts, and 20 ps and more stopped on a time step too small, so guard nodes that load nothing hold the step short near the edges (design notes) |
 | Transistor run step | 4 ps | unchanged | 55 steps a ring cycle, and the tuning fit runs at the same step |
 
 Before the change the bench took 182,638 steps and 1,442 CPU seconds at tt (`signoff sim`, 1 µs settling
 run of 121,261 steps and 619 s, transistor run of 33,051 steps and 664 s). In the CI run on d49dbc6 it took
 138,709 steps and 1,289 CPU seconds at tt (settling run 493 s, transistor run 573 s), 131,758 steps at ss and
-140,397 at ff. The bound of lock_steps lies 8 % above the most steps of a run.
+140,397 at ff. With the guard nodes it took 106,876 steps and 563 CPU seconds at tt in the CI run on b2680e0
+(settling run of 45,604 steps and 177 s, transistor run 283 s), 100,433 steps at ss and 108,011 at ff. The
+bound of lock_steps lies 8 % above the most steps of a run.
 
 Each bench prints its accepted time steps and CPU seconds, and rows of the project's configuration bound the
 steps. The bounds restate the CPU budget of the plan from measured runs. The figures below come from the CI
-run on 2d616b2, with eight runs side by side.
+run on b2680e0, with eight runs side by side.
 
 | Bench | Runs a corner | Steps bound | Steps measured | CPU measured |
 | --- | --- | --- | --- | --- |
-| ring | one at each temperature end | 25,000 | 21,688 to 21,894 | 100 to 133 s |
-| strike | one for each wire load | 112,000 | 98,504 to 103,255 | 341 to 367 s |
-| acquisition | one | 43,000 | 37,190 to 39,761 | 128 to 140 s |
-| model | one | 46,000 | 31,504 to 42,307 | 113 to 157 s |
-| ramp | one | 63,000 | 41,720 to 46,220 | 285 to 316 s |
-| jitter | one | 98,000 | 85,301 to 87,242 | 253 to 299 s |
-| dcc | one, 44 runs and up to 8 continuations | 330,000 | 266,044 to 315,095 | 376 to 431 s |
-| lock | one, and a second with doubled wire loads at tt | 152,000 | 131,758 to 140,397 | 776 to 904 s |
-| logic | one, at no corner | none | none | 108 s |
-| flow | one, at no corner | none | none | 445 s |
+| ring | one at each temperature end | 25,000 | 22,005 to 22,701 | 61 to 78 s |
+| strike | one, and a second with doubled wire loads on the nominal strikes alone | 112,000 | 98,499 to 102,842, and 48,144 to 50,109 with doubled wire loads | 233 to 256 s, and 108 to 123 s |
+| acquisition | one | 43,000 | 37,187 to 39,760 | 89 to 107 s |
+| model | one | 46,000 | 31,502 to 42,302 | 79 to 99 s |
+| seeds, block runs and band tables | one | 46,000 | 31,502 to 42,302 | 295 to 331 s for the whole bench |
+| seeds, ring runs at the mismatch seeds | | 32,000 | 25,104 to 29,020 | |
+| seeds, acquisition replay | | 97,000 | 75,741 to 89,718 | |
+| ramp | one | 63,000 | 41,752 to 46,246 | 185 to 263 s |
+| jitter | one | 98,000 | 85,301 to 87,242 | 177 to 220 s |
+| dcc | one, 44 runs and up to 8 continuations | 330,000 | 266,044 to 291,106 | 257 to 288 s |
+| lock | one, and a second with doubled wire loads at tt | 117,000 | 100,433 to 108,011 | 521 to 570 s |
+| logic | one, at no corner | none | none | 74 s |
+| flow | one, at no corner | none | none | 282 s |
 
 ## Model and ramp benches
 
@@ -262,7 +292,7 @@ prediction of the search assumes.
 
 Two faults are planted in the circuits. `filter_resistor_doubled` writes the filter's series resistor as 19 kΩ,
 and the model bench's bandwidth_high catches it (9.50, 8.54 and 10.47 MHz at tt, ss and ff in the CI run on
-f235fbd). `limiter_replica_at_ip` draws the limiter's trip-level replica source with the UP source's 256 fins,
+b2680e0). The model bench holds the nominal loop alone, so the fault's three runs took 272 CPU seconds. `limiter_replica_at_ip` draws the limiter's trip-level replica source with the UP source's 256 fins,
 so it carries Ip instead of 2·Ip and both trip levels fall to about Ip·Rs. The acquisition bench catches it
 through acquisition_diverts, with 10, 9 and 10 diverts at tt, ss and ff in the same run, out of 10 mismatch
 seeds, against none allowed.
@@ -328,9 +358,11 @@ point that a written 15 mV offset moves one device's drain current by exp(dV gm/
 ## Margins and crossings
 
 No analog block is drawn on ASAP7, so the layout step is stood for by doubling every wire load (wire_scale 2).
-`make -j 8 margins` runs every transistor bench and the model bench at tt, ss and ff with both loads (36
-`signoff sim` runs, about 40 minutes on 8 cores) and writes `doc/margins.rst`. Every run of the present report
-was made on commit f2e80d9, and every row is met with doubled wires. Apart from the step counts, the largest
+`make -j 8 margins` runs every transistor bench and the model and seeds benches at tt, ss and ff with both
+loads (42 `signoff sim` runs) and writes `doc/margins.rst`. The strike bench runs its mismatch seeds with both
+loads there, through `-D doubled_wire_seeds=run`. Every run of the present report was made on commit f2e80d9,
+when the model bench still held the seed runs and the acquisition replay (36 runs, about 40 minutes on 8 cores),
+and every row is met with doubled wires. Apart from the step counts, the largest
 share lost is in the worst-seed bandwidth at ff (1.60 MHz of margin to 1.07 MHz) and in bandwidth_high at ff
 (1.01 MHz to 0.69 MHz), because band search picks band 9 in place of 8 for N = 16 at −40 °C. Among the
 limiter's own figures the trip delay loses most, 28.8 ps to 30.9 ps at ss against the plan's 40 ps, while the
@@ -523,7 +555,7 @@ use another). Under signoff it is the flow bench (`signoff sim signoff/rowvane.t
 rst_n is timed as a synchronous input, so you must release it on ref_clk. Its recovery check behind the 0.8 ns
 input budget is the worst setup path at both corners.
 
-The figures below come from the flow bench in the CI run on commit f235fbd. `make flow` on the same logic and
+The figures below come from the flow bench in the CI run on commit b2680e0. `make flow` on the same logic and
 flow drew the plot.
 
 | Figure | slow | fast |
@@ -533,7 +565,7 @@ flow drew the plot.
 | Worst hold slack, removal included | 0.063 ns | 0.020 ns |
 | Cells, fill and tap cells aside | 1,196 | |
 | Core area, cell area and utilisation | 309.9 µm², 150 µm², 48 % | |
-| CPU time of the flow and both timing runs | 307 s | |
+| CPU time of the flow and both timing runs | 282 s | |
 
 ![Routed logic, metals M1 to M7](doc/logic_layout.png)
 
@@ -541,8 +573,8 @@ KLayout's DRC deck and LVS are not run on the logic. The flow's `make lvs` fails
 
 The fault `flow_fast_corner_dropped` (`tests/faults/flow_fast_corner_dropped.patch`) gives the flow the slow
 corner alone, as the platform's one-corner default would. Repair then never sees the fast library's short hold
-paths, and flow_hold_fast catches it. In the CI run on f235fbd the worst hold slack at fast fell from 0.020 ns
-to −0.004 ns, and the faulted flow took 231 CPU seconds. The catch rests on a few picoseconds, so a change to
+paths, and flow_hold_fast catches it. In the CI run on b2680e0 the worst hold slack at fast fell from 0.020 ns
+to −0.004 ns, and the faulted flow took 237 CPU seconds. The catch rests on a few picoseconds, so a change to
 the logic can move it.
 
 ## Layout
