@@ -65,7 +65,7 @@ seeds: $(VENV)/ready
 jitter: $(VENV)/ready
 	python3 -m benches.loop jitter --corner $(CORNER)
 
-# Every transistor bench and the model bench at each corner, wire loads as drawn and doubled
+# Every transistor bench and the model and seeds benches at each corner, wire loads as drawn and doubled
 # Ask margins.py for the benches only when margins is a goal, so that other targets start no Python.
 ifneq ($(filter margins,$(MAKECMDGOALS)),)
 MARGIN_BENCHES := $(shell python3 -m benches.margins benches $(CONFIG))
