@@ -799,16 +799,15 @@ def main(argv):
                            "printed as nominal_diverts_max.")
         if acquisition:
             figures = bench.acquisition()
-        elif seeds:
-            figures = bench.nominal()
-            thresholds = bench.thresholds(bench.nodesets[True])
-            figures.update({"threshold_pos_mv": thresholds[1] * 1e3, "threshold_neg_mv": thresholds[-1] * 1e3})
-            figures.update(bench.seeds())
-            figures["diverts_max"] = max(figures["diverts_max"], figures.pop("seed_diverts_max"))
-            figures["retries"] = bench.retries
         else:
             figures = bench.nominal()
-            figures["nominal_diverts_max"] = figures.pop("diverts_max")
+            if seeds:
+                thresholds = bench.thresholds(bench.nodesets[True])
+                figures.update({"threshold_pos_mv": thresholds[1] * 1e3, "threshold_neg_mv": thresholds[-1] * 1e3})
+                figures.update(bench.seeds())
+                figures["diverts_max"] = max(figures["diverts_max"], figures.pop("seed_diverts_max"))
+            else:
+                figures["nominal_diverts_max"] = figures.pop("diverts_max")
             figures["retries"] = bench.retries
         figures.update(offset)
     except (spice.SimulationError, BenchError, mismatch.MismatchError, wave.WaveformError) as failure:
