@@ -136,7 +136,9 @@ bench to the seeds bench, so the fault filter_resistor_doubled reruns only the n
 settling run steps at up to 100 ps between edges (design notes, Strike bench at doubled wire loads, Seed and
 replay runs in a bench of their own, and Guard nodes in the settling run). On two cores the 142 CPU minutes take
 about 71 minutes, against the 120 minutes that a CI run may take. The CPU time moves by about a sixth with the
-load on the machine, and the CI runs on 2d616b2 and 068a7e2 gave equal figures in 195 and 167 CPU minutes.
+load on the machine. The CI runs on 2d616b2 and 068a7e2 gave equal figures in 195 and 167 CPU minutes, and a
+second run on cdd072c, whose strike bench differs from b2680e0's only in the order of its code, printed every
+figure and step count of b2680e0's in 1,682 s and 150 CPU minutes.
 signoff starts the runs in the order of the limit rows, eight at a time. The four lock runs start after the
 ring, model, strike, ramp, jitter and corrector runs, and the seeds bench, whose rows come last in the project's
 configuration, ended the spec check with its run at ff.
