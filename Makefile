@@ -5,7 +5,7 @@ CORNER ?= tt
 LOCK_RUN := build/lock/tt
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all lock test pytest signoff slice ring strike dcc logic flow model seeds ramp jitter margins crossings clean
+.PHONY: all lock test pytest signoff slice ring strike dcc logic flow model seeds ramp jitter ramp-order margins crossings clean
 
 all: lock
 
@@ -64,6 +64,12 @@ seeds: $(VENV)/ready
 # Block noise and the loop's jitter estimate at one corner outside signoff
 jitter: $(VENV)/ready
 	python3 -m benches.loop jitter --corner $(CORNER)
+
+# One mismatch seed's trip points with the strike bench's ramps in both orders, outside signoff
+SEED ?= 8
+
+ramp-order: $(VENV)/ready
+	python3 -m benches.ramp_order --corner $(CORNER) --seed $(SEED)
 
 # Every transistor bench and the model and seeds benches at each corner, wire loads as drawn and doubled
 # Ask margins.py for the benches only when margins is a goal, so that other targets start no Python.

@@ -254,13 +254,16 @@ def seed_margins(trips, peaks):
     return margins
 
 
-def trip_point(t, inputs, tripped, level, ramp):
-    """Comparator input at the first trip on a ramp that starts at `ramp`."""
-    t = np.asarray(t, dtype=float)
-    keep = (t >= ramp) & (t <= ramp + strike.RAMP_LENGTH)
-    if strike.count_pulses(t[keep], tripped[keep], level, ramp) == 0:
-        raise BenchError("a comparator did not trip on its ramp")
-    return strike.threshold_at_trip(t[keep], inputs[keep], tripped[keep], level)
+def input_at(table, polarity, moment):
+    """A comparator's input, pump-side gate less lim-side gate with the comparator's sign, at a moment of a run."""
+    pump, lim = COMPARATORS[polarity]
+    try:
+        t, inputs = table["time"], polarity * (table[f"v({pump})"] - table[f"v({lim})"])
+    except KeyError as missing:
+        raise BenchError(f"the ramp run has no {missing}") from None
+    if not (t[0] <= moment <= t[-1]):
+        raise BenchError(f"the trip at {moment:.4g} s lies outside the ramp run")
+    return float(np.interp(moment, t, inputs))
 
 
 # Bench
@@ -329,20 +332,10 @@ def run(corner, parameters, chosen):
         spice.progress(f"replay of cycles {first} to {end - 1} in {len(delays)} deck cycles, pump on in cycle "
                        f"{enable}, memory {runs[-1]['preload'] * 1e6:+.3f} uA through Rs")
 
-    # Read the trip points on ramps after the first window
+    # Start each window from the model's memory
     current = 0.5 * (p.up_a + p.down_a)
-    ramps = [(runs[0]["train_end"] + strike.RAMP_START, 1),
-             (runs[0]["train_end"] + strike.PERIOD + strike.RAMP_START, -1)]
-    for index, found in enumerate(runs):
-        extra = [f"Ihistory vctrl pump_out PWL(0 {found['preload']:.4e} {strike.PRELOAD_END:.1e} 0)"]
-        found["stop"] = found["train_end"]
-        if index == 0:
-            for moment, polarity in ramps:
-                points = " ".join(f"{t:.6e} {polarity * strike.RAMP_TOP * current * i:.6e}"
-                                  for t, i in strike.ramp_points(moment, strike.RAMP_LENGTH, 1.0))
-                extra.append(f"Iramp_{SIGN_NAMES[polarity]} 0 pump_out PWL({points})")
-            found["stop"] = ramps[-1][0] + strike.RAMP_LENGTH
-        found["extra"] = "\n".join(extra)
+    for found in runs:
+        found["extra"] = f"Ihistory vctrl pump_out PWL(0 {found['preload']:.4e} {strike.PRELOAD_END:.1e} 0)"
 
     # Transistor runs over the seeds
     folder = corner.folder / "replay"
@@ -360,19 +353,21 @@ def run(corner, parameters, chosen):
         seeded, offsets = deck.seed_deck(seed, saved=saved)
         trips, peaks, seen = {}, {1: [], -1: []}, 0
         for index, found in enumerate(runs):
-            _, table = deck.transient(f"replay{seed}_{index}", seeded, nodeset, stop=found["stop"],
+            _, table = deck.transient(f"replay{seed}_{index}", seeded, nodeset, stop=found["train_end"],
                                       fb_delays=found["delays"], extra=found["extra"], pump_on=found["pump_on"])
             t, end = table["time"], found["train_end"]
             seen += strike.count_pulses(t, table["v(xlim.divert)"], deck.level, strike.FIRST_EDGE, end)
             sense = table["v(pump_out)"] - table["v(xlim.lim)"]
-            check_sense(sense[t < end], lags[found["first"]:found["end"]], current * p.limiter.rs_ohm)
+            check_sense(sense, lags[found["first"]:found["end"]], current * p.limiter.rs_ohm)
             for polarity, (pump, lim) in COMPARATORS.items():
                 inputs = polarity * (table[f"v({pump})"] - table[f"v({lim})"])
                 peaks[polarity].append(strike.pulse_peak(t, inputs, strike.FIRST_EDGE, end, 1))
-                if index == 0:
-                    moment = dict((sign, time) for time, sign in ramps)[polarity]
-                    tripped = corner.vdd - table[f"v({strike.TRIP_NODES[polarity]})"]
-                    trips[polarity] = trip_point(t, inputs, tripped, deck.level, moment)
+
+        # Read each trip point at the inputs on a ramp of its own
+        for polarity in strike.RAMP_ORDER:
+            table, moment = deck.ramp(f"replay{seed}_ramp_{strike.SIGN_NAMES[polarity]}", seeded, nodeset, polarity,
+                                      current)
+            trips[polarity] = input_at(table, polarity, moment)
         for polarity, margin in seed_margins(trips, peaks).items():
             margins[polarity].append(margin)
         diverts += seen

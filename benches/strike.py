@@ -36,9 +36,15 @@ SEED_DELAYS = (0.0, PHASE_ERROR, -PHASE_ERROR)
 RAMP_LENGTH = 3.2e-9
 RAMP_FALL = 50e-12
 RAMP_TOP = 4.0
-RAMP_START = 0.4e-9
+# Each ramp runs alone from the operating point and starts 0.1 ns after the pump is enabled, as the threshold
+# ramps do. A ramp behind another ramp or a strike reads a trip point moved by the divert release and by the
+# memory that they leave on the coupled inputs.
+RAMP_START = PUMP_ON + 0.1e-9
+RAMP_ORDER = (1, -1)
+DIVERT_GUARD = 1e-9
 TRIP_LEVEL = 0.1
 TRIP_NODES = {1: "xlim.pos_trip_b", -1: "xlim.neg_trip_b"}
+SIGN_NAMES = {1: "pos", -1: "neg"}
 SIGMAS = 3.0
 HISTORY_WIDTH = 3.0e-9
 ACQUISITION_WIDTHS = (3.0e-9, 3.4e-9)
@@ -239,6 +245,33 @@ def threshold_at_trip(t, sense, divert, level):
     if rises.size == 0:
         raise BenchError("the ramp caused no divert")
     return float(np.interp(rises[0], t, sense))
+
+
+def check_divert_clear(table, moments, level, guard=DIVERT_GUARD):
+    """Refuse trip readings taken while divert was high or within guard after it fell.
+
+    A divert moves lim between vctrl and vhold, and its release kicks the comparator inputs, so a reading
+    close behind one is not the comparator's own trip point.
+    """
+    try:
+        t = np.asarray(table["time"], float)
+        divert = np.asarray(table["v(xlim.divert)"], float)
+    except KeyError as missing:
+        raise BenchError(f"the run has no {missing} to check the trip readings against") from None
+    if t.ndim != 1 or t.size < 2 or divert.shape != t.shape or not np.all(np.isfinite(t)) \
+            or not np.all(np.isfinite(divert)) or np.any(np.diff(t) <= 0):
+        raise BenchError("the run's time and divert are empty, garbled or of unequal length")
+    if not moments:
+        raise BenchError("no trip reading to check")
+    for moment in moments:
+        if not (math.isfinite(moment) and t[0] <= moment - guard and moment <= t[-1]):
+            raise BenchError(f"the trip reading at {moment:.4g} s has no {guard * 1e9:g} ns of run before it")
+        inside = (t > moment - guard) & (t < moment)
+        highest = max(float(np.max(divert[inside], initial=-np.inf)),
+                      float(np.interp(moment - guard, t, divert)), float(np.interp(moment, t, divert)))
+        if highest > level:
+            raise BenchError(f"divert was high within {guard * 1e9:g} ns before the trip reading at "
+                             f"{moment * 1e9:.3f} ns")
 
 
 def ramp_points(start, length, top, fall=RAMP_FALL):
@@ -677,30 +710,55 @@ class Bench:
         path.write_text(text)
         return Deck(self.deck.header, path, self.cells, self.vdd, saved=saved), offsets
 
+    def ramp(self, name, deck, nodeset, polarity, current, extra=""):
+        """A slow current ramp of one polarity into pump_out in a transient of its own, and the moment its
+        comparator output first crosses half of vdd. The first crossing is taken, because the divert edge can
+        kick the output back across."""
+        points = " ".join(f"{t:.6e} {polarity * RAMP_TOP * current * i:.6e}"
+                          for t, i in ramp_points(RAMP_START, RAMP_LENGTH, 1.0))
+        lines = [extra, f"Iramp_{SIGN_NAMES[polarity]} 0 pump_out PWL({points})"]
+        _, table = self.transient(name, deck, nodeset, stop=RAMP_START + RAMP_LENGTH, extra="\n".join(lines))
+        t = table["time"]
+        keep = t >= RAMP_START
+        tripped = self.vdd - table[f"v({TRIP_NODES[polarity]})"][keep]
+        if count_pulses(t[keep], tripped, self.level, RAMP_START) == 0:
+            raise BenchError(f"{name}: the {'positive' if polarity > 0 else 'negative'} comparator did not trip on "
+                             "its ramp")
+        moment = float(wave.crossings(t[keep], tripped, self.level, rising=True)[0])
+        check_divert_clear(table, [moment], self.level)
+        return table, moment
+
+    def seed_trips(self, seed, deck, order=RAMP_ORDER):
+        """Trip point of each comparator of one seed across Rs, each from a ramp of its own.
+
+        Each ramp starts from the seed run's preload, the steady state of a 1 ns error of the other sign.
+        """
+        trips = {}
+        for polarity in order:
+            table, moment = self.ramp(f"seed{seed}_ramp_{SIGN_NAMES[polarity]}", deck, self.nodesets[True], polarity,
+                                      self.ip, extra=self.preload())
+            sense = table["v(pump_out)"] - table["v(xlim.lim)"]
+            trips[polarity] = float(np.interp(moment, table["time"], sense))
+        return trips
+
     def seeds(self):
         """False and missed trips and the trip margin over the mismatch seeds.
 
-        Each seed runs an aligned cycle, a 1 ns UP and a 1 ns DN pulse and a strike of each polarity, then a slow
-        current ramp of each polarity into pump_out. The ramps read the seed's trip points off the comparator
-        outputs, because the hold timer keeps divert high for up to 4 ns at some seeds.
+        Each seed runs an aligned cycle, a 1 ns UP and a 1 ns DN pulse and a strike of each polarity, and then
+        a slow current ramp of each polarity in a run of its own. The ramps read the seed's trip points off the
+        comparator outputs, because the hold timer keeps divert high for up to 4 ns at some seeds.
         """
         delays = list(SEED_DELAYS)
         pulse_end = FIRST_EDGE + len(delays) * PERIOD
         strikes = [(pulse_end + 0.3 * PERIOD, 1e-3, 1), (pulse_end + 2.3 * PERIOD, 1e-3, -1)]
-        ramps = [(pulse_end + 3 * PERIOD + RAMP_START, 1), (pulse_end + 4 * PERIOD + RAMP_START, -1)]
-        stop = ramps[-1][0] + RAMP_LENGTH
-        ramp_lines = []
-        for time, polarity in ramps:
-            points = " ".join(f"{t:.6e} {polarity * RAMP_TOP * self.ip * i:.6e}"
-                              for t, i in ramp_points(time, RAMP_LENGTH, 1.0))
-            ramp_lines.append(f"Iramp_{'pos' if polarity > 0 else 'neg'} 0 pump_out PWL({points})")
+        stop = strikes[-1][0] + SETTLE - 0.5e-9
         false_trips = missed_trips = 0
         diverts = []
         margins = {1: [], -1: []}
         for seed in SEEDS:
             deck, offsets = self.seed_deck(seed, saved=[self.zero] + list(TRIP_NODES.values()))
             _, table = self.transient(f"seed{seed}", deck, self.nodesets[True], stop=stop, strikes=strikes,
-                                      fb_delays=delays, extra="\n".join([self.preload()] + ramp_lines))
+                                      fb_delays=delays, extra=self.preload())
             t, divert = table["time"], table["v(xlim.divert)"]
             sense = table["v(pump_out)"] - table["v(xlim.lim)"]
             found = count_pulses(t, divert, self.level, FIRST_EDGE, pulse_end)
@@ -709,19 +767,14 @@ class Bench:
                 diverts.append(count_pulses(t, divert, self.level, time - 0.05e-9, time + SETTLE - 0.5e-9))
                 missed_trips += diverts[-1] == 0
 
-            # Read each trip point off its ramp and the pulse of the same sign
-            for (time, polarity), cycle in zip(ramps, (1, 2)):
-                keep = (t >= time) & (t <= time + RAMP_LENGTH)
-                tripped = self.vdd - table[f"v({TRIP_NODES[polarity]})"][keep]
-                # Take the first trip, because the divert edge can kick the comparator output back across
-                if count_pulses(t[keep], tripped, self.level, time) == 0:
-                    raise BenchError(f"seed {seed}: the {'positive' if polarity > 0 else 'negative'} comparator "
-                                     "did not trip on its ramp")
-                trip = polarity * threshold_at_trip(t[keep], sense[keep], tripped, self.level)
+            # Take each trip point less the pulse of the same sign
+            trips = self.seed_trips(seed, deck)
+            for polarity, cycle in ((1, 1), (-1, 2)):
                 edge = FIRST_EDGE + cycle * PERIOD
                 peak = pulse_peak(t, sense, edge - PERIOD / 2, edge + PERIOD / 2, polarity)
-                margins[polarity].append(trip - peak)
-            spice.progress(f"seed {seed}: {len(offsets)} devices offset, {found} false trips, margins "
+                margins[polarity].append(polarity * trips[polarity] - peak)
+            spice.progress(f"seed {seed}: {len(offsets)} devices offset, {found} false trips, trip points "
+                           f"{trips[1] * 1e3:+.1f} mV and {trips[-1] * 1e3:+.1f} mV, margins "
                            f"{margins[1][-1] * 1e3:.1f} mV and {margins[-1][-1] * 1e3:.1f} mV; totals "
                            f"{false_trips} false, {missed_trips} missed")
         return {"false_trips": false_trips, "missed_trips": missed_trips, "seeds": len(SEEDS),

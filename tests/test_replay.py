@@ -226,23 +226,22 @@ def test_window_refuses_what_the_deck_cannot_carry():
 
 # Transistor runs
 
-def ramp_run(offset=0.0):
-    t = np.linspace(0, 30e-9, 30001)
-    inputs = np.full(t.size, -0.1)
-    inputs[(t > 5e-9) & (t < 6e-9)] = -0.04 + offset
-    ramp = 20e-9
-    rising = (t >= ramp) & (t <= ramp + strike.RAMP_LENGTH)
-    inputs[rising] = -0.1 + 0.04e9 * (t[rising] - ramp)
-    tripped = np.where(inputs > -0.01, 0.7, 0.0) * rising
-    return t, inputs, tripped, ramp
+def ramp_table():
+    t = np.linspace(0, 4e-9, 4001)
+    return {"time": t, "v(xlim.pos_pump)": 0.30 + 0.01e9 * t, "v(xlim.pos_lim)": np.full(t.size, 0.33),
+            "v(xlim.neg_pump)": 0.40 - 0.02e9 * t, "v(xlim.neg_lim)": np.full(t.size, 0.36)}
 
 
-def test_trip_point_reads_the_input_at_the_first_trip():
-    t, inputs, tripped, ramp = ramp_run()
-    assert replay.trip_point(t, inputs, tripped, 0.35, ramp) == pytest.approx(-0.01, abs=1e-4)
-    assert strike.pulse_peak(t, inputs, 0.0, 18e-9, 1) == pytest.approx(-0.04)
+def test_input_at_takes_each_comparator_with_its_sign():
+    table = ramp_table()
+    assert replay.input_at(table, 1, 2e-9) == pytest.approx(-0.01, abs=1e-6)
+    assert replay.input_at(table, -1, 2e-9) == pytest.approx(-0.0, abs=1e-6)
+    assert replay.input_at(table, -1, 3e-9) == pytest.approx(0.02, abs=1e-6)
     with pytest.raises(replay.BenchError):
-        replay.trip_point(t, inputs, np.zeros(t.size), 0.35, ramp)
+        replay.input_at(table, 1, 5e-9)
+    del table["v(xlim.neg_lim)"]
+    with pytest.raises(replay.BenchError):
+        replay.input_at(table, -1, 2e-9)
 
 
 def test_seed_margins_take_the_greatest_peak_of_every_window():

@@ -236,6 +236,110 @@ def test_threshold_at_trip_reads_the_ramp():
         strike.threshold_at_trip(t, sense, divert * 0, 0.35)
 
 
+def two_ramps(second_trip):
+    """The old seed run: a positive ramp trips at 26.6 ns and holds divert to 30.3 ns, and a negative ramp trips at
+    second_trip."""
+    t = np.arange(20e-9, 34e-9, 1e-12)
+    divert = np.where((t > 26.62e-9) & (t < 30.3e-9), 0.7, 0.0)
+    divert = np.where((t > second_trip + 0.02e-9) & (t < second_trip + 2.5e-9), 0.7, divert)
+    return {"time": t, "v(xlim.divert)": divert}
+
+
+def test_check_divert_clear_refuses_a_reading_behind_a_divert():
+    # Divert high at the second trip, and 0.3 ns after its release, as at seed 8 at ff
+    for second in (30.0e-9, 30.6e-9, 31.29e-9):
+        with pytest.raises(strike.BenchError, match="within 1 ns"):
+            strike.check_divert_clear(two_ramps(second), [26.6e-9, second], 0.35)
+
+    # The first reading alone, and a second one more than 1 ns after the release, are clean
+    strike.check_divert_clear(two_ramps(31.5e-9), [26.6e-9], 0.35)
+    strike.check_divert_clear(two_ramps(31.5e-9), [26.6e-9, 31.5e-9], 0.35)
+    strike.check_divert_clear(two_ramps(31.5e-9), [31.5e-9, 26.6e-9], 0.35)
+
+    # A half-risen divert stays below the level, a guard of 2 ns reaches the release
+    table = two_ramps(31.5e-9)
+    table["v(xlim.divert)"] = np.minimum(table["v(xlim.divert)"], 0.3)
+    strike.check_divert_clear(table, [30.5e-9], 0.35)
+    with pytest.raises(strike.BenchError):
+        strike.check_divert_clear(two_ramps(31.5e-9), [31.5e-9], 0.35, guard=2e-9)
+
+
+def test_check_divert_clear_refuses_missing_or_garbled_runs():
+    clean = two_ramps(31.5e-9)
+    for table in ({"time": clean["time"]}, {"v(xlim.divert)": clean["v(xlim.divert)"]},
+                  {"time": clean["time"], "v(xlim.divert)": clean["v(xlim.divert)"][:-1]},
+                  {"time": clean["time"][::-1], "v(xlim.divert)": clean["v(xlim.divert)"]},
+                  {"time": clean["time"][:1], "v(xlim.divert)": clean["v(xlim.divert)"][:1]}):
+        with pytest.raises(strike.BenchError):
+            strike.check_divert_clear(table, [31.5e-9], 0.35)
+    garbled = dict(clean, **{"v(xlim.divert)": clean["v(xlim.divert)"].copy()})
+    garbled["v(xlim.divert)"][9000] = np.nan
+    with pytest.raises(strike.BenchError):
+        strike.check_divert_clear(garbled, [31.5e-9], 0.35)
+
+    # Every reading needs its whole guard inside the run
+    for moments in ([], [20.5e-9], [34.5e-9], [math.nan]):
+        with pytest.raises(strike.BenchError):
+            strike.check_divert_clear(clean, moments, 0.35)
+
+
+def ramp_bench(trip_levels, held=None):
+    """A strike bench whose transients give a ramp that trips its comparator at the given sense voltage, each
+    with divert high from the trip on, or from held (start, end) when given."""
+    bench = strike.Bench.__new__(strike.Bench)
+    bench.vdd, bench.level, bench.ip, bench.nodesets = 0.7, 0.35, 10e-6, {True: {}}
+    bench.preload_gain = {"pos_pump": 0.01, "neg_pump": 0.01}
+    bench.runs = []
+
+    def transient(name, deck, nodeset, stop, extra):
+        polarity = 1 if "Iramp_pos" in extra else -1
+        assert f"Iramp_{strike.SIGN_NAMES[polarity]} 0 pump_out" in extra
+        bench.runs.append((name, extra))
+        t = np.arange(0, stop, 1e-12)
+        ramp = np.clip((t - strike.RAMP_START) / strike.RAMP_LENGTH, 0, 1) * strike.RAMP_TOP * 50e-3
+        trip = strike.RAMP_START + trip_levels[polarity] / (strike.RAMP_TOP * 50e-3) * strike.RAMP_LENGTH
+        tripped = t > trip
+        # The divert edge kicks the output back across after 30 ps
+        tripped &= ~((t > trip + 30e-12) & (t < trip + 60e-12))
+        divert = np.where(t > trip + 20e-12, 0.7, 0.0)
+        if held:
+            divert = np.where((t > held[0]) & (t < held[1]), 0.7, divert)
+        table = {"time": t, "v(pump_out)": polarity * ramp, "v(xlim.lim)": np.zeros_like(t),
+                 "v(xlim.divert)": divert}
+        for sign, node in strike.TRIP_NODES.items():
+            table[f"v({node})"] = np.where(tripped & (sign == polarity), 0.0, 0.7)
+        return None, table
+
+    bench.transient = transient
+    return bench
+
+
+def test_seed_trips_read_each_ramp_alone_in_either_order():
+    levels = {1: 0.108, -1: 0.121}
+    bench = ramp_bench(levels)
+    trips = bench.seed_trips(8, None)
+    assert trips == {1: pytest.approx(0.108, abs=2e-4), -1: pytest.approx(-0.121, abs=2e-4)}
+    assert [name for name, _ in bench.runs] == ["seed8_ramp_pos", "seed8_ramp_neg"]
+    assert all("Ipreload_pos_pump" in extra for _, extra in bench.runs)
+    assert bench.seed_trips(8, None, order=(-1, 1)) == trips
+    assert [name for name, _ in bench.runs[2:]] == ["seed8_ramp_neg", "seed8_ramp_pos"]
+
+    # Unequal levels the other way round
+    swapped = ramp_bench({1: 0.121, -1: 0.108}).seed_trips(3, None)
+    assert swapped == {1: pytest.approx(0.121, abs=2e-4), -1: pytest.approx(-0.108, abs=2e-4)}
+
+
+def test_ramp_fails_behind_a_held_divert_or_without_a_trip():
+    # A divert held from the run's start to 0.4 ns before the trip
+    trip = strike.RAMP_START + 0.108 / (strike.RAMP_TOP * 50e-3) * strike.RAMP_LENGTH
+    with pytest.raises(strike.BenchError, match="within 1 ns"):
+        ramp_bench({1: 0.108, -1: 0.121}, held=(0.0, trip - 0.4e-9)).ramp("r", None, {}, 1, 10e-6)
+    table, moment = ramp_bench({1: 0.108, -1: 0.121}, held=(0.0, trip - 1.2e-9)).ramp("r", None, {}, 1, 10e-6)
+    assert moment == pytest.approx(trip, abs=2e-12)
+    with pytest.raises(strike.BenchError, match="did not trip"):
+        ramp_bench({1: 0.108, -1: 0.5}).ramp("r", None, {}, -1, 10e-6)
+
+
 def test_defined_cells_reads_subckt_names():
     text = "* x\n.subckt ChargePump a b\n.ends\n .SUBCKT limiter c\n.ends\n"
     assert strike.defined_cells(text) == {"chargepump", "limiter"}
