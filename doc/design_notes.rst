@@ -226,7 +226,8 @@ Trip levels on a separate bias output
    The trip margin is taken for each seed and comparator as the trip point, read off a slow current ramp into
    pump_out at the comparator output, less the greatest sense voltage in a 1 ns pump pulse of the same sign.
    The inputs start each seed at the steady state of a 1 ns error of the other sign. The figure is the mean
-   less three standard deviations over the seeds, for the worse comparator.
+   less three standard deviations over the seeds, for the worse comparator. Each ramp now runs in a
+   transient of its own (Trip readings behind a divert).
 
 Comparator memory under acquisition trains
    The comparator inputs are AC coupled with a 50 ns time constant, so after a long run of UP pulses the
@@ -391,6 +392,88 @@ Limiter operating point at ff
    rounded step 368 times and passes vdd by a few nanovolts, and the sweep in 1 mV steps with 10 MOhm shunts
    gave the operating point.
 
+Trip readings behind a divert
+   The seeds of the strike bench read both trip points in the run that held the seed's pulses and strikes,
+   the negative ramp one period after the positive one. Where the hold passed about 2.6 ns, the negative
+   comparator reached its trip point about 0.3 ns after the positive ramp's divert ended, or while it was
+   still high, so the reading took the kick of lim and the inputs at the release. At seed 8 at ff a 36 ps
+   move of the release moved the negative trip point by 12 mV (Two-bit divert count). Each ramp also left
+   several mV of memory on the coupled inputs for the next one, and the strikes left theirs. The acquisition
+   replay read its trip points in the same way after its first window.
+
+   Both benches now read each trip point on a ramp in a transient of its own. The ramp starts 0.1 ns after
+   the pump is enabled, as the threshold ramps do, and the order of the ramps cannot change what either
+   reads. The strike bench starts each ramp from the seed run's preload (the steady state of a 1 ns error
+   of the other sign), and the replay starts its ramps from rest, because it reads the trip point at the
+   comparator inputs. A bench fails when divert is above half of vdd at any time in the 1 ns before a
+   reading. ``make ramp-order CORNER=ff SEED=8`` reads one seed with the ramps in both orders, in their own
+   transients and, for comparison, in one run behind the strikes as before.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Seed 8 at ff, trip point across Rs
+        - Positive ramp first
+        - Negative ramp first
+      * - Positive comparator, own transient
+        - +102.07 mV
+        - +102.07 mV
+      * - Negative comparator, own transient
+        - -107.94 mV
+        - -107.94 mV
+      * - Positive comparator, one run behind the strikes
+        - +106.77 mV
+        - +107.70 mV, divert high within 1 ns before it
+      * - Negative comparator, one run behind the strikes
+        - -114.91 mV, divert high within 1 ns before it
+        - -116.30 mV
+
+   The readings come from ``make ramp-order`` on commit 7e50fd0 (schematic, 12,530 steps, 93 CPU s). In
+   their own transients both orders give the same trip points. In one run the second reading of each order
+   followed a divert and was refused, and the trip points sat 4.7 to 8.4 mV further out than in their own
+   transients, because the preload had decayed by the time of the old ramps, 24 to 32 ns into the run.
+
+   The trip margin at 3 sigma fell at every corner, the positive comparator's most (strike bench, schematic,
+   ``signoff sim ... strike -j 1 --at wire_scale=1.0``, commit 7e50fd0; before, the margins run on f2e80d9
+   and, at ff, a run on 852a0cf that gave the same figures):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Trip margin before
+        - Trip margin now
+        - Least seed margin now
+        - Steps before
+        - Steps now
+      * - tt
+        - 22.42 mV
+        - 18.79 mV
+        - 25.66 mV
+        - 100,864
+        - 103,970
+      * - ss
+        - 23.40 mV
+        - 20.70 mV
+        - 25.79 mV
+        - 98,499
+        - 101,520
+      * - ff
+        - 22.10 mV
+        - 17.15 mV
+        - 26.63 mV
+        - 102,842
+        - 106,000
+
+   The old readings came after the preload had decayed to 0.39 (ff) to 0.70 (ss) of its start, while the new
+   ones see 0.94 to 0.97 of it. The pulses are read 5 to 8 ns into the seed run, where 0.77 to 0.93 of the
+   preload is left, so the new margin errs about 1 mV small against the pulses' own memory, towards the steady
+   state that the row describes. The seed run now ends with the count window of the second strike, and with
+   the two ramp runs a seed takes about 310 steps (3 %) more, about 7 CPU seconds a corner at the bench's
+   2.4 ms a step. The replay's first window no longer carries the ramps. At ff the replay gave 29.41 mV
+   against 28.74 mV before, in 82,292 steps against 89,718, because the first window of seed 1 no longer
+   needed its retry at shorter steps (seeds bench, commit 7e50fd0 against 852a0cf, schematic).
+
 Acquisition replay
 ------------------
 
@@ -431,8 +514,8 @@ Replay on transistors
    10 ps, starts the coupling at the model's memory at the window's start. Where a window opens on a DN pulse
    wider than 2.44 ns, the feedback edge moves to it as fast as its 1.5 ns high time allows while the pump is
    still off, and cp_en rises 0.15 ns after the reference edge that precedes the window, as the sequencer
-   closes the loop. After the first window a slow current ramp of each polarity into pump_out reads each
-   comparator's trip point at its output, as in the strike bench's seeds.
+   closes the loop. A slow current ramp of each polarity into pump_out, in a transient of its own from
+   rest, reads each comparator's trip point at its output, as in the strike bench's seeds.
 
    The margin is read at the comparator inputs, the pump-side gate less the lim-side gate, and not across
    Rs, so that it holds the memory and the ripple of lim with vctrl. For each seed and comparator it is the

@@ -98,6 +98,7 @@ failed is on the pending list.
 | `make flow` | the logic through the stock OpenROAD flow in `build/flow/`, timed at slow and fast, and `doc/logic_layout.png` |
 | `make ring`, `make strike`, `make dcc` | one bench at one corner under signoff (`CORNER=tt` by default) |
 | `make jitter` | the jitter estimate at one corner outside signoff |
+| `make ramp-order` | one mismatch seed's trip points with the strike bench's ramps in both orders, outside signoff (`SEED=8` by default) |
 | `make margins` | every transistor bench and the model and seeds benches at tt, ss and ff with wire loads single and doubled, and `doc/margins.rst` from them |
 | `make crossings` | each block's shortest bench at four crossings of the corners, outside CI |
 | `make slice` | times a 40 ns slice of the whole transistor deck (`CORNER=ss` for another corner) |
