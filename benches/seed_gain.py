@@ -58,6 +58,12 @@ def worst_seeds(gains):
     return (values[highest], highest), (values[lowest], lowest)
 
 
+def all_case_gains(ratios, cases):
+    """Highest and lowest gain ratio over every measured case, as worst_seeds gives them, for each case alike."""
+    overall = worst_seeds(ratios)
+    return {case: overall for case in cases}
+
+
 def case_gains(ratios, cases):
     """Highest and lowest gain ratio for each case, as worst_seeds gives them, over the case's own seeds where it
     was measured and over every measured case where it was not."""
@@ -67,6 +73,38 @@ def case_gains(ratios, cases):
         own = {key: value for key, value in ratios.items() if key[1] == case}
         found[case] = worst_seeds(own) if own else overall
     return found
+
+
+def seed_responses(gains, respond):
+    """Bandwidth and peaking of each case at its highest and at its lowest gain ratio, keyed by (ratio,
+    temperature, "highest" or "lowest"), from {case: ((highest, key), (lowest, key))}.
+
+    `respond(case, gain_ratio)` gives the bandwidth (Hz) and peaking (dB) of the model at that gain.
+    """
+    results = {}
+    for case, ((highest, _), (lowest, _)) in gains.items():
+        for name, gain_ratio in (("highest", highest), ("lowest", lowest)):
+            try:
+                bandwidth, peaking = respond(case, gain_ratio)
+            except (TypeError, ValueError):
+                raise BenchError(f"the model at {case} and gain x {gain_ratio} gave no bandwidth and peaking") \
+                    from None
+            results[case + (name,)] = {"bandwidth_hz": finite(bandwidth, f"the bandwidth at {case}, {name} gain"),
+                                       "peaking_db": finite(peaking, f"the peaking at {case}, {name} gain")}
+    return results
+
+
+def rule_figures(results, worst, prefix):
+    """Least and greatest bandwidth and greatest peaking of seed_responses' results, named from `prefix`."""
+    bw_min, bw_min_at = worst(results, "bandwidth_hz", highest=False)
+    bw_max, bw_max_at = worst(results, "bandwidth_hz")
+    peaking, peaking_at = worst(results, "peaking_db")
+    return {f"bw_{prefix}_min_mhz": bw_min / 1e6, f"bw_{prefix}_min_ratio": bw_min_at[0],
+            f"bw_{prefix}_min_temp_c": bw_min_at[1],
+            f"bw_{prefix}_max_mhz": bw_max / 1e6, f"bw_{prefix}_max_ratio": bw_max_at[0],
+            f"bw_{prefix}_max_temp_c": bw_max_at[1],
+            f"peaking_{prefix}_max_db": peaking, f"peaking_{prefix}_max_ratio": peaking_at[0],
+            f"peaking_{prefix}_max_temp_c": peaking_at[1]}
 
 
 # Gain from two points
@@ -294,25 +332,29 @@ def run(corner, bench, rings, chosen, parameters, responses, search, worst):
                    f"{highest_at[1][1]:g} C; lowest {100 * (lowest - 1):+.2f} % at seed {lowest_at[0]}, "
                    f"N = {lowest_at[1][0]} and {lowest_at[1][1]:g} C")
 
-    # Run the model at the highest and lowest gain of every case
+    # Run the model once for each case and gain that either rule asks for
     start = time.process_time()
-    results = {}
-    for (ratio, temperature), ((case_highest, _), (case_lowest, _)) in case_gains(ratios, responses).items():
-        band = chosen[temperature][ratio]
-        for name, gain_ratio in (("highest", case_highest), ("lowest", case_lowest)):
-            bandwidth, peaking = response_at(parameters[temperature], ratio, band, temperature, gain_ratio)
-            results[(ratio, temperature, name)] = {"bandwidth_hz": bandwidth, "peaking_db": peaking}
-            spice.progress(f"model N = {ratio} at {temperature:g} C, {name} seed gain: bandwidth "
-                           f"{bandwidth / 1e6:.3f} MHz, peaking {peaking:.3f} dB")
-    model_cpu = time.process_time() - start
+    found = {}
 
-    bw_min, bw_min_at = worst(results, "bandwidth_hz", highest=False)
-    bw_max, bw_max_at = worst(results, "bandwidth_hz")
-    peaking, peaking_at = worst(results, "peaking_db")
-    return {"bw_seed_min_mhz": bw_min / 1e6, "bw_seed_min_ratio": bw_min_at[0], "bw_seed_min_temp_c": bw_min_at[1],
-            "bw_seed_max_mhz": bw_max / 1e6, "bw_seed_max_ratio": bw_max_at[0], "bw_seed_max_temp_c": bw_max_at[1],
-            "peaking_seed_max_db": peaking, "peaking_seed_max_ratio": peaking_at[0],
-            "peaking_seed_max_temp_c": peaking_at[1],
+    def respond(case, gain_ratio):
+        if (case, gain_ratio) not in found:
+            ratio, temperature = case
+            found[(case, gain_ratio)] = response_at(parameters[temperature], ratio, chosen[temperature][ratio],
+                                                    temperature, gain_ratio)
+            bandwidth, peaking = found[(case, gain_ratio)]
+            spice.progress(f"model N = {ratio} at {temperature:g} C, seed gain {100 * (gain_ratio - 1):+.2f} %: "
+                           f"bandwidth {bandwidth / 1e6:.3f} MHz, peaking {peaking:.3f} dB")
+        return found[(case, gain_ratio)]
+
+    # Gate every case at the extremes of all measured cases, and print each case at its own beside it
+    every = rule_figures(seed_responses(all_case_gains(ratios, responses), respond), worst, "seed")
+    own = rule_figures(seed_responses(case_gains(ratios, responses), respond), worst, "seed_case")
+    model_cpu = time.process_time() - start
+    spice.progress(f"{len(found)} model runs: bandwidth {every['bw_seed_min_mhz']:.3f} to "
+                   f"{every['bw_seed_max_mhz']:.3f} MHz over every measured case's seeds, "
+                   f"{own['bw_seed_case_min_mhz']:.3f} to {own['bw_seed_case_max_mhz']:.3f} MHz over each case's own")
+
+    return {**every, **own,
             "seed_gain_max_pct": 100 * (highest - 1), "seed_gain_max_seed": highest_at[0],
             "seed_gain_min_pct": 100 * (lowest - 1), "seed_gain_min_seed": lowest_at[0],
             "gain_seeds": len(ring.SEEDS), "seed_band_changes": gains.band_changes,

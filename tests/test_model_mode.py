@@ -261,12 +261,17 @@ SEED_GAINS = {seed: {-40.0: 1 + 0.01 * (seed - 5), 25.0: 1 + 0.01 * (seed - 5), 
 SEED_GAINS[4] = {-40.0: 1.08, 25.0: 1.03, 125.0: 1.03}
 SEED_GAINS[9] = {-40.0: 0.97, 25.0: 0.97, 125.0: 0.93}
 
+# Seed 4's highest gain moves to the hot case of least bandwidth, so the two rules part at the greatest bandwidth
+HOT_SEED_GAINS = {**SEED_GAINS, 4: {-40.0: 1.03, 25.0: 1.03, 125.0: 1.08}}
 
-def test_bench_figures_against_the_closed_form(tmp_path, monkeypatch, capsys):
+
+@pytest.mark.parametrize("seed_gains, rules_part", [(SEED_GAINS, False), (HOT_SEED_GAINS, True)],
+                         ids=["cold_highest", "hot_highest"])
+def test_bench_figures_against_the_closed_form(tmp_path, monkeypatch, capsys, seed_gains, rules_part):
     ring = FakeRing()
     monkeypatch.setattr(model_mode, "measure", lambda corner, temperature: (ring, MEASURED))
     monkeypatch.setattr(seed_gain, "seeded_rings", lambda corner, bench, tally: {
-        0: FakeRing(), **{seed: FakeRing(gains=gain) for seed, gain in SEED_GAINS.items()}})
+        0: FakeRing(), **{seed: FakeRing(gains=gain) for seed, gain in seed_gains.items()}})
     replayed = []
     monkeypatch.setattr(model_mode.replay, "bench", lambda corner, parameters, chosen: replayed.append(
         (sorted(parameters), chosen)) or {"acquisition_replay_margin_mv": 31.5, "acquisition_replay_diverts": 0})
@@ -313,28 +318,38 @@ def test_bench_figures_against_the_closed_form(tmp_path, monkeypatch, capsys):
     # A case that sets an extreme takes its own seeds' gains, and every other case the extremes of those
     measured = {low, high, max(expected, key=lambda key: expected[key][1])}
     temperatures = {temperature for _, temperature in measured}
-    highest = max(gains[temperature] for gains in SEED_GAINS.values() for temperature in temperatures)
-    lowest = min(gains[temperature] for gains in SEED_GAINS.values() for temperature in temperatures)
+    highest = max(gains[temperature] for gains in seed_gains.values() for temperature in temperatures)
+    lowest = min(gains[temperature] for gains in seed_gains.values() for temperature in temperatures)
     assert float(seeds["seed_gain_max_pct"]) == pytest.approx(100 * (highest - 1), abs=1e-3)
     assert float(seeds["seed_gain_min_pct"]) == pytest.approx(100 * (lowest - 1), abs=1e-3)
     assert seeds["seed_gain_max_seed"] == ("4" if highest > 1.05 else "10")
     assert seeds["seed_gain_min_seed"] == ("9" if lowest < 0.96 else "1")
     assert (seeds["gain_seeds"], seeds["seed_band_changes"], seeds["seed_steps"]) == ("10", "0", "0")
-    seeded = {}
-    for key, kvco in kvco_over_n.items():
-        own = [gains[key[1]] for gains in SEED_GAINS.values()]
-        for name, ratio in (("high", max(own) if key in measured else highest),
-                            ("low", min(own) if key in measured else lowest)):
-            seeded[(key, name)] = loopfilter.bandwidth_and_peaking(9.5e3, 50e-12, 1.2e-12, ratio * kvco, 10e-6)
-    low = min(seeded, key=lambda key: seeded[key][0])
-    high = max(seeded, key=lambda key: seeded[key][0])
-    assert low[1] == "low" and high[1] == "high"
-    assert float(seeds["bw_seed_min_mhz"]) == pytest.approx(seeded[low][0] / 1e6, rel=0.02)
-    assert (int(seeds["bw_seed_min_ratio"]), float(seeds["bw_seed_min_temp_c"])) == low[0]
-    assert float(seeds["bw_seed_max_mhz"]) == pytest.approx(seeded[high][0] / 1e6, rel=0.02)
-    assert (int(seeds["bw_seed_max_ratio"]), float(seeds["bw_seed_max_temp_c"])) == high[0]
-    assert float(seeds["peaking_seed_max_db"]) == pytest.approx(max(value[1] for value in seeded.values()),
-                                                                  rel=0.05)
+    # The rows take every case at the extremes of all measured cases, and the case figures each case at its own
+    for prefix, every_case in (("seed", True), ("seed_case", False)):
+        seeded = {}
+        for key, kvco in kvco_over_n.items():
+            own = [gains[key[1]] for gains in seed_gains.values()]
+            own_case = key in measured and not every_case
+            for name, ratio in (("high", max(own) if own_case else highest),
+                                ("low", min(own) if own_case else lowest)):
+                seeded[(key, name)] = loopfilter.bandwidth_and_peaking(9.5e3, 50e-12, 1.2e-12, ratio * kvco, 10e-6)
+        low = min(seeded, key=lambda key: seeded[key][0])
+        high = max(seeded, key=lambda key: seeded[key][0])
+        assert low[1] == "low" and high[1] == "high"
+        assert float(seeds[f"bw_{prefix}_min_mhz"]) == pytest.approx(seeded[low][0] / 1e6, rel=0.02)
+        assert (int(seeds[f"bw_{prefix}_min_ratio"]), float(seeds[f"bw_{prefix}_min_temp_c"])) == low[0]
+        assert float(seeds[f"bw_{prefix}_max_mhz"]) == pytest.approx(seeded[high][0] / 1e6, rel=0.02)
+        assert (int(seeds[f"bw_{prefix}_max_ratio"]), float(seeds[f"bw_{prefix}_max_temp_c"])) == high[0]
+        assert float(seeds[f"peaking_{prefix}_max_db"]) == pytest.approx(max(value[1] for value in seeded.values()),
+                                                                         rel=0.05)
+
+    # Seed 4's 8 % when hot reaches the cold case of greatest bandwidth only under the all-case rule
+    if rules_part:
+        assert float(seeds["bw_seed_max_mhz"]) > 1.005 * float(seeds["bw_seed_case_max_mhz"])
+    else:
+        assert seeds["bw_seed_max_mhz"] == seeds["bw_seed_case_max_mhz"]
+    assert seeds["bw_seed_min_mhz"] == seeds["bw_seed_case_min_mhz"]
 
 
 @pytest.mark.parametrize("name", ["bench", "seeds_bench"])

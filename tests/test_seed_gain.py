@@ -74,6 +74,75 @@ def test_case_gains_refuse_a_garbled_or_missing_gain():
         seed_gain.case_gains({}, [(12, -40.0)])
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_all_case_gains_give_every_case_the_extremes_of_every_measured_case(order):
+    gains = dict(list(GAINS.items())[::order])
+    found = seed_gain.all_case_gains(gains, [(18, 125.0), (12, -40.0), (16, 25.0)])
+    extremes = ((1.06, (3, (12, -40.0))), (0.95, (4, (12, -40.0))))
+    assert found == {(18, 125.0): extremes, (12, -40.0): extremes, (16, 25.0): extremes}
+
+
+def test_all_case_gains_refuse_a_garbled_or_missing_gain():
+    with pytest.raises(seed_gain.BenchError):
+        seed_gain.all_case_gains({**GAINS, (5, (18, 125.0)): None}, [(12, -40.0)])
+    with pytest.raises(seed_gain.BenchError):
+        seed_gain.all_case_gains({}, [(12, -40.0)])
+
+
+# Responses at the seeds' gains under either rule
+
+def linear_respond(case, gain_ratio):
+    """Bandwidth proportional to the gain and to N, and peaking that falls with the gain."""
+    return 0.25e6 * case[0] * gain_ratio, 1.0 - 0.5 * gain_ratio
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_seed_responses_run_each_case_at_its_two_gains(order):
+    gains = dict(list({(18, 125.0): ((1.04, (2, (18, 125.0))), (0.97, (1, (18, 125.0)))),
+                       (12, -40.0): ((1.06, (3, (12, -40.0))), (0.95, (4, (12, -40.0))))}.items())[::order])
+    calls = []
+    results = seed_gain.seed_responses(gains, lambda case, ratio: calls.append((case, ratio)) or
+                                       linear_respond(case, ratio))
+    assert sorted(calls) == [((12, -40.0), 0.95), ((12, -40.0), 1.06), ((18, 125.0), 0.97), ((18, 125.0), 1.04)]
+    assert results[(18, 125.0, "highest")] == {"bandwidth_hz": pytest.approx(4.68e6), "peaking_db": pytest.approx(0.48)}
+    assert results[(18, 125.0, "lowest")]["bandwidth_hz"] == pytest.approx(4.365e6)
+    assert results[(12, -40.0, "highest")]["bandwidth_hz"] == pytest.approx(3.18e6)
+    assert results[(12, -40.0, "lowest")] == {"bandwidth_hz": pytest.approx(2.85e6), "peaking_db": pytest.approx(0.525)}
+
+
+@pytest.mark.parametrize("answer", [(float("nan"), 0.5), (4e6, None), (4e6,), None, (math.inf, 0.5), ("4e6", 0.5)])
+def test_seed_responses_refuse_a_garbled_response(answer):
+    gains = {(18, 125.0): ((1.04, (2, (18, 125.0))), (0.97, (1, (18, 125.0))))}
+    with pytest.raises(seed_gain.BenchError):
+        seed_gain.seed_responses(gains, lambda case, ratio: answer)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_all_case_rule_is_wider_than_the_per_case_rule(order):
+    # The greatest bandwidth lies at N = 18 either way, but only the all-case rule gives it seed 3's +6 %
+    gains = dict(list(GAINS.items())[::order])
+    cases = [(18, 125.0), (12, -40.0)]
+    every = seed_gain.rule_figures(seed_gain.seed_responses(seed_gain.all_case_gains(gains, cases), linear_respond),
+                                   model_mode.worst, "seed")
+    own = seed_gain.rule_figures(seed_gain.seed_responses(seed_gain.case_gains(gains, cases), linear_respond),
+                                 model_mode.worst, "seed_case")
+    assert every["bw_seed_max_mhz"] == pytest.approx(4.5 * 1.06)
+    assert (every["bw_seed_max_ratio"], every["bw_seed_max_temp_c"]) == (18, 125.0)
+    assert own["bw_seed_case_max_mhz"] == pytest.approx(4.5 * 1.04)
+    assert every["bw_seed_min_mhz"] == own["bw_seed_case_min_mhz"] == pytest.approx(3.0 * 0.95)
+    assert (own["bw_seed_case_min_ratio"], own["bw_seed_case_min_temp_c"]) == (12, -40.0)
+    assert every["peaking_seed_max_db"] == pytest.approx(1.0 - 0.5 * 0.95)
+    assert own["peaking_seed_case_max_db"] == pytest.approx(1.0 - 0.5 * 0.95)
+    assert (own["peaking_seed_case_max_ratio"], own["peaking_seed_case_max_temp_c"]) == (12, -40.0)
+    assert set(every) == {f"{name}_{field}" for name in ("bw_seed_min", "bw_seed_max", "peaking_seed_max")
+                          for field in (("mhz" if name.startswith("bw") else "db"), "ratio", "temp_c")}
+
+
+def test_rule_figures_refuse_empty_results():
+    with pytest.raises(model_mode.BenchError):
+        seed_gain.rule_figures({}, model_mode.worst, "seed")
+
+
 # Gain from two points
 
 @pytest.mark.parametrize("first, predicted, expected", [
