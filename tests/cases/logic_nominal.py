@@ -1,6 +1,6 @@
 """Nominal loop parameters of the logic bench"""
 
-# Writes logic_nominal.json beside this file from round values typed in from the plan. They are not
+# Writes logic_nominal.json beside this file from round values typed in from the design. They are not
 # measurements: band b runs at 2.5 GHz * 1.057**b at mid-window and tunes linearly by +-15 % across the window
 # from 0.3 to 0.7 of 0.7 V, at 25 C alone.
 
@@ -38,8 +38,8 @@ def parameters():
         "down_a": 10e-6,
         "reset_s": 55e-12,
         "divider_delay_s": 30e-12,
-        "resistance_ohm": 9.5e3,
-        "c1_f": 50e-12,
+        "resistance_ohm": 8.2e3,
+        "c1_f": 58e-12,
         "c2_f": 1.2e-12,
         "preset_v": 0.5 * VDD,
         "preset_resistance_ohm": 25e3,
