@@ -20,7 +20,7 @@ CROSSINGS = {
 # Plan values the figures are held to
 NOMINAL_VDD = 0.70
 NOMINAL_IP_A = 10e-6
-NOMINAL_IP_R_V = 10e-6 * 8.2e3
+NOMINAL_IP_R_V = 10e-6 * 8.45e3
 IP_R_TOLERANCE = 0.05
 MISMATCH_MAX_PCT = 5.0
 RESET_RANGE_S = (40e-12, 80e-12)
@@ -291,7 +291,7 @@ def measure(name, folder, chosen=BLOCKS):
             filter_values = bench.filter()
             found.note("filter", "R, C1, C2", f"{filter_values['resistance_ohm'] / 1e3:.2f} kOhm, "
                        f"{filter_values['c1_f'] * 1e12:.1f} pF, {filter_values['c2_f'] * 1e12:.2f} pF",
-                       f"8.2 kOhm x {res_scale}, 58 pF and 1.2 pF x {cap_scale}")
+                       f"8.45 kOhm x {res_scale}, 56.2 pF and 1.2 pF x {cap_scale}")
             level = bench.preset()
             found.add("filter", "vctrl with vc_preset", f"{level * 1e3:.1f} mV ({level / vdd:.4f} vdd)",
                       f"0.5 vdd within {PRESET_TOLERANCE:.0%} of vdd", abs(level - 0.5 * vdd) <= PRESET_TOLERANCE * vdd)

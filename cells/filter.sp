@@ -3,9 +3,9 @@
 .subckt filter vctrl vc_preset vdd vss
 
 * Build the filter network
-Rzero vctrl zero {8.2k*res_scale} $ with Ip 10 uA centres the bandwidth near 4 MHz
-C1 zero vss {58p*cap_scale} $ R C1 of 476 ns, zero at 335 kHz
-C2 vctrl vss {1.2p*cap_scale} $ third pole near 16.5 MHz, about four times the bandwidth
+Rzero vctrl zero {8.45k*res_scale} $ with Ip 10 uA centres the bandwidth near 4 MHz
+C1 zero vss {56.2p*cap_scale} $ R C1 of 475 ns, zero at 335 kHz
+C2 vctrl vss {1.2p*cap_scale} $ third pole near 16 MHz, about four times the bandwidth
 
 * Divide the supply for preset
 * Ctap keeps the tap from being a bare 0.15 fF node between the two gates. Without it a transient can

@@ -415,7 +415,7 @@ def nominal_parameters(vdd=0.7):
     limiter = Limiter(rs_ohm=5e3, trip_high_v=0.1, trip_low_v=-0.1, memory_s=50e-9, hold_s=2e-9,
                       strike_peak_a=1e-3, charge_positive_c=3e-15, charge_negative_c=-3e-15)
     return Parameters(vdd=vdd, reference_hz=250e6, up_a=10e-6, down_a=10e-6, reset_s=56.5e-12,
-                      divider_delay_s=30e-12, resistance_ohm=8.2e3, c1_f=58e-12, c2_f=1.2e-12,
+                      divider_delay_s=30e-12, resistance_ohm=8.45e3, c1_f=56.2e-12, c2_f=1.2e-12,
                       preset_v=0.5 * vdd, preset_resistance_ohm=25e3, tuning=Tuning(bands), limiter=limiter)
 
 

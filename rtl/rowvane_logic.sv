@@ -2,7 +2,7 @@
 
 module rowvane_logic #(
     parameter int BIAS_CYCLES = 4000,
-    parameter int PRESET_CYCLES = 4096,  // about 6.7 time constants of the filter preset at ss
+    parameter int PRESET_CYCLES = 4096,  // about seven time constants of the filter preset at ss
     parameter int SETTLE_CYCLES = 32,
     parameter int WINDOW_CYCLES = 4096,
     parameter int LOCK_WINDOWS = 4,

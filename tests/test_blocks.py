@@ -20,8 +20,8 @@ VDD = 0.7
 @pytest.mark.parametrize("res_scale, cap_scale", [(1.0, 1.0), (1.2, 0.8)])
 def test_filter_values_from_the_cell(res_scale, cap_scale):
     values = blocks.filter_values(CELLS, res_scale, cap_scale)
-    assert values["resistance_ohm"] == pytest.approx(8.2e3 * res_scale)
-    assert values["c1_f"] == pytest.approx(58e-12 * cap_scale)
+    assert values["resistance_ohm"] == pytest.approx(8.45e3 * res_scale)
+    assert values["c1_f"] == pytest.approx(56.2e-12 * cap_scale)
     assert values["c2_f"] == pytest.approx(1.2e-12 * cap_scale)
     assert values["preset_resistance_ohm"] == pytest.approx(25e3 * res_scale)
 

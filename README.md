@@ -501,7 +501,7 @@ checks every output and prdata for X or Z during and after reset and in a read o
 any. The cocotb cases (`benches/logic_cases.py`) close the loop around the edge-by-edge model through
 `benches/harness.py`, which advances the model one reference period at each clock edge and drives fb_slow and
 divert_count at the model's times. The model runs on nominal values typed in from the design (Ip 10 µA, R
-8.2 kΩ, C1 58 pF, C2 1.2 pF, a 55 ps reset pulse, a 30 ps divider delay, band b at 2.5 GHz × 1.057^b at
+8.45 kΩ, C1 56.2 pF, C2 1.2 pF, a 55 ps reset pulse, a 30 ps divider delay, band b at 2.5 GHz × 1.057^b at
 mid-window and ±15 % across the window, a ±100 mV limiter with a 50 ns memory and 3 fC left by a strike, and a 25 kΩ preset tap).
 They are not measurements. `tests/cases/logic_nominal.py` writes them to `tests/cases/logic_nominal.json`.
 
