@@ -65,6 +65,67 @@ Preset time
    before the case. The logic bench ran 914,328 reference cycles against 850,328, because every search waits
    3,584 cycles longer, and took 107.4 CPU seconds against 94.0 (``make logic`` beside a ramp bench both times).
 
+Bandwidth high in its window
+   With R at 9.5 kOhm and C1 at 50 pF the nominal loop ran at 4.52 to 5.58 MHz over tt, ss and ff at both
+   temperature ends (model bench, CI run on commit b2680e0), above the middle of the specification's 3 to
+   6 MHz. With the ring's gain at its worst mismatch seed the loop reached 5.81 MHz at ss when each measured case
+   kept its own seeds and 6.017 MHz when every case took the extremes of all measured cases, and 6.52 MHz and
+   6.19 MHz at the two passive crossings (Crossings). The filter is now 8.45 kOhm and 56.2 pF, and C2 stays at
+   1.2 pF. R C1 stays at 475 ns, so the zero stays at 335 kHz. The proportional gain falls with R, which scales
+   the bandwidth by about 0.86 in the linear third-order loop, and the third pole moves from 14.3 MHz to
+   16.0 MHz.
+
+   The filter was changed rather than Ip or the ring's tuning gain. Ip sets the limiter's trip levels
+   (2 Ip Rs either side) and so every trip margin, and the ring's gain per band sets its tuning range and the
+   overlap of its bands. The filter values move neither. The crossings bench holds Ip R to 84.5 mV, scaled with
+   the supply, within 5 %.
+
+   The first values tried were 8.2 kOhm and 58 pF, which scale the bandwidth by about 0.835. They met every row
+   at tt, ss and ff and at the four crossings, but the worst seed fell to 3.08 MHz at ss with passives 0.8 and
+   3.11 MHz at ss and -40 C, against 5.47 MHz at most, so the loop sat 0.08 MHz from the lower limit and
+   0.53 MHz from the upper one (Crossings). R was raised by 3 % and C1 lowered to keep R C1.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - tt
+        - ss
+        - ff
+      * - Nominal bandwidth (bandwidth_low, bandwidth_high, 3 to 6 MHz)
+        - 3.913 to 4.525 MHz
+        - 4.100 to 4.859 MHz
+        - 4.172 to 4.366 MHz
+      * - Nominal peaking (peaking, at most 1.5 dB)
+        - 0.742 dB
+        - 0.557 dB
+        - 0.987 dB
+      * - Worst seed, every case at the extremes of all cases (bandwidth_seed_low, bandwidth_seed_high)
+        - 3.436 to 5.000 MHz
+        - 3.548 to 5.262 MHz
+        - 3.988 to 4.882 MHz
+      * - Peaking at the worst seed (peaking_seed)
+        - 0.815 dB
+        - 0.614 dB
+        - 1.021 dB
+      * - Worst seed, each case at its own seeds (printed only)
+        - 3.600 to 4.892 MHz, 0.788 dB
+        - 3.728 to 5.065 MHz, 0.594 dB
+        - 4.034 to 4.882 MHz, 1.013 dB
+      * - Filter of 8.2 kOhm and 58 pF, nominal and worst seed under the same rule
+        - 3.774 to 4.358 MHz, 3.317 to 4.814 MHz
+        - 3.946 to 4.679 MHz, 3.415 to 5.071 MHz
+        - 4.037 to 4.223 MHz, 3.861 to 4.718 MHz
+      * - Filter of 9.5 kOhm and 50 pF, nominal (CI run on b2680e0) and worst seed under the per-case rule
+        - 4.521 to 5.242 MHz, 4.150 to 5.670 MHz
+        - 4.742 to 5.583 MHz, 4.319 to 5.805 MHz
+        - 4.758 to 4.989 MHz, 4.595 to 5.603 MHz
+
+   The bandwidths and peaking are model figures. The seeds bench takes the ring's gains at the seeds from the
+   schematic. The figures of the new filter come from ``signoff sim`` of the model and seeds benches on commit
+   ec1e1e3, and those of 8.2 kOhm from the model bench on commit fee431b and the seeds bench on commit 2bb5ba0.
+   The bands chosen and the seeds' gain ratios are those of the old filter, because neither depends on it.
+
 Ring oscillator
 ---------------
 
@@ -1032,6 +1093,21 @@ Bandwidth at the worst mismatch seed
    at tt and 10.78 % at ff on its nominal band. The seeds were not run with doubled wire loads or at the
    crossings.
 
+Worst seed met at ss only under the per-case rule
+   With the filter of 9.5 kOhm and 50 pF, bandwidth_seed_high was met at ss only because each measured case kept
+   its own seeds (5.805 MHz against 6.017 MHz under the first form). The per-case rule assumes that a large gain
+   ratio stays with the case in which it was measured. The largest ratios come from seeds that move the lock
+   into another band or onto a steeper part of the curve, and any case whose lock lies near a band edge can do
+   the same. The three rows now take the first form again, with every case at the highest and at the lowest
+   ratio of all measured cases, and the filter was changed so that the loop meets them (Filter, Bandwidth high
+   in its window).
+
+   The per-case figures are still printed, as bw_seed_case_min_mhz, bw_seed_case_max_mhz and
+   peaking_seed_case_max_db with their ratio and temperature, and gate nothing. The model runs once for each case
+   and gain that either rule asks for. Against one rule this adds the two runs of the measured cases at their own
+   gains, 26 runs in place of 24 at tt and 18 in place of 16 at ss and ff, which costs about 0.8 CPU seconds a
+   corner (seed_model_cpu_s of 10.2, 7.2 and 7.3 s on commit ec1e1e3).
+
 Seed and replay runs in a bench of their own
    The worst-seed ring runs and the acquisition replay made the model bench the costliest of the short benches,
    with 996 CPU seconds over tt, ss and ff in the CI run on f235fbd against 280 s before them. The fault
@@ -1436,7 +1512,8 @@ Every block worked at every crossing, and every run went to the end. The trip ma
 crossings now that the comparator loads have 32 fins, and the ring bench runs at ff with passives 1.2 since its
 step cap. One row was missed: bandwidth_seed_high, the loop's bandwidth at the ring's worst mismatch seed, at
 both crossings with passives at the opposite end from the devices. The nominal loop stays within 4.24 to
-5.53 MHz at every crossing. The entries below give each failure.
+5.53 MHz at every crossing. The entries below give each failure. The seeds bench met that row at all four
+crossings once the filter was changed, as the first entry gives.
 
 Bandwidth at the worst mismatch seed at the passive crossings
    At ss with passives 0.8 the worst seed raised the loop's bandwidth to 6.52 MHz against the nominal 5.32 MHz,
@@ -1446,7 +1523,57 @@ Bandwidth at the worst mismatch seed at the passive crossings
    moves the ring to a steeper part of its band, or to another band, raises the greatest bandwidth by up to 23 %. A loop
    gain about a tenth lower (a smaller pump current or filter resistor) would centre the nominal loop at about
    4.1 to 5.0 MHz and keep every seed within the window. That change moves the pump, the filter, the jitter and
-   every loop figure, and has not been made or run. The miss stands in the pending list.
+   every loop figure.
+
+   The filter is now 8.45 kOhm and 56.2 pF (Filter, Bandwidth high in its window), and the rows take every case
+   at the highest and lowest gain ratio of all measured cases (Model bench, Worst seed met at ss only under the
+   per-case rule). The seeds bench then met every row at all four crossings. The table gives the figures of the
+   rows beside those of each case at its own seeds and those of the nominal loop. Every figure comes from the
+   model, with the ring's gains at the seeds measured on the schematic, in ``signoff sim`` of the seeds bench on
+   commit ec1e1e3, one run at a time on one core beside other work.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Crossing
+        - Worst seed, every case at the extremes of all cases
+        - Worst seed, each case at its own seeds
+        - Nominal loop
+        - Gain ratios of the seeds
+        - CPU s
+      * - ss_cold
+        - 3.231 to 4.791 MHz, 0.655 dB
+        - 3.393 to 4.610 MHz, 0.633 dB
+        - 3.730 to 4.421 MHz, 0.593 dB
+        - -12.11 % to +7.43 %
+        - 489
+      * - ff_hot_low
+        - 3.661 to 5.274 MHz, 1.091 dB
+        - 3.734 to 5.215 MHz, 1.075 dB
+        - 4.305 to 4.824 MHz, 0.964 dB
+        - -15.11 % to +8.92 %
+        - 555
+      * - ss_passives_low
+        - 3.177 to 5.670 MHz, 1.220 dB
+        - 3.398 to 5.657 MHz, 1.157 dB
+        - 3.737 to 4.648 MHz, 1.074 dB
+        - -15.64 % to +20.88 %
+        - 472
+      * - ff_passives_high
+        - 3.400 to 5.423 MHz, 0.632 dB
+        - 3.556 to 5.423 MHz, 0.613 dB
+        - 4.164 to 4.720 MHz, 0.551 dB
+        - -16.57 % to +13.33 %
+        - 496
+
+   The first filter tried, 8.2 kOhm and 58 pF, met the rows at the same crossings too, at 3.082 to 5.471 MHz
+   (ss_passives_low), 3.274 to 5.228 MHz (ff_passives_high), 3.112 to 4.613 MHz (ss_cold) and 3.548 to
+   5.092 MHz (ff_hot_low) under the same rule (seeds bench on commit 2bb5ba0). Its lowest figure lay 0.08 MHz
+   above the limit against 0.53 MHz below the upper one, which is why R was raised. The acquisition replay was
+   met at every crossing with both filters, with no divert. Its margin at 3 sigma at ss_passives_low was
+   17.1 mV with 8.45 kOhm and 15.0 mV with 8.2 kOhm, against 18.8 mV on commit 0ff32b2, and the least single
+   seed kept 39.9 mV in both runs. On the positive comparator seeds 2 and 8 read 71 mV to 82 mV there against
+   40 mV to 56 mV for the other eight, so the 3-sigma figure follows the spread of a few seeds.
 
 Trip margin at the slow crossings
    The loads of both comparators (the PMOS mirror of the positive one and the NMOS mirror of the negative one)

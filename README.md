@@ -273,9 +273,12 @@ against 4.29 MHz in pytest), because C2 settles through R in about 11 ns.
 
 The seeds bench (`make seeds CORNER=ss`) measures the same blocks and bands and runs the same nominal model,
 and then takes the loop to the mismatch seeds. It runs the ring at the ring bench's ten mismatch seeds, where
-the nominal loop has its least and greatest bandwidth and its greatest peaking, and gives the bandwidth and
-peaking of every ratio with the ring's gain at the worst seed (rows bandwidth_seed_low, bandwidth_seed_high and
-peaking_seed, design notes, Bandwidth at the worst mismatch seed). It then takes the model's cold start from
+the nominal loop has its least and greatest bandwidth and its greatest peaking, and measures the ring's gain at
+each seed's lock. Every ratio and temperature end is then run at the highest and at the lowest gain ratio found
+over all these seeds and cases (rows bandwidth_seed_low, bandwidth_seed_high and peaking_seed, design notes,
+Bandwidth at the worst mismatch seed). The same figures with each measured case at its own seeds alone are
+printed beside them as bw_seed_case_min_mhz, bw_seed_case_max_mhz and peaking_seed_case_max_db, without
+rows. It then takes the model's cold start from
 the preset at every ratio and temperature end, picks the pulse train that brings each limiter comparator nearest
 its trip point, and replays a window around that approach on the transistor pump, limiter and filter over ten
 mismatch seeds. The least trip margin at 3 sigma there must be at least 15 mV, with no divert (rows
@@ -378,7 +381,9 @@ design notes (Crossings). On commit 0ff32b2 every bench ran to the end at every 
 worked. The trip margin at 3 sigma was 15.5 to 27.9 mV against 15 mV. One row was missed: at the two crossings
 with passives at the opposite end from the devices, the loop's bandwidth at the ring's worst mismatch seed was
 6.52 MHz (ss, passives 0.8) and 6.19 MHz (ff, passives 1.2) against 6 MHz, while the nominal loop gave 5.32 and
-5.43 MHz. This miss is on the pending list.
+5.43 MHz. With the filter at 8.45 kΩ and 56.2 pF the seeds bench met every row at all four crossings on commit
+ec1e1e3, with the worst seed at 3.18 to 5.67 MHz when every case takes the extreme gain ratios of all measured
+cases. The other benches have not been run at the crossings with that filter.
 
 ## Logic
 
