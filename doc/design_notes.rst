@@ -65,6 +65,13 @@ Preset time
    before the case. The logic bench ran 914,328 reference cycles against 850,328, because every search waits
    3,584 cycles longer, and took 107.4 CPU seconds against 94.0 (``make logic`` beside a ramp bench both times).
 
+   With C1 at 56.2 pF (Bandwidth high in its window) the same transient gives 1.61 us at tt, 2.36 us at ss and
+   1.02 us at ff, and with 58 pF it gave 1.66 us, 2.43 us and 1.05 us (filter cell of commit ec1e1e3, and the
+   same with the values changed). The first window then opens 6.9 time constants after the preset at ss, and a
+   lock at a window end moves it by at most 0.007 counts, so PRESET_CYCLES stays at 4,096. The ramp bench at ss
+   read the first window after the return 0.00013 counts below the preset's count with 56.2 pF (commit 0ec4b6c)
+   and 0.00017 counts below it with 58 pF (commit 2bb5ba0).
+
 Bandwidth high in its window
    With R at 9.5 kOhm and C1 at 50 pF the nominal loop ran at 4.52 to 5.58 MHz over tt, ss and ff at both
    temperature ends (model bench, CI run on commit b2680e0), above the middle of the specification's 3 to
@@ -77,8 +84,8 @@ Bandwidth high in its window
 
    The filter was changed rather than Ip or the ring's tuning gain. Ip sets the limiter's trip levels
    (2 Ip Rs either side) and so every trip margin, and the ring's gain per band sets its tuning range and the
-   overlap of its bands. The filter values move neither. The crossings bench holds Ip R to 84.5 mV, scaled with
-   the supply, within 5 %.
+   overlap of its bands. The filter values move neither. The crossings bench now holds Ip R to 84.5 mV, scaled
+   with the supply, within 5 %, and has not been run with the new filter.
 
    The first values tried were 8.2 kOhm and 58 pF, which scale the bandwidth by about 0.835. They met every row
    at tt, ss and ff and at the four crossings, but the worst seed fell to 3.08 MHz at ss with passives 0.8 and
@@ -125,6 +132,143 @@ Bandwidth high in its window
    schematic. The figures of the new filter come from ``signoff sim`` of the model and seeds benches on commit
    ec1e1e3, and those of 8.2 kOhm from the model bench on commit fee431b and the seeds bench on commit 2bb5ba0.
    The bands chosen and the seeds' gain ratios are those of the old filter, because neither depends on it.
+
+   A lower bandwidth passes more of the ring's noise, and the jitter estimate rose by 0.12 to 0.19 ps (jitter
+   bench, model, estimate, ``signoff sim`` on commit ec1e1e3 at tt and ss and 0ec4b6c at ff, whose cells and
+   benches are the same). It keeps at least 0.69 ps of margin at every corner, so the ring and its tuning
+   converter keep their power. By source, at each corner's worst ratio, in ps rms:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Source
+        - tt (N = 12)
+        - ss (N = 18)
+        - ff (N = 12)
+      * - ring stages, thermal
+        - 2.10
+        - 2.87
+        - 1.67
+      * - ring stages, flicker
+        - 0.49
+        - 0.53
+        - 0.40
+      * - ring tuning converter
+        - 2.05
+        - 2.50
+        - 1.69
+      * - bias, through the ring and the pump
+        - 1.46
+        - 0.98
+        - 1.88
+      * - filter resistor
+        - 1.26
+        - 1.58
+        - 1.00
+      * - charge pump
+        - 0.40
+        - 0.50
+        - 0.33
+      * - reference buffer
+        - 0.31
+        - 0.38
+        - 0.21
+      * - PFD and divider
+        - 0.03
+        - 0.07
+        - 0.02
+      * - total (jitter, at most 5 ps)
+        - 3.58
+        - 4.31
+        - 3.24
+      * - total with 8.2 kOhm and 58 pF
+        - 3.62
+        - 4.35
+        - 3.29
+      * - total with 9.5 kOhm and 50 pF (CI run on d49dbc6)
+        - 3.43
+        - 4.19
+        - 3.05
+
+   The 8.2 kOhm figures come from the jitter bench on commit 167ebc9 at ss and 2bb5ba0 at tt and ff. The bias
+   share grew most (1.31 to 1.46 ps at tt, 1.68 to 1.88 ps at ff), because it lies below 300 kHz, where the
+   loop now corrects less.
+
+   The lock bench's residual is the slow tail of the closed-loop pole near the filter zero, whose amplitude grows
+   as the bandwidth falls. At tt it rose from 10.03 ps to 12.01 ps, and from 10.66 ps to 12.83 ps with doubled
+   wire loads, against 20 ps (lock bench, transistor run, schematic, ``signoff sim`` on commit ec1e1e3 at tt and
+   0ec4b6c at ss and ff, against the CI run on b2680e0). With 8.2 kOhm it was 12.56 ps and 13.41 ps at tt
+   (commit 167ebc9).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - tt
+        - tt, doubled wire loads
+        - ss
+        - ff
+      * - residual_ps (lock_tt and lock_corners, at most 20 ps)
+        - 12.01 (10.03)
+        - 12.83 (10.66)
+        - 11.16 (9.23)
+        - 8.89 (6.61)
+      * - settle_residual_ps
+        - 14.69 (12.20)
+        - 15.63 (13.11)
+        - 13.63 (11.51)
+        - 9.59 (7.98)
+      * - step_ps (lock_step, at least 500 ps)
+        - 591.7
+        - 593.2
+        - 589.2
+        - 594.3
+      * - model_error_pct (model_agreement, at most 20 %)
+        - 2.24 (2.54)
+        - 2.40 (2.72)
+        - 1.47 (1.71)
+        - 2.44 (2.75)
+      * - power_mw (power, at most 12 mW at tt)
+        - 1.028
+        - 1.047
+        - 0.804
+        - 1.393
+      * - Count errors, wrong signs, checked cycles
+        - 0, 0, 10
+        - 0, 0, 10
+        - 0, 0, 10
+        - 0, 0, 10
+      * - Steps (lock_steps, at most 117,000)
+        - 107,168
+        - 107,751
+        - 100,545
+        - 108,353
+      * - CPU seconds, settling run and bench
+        - 316 and 1,131
+        - 335 and 1,224
+        - 343 and 1,034
+        - 390 and 1,192
+
+   The figures in parentheses are those of the 9.5 kOhm filter in the lock bench on commit 2c3ea3a (Whole loop,
+   Guard nodes in the settling run), whose residual_ps and model_error_pct the CI run on b2680e0 repeated.
+   residual_ps, the counts and signs and power_mw come from the whole schematic, and the other figures from the
+   schematic front end with the behavioural oscillator and divider. The CPU seconds were taken beside other work
+   on every core of the machine, against 177 s and 563 s for the settling run and the bench at tt in the CI run.
+   The steps differ from that run's by under 1 %.
+
+   The ramp bench met every row at ss, and ratio_return read its first window after the return 0.00013 counts
+   below the preset's count, on bands 8, 13 and 8, with vctrl 113.2 mV from a window end at its closest (ramp
+   bench, model and logic, ``signoff sim`` on commit 0ec4b6c). The logic bench passed all 17 cases with no
+   unknown output after reset, with the same bands, lock times and slip timing as the run in the README, over
+   952,290 reference cycles (``signoff sim`` on commit 0ec4b6c, with the new filter in its nominal values). The
+   fault filter_resistor_doubled, now 16.9 kOhm, raised the model bench's greatest bandwidth at tt to
+   9.003 MHz, and bandwidth_high failed (``signoff sim`` on a copy of commit ec1e1e3 with the patch applied,
+   221 CPU seconds).
+
+   The strike bench at tt met every row, with a strike ratio of 1.357 % and 1.323 % with doubled wire loads,
+   against 1.351 % and 1.317 % in the report Margins with doubled wire loads, and 165.0 mV with the limiter
+   removed (strike bench, schematic, ``signoff sim`` on commit 0ec4b6c). The limiter's trip levels and trip
+   margin do not depend on the filter and were not run again at ss and ff.
 
 Ring oscillator
 ---------------
@@ -1569,11 +1713,16 @@ Bandwidth at the worst mismatch seed at the passive crossings
    The first filter tried, 8.2 kOhm and 58 pF, met the rows at the same crossings too, at 3.082 to 5.471 MHz
    (ss_passives_low), 3.274 to 5.228 MHz (ff_passives_high), 3.112 to 4.613 MHz (ss_cold) and 3.548 to
    5.092 MHz (ff_hot_low) under the same rule (seeds bench on commit 2bb5ba0). Its lowest figure lay 0.08 MHz
-   above the limit against 0.53 MHz below the upper one, which is why R was raised. The acquisition replay was
-   met at every crossing with both filters, with no divert. Its margin at 3 sigma at ss_passives_low was
-   17.1 mV with 8.45 kOhm and 15.0 mV with 8.2 kOhm, against 18.8 mV on commit 0ff32b2, and the least single
-   seed kept 39.9 mV in both runs. On the positive comparator seeds 2 and 8 read 71 mV to 82 mV there against
-   40 mV to 56 mV for the other eight, so the 3-sigma figure follows the spread of a few seeds.
+   above the limit against 0.53 MHz below the upper one, which is why R was raised.
+
+   The acquisition replay was met at every crossing with both filters, with no divert. Its margin at 3 sigma
+   at ss_passives_low was 17.1 mV with 8.45 kOhm and 15.0 mV with 8.2 kOhm, against 18.8 mV with 9.5 kOhm
+   (seeds bench on commit 852a0cf, which gave 3.84 to 6.52 MHz there under the per-case rule). The worst
+   cold-start train (N = 18 at 125 C, widest pulse 3.68 ns) and its model margin did not move, nor did the
+   replay windows with 8.45 kOhm (cycles 0 to 3 and 10 to 15, the second one cycle later with 8.2 kOhm), and
+   the least single seed kept 39.7 mV to 39.9 mV in all three runs. The 3-sigma figure fell because seed 8's positive margin rose from 58.9 mV to
+   70.6 mV (74.2 mV with 8.2 kOhm) while the other seeds moved by a few mV, which widened the spread of the
+   ten. Why seed 8 moves that far has not been traced.
 
 Trip margin at the slow crossings
    The loads of both comparators (the PMOS mirror of the positive one and the NMOS mirror of the negative one)

@@ -295,9 +295,10 @@ writes N = 14 again. It fails unless the loop locks again on the band of the col
 window after the return lies within 0.02 counts of the count of a ring held at the preset, which the bench's
 prediction of the search assumes.
 
-Two faults are planted in the circuits. `filter_resistor_doubled` writes the filter's series resistor as 19 kΩ,
-and the model bench's bandwidth_high catches it (9.50, 8.54 and 10.47 MHz at tt, ss and ff in the CI run on
-b2680e0). The model bench holds the nominal loop alone, so the fault's three runs took 272 CPU seconds. `limiter_replica_at_ip` draws the limiter's trip-level replica source with the UP source's 256 fins,
+Two faults are planted in the circuits. `filter_resistor_doubled` writes the filter's series resistor as
+16.9 kΩ, twice its value, and the model bench's bandwidth_high catches it (9.00 MHz at tt, `signoff sim` on a
+copy of commit ec1e1e3 with the patch applied, and 9.50, 8.54 and 10.47 MHz at tt, ss and ff in the CI run on
+b2680e0, when 9.5 kΩ was doubled to 19 kΩ). The model bench holds the nominal loop alone, so the fault's three runs took 272 CPU seconds. `limiter_replica_at_ip` draws the limiter's trip-level replica source with the UP source's 256 fins,
 so it carries Ip instead of 2·Ip and both trip levels fall to about Ip·Rs. The acquisition bench catches it
 through acquisition_diverts, with 10, 9 and 10 diverts at tt, ss and ff in the same run, out of 10 mismatch
 seeds, against none allowed.
@@ -373,7 +374,8 @@ share lost is in the worst-seed bandwidth at ff (1.60 MHz of margin to 1.07 MHz)
 limiter's own figures the trip delay loses most, 28.8 ps to 30.9 ps at ss against the plan's 40 ps, while the
 trip margin at 3 sigma grows by 2.1 to 2.5 mV at every corner. The corrector settles with doubled wires at
 every corner now that its bench steps on a fixed grid (design notes, Hunting of the duty loop on the step
-pattern).
+pattern). The report predates the filter of 8.45 kΩ and 56.2 pF, with which only the lock bench at tt has
+been run with doubled wires.
 
 `make -j 7 crossings` runs each block's shortest bench outside CI at four crossings of the corners: ss at
 −40 °C, ff at 125 °C and 0.665 V, ss with passives at 0.8 and ff with passives at 1.2. The results are in the
