@@ -760,7 +760,7 @@ The capacitors set the size of every block:
 +------------+---------+-------+-------------------+----------------------------------+-----------------+
 | limiter    | 69      | 3,400 | 66                | C_hold 2 pF, couplers 4 x 100 fF | about 27 x 27   |
 +------------+---------+-------+-------------------+----------------------------------+-----------------+
-| filter     | 6       | 10    | 1                 | C1 50 pF, C2 1.2 pF, Ctap 0.2 pF | about 100 x 100 |
+| filter     | 6       | 10    | 1                 | C1 56 pF, C2 1.2 pF, Ctap 0.2 pF | about 106 x 106 |
 +------------+---------+-------+-------------------+----------------------------------+-----------------+
 
 The four nets then come out as follows:

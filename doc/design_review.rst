@@ -22,7 +22,9 @@ mended and listed below.
      - The first loop table left out the third pole. With C2 1.8 pF and C1 27 pF the pole sat 2.6 times above
        crossover and peaking reached 1.57 dB at ff.
      - high
-     - R 9.5 kOhm, C1 50 pF, C2 1.2 pF, sized on the third-order loop with a 2 ns sampling delay.
+     - R 9.5 kOhm, C1 50 pF, C2 1.2 pF, sized on the third-order loop with a 2 ns sampling delay. R and C1
+       are now 8.45 kOhm and 56.2 pF, which keep R C1 and centre the bandwidth near 4 MHz (design notes,
+       Filter, Bandwidth high in its window).
      - ``tests/test_loopfilter.py`` with the known answers of the first cut (5.30 MHz and 1.18 dB, and 4.24 MHz
        and 0.81 dB without C2), and the model bench at every corner (rows bandwidth_low, bandwidth_high and
        peaking). The edge-by-edge model matches the closed form without the 2 ns delay (4.31 MHz against 4.29),
