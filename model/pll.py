@@ -396,7 +396,7 @@ class Parameters:
 
 
 def nominal_parameters(vdd=0.7):
-    """Parameters from the plan's nominal values, for testbenches that run at no corner.
+    """Parameters from the plan's nominal values and the filter cell's own, for testbenches that run at no corner.
 
     The tuning is not a measurement. Its bands are spaced evenly in log frequency from 2.6 to 5.6 GHz at
     mid-window, each tuning 0.85 of its frequency per volt across the window, and drifting down 2 % from
