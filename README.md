@@ -274,9 +274,12 @@ against 4.29 MHz in pytest), because C2 settles through R in about 11 ns.
 
 The seeds bench (`make seeds CORNER=ss`) measures the same blocks and bands and runs the same nominal model,
 and then takes the loop to the mismatch seeds. It runs the ring at the ring bench's ten mismatch seeds, where
-the nominal loop has its least and greatest bandwidth and its greatest peaking, and gives the bandwidth and
-peaking of every ratio with the ring's gain at the worst seed (rows bandwidth_seed_low, bandwidth_seed_high and
-peaking_seed, design notes, Bandwidth at the worst mismatch seed). It then takes the model's cold start from
+the nominal loop has its least and greatest bandwidth and its greatest peaking, and measures the ring's gain at
+each seed's lock. Every ratio and temperature end is then run at the highest and at the lowest gain ratio found
+over all these seeds and cases (rows bandwidth_seed_low, bandwidth_seed_high and peaking_seed, design notes,
+Bandwidth at the worst mismatch seed). The same figures with each measured case at its own seeds alone are
+printed beside them as bw_seed_case_min_mhz, bw_seed_case_max_mhz and peaking_seed_case_max_db, without
+rows. It then takes the model's cold start from
 the preset at every ratio and temperature end, picks the pulse train that brings each limiter comparator nearest
 its trip point, and replays a window around that approach on the transistor pump, limiter and filter over ten
 mismatch seeds. The least trip margin at 3 sigma there must be at least 15 mV, with no divert (rows
@@ -293,9 +296,10 @@ writes N = 14 again. It fails unless the loop locks again on the band of the col
 window after the return lies within 0.02 counts of the count of a ring held at the preset, which the bench's
 prediction of the search assumes.
 
-Two faults are planted in the circuits. `filter_resistor_doubled` writes the filter's series resistor as 19 kΩ,
-and the model bench's bandwidth_high catches it (9.50, 8.54 and 10.47 MHz at tt, ss and ff in the CI run on
-b2680e0). The model bench holds the nominal loop alone, so the fault's three runs took 272 CPU seconds. `limiter_replica_at_ip` draws the limiter's trip-level replica source with the UP source's 256 fins,
+Two faults are planted in the circuits. `filter_resistor_doubled` writes the filter's series resistor as
+16.9 kΩ, twice its value, and the model bench's bandwidth_high catches it (9.00 MHz at tt, `signoff sim` on a
+copy of commit ec1e1e3 with the patch applied, and 9.50, 8.54 and 10.47 MHz at tt, ss and ff in the CI run on
+b2680e0, when 9.5 kΩ was doubled to 19 kΩ). The model bench holds the nominal loop alone, so the fault's three runs took 272 CPU seconds. `limiter_replica_at_ip` draws the limiter's trip-level replica source with the UP source's 256 fins,
 so it carries Ip instead of 2·Ip and both trip levels fall to about Ip·Rs. The acquisition bench catches it
 through acquisition_diverts, with 10, 9 and 10 diverts at tt, ss and ff in the same run, out of 10 mismatch
 seeds, against none allowed.
@@ -371,7 +375,8 @@ share lost is in the worst-seed bandwidth at ff (1.60 MHz of margin to 1.07 MHz)
 limiter's own figures the trip delay loses most, 28.8 ps to 30.9 ps at ss against the plan's 40 ps, while the
 trip margin at 3 sigma grows by 2.1 to 2.5 mV at every corner. The corrector settles with doubled wires at
 every corner now that its bench steps on a fixed grid (design notes, Hunting of the duty loop on the step
-pattern).
+pattern). The report predates the filter of 8.45 kΩ and 56.2 pF, with which only the lock bench at tt has
+been run with doubled wires.
 
 `make -j 7 crossings` runs each block's shortest bench outside CI at four crossings of the corners: ss at
 −40 °C, ff at 125 °C and 0.665 V, ss with passives at 0.8 and ff with passives at 1.2. The results are in the
@@ -379,7 +384,9 @@ design notes (Crossings). On commit 0ff32b2 every bench ran to the end at every 
 worked. The trip margin at 3 sigma was 15.5 to 27.9 mV against 15 mV. One row was missed: at the two crossings
 with passives at the opposite end from the devices, the loop's bandwidth at the ring's worst mismatch seed was
 6.52 MHz (ss, passives 0.8) and 6.19 MHz (ff, passives 1.2) against 6 MHz, while the nominal loop gave 5.32 and
-5.43 MHz. This miss is on the pending list.
+5.43 MHz. With the filter at 8.45 kΩ and 56.2 pF the seeds bench met every row at all four crossings on commit
+ec1e1e3, with the worst seed at 3.18 to 5.67 MHz when every case takes the extreme gain ratios of all measured
+cases. The other benches have not been run at the crossings with that filter.
 
 ## Logic
 
@@ -501,8 +508,8 @@ first with every input defined and then with fb_slow, divert_count, pwrite, padd
 checks every output and prdata for X or Z during and after reset and in a read of every address, and fails on
 any. The cocotb cases (`benches/logic_cases.py`) close the loop around the edge-by-edge model through
 `benches/harness.py`, which advances the model one reference period at each clock edge and drives fb_slow and
-divert_count at the model's times. The model runs on nominal values typed in from the plan (Ip 10 µA, R
-9.5 kΩ, C1 50 pF, C2 1.2 pF, a 55 ps reset pulse, a 30 ps divider delay, band b at 2.5 GHz × 1.057^b at
+divert_count at the model's times. The model runs on nominal values typed in from the design (Ip 10 µA, R
+8.45 kΩ, C1 56.2 pF, C2 1.2 pF, a 55 ps reset pulse, a 30 ps divider delay, band b at 2.5 GHz × 1.057^b at
 mid-window and ±15 % across the window, a ±100 mV limiter with a 50 ns memory and 3 fC left by a strike, and a 25 kΩ preset tap).
 They are not measurements. `tests/cases/logic_nominal.py` writes them to `tests/cases/logic_nominal.json`.
 
