@@ -366,7 +366,7 @@ def run_seeds(corner):
     nominal = Nominal(corner)
     seeded = seed_gain.run(corner, nominal.bench, nominal.rings, nominal.chosen, nominal.parameters,
                            nominal.responses, choose_band, worst)
-    replayed = replay.bench(corner, nominal.parameters, nominal.chosen)
+    replayed = replay.bench(corner, nominal.parameters, nominal.chosen, nominal.rings.measured)
     for name, value in seeded.items():
         print(f"{name} = {value:.6g}")
     print(f"model_cpu_s = {nominal.model_cpu:.1f}")

@@ -1,5 +1,6 @@
 """Acquisition replay on the limiter"""
 
+import dataclasses
 import math
 import time
 
@@ -18,14 +19,31 @@ LOCK_TOLERANCE_S = 20e-12
 LOCK_HELD = 100
 PULSE_FLOOR_S = 1e-12
 GRID_S = 5e-12
-# Rise of the sense voltage at the start of a pump pulse, an estimate of Rs against the capacitance on
-# pump_out. It ranks the trains and sets the check that a replayed pulse reached pump_out.
+# Rise of the sense voltage at the start of a pump pulse, a first guess of Rs against the capacitance on
+# pump_out. The bench measures it at the corner and ranks the trains with the measured rise.
 SENSE_TAU_S = 0.25e-9
 TIE_V = 0.5e-3
+SHORTLIST = 3
+# Band search leaves the ring at the preset within about half a band step of its target, so cold starts also run
+# from both ends of that residue at the temperature ends
+ENDS_C = (-40.0, 125.0)
+RESIDUE_SIDES = (-1, 1)
+# The sense voltage dips for about 50 ps at a reference edge that ends a DN pulse, as UP turns on and the PFD
+# resets, which the model's step of pump current leaves out. The dip and the rise are measured at the corner
+# on a 1 ns DN pulse of the nominal deck.
+KICK_S = 50e-12
+KICK_DELAYS = (0.0, -1e-9)
+# Windows whose delays and memory agree this closely are one deck
+MATCH_S = 2e-12
+MATCH_A = 1e-9
 # The window's start takes the coupling's memory from the model as a current through Rs, so a few cycles
-# before the nearest approach are enough for the sense voltage and the filter to follow the pulses
-LEAD_CYCLES = 3
-AFTER_CYCLES = 2
+# before the nearest approach are enough for the sense voltage and the filter to follow the pulses. The run
+# ends TAIL_S after the nearest cycle's pulse. Two cycles more, run to the end of the feedback's return, moved
+# the margins at ff by 0.15 mV. Two cycles before the nearest in place of three moved them at tt by 0.13 mV,
+# while one cycle moved a seed at ff by up to 0.7 mV.
+LEAD_CYCLES = 2
+AFTER_CYCLES = 0
+TAIL_S = 0.5e-9
 # The pump is enabled this long after a reference edge, past the PFD's reset and before a DN pulse of the
 # widest starting width, 0.25 ns after the edge, begins
 PUMP_AFTER_EDGE_S = 0.15e-9
@@ -97,50 +115,92 @@ def reversals(lags, floor=PULSE_FLOOR_S):
     return [int(cycle) for cycle in cycles[1:][signs[1:] != signs[:-1]]]
 
 
-def cold_start(parameters, ratio, band, temperature, width_s, cycles=LOCK_CYCLES):
+def cold_start(parameters, ratio, band, temperature, width_s, cycles=LOCK_CYCLES, held=LOCK_HELD,
+               tolerance=LOCK_TOLERANCE_S):
     """Feedback lags of the model from the closing of the loop, with the band search's preset on vctrl.
 
-    The first pulse has the sign of the ring's frequency error at the preset and the given width.
+    The first pulse has the sign of the ring's frequency error at the preset and the given width. The model
+    stops once `held` cycles in a row lie within the tolerance, or after `cycles`.
     """
     period = 1 / parameters.reference_hz
     preset = parameters.preset_v
     ahead = parameters.tuning.frequency(band, preset, temperature) > ratio * parameters.reference_hz
     model = pll.Loop(parameters, ratio, band, vctrl=preset, temperature=temperature,
                      phase_error_s=-width_s if ahead else width_s)
-    model.advance((cycles + 0.5) * period)
-    if model.slips:
-        raise BenchError(f"N = {ratio} at {temperature:g} C from {width_s * 1e9:.2f} ns: {model.slips} slips")
-    return pfd_train(model.reference_edges, model.fb_edges, period)
+    for stop in list(range(held, cycles, held)) + [cycles]:
+        model.advance((stop + 0.5) * period)
+        if model.slips:
+            raise BenchError(f"N = {ratio} at {temperature:g} C from {width_s * 1e9:.2f} ns: {model.slips} slips")
+        lags = pfd_train(model.reference_edges, model.fb_edges, period)
+        if lags.size >= held and np.all(np.abs(lags[-held:]) <= tolerance):
+            break
+    return lags
+
+
+def band_steps(measured, middle, chosen):
+    """Fraction by which each chosen band's neighbour differs from it at mid-window, keyed by temperature and
+    ratio. `measured` maps (band, vctrl, temperature) to the frequencies that band search counted, which always
+    hold the chosen band and one of its neighbours."""
+    steps = {}
+    for temperature, bands in chosen.items():
+        steps[temperature] = {}
+        for ratio, band in bands.items():
+            own = measured.get((band, middle, temperature))
+            neighbours = [measured.get((other, middle, temperature)) for other in (band + 1, band - 1)]
+            neighbours = [value for value in neighbours if value is not None]
+            if own is None or not neighbours:
+                raise BenchError(f"N = {ratio} at {temperature:g} C: band {band} and a neighbour were not counted")
+            for value in (own, neighbours[0]):
+                if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) \
+                        or value <= 0:
+                    raise BenchError(f"N = {ratio} at {temperature:g} C: a counted frequency is {value!r}")
+            steps[temperature][ratio] = abs(neighbours[0] / own - 1)
+    return steps
+
+
+def offset_ring(parameters, band, temperature, target_hz, offset):
+    """Parameters whose ring, in the given band, runs at target_hz * (1 + offset) at the preset."""
+    at_preset = parameters.tuning.frequency(band, parameters.preset_v, temperature)
+    tables = parameters.tuning.to_dict()
+    scale = target_hz * (1 + offset) / at_preset
+    tables[str(band)]["frequencies_hz"] = [[value * scale for value in row]
+                                           for row in tables[str(band)]["frequencies_hz"]]
+    return dataclasses.replace(parameters, tuning=pll.Tuning(tables))
 
 
 # What the comparators see
 
 def comparator_inputs(lags, up_a, down_a, rs_ohm, memory_s, period, sense_tau_s=SENSE_TAU_S, step_s=GRID_S,
-                      history_a=0.0):
+                      history_a=0.0, kick_v=0.0, kick_s=KICK_S):
     """Sense voltage less the coupling's memory, on a grid, with the memory as a current through Rs.
 
     Each cycle holds one pulse: UP from the reference edge for a positive lag, DN up to it for a negative one.
     The sense voltage follows the pump current through Rs with sense_tau_s, and the memory follows the sense
-    voltage with memory_s, from the steady state of history_a. Returns the grid times, the input and the
-    memory current.
+    voltage with memory_s, from the steady state of history_a. The input dips by kick_v over the last kick_s of
+    every DN pulse. Returns the grid times, the input and the memory current.
     """
     lags = np.asarray(lags, dtype=float)
     if lags.ndim != 1 or lags.size == 0 or not np.all(np.isfinite(lags)) or np.any(np.abs(lags) >= period):
         raise BenchError("the lags are not finite values within a period")
     for name, value in (("up_a", up_a), ("down_a", down_a), ("rs_ohm", rs_ohm), ("memory_s", memory_s),
-                        ("sense_tau_s", sense_tau_s)):
+                        ("sense_tau_s", sense_tau_s), ("kick_s", kick_s)):
         if not (isinstance(value, (int, float)) and value > 0 and math.isfinite(value)):
             raise BenchError(f"{name} is {value!r}, not a positive number")
     per_cycle = int(round(period / step_s))
     times = np.arange((lags.size + 1) * per_cycle) * step_s
+    if isinstance(kick_v, bool) or not isinstance(kick_v, (int, float)) or not math.isfinite(kick_v) or kick_v < 0:
+        raise BenchError(f"kick_v is {kick_v!r}, not a number of zero or more")
     current = np.zeros(times.size)
+    kick = np.zeros(times.size)
+    kick_points = max(int(round(kick_s / step_s)), 1)
     for cycle, lag in enumerate(lags):
         edge = (cycle + 1) * per_cycle
         width = int(round(abs(lag) / step_s))
         if lag > 0:
             current[edge:edge + width] = up_a
-        elif lag < 0:
+        elif lag < 0 and width:
             current[edge - width:edge] = -down_a
+            kick[edge - kick_points:edge] = -kick_v
 
     # Exact first-order steps at the grid spacing
     def follow(values, tau, start):
@@ -150,7 +210,7 @@ def comparator_inputs(lags, up_a, down_a, rs_ohm, memory_s, period, sense_tau_s=
 
     sense = follow(rs_ohm * current, sense_tau_s, rs_ohm * history_a)
     memory = follow(sense, memory_s, rs_ohm * history_a)
-    return times, sense - memory, memory / rs_ohm
+    return times, sense - memory + kick, memory / rs_ohm
 
 
 def cycle_margins(inputs, per_cycle, trip_high_v, trip_low_v):
@@ -166,34 +226,49 @@ def cycle_margins(inputs, per_cycle, trip_high_v, trip_low_v):
     return {1: trip_high_v - rows.max(axis=1), -1: rows.min(axis=1) - trip_low_v}
 
 
-def score(lags, parameters):
-    """Least model margin of a train, its comparator's sign, and the cycle in which each comparator comes
-    nearest its trip level."""
+def score(lags, parameters, kick_v=0.0, sense_tau_s=SENSE_TAU_S):
+    """Least model margin of a train for each comparator, and the cycle of the train where it comes nearest,
+    keyed by the comparator's sign."""
     limiter = parameters.limiter
     if limiter is None:
         raise BenchError("the model has no limiter")
     period = 1 / parameters.reference_hz
     _, inputs, _ = comparator_inputs(lags, parameters.up_a, parameters.down_a, limiter.rs_ohm, limiter.memory_s,
-                                     period)
+                                     period, sense_tau_s=sense_tau_s, kick_v=kick_v)
     margins = cycle_margins(inputs, int(round(period / GRID_S)), limiter.trip_high_v, limiter.trip_low_v)
-    nearest = {sign: min(int(np.argmin(values)), len(lags) - 1) for sign, values in margins.items()}
-    sign = min(margins, key=lambda key: margins[key].min())
-    return float(margins[sign].min()), sign, nearest
+
+    # Row k holds the DN pulse of cycle k and the UP pulse of cycle k - 1
+    rows = {sign: int(np.argmin(values)) for sign, values in margins.items()}
+    cycles = {1: max(rows[1] - 1, 0), -1: min(rows[-1], len(lags) - 1)}
+    return {sign: {"margin_v": float(margins[sign][rows[sign]]), "cycle": cycles[sign]} for sign in margins}
 
 
-def worst_train(trains, tie_v=TIE_V):
-    """Key of the train with the least model margin. Margins within tie_v of it count as equal, and the widest
-    pulse and then the longest run of one sign decide among them; the first key wins a full tie."""
+def worst_trains(trains, sign, count=SHORTLIST, tie_v=TIE_V):
+    """Keys of the `count` trains with the least model margin of one comparator, worst first.
+
+    Each pick takes the least margin among the trains left. Margins within tie_v of it count as equal, and the
+    widest pulse and then the longest run of one sign decide among them; the first key wins a full tie.
+    """
+    if sign not in SIGN_NAMES or isinstance(count, bool) or not isinstance(count, int) or count < 1:
+        raise BenchError(f"no choice of {count!r} trains for comparator {sign!r}")
     if not trains:
         raise BenchError("no trains to choose from")
+    figures = {}
     for key, found in trains.items():
-        for name in ("margin_v", "widest_s", "run_cycles"):
-            value = found.get(name)
+        scored = found.get("scores")
+        values = [scored.get(other, {}).get("margin_v") if isinstance(scored, dict) else None for other in SIGN_NAMES]
+        values += [found.get("widest_s"), found.get("run_cycles")]
+        for value in values:
             if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-                raise BenchError(f"the train {key} has {name} {value!r}")
-    least = min(found["margin_v"] for found in trains.values())
-    close = [key for key, found in trains.items() if found["margin_v"] <= least + tie_v]
-    return max(close, key=lambda key: (trains[key]["widest_s"], trains[key]["run_cycles"]))
+                raise BenchError(f"the train {key} has a margin, widest pulse or run of {value!r}")
+        figures[key] = (scored[sign]["margin_v"], found["widest_s"], found["run_cycles"])
+    chosen = []
+    while figures and len(chosen) < count:
+        least = min(margin for margin, _, _ in figures.values())
+        close = [key for key, (margin, _, _) in figures.items() if margin <= least + tie_v]
+        chosen.append(max(close, key=lambda key: figures[key][1:]))
+        del figures[chosen[-1]]
+    return chosen
 
 
 # Window replayed on transistors
@@ -210,17 +285,6 @@ def window(lags, cycles, lead=LEAD_CYCLES, after=AFTER_CYCLES, step_s=STEP_S):
     if np.any(np.diff(lags[first:end]) < -step_s):
         raise BenchError("the lag falls faster than the feedback can follow")
     return first, end
-
-
-def windows(lags, cycles, lead=LEAD_CYCLES, after=AFTER_CYCLES, step_s=STEP_S):
-    """A window around each given cycle, in order, with windows that meet or overlap joined."""
-    groups = []
-    for cycle in sorted(set(cycles)):
-        if groups and cycle - lead <= groups[-1][-1] + after + 1:
-            groups[-1].append(cycle)
-        else:
-            groups.append([cycle])
-    return [window(lags, group, lead, after, step_s) for group in groups]
 
 
 def replay_delays(lags, first, end, step_s=STEP_S):
@@ -268,18 +332,98 @@ def input_at(table, polarity, moment):
 
 # Bench
 
-def trains(parameters, chosen):
-    """Cold starts of every ratio, temperature and starting width, keyed by (ratio, temperature, width)."""
+def stimulus(lags, history, per_cycle, cycle, lead=LEAD_CYCLES, after=AFTER_CYCLES):
+    """The deck's feedback delays, pump enable and memory for a window around one cycle of a train."""
+    first, end = window(lags, [cycle], lead, after)
+    delays, enable = replay_delays(lags, first, end)
+    return {"first": first, "end": end, "delays": delays, "enable": enable,
+            "preload": float(history[per_cycle * first])}
+
+
+def window_stop(delays, last, tail_s=TAIL_S):
+    """End of a window's run, tail_s after the pulse of deck cycle `last` ends. The cycles after it only bring
+    the feedback back to the reference, so that the deck's clock stays valid."""
+    if not 0 <= last < len(delays) or tail_s <= 0:
+        raise BenchError(f"deck cycle {last} is not one of {len(delays)}, or the tail {tail_s!r} is not positive")
+
+    # Round to a whole ps, which the deck's stop time writes exactly, so that the run reaches the stop
+    return round(strike.FIRST_EDGE + last * strike.PERIOD + max(delays[last], 0.0) + tail_s, 12)
+
+
+def same_stimulus(one, other, delay_s=MATCH_S, preload_a=MATCH_A):
+    """Whether two windows drive the deck alike: the same enable and number of cycles, every feedback delay
+    within delay_s and the memory within preload_a."""
+    if one["enable"] != other["enable"] or len(one["delays"]) != len(other["delays"]):
+        return False
+    apart = np.abs(np.subtract(one["delays"], other["delays"]))
+    return bool(np.all(apart <= delay_s) and abs(one["preload"] - other["preload"]) <= preload_a)
+
+
+def edge_kick(t, sense, edge, before_s=20e-12, after_s=0.2e-9):
+    """How far the sense voltage dips, after a reference edge that ends a DN pulse, below its level just
+    before the edge."""
+    t, sense = np.asarray(t, dtype=float), np.asarray(sense, dtype=float)
+    if t.ndim != 1 or t.size < 2 or sense.shape != t.shape or not np.all(np.isfinite(sense)):
+        raise BenchError("the sense voltage around the DN pulse's end is empty or not finite")
+    if not t[0] <= edge - before_s < edge + after_s <= t[-1]:
+        raise BenchError(f"the edge at {edge:.4g} s is not inside the run")
+    level = float(np.interp(edge - before_s, t, sense))
+    if level >= 0:
+        raise BenchError(f"the sense voltage before the edge is {level * 1e3:+.1f} mV, not a DN pulse")
+    inside = (t >= edge - before_s) & (t <= edge + after_s)
+    return max(level - float(sense[inside].min()), 0.0)
+
+
+def sense_rise(t, sense, start, end):
+    """Time constant of a first-order rise of the sense voltage to the level it holds just before `end`, from
+    the last time it lies within a tenth of that level to the first time it passes 1 - 1/e of it."""
+    t, sense = np.asarray(t, dtype=float), np.asarray(sense, dtype=float)
+    if t.ndim != 1 or t.size < 2 or sense.shape != t.shape or not np.all(np.isfinite(sense)):
+        raise BenchError("the sense voltage of the pulse is empty or not finite")
+    if not t[0] <= start < end - 20e-12 <= t[-1]:
+        raise BenchError(f"the pulse from {start:.4g} to {end:.4g} s is not inside the run")
+    level = float(np.interp(end - 20e-12, t, sense))
+    if level == 0:
+        raise BenchError("the sense voltage holds no level before the pulse's end")
+    inside = (t >= start) & (t <= end)
+    times, share = t[inside], sense[inside] / level
+    passed = wave.crossings(times, share, 1 - math.exp(-1), rising=True)
+    if passed.size == 0:
+        raise BenchError("the sense voltage never reaches 1 - 1/e of its level")
+    low = wave.crossings(times[times < passed[0]], share[times < passed[0]], 0.1, rising=True)
+    if low.size == 0:
+        raise BenchError("the sense voltage starts above a tenth of its level")
+    return float((passed[0] - low[-1]) / math.log(0.9 * math.e))
+
+
+def measure_pulse(deck, nodeset):
+    """Rise of the sense voltage and its dip at the end of a 1 ns DN pulse on the nominal deck."""
+    edge = strike.FIRST_EDGE + (len(KICK_DELAYS) - 1) * strike.PERIOD
+    _, table = deck.transient("kick", deck.deck, nodeset, stop=edge + 0.5e-9, fb_delays=KICK_DELAYS)
+    t, sense = table["time"], table["v(pump_out)"] - table["v(xlim.lim)"]
+    return sense_rise(t, sense, edge + KICK_DELAYS[-1], edge), edge_kick(t, sense, edge)
+
+
+def trains(parameters, chosen, steps, kick_v, sense_tau_s, ends=ENDS_C):
+    """Cold starts of every ratio, temperature and starting width, keyed by (ratio, temperature, width, ring
+    offset). The offset is zero for the ring as measured, and half a band step either way at the temperature
+    ends."""
     found = {}
     for temperature, bands in sorted(chosen.items()):
-        period = 1 / parameters[temperature].reference_hz
+        base = parameters[temperature]
+        period = 1 / base.reference_hz
         for ratio in RATIOS:
-            for index in range(START_WIDTHS):
-                width = index * period / START_WIDTHS
-                lags = cold_start(parameters[temperature], ratio, bands[ratio], temperature, width)
-                margin, sign, nearest = score(lags, parameters[temperature])
-                found[(ratio, temperature, width)] = dict(describe(lags), margin_v=margin, sign=sign,
-                                                          nearest=nearest, lags=lags)
+            offsets = [0.0] + ([side * steps[temperature][ratio] / 2 for side in RESIDUE_SIDES]
+                               if temperature in ends else [])
+            for offset in offsets:
+                p = base if offset == 0 else offset_ring(base, bands[ratio], temperature, ratio * base.reference_hz,
+                                                         offset)
+                for index in range(START_WIDTHS):
+                    width = index * period / START_WIDTHS
+                    lags = cold_start(p, ratio, bands[ratio], temperature, width)
+                    found[(ratio, temperature, width, offset)] = dict(describe(lags),
+                                                                      scores=score(lags, p, kick_v, sense_tau_s),
+                                                                      lags=lags)
     return found
 
 
@@ -291,53 +435,23 @@ def describe(lags):
             "widest_s": float(np.max(np.abs(lags))), "reversals": reversals(lags[:lock])}
 
 
-def bench(corner, parameters, chosen):
-    """Replay the worst cold-start train over the strike bench's seeds and return the figures."""
+def train_name(key):
+    ratio, temperature, width, offset = key
+    ring = f"ring {offset * 100:+.2f} % at the preset" if offset else "ring as measured"
+    return f"N = {ratio} at {temperature:g} C from {width * 1e9:.2f} ns, {ring}"
+
+
+def bench(corner, parameters, chosen, measured):
+    """Replay the worst cold-start trains of each comparator over the strike bench's seeds and return the
+    figures. `measured` holds the mid-window frequencies that band search counted."""
     try:
-        return run(corner, parameters, chosen)
+        return run(corner, parameters, chosen, measured)
     except (strike.BenchError, mismatch.MismatchError, pll.ModelError, wave.WaveformError) as failure:
         raise BenchError(f"acquisition replay: {failure}") from None
 
 
-def run(corner, parameters, chosen):
-    start = time.process_time()
-    found = trains(parameters, chosen)
-    key = worst_train(found)
-    ratio, temperature, width = key
-    train = found[key]
-    lags = train["lags"]
-    spice.progress(f"cold starts: {len(found)} trains, worst N = {ratio} at {temperature:g} C from "
-                   f"{width * 1e9:.2f} ns: lock in {train['lock_cycles']} cycles, run of {train['run_cycles']} "
-                   f"{SIGN_NAMES[train['run_sign']]} pulses, widest {train['widest_s'] * 1e9:.3f} ns, model margin "
-                   f"{train['margin_v'] * 1e3:.1f} mV ({SIGN_NAMES[train['sign']]} comparator), nearest trips in "
-                   f"cycles {train['nearest']}")
-    spice.progress(f"worst train: run from cycle {train['run_start']}, reversals before lock at cycles "
-                   f"{train['reversals']}, lags (ns) "
-                   + " ".join(f"{index}:{lags[index] * 1e9:+.3f}"
-                              for index in sorted(set(range(min(8, lags.size))) | set(train["nearest"].values())
-                                                  | set(train["reversals"][:4]))))
-    model_cpu = time.process_time() - start
-
-    # Windows and the memory each starts from
-    p = parameters[temperature]
-    period = 1 / p.reference_hz
-    _, _, history = comparator_inputs(lags, p.up_a, p.down_a, p.limiter.rs_ohm, p.limiter.memory_s, period)
-    runs = []
-    for first, end in windows(lags, train["nearest"].values()):
-        delays, enable = replay_delays(lags, first, end)
-        runs.append({"first": first, "end": end, "delays": delays,
-                     "pump_on": strike.FIRST_EDGE + enable * strike.PERIOD + PUMP_AFTER_EDGE_S,
-                     "preload": float(history[int(round(period / GRID_S)) * first]),
-                     "train_end": strike.FIRST_EDGE + len(delays) * strike.PERIOD})
-        spice.progress(f"replay of cycles {first} to {end - 1} in {len(delays)} deck cycles, pump on in cycle "
-                       f"{enable}, memory {runs[-1]['preload'] * 1e6:+.3f} uA through Rs")
-
-    # Start each window from the model's memory
-    current = 0.5 * (p.up_a + p.down_a)
-    for found in runs:
-        found["extra"] = f"Ihistory vctrl pump_out PWL(0 {found['preload']:.4e} {strike.PRELOAD_END:.1e} 0)"
-
-    # Transistor runs over the seeds
+def run(corner, parameters, chosen, measured):
+    # Nominal deck and the dip at a DN pulse's end
     folder = corner.folder / "replay"
     folder.mkdir(parents=True, exist_ok=True)
     values = {"SIGNOFF_DIR": folder, "SIGNOFF_VDD": corner.vdd, "SIGNOFF_CAP_SCALE": corner.cap_scale,
@@ -346,19 +460,75 @@ def run(corner, parameters, chosen):
     with blocks.environment(values):
         deck = strike.Bench()
     nodeset = deck.operating_point("op_limiter", deck.deck, True)
+    rise, kick = measure_pulse(deck, nodeset)
+    spice.progress(f"a 1 ns DN pulse: the sense voltage rises in {rise * 1e12:.1f} ps and dips {kick * 1e3:.1f} mV "
+                   "below its plateau at the pulse's end")
+
+    # Score every cold start for each comparator
+    start = time.process_time()
+    steps = band_steps(measured, round(blocks.MIDDLE * corner.vdd, 6), chosen)
+    found = trains(parameters, chosen, steps, kick, rise)
+    chosen_keys = {sign: worst_trains(found, sign) for sign in SIGN_NAMES}
+    model_cpu = time.process_time() - start
+    spice.progress(f"cold starts: {len(found)} trains, band steps "
+                   + ", ".join(f"{step * 100:.2f} %" for bands in steps.values() for step in bands.values()))
+    for sign, keys in chosen_keys.items():
+        for rank, key in enumerate(keys, 1):
+            train, lags = found[key], found[key]["lags"]
+            cycle = train["scores"][sign]["cycle"]
+            spice.progress(f"{SIGN_NAMES[sign]} comparator, train {rank}: {train_name(key)}: model margin "
+                           f"{train['scores'][sign]['margin_v'] * 1e3:.1f} mV in cycle {cycle}, lock in "
+                           f"{train['lock_cycles']} cycles, run of {train['run_cycles']} "
+                           f"{SIGN_NAMES[train['run_sign']]} pulses, reversals {train['reversals'][:4]}, lags (ns) "
+                           + " ".join(f"{index}:{lags[index] * 1e9:+.3f}"
+                                      for index in range(max(cycle - 3, 0), min(cycle + 3, lags.size))))
+
+    # Windows, each run once however many trains share it
+    runs, uses = [], []
+    for sign, keys in chosen_keys.items():
+        for key in keys:
+            ratio, temperature, _, _ = key
+            p = parameters[temperature]
+            period = 1 / p.reference_hz
+            lags = found[key]["lags"]
+            _, _, history = comparator_inputs(lags, p.up_a, p.down_a, p.limiter.rs_ohm, p.limiter.memory_s, period,
+                                              sense_tau_s=rise)
+            window_stimulus = stimulus(lags, history, int(round(period / GRID_S)), found[key]["scores"][sign]["cycle"])
+            window_stimulus["lags"] = lags[window_stimulus["first"]:window_stimulus["end"]]
+            index = next((index for index, other in enumerate(runs) if same_stimulus(window_stimulus, other)), None)
+            if index is None:
+                runs.append(window_stimulus)
+                index = len(runs) - 1
+            uses.append((sign, key, index))
+            spice.progress(f"{SIGN_NAMES[sign]} comparator, {train_name(key)}: cycles {window_stimulus['first']} to "
+                           f"{window_stimulus['end'] - 1} in window {index}")
+    for index, found_run in enumerate(runs):
+        found_run["pump_on"] = strike.FIRST_EDGE + found_run["enable"] * strike.PERIOD + PUMP_AFTER_EDGE_S
+        found_run["stop"] = window_stop(found_run["delays"],
+                                        found_run["enable"] + found_run["end"] - found_run["first"])
+        found_run["extra"] = (f"Ihistory vctrl pump_out PWL(0 {found_run['preload']:.4e} "
+                              f"{strike.PRELOAD_END:.1e} 0)")
+        spice.progress(f"window {index}: {found_run['stop'] * 1e9:.2f} ns of {len(found_run['delays'])} deck "
+                       f"cycles, pump on in cycle {found_run['enable']}, memory {found_run['preload'] * 1e6:+.3f} uA "
+                       "through Rs")
+
+    # Transistor runs over the seeds, with the pump current that every temperature's blocks share
+    p = next(iter(parameters.values()))
+    current = 0.5 * (p.up_a + p.down_a)
     saved = [node for pair in COMPARATORS.values() for node in pair] + list(strike.TRIP_NODES.values())
     margins = {1: [], -1: []}
     diverts = 0
     for seed in strike.SEEDS:
         seeded, offsets = deck.seed_deck(seed, saved=saved)
         trips, peaks, seen = {}, {1: [], -1: []}, 0
-        for index, found in enumerate(runs):
-            _, table = deck.transient(f"replay{seed}_{index}", seeded, nodeset, stop=found["train_end"],
-                                      fb_delays=found["delays"], extra=found["extra"], pump_on=found["pump_on"])
-            t, end = table["time"], found["train_end"]
+        for index, found_run in enumerate(runs):
+            _, table = deck.transient(f"replay{seed}_{index}", seeded, nodeset, stop=found_run["stop"],
+                                      fb_delays=found_run["delays"], extra=found_run["extra"],
+                                      pump_on=found_run["pump_on"])
+            t, end = table["time"], found_run["stop"]
             seen += strike.count_pulses(t, table["v(xlim.divert)"], deck.level, strike.FIRST_EDGE, end)
             sense = table["v(pump_out)"] - table["v(xlim.lim)"]
-            check_sense(sense, lags[found["first"]:found["end"]], current * p.limiter.rs_ohm)
+            check_sense(sense, found_run["lags"], current * p.limiter.rs_ohm, rise)
             for polarity, (pump, lim) in COMPARATORS.items():
                 inputs = polarity * (table[f"v({pump})"] - table[f"v({lim})"])
                 peaks[polarity].append(strike.pulse_peak(t, inputs, strike.FIRST_EDGE, end, 1))
@@ -372,38 +542,50 @@ def run(corner, parameters, chosen):
             margins[polarity].append(margin)
         diverts += seen
         spice.progress(f"replay seed {seed}: {len(offsets)} devices offset, {seen} diverts, margins "
-                       f"{margins[1][-1] * 1e3:.1f} mV and {margins[-1][-1] * 1e3:.1f} mV")
-    deck_margin = strike.trip_margin({"positive": margins[1], "negative": margins[-1]})
+                       f"{margins[1][-1] * 1e3:.1f} mV and {margins[-1][-1] * 1e3:.1f} mV, window peaks (mV) "
+                       + " ".join(f"{value * 1e3:+.1f}/{other * 1e3:+.1f}"
+                                  for value, other in zip(peaks[1], peaks[-1])))
+    figures = {name: strike.trip_margin({SIGN_NAMES[sign]: margins[sign]}) * 1e3
+               for sign, name in ((1, "acquisition_replay_margin_pos_mv"), (-1, "acquisition_replay_margin_neg_mv"))}
 
     # Count the replay's CPU in the bench's own, and its steps apart
     corner.tally.cpu_s += deck.tally.cpu_s
-    return {
-        "acquisition_replay_margin_mv": deck_margin * 1e3,
+    figures.update({
+        "acquisition_replay_margin_mv": min(figures.values()),
         "acquisition_replay_margin_min_mv": min(margins[1] + margins[-1]) * 1e3,
+        "acquisition_replay_margin_min_pos_mv": min(margins[1]) * 1e3,
+        "acquisition_replay_margin_min_neg_mv": min(margins[-1]) * 1e3,
         "acquisition_replay_diverts": diverts,
         "acquisition_replay_seeds": len(strike.SEEDS),
-        "acquisition_replay_cycles": sum(len(found["delays"]) for found in runs),
+        "acquisition_replay_windows": len(runs),
+        "acquisition_replay_ns": sum(found_run["stop"] for found_run in runs) * 1e9,
+        "acquisition_replay_kick_mv": kick * 1e3,
+        "acquisition_replay_rise_ps": rise * 1e12,
         "acquisition_replay_steps": deck.tally.steps,
         "acquisition_replay_cpu_s": deck.tally.cpu_s,
-        "acquisition_train_ratio": ratio,
-        "acquisition_train_temp_c": temperature,
-        "acquisition_train_start_ns": width * 1e9,
-        "acquisition_train_lock_cycles": train["lock_cycles"],
-        "acquisition_train_run_cycles": train["run_cycles"],
-        "acquisition_train_reversals": len(train["reversals"]),
-        "acquisition_train_widest_ns": train["widest_s"] * 1e9,
-        "acquisition_train_model_margin_mv": train["margin_v"] * 1e3,
+        "acquisition_trains": len(found),
         "acquisition_train_cpu_s": model_cpu,
-    }
+    })
+    for sign, keys in chosen_keys.items():
+        for rank, key in enumerate(keys, 1):
+            ratio, temperature, width, offset = key
+            prefix = f"acquisition_train_{SIGN_NAMES[sign][:3]}{rank}"
+            figures.update({f"{prefix}_ratio": ratio, f"{prefix}_temp_c": temperature,
+                            f"{prefix}_start_ns": width * 1e9, f"{prefix}_ring_offset_pct": offset * 100,
+                            f"{prefix}_cycle": found[key]["scores"][sign]["cycle"],
+                            f"{prefix}_model_margin_mv": found[key]["scores"][sign]["margin_v"] * 1e3,
+                            f"{prefix}_window": next(index for other_sign, other_key, index in uses
+                                                     if (other_sign, other_key) == (sign, key))})
+    return figures
 
 
-def check_sense(sense, lags, full_v):
+def check_sense(sense, lags, full_v, sense_tau_s=SENSE_TAU_S):
     """Refuse a run whose sense voltage does not show the window's widest pulse with its sign."""
     sense, lags = np.asarray(sense, dtype=float), np.asarray(lags, dtype=float)
     if sense.size < 2 or not np.all(np.isfinite(sense)) or lags.size == 0:
         raise BenchError("the sense voltage of the replay is empty or not finite")
     widest = lags[np.argmax(np.abs(lags))]
-    expected = 0.5 * full_v * (1 - math.exp(-abs(widest) / SENSE_TAU_S))
+    expected = 0.5 * full_v * (1 - math.exp(-abs(widest) / sense_tau_s))
     reached = sense.max() if widest > 0 else -sense.min()
     if reached < expected:
         raise BenchError(f"the sense voltage reaches {reached * 1e3:.1f} mV against the "

@@ -268,8 +268,9 @@ def test_bench_figures_against_the_closed_form(tmp_path, monkeypatch, capsys):
     monkeypatch.setattr(seed_gain, "seeded_rings", lambda corner, bench, tally: {
         0: FakeRing(), **{seed: FakeRing(gains=gain) for seed, gain in SEED_GAINS.items()}})
     replayed = []
-    monkeypatch.setattr(model_mode.replay, "bench", lambda corner, parameters, chosen: replayed.append(
-        (sorted(parameters), chosen)) or {"acquisition_replay_margin_mv": 31.5, "acquisition_replay_diverts": 0})
+    monkeypatch.setattr(model_mode.replay, "bench", lambda corner, parameters, chosen, measured: replayed.append(
+        (sorted(parameters), chosen, measured)) or {"acquisition_replay_margin_mv": 31.5,
+                                                    "acquisition_replay_diverts": 0})
     model_mode.bench(FakeCorner(tmp_path, 25))
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     model_mode.seeds_bench(FakeCorner(tmp_path, 25))
@@ -283,6 +284,7 @@ def test_bench_figures_against_the_closed_form(tmp_path, monkeypatch, capsys):
     # The replay gets the model of every temperature and the bands chosen there, and its figures are printed
     assert replayed[0][0] == [-40.0, 25.0, 125.0]
     assert replayed[0][1][25.0][18] == int(printed["band_n18_25c"])
+    assert replayed[0][2][(replayed[0][1][25.0][18], 0.35, 25.0)] == ring.middle(replayed[0][1][25.0][18], 25.0)
     assert (seeds["acquisition_replay_margin_mv"], seeds["acquisition_replay_diverts"]) == ("31.5", "0")
 
     # Work out each case from the closed form: Kvco is the gain per volt times the band's mid frequency
