@@ -477,109 +477,152 @@ Trip readings behind a divert
 Acquisition replay
 ------------------
 
-The model bench replays the loop's own cold start on the transistor pump, limiter and filter. At each corner
+The seeds bench replays the loop's own cold starts on the transistor pump, limiter and filter. At each corner
 it runs the edge-by-edge model from the moment the loop closes, with vctrl and C1 at the preset and the band
 that band search chose, for N = 12, 14, 16 and 18 at -40 C, 125 C and the corner's own temperature. The PFD
 runs through the search with the pump off, so when the loop closes it already gives pulses of the sign of the
 ring's frequency error at the preset, of any width up to a period. Each cold start therefore opens with a
-pulse of that sign at one of 16 widths from 0 to 3.75 ns and runs for 2,000 reference cycles. A run fails if
-it slips a cycle or has not locked (every feedback lag within 20 ps over its last 100 cycles). The feedback
-lag of each cycle is the train, in the form that the strike bench's deck takes as fb_delays.
+pulse of that sign at one of 16 widths from 0 to 3.75 ns. It runs until 100 cycles in a row keep every
+feedback lag within 20 ps, and fails if it slips a cycle or has not locked in 2,000 reference cycles. The
+feedback lag of each cycle is the train, in the form that the strike bench's deck takes as fb_delays.
 
-Choice of the worst train
-   Each train is scored by what the comparators see. The sense voltage follows the pump current through Rs
-   with a rise of 0.25 ns, and the coupling's memory follows the sense voltage with the time constant of the
-   limiter's couplers (50 ns at tt, 72 ns at ss and 32 ns at ff, with the corners' passives). A
-   comparator's input is the sense voltage less the memory, and the train's margin is the least distance of
-   that input to the trip levels that the bench measured at the corner. A long run of one sign raises the
-   memory, so the other comparator comes nearer its level between pulses and nearer still after a reversal,
-   while a wide pulse reaches the full Ip*Rs. Trains within 0.5 mV of the least margin count as equal, and
-   the widest pulse and then the longest run of one sign decide among them. The 0.25 ns rise is an estimate
-   of Rs against the capacitance on pump_out, not a measurement, and it only ranks the trains.
+Band search leaves the ring at the preset within about half a band step of its target, while the measured
+bands put it wherever they fall at the corner. At -40 C and 125 C each ratio therefore also starts with the
+chosen band's table scaled so that the ring runs half a band step above and below its target at the preset.
+The band step is the chosen band's distance to the neighbour that band search counted, 4.1 % to 7.9 % at tt,
+ss and ff. A corner runs 384 cold starts, or 448 at tt, where 25 C is a temperature of its own.
+
+Choice of the trains
+   Each train is scored for each comparator on its own. The sense voltage follows the pump current through
+   Rs with a first-order rise, and dips further for 50 ps at the end of every DN pulse, as the reference edge
+   sets UP and the PFD resets. The coupling's memory follows the sense voltage with the time constant of the
+   limiter's couplers (50 ns at tt, 72 ns at ss and 32 ns at ff, with the corners' passives). A comparator's
+   input is the sense voltage less the memory, and its margin in a train is the least distance of that input
+   to its own trip level, which the bench measures at the corner. The rise and the dip are measured at the
+   corner on one 1 ns DN pulse of the nominal deck before the trains are scored.
+
+   The three trains of least margin are replayed for each comparator. Each pick takes the least margin among
+   the trains left. Margins within 0.5 mV of it count as equal, and the widest pulse and then the longest run
+   of one sign decide among them.
 
    The loop pulls in with little or no overshoot. A train keeps the sign of its first pulse while the
    pulses shrink from the starting width to the lag that the frequency error leaves, and then decays over
    some hundred cycles. Where the first pulses are wide and the frequency error small, the charge they leave
-   on the filter carries the frequency past its target. At ff (N = 16 at 125 C) the worst train therefore
-   reverses once, after 27 cycles of UP pulses from 3.68 ns, and goes on with DN pulses of up to about
-   0.35 ns. The pulses after a reversal are far narrower than the 3.5 ns DN pulses that follow the UP run
-   in the review's train. In every corner's worst train the model's nearest approach is the first wide
-   pulse, before the memory has taken any of it up, at the positive comparator. The negative comparator
-   comes nearest 15 cycles in at tt and 18 at ss, where the memory of the UP run peaks, and 42 cycles in at
-   ff, among the DN pulses after the reversal.
+   on the filter carries the frequency past its target, and the train reverses once. A comparator then comes
+   nearest either at a wide first pulse of its own sign, before the memory has taken any of it up, or a few
+   cycles after a reversal into its own sign, where pulses of 0.15 ns to 0.2 ns already reach the full Ip*Rs
+   and the dip, and the memory of the run before still adds to them.
 
 Replay on transistors
-   The deck replays a window of 3 cycles before and 2 after each comparator's nearest approach, in its own
-   run, after one aligned cycle that resets the PFD. A DC current through Rs, from the operating point to
-   10 ps, starts the coupling at the model's memory at the window's start. Where a window opens on a DN pulse
-   wider than 2.44 ns, the feedback edge moves to it as fast as its 1.5 ns high time allows while the pump is
-   still off, and cp_en rises 0.15 ns after the reference edge that precedes the window, as the sequencer
-   closes the loop. A slow current ramp of each polarity into pump_out, in a transient of its own from
-   rest, reads each comparator's trip point at its output, as in the strike bench's seeds.
+   For each chosen train the deck replays the 2 cycles before its comparator's nearest approach and that
+   cycle, in a run of its own, after one aligned cycle that resets the PFD. The run ends 0.5 ns after the
+   pulse of the nearest cycle. A DC current through Rs, from the operating point to 10 ps, starts the coupling
+   at the model's memory at the window's start. Where a window opens on a DN pulse wider than 2.44 ns, the
+   feedback edge moves to it as fast as its 1.5 ns high time allows while the pump is still off, and cp_en
+   rises 0.15 ns after the reference edge that precedes the window, as the sequencer closes the loop. A window
+   whose feedback delays all lie within 2 ps of one already listed, with its memory within 1 nA, is run once
+   and stands for both trains. A slow current ramp of each polarity into pump_out, in a transient of its own
+   from rest, reads each comparator's trip point at its output, as in the strike bench's seeds.
 
    The margin is read at the comparator inputs, the pump-side gate less the lim-side gate, and not across
    Rs, so that it holds the memory and the ripple of lim with vctrl. For each seed and comparator it is the
-   input at the first trip on the ramp less the greatest input over both windows. The figure is the mean
-   less three standard deviations over the strike bench's 10 seeds, for the worse comparator. The 100 fF
-   couplers lose a few percent to the gates, so a margin at the inputs is a little smaller than the same
-   margin across Rs.
+   input at the first trip on the ramp less the greatest input over every window, whichever comparator the
+   window was chosen for. Each comparator's figure is the mean less three standard deviations over the strike
+   bench's 10 seeds (acquisition_replay_margin_pos_mv and acquisition_replay_margin_neg_mv), and the row
+   acquisition_replay_margin takes the worse of the two. The 100 fF couplers lose a few percent to the gates,
+   so a margin at the inputs is a little smaller than the same margin across Rs.
 
 Results
-   The figures below come from the model bench (``signoff sim signoff/rowvane.toml model``) at each corner,
-   on commit 3dcc38a at tt and ss and on 4f79fac, whose bench is the same, at ff. The trains are from the
-   model with the corner's measured blocks, and the margins are from the schematic. The model ran 192 cold
-   starts at tt and 128 at ss and ff, where the corner's temperature is one of the ends, with no slip and
-   every run locked.
+   The figures below come from the seeds bench (``signoff sim signoff/rowvane.toml seeds --corner tt -j 1``
+   and ss and ff alike) on commit dbc4ff0. The trains are from the model with the corner's measured blocks, and the
+   margins are from the schematic. Every cold start locked without a slip.
 
-   +---------------------------------------+---------------+---------------+---------------------+
-   | Figure                                | tt            | ss            | ff                  |
-   +=======================================+===============+===============+=====================+
-   | Worst train                           | N = 14, 125 C | N = 14, 125 C | N = 16, 125 C       |
-   +---------------------------------------+---------------+---------------+---------------------+
-   | First pulse                           | UP, 3.70 ns   | UP, 3.72 ns   | UP, 3.68 ns         |
-   +---------------------------------------+---------------+---------------+---------------------+
-   | Cycles to lock                        | 376           | 581           | 245                 |
-   +---------------------------------------+---------------+---------------+---------------------+
-   | Longest run of one sign               | 692 UP        | 1,055 UP      | 405 DN, after 27 UP |
-   +---------------------------------------+---------------+---------------+---------------------+
-   | Reversals before lock                 | 0             | 0             | 1, at cycle 27      |
-   +---------------------------------------+---------------+---------------+---------------------+
-   | Model margin, worse comparator        | 62.0 mV       | 59.4 mV       | 67.5 mV             |
-   +---------------------------------------+---------------+---------------+---------------------+
-   | Cycles replayed (windows)             | 0-3, 12-17    | 0-3, 15-20    | 0-3, 39-44          |
-   +---------------------------------------+---------------+---------------+---------------------+
-   | Positive comparator, mean and 3 sigma | 49.0, 32.3 mV | 49.1, 23.0 mV | 50.9, 32.0 mV       |
-   +---------------------------------------+---------------+---------------+---------------------+
-   | Negative comparator, mean and 3 sigma | 75.1, 66.5 mV | 82.9, 75.0 mV | 47.5, 26.8 mV       |
-   +---------------------------------------+---------------+---------------+---------------------+
-   | Trip margin at 3 sigma (limit 15 mV)  | 32.3 mV       | 23.0 mV       | 26.8 mV             |
-   +---------------------------------------+---------------+---------------+---------------------+
-   | Least margin of a seed                | 38.8 mV       | 39.0 mV       | 37.2 mV             |
-   +---------------------------------------+---------------+---------------+---------------------+
-   | Diverts over 10 seeds                 | 0             | 0             | 0                   |
-   +---------------------------------------+---------------+---------------+---------------------+
-   | Deck cycles of the replay             | 13            | 13            | 13                  |
-   +---------------------------------------+---------------+---------------+---------------------+
-   | Steps of the replay                   | 78,219        | 75,744        | 80,610              |
-   +---------------------------------------+---------------+---------------+---------------------+
-   | CPU of the replay                     | 267 s         | 245 s         | 308 s               |
-   +---------------------------------------+---------------+---------------+---------------------+
+   .. list-table::
+      :header-rows: 1
 
-   The replay takes 4 to 5 CPU minutes a corner on top of the model bench's own. Its steps are printed as
-   acquisition_replay_steps and bounded at 87,000, 8 % above the most of a corner, so model_steps keeps its
-   bound, while its CPU seconds are added to the bench's cpu_s. The margins keep 8 mV or more above the 15 mV of
-   the strike bench's trip margin at every corner, so the divert stays armed through acquisition and the
-   trip points stay AC coupled. At ss the 3 sigma figure is set by the spread of the positive comparator's
-   margins (39.0 to 71.7 mV, 8.7 mV sigma), not by a near seed.
+      * - Figure
+        - tt
+        - ss
+        - ff
+      * - Rise of the sense voltage, dip at a DN pulse's end
+        - 50.9 ps, 13.5 mV
+        - 58.8 ps, 7.9 mV
+        - 43.7 ps, 17.4 mV
+      * - Cold starts
+        - 448
+        - 384
+        - 384
+      * - Positive comparator's trains (cycle, model margin)
+        - reversal of N = 16 at 25 C from 3.75, 3.50 and 3.25 ns (30, 31, 32, 55.0 to 56.6 mV)
+        - first pulse of N = 18 at 125 C and -40 C and N = 16 at 125 C, ring 3.0 % to 3.5 % slow (0, 55.6 mV)
+        - first pulse of N = 16 at 125 C, as measured and 3.4 % slow, and N = 14 at 125 C, 2.6 % slow (0,
+          64.1 mV)
+      * - Negative comparator's trains (cycle, model margin)
+        - reversals of N = 12 at 125 C and N = 18 at -40 C from 3.75 ns (40 and 39, 54.4 mV), first pulse of
+          N = 18 at 125 C from 1.00 ns, ring 3.5 % fast (0, 55.4 mV)
+        - reversals of N = 12 at 125 C from 3.75 and 3.50 ns and N = 18 at -40 C from 3.75 ns (33, 35, 31,
+          56.6 to 57.8 mV)
+        - reversal of N = 16 at 125 C from 3.75, 3.50 and 3.25 ns (31, 31, 32, 51.8 to 53.0 mV)
+      * - Windows run a seed
+        - 6
+        - 5
+        - 4
+      * - Positive comparator at 3 sigma, least seed
+        - 24.62 mV, 32.00 mV
+        - 32.99 mV, 37.78 mV
+        - 30.97 mV, 39.26 mV
+      * - Negative comparator at 3 sigma, least seed
+        - 34.44 mV, 43.74 mV
+        - 39.21 mV, 46.80 mV
+        - 27.56 mV, 38.12 mV
+      * - Trip margin at 3 sigma (row acquisition_replay_margin, at least 15 mV)
+        - 24.62 mV
+        - 32.99 mV
+        - 27.56 mV
+      * - Diverts over 10 seeds
+        - 0
+        - 0
+        - 0
+      * - Steps of the replay
+        - 105,517
+        - 82,415
+        - 77,701
+      * - CPU of the replay, of the whole bench, and of the model's cold starts
+        - 406 s, 679 s, 17.5 s
+        - 307 s, 522 s, 17.9 s
+        - 310 s, 539 s, 10.9 s
+
+   The CPU figures come from runs side by side with others on a shared machine. At ss the positive trains
+   of N = 18 at 125 C and N = 16 at 125 C share one window, and at ff all three positive trains do. The nearest
+   seed keeps 32.0 mV at tt, so no train that the loop makes came within 15 mV at 3 sigma. The positive
+   comparator sets the figure at tt and ss and the negative one at ff.
 
 DN pulse ends on transistors
-   The model puts the negative comparator's nearest approach at ff 42 cycles into the train, where DN pulses
-   of 0.34 ns come with almost no memory left of the UP run, and gives it more margin than the positive
+   The model put the negative comparator's nearest approach at ff 42 cycles into the train, where DN pulses
+   of 0.34 ns come with almost no memory left of the UP run, and gave it more margin than the positive
    comparator's 67.5 mV. On transistors it kept 37.2 to 58.8 mV. At the end of each DN pulse, as the
    reference edge sets UP and the PFD resets, the sense voltage overshoots its -54.5 mV plateau to -71.7 mV
    for about 50 ps (seed 2, ff), and the comparator input rises from its rest of -113 mV to -44 mV, 40 mV
-   short of its trip point. The model, whose pump current is a step, does not see this. Its ranking of the
-   trains is therefore a guide, and the figure is the schematic's.
+   short of its trip point. The model, whose pump current is a step, did not see this. The bench now adds the
+   dip that it measures at the corner (One train for both comparators).
+
+One train for both comparators
+   The replay first took one train, the one with the least model margin of either comparator, and windows
+   around both comparators' nearest approaches in it. At ff the positive comparator chose the train, and the
+   negative comparator's figure came from DN pulses that the model ranked well clear of its trip level. The
+   model's rise of 0.25 ns was an estimate of Rs against the capacitance on pump_out, and let a DN pulse of
+   0.34 ns reach only 74 % of Ip*Rs, while on transistors it reached its plateau. The model also left out the
+   dip at each DN pulse's end. Cold starts ran only from the ring as the measured bands left it.
+
+   Each comparator now has its own three trains, scored with the rise and the dip measured at the corner, and
+   the cold starts include the band-search residue at the temperature ends. The measured rise is 44 ps to
+   59 ps, a fifth of the old estimate, so narrow pulses after a reversal now rank as they behave on
+   transistors. At ff the negative comparator's trains are the reversal of N = 16 at 125 C from 3.25 ns to
+   3.75 ns, at cycles 31 and 32, where DN pulses of 0.16 ns to 0.17 ns meet the memory of the UP run, and at tt
+   the positive comparator's are the reversal of N = 16 at 25 C into UP pulses, at cycles 30 to 32. The
+   worse comparator's figure is now 24.62 mV at tt, 32.99 mV at ss and 27.56 mV at ff, against 30.61 mV,
+   31.31 mV and 28.74 mV with one train (margins run on f2e80d9) and 29.41 mV at ff once the ramps had
+   transients of their own (Trip readings behind a divert).
 
 Window length
    The first replay took the 12 cycles before the nearest approach and 4 after it, cycles 0 to 19 at tt in
@@ -590,26 +633,47 @@ Window length
    and 38.8 mV with 3 cycles before and 2 after (model bench, schematic, tt, the long window on 09cb37f with
    the replay added in the working tree, the short one on 43623ef).
 
+Window lead and tail
+   With each comparator's three trains at ff, windows of 3 cycles before the nearest approach and 2 after it,
+   each run to the end of the feedback's return, took 208,494 steps. A script outside the benches replayed
+   the same trains with other windows, on the replay of dbc4ff0 before its stop times were rounded to a whole
+   picosecond, with the window lengths set by the script (schematic, ff). With no cycle after the nearest
+   approach and the run ended 0.5 ns after its pulse, the three positive windows fell within 2 ps of each
+   other and ran as one, and the replay took 94,144 steps. The positive and negative figures moved from
+   30.83 mV and 27.70 mV to 30.97 mV and 27.85 mV, and no seed by more than 0.3 mV. One cycle before the
+   nearest approach in place of three lowered the negative comparator's margin of a seed by 0.3 mV to 0.7 mV
+   over the seven seeds run, so that was not taken.
+
+   Two cycles before the nearest approach in place of three were compared on the seeds bench at every corner,
+   on dbc4ff0 against its benches with LEAD_CYCLES at 3, at ff also before the stop times were rounded
+   (schematic). The positive figure moved from 24.75 mV to 24.62 mV at tt, and the negative one from
+   27.85 mV to 27.56 mV at ff and from 39.28 mV to 39.21 mV at ss. No other figure moved by more than
+   0.01 mV, and no seed by more than 0.3 mV. The steps fell from 132,089 to 105,517 at tt, from 97,804 to
+   82,415 at ss and from 94,144 to 77,701 at ff. The replay now runs 2 cycles before the nearest approach and
+   ends 0.5 ns after its pulse.
+
 Comparator loads of 32 fins
    The comparators' loads (Npos_diode, Npos_load, Nneg_diode, Nneg_load) were also tried at 32 fins in
-   place of 16, a change that is not in the design. The worst trains and windows were the same. The trip
-   margin at 3 sigma was 30.6 mV at tt, 31.2 mV at ss and 28.7 mV at ff, against 32.3, 23.0 and 26.8 mV
-   with 16 fins, with no divert (model bench, schematic, commit 4f79fac with the cell changed in the working
-   tree).
+   place of 16 (model bench, schematic, commit 4f79fac with the cell changed in the working tree). The worst
+   trains and windows were the same. The trip margin at 3 sigma was 30.6 mV at tt, 31.2 mV at ss and 28.7 mV
+   at ff, against 32.3, 23.0 and 26.8 mV with 16 fins, with no divert. The cell now has 32 fins.
 
-Replay steps with the final limiter
-   The replay's step bound was first set at 87,000, 8 % above the 80,610 steps of ff on the 16-fin comparator
-   loads. With the 32-fin loads and the two-bit count, the first window of seed 1 at ff failed at the bench's
-   steps and ran again at a quarter of them (13,359 steps against about 4,250), and the replay took 89,718
-   steps (margins run on commit f2e80d9, wire loads as drawn; 80,872 with doubled wire loads). The bound is now
-   97,000, 8 % above that count, and the failed first attempt is a retry that the strike bench's transient
-   already makes.
+Replay steps with six trains
+   With each comparator's three trains the replay takes 105,517 steps at tt, 82,415 at ss and 77,701 at ff,
+   against 78,219, 75,741 and 89,718 with one train (margins run on f2e80d9), 265,633 against 243,678 over the
+   three corners. tt runs six windows of its own, where ss and ff share windows between trains, and at ff the
+   first window of seed 1 no longer needs its retry at shorter steps. The bound of acquisition_replay_steps is
+   now 114,000, 8 % above tt's count. At the CI run's rate of about 3.5 ms a step the replay adds about 80 CPU
+   seconds over the corners. The model's cold starts now stop 100 cycles after lock, so they take 11 s to
+   18 s a corner for 384 to 448 trains, where 128 trains took 42 s at ff before (seeds bench, 852a0cf).
 
 What was not run
    The replay ran at tt, ss and ff with the wire loads as drawn. It was not run with doubled wire loads, at
-   the crossings of the corners or at other supplies. Each corner replays the one train that the model
-   ranks worst, so a train that it ranks lower, but whose DN pulse ends come nearer on transistors, is not
-   replayed.
+   the crossings of the corners or at other supplies. The rise and the dip are measured on the nominal deck,
+   while seed 2 at ff dipped 20.4 mV against the nominal 17.4 mV. The sense voltage also dips by about 20 mV
+   at the start of each UP pulse (seed 2, ff), which the model's score leaves out. That dip moves the sense
+   voltage towards the negative comparator's level and would matter after a long run of UP pulses, whose
+   memory adds to it. The replayed windows hold it on transistors, but the trains were not ranked with it.
 
 Wire loads of pump_out, lim, vhold and vctrl
 --------------------------------------------

@@ -277,11 +277,16 @@ and then takes the loop to the mismatch seeds. It runs the ring at the ring benc
 the nominal loop has its least and greatest bandwidth and its greatest peaking, and gives the bandwidth and
 peaking of every ratio with the ring's gain at the worst seed (rows bandwidth_seed_low, bandwidth_seed_high and
 peaking_seed, design notes, Bandwidth at the worst mismatch seed). It then takes the model's cold start from
-the preset at every ratio and temperature end, picks the pulse train that brings each limiter comparator nearest
-its trip point, and replays a window around that approach on the transistor pump, limiter and filter over ten
-mismatch seeds. The least trip margin at 3 sigma there must be at least 15 mV, with no divert (rows
-acquisition_replay_margin and acquisition_replay_diverts, design notes, Acquisition replay). These runs have a
-bench of their own so that a fault aimed at the model bench reruns only the nominal loop.
+the preset at every ratio and temperature, and at the temperature ends also with the ring half a band step
+either side of its target, as band search may leave it. A 1 ns DN pulse on the transistor deck gives the rise
+of the voltage across Rs and its dip at the pulse's end, which the model's score of each train takes in. The
+bench picks the three trains that bring each limiter comparator nearest its trip point, scored for that
+comparator alone, and replays a window around each approach on the transistor pump, limiter and filter over ten
+mismatch seeds, running a window once where trains share it. It prints the trip margin at 3 sigma of each
+comparator (acquisition_replay_margin_pos_mv and acquisition_replay_margin_neg_mv) and the trains chosen for
+each. The worse comparator's margin must be at least 15 mV, with no divert (rows acquisition_replay_margin and
+acquisition_replay_diverts, design notes, Acquisition replay). These runs have a bench of their own so that a
+fault aimed at the model bench reruns only the nominal loop.
 
 The ramp bench (`make ramp CORNER=ff`) measures the bands that the logic's search visits at −40 and 125 °C and
 the chosen bands at −40, 25 and 125 °C, and runs the SystemVerilog logic in Icarus under cocotb, closed around
