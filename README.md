@@ -17,9 +17,10 @@ clock spine. Every analog block is hand-written SPICE on the PDK's BSIM-CMG mode
 
 ## Results
 
-Every figure below comes from one `signoff run` of the whole configuration, the CI run on commit b2680e0, and
-names the bench that made it. The margins row names its own runs. "Schematic" means ngspice on the hand-written cells with junction areas and
-wire loads. "Model" means the edge-by-edge model with its parameters measured on the schematic at that
+Every figure below names the run that made it. Rows that the present filter (8.45 kΩ, 56.2 pF) or the
+per-comparator replay moved come from `signoff sim` on the commits they name. The others come from the CI run on
+commit b2680e0, whose cells differ only in the filter. The margins row names its own runs. "Schematic" means
+ngspice on the hand-written cells with junction areas and wire loads. "Model" means the edge-by-edge model with its parameters measured on the schematic at that
 corner by the same bench. The lock figures come from the two-run form of the lock bench described below.
 Rows that are not met yet are listed in `signoff/pending` with their reasons.
 
@@ -30,32 +31,32 @@ Rows that are not met yet are listed in `signoff/pending` with their reasons.
 | Overlap of adjacent bands | at least 20 % of band width | 56.8 % or more | tt, ss, ff at −40 and 125 °C | ring bench | schematic |
 | Band 0 at mid-window, worst of the nominal run and 10 mismatch seeds | at most 3.0 GHz | 2.71 GHz or less | tt, ss, ff at −40 and 125 °C | ring bench | schematic |
 | Band 15 at mid-window, worst of the nominal run and 10 mismatch seeds | at least 4.5 GHz | 5.11 GHz or more | tt, ss, ff at −40 and 125 °C | ring bench | schematic |
-| Closed-loop bandwidth, N = 12 to 18, at the vctrl band search leaves, limiter in place | 3 to 6 MHz | 4.52 to 5.58 MHz | tt, ss, ff at −40 and 125 °C (tt also at 25 °C) | model bench | model |
-| Closed-loop peaking, as above | at most 1.5 dB | 0.92 dB or less | as above | model bench | model |
-| Closed-loop bandwidth with the ring's gain at its worst of 10 mismatch seeds | 3 to 6 MHz | 4.15 to 5.81 MHz | tt, ss, ff at −40 and 125 °C (tt also at 25 °C) | seeds bench | model, ring gains from the schematic |
-| Closed-loop peaking, as above | at most 1.5 dB | 0.94 dB or less | as above | seeds bench | model, ring gains from the schematic |
+| Closed-loop bandwidth, N = 12 to 18, at the vctrl band search leaves, limiter in place | 3 to 6 MHz | 3.91 to 4.86 MHz | tt, ss, ff at −40 and 125 °C (tt also at 25 °C) | model bench, `signoff sim` on commit ec1e1e3 | model |
+| Closed-loop peaking, as above | at most 1.5 dB | 0.99 dB or less | as above | model bench, `signoff sim` on commit ec1e1e3 | model |
+| Closed-loop bandwidth with the ring's gain at its worst of 10 mismatch seeds | 3 to 6 MHz | 3.44 to 5.26 MHz | tt, ss, ff at −40 and 125 °C (tt also at 25 °C) | seeds bench, `signoff sim` on commit ec1e1e3 | model, ring gains from the schematic |
+| Closed-loop peaking, as above | at most 1.5 dB | 1.02 dB or less | as above | seeds bench, `signoff sim` on commit ec1e1e3 | model, ring gains from the schematic |
 | Strike disturbance, limiter in against removed | at most 30 % (15 % stretch) | 1.30 to 1.52 % | tt, ss, ff, wire loads single and doubled | strike bench | schematic |
 | Diverts from one strike | at most 1 | 1 | tt, ss, ff (doubled wire loads in `make margins`) | strike bench | schematic |
 | Charge a strike leaves on the filter | none set | 2.7 to 3.2 fC | tt, ss, ff | strike bench | schematic |
 | False and missed trips over 10 mismatch seeds | 0 | 0 and 0 | tt, ss, ff (doubled wire loads in `make margins`) | strike bench | schematic |
 | Trip margin at 3 sigma over 10 seeds, 1 ns pulse | at least 15 mV | 22.1 to 23.4 mV | tt, ss, ff | strike bench | schematic |
 | Diverts in an acquisition-like pulse train over 10 seeds | 0 | 0 | tt, ss, ff | acquisition bench | schematic |
-| Trip margin at 3 sigma over 10 seeds in the model's worst cold-start train | at least 15 mV | 28.7 to 31.3 mV, no divert | tt, ss, ff | seeds bench | train from the model, replayed on the schematic |
+| Trip margin at 3 sigma over 10 seeds in the model's worst cold-start trains | at least 15 mV | 24.6 to 33.0 mV, no divert | tt, ss, ff | seeds bench, `signoff sim` on commit dbc4ff0, each comparator's three trains | train from the model, replayed on the schematic |
 | Slips, missing or extra pulses after ±1 mA strikes at 8 phases, N = 12 to 18 | 0 | 0 and 0 | tt, ss, ff | model bench | model |
 | Time for vctrl to return within 1 % after a strike | at most 400 ns | 0 ns (vctrl moves 3.0 mV at most, inside the 1 % band) | tt, ss, ff | model bench | model |
 | Cycle slips through a 1 ms ramp, −40 to 125 °C and back, band frozen, N = 12 and 18 | 0 | 0 and 0 | tt, ss, ff | ramp bench | model and logic |
 | Failed cocotb tests of the logic around the corner's model | 0 of at least 4 | 0 of 7 | tt, ss, ff | ramp bench | model and logic |
-| Greatest phase error over the last 20 transistor cycles | at most 20 ps | 10.03 ps at tt, 6.61 to 10.03 ps over tt, ss and ff, 10.66 ps at tt with doubled wire loads | tt, ss, ff | lock bench, transistor run | schematic |
+| Greatest phase error over the last 20 transistor cycles | at most 20 ps | 12.01 ps at tt, 8.89 to 12.01 ps over tt, ss and ff, 12.83 ps at tt with doubled wire loads | tt, ss, ff | lock bench, transistor run, `signoff sim` on commit ec1e1e3 at tt and 0ec4b6c at ss and ff | schematic |
 | Phase error at the start of the settling run | at least 500 ps | 589 to 594 ps | tt, ss, ff | lock bench, settling run | schematic front end, behavioural oscillator and divider |
 | Reference cycles on transistors | at least 30 | 30 | tt, ss, ff | lock bench, transistor run | schematic |
 | Wrong ring counts and wrong correction signs in the first ten cycles | 0 | 0 and 0, all ten cycles checked | tt, ss, ff | lock bench, transistor run | schematic |
-| Phase-step response, model against the settling run | within 20 % of the step | 1.71 to 2.75 % | tt, ss, ff | lock bench | model against schematic front end |
+| Phase-step response, model against the settling run | within 20 % of the step | 1.47 to 2.44 % | tt, ss, ff | lock bench, `signoff sim` on commit ec1e1e3 at tt and 0ec4b6c at ss and ff | model against schematic front end |
 | Power in lock, corrector and spine buffer included | at most 12 mW | 1.03 mW | tt | lock bench, transistor run | schematic |
 | Failed tests of the logic's self-checking bench | 0 of at least 5 | 0 of 17 | one run | logic bench | logic and model |
 | Outputs unknown after reset in Icarus | 0 | 0 | one run | logic bench | logic |
-| Integrated jitter 100 kHz to 125 MHz, worst of N = 12 to 18 | at most 5 ps rms | 3.43 ps at tt, 4.19 ps at ss, 3.05 ps at ff | tt, ss, ff | jitter bench | model, estimate from .noise and the ring's impulse sensitivity |
+| Integrated jitter 100 kHz to 125 MHz, worst of N = 12 to 18 | at most 5 ps rms | 3.58 ps at tt, 4.31 ps at ss, 3.24 ps at ff | tt, ss, ff | jitter bench, `signoff sim` on commit ec1e1e3 at tt and ss and 0ec4b6c at ff | model, estimate from .noise and the ring's impulse sensitivity |
 | Spine duty, worst of the nominal run and 10 mismatch seeds, 35 % and 65 % input at 3.0 and 4.5 GHz | 50 ±2 % | 49.15 to 50.49 % | tt, ss, ff | corrector bench | schematic |
-| Margins with every wire load doubled | each row's limit | none crosses its limit; largest loss of a loop figure in the worst-seed bandwidth at ff, 1.60 to 1.07 MHz of margin; limiter trip delay 28.8 to 30.9 ps at ss against 40 | tt, ss, ff | `make margins`, 36 `signoff sim` runs listed in `doc/margins.rst` | schematic, model for model rows |
+| Margins with every wire load doubled | each row's limit | none crosses its limit; largest loss of a loop figure in the worst-seed bandwidth at ff, 1.60 to 1.07 MHz of margin; limiter trip delay 28.8 to 30.9 ps at ss against 40 | tt, ss, ff | `make margins`, 36 `signoff sim` runs listed in `doc/margins.rst`, with the filter of 9.5 kΩ and 50 pF | schematic, model for model rows |
 | Violations after detailed routing, DRC and antenna | 0 | 0 | slow and fast libraries | flow bench | layout of the logic |
 | Clock period timed | at most 4.0 ns | 4.0 ns | slow and fast libraries | flow bench | layout of the logic |
 | On-chip derate, early and late | at least 5 % | 5 % | slow and fast libraries | flow bench | layout of the logic |
@@ -64,10 +65,10 @@ Rows that are not met yet are listed in `signoff/pending` with their reasons.
 
 ![Lock transient at tt](doc/lock_transient.png)
 
-The plot shows both runs of the lock bench at tt in the CI run on d49dbc6, with the model's track over the settling
-run, drawn by `benches/plot_lock.py` from that run's folder.
+The plot shows both runs of the lock bench at tt in the CI run on d49dbc6, whose filter was 9.5 kΩ and 50 pF, with
+the model's track over the settling run, drawn by `benches/plot_lock.py` from that run's folder.
 
-Block figures from the same run:
+Block figures from the CI run on commit b2680e0:
 
 | Figure | tt | ss | ff | Bench | From |
 | --- | --- | --- | --- | --- | --- |
@@ -329,19 +330,20 @@ CORNER=ss`) finds each ratio's band and lock voltage as the model bench does, an
    divider delay, and integrates from 100 kHz to 125 MHz. The linear loop's bandwidth agrees with the
    edge-by-edge model's within 0.8 % (row jitter_bandwidth_agreement).
 
-Jitter by source at the worst ratio, in ps rms (jitter bench, model, estimate, the CI run on commit d49dbc6):
+Jitter by source at the worst ratio, in ps rms (jitter bench, model, estimate, `signoff sim` on commit ec1e1e3 at
+tt and ss and on commit 0ec4b6c at ff, whose cells and benches are the same):
 
 | Source | tt (N = 12) | ss (N = 18) | ff (N = 12) |
 | --- | --- | --- | --- |
-| ring stages, thermal | 2.03 | 2.79 | 1.60 |
-| ring stages, flicker | 0.45 | 0.48 | 0.36 |
-| ring tuning converter | 1.97 | 2.42 | 1.62 |
-| bias, through the ring and the pump | 1.31 | 0.88 | 1.68 |
+| ring stages, thermal | 2.10 | 2.87 | 1.67 |
+| ring stages, flicker | 0.49 | 0.53 | 0.40 |
+| ring tuning converter | 2.05 | 2.50 | 1.69 |
+| bias, through the ring and the pump | 1.46 | 0.98 | 1.88 |
 | filter resistor | 1.26 | 1.58 | 1.00 |
-| charge pump | 0.42 | 0.53 | 0.35 |
-| reference buffer | 0.32 | 0.40 | 0.22 |
+| charge pump | 0.40 | 0.50 | 0.33 |
+| reference buffer | 0.31 | 0.38 | 0.21 |
 | PFD and divider | 0.03 | 0.07 | 0.02 |
-| total | 3.43 | 4.19 | 3.05 |
+| total | 3.58 | 4.31 | 3.24 |
 
 The first estimate was 7.2 ps at tt and 8.8 ps at ss, set by the thermal noise of the tuning converter's
 window divider, which the legs saw unfiltered. The divider now draws 70 µA, and the ring's bias low-passes
@@ -349,7 +351,8 @@ have twice their capacitance (design notes, Window divider noise and Bias filter
 
 ![Phase noise by source at tt](doc/phase_noise.png)
 
-The plot is drawn by `benches/plot_noise.py` from the jitter bench's folder at tt in the same CI run.
+The plot is drawn by `benches/plot_noise.py` from the jitter bench's folder at tt in the CI run on commit d49dbc6,
+with the filter of 9.5 kΩ and 50 pF.
 
 ## Corrector bench
 
