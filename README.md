@@ -17,12 +17,13 @@ clock spine. Every analog block is hand-written SPICE on the PDK's BSIM-CMG mode
 
 ## Results
 
-Every figure below names the run that made it. Rows that the present filter (8.45 kΩ, 56.2 pF) or the
-per-comparator replay moved come from `signoff sim` on the commits they name. The others come from the CI run on
-commit b2680e0, whose cells differ only in the filter. The margins row names its own runs. "Schematic" means
-ngspice on the hand-written cells with junction areas and wire loads. "Model" means the edge-by-edge model with its parameters measured on the schematic at that
-corner by the same bench. The lock figures come from the two-run form of the lock bench described below.
-Rows that are not met yet are listed in `signoff/pending` with their reasons.
+Every figure below names the run that made it. Rows that the present filter (8.45 kΩ, 56.2 pF), the per-comparator
+replay or the trip readings on ramps in transients of their own moved come from the runs they name. The others come
+from the CI run on commit b2680e0, whose cells differ only in the filter. The margins row names its own runs.
+"Schematic" means ngspice on the hand-written cells with junction areas and wire loads. "Model" means the
+edge-by-edge model with its parameters measured on the schematic at that corner by the same bench. The lock figures
+come from the two-run form of the lock bench described below. Rows that are not met yet are listed in
+`signoff/pending` with their reasons.
 
 | Figure | Limit | Result | Corners | Run | From |
 | --- | --- | --- | --- | --- | --- |
@@ -35,13 +36,13 @@ Rows that are not met yet are listed in `signoff/pending` with their reasons.
 | Closed-loop peaking, as above | at most 1.5 dB | 0.99 dB or less | as above | model bench, `signoff sim` on commit ec1e1e3 | model |
 | Closed-loop bandwidth with the ring's gain at its worst of 10 mismatch seeds | 3 to 6 MHz | 3.44 to 5.26 MHz | tt, ss, ff at −40 and 125 °C (tt also at 25 °C) | seeds bench, `signoff sim` on commit ec1e1e3 | model, ring gains from the schematic |
 | Closed-loop peaking, as above | at most 1.5 dB | 1.02 dB or less | as above | seeds bench, `signoff sim` on commit ec1e1e3 | model, ring gains from the schematic |
-| Strike disturbance, limiter in against removed | at most 30 % (15 % stretch) | 1.30 to 1.52 % | tt, ss, ff, wire loads single and doubled | strike bench | schematic |
+| Strike disturbance, limiter in against removed | at most 30 % (15 % stretch) | 1.30 to 1.53 % | tt, ss, ff, wire loads single and doubled | strike bench, CI run on commit 2f44d42 | schematic |
 | Diverts from one strike | at most 1 | 1 | tt, ss, ff (doubled wire loads in `make margins`) | strike bench | schematic |
-| Charge a strike leaves on the filter | none set | 2.7 to 3.2 fC | tt, ss, ff | strike bench | schematic |
+| Charge a strike leaves on the filter | none set | 2.8 to 3.2 fC | tt, ss, ff | strike bench, CI run on commit 2f44d42 | schematic |
 | False and missed trips over 10 mismatch seeds | 0 | 0 and 0 | tt, ss, ff (doubled wire loads in `make margins`) | strike bench | schematic |
-| Trip margin at 3 sigma over 10 seeds, 1 ns pulse | at least 15 mV | 22.1 to 23.4 mV | tt, ss, ff | strike bench | schematic |
+| Trip margin at 3 sigma over 10 seeds, 1 ns pulse | at least 15 mV | 17.1 to 20.7 mV | tt, ss, ff | strike bench, CI run on commit 2f44d42 | schematic |
 | Diverts in an acquisition-like pulse train over 10 seeds | 0 | 0 | tt, ss, ff | acquisition bench | schematic |
-| Trip margin at 3 sigma over 10 seeds in the model's worst cold-start trains | at least 15 mV | 24.6 to 33.0 mV, no divert | tt, ss, ff | seeds bench, `signoff sim` on commit dbc4ff0, each comparator's three trains | train from the model, replayed on the schematic |
+| Trip margin at 3 sigma over 10 seeds in the model's worst cold-start trains | at least 15 mV | 25.4 to 33.0 mV, no divert | tt, ss, ff | seeds bench, CI run on commit 2f44d42, each comparator's three trains | train from the model, replayed on the schematic |
 | Slips, missing or extra pulses after ±1 mA strikes at 8 phases, N = 12 to 18 | 0 | 0 and 0 | tt, ss, ff | model bench | model |
 | Time for vctrl to return within 1 % after a strike | at most 400 ns | 0 ns (vctrl moves 3.0 mV at most, inside the 1 % band) | tt, ss, ff | model bench | model |
 | Cycle slips through a 1 ms ramp, −40 to 125 °C and back, band frozen, N = 12 and 18 | 0 | 0 and 0 | tt, ss, ff | ramp bench | model and logic |
